@@ -1,0 +1,15 @@
+# Independent dcdl_slice delays: 50 % crossings of single edges (edge.spice), then the same
+# tap/step/pulse-width arithmetic as the clocked bench (delay.measure.tcl).
+set vm [expr {[dict get $info vdd]/2.0}]
+set m {}
+for {set k 0} {$k < 4} {incr k} {
+    set w [wave::load edge_c$k.txt]
+    set t [dict get $w time]; set vi [dict get $w v(in)]; set vo [dict get $w v(out)]
+    set tdr [expr {([wave::cross $t $vo $vm rise 1] - [wave::cross $t $vi $vm rise 1])*1e12}]
+    set tdf [expr {([wave::cross $t $vo $vm fall 1] - [wave::cross $t $vi $vm fall 1])*1e12}]
+    foreach f [dict get $info freqs] {
+        dict set m tdr@c${k}_f$f $tdr
+        dict set m tdf@c${k}_f$f $tdf
+    }
+}
+source [file join [dict get $info blockdir] bench delay.measure.tcl]

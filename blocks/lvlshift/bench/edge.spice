@@ -1,0 +1,35 @@
+* lvlshift independent deck: single edges instead of a clock, crossings and charge computed
+* in Tcl from wrdata (edge.measure.tcl), plus a DC sweep for the disabled currents.
+* It shares nothing with clock.spice/static.spice but the DUT and the corner.
+* PINS: VDDH VDD VSS CLK_IN EN CLK_OUT
+* CORNERS: short
+.lib @KIT@/libs.tech/combined/sky130.lib.spice @MODEL@
+.include @DUT@
+.temp @TEMP@
+.options klu reltol=1e-4 chgtol=1e-16
+Vsup  vdd  0 @VDD@
+Vsuph vddh 0 @VDDH@
+Venab en   0 @VDD@
+* one rising edge at 2 ns, one falling edge at 22 ns (both settled), @TRIN@ ramps
+Vstim in 0 pwl(0 0 2n 0 '2n+@TRIN@' @VDDH@ 22n @VDDH@ '22n+@TRIN@' 0)
+Xdut vddh vdd 0 in en out dut
+Cl   out  0 @CLOAD@
+.control
+set wr_singlescale
+set wr_vecnames
+foreach vh @VDDHS@
+  alter vsuph dc = $vh
+  let ta = 2n + @TRIN@
+  let tb = 22n + @TRIN@
+  alter @vstim[pwl] = [ 0 0 2n 0 $&ta $vh 22n $vh $&tb 0 ]
+  tran 1p 42n 0 @STEP@
+  wrdata edge_vh{$vh}.txt v(in) v(out) i(vsup) i(vsuph)
+  * disabled: input swept across its range, EN low
+  alter venab dc = 0
+  dc vstim 0 $vh $vh
+  wrdata dc_vh{$vh}.txt i(vsup) i(vsuph)
+  alter venab dc = @VDD@
+end
+quit
+.endc
+.end

@@ -1,0 +1,2 @@
+# Monte Carlo statistics (flow/mcstat.tcl): measure scripts call mcstat <key>.
+mcstat dd

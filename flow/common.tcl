@@ -1,0 +1,173 @@
+# flow/common.tcl -- shared helpers for every flow script (sourced, never run).
+# One place for: project root, kit check, table reading, run folders, tool calls.
+namespace eval zidal {
+    variable root [file normalize [file join [file dirname [info script]] ..]]
+}
+
+# Stop at once, naming the kit, when PDK_ROOT/PDK do not point at an installed kit.
+proc zidal::pdk_check {} {
+    global env
+    set pdk [expr {[info exists env(PDK)] && $env(PDK) ne "" ? $env(PDK) : "sky130A"}]
+    if {![info exists env(PDK_ROOT)] || $env(PDK_ROOT) eq ""} {
+        zidal::die "PDK_ROOT is not set: kit '$pdk' cannot be found (set PDK_ROOT to the folder holding $pdk)"
+    }
+    set dir [file join $env(PDK_ROOT) $pdk]
+    if {![file isdirectory [file join $dir libs.tech]]} {
+        zidal::die "kit '$pdk' not found: no $dir/libs.tech (PDK=$pdk, PDK_ROOT=$env(PDK_ROOT))"
+    }
+    set env(PDK) $pdk
+    return $dir
+}
+proc zidal::kit {} { return [zidal::pdk_check] }
+
+proc zidal::die {msg} {
+    puts stderr "ERROR: $msg"
+    exit 2
+}
+
+# Read a tab-separated table with a header line; '#' lines and blank lines are skipped.
+# Returns a list of dicts keyed by the header names.
+proc zidal::read_tsv {file} {
+    if {![file readable $file]} { zidal::die "table $file not found" }
+    set f [open $file]; set rows {}; set hdr {}
+    while {[gets $f line] >= 0} {
+        if {[string trim $line] eq "" || [string index [string trimleft $line] 0] eq "#"} continue
+        set cells [split $line "\t"]
+        if {$hdr eq ""} { set hdr $cells; continue }
+        if {[llength $cells] > [llength $hdr]} {
+            close $f; zidal::die "$file: row has more cells than the header: $line"
+        }
+        set d {}
+        foreach h $hdr c $cells { dict set d $h [string trim $c] }
+        lappend rows $d
+    }
+    close $f
+    return $rows
+}
+
+proc zidal::spec_file {}    { return [file join $zidal::root spec spec.tsv] }
+proc zidal::corner_file {}  { return [file join $zidal::root spec corners.tsv] }
+proc zidal::unmet_file {}   { return [file join $zidal::root spec unmet.tsv] }
+
+# Corners of a set ("short" = CI form, "long" = make long) or named explicitly.
+# An unknown corner name is an error that lists the known ones.
+proc zidal::corners {{names ""} {set short}} {
+    set all [zidal::read_tsv [zidal::corner_file]]
+    if {$names eq ""} {
+        set out {}
+        foreach c $all {
+            if {$set eq "long" || [dict get $c set] eq $set} { lappend out $c }
+        }
+        return $out
+    }
+    set out {}
+    foreach n $names {
+        set hit {}
+        foreach c $all { if {[dict get $c name] eq $n} { set hit $c } }
+        if {$hit eq ""} {
+            set known {}; foreach c $all { lappend known [dict get $c name] }
+            zidal::die "unknown corner '$n' (known: [join $known {, }])"
+        }
+        lappend out $hit
+    }
+    return $out
+}
+
+# Write a file atomically: a reader never sees it half-written.
+proc zidal::write_file {file text} {
+    file mkdir [file dirname $file]
+    set tmp $file.tmp[pid]
+    set f [open $tmp w]; puts -nonewline $f $text; close $f
+    file rename -force $tmp $file
+}
+proc zidal::read_file {file} {
+    set f [open $file]; set t [read $f]; close $f; return $t
+}
+
+# Results are written as "key<TAB>value" lines (result.tsv) that checkers read.
+proc zidal::write_result {file dict} {
+    set t "key\tvalue\n"
+    dict for {k v} $dict { append t "$k\t$v\n" }
+    zidal::write_file $file $t
+}
+proc zidal::read_result {file} {
+    set d {}
+    foreach r [zidal::read_tsv $file] { dict set d [dict get $r key] [dict get $r value] }
+    return $d
+}
+
+# Run a tool, output to a log; returns the log text.  The exit code is recorded
+# but never taken as a verdict on its own (callers parse the log / reports).
+proc zidal::run_tool {log args} {
+    file mkdir [file dirname $log]
+    set rc [catch {exec {*}$args >& $log} msg opts]
+    set text [expr {[file exists $log] ? [zidal::read_file $log] : ""}]
+    return [list $rc $text]
+}
+
+proc zidal::magic_cmd {} {
+    set kit [zidal::kit]
+    return [list magic -dnull -noconsole -rcfile [file join $kit libs.tech magic $::env(PDK).magicrc]]
+}
+
+proc zidal::ok {step block {msg ""}}   { puts "OK   $step $block $msg" }
+proc zidal::fail {step block msg} {
+    puts "FAIL $step $block: $msg"
+    exit 1
+}
+
+# ---- step helpers shared by the sign-off scripts (flow/<step>.tcl) ----
+
+# Parse "<blockdir> <builddir> ?key=value ...?" for step $step.  Returns a dict:
+# block (last component of blockdir), blockdir, builddir, stepdir, params (dict).
+# A bad command line is a FAIL of the step (exit 1), not a Tcl trace.
+proc zidal::step_args {step argv} {
+    if {[llength $argv] < 2} {
+        puts "FAIL $step ?: usage: tclsh flow/$step.tcl <blockdir> <builddir> ?key=value ...?"
+        exit 1
+    }
+    set bdir [file normalize [lindex $argv 0]]
+    set block [file tail $bdir]
+    set build [file normalize [lindex $argv 1]]
+    if {![file isdirectory $bdir]} { zidal::fail $step $block "no block folder $bdir" }
+    set params {}
+    foreach kv [lrange $argv 2 end] {
+        if {![regexp {^([A-Za-z_][A-Za-z0-9_]*)=(.*)$} $kv -> k v]} {
+            zidal::fail $step $block "argument '$kv' is not key=value"
+        }
+        dict set params $k $v
+    }
+    zidal::pdk_check
+    return [dict create block $block blockdir $bdir builddir $build \
+                stepdir [file join $build $step] params $params]
+}
+
+# Magic search path for a block: the layout folders of the other blocks built
+# next to this one (<builddir>/../<other>/layout, so a parent can getcell a child)
+# and the kit's sky130_fd_sc_hd mag folder.
+proc zidal::magic_paths {builddir block} {
+    set paths {}
+    foreach d [lsort [glob -nocomplain -type d [file join $builddir .. * layout]]] {
+        set d [file normalize $d]
+        if {[file tail [file dirname $d]] ne $block} { lappend paths $d }
+    }
+    lappend paths [file join [zidal::kit] libs.ref sky130_fd_sc_hd mag]
+    return $paths
+}
+
+# Run a generated Magic Tcl script (text) in folder $dir, no console, stdin empty.
+# The script reports through stdout lines "ZIDAL <key> <value>"; returns
+# {log-text marks-dict-list} where marks is a list of {key value} pairs.
+proc zidal::magic_run {dir name text} {
+    file mkdir $dir
+    set ::env(HOME) [file join $dir .home]   ;# empty private HOME: no ~/.magicrc etc.
+    file mkdir $::env(HOME)
+    zidal::write_file [file join $dir $name.tcl] "$text\nquit -noprompt\n"
+    lassign [zidal::run_tool [file join $dir $name.log] {*}[zidal::magic_cmd] \
+                 [file join $dir $name.tcl] < /dev/null] rc log
+    set marks {}
+    foreach line [split $log \n] {
+        if {[regexp {^ZIDAL (\S+) (.*)$} $line -> k v]} { lappend marks [list $k $v] }
+    }
+    return [list $log $marks]
+}

@@ -1,0 +1,67 @@
+# flow/xcheck.tcl -- compare each figure with its independent deck (spec/xcheck.tsv).
+#   tclsh flow/xcheck.tcl ?build=build? ?set=short?
+# For every pair, corner and view: every key present in the independent result must be in
+# the bench result and agree within abs + rel*|indep|; so must the extremes (min, max).
+source [file join [file dirname [info script]] common.tcl]
+source [file join [file dirname [info script]] check.tcl]
+namespace eval xcheck {}
+
+proc xcheck::agree {a b abs rel} { expr {abs($a - $b) <= $abs + $rel*abs($b)} }
+
+# Compare two result dicts on one key pattern; returns list of mismatch texts ("" = agree)
+proc xcheck::compare {res ind key abs rel} {
+    set bad {}; set va {}; set vb {}
+    dict for {k v} $ind {
+        if {$k ne $key && ![string match "$key@*" $k]} continue
+        if {![dict exists $res $k]} { lappend bad "$k missing"; continue }
+        set a [dict get $res $k]
+        lappend va $a; lappend vb $v
+        if {![xcheck::agree $a $v $abs $rel]} { lappend bad "$k [format %.4g $a] vs [format %.4g $v]" }
+    }
+    if {$vb eq ""} { return [list "no $key in the independent result"] }
+    foreach f {min max} {
+        set a [tcl::mathfunc::$f {*}$va]; set b [tcl::mathfunc::$f {*}$vb]
+        if {![xcheck::agree $a $b $abs $rel]} { lappend bad "$f [format %.4g $a] vs [format %.4g $b]" }
+    }
+    return $bad
+}
+
+# All comparisons of one build; returns {text nfail}
+proc xcheck::run {build set {override {}}} {
+    set out ""; set nfail 0
+    foreach p [zidal::read_tsv [file join $zidal::root spec xcheck.tsv]] {
+        lassign [split [dict get $p bench] /] blk bench
+        lassign [split [dict get $p indep] /] - indep
+        set row [dict create block $blk bench [dict get $p bench] corners short views {sch pex}]
+        set cs {}; foreach c [zidal::corners "" $set] { lappend cs [dict get $c name] }
+        set nok 0; set bads {}
+        foreach c $cs {
+            foreach v {sch pex} {
+                set fa [file join $build $blk runs $bench $c $v result.tsv]
+                set fb [file join $build $blk runs $indep $c $v result.tsv]
+                if {![file readable $fa] || ![file readable $fb]} { lappend bads "$c/$v: result missing"; continue }
+                set ra [zidal::read_result $fa]
+                if {[dict exists $override $c/$v]} { set ra [{*}[dict get $override $c/$v] $ra] }
+                set bad [xcheck::compare $ra [zidal::read_result $fb] [dict get $p key] [dict get $p abs] [dict get $p rel]]
+                if {$bad eq ""} { incr nok } else { lappend bads "$c/$v: [join [lrange $bad 0 2] {; }]" }
+            }
+        }
+        set ok [expr {$bads eq ""}]
+        if {!$ok} { incr nfail }
+        append out [format "%-4s %-14s %-10s %s vs %s: %d corner/views agree (abs %s, rel %s)%s\n" \
+            [expr {$ok ? "OK" : "FAIL"}] [dict get $p id] [dict get $p key] [dict get $p bench] \
+            [dict get $p indep] $nok [dict get $p abs] [dict get $p rel] \
+            [expr {$ok ? "" : "\n       [join $bads "\n       "]"}]]
+    }
+    return [list $out $nfail]
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    set opt [dict create build [file join $zidal::root build] set short]
+    foreach a $argv { regexp {^(\w+)=(.*)$} $a -> k v; dict set opt $k $v }
+    lassign [xcheck::run [dict get $opt build] [dict get $opt set]] text nfail
+    puts "== Independent checks (spec/xcheck.tsv)"
+    puts -nonewline $text
+    if {$nfail} { puts "FAIL xcheck: $nfail figure(s)"; exit 1 }
+    puts "OK   xcheck: every figure agrees with its independent deck"
+}

@@ -1,0 +1,80 @@
+# Planted faults: CI builds a faulty copy of a block for each and runs the flow step that
+# must catch it; each prints "fault <name>: caught by <check>" or "fault <name>: NOT caught".
+# The copy lives in build/tests/faults/<name>/ (blocks copied, children's layouts linked).
+
+namespace eval tf {}
+# copy block b into the fault folder; returns {blockdir builddir}
+proc tf::setup {fault b {children {}}} {
+    set root $::tbuild/faults/$fault
+    file delete -force $root
+    file mkdir $root/src
+    file copy $zidal::root/blocks/$b $root/src/$b
+    foreach c $children { file link -symbolic $root/$c $::build/$c }
+    return [list $root/src/$b $root/$b]
+}
+# run a flow step; returns {rc output}
+proc tf::step {step bd bld args} { t::sh tclsh flow/$step.tcl $bd $bld {*}$args }
+proc tf::verdict {fault caught by msg} {
+    puts [expr {$caught ? "fault $fault: caught by $by" : "fault $fault: NOT caught"}]
+    list $caught $msg
+}
+# append Magic Tcl to a copied layout script: erase/paint the box a layout publishes as a
+# cell property "x1 y1 x2 y2 layer" (microns)
+proc tf::edit_site {layout prop action} {
+    set f [open $layout a]
+    puts $f "\n# --- planted fault: $action the site published as property $prop"
+    puts $f "lassign \[property $prop\] x1 y1 x2 y2 layer"
+    puts $f "box values \[expr {round(\$x1*200)}\] \[expr {round(\$y1*200)}\] \[expr {round(\$x2*200)}\] \[expr {round(\$y2*200)}\]"
+    puts $f "$action \$layer"
+    close $f
+}
+
+set ::tests(fault.tap_open) {
+    lassign [tf::setup tap_open dcdl_slice] bd bld
+    tf::edit_site $bd/layout.tcl fault_tap_open erase
+    foreach s {netlist layout} { lassign [tf::step $s $bd $bld] rc out; if {$rc} { error "$s: $out" } }
+    lassign [tf::step lvs $bd $bld] rc out
+    tf::verdict tap_open [expr {$rc != 0}] LVS [lindex [split $out \n] end]
+}
+set ::tests(fault.rails_short) {
+    lassign [tf::setup rails_short spine {lvlshift dcdl_slice}] bd bld
+    tf::edit_site $bd/layout.tcl fault_rails_short paint
+    foreach s {netlist layout} { lassign [tf::step $s $bd $bld] rc out; if {$rc} { error "$s: $out" } }
+    lassign [tf::step lvs $bd $bld] rc out
+    tf::verdict rails_short [expr {$rc != 0}] LVS [lindex [split $out \n] end]
+}
+set ::tests(fault.hv_spacing) {
+    lassign [tf::setup hv_spacing lvlshift] bd bld
+    lassign [tf::step layout $bd $bld hv_gap=1.5] rc out; if {$rc} { error "layout: $out" }
+    lassign [tf::step drc $bd $bld] rc out
+    set r [zidal::read_result $bld/drc/result.tsv]
+    set hit [expr {$rc != 0 && [dict exists $r magic:nwell.8] && [dict get $r magic:nwell.8] > 0}]
+    tf::verdict hv_spacing $hit "DRC (Magic nwell.8)" [lindex [split $out \n] end]
+}
+set ::tests(fault.guard_ring_missing) {
+    lassign [tf::setup guard_ring_missing lvlshift] bd bld
+    lassign [tf::step layout $bd $bld guard_ring=0] rc out; if {$rc} { error "layout: $out" }
+    lassign [tf::step guardring $bd $bld] rc out
+    tf::verdict guard_ring_missing [expr {$rc != 0}] "guard-ring check" [lindex [split $out \n] end]
+}
+set ::tests(fault.device_missized) {
+    # the shifter's key input device (its name is in blocks/lvlshift/README.md) shrunk 8x
+    lassign [tf::setup device_missized lvlshift] bd bld
+    set sch [zidal::read_file $bd/lvlshift.sch]
+    set dev $::tf_key_device
+    set n [regsub "(name=$dev\\M\[^\}\]*?\\mW=)(\[0-9.\]+)" $sch {\1[expr {\2/8.0}]} sch2]
+    if {$n != 1} { error "device $dev with W= not found once in lvlshift.sch" }
+    set sch2 [subst -nobackslashes -novariables $sch2]
+    zidal::write_file $bd/lvlshift.sch $sch2
+    lassign [tf::step netlist $bd $bld] rc out; if {$rc} { error "netlist: $out" }
+    foreach bench {clock static} {
+        lassign [t::sh tclsh flow/sim.tcl $bd $bld bench=$bench corner=tt view=sch] rc out
+    }
+    set missed {}
+    foreach row [zidal::read_tsv [zidal::spec_file]] {
+        if {[dict get $row block] ne "lvlshift" || [dict get $row bench] ni {lvlshift/clock lvlshift/static}} continue
+        set e [check::row [dict replace $row corners tt views sch] [file dirname $bld] short]
+        if {[dict get $e status] ne "met"} { lappend missed [dict get $row id] }
+    }
+    tf::verdict device_missized [expr {$missed ne ""}] "spec check ([join $missed {, }])" "W of $dev / 8"
+}

@@ -1,0 +1,90 @@
+# What the flow actually used, read back from every run folder (deck.spice, dut.spice,
+# run.info), compared with the spec's corner list, conditions and RC pairing; the step
+# control (half step within 1 ps); Monte Carlo count and repeatability.
+
+namespace eval tflow {}
+proc tflow::runs {} { t::files $::build/*/runs/*/*/*/run.info }
+proc tflow::corner {name} { lindex [zidal::corners $name] 0 }
+
+set ::tests(flow.decks_match_corner_list) {
+    set bad {}; set n 0
+    set conds {}
+    foreach r [zidal::read_tsv [file join $zidal::root spec conditions.tsv]] {
+        if {[dict get $r set] in {all short}} { dict set conds [dict get $r name] [dict get $r values] }
+    }
+    foreach f [tflow::runs] {
+        set run [file dirname $f]
+        if {[string match *-* [file tail $run]]} continue  ;# tagged test runs
+        set info [zidal::read_result $f]
+        set c [tflow::corner [dict get $info corner]]
+        set deck [zidal::read_file $run/deck.spice]
+        set dut [zidal::read_file $run/dut.spice]
+        set mc [regexp -line {^\*\s*MC:\s*1} $deck]
+        set want [dict get $c model][expr {$mc ? "_mm" : ""}]
+        incr n
+        if {![regexp -line {^\.lib\s+(\S+)\s+(\S+)\s*$} $deck -> lib sec] || $sec ne $want ||
+            $lib ne [file join [zidal::kit] libs.tech combined sky130.lib.spice]} {
+            lappend bad "$run: model section [expr {[info exists sec] ? $sec : {?}}] != $want"
+        }
+        if {![regexp -line {^\.temp\s+(\S+)} $deck -> tmp] || $tmp != [dict get $c temp]} { lappend bad "$run: temp" }
+        if {![regexp -line -nocase {^V\w*\s+vdd\s+0\s+(\S+)\s*$} $deck -> v] || $v != [dict get $c vdd]} { lappend bad "$run: VDD" }
+        if {[regexp -line -nocase {^V\w*\s+vddh\s+0\s+(\S+)\s*$} $deck -> v] && $v != [dict get $c vddh]} { lappend bad "$run: VDDH" }
+        # the foreach lists of the deck are the spec's conditions
+        foreach {ph key} {vh vddh f freq} {
+            if {[regexp -line "^\\s*foreach $ph (.*)$" $deck -> vals] && [string trim $vals] ne [dict get $conds $key]} {
+                lappend bad "$run: $key points '$vals' != spec '[dict get $conds $key]'"
+            }
+        }
+        set view [dict get $info view]
+        set b [dict get $info block]
+        set want [expr {$view eq "pex" ? "pex/$b.[dict get $c rc].spice" : "netlist/$b.spice"}]
+        if {![string match "*$want" [lindex [regexp -inline -line {^\.include\s+(\S+)} $dut] 1]]} {
+            lappend bad "$run: DUT netlist is not $want"
+        }
+        if {[file exists $run/.spiceinit] && ![string match "*num_threads=1*" [zidal::read_file $run/.spiceinit]]} {
+            lappend bad "$run: not one thread"
+        }
+    }
+    # every short corner ran every bench of every block on each view
+    foreach b [glob -nocomplain -type d $::build/*/runs/*] {
+        set bench [file tail $b]
+        set cs [lmap d [glob -nocomplain -type d $b/*] {file tail $d}]
+        set hdr [zidal::read_file $zidal::root/blocks/[file tail [file dirname [file dirname $b]]]/bench/$bench.spice]
+        regexp -line {^\*\s*CORNERS:\s*(\S+)} $hdr -> want
+        if {$want eq "short"} { set want [lmap c [zidal::corners "" short] {dict get $c name}] }
+        foreach c $want { if {$c ni $cs} { lappend bad "$b: corner $c not run" } }
+    }
+    list [expr {$bad eq "" && $n > 0}] "$n run folders[expr {$bad eq "" ? "" : ": [join [lrange $bad 0 4] {; }]"}]"
+}
+
+# The same delays at half the max step, within 1 ps (default 5 ps -> 2.5 ps).
+set ::tests(flow.half_step_within_1ps) {
+    set bad {}; set n 0
+    foreach {blk bench keys} {dcdl_slice delay {tdr tdf} lvlshift clock {tpr tpf}} {
+        set out [exec tclsh flow/sim.tcl blocks/$blk $::build/$blk bench=$bench corner=tt view=sch step=2.5p tag=halfstep]
+        set a [zidal::read_result $::build/$blk/runs/$bench/tt/sch/result.tsv]
+        set h [zidal::read_result $::build/$blk/runs/$bench/tt/sch-halfstep/result.tsv]
+        dict for {k v} $a {
+            if {[lindex [split $k @] 0] ni $keys} continue
+            incr n
+            if {abs($v - [dict get $h $k]) > 1.0} { lappend bad "$blk $k [format %.2f $v] vs [format %.2f [dict get $h $k]]" }
+        }
+    }
+    list [expr {$bad eq "" && $n > 0}] "$n delays[expr {$bad eq "" ? "" : ": [join $bad {; }]"}]"
+}
+
+set ::tests(flow.mc_count_and_repeatable) {
+    set bad {}
+    foreach f [t::files $::build/*/runs/mc/*/*/result.tsv] {
+        set r [zidal::read_result $f]
+        dict for {k v} $r { if {[string match *_n $k] && $v != 30} { lappend bad "$f: $k = $v runs, not 30" } }
+    }
+    if {[llength [t::files $::build/*/runs/mc/*/*/result.tsv]] == 0} { lappend bad "no mc results" }
+    foreach {tag seed} {rep1 1 rep2 1 rep3 7} {
+        exec tclsh flow/sim.tcl blocks/lvlshift $::build/lvlshift bench=mc corner=tt view=sch nmc=3 seed=$seed tag=$tag
+        set r($tag) [zidal::read_result $::build/lvlshift/runs/mc/tt/sch-$tag/result.tsv]
+    }
+    if {$r(rep1) ne $r(rep2)} { lappend bad "same seed, different results" }
+    if {$r(rep1) eq $r(rep3)} { lappend bad "other seed, same results" }
+    list [expr {$bad eq ""}] [join $bad {; }]
+}

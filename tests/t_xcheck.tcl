@@ -1,0 +1,83 @@
+# The independent comparison must catch the four classic slips on the real results:
+# a factor of 2, swapped rise/fall, a swapped sign and a min given for a max.  Each slip is
+# applied to the bench result of the real run at tt/sch; the comparison with the untouched
+# independent result must then fail (and pass untouched).
+
+namespace eval tx {}
+proc tx::map {res key script} {
+    set out $res
+    dict for {k v} $res {
+        if {$k eq $key || [string match "$key@*" $k]} { dict set out $k [apply [list v $script] $v] }
+    }
+    return $out
+}
+proc tx::pairs {} {
+    set out {}
+    foreach p [zidal::read_tsv [file join $zidal::root spec xcheck.tsv]] {
+        lassign [split [dict get $p bench] /] blk bench
+        lassign [split [dict get $p indep] /] - indep
+        set fa $::build/$blk/runs/$bench/tt/sch/result.tsv
+        set fb $::build/$blk/runs/$indep/tt/sch/result.tsv
+        if {![file readable $fa] || ![file readable $fb]} { error "no tt/sch results for [dict get $p id]" }
+        lappend out [list $p [zidal::read_result $fa] [zidal::read_result $fb]]
+    }
+    return $out
+}
+proc tx::cmp {p ra rb} { xcheck::compare $ra $rb [dict get $p key] [dict get $p abs] [dict get $p rel] }
+
+set ::tests(xcheck.untouched_agree) {
+    set bad {}
+    foreach q [tx::pairs] { lassign $q p ra rb; if {[tx::cmp $p $ra $rb] ne ""} { lappend bad [dict get $p id] } }
+    list [expr {$bad eq ""}] [join $bad {, }]
+}
+set ::tests(xcheck.catches_factor_2) {
+    set caught {}; set missed {}
+    foreach q [tx::pairs] {
+        lassign $q p ra rb
+        set k [dict get $p key]
+        set ra2 [tx::map $ra $k {expr {2.0*$v}}]
+        if {$ra2 eq $ra || [lsort -unique [check::pick $ra $k]] eq "0"} continue  ;# all-zero counts: x2 is no slip
+        if {[tx::cmp $p $ra2 $rb] ne ""} { lappend caught [dict get $p id] } else { lappend missed [dict get $p id] }
+    }
+    list [expr {$missed eq "" && $caught ne ""}] "caught: [join $caught {, }][expr {$missed eq "" ? "" : "; MISSED: [join $missed {, }]"}]"
+}
+set ::tests(xcheck.catches_swapped_edges) {
+    set caught {}; set missed {}
+    foreach {id rk fk} {ls.tpd_rise tpr tpf dcdl.delay_rise tdr tdf} {
+        foreach q [tx::pairs] {
+            lassign $q p ra rb
+            if {[dict get $p id] ne $id} continue
+            set sw $ra
+            dict for {k v} $ra {
+                if {[string match $rk@* $k]} {
+                    set fkk $fk@[lindex [split $k @] 1]
+                    dict set sw $k [dict get $ra $fkk]; dict set sw $fkk $v
+                }
+            }
+            if {[tx::cmp $p $sw $rb] ne ""} { lappend caught $id } else { lappend missed $id }
+        }
+    }
+    list [expr {$missed eq "" && [llength $caught] == 2}] "caught: [join $caught {, }][expr {$missed eq "" ? "" : "; MISSED: [join $missed {, }]"}]"
+}
+set ::tests(xcheck.catches_swapped_sign) {
+    set caught {}; set missed {}
+    foreach q [tx::pairs] {
+        lassign $q p ra rb
+        set k [dict get $p key]
+        if {[dict get $p id] ni {ls.dd dcdl.dpw ls.tpd_rise dcdl.step}} continue
+        if {[tx::cmp $p [tx::map $ra $k {expr {-$v}}] $rb] ne ""} { lappend caught [dict get $p id] } else { lappend missed [dict get $p id] }
+    }
+    list [expr {"ls.dd" in $caught && "ls.tpd_rise" in $caught}] "caught: [join $caught {, }][expr {$missed eq "" ? "" : "; not caught: [join $missed {, }]"}]"
+}
+set ::tests(xcheck.catches_min_for_max) {
+    set caught {}; set missed {}
+    foreach q [tx::pairs] {
+        lassign $q p ra rb
+        set k [dict get $p key]
+        set vals [check::pick $ra $k]
+        set mn [tcl::mathfunc::min {*}$vals]
+        if {[tcl::mathfunc::max {*}$vals] - $mn <= [dict get $p abs] + [dict get $p rel]*abs($mn)} continue
+        if {[tx::cmp $p [tx::map $ra $k "expr {$mn}"] $rb] ne ""} { lappend caught [dict get $p id] } else { lappend missed [dict get $p id] }
+    }
+    list [expr {$missed eq "" && [llength $caught] >= 2}] "caught: [join $caught {, }][expr {$missed eq "" ? "" : "; MISSED: [join $missed {, }]"}]"
+}

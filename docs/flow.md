@@ -1,0 +1,54 @@
+# ZIDAL flow contract (how blocks plug into the one shared flow)
+
+Everything is driven by `make` at the project root; every flow action is one
+script in `flow/`, written once, with the block as argument.  Nothing in
+`flow/` names a particular block; nothing in `blocks/<b>/` re-implements a
+flow step.
+
+## Environment
+- `PDK_ROOT` must be set and `$PDK_ROOT/$PDK` must exist (`PDK` defaults to
+  `sky130A`).  `flow/common.tcl` (`zidal::pdk_check`) stops with a message that
+  names the kit otherwise.
+- Magic: `magic -dnull -noconsole -rcfile $PDK_ROOT/$PDK/libs.tech/magic/$PDK.magicrc`.
+- xschem: the project `xschemrc` (root) sources the kit's xschemrc and appends
+  `blocks/` to `XSCHEM_LIBRARY_PATH`, so a block symbol is referenced as
+  `lvlshift/lvlshift.sym`; kit cells as `sky130_fd_pr/nfet_01v8.sym`,
+  `sky130_stdcells/mux4_1.sym`.
+- ngspice: `.lib $PDK_ROOT/$PDK/libs.tech/combined/sky130.lib.spice <section>`,
+  combined/spinit copied as `.spiceinit` (+ `set num_threads=1`) into the run
+  folder, `.options klu`, max step from the bench.
+
+## Block folder `blocks/<b>/`
+| file | what |
+|---|---|
+| `<b>.sch`, `<b>.sym` | xschem schematic + symbol; the symbol's pin order is the canonical pin order |
+| `layout.tcl` | Magic Tcl, sourced by `flow/layout.tcl` inside Magic with the new cell `<b>` already loaded and edit-able; it paints/instances everything, puts labels+ports on every pin; never saves/writes itself |
+| `bench/*.spice` | bench decks (templates, see below) |
+| other `*.sch/*.sym` | sub-cells of the block (e.g. `dcdl_tap`) |
+
+Layout parameters: a layout script reads optional Tcl variables with defaults
+(`if {![info exists ::P(hv_gap)]} {set ::P(hv_gap) 2.5}`); fault copies and
+just-past cases override them through `::P`.  Fault sites that need a
+geometric edit are published by the layout as cell properties
+(`property fault_tap_open "x1 y1 x2 y2 layer"`, in microns).
+
+## Build folder `build/<b>/` (ignored by git)
+| path | written by |
+|---|---|
+| `netlist/<b>.spice` | `flow/netlist.tcl` — xschem, `lvs_netlist 1`, top as .subckt |
+| `layout/<b>.mag`, `layout/<b>.gds` | `flow/layout.tcl` |
+| `drc/magic.rpt`, `drc/klayout.lyrdb`, `drc/result.tsv` | `flow/drc.tcl` |
+| `guard/result.tsv` | `flow/guardring.tcl` (KLayout Python inside) |
+| `lvs/…`, `lvs/result.tsv` | `flow/lvs.tcl` |
+| `pex/<b>.<rc>.spice`, `pex/result.tsv` | `flow/pex.tcl` (one per RC corner used by spec/corners.tsv) |
+| `runs/<bench>/<corner>/<view>/` | `flow/sim.tcl` (one folder per ngspice run) |
+
+Every script: `tclsh flow/<step>.tcl <blockdir> <builddir> ?key=value ...?`,
+prints `OK <step> <block> ...` or `FAIL <step> <block>: why`, exits 1 on FAIL,
+and never trusts a tool's exit code alone (counts come from the reports).
+
+## Sources of truth
+- `spec/spec.tsv` – the one specification table (limits, brief figure, kind, bench).
+- `spec/corners.tsv` – the one corner list (model section, temperature, VDD,
+  VDDH, extraction RC style, short/long set).
+- `spec/unmet.tsv` – the one unmet list.
