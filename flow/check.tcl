@@ -29,8 +29,16 @@ proc check::sources {row build set} {
     set out {}
     lassign [split [dict get $row bench] /] blk bench
     foreach b [dict get $row block] {
-        if {$bench in {drc guardring lvs pex}} {
+        if {$bench in {drc guardring lvs}} {
             lappend out [list - layout [file join $build $b $bench result.tsv]]
+            continue
+        }
+        if {$bench eq "pex"} {
+            # one extraction per RC style the corners use
+            foreach c [zidal::corners "" [expr {$set eq "long" ? "long" : "short"}]] {
+                set f [file join $build $b pex [dict get $c rc] result.tsv]
+                if {[list [dict get $c rc] pex $f] ni $out} { lappend out [list [dict get $c rc] pex $f] }
+            }
             continue
         }
         set cs [dict get $row corners]

@@ -92,7 +92,9 @@ foreach p $pins {
         zidal::die "bench pin '$p' missing from the $view netlist of $block (ports: $ports)"
     }
 }
-set w ".include $net\n.subckt dut [string map {\[ _ \] _} $pins]\nXw [string map {\[ _ \] _} $map] $block\n.ends dut\n"
+# bus bits (CODE[1]) become plain node names (CODE_1_) on the wrapper's side
+proc sim::flat {names} { join [lmap p $names {string map {[ _ ] _} $p}] " " }
+set w ".include $net\n.subckt dut [sim::flat $pins]\nXw [sim::flat $map] $block\n.ends dut\n"
 zidal::write_file [file join $run dut.spice] $w
 
 set model [dict get $corner model]
@@ -102,7 +104,7 @@ set subst [list \
     @KIT@ $kit @MODEL@ $model @TEMP@ [dict get $corner temp] @VDD@ [dict get $corner vdd] \
     @VDDH@ [dict get $corner vddh] @DUT@ [file join $run dut.spice] @SC@ $sc \
     @STEP@ [dict get $opt step] @FREQS@ [dict get $cond freq] @VDDHS@ [dict get $cond vddh] \
-    @FPOWER@ [dict get $cond fpower] @TRIN@ [dict get $cond tr_in] @CLOAD@ [dict get $cond cload] \
+    @FPOWER@ [dict get $cond fpower] @TRIN@ [dict get $cond tr_in] @CLOAD@ [dict get $cond cload] @RSRC@ [dict get $cond rsrc] \
     @NMC@ [dict get $opt nmc] @SEED@ [dict get $opt seed]]
 set deck [string map $subst $text]
 if {[regexp {@[A-Z]+@} $deck m]} { zidal::die "$tmpl: unknown placeholder $m" }

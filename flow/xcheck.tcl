@@ -11,6 +11,15 @@ proc xcheck::agree {a b abs rel} { expr {abs($a - $b) <= $abs + $rel*abs($b)} }
 # Compare two result dicts on one key pattern; returns list of mismatch texts ("" = agree)
 proc xcheck::compare {res ind key abs rel} {
     set bad {}; set va {}; set vb {}
+    if {[regexp {^([^=]+)=(.+)$} $key -> ka kb]} {
+        # two named keys, e.g. a Monte Carlo mean against the nominal bench value
+        foreach k [list $ka $kb] r [list $res $ind] {
+            if {![dict exists $r $k]} { return [list "$k missing"] }
+        }
+        set a [dict get $res $ka]; set b [dict get $ind $kb]
+        if {![xcheck::agree $a $b $abs $rel]} { return [list "$ka [format %.4g $a] vs $kb [format %.4g $b]"] }
+        return {}
+    }
     dict for {k v} $ind {
         if {$k ne $key && ![string match "$key@*" $k]} continue
         if {![dict exists $res $k]} { lappend bad "$k missing"; continue }
@@ -33,7 +42,8 @@ proc xcheck::run {build set {override {}}} {
         lassign [split [dict get $p bench] /] blk bench
         lassign [split [dict get $p indep] /] - indep
         set row [dict create block $blk bench [dict get $p bench] corners short views {sch pex}]
-        set cs {}; foreach c [zidal::corners "" $set] { lappend cs [dict get $c name] }
+        set cs [dict get $p corners]
+        if {$cs eq "short"} { set cs {}; foreach c [zidal::corners "" $set] { lappend cs [dict get $c name] } }
         set nok 0; set bads {}
         foreach c $cs {
             foreach v {sch pex} {

@@ -31,15 +31,17 @@ set ::tests(xcheck.untouched_agree) {
     list [expr {$bad eq ""}] [join $bad {, }]
 }
 set ::tests(xcheck.catches_factor_2) {
-    set caught {}; set missed {}
+    set caught {}; set missed {}; set below {}
     foreach q [tx::pairs] {
         lassign $q p ra rb
-        set k [dict get $p key]
+        set k [lindex [split [dict get $p key] =] 0]
         set ra2 [tx::map $ra $k {expr {2.0*$v}}]
-        if {$ra2 eq $ra || [lsort -unique [check::pick $ra $k]] eq "0"} continue  ;# all-zero counts: x2 is no slip
+        # a figure within twice its tolerance of zero (e.g. a count of 0) has no resolvable x2
+        set mx [tcl::mathfunc::max {*}[lmap v [check::pick $ra $k] {expr {abs($v)}}]]
+        if {$mx <= 2*[dict get $p abs]} { lappend below [dict get $p id]; continue }
         if {[tx::cmp $p $ra2 $rb] ne ""} { lappend caught [dict get $p id] } else { lappend missed [dict get $p id] }
     }
-    list [expr {$missed eq "" && $caught ne ""}] "caught: [join $caught {, }][expr {$missed eq "" ? "" : "; MISSED: [join $missed {, }]"}]"
+    list [expr {$missed eq "" && $caught ne ""}] "caught: [join $caught {, }][expr {$below eq "" ? "" : "; within 2x tolerance of 0: [join $below {, }]"}][expr {$missed eq "" ? "" : "; MISSED: [join $missed {, }]"}]"
 }
 set ::tests(xcheck.catches_swapped_edges) {
     set caught {}; set missed {}
@@ -63,7 +65,7 @@ set ::tests(xcheck.catches_swapped_sign) {
     set caught {}; set missed {}
     foreach q [tx::pairs] {
         lassign $q p ra rb
-        set k [dict get $p key]
+        set k [lindex [split [dict get $p key] =] 0]
         if {[dict get $p id] ni {ls.dd dcdl.dpw ls.tpd_rise dcdl.step}} continue
         if {[tx::cmp $p [tx::map $ra $k {expr {-$v}}] $rb] ne ""} { lappend caught [dict get $p id] } else { lappend missed [dict get $p id] }
     }
@@ -73,7 +75,7 @@ set ::tests(xcheck.catches_min_for_max) {
     set caught {}; set missed {}
     foreach q [tx::pairs] {
         lassign $q p ra rb
-        set k [dict get $p key]
+        set k [lindex [split [dict get $p key] =] 0]
         set vals [check::pick $ra $k]
         set mn [tcl::mathfunc::min {*}$vals]
         if {[tcl::mathfunc::max {*}$vals] - $mn <= [dict get $p abs] + [dict get $p rel]*abs($mn)} continue

@@ -1,7 +1,10 @@
 # dcdl_slice figures from per-code edge delays (tdr/tdf@c<k>_f<f>, ps), shared by the
 # clocked bench (delay) and the independent deck (edge):
 #   step@c<k>_<edge>_f : delay(k+1) - delay(k); tap: mean over edges of (delay(3)-delay(0))/3
-#   nonmono: steps <= 0; dpw_tap: (PW change at code 3 - at code 0)/3 = ((tdf3-tdr3)-(tdf0-tdr0))/3
+#   nonmono: steps <= 0
+#   dpw_tap: the taps' own pulse-width change per tap, (PW(T3)-PW(T0))/3 at the tap outputs;
+#   dpw_rel: dpw_tap in % of the tap delay between those nodes (tapn);
+#   dpw_sel: spread over codes of the selector's share, PW(OUT at code c) - PW(T_c)
 foreach f [dict get $info freqs] {
     set nonmono 0
     foreach e {r f} {
@@ -17,5 +20,13 @@ foreach f [dict get $info freqs] {
     }
     result tap@f$f [expr {(($d(r,3)-$d(r,0)) + ($d(f,3)-$d(f,0)))/6.0}]
     result nonmono@f$f $nonmono
-    result dpw_tap@f$f [expr {(($d(f,3)-$d(r,3)) - ($d(f,0)-$d(r,0)))/3.0}]
+    for {set k 0} {$k < 4} {incr k} { set pwt($k) [dict get $m pwt@t${k}_f$f] }
+    set tapn [dict get $m tapn@f$f]
+    set dpw [expr {($pwt(3) - $pwt(0))/3.0}]
+    result tapn@f$f $tapn
+    result dpw_tap@f$f $dpw
+    result dpw_rel@f$f [expr {100.0*$dpw/$tapn}]
+    set sel {}
+    for {set k 0} {$k < 4} {incr k} { lappend sel [expr {($d(f,$k)-$d(r,$k)) - $pwt($k)}] }
+    result dpw_sel@f$f [expr {[tcl::mathfunc::max {*}$sel] - [tcl::mathfunc::min {*}$sel]}]
 }

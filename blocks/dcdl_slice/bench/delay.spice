@@ -3,6 +3,7 @@
 * CORNERS: short
 * IN is a 50 % clock shaped by two kit inverters (a real slew); OUT loaded with @CLOAD@.
 * Delays at the 2nd cycle; delay.measure.tcl turns them into tap, steps and pulse-width change.
+* The tap outputs T0..T3 (labelled nets inside the slice) are probed at code 0.
 .lib @KIT@/libs.tech/combined/sky130.lib.spice @MODEL@
 .include @SC@
 .include @DUT@
@@ -39,6 +40,30 @@ foreach f @FREQS@
     let tdf = (tof - tif)*1e12
     echo "tdr@c{$code}_f{$f}	$&tdr" >> meas.txt
     echo "tdf@c{$code}_f{$f}	$&tdf" >> meas.txt
+    if $code = 0
+      * pulse width at each tap output minus the input's (the taps' own distortion)
+      meas tran tnr WHEN v(xdut.xw.t0)=vm RISE=2
+      meas tran tnf WHEN v(xdut.xw.t0)=vm FALL=2
+      let pwt = ((tnf - tnr) - (tif - tir))*1e12
+      echo "pwt@t0_f{$f}	$&pwt" >> meas.txt
+      meas tran tnr WHEN v(xdut.xw.t1)=vm RISE=2
+      meas tran tnf WHEN v(xdut.xw.t1)=vm FALL=2
+      let pwt = ((tnf - tnr) - (tif - tir))*1e12
+      echo "pwt@t1_f{$f}	$&pwt" >> meas.txt
+      meas tran tnr WHEN v(xdut.xw.t2)=vm RISE=2
+      meas tran tnf WHEN v(xdut.xw.t2)=vm FALL=2
+      let pwt = ((tnf - tnr) - (tif - tir))*1e12
+      echo "pwt@t2_f{$f}	$&pwt" >> meas.txt
+      meas tran tnr WHEN v(xdut.xw.t3)=vm RISE=2
+      meas tran tnf WHEN v(xdut.xw.t3)=vm FALL=2
+      let pwt = ((tnf - tnr) - (tif - tir))*1e12
+      echo "pwt@t3_f{$f}	$&pwt" >> meas.txt
+      let ttap = ((tnr - tir) + (tnf - tif))*1e12
+      meas tran tnr WHEN v(xdut.xw.t0)=vm RISE=2
+      meas tran tnf WHEN v(xdut.xw.t0)=vm FALL=2
+      let ttap = (ttap - ((tnr - tir) + (tnf - tif))*1e12)/6
+      echo "tapn@f{$f}	$&ttap" >> meas.txt
+    end
   end
 end
 quit

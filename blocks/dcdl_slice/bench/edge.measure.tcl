@@ -11,5 +11,15 @@ for {set k 0} {$k < 4} {incr k} {
         dict set m tdr@c${k}_f$f $tdr
         dict set m tdf@c${k}_f$f $tdf
     }
+    if {$k == 0} {
+        # tap outputs: pulse width minus the input's, and the tap delay from T0 to T3
+        set pin [expr {[wave::cross $t $vi $vm fall 1] - [wave::cross $t $vi $vm rise 1]}]
+        foreach n {0 1 2 3} {
+            set vt [dict get $w v(xdut.xw.t$n)]
+            set r($n) [wave::cross $t $vt $vm rise 1]; set fl($n) [wave::cross $t $vt $vm fall 1]
+            foreach f [dict get $info freqs] { dict set m pwt@t${n}_f$f [expr {($fl($n) - $r($n) - $pin)*1e12}] }
+        }
+        foreach f [dict get $info freqs] { dict set m tapn@f$f [expr {(($r(3)-$r(0)) + ($fl(3)-$fl(0)))/6.0*1e12}] }
+    }
 }
 source [file join [dict get $info blockdir] bench delay.measure.tcl]

@@ -25,7 +25,7 @@ foreach code 0 1 2 3
   alter vsel0 dc = $&v0
   alter vsel1 dc = $&v1
   tran 1p 22n 0 @STEP@
-  wrdata edge_c{$code}.txt v(in) v(out)
+  wrdata edge_c{$code}.txt v(in) v(out) v(xdut.xw.t0) v(xdut.xw.t1) v(xdut.xw.t2) v(xdut.xw.t3)
 end
 quit
 .endc

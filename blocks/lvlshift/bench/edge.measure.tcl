@@ -28,5 +28,6 @@ foreach vh [dict get $info vddhs] {
     foreach lvl {0 1} idx [list 0 [expr {$ns-1}]] {
         result istat_vdd@vh${vh}_in$lvl [expr {-[lindex [dict get $d i(vsup)] $idx]*1e6}]
         result istat_vddh@vh${vh}_in$lvl [expr {-[lindex [dict get $d i(vsuph)] $idx]*1e6}]
+        result vout_dis@vh${vh}_in$lvl [lindex [dict get $d v(out)] $idx]
     }
 }

@@ -11,7 +11,9 @@ Vsup  vdd  0 @VDD@
 Vsuph vddh 0 @VDDH@
 Venab en   0 @VDD@
 * one rising edge at 2 ns, one falling edge at 22 ns (both settled), @TRIN@ ramps
-Vstim in 0 pwl(0 0 2n 0 '2n+@TRIN@' @VDDH@ 22n @VDDH@ '22n+@TRIN@' 0)
+Vstim src 0 pwl(0 0 2n 0 '2n+@TRIN@' @VDDH@ 22n @VDDH@ '22n+@TRIN@' 0)
+* the board driver: source behind @RSRC@ ohm
+Rsrc src  in   @RSRC@
 Xdut vddh vdd 0 in en out dut
 Cl   out  0 @CLOAD@
 .control
@@ -27,7 +29,7 @@ foreach vh @VDDHS@
   * disabled: input swept across its range, EN low
   alter venab dc = 0
   dc vstim 0 $vh $vh
-  wrdata dc_vh{$vh}.txt i(vsup) i(vsuph)
+  wrdata dc_vh{$vh}.txt i(vsup) i(vsuph) v(out)
   alter venab dc = @VDD@
 end
 quit

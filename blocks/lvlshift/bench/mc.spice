@@ -10,7 +10,9 @@
 Vdd  vdd  0 @VDD@
 Vddh vddh 0 @VDDH@
 Ven  en   0 @VDD@
-Vin  in   0 pulse(0 @VDDH@ 1n @TRIN@ @TRIN@ '3.125n-@TRIN@' 6.25n)
+Vin  src   0 pulse(0 @VDDH@ 1n @TRIN@ @TRIN@ '3.125n-@TRIN@' 6.25n)
+* the board driver: source behind @RSRC@ ohm
+Rsrc src  in   @RSRC@
 Xdut vddh vdd 0 in en out dut
 Cl   out  0 @CLOAD@
 .control

@@ -9,7 +9,9 @@
 Vdd  vdd  0 @VDD@
 Vddh vddh 0 @VDDH@
 Ven  en   0 0
-Vin  in   0 0
+Vin  src   0 0
+* the board driver: source behind @RSRC@ ohm
+Rsrc src  in   @RSRC@
 Xdut vddh vdd 0 in en out dut
 Cl   out  0 @CLOAD@
 .control

@@ -1,0 +1,106 @@
+# flow/lvs.tcl <blockdir> <builddir> -- layout vs schematic for block <b>.
+# Magic extracts <builddir>/layout/<b>.mag with "extract unique" first (without
+# it two halves of an opened net that share a label are joined and LVS passes),
+# ext2spice lvs; netgen (kit setup) compares with <builddir>/netlist/<b>.spice,
+# whose side also reads the kit's sky130_fd_sc_hd spice so standard cells compare
+# at transistor level.  netgen exits 0 on every outcome: the verdict is parsed
+# from its report (top-level "Circuits match uniquely.", no property/pin errors).
+source [file join [file dirname [info script]] common.tcl]
+set a [zidal::step_args lvs $argv]
+dict with a {}
+set kit [zidal::kit]
+set lay [file join $builddir layout]
+set sch [file join $builddir netlist $block.spice]
+if {![file exists [file join $lay $block.mag]]} { zidal::fail lvs $block "no $lay/$block.mag (run flow/layout.tcl first)" }
+if {![file exists $sch]} { zidal::fail lvs $block "no $sch (run flow/netlist.tcl first)" }
+file mkdir $stepdir
+file delete -force [file join $stepdir ok]   ;# make target, written on OK only
+foreach f [glob -nocomplain -directory $stepdir *.ext *.spice *.out *.json] { file delete $f }
+
+# --- extraction (all .ext files into the lvs folder, never next to kit cells) ---
+set ext [file join $stepdir $block.spice]
+set script [string map [list @DIR@ [list $stepdir] @LAY@ [list $lay] @B@ [list $block] \
+    @PATHS@ [list [zidal::magic_paths $builddir $block]]] {
+cd @DIR@
+addpath @LAY@
+foreach p @PATHS@ { addpath $p }
+load @B@
+select top cell
+extract path .
+extract no all
+extract do local
+extract unique
+extract all
+ext2spice lvs
+ext2spice -o @B@.spice
+puts "ZIDAL done 1"
+}]
+lassign [zidal::magic_run $stepdir extract $script] log marks
+if {![file exists $ext] || [lsearch -index 0 $marks done] < 0} {
+    zidal::fail lvs $block "Magic extraction failed (see $stepdir/extract.log)"
+}
+# Magic keeps only one of two ports shorted together, without a word: list what it says.
+set extwarn {}
+foreach line [split $log \n] {
+    if {[regexp -nocase {shorted|port.*(removed|merged)|both named} $line]} { lappend extwarn [string trim $line] }
+}
+
+set extwarn [lsort -unique $extwarn]
+# --- netgen --------------------------------------------------------------------
+set hd [file join $kit libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
+set setup [file join $kit libs.tech netgen $env(PDK)_setup.tcl]
+set rpt [file join $stepdir netgen.out]
+zidal::write_file [file join $stepdir netgen.tcl] [string map [list @EXT@ [list $ext] @HD@ [list $hd] \
+    @SCH@ [list $sch] @B@ $block @SETUP@ [list $setup] @RPT@ [list $rpt]] {
+set l [readnet spice @EXT@]
+set s [readnet spice @HD@]
+readnet spice @SCH@ $s
+lvs "$l @B@" "$s @B@" @SETUP@ @RPT@ -json
+quit
+}]
+set env(HOME) [file join $stepdir .home]; file mkdir $env(HOME)
+lassign [zidal::run_tool [file join $stepdir netgen.log] netgen -batch source [file join $stepdir netgen.tcl] < /dev/null] code nlog
+if {![file exists $rpt]} { zidal::fail lvs $block "netgen wrote no report (see $stepdir/netgen.log)" }
+set r [zidal::read_file $rpt]
+
+# The top cell is compared last: judge the last "Circuit 1 ... / Circuit 2 ..." section.
+set i [string last "\nSubcircuit summary:" $r]
+set top [expr {$i >= 0 ? [string range $r $i end] : $r}]
+set why {}
+if {![regexp {Circuits match uniquely\.} $top]} { lappend why "top circuits do not match uniquely" }
+if {[regexp -nocase {property errors|mismatch.*propert} $r]} { lappend why "property errors" }
+if {[regexp {\*\*Mismatch\*\*|\(no pin|\(no matching pin\)|failed pin matching} $top]} { lappend why "pin mismatch" }
+# Kit primitives (sky130_fd_pr__*) are placeholders by design; any other cell compared
+# as a black box (e.g. a sub-block missing on one side) would hide its contents.
+set bb {}
+foreach {- c} [regexp -all -inline {cell (\S+) is a placeholder} $r] { if {![string match sky130_fd_pr__* $c]} { lappend bb $c } }
+if {[llength $bb]} { lappend why "black box cell(s): [join [lsort -unique $bb] {, }]" }
+# Pins of the top .subckt on both sides: names a dropped (shorted) port directly.
+proc subckt_pins {file cell} {
+    set t [string map {"\n+" " "} [zidal::read_file $file]]
+    foreach line [split $t \n] {
+        if {[regexp -nocase "^\\.subckt\\s+(\\S+)\\s+(.*)$" $line -> c pins] && $c eq $cell} {
+            return [lsearch -all -inline -not -regexp $pins =]
+        }
+    }
+    return {}
+}
+set lp [subckt_pins $ext $block]; set sp [subckt_pins $sch $block]
+set missing [lmap p $sp { expr {[lsearch -exact $lp $p] < 0 ? $p : [continue]} }]
+set extra   [lmap p $lp { expr {[lsearch -exact $sp $p] < 0 ? $p : [continue]} }]
+if {[llength $missing]} { lappend why "schematic pin(s) missing in the layout: [join $missing {, }]" }
+if {[llength $extra]}   { lappend why "layout pin(s) not in the schematic: [join $extra {, }]" }
+set nd [regexp -all -line {^\s*Number of devices:.*Mismatch} $top]
+set nn [regexp -all -line {^\s*Number of nets:.*Mismatch} $top]
+if {$nd} { lappend why "device count differs" }
+if {$nn} { lappend why "net count differs" }
+set why [lsort -unique $why]
+zidal::write_result [file join $stepdir result.tsv] [dict create errors [llength $why] \
+    match [expr {[llength $why] == 0}] layout_pins [llength $lp] schematic_pins [llength $sp] extract_warnings [llength $extwarn] report $rpt]
+if {[llength $why]} {
+    set msg "[join $why {, }] (report $rpt)"
+    if {[llength $extwarn]} { append msg "; Magic: [join [lrange $extwarn 0 2] {; }]" }
+    zidal::fail lvs $block $msg
+}
+zidal::write_file [file join $stepdir ok] ""
+zidal::ok lvs $block "circuits match uniquely, pins match"

@@ -38,7 +38,7 @@ geometric edit are published by the layout as cell properties
 | `netlist/<b>.spice` | `flow/netlist.tcl` — xschem, `lvs_netlist 1`, top as .subckt |
 | `layout/<b>.mag`, `layout/<b>.gds` | `flow/layout.tcl` |
 | `drc/magic.rpt`, `drc/klayout.lyrdb`, `drc/result.tsv` | `flow/drc.tcl` |
-| `guard/result.tsv` | `flow/guardring.tcl` (KLayout Python inside) |
+| `guardring/result.tsv` | `flow/guardring.tcl` (KLayout Python inside) |
 | `lvs/…`, `lvs/result.tsv` | `flow/lvs.tcl` |
 | `pex/<b>.<rc>.spice`, `pex/result.tsv` | `flow/pex.tcl` (one per RC corner used by spec/corners.tsv) |
 | `runs/<bench>/<corner>/<view>/` | `flow/sim.tcl` (one folder per ngspice run) |

@@ -1,0 +1,57 @@
+# What changed from the 65 nm thesis, and why
+
+The reference is the "Ver.2" all-digital duty-cycle corrector of the thesis in
+shared/reference/ddcc-thesis-65nm.txt (UMC 65 nm, 1.0 V, 200-1066 MHz, input duty
+20-80 %).  ZIDAL keeps its key idea (align the rising edges of X and inverted-X-delayed,
+then widen X until the falling edges align: high time (A+B)/2 = T/2, no mirrored half-cycle
+line) and ports it to SKY130 at 1.8 V for 40-160 MHz.  This report grows block by block;
+every figure quoted here is printed by `make` / CI from the benches, none is hand-kept
+(the tables below give the design intent and point to the rows).
+
+## Input level shifter (`lvlshift`) - new, the thesis has none
+The thesis clocks its corrector from an on-chip generator.  ZIDAL takes a 3.3 V board
+clock (VDDH 3.0-3.6 V), so it needs a 3.3 V -> 1.8 V shifter in front of the delay line:
+- Input side in g5v0d10v5 devices (3.3 V gate oxide), enclosed by a contacted p+ ring
+  (and the n+ ring of each HV n-well), checked by flow/guardring.tcl.
+- The receiver slices CLK_IN in the VDDH domain, sized so its threshold sits near VDDH/2:
+  with finite board edges an off-centre threshold is what turns into duty distortion.
+- An HV inverter powered from VDD converts the swing; 1.8 V buffers drive the line.
+- EN (core domain) is shifted up to VDDH and gates the receiver, so a sleeping corrector
+  draws leakage only on both rails even with the board clock running (the brief's 2 uA
+  sleep row).
+- Rise/fall balance: what remains is measured as duty distortion (spec row ls.dd) over
+  VDDH 3.0/3.3/3.6 V, 40 and 160 MHz, tt/ss/ff, schematic and extracted; the corrector
+  removes it later, the row keeps it inside the corrector's own +-2 % budget.
+- Its delay sits outside the DLL loop (a replica must track it): row ls.tpd_* <= 625 ps.
+
+## Delay cell and tap (`dcdl_slice`)
+- Thesis: MUX-type DCDL with a coarse line (117 codes, 51 ps step at tt) and a fine line
+  (32 codes, 2.75 ps), with a compensation code at band crossings.  ZIDAL's brief fixes an
+  8-bit line (255 taps, 4 VSAR + 4 SAR bits) with uniform taps, which removes the
+  coarse/fine band crossings (no compensation code, monotonic by construction).
+- Range: 40 MHz needs Y's delay up to 0.8 T = 20 ns (duty 20 %), and the VSAR search may
+  go towards two periods; the brief sets 255 taps >= 0.75 x 25 ns at the fast corner, so a
+  tap must be >= 73.5 ps at ff (row dcdl.tap).  At SKY130 a minimum inverter pair is only
+  ~62 ps at ff (shared/notes/measured-facts.md), so the tap is a pair of lengthened
+  inverters (nfet L 0.25, pfet L 0.19), with dummy gates that give its inner node the same
+  load as its output (the two edges then see the same pair of inverters: a tap's own
+  pulse-width change cancels to first order).
+- Resolution: a tap moves X's high time by tap/2 after the falling-edge alignment, so
+  tap <= 250 ps keeps a step inside 2 % of 6.25 ns (row dcdl.tap max).  The ss/ff spread of
+  SKY130 (~2.1x) leaves a window of 73.5..250 ps that a plain inverter pair fits.
+- Pulse-width change: at lock Y passes n <= 0.8T/tap taps; their pulse-width change n*w
+  shifts (A+B)/2 by n*w/2, so w <= 2.5 % of a tap uses half the 2 % budget (row dcdl.dpw,
+  frequency independent).  The selector (kit sky130_fd_sc_hd__mux4_1) adds a code-dependent
+  share once, not per tap (row dcdl.dpw_sel), and a constant pulse stretch of ~180 ps
+  (its rise/fall delays differ): constant, so the corrector must carry a matched selector
+  in X's path to cancel it (noted for the DDCC issue).
+- Tap selection by kit cells instanced by reference, simulated at transistor level from
+  the kit's sky130_fd_sc_hd spice; LVS compares them at transistor level.
+
+## Process and flow
+- Corners: tt 27 C 1.8 V, ss 100 C 1.62 V, ff -40 C 1.98 V (CI); sf, fs and temperature
+  extremes in `make long`.  Each device corner is paired with Magic's extraction RC
+  variant (ss with high R/C, ff with low) in spec/corners.tsv.
+- The thesis' HSPICE corners (1.0 V, 0/25/125 C) have no counterpart; every figure here
+  is re-measured with ngspice 45 and the kit's combined model library, max step 5 ps
+  (a half-step run agrees within 1 ps: tests/t_flow.tcl).
