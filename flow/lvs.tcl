@@ -1,7 +1,7 @@
 # flow/lvs.tcl <blockdir> <builddir> -- layout vs schematic for block <b>.
 # Magic extracts <builddir>/layout/<b>.mag with "extract unique" first (without
 # it two halves of an opened net that share a label are joined and LVS passes),
-# ext2spice lvs; netgen (kit setup) compares with <builddir>/netlist/<b>.spice,
+# ext2spice lvs; netgen (kit setup) compares with <builddir>/netlist/<b>.lvs.spice,
 # whose side also reads the kit's sky130_fd_sc_hd spice so standard cells compare
 # at transistor level.  netgen exits 0 on every outcome: the verdict is parsed
 # from its report (top-level "Circuits match uniquely.", no property/pin errors).
@@ -10,7 +10,7 @@ set a [zidal::step_args lvs $argv]
 dict with a {}
 set kit [zidal::kit]
 set lay [file join $builddir layout]
-set sch [file join $builddir netlist $block.spice]
+set sch [file join $builddir netlist $block.lvs.spice]
 if {![file exists [file join $lay $block.mag]]} { zidal::fail lvs $block "no $lay/$block.mag (run flow/layout.tcl first)" }
 if {![file exists $sch]} { zidal::fail lvs $block "no $sch (run flow/netlist.tcl first)" }
 file mkdir $stepdir

@@ -1,5 +1,7 @@
-# flow/netlist.tcl <blockdir> <builddir> -- xschem LVS netlist of <blockdir>/<b>.sch
-# into <builddir>/netlist/<b>.spice, top as .subckt (lvs_netlist 1).
+# flow/netlist.tcl <blockdir> <builddir> -- xschem netlists of <blockdir>/<b>.sch, top
+# as .subckt: <builddir>/netlist/<b>.spice for simulation (lvs_netlist 0: devices keep
+# their ad/as/pd/ps, so the schematic view has junction capacitance) and <b>.lvs.spice
+# for LVS (lvs_netlist 1: sizes only).
 # spiceprefix stays 1 (kit devices as X calls, key spiceprefix=0 for M lines):
 # Magic's ext2spice and the kit's sky130_fd_sc_hd spice both write kit devices as X
 # subcircuit calls; with M lines netgen meets native MOS classes (drain/gate/source/
@@ -16,16 +18,21 @@ if {![file readable $rc]} { zidal::fail netlist $block "no project xschemrc $rc"
 
 file mkdir $stepdir
 set out [file join $stepdir $block.spice]
-file delete -force $out              ;# a failed run must not leave the old netlist
+set lvs [file join $stepdir $block.lvs.spice]
+file delete -force $out $lvs         ;# a failed run must not leave an old netlist
 set home [file join $stepdir home]; file delete -force $home; file mkdir $home
 set env(HOME) $home
 set prefix [expr {[dict exists $params spiceprefix] ? [dict get $params spiceprefix] : 1}]
-lassign [zidal::run_tool [file join $stepdir xschem.log] xschem -q -x -n -s \
-    --rcfile $rc --tcl "set lvs_netlist 1; set spiceprefix $prefix" \
-    -o $stepdir -N $block.spice $sch < /dev/null] code log
-
+set log ""
+foreach {file lvsflag} [list $lvs 1 $out 0] {
+    lassign [zidal::run_tool [file join $stepdir xschem[file extension [file rootname $file]].log] xschem -q -x -n -s \
+        --rcfile $rc --tcl "set lvs_netlist $lvsflag; set top_is_subckt 1; set spiceprefix $prefix" \
+        -o $stepdir -N [file tail $file] $sch < /dev/null] code l
+    append log $l
+    if {![file exists $file]} { zidal::fail netlist $block "xschem wrote no [file tail $file] (see $stepdir)" }
+}
 if {![file exists $out]} { zidal::fail netlist $block "xschem wrote no netlist (see $stepdir/xschem.log)" }
-set net [zidal::read_file $out]
+set net "[zidal::read_file $out]\n[zidal::read_file $lvs]"
 set bad {}
 # xschem writes "IS MISSING" for a symbol it cannot find, and complains in its log.
 foreach line [split "$net\n$log" \n] {
@@ -35,12 +42,13 @@ if {![regexp -line -nocase "^\\.subckt\\s+[string map {. \\.} $block]\\s" $net]}
     lappend bad "no .subckt $block in the netlist"
 }
 set ndev 0; set nsub 0
-foreach line [split $net \n] {
+foreach line [split [zidal::read_file $out] \n] {
     if {[regexp -nocase {^(m|xm|xr|xc|xd|xq)} $line]} { incr ndev } elseif {[regexp -nocase {^x} $line]} { incr nsub }
 }
 zidal::write_result [file join $stepdir result.tsv] [dict create errors [llength $bad] \
     devices $ndev instances $nsub netlist $out]
 if {[llength $bad]} {
     file rename -force $out $out.bad   ;# keep it for reading, but not as make's target
+    file rename -force $lvs $lvs.bad
     zidal::fail netlist $block "[llength $bad] problem(s): [join [lrange $bad 0 4] {; }]" }
 zidal::ok netlist $block "$ndev devices, $nsub instances -> $out"

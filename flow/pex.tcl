@@ -20,8 +20,15 @@ set run [file join $stepdir $rc]        ;# .ext/.sim/.res files of this corner
 file delete -force $run; file mkdir $run
 set out [file join $stepdir $block.$rc.spice]; file delete -force $out
 
-set script [string map [list @DIR@ [list $run] @LAY@ [list $lay] @B@ [list $block] \
-    @PATHS@ [list [zidal::magic_paths $builddir $block]] @STYLE@ [list $style] @OUT@ [list $out]] {
+# Supply and ground ports (Magic "port ... power|ground" in the .mag) are left out of
+# extresist: it otherwise routes device sources through the substrate/well net as a
+# resistive layer (kilo-ohms between an NMOS source and VSS, measured here), and the
+# supply grid is a separate analysis.
+set supplies {}
+foreach {- name use} [regexp -all -inline -line {label \S+ .* (\S+)\nport \d+ \S+ (power|ground)} \
+                          [zidal::read_file [file join $lay $block.mag]]] { lappend supplies $name }
+set script [string map [list @SUP@ [list $supplies] @DIR@ [list $run] @LAY@ [list $lay] @B@ [list $block] \
+    @PATHS@ [list [zidal::magic_paths $builddir $block]] @STYLE@ [list $style] @OUT@ [list $out.rnet] @CONLY@ [list $out.cnet]] {
 cd @DIR@
 addpath @LAY@
 foreach p @PATHS@ { addpath $p }
@@ -33,22 +40,74 @@ extract path .
 extract do local
 extract style @STYLE@
 extract all
+ext2spice lvs
+ext2spice cthresh 0
+ext2spice -o @CONLY@
 ext2sim labels on
 ext2sim
 extresist tolerance 10
+# every alias of a supply net (the substrate node may carry the canonical name)
+set f [open @B@_flat.ext]; set ext [read $f]; close $f
+set ign @SUP@
+foreach pass {1 2 3} {
+    foreach {- a b} [regexp -all -inline -line {^equiv "([^"]+)" "([^"]+)"} $ext] {
+        if {$a in $ign || $b in $ign} { lappend ign $a $b }
+    }
+    set ign [lsort -unique $ign]
+}
+foreach n $ign { extresist ignore $n }
+puts "ZIDAL ignored [llength $ign]"
 extresist all
-ext2spice lvs
-ext2spice cthresh 0
 ext2spice extresist on
 ext2spice -o @OUT@
 puts "ZIDAL done 1"
 }]
 lassign [zidal::magic_run $run extract $script] log marks
-if {![file exists $out] || [lsearch -index 0 $marks done] < 0} {
+if {![file exists $out.rnet] || ![file exists $out.cnet] || [lsearch -index 0 $marks done] < 0} {
     zidal::fail pex $block "Magic extraction failed (see $run/extract.log)"
 }
+# R from extresist, C from the plain extraction of the same .ext files: extresist moves
+# coupling capacitance to the substrate, may count it twice, and drops the coupling of
+# nets left without a plain-named node (magic issue #550; measured here: +0.34 fF to
+# ground and -40 % coupling on a delay-line tap node).  Each capacitor is put on its net's
+# plain node, or on the first node extresist split that net into.
+namespace eval pex {}
+proc pex::lines {text} {
+    set out {}
+    foreach l [split $text \n] {
+        if {[string index $l 0] eq "+" && [llength $out]} { lset out end "[lindex $out end] [string range $l 1 end]" } else { lappend out $l }
+    }
+    return $out
+}
+set rl [pex::lines [zidal::read_file $out.rnet]]
+set nodes {}
+set keep {}
+foreach l $rl {
+    set w [regexp -all -inline {\S+} $l]
+    switch -regexp -- [string tolower [lindex $w 0]] {
+        {^c} { continue }
+        {^r} { dict set nodes [lindex $w 1] 1; dict set nodes [lindex $w 2] 1 }
+        {^x} { foreach n [lrange $w 1 end] { if {[string match -nocase sky130_* $n]} break; dict set nodes $n 1 } }
+        {^\.subckt} { foreach n [lrange $w 2 end] { dict set nodes $n 1 } }
+    }
+    lappend keep $l
+}
+proc pex::map {n nodes} {
+    if {[dict exists $nodes $n] || $n in {0 VSUBS}} { return $n }
+    # extresist names the pieces of net "a_1_2#" a_1_2.t0, a_1_2.n1, ...
+    set sub [lsort [lsearch -all -inline -glob [dict keys $nodes] "[string trimright $n #].*"]]
+    return [expr {[llength $sub] ? [lindex $sub 0] : $n}]
+}
+set caps {}; set k 0
+foreach l [pex::lines [zidal::read_file $out.cnet]] {
+    set w [regexp -all -inline {\S+} $l]
+    if {![string match -nocase c* [lindex $w 0]]} continue
+    lappend caps "C[incr k] [pex::map [lindex $w 1] $nodes] [pex::map [lindex $w 2] $nodes] [lindex $w 3]"
+}
+set ends [lsearch -regexp $keep {^\.ends}]
+if {$ends < 0} { zidal::fail pex $block "no .ends in the extresist netlist" }
+set t [join [concat [lrange $keep 0 [expr {$ends-1}]] $caps [lrange $keep $ends end]] \n]
 # The flattened cell is <b>_flat: give the subckt the block's name.
-set t [zidal::read_file $out]
 set t [regsub -all -line -nocase "^(\\.(subckt|ends)\\s+)${block}_flat\\M" $t "\\1$block"]
 zidal::write_file $out $t
 set nr 0; set nc 0; set nx 0
