@@ -21,8 +21,10 @@ proc tf::verdict {fault caught by msg} {
 # append Magic Tcl to a copied layout script: erase/paint the box a layout publishes as a
 # cell property "x1 y1 x2 y2 layer" (microns)
 proc tf::edit_site {layout prop action} {
+    # the layout scripts restore the snap they found; box values below are internal units
     set f [open $layout a]
     puts $f "\n# --- planted fault: $action the site published as property $prop"
+    puts $f "snap internal"
     puts $f "lassign \[property $prop\] x1 y1 x2 y2 layer"
     puts $f "box values \[expr {round(\$x1*200)}\] \[expr {round(\$y1*200)}\] \[expr {round(\$x2*200)}\] \[expr {round(\$y2*200)}\]"
     puts $f "$action \$layer"
@@ -58,23 +60,26 @@ set ::tests(fault.guard_ring_missing) {
     tf::verdict guard_ring_missing [expr {$rc != 0}] "guard-ring check" [lindex [split $out \n] end]
 }
 set ::tests(fault.device_missized) {
-    # the shifter's key input device (its name is in blocks/lvlshift/README.md) shrunk 8x
+    # the shifter's key input device shrunk 8x: the receiver's threshold leaves VDDH/2
     lassign [tf::setup device_missized lvlshift] bd bld
     set sch [zidal::read_file $bd/lvlshift.sch]
-    set dev $::tf_key_device
-    set n [regsub "(name=$dev\\M\[^\}\]*?\\mW=)(\[0-9.\]+)" $sch {\1[expr {\2/8.0}]} sch2]
+    set dev MNPA   ;# the receiver's CLK_IN pull-up (blocks/lvlshift/README.md)
+    # greedy: the instance's attribute block ends at its brace, so this finds its one W=
+    set n [regsub "(name=$dev\\M\[^\}\]*\\mW=)(\[0-9.\]+)" $sch {\1[expr {\2/8.0}]} sch2]
     if {$n != 1} { error "device $dev with W= not found once in lvlshift.sch" }
     set sch2 [subst -nobackslashes -novariables $sch2]
     zidal::write_file $bd/lvlshift.sch $sch2
     lassign [tf::step netlist $bd $bld] rc out; if {$rc} { error "netlist: $out" }
     foreach bench {clock static} {
         lassign [t::sh tclsh flow/sim.tcl $bd $bld bench=$bench corner=tt view=sch] rc out
+        if {$rc} { error "the faulty copy did not simulate: $out" }
     }
+    # caught only by rows measured and outside their limits (not by a failed run)
     set missed {}
     foreach row [zidal::read_tsv [zidal::spec_file]] {
         if {[dict get $row block] ne "lvlshift" || [dict get $row bench] ni {lvlshift/clock lvlshift/static}} continue
         set e [check::row [dict replace $row corners tt views sch] [file dirname $bld] short]
-        if {[dict get $e status] ne "met"} { lappend missed [dict get $row id] }
+        if {[dict get $e status] eq "miss" && [string match "*outside limits*" [dict get $e why]]} { lappend missed [dict get $row id] }
     }
     tf::verdict device_missized [expr {$missed ne ""}] "spec check ([join $missed {, }])" "W of $dev / 8"
 }

@@ -1,0 +1,203 @@
+# lvlshift — 3.3 V → 1.8 V clock input level shifter with enable
+
+Pins (symbol order = `.subckt` order = Magic port index 1..6):
+`VDDH VDD VSS CLK_IN EN CLK_OUT`
+
+| pin | domain | function |
+|---|---|---|
+| VDDH | 3.0–3.6 V board rail | supply of the receiver and of the EN up-shifter |
+| VDD | 1.62–1.98 V core | supply of the down-converter and of the output buffers |
+| VSS | ground = substrate | common ground |
+| CLK_IN | 0..VDDH | board clock |
+| EN | 0..VDD | core-domain enable, active high |
+| CLK_OUT | 0..VDD | clock for the delay line, in phase with CLK_IN (bench load 10 fF) |
+
+## Circuit (`lvlshift.sch`)
+
+```
+EN ─[MEIN/MEIP 01v8 inv]─ ENB
+EN, ENB ─[MUN1/MUN2 HV nfets + cross-coupled MUP1/MUP2 HV pfets, VDDH]─ ENH (0..VDDH), ENHB
+CLK_IN, ENH ─[NAND: MNPA‖MNPB pull-up, MNNA–MNNB stack, g5v0d10v5 on VDDH]─ X (0..VDDH)
+X ─[down-converter on VDD: MDP (HV pfet), MDN (HV nfet, gate X) over MDC (HV nfet, gate = VDD)]─ Y (0..VDD)
+Y ─[MB1 01v8 inv]─ Z ─[MB2 01v8 inv]─ CLK_OUT
+```
+
+Four inversions (NAND, down-converter, two buffers): CLK_OUT is in phase with CLK_IN.
+EN = 0 → ENH = 0 → X held at VDDH by MNPB, the NAND stack is open (MNNB off) → Y = 0,
+CLK_OUT = 0. No rail carries more than leakage, also while CLK_IN keeps toggling (its
+edges only couple charge in and out of X; net current ≈ 4–7 nA, see below). The up-shifter
+is a latch: zero static current in both states.
+
+One change against the proposal: **MDC**, an HV nfet with its gate tied to VDD, in series
+under the down-converter's pull-down MDN. Without it the pull-down is driven with
+Vgs = VDDH while the pull-up MDP only gets Vgs = −VDD, so the falling edge of Y got faster
+with VDDH and with the corner, and the duty distortion moved by ~1 % over VDDH and
+corners. With MDC the pull-down current is set by a VDD-gated device, like the pull-up,
+and the spread collapsed to ±0.25 %. (MDC is an ordinary kit device; no ideal element.)
+
+### Devices (all nf = 1, m = 1; W/L in µm)
+
+| name | device | W / L | role |
+|---|---|---|---|
+| MEIN / MEIP | nfet_01v8 / pfet_01v8 | 0.42 / 0.15, 0.84 / 0.15 | EN inverter (ENB) |
+| MUN1, MUN2 | nfet_g5v0d10v5 | 1.0 / 0.5 | up-shifter input pair (EN, ENB) |
+| MUP1, MUP2 | pfet_g5v0d10v5 | 0.42 / 1.0 | up-shifter cross-coupled loads (weak: EN at 1.62 V must win at VDDH 3.6 V) |
+| MNPA | pfet_g5v0d10v5 | 12.5 / 0.5 | NAND pull-up, gate CLK_IN |
+| MNPB | pfet_g5v0d10v5 | 0.42 / 0.5 | NAND pull-up, gate ENH (holds X high when disabled) |
+| MNNA | nfet_g5v0d10v5 | 5.0 / 0.5 | NAND stack, gate CLK_IN (output side) |
+| MNNB | nfet_g5v0d10v5 | 5.0 / 0.5 | NAND stack, gate ENH (ground side) |
+| MDP | pfet_g5v0d10v5 | 8.0 / 0.5 | down-converter pull-up (source and well on VDD) |
+| MDN | nfet_g5v0d10v5 | 2.0 / 0.5 | down-converter pull-down, gate X |
+| MDC | nfet_g5v0d10v5 | 2.0 / 0.5 | series device, gate VDD: VDD-level pull-down drive |
+| MB1N / MB1P | nfet_01v8 / pfet_01v8 | 1.1 / 0.15, 1.95 / 0.15 | buffer 1 (Y → Z) |
+| MB2N / MB2P | nfet_01v8 / pfet_01v8 | 1.35 / 0.15, 3.2 / 0.15 | buffer 2 (Z → CLK_OUT) |
+
+### Sizing rationale
+* **Input threshold centred**: MNPA : (MNNA–MNNB stack) = 12.5 : 5 puts the NAND switching
+  point at 49.2 / 50.0 / 50.8 % of VDDH (tt, VDDH 3.0 / 3.3 / 3.6 V), 50.7–52.1 % (ss),
+  48.1–50.1 % (ff). The DC threshold of the whole chain is 49–55 % of VDDH.
+  With a centred threshold the edge timing does not depend on where the ramp is sliced.
+* **Edge balance**: every edge passes one HV n, one HV p, one 01v8 n and one 01v8 p device
+  (rise: MNNA/B, MDP, MB1N, MB2P; fall: MNPA, MDN+MDC, MB1P, MB2N); with MDC both
+  down-converter edges have VDD-level drive. The remaining widths (MDN/MDC, MB1, MB2) were
+  set by a Nelder–Mead search minimising the worst |duty distortion| over tt/ss/ff ×
+  VDDH 3.0/3.6 V at 160 MHz, for the schematic and for the schematic plus lumped wiring
+  capacitance, then re-checked on the extracted layout.
+* **Speed with parasitics**: the NAND drives the large MDP gate, and the slow edge of Y waits
+  for X to fall below VDD − |Vtp|; the NAND is sized up (nfets ×2.2, pfet ×4.5 against the first cut, the pfet also for the
+  threshold) so that the extracted ss delay stays below 625 ps (ls.tpd_*: 595 ps worst).
+* **Up-shifter**: MUN (1.0/0.5) must pull ENH/ENHB low against MUP (0.42/1.0) with
+  Vgs = 1.62 V (ss) against Vsg = 3.6 V: ENH follows EN within 0.6–1.3 ns at all corners.
+
+## Measured figures (schematic)
+
+Schematic netlist with full device parameters (ad/as/pd/ps from the symbol), ngspice 45,
+kit `combined/sky130.lib.spice`, `.spiceinit` from `combined/spinit` + `num_threads=1`,
+`.options klu reltol=1e-4 chgtol=1e-16`, max step 5 ps; input 0..VDDH, 300 ps 0–100 %
+linear edges, 50 % duty at VDDH/2, 10 fF load; delay from VDDH/2 to VDD/2; duty distortion
+dd = (tpf − tpr)/T (output duty − input duty, % of period), from the 2nd cycle.
+Corners: tt 27 °C VDD 1.8; ss 100 °C 1.62; ff −40 °C 1.98.
+
+| corner | VDDH | tpr (ps) | tpf (ps) | dd 40 MHz (%) | dd 160 MHz (%) |
+|---|---|---|---|---|---|
+| tt | 3.0 | 307.0 | 303.7 | −0.013 | −0.052 |
+| tt | 3.3 | 301.9 | 294.6 | −0.030 | −0.118 |
+| tt | 3.6 | 298.9 | 289.4 | −0.038 | −0.152 |
+| ss | 3.0 | 417.4 | 428.1 | +0.043 | +0.172 |
+| ss | 3.3 | 410.0 | 422.5 | +0.050 | +0.200 |
+| ss | 3.6 | 404.8 | 420.9 | +0.064 | +0.257 |
+| ff | 3.0 | 229.1 | 228.4 | −0.003 | −0.010 |
+| ff | 3.3 | 225.6 | 217.9 | −0.031 | −0.123 |
+| ff | 3.6 | 224.0 | 211.4 | −0.051 | −0.202 |
+
+Other corners (160 MHz, VDDH 3.0–3.6 V): sf −0.20…−0.38 %, fs +0.09…+0.11 %,
+tt 100 °C −0.04…−0.14 %, tt −40 °C −0.07…−0.18 %, ff 100 °C −0.06…−0.27 %,
+ss −40 °C −0.18…−0.22 %; delays 265–403 ps.
+
+Input edge time (tt/ss/ff, VDDH 3.3 V, 160 MHz): 100 ps edges +0.03…+0.47 %,
+1 ns edges −0.18…−0.76 % (300 ps: see table).
+
+Mismatch (`tt_mm`, 200 runs, `setseed 17` + `mc_source`, VDDH 3.3 V, 160 MHz):
+dd mean −0.115 %, σ 0.046 % → mean − 3σ = −0.253 %, mean + 3σ = +0.022 %;
+tpr 301.8 ± 1.9 ps, tpf 294.6 ± 2.0 ps (1σ).
+
+Currents (average, µA):
+
+| corner | VDD, enabled 100 MHz | VDDH, enabled 100 MHz (VDDH 3.0/3.3/3.6) | VDD, EN=0 | VDDH, EN=0 (CLK_IN 0 / VDDH) | EN=0, CLK_IN toggling 160 MHz (VDD / VDDH) |
+|---|---|---|---|---|---|
+| tt | 6.43–6.49 | 9.4 / 11.1 / 13.0 | 0.0005 | 0.000014 / 0.000025 | ≤0.0003 / 0.004–0.005 |
+| ss | 6.01–6.06 | 9.4 / 10.9 / 12.6 | 0.0024 | 0.00011 / 0.00023 | 0.0019 / 0.006–0.007 |
+| ff | 6.82–6.88 | 9.5 / 11.4 / 13.7 | 0.00015 | 0.00001 / 0.000017 | ≤0.0008 / 0.002–0.004 |
+| ff 100 °C (long set) | 7.6 | 10.2 / 12.1 / 14.1 | **0.238** | 0.0005 / 0.0012 | 0.238 / 0.007 |
+
+CLK_OUT stays below 0.3 mV while disabled (input toggling); ENH follows EN in 0.6–1.3 ns.
+
+## Extracted layout (flow/pex.tcl, flow/sim.tcl bench `clock`, view pex, 160 MHz)
+
+| corner (RC) | VDDH 3.0: tpr / tpf / dd | VDDH 3.3 | VDDH 3.6 |
+|---|---|---|---|
+| tt (nom) | 402.3 / 396.9 / −0.09 % | 396.9 / 385.3 / −0.19 % | 393.8 / 378.5 / −0.25 % |
+| ss (hrhc) | 587.2 / 595.2 / +0.13 % | 578.8 / 587.7 / +0.14 % | 573.3 / 585.2 / +0.19 % |
+| ff (lrlc) | 287.2 / 286.7 / −0.01 % | 283.8 / 273.9 / −0.16 % | 282.3 / 265.9 / −0.26 % |
+
+Enabled currents at 100 MHz (pex): VDD 8.3–8.8 µA, VDDH 11.8–16.6 µA.
+Wiring adds ~30 % to the delay (node capacitances are a few fF against HV gates of
+10–20 fF; the slow edge of Y is sensitive to the X slope). Sources of the NAND pull-up,
+of MDP, MNNB, MDC and of the buffers are strapped to the rails in met1 (li straps alone
+cost ~35 ps at ss).
+
+## Layout (`layout.tcl`)
+
+Cell `lvlshift`, bounding box (0, 0)–(32.93, 27.51) µm (default parameters).
+All devices are kit generator cells (`magic::gencell`, `guard 1`, nf 1), the rest is
+li/met1/met2. Neighbouring HV devices of equal W share one guard-ring side; otherwise the
+rings are 0.9 µm apart (partial overlap of generator contacts is not allowed, and HV nfets
+sharing a ring violate hvntm.2 by 0.02 µm).
+
+```
+ west edge (x=0)                                              east edge (x=32.93): delay line
+  VDDH ─met2─┐  ┌──────────── p+ ring (VSS) ─────────────┐
+             └─►│  well A (VDDH): MUP2 MUP1 MNPB MNPA    │  well B (VDD): MDP
+  EN inv (01v8) │   channel: met2 tracks X ENH ENHB CLK_IN EN ENB, met1 verticals
+  CLK_IN, EN ──►│  HV nfets: MUN2 MUN1 MNNB MNNA   │ MDN MDC │──Y──► MB1 MB2 (01v8) ── CLK_OUT
+                └────────────────────────────────────────┘                  VDD, VSS
+```
+
+Pins (label + port, index in symbol order), µm:
+
+| pin | port | layer | box |
+|---|---|---|---|
+| VDDH | 1 | met2 | (0.00, 12.845)–(0.40, 13.245) west edge |
+| VDD | 2 | met1 | (32.53, 27.11)–(32.93, 27.51) east edge (top VDD line) |
+| VSS | 3 | met1 | (32.53, 6.835)–(32.93, 7.235) east edge (buffer VSS rail, tied to the p+ ring) |
+| CLK_IN | 4 | met2 | (0.00, 9.11)–(0.40, 9.41) west edge |
+| EN | 5 | met2 | (0.00, 8.51)–(0.40, 8.81) west edge |
+| CLK_OUT | 6 | met2 | (32.53, 10.91)–(32.93, 11.21) east edge |
+
+**The east edge faces the delay line** (CLK_OUT, VDD, VSS there). VDD also runs as a
+0.4 µm met1 line along the top edge (y = 27.31) from the EN inverter to the east edge.
+
+Guard-ring checker geometry (also published as cell properties, µm, default parameters):
+* `hv_well_a` = 5.810 10.480 17.180 25.240 — HV n-well A (VDDH), bounding box of the merged
+  wells of MUP2, MUP1, MNPB (shared rings) and MNPA (0.9 µm apart, wells overlap);
+* `hv_well_b` = 19.680 10.320 22.760 20.940 — HV n-well B (VDD), MDP alone;
+  well A to well B spacing = `::P(hv_gap)` = 2.5 µm (x 17.18 → 19.68);
+* `pplus_ring` = 4.290 0.000 27.060 26.510 — outer box of the contacted p+ substrate ring,
+  0.47 µm wide (psubdiff, continuous licon strip, li, continuous mcon strip, met1), ≥ 0.8 µm
+  outside both HV wells and all HV nfet guard rings; tied to VSS.
+* Each HV pfet also has the generator's contacted n+ ring inside its well; each HV nfet its
+  own contacted p+ ring.
+
+Parameters: `::P(hv_gap)` (default 2.5 µm), `::P(guard_ring)` (default 1; 0 omits the p+
+ring and its property). The script works in internal units (`snap internal`) and restores
+the caller's snap/units at the end; it moves the finished cell so the bounding box starts
+at (0,0). Generator ring offsets used for placement (measured from the generator output):
+ring centre to diffusion 1.015 / 0.655 µm (HV p, contact side / other side), 0.965 / 0.655
+(HV n), 0.835 / 0.475 (01v8 p), 0.785 / 0.475 (01v8 n); side ring at L/2 + 0.815 (HV) or
+L/2 + 0.715 (01v8).
+
+## Verification (default parameters)
+
+* Magic `drc(full)`, per rule from `drc listall why`: 0.
+* KLayout `sky130A_mr.drc` (`input=, top_cell=, report=, feol=1 beol=1 offgrid=1`): 0 items.
+* LVS (`extract unique`, `extract all`, `ext2spice lvs`, netgen kit setup): "Circuits match
+  uniquely.", no property errors, pins equivalent.
+* flow/guardring.py: 11 HV devices, all guarded (10 p+ rings, 6 n+ rings).
+* `::P(hv_gap)=1.5`: Magic reports only nwell.8 (7 boxes); `hv_gap=2.0`: clean.
+  `::P(guard_ring)=0`: DRC clean, guard-ring check fails the 5 HV pfets ("no closed p+ ring").
+* The flow scripts netlist/layout/drc/lvs/guardring/pex/sim all print OK for this block.
+
+Netlist command (project xschemrc sources the kit's and appends `blocks/`):
+```
+xschem -q -x -n -s --rcfile /work/main/xschemrc --tcl 'set lvs_netlist 1; set spiceprefix 1' \
+       -o <outdir> -N lvlshift.spice lvlshift.sch
+```
+gives `.subckt lvlshift VDDH VDD VSS CLK_IN EN CLK_OUT` with `XM…` kit-device calls. With
+`spiceprefix 0` (M lines) netgen fails against Magic's X-device extraction (placeholder
+cells on one side, MOS classes on the other), as flow/netlist.tcl also notes.
+
+## Open points
+* Sleep leakage of VDD at ff 100 °C (long corner set) is 0.24 µA, above the 0.2 µA block
+  share of ls.istat_vdd (tt/ss/ff: ≤ 2.4 nA). It is 01v8 off-state leakage (MB2P 3.2 µm,
+  MB1N 1.1 µm, MEIN 0.42 µm); longer L on MB2P or a gated output stage would cut it.
+* Duty distortion grows with slower input edges (−0.76 % at 1 ns edges, ss, 160 MHz).
