@@ -23,8 +23,9 @@ plan: kit
 
 all: plan ## netlists, layouts, sign-off, benches on both views at the SET corners, spec table
 	-@$(STEPS) NMC=$(NMC) results
-	@$(TCLSH) flow/check.tcl build=$(BUILD) set=$(SET) summary=$(BUILD)/summary.txt
-	@$(TCLSH) flow/xcheck.tcl build=$(BUILD) set=$(SET)
+	@rc=0; $(TCLSH) flow/mcreport.tcl $(BUILD) || rc=1; \
+	 $(TCLSH) flow/xcheck.tcl build=$(BUILD) set=$(SET) || rc=1; \
+	 $(TCLSH) flow/check.tcl build=$(BUILD) set=$(SET) summary=$(BUILD)/summary.txt || rc=1; exit $$rc
 
 check: kit ## hold the results already in BUILD against the spec table (no simulation)
 	@$(TCLSH) flow/check.tcl build=$(BUILD) set=$(SET) summary=$(BUILD)/summary.txt

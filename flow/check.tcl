@@ -30,14 +30,14 @@ proc check::sources {row build set} {
     lassign [split [dict get $row bench] /] blk bench
     foreach b [dict get $row block] {
         if {$bench in {drc guardring lvs}} {
-            lappend out [list - layout [file join $build $b $bench result.tsv]]
+            lappend out [list $b layout [file join $build $b $bench result.tsv]]
             continue
         }
         if {$bench eq "pex"} {
             # one extraction per RC style the corners use
             foreach c [zidal::corners "" [expr {$set eq "long" ? "long" : "short"}]] {
                 set f [file join $build $b pex [dict get $c rc] result.tsv]
-                if {[list [dict get $c rc] pex $f] ni $out} { lappend out [list [dict get $c rc] pex $f] }
+                if {[list $b [dict get $c rc] $f] ni $out} { lappend out [list $b [dict get $c rc] $f] }
             }
             continue
         }
@@ -81,6 +81,13 @@ proc check::row {row build set {force 0}} {
 }
 
 proc check::fmt {x} { return [format %.4g $x] }
+# the figure to print: the extreme on the limited side (both extremes for a range)
+proc check::worst {row lo hi} {
+    set l [dict get $row min]; set h [dict get $row max]
+    if {$l ne "" && $h eq ""} { return [check::fmt $lo] }
+    if {$h ne "" && $l eq "" || $lo == $hi} { return [check::fmt $hi] }
+    return "[check::fmt $lo]..[check::fmt $hi]"
+}
 proc check::limits {row} {
     set lo [dict get $row min]; set hi [dict get $row max]
     if {$lo ne "" && $hi ne ""} { return "$lo..$hi" }
@@ -96,21 +103,25 @@ proc check::run {build set specfile unmetfile} {
     foreach u [zidal::read_tsv $unmetfile] { dict set unmet [dict get $u id] [dict get $u reason] }
     set ids {}; foreach r $rows { lappend ids [dict get $r id] }
     set out ""; set nfail 0
-    append out [format "%-15s %-8s %-11s %-14s %-7s %s\n" id kind limits measured status "corner/view: min..max"]
+    # one column per corner and view of the set (worst value on the row's limited side)
+    set cols {}
+    foreach c [zidal::corners "" [expr {$set eq "long" ? "long" : "short"}]] {
+        foreach v {sch pex} { lappend cols [dict get $c name]/$v }
+    }
+    set w 13
+    append out [format "%-15s %-8s %-16s" id kind limit]
+    foreach c $cols { append out [format " %${w}s" $c] }
+    append out "  status\n"
     foreach r $rows {
         set id [dict get $r id]; set kind [dict get $r kind]
         set e [check::row $r $build $set]
         set st [dict get $e status]
         set listed [dict exists $unmet $id]
-        set cells {}
+        set cell {}; set extra {}
         foreach c [dict get $e cells] {
             lassign $c cn vn lo hi
-            lappend cells "$cn/$vn: [check::fmt $lo][expr {$lo == $hi ? {} : "..[check::fmt $hi]"}]"
-        }
-        set worst "-"
-        if {$st ne "none"} {
-            set all {}; foreach c [dict get $e cells] { lappend all [lindex $c 2] [lindex $c 3] }
-            set worst "[check::fmt [tcl::mathfunc::min {*}$all]]..[check::fmt [tcl::mathfunc::max {*}$all]]"
+            set txt [check::worst $r $lo $hi]
+            if {"$cn/$vn" in $cols} { dict set cell $cn/$vn $txt } else { lappend extra "$cn/$vn: $txt" }
         }
         set verdict ""
         switch -- $kind {
@@ -123,8 +134,11 @@ proc check::run {build set specfile unmetfile} {
             }
             default { set verdict "FAIL: unknown kind '$kind'"; incr nfail }
         }
-        append out [format "%-15s %-8s %-11s %-14s %s\n" $id $kind [check::limits $r] $worst $verdict]
-        if {$cells ne ""} { append out "    [join $cells {; }]\n" }
+        append out [format "%-15s %-8s %-16s" $id $kind "[check::limits $r] [dict get $r unit]"]
+        foreach c $cols { append out [format " %${w}s" [expr {[dict exists $cell $c] ? [dict get $cell $c] : "-"}]] }
+        append out "  $verdict\n"
+        if {$extra ne ""} { append out "    [join $extra {; }]\n" }
+        if {[dict get $r revision] ne ""} { append out "    revised: [dict get $r revision] (brief: [dict get $r brief])\n" }
     }
     dict for {id why} $unmet {
         set k [lsearch -exact $ids $id]

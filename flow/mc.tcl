@@ -1,6 +1,6 @@
 # flow/mc.tcl <build> <N> <jobs> -- Monte Carlo with N runs of every block's mc bench on
 # both views, in parallel (one ngspice thread each), into runs/mc/<corner>/<view>-n<N>;
-# prints mean, sigma and the 3-sigma bounds next to the spec rows that read them.
+# prints the runs, mean, sigma and the 3-sigma bounds (flow/mcreport.tcl).
 source [file join [file dirname [info script]] common.tcl]
 lassign $argv build n jobs
 zidal::pdk_check
@@ -32,12 +32,5 @@ foreach c $cmds {
     incr running
 }
 while {$running > 0} { vwait running }
-foreach c $cmds {
-    lassign $c b cn v
-    set f [file join $build $b runs mc $cn $v-n$n result.tsv]
-    if {![file exists $f]} continue
-    dict for {k x} [zidal::read_result $f] {
-        if {[regexp {_(mu|sigma|lo3s|hi3s|n)$} $k]} { puts [format "%-11s %-3s %-4s %-14s %s" $b $cn $v $k $x] }
-    }
-}
+exec tclsh [file join $zidal::root flow mcreport.tcl] $build n$n >@stdout
 exit [expr {$fails > 0}]

@@ -30,9 +30,9 @@ namespace eval gates {
         lvs_inv_open_net        inv        {netlist {layout open=1} lvs}    FAIL {}
         lvs_inv_shorted_ports   inv        {netlist {layout short=1} lvs}   FAIL {[string match *missing?in?the?layout* $out]}
         lvs_stdcell_match       sc         {netlist layout lvs}             OK   {}
-        pex_inv_nom             inv        {layout {pex rc=nom}}            OK   {[dict get $r nom:R] > 0 && [dict get $r nom:C] > 0}
-        pex_inv_hrhc            inv        {layout {pex rc=hrhc}}           OK   {[dict get $r hrhc:R] > 0}
-        pex_wire_zero_R         wire       {layout {pex rc=nom}}            FAIL {[dict get $r nom:R] == 0 && [dict get $r nom:C] > 0}
+        pex_inv_nom             inv        {layout {pex rc=nom}}            OK   {[dict get $r R] > 0 && [dict get $r C] > 0}
+        pex_inv_hrhc            inv        {layout {pex rc=hrhc}}           OK   {[dict get $r R] > 0}
+        pex_wire_zero_R         wire       {layout {pex rc=nom}}            FAIL {[dict get $r R] == 0 && [dict get $r C] > 0}
     }
 }
 
@@ -74,7 +74,10 @@ proc gates::case {name block steps expect check} {
         }
     }
     if {$check ne ""} {
-        set r [gates::result $build $step]
+        # extraction writes one result per RC corner: pex/<rc>/result.tsv
+        set rdir $step
+        foreach a [lrange [lindex $steps end] 1 end] { if {[regexp {^rc=(.*)$} $a -> rcv]} { set rdir $step/$rcv } }
+        set r [gates::result $build $rdir]
         if {[catch {expr $check} ok] || !$ok} { return "check failed: $check ($out)" }
     }
     return ""

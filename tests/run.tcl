@@ -21,13 +21,15 @@ proc t::report {name ok {msg ""}} {
 # run a test body; an error in it is a failure, never a silent skip
 proc t::test {name body} {
     if {![string match $::only $name]} return
-    if {[catch {uplevel #0 $body} res]} { t::report $name 0 $res; return }
+    # each body runs in its own scope (apply), so tests never share a variable by accident
+    if {[catch {apply [list {} $body]} res]} { t::report $name 0 $res; return }
     lassign $res ok msg
     t::report $name $ok $msg
 }
 # run a command, return {exit-code output}
 proc t::sh {args} {
     set rc [catch {exec {*}$args 2>@1} out opts]
+    regsub {\n?child process exited abnormally$} $out {} out
     if {$rc} {
         set code [lindex [dict get $opts -errorcode] end]
         if {![string is integer -strict $code]} { set code 1 }
@@ -40,7 +42,7 @@ proc t::files {glob} { lsort [glob -nocomplain $glob] }
 foreach f [lsort [glob [file join $here t_*.tcl]]] { source $f }
 
 if {$::only eq "*"} {
-    puts "== make all (SET=short, JOBS=[exec nproc])"
+    puts "== make all (SET=short, JOBS=[expr {[info exists ::env(JOBS)] ? $::env(JOBS) : [exec nproc]}])"
     set rc [catch {exec make --no-print-directory all >@stdout 2>@stderr}]
     t::report "make all: spec table, sign-off and independent checks" [expr {!$rc}] "see the table above"
 }

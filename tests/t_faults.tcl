@@ -14,6 +14,10 @@ proc tf::setup {fault b {children {}}} {
 }
 # run a flow step; returns {rc output}
 proc tf::step {step bd bld args} { t::sh tclsh flow/$step.tcl $bd $bld {*}$args }
+# a fault proves something only if the unfaulted block passes the same check
+proc tf::good {b step} {
+    if {![file exists $::build/$b/$step/ok]} { error "the unfaulted $b does not pass $step either: the fault proves nothing" }
+}
 proc tf::verdict {fault caught by msg} {
     puts [expr {$caught ? "fault $fault: caught by $by" : "fault $fault: NOT caught"}]
     list $caught $msg
@@ -32,6 +36,7 @@ proc tf::edit_site {layout prop action} {
 }
 
 set ::tests(fault.tap_open) {
+    tf::good dcdl_slice lvs
     lassign [tf::setup tap_open dcdl_slice] bd bld
     tf::edit_site $bd/layout.tcl fault_tap_open erase
     foreach s {netlist layout} { lassign [tf::step $s $bd $bld] rc out; if {$rc} { error "$s: $out" } }
@@ -39,6 +44,7 @@ set ::tests(fault.tap_open) {
     tf::verdict tap_open [expr {$rc != 0}] LVS [lindex [split $out \n] end]
 }
 set ::tests(fault.rails_short) {
+    tf::good spine lvs
     lassign [tf::setup rails_short spine {lvlshift dcdl_slice}] bd bld
     tf::edit_site $bd/layout.tcl fault_rails_short paint
     foreach s {netlist layout} { lassign [tf::step $s $bd $bld] rc out; if {$rc} { error "$s: $out" } }
@@ -46,6 +52,7 @@ set ::tests(fault.rails_short) {
     tf::verdict rails_short [expr {$rc != 0}] LVS [lindex [split $out \n] end]
 }
 set ::tests(fault.hv_spacing) {
+    tf::good lvlshift drc
     lassign [tf::setup hv_spacing lvlshift] bd bld
     lassign [tf::step layout $bd $bld hv_gap=1.5] rc out; if {$rc} { error "layout: $out" }
     lassign [tf::step drc $bd $bld] rc out
@@ -54,6 +61,7 @@ set ::tests(fault.hv_spacing) {
     tf::verdict hv_spacing $hit "DRC (Magic nwell.8)" [lindex [split $out \n] end]
 }
 set ::tests(fault.guard_ring_missing) {
+    tf::good lvlshift guardring
     lassign [tf::setup guard_ring_missing lvlshift] bd bld
     lassign [tf::step layout $bd $bld guard_ring=0] rc out; if {$rc} { error "layout: $out" }
     lassign [tf::step guardring $bd $bld] rc out
@@ -61,6 +69,12 @@ set ::tests(fault.guard_ring_missing) {
 }
 set ::tests(fault.device_missized) {
     # the shifter's key input device shrunk 8x: the receiver's threshold leaves VDDH/2
+    foreach row [zidal::read_tsv [zidal::spec_file]] {
+        if {[dict get $row bench] in {lvlshift/clock lvlshift/static} &&
+            [dict get [check::row [dict replace $row corners tt views sch] $::build short] status] ne "met"} {
+            error "the unfaulted lvlshift misses [dict get $row id] already: the fault proves nothing"
+        }
+    }
     lassign [tf::setup device_missized lvlshift] bd bld
     set sch [zidal::read_file $bd/lvlshift.sch]
     set dev MNPA   ;# the receiver's CLK_IN pull-up (blocks/lvlshift/README.md)

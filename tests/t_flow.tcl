@@ -61,13 +61,16 @@ set ::tests(flow.decks_match_corner_list) {
 set ::tests(flow.half_step_within_1ps) {
     set bad {}; set n 0
     foreach {blk bench keys} {dcdl_slice delay {tdr tdf} lvlshift clock {tpr tpf}} {
-        set out [exec tclsh flow/sim.tcl blocks/$blk $::build/$blk bench=$bench corner=tt view=sch step=2.5p tag=halfstep]
+        # at 160 MHz and VDDH 3.3 V only (a point of the default run) to keep CI short
+        set out [exec tclsh flow/sim.tcl blocks/$blk $::build/$blk bench=$bench corner=tt view=sch \
+                     step=2.5p freq=160e6 vddh=3.3 tag=halfstep]
         set a [zidal::read_result $::build/$blk/runs/$bench/tt/sch/result.tsv]
         set h [zidal::read_result $::build/$blk/runs/$bench/tt/sch-halfstep/result.tsv]
-        dict for {k v} $a {
+        dict for {k v} $h {
             if {[lindex [split $k @] 0] ni $keys} continue
+            if {![dict exists $a $k]} { lappend bad "$k not in the default run"; continue }
             incr n
-            if {abs($v - [dict get $h $k]) > 1.0} { lappend bad "$blk $k [format %.2f $v] vs [format %.2f [dict get $h $k]]" }
+            if {abs($v - [dict get $a $k]) > 1.0} { lappend bad "$blk $k [format %.2f [dict get $a $k]] vs half step [format %.2f $v]" }
         }
     }
     list [expr {$bad eq "" && $n > 0}] "$n delays[expr {$bad eq "" ? "" : ": [join $bad {; }]"}]"
@@ -76,15 +79,16 @@ set ::tests(flow.half_step_within_1ps) {
 set ::tests(flow.mc_count_and_repeatable) {
     set bad {}
     foreach f [t::files $::build/*/runs/mc/*/*/result.tsv] {
+        if {[string match *-* [file tail [file dirname $f]]]} continue   ;# tagged test runs
         set r [zidal::read_result $f]
-        dict for {k v} $r { if {[string match *_n $k] && $v != 30} { lappend bad "$f: $k = $v runs, not 30" } }
+        if {![dict exists $r mc_runs] || [dict get $r mc_runs] != 30} { lappend bad "$f: not 30 Monte Carlo runs" }
     }
     if {[llength [t::files $::build/*/runs/mc/*/*/result.tsv]] == 0} { lappend bad "no mc results" }
     foreach {tag seed} {rep1 1 rep2 1 rep3 7} {
         exec tclsh flow/sim.tcl blocks/lvlshift $::build/lvlshift bench=mc corner=tt view=sch nmc=3 seed=$seed tag=$tag
-        set r($tag) [zidal::read_result $::build/lvlshift/runs/mc/tt/sch-$tag/result.tsv]
+        set rep($tag) [zidal::read_result $::build/lvlshift/runs/mc/tt/sch-$tag/result.tsv]
     }
-    if {$r(rep1) ne $r(rep2)} { lappend bad "same seed, different results" }
-    if {$r(rep1) eq $r(rep3)} { lappend bad "other seed, same results" }
+    if {$rep(rep1) ne $rep(rep2)} { lappend bad "same seed, different results" }
+    if {$rep(rep1) eq $rep(rep3)} { lappend bad "other seed, same results" }
     list [expr {$bad eq ""}] [join $bad {; }]
 }

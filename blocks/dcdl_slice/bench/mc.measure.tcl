@@ -14,3 +14,4 @@ foreach r [lsort -integer [array names runs]] {
 }
 mcstat step
 mcstat tap
+result mc_runs [llength [array names runs]]
