@@ -35,22 +35,17 @@ proc tf::edit_site {layout prop action} {
     close $f
 }
 
-set ::tests(fault.tap_open) {
-    tf::good dcdl_slice lvs
-    lassign [tf::setup tap_open dcdl_slice] bd bld
-    tf::edit_site $bd/layout.tcl fault_tap_open erase
+# a layout fault at a published site, which LVS must catch
+proc tf::lvs_fault {fault b children prop action} {
+    tf::good $b lvs
+    lassign [tf::setup $fault $b $children] bd bld
+    tf::edit_site $bd/layout.tcl $prop $action
     foreach s {netlist layout} { lassign [tf::step $s $bd $bld] rc out; if {$rc} { error "$s: $out" } }
     lassign [tf::step lvs $bd $bld] rc out
-    tf::verdict tap_open [expr {$rc != 0}] LVS [lindex [split $out \n] end]
+    tf::verdict $fault [expr {$rc != 0}] LVS [lindex [split $out \n] end]
 }
-set ::tests(fault.rails_short) {
-    tf::good spine lvs
-    lassign [tf::setup rails_short spine {lvlshift dcdl_slice}] bd bld
-    tf::edit_site $bd/layout.tcl fault_rails_short paint
-    foreach s {netlist layout} { lassign [tf::step $s $bd $bld] rc out; if {$rc} { error "$s: $out" } }
-    lassign [tf::step lvs $bd $bld] rc out
-    tf::verdict rails_short [expr {$rc != 0}] LVS [lindex [split $out \n] end]
-}
+set ::tests(fault.tap_open)    { tf::lvs_fault tap_open dcdl_slice {} fault_tap_open erase }
+set ::tests(fault.rails_short) { tf::lvs_fault rails_short spine {lvlshift dcdl_slice} fault_rails_short paint }
 set ::tests(fault.hv_spacing) {
     tf::good lvlshift drc
     lassign [tf::setup hv_spacing lvlshift] bd bld

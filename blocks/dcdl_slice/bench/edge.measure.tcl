@@ -5,8 +5,8 @@ set m {}
 for {set k 0} {$k < 4} {incr k} {
     set w [wave::load edge_c$k.txt]
     set t [dict get $w time]; set vi [dict get $w v(in)]; set vo [dict get $w v(out)]
-    set tdr [expr {([wave::cross $t $vo $vm rise 1] - [wave::cross $t $vi $vm rise 1])*1e12}]
-    set tdf [expr {([wave::cross $t $vo $vm fall 1] - [wave::cross $t $vi $vm fall 1])*1e12}]
+    set tdr [wave::delay $t $vi $vm $vo $vm rise]
+    set tdf [wave::delay $t $vi $vm $vo $vm fall]
     foreach f [dict get $info freqs] {
         dict set m tdr@c${k}_f$f $tdr
         dict set m tdf@c${k}_f$f $tdf

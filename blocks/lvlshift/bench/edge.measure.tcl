@@ -6,8 +6,8 @@ set vdd [dict get $info vdd]
 foreach vh [dict get $info vddhs] {
     set w [wave::load edge_vh$vh.txt]
     set t [dict get $w time]; set vin [dict get $w v(in)]; set vout [dict get $w v(out)]
-    set tpr [expr {([wave::cross $t $vout [expr {$vdd/2}] rise 1] - [wave::cross $t $vin [expr {$vh/2.0}] rise 1])*1e12}]
-    set tpf [expr {([wave::cross $t $vout [expr {$vdd/2}] fall 1] - [wave::cross $t $vin [expr {$vh/2.0}] fall 1])*1e12}]
+    set tpr [wave::delay $t $vin [expr {$vh/2.0}] $vout [expr {$vdd/2.0}] rise]
+    set tpf [wave::delay $t $vin [expr {$vh/2.0}] $vout [expr {$vdd/2.0}] fall]
     foreach f [dict get $info freqs] {
         result tpr@vh${vh}_f$f $tpr
         result tpf@vh${vh}_f$f $tpf

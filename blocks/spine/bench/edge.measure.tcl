@@ -4,8 +4,8 @@ set vmi [expr {[dict get $info vddh]/2.0}]; set vmo [expr {[dict get $info vdd]/
 for {set k 0} {$k < 4} {incr k} {
     set w [wave::load edge_c$k.txt]
     set t [dict get $w time]; set vi [dict get $w v(in)]; set vo [dict get $w v(out)]
-    set tdr [expr {([wave::cross $t $vo $vmo rise 1] - [wave::cross $t $vi $vmi rise 1])*1e12}]
-    set tdf [expr {([wave::cross $t $vo $vmo fall 1] - [wave::cross $t $vi $vmi fall 1])*1e12}]
+    set tdr [wave::delay $t $vi $vmi $vo $vmo rise]
+    set tdf [wave::delay $t $vi $vmi $vo $vmo fall]
     foreach f [dict get $info freqs] {
         dict set m tdr@c${k}_f$f $tdr; dict set m tdf@c${k}_f$f $tdf
         dict set m dd@c${k}_f$f [expr {($tdf - $tdr)*1e-12*$f*100}]
