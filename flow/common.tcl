@@ -142,14 +142,17 @@ proc zidal::step_args {step argv} {
                 stepdir [file join $build $step] params $params]
 }
 
-# Magic search path for a block: the layout folders of the other blocks built
-# next to this one (<builddir>/../<other>/layout, so a parent can getcell a child)
-# and the kit's sky130_fd_sc_hd mag folder.
+# Magic search path for a block: the layout folders of the blocks it uses
+# (blocks/<b>/uses; <builddir>/../<child>/layout, so a parent can getcell a child) and
+# the kit's sky130_fd_sc_hd mag folder.  Nothing else: a stray sibling folder never
+# supplies a cell.
 proc zidal::magic_paths {builddir block} {
     set paths {}
-    foreach d [lsort [glob -nocomplain -type d [file join $builddir .. * layout]]] {
-        set d [file normalize $d]
-        if {[file tail [file dirname $d]] ne $block} { lappend paths $d }
+    set uses [file join $zidal::root blocks $block uses]
+    if {[file readable $uses]} {
+        foreach c [string trim [zidal::read_file $uses]] {
+            lappend paths [file normalize [file join $builddir .. $c layout]]
+        }
     }
     lappend paths [file join [zidal::kit] libs.ref sky130_fd_sc_hd mag]
     return $paths

@@ -135,7 +135,11 @@ proc lsl::pin {name idx layer x1 y1 x2 y2} {
 namespace eval lsl {
     # device widths (um), must match lvlshift.sch
     array set W {MUP 0.42 MNPB 0.42 MNPA 12.5 MDP 8.0 MUN 1.0 MNNA 5.0 MNNB 5.0 MDN 2.0 MDC 2.0
-                 MEIP 0.84 MEIN 0.42 MB1P 1.95 MB1N 1.1 MB2P 3.2 MB2N 1.35}
+                 MEIP 0.84 MEIN 0.42 MB1P 1.95 MB1N 1.25 MB2P 3.2 MB2N 1.35}
+    # buffer channel lengths (um), must match lvlshift.sch: MB2P at 0.18 um, not 0.15, because
+    # the kit's pfet_01v8 L=0.15 bin leaks ~100x more (0.24 uA at ff 100 C with EN=0, where
+    # MB2P is off with Vds = -VDD); at 0.18 um it is 2 nA.
+    array set LB {MB1P 0.15 MB1N 0.15 MB2P 0.18 MB2N 0.15}
     set LH 0.5     ;# HV channel length
     set GAP 0.9    ;# ring-to-ring distance where neighbouring guard rings are not shared
     # ---------------- channel tracks (met2, y centres) ----------------
@@ -279,17 +283,23 @@ namespace eval lsl {
     set xb1 [expr {$ox2 + 1.4}]
     set xb2 [expr {$xb1 + 1.58 + $GAP}]
     # pfet tops and nfet bottoms aligned; >= 2.2 um between the diffusions of each column
-    # (rings, n-well edge); the gap of inverter 1 is centred on the Y track T2.
+    # (rings, n-well edge).  The MB1P diffusion bottom sits 1.85 um above the Y track T2 (the
+    # gap of inverter 1 was centred on T2 with MB1N = 1.1 um); MB1N grows upwards into the
+    # gap, so the buffer rails and the east-edge VSS pin stay where they were.
     set span [expr {max($W(MB1P) + $W(MB1N), $W(MB2P) + $W(MB2N)) + 2.2}]
-    set yPT [expr {$T2 + $W(MB1P) + ($span - $W(MB1P) - $W(MB1N))/2.0}]
+    set yPT [expr {$T2 + 1.85 + $W(MB1P)}]
     set yNB [expr {$yPT - $span}]
-    dev MB1P lp $W(MB1P) 0.15 $xb1 $yPT dt b
-    dev MB2P lp $W(MB2P) 0.15 $xb2 $yPT dt b
-    dev MB1N ln $W(MB1N) 0.15 $xb1 $yNB db t
-    dev MB2N ln $W(MB2N) 0.15 $xb2 $yNB db t
+    dev MB1P lp $W(MB1P) $LB(MB1P) $xb1 $yPT dt b
+    dev MB2P lp $W(MB2P) $LB(MB2P) $xb2 $yPT dt b
+    dev MB1N ln $W(MB1N) $LB(MB1N) $xb1 $yNB db t
+    dev MB2N ln $W(MB2N) $LB(MB2N) $xb2 $yNB db t
     # one n-well for both buffer pfets (their generator wells would be 0.37 um apart)
     rect nwell [g MB1P rr] [expr {max([g MB1P rb], [g MB2P rb]) - 0.265}] [g MB2P rl] [expr {min([g MB1P rt], [g MB2P rt]) + 0.265}]
-    set ZC [mid MB1P MB2P]; set OC [g MB2P rr]
+    set ZC [mid MB1P MB2P]
+    # CLK_OUT corridor on the right ring side of the 0.15 um column (MB2N): with MB2P at
+    # L = 0.18 its ring is 0.015 um wider on each side; keeping OC here keeps the east edge
+    # (and the VDD, VSS, CLK_OUT pins) where they were.
+    set OC [g MB2N rr]
     set yPj [expr {$yPT - 0.4}]; set yNj [expr {$yNB + 0.3}]
     tie MB1P l $yPj; tie MB2P l $yPj; tie MB1N l $yNj; tie MB2N l $yNj
     foreach d {MB1P MB2P} { vw m1 [g $d sl] [g $d dt] [g $d rt] 0.23 }   ;# sources to the rails in met1

@@ -258,7 +258,7 @@ C {lab_pin.sym} 1320 530 0 0 {name=l51 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1320 500 0 0 {name=l52 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/nfet_01v8.sym} 1600 300 0 0 {name=MB1N
 L=0.15
-W=1.1
+W=1.25
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -311,7 +311,7 @@ C {lab_pin.sym} 1870 270 0 0 {name=l62 sig_type=std_logic lab=CLK_OUT}
 C {lab_pin.sym} 1870 330 0 0 {name=l63 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1870 300 0 0 {name=l64 sig_type=std_logic lab=VSS}
 C {sky130_fd_pr/pfet_01v8.sym} 1850 100 0 0 {name=MB2P
-L=0.15
+L=0.18
 W=3.2
 nf=1
 mult=1

@@ -49,8 +49,8 @@ and the spread collapsed to ±0.25 %. (MDC is an ordinary kit device; no ideal e
 | MDP | pfet_g5v0d10v5 | 8.0 / 0.5 | down-converter pull-up (source and well on VDD) |
 | MDN | nfet_g5v0d10v5 | 2.0 / 0.5 | down-converter pull-down, gate X |
 | MDC | nfet_g5v0d10v5 | 2.0 / 0.5 | series device, gate VDD: VDD-level pull-down drive |
-| MB1N / MB1P | nfet_01v8 / pfet_01v8 | 1.1 / 0.15, 1.95 / 0.15 | buffer 1 (Y → Z) |
-| MB2N / MB2P | nfet_01v8 / pfet_01v8 | 1.35 / 0.15, 3.2 / 0.15 | buffer 2 (Z → CLK_OUT) |
+| MB1N / MB1P | nfet_01v8 / pfet_01v8 | 1.25 / 0.15, 1.95 / 0.15 | buffer 1 (Y → Z) |
+| MB2N / MB2P | nfet_01v8 / pfet_01v8 | 1.35 / 0.15, 3.2 / **0.18** | buffer 2 (Z → CLK_OUT) |
 
 ### Sizing rationale
 * **Input threshold centred**: MNPA : (MNNA–MNNB stack) = 12.5 : 5 puts the NAND switching
@@ -65,7 +65,16 @@ and the spread collapsed to ±0.25 %. (MDC is an ordinary kit device; no ideal e
   capacitance, then re-checked on the extracted layout.
 * **Speed with parasitics**: the NAND drives the large MDP gate, and the slow edge of Y waits
   for X to fall below VDD − |Vtp|; the NAND is sized up (nfets ×2.2, pfet ×4.5 against the first cut, the pfet also for the
-  threshold) so that the extracted ss delay stays below 625 ps (ls.tpd_*: 595 ps worst).
+  threshold) so that the extracted ss delay stays below 625 ps (ls.tpd_*: 604 ps worst).
+* **Sleep leakage (MB2P at L = 0.18 µm)**: with EN = 0, Y = 0, Z = VDD and CLK_OUT = 0, so
+  MB2P is off with |Vds| = VDD. The kit's pfet_01v8 bin at L = 0.15 µm leaks far more than
+  the next lengths (3.2 µm wide, ff 100 °C, 1.98 V: 238 nA at L = 0.15, 46 nA at 0.16, 11 nA
+  at 0.17, 2.2 nA at 0.18, 0.2 nA at 0.20); it was the whole VDD sleep current (0.238 µA at
+  ff 100 °C; MB1N, MEIN, MDP together < 0.13 nA). At L = 0.18 µm MB2P keeps W = 3.2 µm (on
+  current −23 % at ss, but its gate load on Z is only +12 %; wider MB2P at 0.18 µm or a
+  pfet_01v8_hvt MB2P cost more delay through the larger Z load), and MB1N is widened
+  1.1 → 1.25 µm to give back the rising edge, which puts dd back where it was
+  (pex −0.27 … +0.19 %). VDD sleep current now ≤ 2.4 nA at every corner (sch and pex).
 * **Up-shifter**: MUN (1.0/0.5) must pull ENH/ENHB low against MUP (0.42/1.0) with
   Vgs = 1.62 V (ss) against Vsg = 3.6 V: ENH follows EN within 0.6–1.3 ns at all corners.
 
@@ -80,19 +89,24 @@ Corners: tt 27 °C VDD 1.8; ss 100 °C 1.62; ff −40 °C 1.98.
 
 | corner | VDDH | tpr (ps) | tpf (ps) | dd 40 MHz (%) | dd 160 MHz (%) |
 |---|---|---|---|---|---|
-| tt | 3.0 | 307.0 | 303.7 | −0.013 | −0.052 |
-| tt | 3.3 | 301.9 | 294.6 | −0.030 | −0.118 |
-| tt | 3.6 | 298.9 | 289.4 | −0.038 | −0.152 |
-| ss | 3.0 | 417.4 | 428.1 | +0.043 | +0.172 |
-| ss | 3.3 | 410.0 | 422.5 | +0.050 | +0.200 |
-| ss | 3.6 | 404.8 | 420.9 | +0.064 | +0.257 |
-| ff | 3.0 | 229.1 | 228.4 | −0.003 | −0.010 |
-| ff | 3.3 | 225.6 | 217.9 | −0.031 | −0.123 |
-| ff | 3.6 | 224.0 | 211.4 | −0.051 | −0.202 |
+| tt | 3.0 | 314.0 | 310.2 | −0.015 | −0.062 |
+| tt | 3.3 | 309.0 | 300.9 | −0.032 | −0.129 |
+| tt | 3.6 | 306.0 | 295.7 | −0.041 | −0.165 |
+| ss | 3.0 | 426.3 | 437.0 | +0.043 | +0.172 |
+| ss | 3.3 | 419.0 | 431.3 | +0.049 | +0.197 |
+| ss | 3.6 | 413.8 | 429.6 | +0.063 | +0.253 |
+| ff | 3.0 | 233.3 | 233.6 | +0.001 | +0.004 |
+| ff | 3.3 | 229.8 | 223.0 | −0.027 | −0.109 |
+| ff | 3.6 | 228.3 | 216.3 | −0.048 | −0.191 |
 
-Other corners (160 MHz, VDDH 3.0–3.6 V): sf −0.20…−0.38 %, fs +0.09…+0.11 %,
-tt 100 °C −0.04…−0.14 %, tt −40 °C −0.07…−0.18 %, ff 100 °C −0.06…−0.27 %,
-ss −40 °C −0.18…−0.22 %; delays 265–403 ps.
+Other corners (bench `clock`, set long: 40–160 MHz, VDDH 3.0–3.6 V): sf −0.06…−0.43 %,
+fs +0.03…+0.13 %, tt 100 °C −0.01…−0.13 %, tt −40 °C −0.03…−0.21 %, ff 100 °C −0.01…−0.23 %,
+ss −40 °C −0.07…−0.31 %; delays 255–417 ps.
+
+Input edge time and the 200-run mismatch figures below were measured before the
+MB2P/MB1N change (MB2P 3.2/0.15, MB1N 1.1/0.15) and not re-run since; bench `mc` (tt, 30 runs,
+seed 1) after it: dd mean −0.121 %, σ 0.035 % (sch); −0.197 %, σ 0.060 % (pex,
+mean − 3σ = −0.376 %).
 
 Input edge time (tt/ss/ff, VDDH 3.3 V, 160 MHz): 100 ps edges +0.03…+0.47 %,
 1 ns edges −0.18…−0.76 % (300 ps: see table).
@@ -105,10 +119,14 @@ Currents (average, µA):
 
 | corner | VDD, enabled 100 MHz | VDDH, enabled 100 MHz (VDDH 3.0/3.3/3.6) | VDD, EN=0 | VDDH, EN=0 (CLK_IN 0 / VDDH) | EN=0, CLK_IN toggling 160 MHz (VDD / VDDH) |
 |---|---|---|---|---|---|
-| tt | 6.43–6.49 | 9.4 / 11.1 / 13.0 | 0.0005 | 0.000014 / 0.000025 | ≤0.0003 / 0.004–0.005 |
-| ss | 6.01–6.06 | 9.4 / 10.9 / 12.6 | 0.0024 | 0.00011 / 0.00023 | 0.0019 / 0.006–0.007 |
-| ff | 6.82–6.88 | 9.5 / 11.4 / 13.7 | 0.00015 | 0.00001 / 0.000017 | ≤0.0008 / 0.002–0.004 |
-| ff 100 °C (long set) | 7.6 | 10.2 / 12.1 / 14.1 | **0.238** | 0.0005 / 0.0012 | 0.238 / 0.007 |
+| tt | 6.61–6.67 | 9.4 / 11.1 / 13.1 | 0.00001 | 0.000017 / 0.000027 | not re-run |
+| ss | 6.17–6.21 | 9.4 / 10.9 / 12.7 | 0.00007 | 0.00012 / 0.00023 | not re-run |
+| ff | 7.02–7.08 | 9.5 / 11.4 / 13.7 | 0.00001 | 0.000011 / 0.000017 | not re-run |
+| ff 100 °C (long set) | 7.64–7.72 | 10.2 / 12.1 / 14.1 | 0.0024 | 0.0006 / 0.0012 | not re-run (before the change: VDD 0.238 = the static MB2P leak) |
+
+VDD with EN = 0 over the long corner set (bench `static`, sch = pex): tt 0.010 nA, ss 0.065,
+ff 0.008, sf 0.011, fs 0.017, tt 100 °C 0.32, tt −40 °C 0.008, ff 100 °C 2.35, ss −40 °C 0.007 nA
+(was 0.5, 2.4, 0.15, 0.09, 2.3, 23, 0.009, 238, 0.007 nA with MB2P at L = 0.15 µm).
 
 CLK_OUT stays below 0.3 mV while disabled (input toggling); ENH follows EN in 0.6–1.3 ns.
 
@@ -116,11 +134,14 @@ CLK_OUT stays below 0.3 mV while disabled (input toggling); ENH follows EN in 0.
 
 | corner (RC) | VDDH 3.0: tpr / tpf / dd | VDDH 3.3 | VDDH 3.6 |
 |---|---|---|---|
-| tt (nom) | 402.3 / 396.9 / −0.09 % | 396.9 / 385.3 / −0.19 % | 393.8 / 378.5 / −0.25 % |
-| ss (hrhc) | 587.2 / 595.2 / +0.13 % | 578.8 / 587.7 / +0.14 % | 573.3 / 585.2 / +0.19 % |
-| ff (lrlc) | 287.2 / 286.7 / −0.01 % | 283.8 / 273.9 / −0.16 % | 282.3 / 265.9 / −0.26 % |
+| tt (nom) | 409.7 / 403.2 / −0.10 % | 404.4 / 391.5 / −0.21 % | 401.3 / 384.6 / −0.27 % |
+| ss (hrhc) | 596.3 / 604.3 / +0.13 % | 588.0 / 596.7 / +0.14 % | 582.5 / 594.2 / +0.19 % |
+| ff (lrlc) | 291.5 / 291.4 / −0.00 % | 288.1 / 278.7 / −0.15 % | 286.6 / 270.6 / −0.26 % |
 
-Enabled currents at 100 MHz (pex): VDD 8.3–8.8 µA, VDDH 11.8–16.6 µA.
+Long corners (pex, 40–160 MHz): delays 318–593 ps (ss −40 °C 593 ps worst), dd sf −0.11…−0.68 %,
+fs +0.05…+0.24 %, tt 100 °C −0.01…−0.20 %, tt −40 °C −0.04…−0.35 %, ff 100 °C −0.00…−0.27 %,
+ss −40 °C −0.14…−0.62 % (with MB2P at L = 0.15 µm: sf −0.09…−0.63 %, ss −40 °C −0.12…−0.52 %).
+Enabled currents at 100 MHz (pex): VDD 8.5–9.0 µA (9.7 µA ff 100 °C), VDDH 11.8–16.8 µA.
 Wiring adds ~30 % to the delay (node capacitances are a few fF against HV gates of
 10–20 fF; the slow edge of Y is sensitive to the X slope). Sources of the NAND pull-up,
 of MDP, MNNB, MDC and of the buffers are strapped to the rails in met1 (li straps alone
@@ -129,6 +150,9 @@ cost ~35 ps at ss).
 ## Layout (`layout.tcl`)
 
 Cell `lvlshift`, bounding box (0, 0)–(32.93, 27.51) µm (default parameters).
+Buffer channel lengths are in the array `LB` (MB2P 0.18 µm, the rest 0.15 µm); the CLK_OUT
+corridor stays on the ring line of the 0.15 µm column (MB2N) and the MB1P diffusion bottom stays
+1.85 µm above the Y track, so the MB2P/MB1N change moved no pin, rail or bounding-box edge.
 All devices are kit generator cells (`magic::gencell`, `guard 1`, nf 1), the rest is
 li/met1/met2. Neighbouring HV devices of equal W share one guard-ring side; otherwise the
 rings are 0.9 µm apart (partial overlap of generator contacts is not allowed, and HV nfets
@@ -197,7 +221,4 @@ gives `.subckt lvlshift VDDH VDD VSS CLK_IN EN CLK_OUT` with `XM…` kit-device 
 cells on one side, MOS classes on the other), as flow/netlist.tcl also notes.
 
 ## Open points
-* Sleep leakage of VDD at ff 100 °C (long corner set) is 0.24 µA, above the 0.2 µA block
-  share of ls.istat_vdd (tt/ss/ff: ≤ 2.4 nA). It is 01v8 off-state leakage (MB2P 3.2 µm,
-  MB1N 1.1 µm, MEIN 0.42 µm); longer L on MB2P or a gated output stage would cut it.
 * Duty distortion grows with slower input edges (−0.76 % at 1 ns edges, ss, 160 MHz).
