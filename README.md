@@ -40,4 +40,4 @@ Variables: `PDK` (default sky130A), `BUILD`, `SET=short|long`, `JOBS` (default n
 ## Tools found on this machine
 ngspice-45, Magic 8.3.629, Netgen 1.5.321, KLayout 0.30.8, xschem 3.4.7, Tcl 8.6.16
 with tcllib 2.0, GNU Make 4.4.1; kit sky130A in `$PDK_ROOT`.  Every package the flow
-needed was served; `.ci/run` installs the Debian ones (tcl, tcllib, make, python3).
+needed was served; `.ci/run` installs the Debian ones (tcl, make, coreutils, gawk, sed, grep).
