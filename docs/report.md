@@ -55,3 +55,24 @@ clock (VDDH 3.0-3.6 V), so it needs a 3.3 V -> 1.8 V shifter in front of the del
 - The thesis' HSPICE corners (1.0 V, 0/25/125 C) have no counterpart; every figure here
   is re-measured with ngspice 45 and the kit's combined model library, max step 5 ps
   (a half-step run agrees within 1 ps: tests/t_flow.tcl).
+
+## What the sign-off tools taught us (and how the flow answers)
+- Magic's `extresist` moves coupling capacitance to the substrate, may count it twice and
+  drops the coupling of nets left without a plain-named node (RTimothyEdwards/magic #550);
+  on a tap node that was +0.34 fF to ground and -40 % of its coupling.  flow/pex.tcl takes R
+  from `extresist` and C from the plain extraction of the same .ext files, each capacitor on
+  its net's plain node (or the first piece extresist split the net into).
+- `extresist` also treated the supply/substrate net as a resistive layer, putting kilo-ohms
+  between NMOS sources and VSS (the mux fall delay doubled).  Supply and ground ports, and
+  every alias of them in the .ext file, are left out of `extresist`: the supply grid is a
+  separate analysis.
+- xschem's LVS netlist has no junction geometry (ad/as/pd/ps): simulated as is, the
+  schematic view came out ~9 % fast.  flow/netlist.tcl writes two netlists: one to
+  simulate (full device geometry) and one for LVS.
+- Netgen exits 0 on every outcome and Magic joins opened halves of a labelled net without
+  `extract unique`: flow/lvs.tcl reads the report and runs `extract unique` first.
+- A parent's port label placed over a child's rail was left as a separate zero-area node
+  by Magic's extraction (the children's ground net took the substrate's name): the spine's
+  VSS port sits on its own riser, next to a substrate tap.
+- Level shifter sleep current at ff 100 C was 0.24 uA, almost all from one 0.15 um pfet
+  (the kit model's leakage falls ~100x from L = 0.15 to 0.18 um): MB2P is drawn at 0.18 um.
