@@ -33,20 +33,27 @@ clock (VDDH 3.0-3.6 V), so it needs a 3.3 V -> 1.8 V shifter in front of the del
   go towards two periods; the brief sets 255 taps >= 0.75 x 25 ns at the fast corner, so a
   tap must be >= 73.5 ps at ff (row dcdl.tap).  At SKY130 a minimum inverter pair is only
   ~62 ps at ff (shared/notes/measured-facts.md), so the tap is a pair of lengthened
-  inverters (nfet L 0.25, pfet L 0.19), with dummy gates that give its inner node the same
-  load as its output (the two edges then see the same pair of inverters: a tap's own
-  pulse-width change cancels to first order).
+  inverters (nfet L 0.225, pfet L 0.175) whose two stages see equal loads (the two edges
+  then pass the same pair of inverters: a tap's own pulse-width change cancels to first
+  order).  The window must hold in the schematic at ff and in the extracted layout at ss,
+  where wiring adds ~30 %: the lengths were set for both.
 - Resolution: a tap moves X's high time by tap/2 after the falling-edge alignment, so
   tap <= 250 ps keeps a step inside 2 % of 6.25 ns (row dcdl.tap max).  The ss/ff spread of
   SKY130 (~2.1x) leaves a window of 73.5..250 ps that a plain inverter pair fits.
 - Pulse-width change: at lock Y passes n <= 0.8T/tap taps; their pulse-width change n*w
   shifts (A+B)/2 by n*w/2, so w <= 2.5 % of a tap uses half the 2 % budget (row dcdl.dpw,
-  frequency independent).  The selector (kit sky130_fd_sc_hd__mux4_1) adds a code-dependent
-  share once, not per tap (row dcdl.dpw_sel), and a constant pulse stretch of ~180 ps
-  (its rise/fall delays differ): constant, so the corrector must carry a matched selector
-  in X's path to cancel it (noted for the DDCC issue).
-- Tap selection by kit cells instanced by reference, simulated at transistor level from
-  the kit's sky130_fd_sc_hd spice; LVS compares them at transistor level.
+  frequency independent).  The tap therefore drives the next tap and an identical dummy
+  load on its inner node, and reaches the selector through its own isolation inverter.
+- Selector: the kit sky130_fd_sc_hd__mux4_1 first used here had four input paths that
+  differed by 28-57 ps once laid out (row dcdl.dpw_sel, 25 ps) and stretched the pulse by
+  300-660 ps.  It was replaced by four identical kit-cell paths: per tap a nor2 (holds an
+  unselected path still) and a tri-state inverter einvn onto one shared node, a one-hot
+  decoder of CODE (inv + nand2) and a clkbuf output.  The selector's share now enters once
+  and equally at every code; its constant stretch (row dcdl.pw_change) is for the corrector's
+  matched X path to cancel (noted for the DDCC issue).  The full 8-bit line will need a
+  selector that scales (a tree of such stages, or the thesis' coarse/fine split): next issue.
+- Tap selection cells are instanced by reference, simulated at transistor level from the
+  kit's sky130_fd_sc_hd spice; LVS compares them at transistor level.
 
 ## Process and flow
 - Corners: tt 27 C 1.8 V, ss 100 C 1.62 V, ff -40 C 1.98 V (CI); sf, fs and temperature
