@@ -34,9 +34,9 @@ proc wave::cross {t v level dir n {t0 0}} {
     }
     error "no $dir crossing #$n of $level"
 }
-# delay in ps from the first <dir> crossing of vin at level li to that of vout at level lo
-proc wave::delay {t vin li vout lo dir} {
-    expr {([wave::cross $t $vout $lo $dir 1] - [wave::cross $t $vin $li $dir 1])*1e12}
+# delay in ps from the n-th <dir> crossing of vin at level li to that of vout at level lo
+proc wave::delay {t vin li vout lo dir {n 1}} {
+    expr {([wave::cross $t $vout $lo $dir $n] - [wave::cross $t $vin $li $dir $n])*1e12}
 }
 # average of v over [t0,t1] by the trapezoid rule
 proc wave::avg {t v t0 t1} {

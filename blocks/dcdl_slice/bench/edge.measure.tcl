@@ -1,25 +1,23 @@
-# Independent dcdl_slice delays: 50 % crossings of single edges (edge.spice), then the same
+# Independent dcdl_slice delays: 50 % crossings of the second pulse (edge.spice), then the same
 # tap/step/pulse-width arithmetic as the clocked bench (delay.measure.tcl).
 set vm [expr {[dict get $info vdd]/2.0}]
 set m {}
-for {set k 0} {$k < 4} {incr k} {
-    set w [wave::load edge_c$k.txt]
-    set t [dict get $w time]; set vi [dict get $w v(in)]; set vo [dict get $w v(out)]
-    set tdr [wave::delay $t $vi $vm $vo $vm rise]
-    set tdf [wave::delay $t $vi $vm $vo $vm fall]
-    foreach f [dict get $info freqs] {
-        dict set m tdr@c${k}_f$f $tdr
-        dict set m tdf@c${k}_f$f $tdf
-    }
-    if {$k == 0} {
-        # tap outputs: pulse width minus the input's, and the tap delay from T0 to T3
-        set pin [expr {[wave::cross $t $vi $vm fall 1] - [wave::cross $t $vi $vm rise 1]}]
-        foreach n {0 1 2 3} {
-            set vt [dict get $w v(xdut.xw.t$n)]
-            set r($n) [wave::cross $t $vt $vm rise 1]; set fl($n) [wave::cross $t $vt $vm fall 1]
-            foreach f [dict get $info freqs] { dict set m pwt@t${n}_f$f [expr {($fl($n) - $r($n) - $pin)*1e12}] }
+foreach f [dict get $info freqs] {
+    for {set k 0} {$k < 4} {incr k} {
+        set w [wave::load edge_c${k}_f$f.txt]
+        set t [dict get $w time]; set vi [dict get $w v(in)]; set vo [dict get $w v(out)]
+        dict set m tdr@c${k}_f$f [wave::delay $t $vi $vm $vo $vm rise 2]
+        dict set m tdf@c${k}_f$f [wave::delay $t $vi $vm $vo $vm fall 2]
+        if {$k == 0} {
+            # tap outputs: pulse width minus the input's, and the tap delay from T0 to T3
+            set pin [expr {[wave::cross $t $vi $vm fall 2] - [wave::cross $t $vi $vm rise 2]}]
+            foreach n {0 1 2 3} {
+                set vt [dict get $w v(xdut.xw.t$n)]
+                set r($n) [wave::cross $t $vt $vm rise 2]; set fl($n) [wave::cross $t $vt $vm fall 2]
+                dict set m pwt@t${n}_f$f [expr {($fl($n) - $r($n) - $pin)*1e12}]
+            }
+            dict set m tapn@f$f [expr {(($r(3)-$r(0)) + ($fl(3)-$fl(0)))/6.0*1e12}]
         }
-        foreach f [dict get $info freqs] { dict set m tapn@f$f [expr {(($r(3)-$r(0)) + ($fl(3)-$fl(0)))/6.0*1e12}] }
     }
 }
 source [file join [dict get $info blockdir] bench delay.measure.tcl]
