@@ -23,7 +23,9 @@ flow step.
 |---|---|
 | `<b>.sch`, `<b>.sym` | xschem schematic + symbol; the symbol's pin order is the canonical pin order |
 | `layout.tcl` | Magic Tcl, sourced by `flow/layout.tcl` inside Magic with the new cell `<b>` already loaded and edit-able; it paints/instances everything, puts labels+ports on every pin; never saves/writes itself |
-| `bench/*.spice` | bench decks (templates, see below) |
+| `bench/<bench>.spice` | bench deck template: header `* PINS:` (the order it instances the DUT in; mapped by name onto either netlist), `* CORNERS: short\|<names>`, `* MC: 1`; placeholders `@KIT@ @MODEL@ @TEMP@ @VDD@ @VDDH@ @DUT@ @SC@ @STEP@ @FREQS@ @VDDHS@ @FPOWER@ @TRIN@ @CLOAD@ @RSRC@ @NMC@ @SEED@` filled by flow/sim.tcl from spec/corners.tsv and spec/conditions.tsv; writes `meas.txt` (key TAB value) and/or wrdata tables |
+| `bench/<bench>.measure.tcl` | optional measure step (flow/measure.tcl sources it with `m` = meas.txt and the `wave::` procs; it calls `result key value`) |
+| `uses` | the blocks whose layouts this one instances (Magic's search path is exactly these) |
 | other `*.sch/*.sym` | sub-cells of the block (e.g. `dcdl_tap`) |
 
 Layout parameters: a layout script reads optional Tcl variables with defaults
@@ -40,8 +42,9 @@ geometric edit are published by the layout as cell properties
 | `drc/magic.rpt`, `drc/klayout.lyrdb`, `drc/result.tsv` | `flow/drc.tcl` |
 | `guardring/result.tsv` | `flow/guardring.tcl` (KLayout Python inside) |
 | `lvs/…`, `lvs/result.tsv` | `flow/lvs.tcl` |
-| `pex/<b>.<rc>.spice`, `pex/result.tsv` | `flow/pex.tcl` (one per RC corner used by spec/corners.tsv) |
-| `runs/<bench>/<corner>/<view>/` | `flow/sim.tcl` (one folder per ngspice run) |
+| `pex/<b>.<rc>.spice`, `pex/<rc>/result.tsv` | `flow/pex.tcl` (one per RC corner used by spec/corners.tsv; R from extresist, C from the plain extraction) |
+| `runs/<bench>/<corner>/<view>/` | `flow/sim.tcl` (one folder per ngspice run: deck, dut wrapper, .spiceinit, run.info, result.tsv) |
+| `build/summary.txt`, `build/flow.mk` | the generated spec table; the generated make rules (flow/plan.tcl) |
 
 Every script: `tclsh flow/<step>.tcl <blockdir> <builddir> ?key=value ...?`,
 prints `OK <step> <block> ...` or `FAIL <step> <block>: why`, exits 1 on FAIL,
@@ -52,3 +55,10 @@ and never trusts a tool's exit code alone (counts come from the reports).
 - `spec/corners.tsv` – the one corner list (model section, temperature, VDD,
   VDDH, extraction RC style, short/long set).
 - `spec/unmet.tsv` – the one unmet list.
+- `spec/conditions.tsv` – bench conditions (VDDH points, frequencies, edges, load, source
+  resistance) and the brief's ranges a bench refuses to leave.
+- `spec/xcheck.tsv` – which independent deck re-measures which figure, how tightly.
+
+## Steps of `make` (flow/plan.tcl writes them as make rules, run with -k -j)
+netlist -> layout -> drc, guardring, lvs, pex (per RC) -> sim (per bench, corner, view)
+-> measure (inside sim) -> flow/mcreport.tcl, flow/xcheck.tcl, flow/check.tcl (limits).
