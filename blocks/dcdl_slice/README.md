@@ -45,27 +45,13 @@ Load symmetry: M carries inverter 2 + the isolation gate; Y carries the next tap
 its dummy gate (M7/M8), i.e. the same devices. The selector wiring hangs on Z, not on Y, so in layout
 too both inverters of a tap see the same load (taps' own pulse-width change |dpw_rel| <= 0.64 %).
 
-## Results (project bench `bench/delay.spice` via flow/sim.tcl; ngspice, 1 thread, klu, 5 ps step)
-Build `build/wk_sel/dcdl_slice`: `netlist`, `layout`, `drc`, `lvs`, `pex` rc=nom/hrhc/lrlc, `sim bench=delay`
-(tt pairs with nom, ss with hrhc, ff with lrlc). Figures at 160 MHz (40 MHz equal within 0.1 ps,
-dpw_sel within 0.1 ps). ps; dpw_rel in % of tapn; steps = all six code steps (0->1, 1->2, 2->3, rise and
-fall); d(c0) = mean IN->OUT delay at code 0; sel = the selector's pulse-width share PW(OUT)-PW(T_c), mean
-over codes (constant; dpw_sel is its spread).
-
-| view | corner | tap | tapn | dpw_rel % | dpw_sel | step min / max | nonmono | d(c0) | sel |
-|---|---|---|---|---|---|---|---|---|---|
-| sch | tt | 118.4 | 118.3 | +0.28 | 0.3 | 118.1 / 118.6 | 0 | 337 | +25 |
-| sch | ss | 171.1 | 171.0 | +0.18 | 0.3 | 170.8 / 171.3 | 0 | 516 | +32 |
-| sch | ff | 84.4 | 84.4 | +0.41 | 0.2 | 84.1 / 84.5 | 0 | 242 | +15 |
-| pex | tt | 141.3 | 140.9 | +0.26 | 1.7 | 140.7 / 142.2 | 0 | 578 | -30 |
-| pex | ss | 221.0 | 220.4 | -0.16 | 3.2 | 220.1 / 222.7 | 0 | 986 | -71 |
-| pex | ff | 94.7 | 94.5 | +0.64 | 1.4 | 94.1 / 95.1 | 0 | 386 | -26 |
-
-Independent deck (`bench=edge`, tt, pex): tap 141.3, tapn 140.9, dpw_rel +0.26 %, dpw_sel 1.6 ps, nonmono 0.
-
-Against spec: dcdl.tap 73.5..250 met in both views (84.4..221.0); dcdl.step >= 36.75, monotonic;
-dcdl.dpw |dpw_rel| <= 0.64 % (limit 2.5 %); dcdl.dpw_sel <= 3.2 ps (limit 25 ps). The selector's
-own pulse stretch is now -71..+32 ps (the mux4_1 stretched it by 300-660 ps).
+## Figures
+The gate is the generated table: `make` prints every dcdl.* row at tt/ss/ff, schematic and
+extracted (build/summary.txt).  Design-time notes (2026-12-16, not maintained): the kit
+mux4_1 first used as selector had input paths 28-57 ps apart once laid out and stretched the
+pulse by 300-660 ps; a plain einvn per tap (no nor2 gate) still gave a 40-53 ps spread in the
+schematic, because an unselected einvn whose input toggles changes what hangs on the shared
+node; with the nor2 gate the spread is a few ps.
 
 ## Layout (`layout.tcl`)
 Three hd-style rows (2.72 um); row 1 flipped, sharing VPWR with row 0 and VGND with row 2:
@@ -112,12 +98,9 @@ Fault site: `property fault_tap_open "7.565 0.975 8.270 1.195 metal1"` — the p
 tap 1's Y pad and tap 2's A pad. Erasing it leaves T1 on tap 1 only and x2.A floating; LVS then fails
 ("net count differs, pin mismatch", checked on a copy in the build folder).
 
-## Sign-off (build/wk_sel/dcdl_slice)
-- flow/drc.tcl: Magic drc(full) 0, KLayout 0. flow/lvs.tcl: "circuits match uniquely, pins match".
-- flow/pex.tcl: 451 R, 440-446 C, 106 devices per RC corner; nodes T0..T3 present in all three.
-- flow/guardring.tcl: no HV device (passes trivially).
-- spine (uses this slice, follows its pin boxes): rebuilt in build/wk_sel/spine with this slice,
-  DRC 0/0 and LVS match.
+## Sign-off
+flow/drc.tcl, flow/lvs.tcl (kit cells at transistor level), flow/pex.tcl (T0..T3 keep their
+names in the extracted netlist) run on every `make`; counts are rows so.* of the spec table.
 
 ## Open points
 - The selector's insertion delay is larger in layout (d(c0) 578 ps tt pex against 337 sch): SN is a

@@ -78,74 +78,19 @@ and the spread collapsed to ±0.25 %. (MDC is an ordinary kit device; no ideal e
 * **Up-shifter**: MUN (1.0/0.5) must pull ENH/ENHB low against MUP (0.42/1.0) with
   Vgs = 1.62 V (ss) against Vsg = 3.6 V: ENH follows EN within 0.6–1.3 ns at all corners.
 
-## Measured figures (schematic)
-
-Schematic netlist with full device parameters (ad/as/pd/ps from the symbol), ngspice 45,
-kit `combined/sky130.lib.spice`, `.spiceinit` from `combined/spinit` + `num_threads=1`,
-`.options klu reltol=1e-4 chgtol=1e-16`, max step 5 ps; input 0..VDDH, 300 ps 0–100 %
-linear edges, 50 % duty at VDDH/2, 10 fF load; delay from VDDH/2 to VDD/2; duty distortion
-dd = (tpf − tpr)/T (output duty − input duty, % of period), from the 2nd cycle.
-Corners: tt 27 °C VDD 1.8; ss 100 °C 1.62; ff −40 °C 1.98.
-
-| corner | VDDH | tpr (ps) | tpf (ps) | dd 40 MHz (%) | dd 160 MHz (%) |
-|---|---|---|---|---|---|
-| tt | 3.0 | 314.0 | 310.2 | −0.015 | −0.062 |
-| tt | 3.3 | 309.0 | 300.9 | −0.032 | −0.129 |
-| tt | 3.6 | 306.0 | 295.7 | −0.041 | −0.165 |
-| ss | 3.0 | 426.3 | 437.0 | +0.043 | +0.172 |
-| ss | 3.3 | 419.0 | 431.3 | +0.049 | +0.197 |
-| ss | 3.6 | 413.8 | 429.6 | +0.063 | +0.253 |
-| ff | 3.0 | 233.3 | 233.6 | +0.001 | +0.004 |
-| ff | 3.3 | 229.8 | 223.0 | −0.027 | −0.109 |
-| ff | 3.6 | 228.3 | 216.3 | −0.048 | −0.191 |
-
-Other corners (bench `clock`, set long: 40–160 MHz, VDDH 3.0–3.6 V): sf −0.06…−0.43 %,
-fs +0.03…+0.13 %, tt 100 °C −0.01…−0.13 %, tt −40 °C −0.03…−0.21 %, ff 100 °C −0.01…−0.23 %,
-ss −40 °C −0.07…−0.31 %; delays 255–417 ps.
-
-Input edge time and the 200-run mismatch figures below were measured before the
-MB2P/MB1N change (MB2P 3.2/0.15, MB1N 1.1/0.15) and not re-run since; bench `mc` (tt, 30 runs,
-seed 1) after it: dd mean −0.121 %, σ 0.035 % (sch); −0.197 %, σ 0.060 % (pex,
-mean − 3σ = −0.376 %).
-
-Input edge time (tt/ss/ff, VDDH 3.3 V, 160 MHz): 100 ps edges +0.03…+0.47 %,
-1 ns edges −0.18…−0.76 % (300 ps: see table).
-
-Mismatch (`tt_mm`, 200 runs, `setseed 17` + `mc_source`, VDDH 3.3 V, 160 MHz):
-dd mean −0.115 %, σ 0.046 % → mean − 3σ = −0.253 %, mean + 3σ = +0.022 %;
-tpr 301.8 ± 1.9 ps, tpf 294.6 ± 2.0 ps (1σ).
-
-Currents (average, µA):
-
-| corner | VDD, enabled 100 MHz | VDDH, enabled 100 MHz (VDDH 3.0/3.3/3.6) | VDD, EN=0 | VDDH, EN=0 (CLK_IN 0 / VDDH) | EN=0, CLK_IN toggling 160 MHz (VDD / VDDH) |
-|---|---|---|---|---|---|
-| tt | 6.61–6.67 | 9.4 / 11.1 / 13.1 | 0.00001 | 0.000017 / 0.000027 | not re-run |
-| ss | 6.17–6.21 | 9.4 / 10.9 / 12.7 | 0.00007 | 0.00012 / 0.00023 | not re-run |
-| ff | 7.02–7.08 | 9.5 / 11.4 / 13.7 | 0.00001 | 0.000011 / 0.000017 | not re-run |
-| ff 100 °C (long set) | 7.64–7.72 | 10.2 / 12.1 / 14.1 | 0.0024 | 0.0006 / 0.0012 | not re-run (before the change: VDD 0.238 = the static MB2P leak) |
-
-VDD with EN = 0 over the long corner set (bench `static`, sch = pex): tt 0.010 nA, ss 0.065,
-ff 0.008, sf 0.011, fs 0.017, tt 100 °C 0.32, tt −40 °C 0.008, ff 100 °C 2.35, ss −40 °C 0.007 nA
-(was 0.5, 2.4, 0.15, 0.09, 2.3, 23, 0.009, 238, 0.007 nA with MB2P at L = 0.15 µm).
-
-CLK_OUT stays below 0.3 mV while disabled (input toggling); ENH follows EN in 0.6–1.3 ns.
-
-## Extracted layout (flow/pex.tcl, flow/sim.tcl bench `clock`, view pex, 160 MHz)
-
-| corner (RC) | VDDH 3.0: tpr / tpf / dd | VDDH 3.3 | VDDH 3.6 |
-|---|---|---|---|
-| tt (nom) | 409.7 / 403.2 / −0.10 % | 404.4 / 391.5 / −0.21 % | 401.3 / 384.6 / −0.27 % |
-| ss (hrhc) | 596.3 / 604.3 / +0.13 % | 588.0 / 596.7 / +0.14 % | 582.5 / 594.2 / +0.19 % |
-| ff (lrlc) | 291.5 / 291.4 / −0.00 % | 288.1 / 278.7 / −0.15 % | 286.6 / 270.6 / −0.26 % |
-
-Long corners (pex, 40–160 MHz): delays 318–593 ps (ss −40 °C 593 ps worst), dd sf −0.11…−0.68 %,
-fs +0.05…+0.24 %, tt 100 °C −0.01…−0.20 %, tt −40 °C −0.04…−0.35 %, ff 100 °C −0.00…−0.27 %,
-ss −40 °C −0.14…−0.62 % (with MB2P at L = 0.15 µm: sf −0.09…−0.63 %, ss −40 °C −0.12…−0.52 %).
-Enabled currents at 100 MHz (pex): VDD 8.5–9.0 µA (9.7 µA ff 100 °C), VDDH 11.8–16.8 µA.
-Wiring adds ~30 % to the delay (node capacitances are a few fF against HV gates of
-10–20 fF; the slow edge of Y is sensitive to the X slope). Sources of the NAND pull-up,
-of MDP, MNNB, MDC and of the buffers are strapped to the rails in met1 (li straps alone
-cost ~35 ps at ss).
+## Figures
+The figures that gate this block are the generated ones: `make` (or `make check` on results
+already built) prints every row of spec/spec.tsv for lvlshift at tt/ss/ff, schematic and
+extracted (build/summary.txt), and `make long` at every corner.  Design-time observations
+that no bench repeats (notes of 2026-12-16, not maintained):
+- Input edge time matters more than VDDH: at 160 MHz, 100 ps edges gave +0.03..+0.47 % duty
+  distortion, 1 ns edges -0.18..-0.76 % (ss worst); the bench uses 300 ps.
+- 200 mismatch runs (tt_mm, before the MB2P change): dd mean -0.115 %, sigma 0.046 %.
+- Sleep leakage is one device: MB2P at L = 0.15 um leaked 238 nA at ff 100 C (0.2 nA at 0.20 um,
+  2.2 nA at 0.18 um, for 3.2 um width); it is drawn at 0.18 um.
+- Wiring adds ~30 % to the delay; sources of the NAND pull-up, MDP, MNNB, MDC and of the buffers
+  are strapped to the rails in met1 (li straps alone cost ~35 ps at ss).
+- ENH follows EN in 0.6-1.3 ns; CLK_OUT stays below 0.3 mV while disabled with CLK_IN toggling.
 
 ## Layout (`layout.tcl`)
 
@@ -200,25 +145,11 @@ ring centre to diffusion 1.015 / 0.655 µm (HV p, contact side / other side), 0.
 (HV n), 0.835 / 0.475 (01v8 p), 0.785 / 0.475 (01v8 n); side ring at L/2 + 0.815 (HV) or
 L/2 + 0.715 (01v8).
 
-## Verification (default parameters)
-
-* Magic `drc(full)`, per rule from `drc listall why`: 0.
-* KLayout `sky130A_mr.drc` (`input=, top_cell=, report=, feol=1 beol=1 offgrid=1`): 0 items.
-* LVS (`extract unique`, `extract all`, `ext2spice lvs`, netgen kit setup): "Circuits match
-  uniquely.", no property errors, pins equivalent.
-* flow/guardring.py: 11 HV devices, all guarded (10 p+ rings, 6 n+ rings).
-* `::P(hv_gap)=1.5`: Magic reports only nwell.8 (7 boxes); `hv_gap=2.0`: clean.
-  `::P(guard_ring)=0`: DRC clean, guard-ring check fails the 5 HV pfets ("no closed p+ ring").
-* The flow scripts netlist/layout/drc/lvs/guardring/pex/sim all print OK for this block.
-
-Netlist command (project xschemrc sources the kit's and appends `blocks/`):
-```
-xschem -q -x -n -s --rcfile /work/main/xschemrc --tcl 'set lvs_netlist 1; set spiceprefix 1' \
-       -o <outdir> -N lvlshift.spice lvlshift.sch
-```
-gives `.subckt lvlshift VDDH VDD VSS CLK_IN EN CLK_OUT` with `XM…` kit-device calls. With
-`spiceprefix 0` (M lines) netgen fails against Magic's X-device extraction (placeholder
-cells on one side, MOS classes on the other), as flow/netlist.tcl also notes.
+## Sign-off
+flow/drc.tcl (Magic drc(full) and KLayout), flow/guardring.tcl, flow/lvs.tcl and flow/pex.tcl
+run on every `make`; their counts are rows so.* of the spec table.  `::P(hv_gap)=1.5` gives
+Magic nwell.8 only (the hv_spacing fault); `::P(guard_ring)=0` is DRC clean and fails the
+guard-ring check (the guard_ring_missing fault).
 
 ## Open points
 * Duty distortion grows with slower input edges (−0.76 % at 1 ns edges, ss, 160 MHz).
