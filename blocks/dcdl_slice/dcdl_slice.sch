@@ -7,7 +7,7 @@ E {}
 T {dcdl_slice: 4 taps in series (IN -> x0 -> x1 -> x2 -> x3), dummy tap xd loads tap 3 like every other tap.
 Tap outputs T0..T3 feed only the next tap; the selector sees each tap's isolated copy TB0..TB3 (tap pin Z).
 Selector (kit cells by reference), four identical paths TB<k> -> xg<k> (nor2_1 gate, G<k> = !TB<k> when selected, else 0)
--> xe<k> (einvn_1 tri-state inverter onto the shared node SN) -> xo (clkbuf_2) -> OUT.  EB<k> = nand2 of the code bits,
+-> xe<k> (einvn_2 tri-state inverter onto the shared node SN) -> xo (clkbuf_2) -> OUT.  EB<k> = nand2 of the code bits,
 low only for code k, enables xe<k> and opens gate xg<k>; unselected taps never reach the einvn inputs (no code-dependent kick on SN).
 CODE 0 = minimum delay (one tap + selector); each code step adds one tap.} -300 -520 0 0 0.3 0.3 {}
 C {iopin.sym} -300 -300 0 0 {name=p1 lab=VDD}
@@ -50,7 +50,7 @@ C {lab_pin.sym} 260 20 0 1 {name=l_zx1 sig_type=std_logic lab=TB1}
 C {lab_pin.sym} 460 20 0 1 {name=l_zx2 sig_type=std_logic lab=TB2}
 C {lab_pin.sym} 660 20 0 1 {name=l_zx3 sig_type=std_logic lab=TB3}
 C {lab_pin.sym} 860 20 0 1 {name=l_zxd sig_type=std_logic lab=TDB}
-C {sky130_stdcells/einvn_1.sym} 0 300 0 0 {name=xe0 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {sky130_stdcells/einvn_2.sym} 0 300 0 0 {name=xe0 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} -40 300 0 0 {name=l_ea0 sig_type=std_logic lab=G0}
 C {lab_pin.sym} -40 340 0 0 {name=l_et0 sig_type=std_logic lab=EB0}
 C {lab_pin.sym} 40 300 0 1 {name=l_ez0 sig_type=std_logic lab=SN}
@@ -58,7 +58,7 @@ C {sky130_stdcells/nand2_1.sym} 0 500 0 0 {name=xn0 VGND=VSS VNB=VSS VPB=VDD VPW
 C {lab_pin.sym} -60 480 0 0 {name=l_na0 sig_type=std_logic lab=C0B}
 C {lab_pin.sym} -60 520 0 0 {name=l_nb0 sig_type=std_logic lab=C1B}
 C {lab_pin.sym} 60 500 0 1 {name=l_ny0 sig_type=std_logic lab=EB0}
-C {sky130_stdcells/einvn_1.sym} 200 300 0 0 {name=xe1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {sky130_stdcells/einvn_2.sym} 200 300 0 0 {name=xe1 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} 160 300 0 0 {name=l_ea1 sig_type=std_logic lab=G1}
 C {lab_pin.sym} 160 340 0 0 {name=l_et1 sig_type=std_logic lab=EB1}
 C {lab_pin.sym} 240 300 0 1 {name=l_ez1 sig_type=std_logic lab=SN}
@@ -66,7 +66,7 @@ C {sky130_stdcells/nand2_1.sym} 200 500 0 0 {name=xn1 VGND=VSS VNB=VSS VPB=VDD V
 C {lab_pin.sym} 140 480 0 0 {name=l_na1 sig_type=std_logic lab=CODE[0]}
 C {lab_pin.sym} 140 520 0 0 {name=l_nb1 sig_type=std_logic lab=C1B}
 C {lab_pin.sym} 260 500 0 1 {name=l_ny1 sig_type=std_logic lab=EB1}
-C {sky130_stdcells/einvn_1.sym} 400 300 0 0 {name=xe2 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {sky130_stdcells/einvn_2.sym} 400 300 0 0 {name=xe2 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} 360 300 0 0 {name=l_ea2 sig_type=std_logic lab=G2}
 C {lab_pin.sym} 360 340 0 0 {name=l_et2 sig_type=std_logic lab=EB2}
 C {lab_pin.sym} 440 300 0 1 {name=l_ez2 sig_type=std_logic lab=SN}
@@ -74,7 +74,7 @@ C {sky130_stdcells/nand2_1.sym} 400 500 0 0 {name=xn2 VGND=VSS VNB=VSS VPB=VDD V
 C {lab_pin.sym} 340 480 0 0 {name=l_na2 sig_type=std_logic lab=C0B}
 C {lab_pin.sym} 340 520 0 0 {name=l_nb2 sig_type=std_logic lab=CODE[1]}
 C {lab_pin.sym} 460 500 0 1 {name=l_ny2 sig_type=std_logic lab=EB2}
-C {sky130_stdcells/einvn_1.sym} 600 300 0 0 {name=xe3 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
+C {sky130_stdcells/einvn_2.sym} 600 300 0 0 {name=xe3 VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ }
 C {lab_pin.sym} 560 300 0 0 {name=l_ea3 sig_type=std_logic lab=G3}
 C {lab_pin.sym} 560 340 0 0 {name=l_et3 sig_type=std_logic lab=EB3}
 C {lab_pin.sym} 640 300 0 1 {name=l_ez3 sig_type=std_logic lab=SN}

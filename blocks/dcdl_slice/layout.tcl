@@ -3,7 +3,7 @@
 #
 # Three sky130_fd_sc_hd-style rows (2.72 um, met1 rails):
 #   row 0:           [tapvpwrvgnd_1][dcdl_tap x0..x3][dcdl_tap xd (dummy)]
-#   row 1 (flipped): [tapvpwrvgnd_1][einvn_1 xe<k> + nor2_1 xg<k> above tap k, k=0..3][clkbuf_2 xo][tapvpwrvgnd_1]
+#   row 1 (flipped): [tapvpwrvgnd_1][einvn_2 xe<k> + nor2_1 xg<k> above tap k, k=0..3][clkbuf_2 xo][tapvpwrvgnd_1]
 #   row 2:           [tapvpwrvgnd_1][nand2_1 xn<k> above column k][inv_1 xi0][inv_1 xi1][tapvpwrvgnd_1]
 # Kit cells are instanced by reference (addpath + getcell), never copied.
 # Coordinates below are Magic internal units: 1 = 0.005 um (magscale 1 2).
@@ -75,8 +75,8 @@ proc dcdl::build_tap {} {
     set g2 [expr {$c4+56}]; set g2e [expr {$g2+$lm}]
     set c5 [expr {$g2e+11}]; set b1 [expr {$c5+42}]
     set W [expr {int(ceil(($b1+49)/92.0))*92}]
-    # the selector column above each tap (einvn_1 + nor2_1) is 8 sites: keep the tap 8 sites wide
-    if {$W < 736} {set W 736}
+    # the selector column above each tap (einvn_2 + nor2_1) is 10 sites: keep the tap 10 sites wide
+    if {$W < 920} {set W 920}
     set ::dcdl::tapW $W; set ::dcdl::c5 $c5; set ::dcdl::c3 $c3; set ::dcdl::s $s
 
     load dcdl_tap -silent
@@ -176,15 +176,16 @@ proc dcdl::build_tap {} {
 
 # ---------------------------------------------------------------- dcdl_slice
 # Rows: row 0 (y 0..2.72) taps; row 1 (2.72..5.44, flipped: cell y -> 1088 - y) the
-# four selector columns [einvn_1 | nor2_1], each right above its tap, drawn and wired
-# identically (column origin = tap origin); row 2 (5.44..8.16) the decoder.
+# four selector columns [einvn_2 (7 sites) | nor2_1 (3 sites)], each right above its tap,
+# drawn and wired identically (column origin = tap origin); row 2 (5.44..8.16) the decoder.
 # Per column k (x offsets from the column origin xc, y in this cell):
 #   Z of tap k: via1 on the tap's Z strip (xc+zx, 420), met2 up onto the VDD rail, right
-#     to xc+690 along the rail, up to the nor2 A pin (xc+690, 850)   net TB<k>
-#   nor2 Y (xc+507, 646) -> einvn A (xc+413, 782): met1             net G<k>
+#     to xc+874 along the rail, up to the nor2 A pin (xc+874, 850)   net TB<k>
+#   nor2 Y (xc+691, 646) -> einvn A (xc+590, 856): met1             net G<k>
 #   EB<k>: nand2 Y in row 2 (xc+229, 1258) -> met2 down to a met2 bar at y 850 joining
-#     einvn TE_B (xc+46) and nor2 B (xc+506)                        net EB<k>
-#   einvn Z (xc+413, 986) on the shared met1 line y 960..1012 to xo's A    net SN
+#     einvn TE_B (xc+46) and nor2 B (xc+690)                        net EB<k>
+#   einvn Z (n contact xc+506, 936) on the shared met1 line y 912..964 to xo's A   net SN
+#     (kept 0.38 um off the row-1/2 VGND rail: less wiring capacitance on SN)
 # Code lines C1 / C1B / C0 / C0B: met3 tracks at y 1100 / 1230 / 1450 / 1580 over row 2.
 proc dcdl::m1c {cx cy} {
     dcdl::p mcon [expr {$cx-17}] [expr {$cy-17}] [expr {$cx+17}] [expr {$cy+17}]
@@ -241,8 +242,8 @@ proc dcdl::build_slice {} {
     dcdl::inst ${L}tapvpwrvgnd_1 0 1088 tapL2
     for {set k 0} {$k < 4} {incr k} {
         set xc [lindex $xt $k]
-        dcdl::inst ${L}einvn_1 $xc 1088 xe$k 1
-        dcdl::inst ${L}nor2_1 [expr {$xc+460}] 1088 xg$k 1
+        dcdl::inst ${L}einvn_2 $xc 1088 xe$k 1
+        dcdl::inst ${L}nor2_1 [expr {$xc+644}] 1088 xg$k 1
         dcdl::inst ${L}nand2_1 [expr {$xc+92}] 1088 xn$k
     }
     dcdl::inst ${L}clkbuf_2 $xdc 1088 xo 1
@@ -283,29 +284,30 @@ proc dcdl::build_slice {} {
         # (met2 kept over the Z strip itself and the VDD rail: no coupling to the tap's M / Y)
         dcdl::v1 [expr {$xc+$zx}] 420
         dcdl::p metal2 [expr {$xc+$zx-32}] 388 [expr {$xc+$zx+32}] 576
-        dcdl::p metal2 [expr {$xc+$zx-32}] 512 [expr {$xc+722}] 576
-        dcdl::p metal2 [expr {$xc+658}] 512 [expr {$xc+722}] 882
-        dcdl::m1c [expr {$xc+690}] 850
-        dcdl::v1 [expr {$xc+690}] 850
+        dcdl::p metal2 [expr {$xc+$zx-32}] 512 [expr {$xc+906}] 576
+        dcdl::p metal2 [expr {$xc+842}] 512 [expr {$xc+906}] 882
+        dcdl::m1c [expr {$xc+874}] 850
+        dcdl::v1 [expr {$xc+874}] 850
         box values [expr {$xc+560}] 534 [expr {$xc+570}] 554
         label TB$k FreeSans 16 0 0 0 c metal2
-        # G<k>: nor2 Y (mcon xc+490..524, 629..663) -> einvn A (mcon xc+396..430, 765..799)
-        dcdl::p mcon [expr {$xc+490}] 629 [expr {$xc+524}] 663
-        dcdl::p mcon [expr {$xc+396}] 765 [expr {$xc+430}] 799
-        dcdl::p metal1 [expr {$xc+390}] 623 [expr {$xc+536}] 678
-        dcdl::p metal1 [expr {$xc+390}] 623 [expr {$xc+436}] 814
-        box values [expr {$xc+440}] 640 [expr {$xc+450}] 660
+        # G<k>: nor2 Y (mcon xc+674..708, 629..663) -> einvn A (mcon xc+573..607, 839..873)
+        dcdl::p mcon [expr {$xc+674}] 629 [expr {$xc+708}] 663
+        dcdl::p mcon [expr {$xc+573}] 839 [expr {$xc+607}] 873
+        dcdl::p metal1 [expr {$xc+567}] 623 [expr {$xc+720}] 678
+        dcdl::p metal1 [expr {$xc+567}] 623 [expr {$xc+613}] 879
+        dcdl::p metal1 [expr {$xc+561}] 833 [expr {$xc+619}] 879
+        box values [expr {$xc+630}] 640 [expr {$xc+640}] 660
         label G$k FreeSans 16 0 0 0 c metal1
         # EB<k>: nand2 Y (row 2) -> einvn TE_B and nor2 B
         dcdl::m1c [expr {$xc+46}] 850;  dcdl::v1 [expr {$xc+46}] 850
-        dcdl::m1c [expr {$xc+506}] 850; dcdl::v1 [expr {$xc+506}] 850
-        dcdl::p metal2 [expr {$xc+14}] 818 [expr {$xc+538}] 882
+        dcdl::m1c [expr {$xc+690}] 850; dcdl::v1 [expr {$xc+690}] 850
+        dcdl::p metal2 [expr {$xc+14}] 818 [expr {$xc+722}] 882
         dcdl::m1c [expr {$xc+229}] 1258; dcdl::v1 [expr {$xc+229}] 1258
         dcdl::p metal2 [expr {$xc+197}] 818 [expr {$xc+261}] 1290
         box values [expr {$xc+300}] 840 [expr {$xc+310}] 860
         label EB$k FreeSans 16 0 0 0 c metal2
-        # SN: einvn Z (n side) on the shared line
-        dcdl::p mcon [expr {$xc+396}] 969 [expr {$xc+430}] 1003
+        # SN: einvn Z (n-side contact) on the shared line
+        dcdl::p mcon [expr {$xc+489}] 919 [expr {$xc+523}] 953
         # decoder inputs: B (x xc+137) from C1/C1B, A (x xc+321) from C0/C0B
         set yb [expr {$k < 2 ? 1230 : 1100}]
         set ya [expr {($k % 2) == 0 ? 1580 : 1450}]
@@ -318,10 +320,9 @@ proc dcdl::build_slice {} {
     }
     # ---- SN: shared met1 line from column 0's einvn Z to xo's A (mcon at xdc+138, 918)
     set x0c [lindex $xt 0]
-    dcdl::p metal1 [expr {$x0c+381}] 960 [expr {$xdc+170}] 1012
+    dcdl::p metal1 [expr {$x0c+477}] 912 [expr {$xdc+170}] 964
     dcdl::m1c [expr {$xdc+138}] 918
-    dcdl::p metal1 [expr {$xdc+106}] 886 [expr {$xdc+170}] 1012
-    box values [expr {$x0c+1000}] 976 [expr {$x0c+1010}] 996
+    box values [expr {$x0c+1000}] 928 [expr {$x0c+1010}] 948
     label SN FreeSans 16 0 0 0 c metal1
     # ---- OUT: xo X (mcon at xdc+322, 782) -> met2 down to the bottom (VSS) rail -> right edge
     # (kept off the dummy tap's input and off T3)

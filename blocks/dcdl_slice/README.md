@@ -10,7 +10,7 @@ IN -> x0 -> x1 -> x2 -> x3 -> xd (dummy tap: loads x3 exactly like a next tap; i
 
 selector, one identical path per tap k (all kit sky130_fd_sc_hd cells, by reference):
   TB<k> -> xg<k> nor2_1 (A = TB<k>, B = EB<k>)  -> G<k>
-        -> xe<k> einvn_1 (A = G<k>, TE_B = EB<k>) -> SN (shared by the four einvn outputs)
+        -> xe<k> einvn_2 (A = G<k>, TE_B = EB<k>) -> SN (shared by the four einvn outputs)
   SN -> xo clkbuf_2 -> OUT
 decoder: xi0, xi1 inv_1 (C0B = !CODE[0], C1B = !CODE[1]); xn<k> nand2_1:
   EB0 = nand(C1B, C0B)  EB1 = nand(C1B, CODE[0])  EB2 = nand(CODE[1], C0B)  EB3 = nand(CODE[1], CODE[0])
@@ -27,6 +27,14 @@ switching, the ones before k do not: the selector delay then changed with the co
 rise 126-128 / fall 107-115 ps against a 132 ps tap, dpw_sel 45 / 53 / 40 ps at tt/ss/ff). With the nor2
 gate the unselected einvn inputs stay static, SN sees the same load for every code, and the four paths
 are the same cells, wired the same way (dpw_sel 0.2-0.4 ps in the schematic).
+
+Why einvn_2 (not einvn_1): the einvn's pull-up is a stack of two hvt pfets; at ss_cold (ss, -40 C,
+1.62 V) an einvn_1 pulled the extracted SN (four einvn outputs, clkbuf_2 input and the met1 line) up
+516 ps after G fell but down 242 ps after G rose, and the slow SN rise also slowed clkbuf_2's rising
+edge: PW(OUT)-PW(IN) was -237..-227 ps in the extracted view (schematic +8). einvn_2 doubles both stacks;
+with it, and SN moved 0.38 um off the VGND rail (SN-VSS wiring cap 3.3 -> 2.0 fF), the selector's
+rising and falling delays are close in every corner and view (see the generated table). The column
+grows from 8 to 10 sites and the tap with it (only the tap-to-tap met1 gets 0.92 um longer).
 
 `dcdl_tap` (pins `VDD VSS A Y Z`), non-inverting, A -> M -> Y:
 
@@ -59,21 +67,21 @@ Three hd-style rows (2.72 um); row 1 flipped, sharing VPWR with row 0 and VGND w
 row 2:            [tap][ . xn0 . . . ][ . xn1 . . . ][ . xn2 . . . ][ . xn3 . . . ][xi0][xi1][tap]
 row 1 (flipped):  [tap][xe0 einvn|xg0 ][xe1    |xg1 ][xe2    |xg2 ][xe3    |xg3 ][xo clkbuf_2][tap]
 row 0:            [tap][ x0        ][ x1        ][ x2        ][ x3        ][ xd (dummy) ]
-x (um):           0  0.46       4.14         7.82         11.50        15.18         18.86
+x (um):           0  0.46       5.06         9.66         14.26        18.86         23.46
 ```
-Each selector column (einvn_1 5 sites + nor2_1 3 sites = 8 sites = one tap, 3.68 um) sits right above
+Each selector column (einvn_2 7 sites + nor2_1 3 sites = 10 sites = one tap, 4.60 um) sits right above
 its tap with the same origin and the same wiring (drawn in one loop):
 - TB<k>: via1 on the tap's Z strip, met2 up onto the VDD rail, along the rail, up to the nor2 A pin
   (kept over the Z strip itself and the rail: no coupling to the tap's M/Y; extracted 1.7 fF for every k);
 - G<k>: nor2 Y -> einvn A on met1 inside the column;
 - EB<k>: nand2 Y (row 2, above the column) -> met2 down to a met2 bar joining einvn TE_B and nor2 B;
-- SN: each einvn Z (n side) on one met1 line (y 4.80..5.06) running over the four columns to xo's A;
-  no TB wire crosses it.
+- SN: each einvn Z (n-side contact) on one met1 line (y 4.56..4.82, 0.38 um below the VGND rail)
+  running over the four columns to xo's A; no TB wire crosses it.
 Code lines C1 / C1B / C0 / C0B are met3 tracks over row 2 (y 5.5 / 6.15 / 7.25 / 7.9 um). Row 2's
 n-well is painted continuous across the row. VSS: bottom rail strapped to the row-1/2 VGND rail by met2
-at x 0.2 um; VDD: middle rail strapped to the row-2 VPWR rail by met2 at x 18.63 um. OUT runs on met2
+at x 0.2 um; VDD: middle rail strapped to the row-2 VPWR rail by met2 at x 23.23 um. OUT runs on met2
 from xo down onto the bottom rail and along it to the right edge (off the dummy tap's input and T3).
-`dcdl_tap` is drawn by the script (3.68 um = 8 sites, kept >= 8 sites whatever the gate lengths). Kit
+`dcdl_tap` is drawn by the script (4.60 um = 10 sites, kept >= 10 sites whatever the gate lengths). Kit
 cells are instanced by reference (`addpath` + `getcell`), and `gds write` copies them from the kit GDS.
 Parameters: `::P(ln)`, `::P(lp)` (inverter gate lengths, default 0.225 / 0.175), `::P(lg)`
 (isolation/dummy gate length, 0.15). (`::P(mx)`, the old mux x, is gone.)
@@ -83,18 +91,18 @@ Labels (plain, not ports): `T0`..`T3` on the parent's met1 right next to tap k's
 `TB0..3`, `G0..3`, `EB0..3`, `SN`, `C0B`, `C1B`, so that extraction keeps their coupling caps (a net
 without a plain-named node loses them after extresist). Nets inside the kit cells remain unlabelled.
 
-Cell boundary (FIXED_BBOX): x 0..18.86, y -0.24..8.40 um. Ports (index = pin order):
+Cell boundary (FIXED_BBOX): x 0..23.46, y -0.24..8.40 um. Ports (index = pin order):
 
 | port | layer | box (um) | where |
 |---|---|---|---|
-| 1 VDD | met1 | 0..18.86 x 2.48..2.96 | rail shared by rows 0/1; top rail (7.92..8.40) strapped at x 18.63 |
-| 2 VSS | met1 | 0..18.86 x -0.24..0.24 | bottom rail; row-1/2 rail (5.20..5.68) strapped at x 0.2 |
+| 1 VDD | met1 | 0..23.46 x 2.48..2.96 | rail shared by rows 0/1; top rail (7.92..8.40) strapped at x 23.23 |
+| 2 VSS | met1 | 0..23.46 x -0.24..0.24 | bottom rail; row-1/2 rail (5.20..5.68) strapped at x 0.2 |
 | 3 IN | met1 | 0..0.20 x 0.975..1.195 | left edge |
-| 4 CODE[1] | met2 | 16.845..17.165 x 8.20..8.40 | top edge |
-| 5 CODE[0] | met2 | 15.465..15.785 x 8.20..8.40 | top edge |
-| 6 OUT | met2 | 18.66..18.86 x -0.16..0.16 | right edge (over the bottom rail) |
+| 4 CODE[1] | met2 | 20.525..20.845 x 8.20..8.40 | top edge |
+| 5 CODE[0] | met2 | 19.145..19.465 x 8.20..8.40 | top edge |
+| 6 OUT | met2 | 23.26..23.46 x -0.16..0.16 | right edge (over the bottom rail) |
 
-Fault site: `property fault_tap_open "7.565 0.975 8.270 1.195 metal1"` — the parent's met1 between
+Fault site: `property fault_tap_open "8.485 0.975 10.110 1.195 metal1"` — the parent's met1 between
 tap 1's Y pad and tap 2's A pad. Erasing it leaves T1 on tap 1 only and x2.A floating; LVS then fails
 ("net count differs, pin mismatch", checked on a copy in the build folder).
 
@@ -103,7 +111,7 @@ flow/drc.tcl, flow/lvs.tcl (kit cells at transistor level), flow/pex.tcl (T0..T3
 names in the extracted netlist) run on every `make`; counts are rows so.* of the spec table.
 
 ## Open points
-- The selector's insertion delay is larger in layout (d(c0) 578 ps tt pex against 337 sch): SN is a
-  13.7 um met1 line (about 7 fF of wiring) driven by one einvn_1. It is the same for every code (it does
-  not enter tap, step or dpw_sel); einvn_2 or a shorter SN would cut it if the loop latency matters.
-- sf/fs corners not simulated.
+- The selector's insertion delay is larger in layout than in the schematic: SN is a 16.8 um met1 line
+  (with the einvn-internal coupling about 9 fF of parasitics) driven by one einvn_2. It is the same for
+  every code (it does not enter tap, step or dpw_sel); a shorter SN (xo in the middle of the columns)
+  would cut it further if the loop latency matters.
