@@ -1,7 +1,7 @@
 # What changed from the 65 nm thesis, and why
 
 The reference is the "Ver.2" all-digital duty-cycle corrector of the thesis in
-shared/reference/ddcc-thesis-65nm.txt (UMC 65 nm, 1.0 V, 200-1066 MHz, input duty
+shared/reference/ddcc-thesis-65nm.txt (a 65 nm process, 1.0 V, 200-1066 MHz, input duty
 20-80 %).  ZIDAL keeps its key idea (align the rising edges of X and inverted-X-delayed,
 then widen X until the falling edges align: high time (A+B)/2 = T/2, no mirrored half-cycle
 line) and ports it to SKY130 at 1.8 V for 40-160 MHz.  This report grows block by block;
