@@ -73,6 +73,16 @@ proc zidal::corners {{names ""} {set short}} {
     return $out
 }
 
+# Corners a bench template runs at: its "* CORNERS:" line, "short" (or no line) meaning
+# the corner set asked for.  The one reader of that header (plan, mc, tests).
+proc zidal::bench_corners {tmpl {set short}} {
+    set cs short
+    regexp -line {^\*\s*CORNERS:\s*(.*)$} [zidal::read_file $tmpl] -> cs
+    set cs [string trim $cs]
+    set rows [expr {$cs eq "short" ? [zidal::corners "" $set] : [zidal::corners $cs]}]
+    return [lmap c $rows {dict get $c name}]
+}
+
 # Write a file atomically: a reader never sees it half-written.
 proc zidal::write_file {file text} {
     file mkdir [file dirname $file]

@@ -8,7 +8,7 @@ if {![string is integer -strict $n] || $n < 2} { zidal::die "N=$n: want a run co
 set cmds {}
 foreach t [lsort [glob -nocomplain [file join $zidal::root blocks * bench mc.spice]]] {
     set bd [file dirname [file dirname $t]]; set b [file tail $bd]
-    regexp -line {^\*\s*CORNERS:\s*(\S+)} [zidal::read_file $t] -> c
+    set c [lindex [zidal::bench_corners $t] 0]
     foreach v [expr {[file exists $bd/layout.tcl] ? {sch pex} : {sch}}] {
         lappend cmds [list $b $c $v [list tclsh [file join $zidal::root flow sim.tcl] $bd [file join $build $b] \
             bench=mc corner=$c view=$v nmc=$n tag=n$n]]

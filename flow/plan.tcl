@@ -45,11 +45,7 @@ foreach dir [lsort [glob -nocomplain -type d [file join $root blocks *]]] {
     }
     foreach tmpl [lsort [glob -nocomplain $dir/bench/*.spice]] {
         set bench [file rootname [file tail $tmpl]]
-        set text [zidal::read_file $tmpl]
-        set cs short
-        regexp -line {^\*\s*CORNERS:\s*(.*)$} $text -> cs
-        set cs [string trim $cs]
-        set corners [expr {$cs eq "short" ? [zidal::corners "" $set] : [zidal::corners $cs]}]
+        set corners [zidal::corners [zidal::bench_corners $tmpl $set]]
         set mdeps [glob -nocomplain $dir/bench/$bench.measure.tcl]
         foreach c $corners {
             set cn [dict get $c name]

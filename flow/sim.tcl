@@ -119,7 +119,7 @@ zidal::write_result [file join $run run.info] [dict create block $block blockdir
     vddhs [dict get $cond vddh] fpower [dict get $cond fpower] nmc [dict get $opt nmc] seed [dict get $opt seed]]
 
 cd $run
-set rc_ng [catch {exec ngspice -b deck.spice >& sim.log}]
+catch {exec ngspice -b deck.spice >& sim.log}   ;# verdict from the log and the measures
 set log [zidal::read_file sim.log]
 # ngspice exits 0 on many failures: read the log for the fatal ones; missing measures
 # are caught by the measure step

@@ -49,9 +49,7 @@ set ::tests(flow.decks_match_corner_list) {
     foreach b [glob -nocomplain -type d $::build/*/runs/*] {
         set bench [file tail $b]
         set cs [lmap d [glob -nocomplain -type d $b/*] {file tail $d}]
-        set hdr [zidal::read_file $zidal::root/blocks/[file tail [file dirname [file dirname $b]]]/bench/$bench.spice]
-        regexp -line {^\*\s*CORNERS:\s*(\S+)} $hdr -> want
-        if {$want eq "short"} { set want [lmap c [zidal::corners "" short] {dict get $c name}] }
+        set want [zidal::bench_corners $zidal::root/blocks/[file tail [file dirname [file dirname $b]]]/bench/$bench.spice]
         foreach c $want { if {$c ni $cs} { lappend bad "$b: corner $c not run" } }
     }
     list [expr {$bad eq "" && $n > 0}] "$n run folders[expr {$bad eq "" ? "" : ": [join [lrange $bad 0 4] {; }]"}]"
