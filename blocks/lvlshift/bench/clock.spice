@@ -18,6 +18,8 @@ Xdut vddh vdd 0 in en out dut
 Cl   out  0 @CLOAD@
 .control
 set vdd = @VDD@
+set wr_singlescale
+set wr_vecnames
 let vmo = @VDD@/2
 foreach vh @VDDHS@
   alter vddh dc = $vh
@@ -38,6 +40,12 @@ foreach vh @VDDHS@
     echo "tpr@vh{$vh}_f{$f}	$&tpr" >> meas.txt
     echo "tpf@vh{$vh}_f{$f}	$&tpf" >> meas.txt
     echo "dd@vh{$vh}_f{$f}	$&dd" >> meas.txt
+    * waveform for the datasheet (flow/datasheet.tcl): VDDH 3.3 V, 160 MHz only
+    if $vh = 3.3
+      if $f = 160e6
+        wrdata wave_in_out_vh{$vh}_f{$f}.txt v(in) v(out)
+      end
+    end
   end
   * rail currents at the power frequency, after two settling cycles
   let per = 1/@FPOWER@
