@@ -1,10 +1,13 @@
-# flow/check.tcl -- the limit step: hold every measured figure against spec/spec.tsv.
-#   tclsh flow/check.tcl ?build=build? ?set=short? ?spec=..? ?unmet=..? ?summary=file?
+# flow/check.tcl -- the limit step: hold every measured figure against spec/spec.tsv, and the
+# unmet list against what is built.
+#   tclsh flow/check.tcl ?build=build? ?set=short? ?spec=..? ?unmet=..? ?deliv=..? ?released=auto|0|1? ?summary=file?
 # For each row: collect, for every corner of the row and every view, the values of its
 # result keys (build/<block>/runs/<bench>/<corner>/<view>/result.tsv, or for sign-off rows
 # build/<block>/<step>/result.tsv); the row is met when there is at least one value and all
-# lie inside [min,max].  Binding and block rows that miss must be in the unmet list; a row
-# in the list that is met is stale.  Both fail the check.  Stretch rows gate nothing.
+# lie inside [min,max].  The unmet list (spec/unmet.tsv) must name exactly: the binding rows not
+# met, the block rows of blocks not built yet, the stretch rows not measured, and the items of
+# spec/deliverables.tsv not built.  A block row of a built block must be met.  After the first
+# release (a git tag v*), only rows recorded out of reach (best figure + three attempts) may stay.
 source [file join [file dirname [info script]] common.tcl]
 namespace eval check {}
 
@@ -54,15 +57,33 @@ proc check::sources {row build set} {
     return $out
 }
 
-# Evaluate one row: returns dict status (met|miss|none) cells {corner view worst} values n
+# Benches the build skipped on purpose: <build>/skipped.tsv (bench, why), written by
+# flow/plan.tcl for make NMC=0.  Returns a dict bench -> why.
+proc check::skipped {build} {
+    set d {}
+    set f [file join $build skipped.tsv]
+    if {[file readable $f]} { foreach r [zidal::read_tsv $f] { dict set d [dict get $r bench] [dict get $r why] } }
+    return $d
+}
+
+# Evaluate one row: returns dict status (met|miss|none|skipped) cells {corner view worst} values n
 proc check::row {row build set {force 0}} {
     if {[dict get $row bench] eq "" || (!$force && ![file isdirectory [file join $zidal::root blocks [lindex [dict get $row block] 0]]])} {
         return [dict create status none cells {} why "no block or bench yet"]
     }
+    set skip [check::skipped $build]
+    if {[dict exists $skip [dict get $row bench]]} {
+        return [dict create status skipped cells {} why [dict get $skip [dict get $row bench]] n 0]
+    }
     set cells {}; set bad {}; set n 0; set missing {}
     foreach s [check::sources $row $build $set] {
         lassign $s c v f
-        if {![file readable $f]} { lappend missing "$c/$v"; continue }
+        if {![file readable $f]} {
+            # a run that was tried and failed: name its log
+            set log [file join [file dirname $f] sim.log]
+            lappend missing [expr {[file exists $log] ? "$c/$v (simulation failed: see $log)" : "$c/$v"}]
+            continue
+        }
         set res [zidal::read_result $f]
         set vals {}
         foreach key [dict get $row result] { lappend vals {*}[check::pick $res $key] }
@@ -96,11 +117,42 @@ proc check::limits {row} {
     return "report"
 }
 
+# Is a deliverable built?  built_when: cell:<b>/<c> | bench:<b>/<bench> | test:<name> | file:<path>
+proc check::built {when} {
+    if {![regexp {^(cell|bench|test|file):(.+)$} $when -> how what]} { error "bad built_when '$when'" }
+    set r $zidal::root
+    switch $how {
+        cell  { lassign [split $what /] b c
+                return [expr {[file exists $r/blocks/$b/$c.sch] && [file exists $r/blocks/$b/layout.tcl]}] }
+        bench { lassign [split $what /] b n; return [file exists $r/blocks/$b/bench/$n.spice] }
+        file  { return [file exists $r/$what] }
+        test  { foreach f [glob -nocomplain $r/tests/t_*.tcl] {
+                    if {[string first "::tests($what)" [zidal::read_file $f]] >= 0} { return 1 }
+                }
+                return 0 }
+    }
+}
+# An unmet item recorded out of reach: a best figure and at least three attempts
+proc check::out_of_reach {u} {
+    set att [lsearch -all -inline -not [lmap a [split [dict get $u attempts] |] {string trim $a}] {}]
+    expr {[dict get $u best] ne "" && [llength $att] >= 3}
+}
+# released: a tag v* in the repository (flow/release.tcl says how one is cut)
+proc check::released {} {
+    if {[catch {exec git -C $zidal::root tag -l v*} tags]} { return 0 }
+    expr {[string trim $tags] ne ""}
+}
+
 # Run the check; returns {table-text nfail}
-proc check::run {build set specfile unmetfile} {
+proc check::run {build set specfile unmetfile {delivfile ""} {released 0}} {
+    if {$delivfile eq ""} { set delivfile [file join $zidal::root spec deliverables.tsv] }
     set rows [zidal::read_tsv $specfile]
     set unmet {}
-    foreach u [zidal::read_tsv $unmetfile] { dict set unmet [dict get $u id] [dict get $u reason] }
+    foreach u [zidal::read_tsv $unmetfile] {
+        foreach k {kind why best attempts} { if {![dict exists $u $k]} { dict set u $k "" } }
+        if {[dict exists $unmet [dict get $u id]]} { error "$unmetfile names [dict get $u id] twice" }
+        dict set unmet [dict get $u id] $u
+    }
     set ids {}; foreach r $rows { lappend ids [dict get $r id] }
     set out ""; set nfail 0
     # one column per corner and view of the set (worst value on the row's limited side)
@@ -109,7 +161,7 @@ proc check::run {build set specfile unmetfile} {
         foreach v {sch pex} { lappend cols [dict get $c name]/$v }
     }
     set w 13
-    append out [format "%-15s %-8s %-16s" id kind limit]
+    append out [format "%-18s %-8s %-16s" id kind limit]
     foreach c $cols { append out [format " %${w}s" $c] }
     append out "  status\n"
     foreach r $rows {
@@ -117,6 +169,8 @@ proc check::run {build set specfile unmetfile} {
         set e [check::row $r $build $set]
         set st [dict get $e status]
         set listed [dict exists $unmet $id]
+        # a block row belongs to a block that is built once its folder exists
+        set built [file isdirectory [file join $zidal::root blocks [lindex [dict get $r block] 0]]]
         set cell {}; set extra {}
         foreach c [dict get $e cells] {
             lassign $c cn vn lo hi
@@ -124,46 +178,89 @@ proc check::run {build set specfile unmetfile} {
             if {"$cn/$vn" in $cols} { dict set cell $cn/$vn $txt } else { lappend extra "$cn/$vn: $txt" }
         }
         set verdict ""
-        switch -- $kind {
-            stretch { set verdict [expr {$st eq "none" ? "not measured" : ($st eq "met" ? "met" : "missed")}] }
-            binding - block {
+        switch -- [expr {$st eq "skipped" ? "skipped" : $kind}] {
+            skipped { set verdict "SKIPPED: [dict get $e why]" }
+            stretch {
+                if {$st eq "none" && !$listed} { set verdict "FAIL: not measured and not in the unmet list"; incr nfail } \
+                elseif {$st ne "none" && $listed} { set verdict "FAIL: measured but still in the unmet list (stale)"; incr nfail } \
+                else { set verdict [expr {$st eq "none" ? "not measured (listed)" : ($st eq "met" ? "met" : "missed")}] }
+            }
+            binding {
                 if {$st eq "met" && $listed} { set verdict "FAIL: met but still in the unmet list (stale)"; incr nfail }
                 if {$st eq "met" && !$listed} { set verdict "OK" }
                 if {$st ne "met" && $listed} { set verdict "UNMET (listed)" }
                 if {$st ne "met" && !$listed} { set verdict "FAIL: [dict get $e why]"; incr nfail }
             }
+            block {
+                if {!$built} {
+                    set verdict [expr {$listed ? "NOT BUILT (listed)" : "FAIL: block [dict get $r block] not built and the row is not in the unmet list"}]
+                    if {!$listed} { incr nfail }
+                } elseif {$listed} { set verdict "FAIL: block [dict get $r block] is built: its rows must be met, not listed"; incr nfail
+                } elseif {$st eq "met"} { set verdict "OK"
+                } else { set verdict "FAIL: [dict get $e why]"; incr nfail }
+            }
             default { set verdict "FAIL: unknown kind '$kind'"; incr nfail }
         }
-        append out [format "%-15s %-8s %-16s" $id $kind "[check::limits $r] [dict get $r unit]"]
+        append out [format "%-18s %-8s %-16s" $id $kind "[check::limits $r] [dict get $r unit]"]
         foreach c $cols { append out [format " %${w}s" [expr {[dict exists $cell $c] ? [dict get $cell $c] : "-"}]] }
-        append out "  $verdict\n"
+        append out "  $verdict[expr {$kind ne "block" ? "  | brief: [dict get $r brief]" : ""}]\n"
         if {$extra ne ""} { append out "    [join $extra {; }]\n" }
-        if {[dict get $r revision] ne ""} { append out "    revised: [dict get $r revision] (brief: [dict get $r brief])\n" }
+        if {$kind ne "block" && [dict get $r revision] ne ""} { append out "    [dict get $r revision]\n" }
     }
-    dict for {id why} $unmet {
-        set k [lsearch -exact $ids $id]
-        if {$k < 0} { append out "FAIL: unmet list names '$id', which is not a spec row\n"; incr nfail; continue }
-        if {[dict get [lindex $rows $k] kind] ne "binding"} {
-            append out "FAIL: unmet list names '$id', which is not a binding row (block rows must be met)\n"; incr nfail
+    # deliverables: listed exactly while not built
+    set dl {}
+    foreach d [zidal::read_tsv $delivfile] {
+        set id [dict get $d id]; lappend dl $id
+        set b [check::built [dict get $d built_when]]
+        set listed [dict exists $unmet $id]
+        if {$b && $listed} { append out "FAIL: $id ([dict get $d what]) is built but still in the unmet list (stale)\n"; incr nfail }
+        if {!$b && !$listed} { append out "FAIL: $id ([dict get $d what]) is not built and not in the unmet list\n"; incr nfail }
+        if {$listed && [dict get $unmet $id kind] ne [dict get $d kind]} {
+            append out "FAIL: unmet list gives $id kind '[dict get $unmet $id kind]', spec/deliverables.tsv '[dict get $d kind]'\n"; incr nfail
         }
     }
-    append out "\nUnmet list ([dict size $unmet] rows, spec/unmet.tsv):\n"
-    dict for {id why} $unmet { append out "  $id  -- $why\n" }
+    dict for {id u} $unmet {
+        set k [lsearch -exact $ids $id]
+        if {$k < 0 && $id ni $dl} { append out "FAIL: unmet list names '$id', which is neither a spec row nor a deliverable\n"; incr nfail; continue }
+        if {$k >= 0 && [dict get $u kind] ne "row"} { append out "FAIL: unmet list gives spec row $id kind '[dict get $u kind]' (want row)\n"; incr nfail }
+        if {$released && ![check::out_of_reach $u]} {
+            append out "FAIL: released: '$id' is listed without a best figure and three recorded attempts (a miss fails after the first release)\n"; incr nfail
+        }
+    }
+    append out "\nUnmet list ([dict size $unmet] items, spec/unmet.tsv):\n"
+    foreach kind {row cell bench fault view next} {
+        set n 0
+        dict for {id u} $unmet {
+            if {[dict get $u kind] ne $kind} continue
+            if {!$n} { append out "  [dict get {row {spec rows} cell cells bench {benches (transistor level)} fault faults view {hand-over views} next {next release}} $kind]:\n" }
+            incr n
+            append out "    $id  -- [dict get $u why]"
+            if {[dict get $u best] ne ""} { append out "  (best: [dict get $u best]; attempts: [dict get $u attempts])" }
+            append out "\n"
+        }
+    }
+    dict for {id u} $unmet {
+        if {[dict get $u kind] ni {row cell bench fault view next}} { append out "FAIL: unmet item $id has unknown kind '[dict get $u kind]'\n"; incr nfail }
+    }
+    dict for {b why} [check::skipped $build] { append out "Skipped on purpose ($build/skipped.tsv): $b -- $why\n" }
     return [list $out $nfail]
 }
 
 if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
     set opt [dict create build [file join $zidal::root build] set short spec [zidal::spec_file] \
-                 unmet [zidal::unmet_file] summary ""]
+                 unmet [zidal::unmet_file] deliv [file join $zidal::root spec deliverables.tsv] released auto summary ""]
     foreach a $argv {
         if {![regexp {^(\w+)=(.*)$} $a -> k v]} { zidal::die "bad argument '$a'" }
         dict set opt $k $v
     }
     zidal::pdk_check
-    lassign [check::run [dict get $opt build] [dict get $opt set] [dict get $opt spec] [dict get $opt unmet]] text nfail
+    set rel [dict get $opt released]
+    if {$rel eq "auto"} { set rel [check::released] }
+    lassign [check::run [dict get $opt build] [dict get $opt set] [dict get $opt spec] [dict get $opt unmet] \
+                 [dict get $opt deliv] $rel] text nfail
     puts "== Specification table (spec/spec.tsv), measured, set [dict get $opt set]"
     puts -nonewline $text
     if {[dict get $opt summary] ne ""} { zidal::write_file [dict get $opt summary] $text }
     if {$nfail} { puts "FAIL check: $nfail row(s)"; exit 1 }
-    puts "OK   check: every binding/block row met or listed unmet"
+    puts "OK   check: every binding row met or listed, every built block's rows met, the unmet list exact"
 }

@@ -57,26 +57,188 @@ set ::tests(spec.table_well_formed) {
     list [expr {$bad eq ""}] [join $bad {; }]
 }
 
+# write a synthetic spec table: each row a list of the 14 cells in spec/spec.tsv's column order
+proc tspec::spec {file rows} {
+    set t "id\tblock\tkind\tfigure\tunit\tmin\tmax\tbrief\tcorners\tbench\tresult\tviews\treason\trevision\n"
+    foreach r $rows { append t [join $r \t]\n }
+    zidal::write_file $file $t
+}
+
 set ::tests(spec.unmet_rules) {
-    # synthetic spec: one binding and one block row, both with one measured value
+    # synthetic spec: one binding and one block row, both with one measured value; no deliverables
     set d $::tbuild/unmet
     file delete -force $d; file mkdir $d
-    set hdr "id\tblock\tkind\tfigure\tunit\tmin\tmax\tbrief\tcorners\tbench\tresult\tviews\treason\trevision\n"
-    zidal::write_file $d/spec.tsv "$hdr[join [list b1 lvlshift binding f ps {} 10 x tt lvlshift/clock tpr sch r {}] \t]\n[join [list k1 lvlshift block f ps {} 10 x tt lvlshift/clock tpf sch r {}] \t]\n"
+    tspec::spec $d/spec.tsv [list [list b1 lvlshift binding f ps {} 10 x tt lvlshift/clock tpr sch r {}] \
+        [list k1 lvlshift block f ps {} 10 x tt lvlshift/clock tpf sch r {}] [list k2 nosuchblock block f ps {} 10 x tt nosuchblock/b tpf sch r {}]]
+    zidal::write_file $d/deliv.tsv "id\tkind\twhat\tbrief\tbuilt_when\n"
     set ok 1; set msg {}
     foreach {tpr tpf unmet want} {
-        5 5 {} 0
-        5 5 b1 1
-        20 5 {} 1
-        20 5 b1 0
-        5 20 {} 1
-        5 20 k1 1
-        5 5 nosuchrow 1
+        5 5 {k2} 0
+        5 5 {b1 k2} 1
+        20 5 {k2} 1
+        20 5 {b1 k2} 0
+        5 20 {k2} 1
+        5 20 {k1 k2} 1
+        5 5 {} 1
+        5 5 {k2 nosuchrow} 1
     } {
         zidal::write_result $d/lvlshift/runs/clock/tt/sch/result.tsv [dict create tpr $tpr tpf $tpf]
-        zidal::write_file $d/unmet.tsv "id\treason\n[expr {$unmet eq "" ? "" : "$unmet\twhy\n"}]"
-        lassign [check::run $d short $d/spec.tsv $d/unmet.tsv] text nfail
+        set u "id\tkind\twhy\tbest\tattempts\n"
+        foreach id $unmet { append u "$id\trow\twhy\t\t\n" }
+        zidal::write_file $d/unmet.tsv $u
+        lassign [check::run $d short $d/spec.tsv $d/unmet.tsv $d/deliv.tsv] text nfail
         if {($nfail > 0) != $want} { set ok 0; lappend msg "tpr=$tpr tpf=$tpf unmet={$unmet}: nfail=$nfail" }
     }
     list $ok [join $msg {; }]
+}
+
+# A deliverable (cell, bench, fault, view) is listed exactly while it is not built: an unbuilt
+# one missing from the list fails, a built one still listed is stale, a wrong kind fails.
+set ::tests(spec.deliverables_rules) {
+    set d $::tbuild/deliv
+    file delete -force $d; file mkdir $d
+    tspec::spec $d/spec.tsv {}
+    set rel [string range [file join $d marker.txt] [string length $zidal::root/] end]
+    zidal::write_file $d/deliv.tsv "id\tkind\twhat\tbrief\tbuilt_when\nv1\tview\ta view\tx\tfile:$rel\nt1\tfault\ta fault\tx\ttest:spec.deliverables_rules\n"
+    set ok 1; set msg {}
+    foreach {exists unmet want} {
+        0 {v1:view}         0
+        0 {}                1
+        1 {v1:view}         1
+        1 {}                0
+        0 {v1:bench}        1
+        0 {v1:view t1:fault} 1
+    } {
+        file delete -force $d/marker.txt
+        if {$exists} { zidal::write_file $d/marker.txt x }
+        set u "id\tkind\twhy\tbest\tattempts\n"
+        foreach e $unmet { lassign [split $e :] id k; append u "$id\t$k\twhy\t\t\n" }
+        zidal::write_file $d/unmet.tsv $u
+        lassign [check::run $d short $d/spec.tsv $d/unmet.tsv $d/deliv.tsv] text nfail
+        if {($nfail > 0) != $want} { set ok 0; lappend msg "file=$exists unmet={$unmet}: nfail=$nfail" }
+    }
+    # the project's own list: every deliverable's predicate parses
+    foreach r [zidal::read_tsv [file join $zidal::root spec deliverables.tsv]] {
+        if {[catch {check::built [dict get $r built_when]} e]} { set ok 0; lappend msg "[dict get $r id]: $e" }
+    }
+    list $ok [join $msg {; }]
+}
+
+# make release: refused while any item is not a row recorded out of reach (a best figure and
+# three attempts); allowed when only such rows remain; two attempts are not enough.
+set ::tests(spec.release_rules) {
+    set d $::tbuild/release
+    file delete -force $d; file mkdir $d
+    set ok 1; set msg {}
+    foreach {body want} [list \
+        "top.idd\trow\twhy\t\t\n" 1 \
+        "top.idd\trow\twhy\t1.6 mA\ta | b | c\n" 0 \
+        "top.idd\trow\twhy\t1.6 mA\ta | b\n" 1 \
+        "top.idd\trow\twhy\t\ta | b | c\n" 1 \
+        "cell.top\tcell\twhy\t1\ta | b | c\n" 1 \
+        "top.idd\trow\twhy\t1.6 mA\ta | b | c\ncell.top\tcell\twhy\t\t\n" 1 \
+        "" 0] {
+        zidal::write_file $d/unmet.tsv "id\tkind\twhy\tbest\tattempts\n$body"
+        lassign [t::sh tclsh flow/release.tcl unmet=$d/unmet.tsv] rc out
+        if {($rc != 0) != $want} { set ok 0; lappend msg "{[string map {\t " " \n ";"} $body]}: rc $rc" }
+        if {$want && ![string match "*refused*" $out]} { set ok 0; lappend msg "no 'refused' in: $out" }
+    }
+    list $ok [join $msg {; }]
+}
+
+# After the first release a listed row that is not out of reach fails the check (a miss fails CI).
+set ::tests(spec.released_mode) {
+    set d $::tbuild/released
+    file delete -force $d; file mkdir $d
+    tspec::spec $d/spec.tsv [list [list b1 lvlshift binding f ps {} 10 x tt lvlshift/clock tpr sch r {}]]
+    zidal::write_file $d/deliv.tsv "id\tkind\twhat\tbrief\tbuilt_when\n"
+    zidal::write_result $d/lvlshift/runs/clock/tt/sch/result.tsv [dict create tpr 20]
+    set ok 1; set msg {}
+    foreach {released best att want} {0 {} {} 0  1 {} {} 1  1 {20 ps} {a | b | c} 0  1 {20 ps} {a | b} 1} {
+        zidal::write_file $d/unmet.tsv "id\tkind\twhy\tbest\tattempts\nb1\trow\twhy\t$best\t$att\n"
+        lassign [check::run $d short $d/spec.tsv $d/unmet.tsv $d/deliv.tsv $released] text nfail
+        if {($nfail > 0) != $want} { set ok 0; lappend msg "released=$released best={$best} attempts={$att}: nfail=$nfail" }
+    }
+    list $ok [join $msg {; }]
+}
+
+# The brief's limits as the brief wrote them (tests/fixtures/brief_limits.tsv): the table's top rows
+# may be tighter, never looser; every row of the brief is still there.
+set ::tests(spec.brief_limits_not_eased) {
+    set rows {}; foreach r [zidal::read_tsv [zidal::spec_file]] { dict set rows [dict get $r id] $r }
+    set bad {}; set n 0
+    foreach b [zidal::read_tsv [file join $zidal::root tests fixtures brief_limits.tsv]] {
+        set id [dict get $b id]; incr n
+        if {![dict exists $rows $id]} { lappend bad "$id missing"; continue }
+        set r [dict get $rows $id]
+        if {[dict get $b min] ne "" && ([dict get $r min] eq "" || [dict get $r min] < [dict get $b min])} { lappend bad "$id min eased" }
+        if {[dict get $b max] ne "" && ([dict get $r max] eq "" || [dict get $r max] > [dict get $b max])} { lappend bad "$id max eased" }
+        if {![string match "confirmed at milestone 1*" [dict get $r revision]]} { lappend bad "$id not confirmed at milestone 1" }
+    }
+    list [expr {$bad eq "" && $n >= 7}] "$n rows of the brief[expr {$bad eq "" ? "" : ": [join $bad {; }]"}]"
+}
+
+# The budget gate: a binding row's shares just past its brief limit fail, just inside pass; the
+# project's own budget passes and every part names real rows.
+set ::tests(spec.budget_gate) {
+    source [file join $zidal::root flow budget.tcl]
+    set d $::tbuild/budget
+    file delete -force $d; file mkdir $d
+    set ok 1; set msg {}
+    foreach {k1 want} {0.999 0 1.001 1 1.0 0} {
+        tspec::spec $d/spec.tsv [list [list top.x top binding f % -2 2 x tt top/b r sch r {}] \
+            [list blk.a blk block f ps {} 100 x tt blk/b a sch r {}] [list blk.b blk block f ps -50 [expr {100*$k1}] x tt blk/b b sch r {}]]
+        # shares: a = 100 ps -> 1 %, b = 100*k1 ps -> k1 %
+        zidal::write_file $d/budget.tsv "top\tpart\trows\tshare\tanalysis\tnote\ntop.x\ta\tblk.a\t\$v(blk.a)/100.0\t-\tn\ntop.x\tb\tblk.b\t\$v(blk.b)/100.0\t-\tn\n"
+        lassign [budget::run $d short $d/spec.tsv $d/budget.tsv] text nfail
+        if {($nfail > 0) != $want} { set ok 0; lappend msg "b share $k1 %: nfail=$nfail" }
+    }
+    lassign [budget::run $::build short] text nfail
+    if {$nfail} { set ok 0; lappend msg "the project's budget fails: [lsearch -all -inline [split $text \n] *FAIL*]" }
+    list $ok "[join $msg {; }]"
+}
+
+# A row whose simulation ran and failed names that run's log, not just "not measured".
+set ::tests(spec.failed_run_names_log) {
+    set d $::tbuild/failedrun
+    file delete -force $d
+    set row [dict create id x block lvlshift kind block figure f unit ps min {} max 10 brief b corners tt \
+        bench lvlshift/clock result tpr views sch reason r revision {}]
+    set run $d/lvlshift/runs/clock/tt/sch
+    zidal::write_file $run/sim.log "ngspice: timestep too small\n"
+    set e [check::row $row $d short]
+    set ok [expr {[dict get $e status] eq "none" && [string match "*simulation failed: see $run/sim.log*" [dict get $e why]]}]
+    list $ok [dict get $e why]
+}
+
+# The first-lock search of the hand analysis, run decision by decision (flow/lockmodel.tcl) over
+# 40-160 MHz x 23-77 %: at both ends of the line.tap window it always locks, never on a harmonic,
+# never probes a period or more, within ctrl.dll_lock; just past either end it fails (the window's
+# gate cases); and the model does see harmonics (the brief's VSAR on the thesis' rising pair).
+set ::tests(spec.lock_search_window) {
+    source [file join $zidal::root flow lockmodel.tcl]
+    foreach r [zidal::read_tsv [zidal::spec_file]] { set row([dict get $r id]) $r }
+    set lo [dict get $row(line.tap) min]; set hi [dict get $row(line.tap) max]
+    set cyc [dict get $row(ctrl.dll_lock) max]
+    set F [lockmodel::freqs]; set Dt [lockmodel::duties]
+    set bad {}
+    foreach tap [list $lo $hi] {
+        set s [lockmodel::grid shorter $tap $F $Dt]
+        if {[dict get $s lock] != [dict get $s n]} { lappend bad "tap $tap: [dict get $s worst]" }
+        if {[dict get $s dmax] >= 1} { lappend bad "tap $tap probes [dict get $s dmax] periods" }
+        if {2*[dict get $s maxdec] > $cyc} { lappend bad "tap $tap: [expr {2*[dict get $s maxdec]}] cycles > ctrl.dll_lock $cyc" }
+    }
+    # just past the window: the first level passes one period at 160 MHz (upper end), the range
+    # falls short of T/2 at 40 MHz (lower end, with the 1.2 margin of line.range used up)
+    foreach tap [list [expr {6250.0/32.5 + 0.5}] [expr {12500.0/256.5 - 0.5}]] {
+        set s [lockmodel::grid shorter $tap $F $Dt]
+        if {[dict get $s lock] == [dict get $s n]} { lappend bad "tap $tap (just past the window's bound) still always locks" }
+    }
+    # the closed form of s3 (one probe per level, a (3+K)-bit search, a judgement) against the
+    # simulated count at the window's fast end, where the search reaches K = 4
+    set s [lockmodel::grid shorter $lo $F $Dt]
+    if {[dict get $s maxdec] != 4 + (3+4) + 1} { lappend bad "closed form [expr {4 + 7 + 1}] decisions at K = 4, simulated [dict get $s maxdec]" }
+    set v [lockmodel::grid vsar $hi $F $Dt]
+    if {[dict get $v harmonic] == 0} { lappend bad "the model sees no harmonic for the brief's VSAR on the rising pair" }
+    list [expr {$bad eq ""}] "window $lo..$hi ps, [llength $F] x [llength $Dt] points[expr {$bad eq "" ? "" : ": [join $bad {; }]"}]"
 }

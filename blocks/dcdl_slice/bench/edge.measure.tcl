@@ -21,3 +21,15 @@ foreach f [dict get $info freqs] {
     }
 }
 source [file join [dict get $info blockdir] bench delay.measure.tcl]
+# supply current (uA): mean over the second full period of the two-pulse source, and the
+# last value of a 20 ns run at a constant input (sleep)
+set per [expr {1.0/[dict get $info fpower]}]
+set t4 [expr {2e-9 + $per}]
+foreach k {0 3} {
+    set w [wave::load supply_c$k.txt]
+    result idd@c$k [expr {1e6*[wave::avg [dict get $w time] [dict get $w i(vsense)] $t4 [expr {$t4 + $per}]]}]
+    foreach l {0 1} side {lo hi} {
+        set w [wave::load leak_c${k}_in$l.txt]
+        result istat_$side@c$k [expr {1e6*[lindex [dict get $w i(vsense)] end]}]
+    }
+}

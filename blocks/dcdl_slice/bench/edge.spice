@@ -16,7 +16,9 @@ Vsel1 s1 0 0
 Vstep a 0 pwl(0 0 2n 0 2.05n @VDD@ 12n @VDD@ 12.05n 0 22n 0 22.05n @VDD@ 32n @VDD@ 32.05n 0)
 Xdrv1 a 0 0 vdd vdd ab sky130_fd_sc_hd__inv_2
 Xdrv2 ab 0 0 vdd vdd in sky130_fd_sc_hd__inv_2
-Xdut  vdd 0 in s1 s0 out dut
+* the slice's own supply, apart from the drivers', for the current figures
+Vsense vdd vsl 0
+Xdut  vsl 0 in s1 s0 out dut
 Cl    out 0 @CLOAD@
 .control
 set wr_singlescale
@@ -39,6 +41,38 @@ foreach f @FREQS@
     alter vsel1 dc = $&v1
     tran 1p $&tstop 0 @STEP@
     wrdata edge_c{$code}_f{$f}.txt v(in) v(out) v(xdut.xw.t0) v(xdut.xw.t1) v(xdut.xw.t2) v(xdut.xw.t3)
+  end
+end
+* supply: the same two-pulse source at the power frequency (second cycle = one full
+* period with every node's history set); sleep: a constant input, 20 ns of transient
+let h = 0.5/@FPOWER@
+let t1 = 2n + 50p
+let t2 = 2n + h
+let t3 = t2 + 50p
+let t4 = 2n + 2*h
+let t5 = t4 + 50p
+let t6 = 2n + 3*h
+let t7 = t6 + 50p
+let tstop = 2n + 4*h
+alter @vstep[pwl] = [ 0 0 2n 0 $&t1 @VDD@ $&t2 @VDD@ $&t3 0 $&t4 0 $&t5 @VDD@ $&t6 @VDD@ $&t7 0 ]
+foreach code 0 3
+  let v0 = ($code % 2)*@VDD@
+  let v1 = floor($code / 2)*@VDD@
+  alter vsel0 dc = $&v0
+  alter vsel1 dc = $&v1
+  tran 1p $&tstop 0 @STEP@
+  wrdata supply_c{$code}.txt i(vsense)
+end
+foreach lvl 0 1
+  let vl = $lvl*@VDD@
+  alter @vstep[pwl] = [ 0 $&vl 20n $&vl ]
+  foreach code 0 3
+    let v0 = ($code % 2)*@VDD@
+    let v1 = floor($code / 2)*@VDD@
+    alter vsel0 dc = $&v0
+    alter vsel1 dc = $&v1
+    tran 10p 20n
+    wrdata leak_c{$code}_in{$lvl}.txt i(vsense)
   end
 end
 quit

@@ -3,26 +3,49 @@
 ZIDAL is an all-digital duty-cycle corrector with output phase alignment on SkyWater
 SKY130, plus its 3.3 V -> 1.8 V input level shifter, for mixed-signal test chips that
 sample on both clock edges (40-160 MHz).  It ports the "Ver.2" corrector of the 65 nm
-thesis (shared/reference): a DLL delay line aligns the rising edges of X and of
-inverted-X-delayed (Y), then X's pulse is widened until the falling edges align, so X's
+thesis (shared/reference): a DLL delay line aligns one edge pair of X and of
+inverted-X-delayed (Y), then X's pulse is widened until the other pair aligns, so X's
 high time becomes (A+B)/2 = T/2.  Detectors are two-step (sampled D flip-flop coarse,
 sense amplifier fine); lock is a variable-SAR search (4 VSAR + 4 SAR bits of an 8-bit
-line) followed by an up/down counter.
+line, in the chapter's modified form) followed by an up/down counter.  The architecture,
+the lock algorithm and every block budget are in docs/hand-analysis.md (milestone 1).
 
 Built so far (issue 2, the "spine"): the input level shifter `lvlshift`, a 4-tap slice
 of the delay line `dcdl_slice`, and the two joined, `spine`, each through schematic,
-benches, layout and every sign-off step.
+benches, layout and every sign-off step.  Everything else the brief asks for is listed,
+with why, in spec/unmet.tsv (CI prints it).
 
 ## The two commands (a fresh machine of kind `chip`, `PDK_ROOT` set)
 
     make          # main job: netlists, layouts, DRC/guard ring/LVS/extraction, benches on the
-                  # schematic and the extracted view at tt/ss/ff, spec table + independent checks
+                  # schematic and the extracted view at tt/ss/ff, spec table + independent checks,
+                  # the milestone-1 budget, a datasheet page per block
     make test     # the CI form: the same, then every test; ends with "N passed, N failed"
 
-`make help` lists the rest: `make long` (every corner of spec/corners.tsv, more VDDH
-and frequency points), `make mc N=200` (Monte Carlo), `make check` (limits only, no
-simulation), `make release` (refused while spec/unmet.tsv holds a row).
-Variables: `PDK` (default sky130A), `BUILD`, `SET=short|long`, `JOBS` (default nproc).
+Time, measured on this machine (8 cores, JOBS=8): `make test` from a clean clone (what CI
+runs: `make`, then every test) 23 min, 120 CPU-minutes; `make` alone on an empty build about
+18 min.  The long pole is the 30-run Monte Carlo (mismatch) that `make` includes: the
+dcdl_slice one on the extracted view alone takes about 14 min, and every other result is in
+after about 9.5 min.  `make NMC=0` skips the Monte Carlo benches (listed in
+`build/skipped.tsv`; their rows and independent checks then read SKIPPED).  On 2 cores expect
+about an hour for `make test` (120 CPU-minutes / 2).  A second `make` redoes only what changed.
+
+`make help` lists every target and every variable with its default, read from the Makefile:
+`make long` (every corner of spec/corners.tsv, more VDDH and frequency points), `make mc`
+(Monte Carlo, N runs), `make check` (limits only, no simulation; needs a `make` first),
+`make budget` (the milestone-1 budget from the results), `make release` (refused while
+spec/unmet.tsv holds an item not recorded out of reach).  Variables and defaults:
+`PDK=sky130A`, `BUILD=build`, `SET=short` (or `long`), `JOBS=` the core count, `NMC=30`,
+`N=200`, `TCLSH=tclsh`.  A bad value (unknown SET, a BUILD with a space or naming a file, ...)
+stops make at once with one line, before anything is written.
+
+## What `make` writes (BUILD, default `build/`)
+| path | what |
+|---|---|
+| `build/summary.txt` | the spec table as measured: every row, worst value per corner and view, verdict |
+| `build/<block>/datasheet.md` | the block's datasheet page (worst case, condition, margin per row; Monte Carlo and independent checks; area; plots as PNG beside it) |
+| `build/budget.txt` | the budget table: each binding row's parts, the block rows' shares, analysis and measured figures |
+| `build/<block>/` | `netlist/`, `layout/` (.mag, .gds), `drc/`, `guardring/`, `lvs/`, `pex/`, `runs/<bench>/<corner>/<view>/` (docs/flow.md) |
 
 ## Where things are
 | path | what |
@@ -30,14 +53,17 @@ Variables: `PDK` (default sky130A), `BUILD`, `SET=short|long`, `JOBS` (default n
 | `spec/spec.tsv` | the one specification table (brief rows + block rows, limits, reasons) |
 | `spec/corners.tsv` | the one corner list, each device corner paired with its extraction RC |
 | `spec/conditions.tsv` | VDDH points, frequencies, input edge, load; the brief's ranges |
-| `spec/unmet.tsv` | the one unmet list, printed by every CI run |
+| `spec/unmet.tsv` | the one unmet list, printed by every CI run: unmet rows and every unbuilt deliverable |
+| `spec/deliverables.tsv` | every cell, bench, fault and hand-over view of the brief (next release too), with the test that tells it is built |
+| `spec/budget.tsv` | how each block row adds into its binding row (docs/hand-analysis.md) |
 | `spec/xcheck.tsv` | which independent deck re-measures which figure, and how tightly |
 | `blocks/<b>/` | schematic + symbol, `layout.tcl` (Magic), `bench/` decks and measure scripts |
 | `flow/` | the shared flow, one script per action, block as argument (docs/flow.md) |
 | `tests/` | test runner, gate cases (`tests/cases/`), fixtures |
+| `docs/hand-analysis.md` | milestone 1: architecture, lock algorithm, the budgets behind the block rows |
 | `docs/report.md` | what changed from the 65 nm thesis and why |
 
 ## Tools found on this machine
 ngspice-45, Magic 8.3.629, Netgen 1.5.321, KLayout 0.30.8, xschem 3.4.7, Tcl 8.6.16
 with tcllib 2.0, GNU Make 4.4.1; kit sky130A in `$PDK_ROOT`.  Every package the flow
-needed was served; `.ci/run` installs the Debian ones (tcl, make, coreutils, gawk, sed, grep).
+needed was served; `.ci/run` installs the Debian ones (tcl, make, coreutils, gawk, sed, grep, gnuplot-nox).

@@ -45,6 +45,9 @@ geometric edit are published by the layout as cell properties
 | `pex/<b>.<rc>.spice`, `pex/<rc>/result.tsv` | `flow/pex.tcl` (one per RC corner used by spec/corners.tsv; R from extresist, C from the plain extraction) |
 | `runs/<bench>/<corner>/<view>/` | `flow/sim.tcl` (one folder per ngspice run: deck, dut wrapper, .spiceinit, run.info, result.tsv) |
 | `build/summary.txt`, `build/flow.mk` | the generated spec table; the generated make rules (flow/plan.tcl) |
+| `build/budget.txt` | `flow/budget.tcl` — the milestone-1 budget: model figures from the results, each binding row's parts and their sum |
+| `build/<b>/datasheet.md`, `build/<b>/*.png` (+ `.gp`, `.dat`) | `flow/datasheet.tcl` — the block's generated datasheet page and its plots (gnuplot, `flow/plot.tcl`) |
+| `build/skipped.tsv` | `flow/plan.tcl` with `NMC=0`: the Monte Carlo benches skipped on purpose |
 
 Every script: `tclsh flow/<step>.tcl <blockdir> <builddir> ?key=value ...?`,
 prints `OK <step> <block> ...` or `FAIL <step> <block>: why`, exits 1 on FAIL,
@@ -58,7 +61,12 @@ and never trusts a tool's exit code alone (counts come from the reports).
 - `spec/conditions.tsv` – bench conditions (VDDH points, frequencies, edges, load, source
   resistance) and the brief's ranges a bench refuses to leave.
 - `spec/xcheck.tsv` – which independent deck re-measures which figure, how tightly.
+- `spec/deliverables.tsv` – every cell, bench, fault, hand-over view and next-release item of the
+  brief, with the test that tells it is built; `spec/unmet.tsv` must list exactly the unbuilt ones.
+- `spec/budget.tsv` – each binding row's parts: the block rows that hold them and the equation
+  that turns their limits into the row's unit (docs/hand-analysis.md).
 
 ## Steps of `make` (flow/plan.tcl writes them as make rules, run with -k -j)
 netlist -> layout -> drc, guardring, lvs, pex (per RC) -> sim (per bench, corner, view)
--> measure (inside sim) -> flow/mcreport.tcl, flow/xcheck.tcl, flow/check.tcl (limits).
+-> measure (inside sim) -> flow/mcreport.tcl, flow/xcheck.tcl, flow/check.tcl (limits, the unmet
+list), flow/budget.tcl (the budget), flow/datasheet.tcl (per-block pages).

@@ -55,6 +55,26 @@ clock (VDDH 3.0-3.6 V), so it needs a 3.3 V -> 1.8 V shifter in front of the del
 - Tap selection cells are instanced by reference, simulated at transistor level from the
   kit's sky130_fd_sc_hd spice; LVS compares them at transistor level.
 
+## Milestone 1: the corrector's architecture (docs/hand-analysis.md)
+What the hand analysis changed from the thesis' Ver.2, each with its reason there:
+- First lock on the edge pair with the shorter target, at most T/2 (thesis: always the rising
+  pair, then a second lock after DUTY_SELECT).  A sampled detector reads an edge pair only modulo
+  T; for the polarity the DDCC widens (duty < 50 %) the rising target exceeds T/2, and a doubling
+  VSAR level can then land past one period, read "early" and carry the search past two periods.
+  Reading both pairs at each level probe finds the shorter one and the duty side at once.
+- MVSAR (the same chapter's modification) instead of the plain VSAR: the plain VSAR's DLL lock
+  alone takes up to 60 input cycles at DR 2 (ff, 40 MHz), leaving nothing of the 64 for the
+  duty and phase steps; MVSAR takes 24.
+- Y's inversion after the line and its selector, and the detectors' X through a copy of the
+  selector path: the selector's constant pulse stretch then cancels in the output duty, and the
+  line's insertion delay leaves the first-lock bound.
+- A 3-bit fine stage under the 8-bit line and under the DDCC (the thesis has fine lines too):
+  with the coarse tap alone, the phase quantization is up to 3 % of 6.25 ns.
+- A shifter replica in the phase feedback path: the shifter (up to 605 ps extracted) is outside
+  the loop, 9.7 % of the 160 MHz period.
+- The lines' unused taps are gated (ungated both would draw 2.4 mA at 100 MHz) and the lines are
+  parked high in sleep (10x less leakage than parked low at ss 100 C).
+
 ## Process and flow
 - Corners: tt 27 C 1.8 V, ss 100 C 1.62 V, ff -40 C 1.98 V (CI); sf, fs and temperature
   extremes in `make long`.  Each device corner is paired with Magic's extraction RC
