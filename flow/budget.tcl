@@ -13,16 +13,14 @@ source [file join [file dirname [info script]] check.tcl]
 source [file join [file dirname [info script]] lockmodel.tcl]
 namespace eval budget {}
 
-# every value of a key (key or key@cond) over the short corners and both views of a bench
+# every value of a key (key or key@cond) over the short corners and both views of a bench,
+# as {corner view value}; the run folders are the ones check::sources names
 proc budget::vals {build blk bench key set} {
     set out {}
-    foreach c [zidal::corners "" $set] {
-        foreach v {sch pex} {
-            set f [file join $build $blk runs $bench [dict get $c name] $v result.tsv]
-            if {![file readable $f]} continue
-            set r [zidal::read_result $f]
-            foreach x [check::pick $r $key] { lappend out [list [dict get $c name] $v $x] }
-        }
+    foreach s [check::sources [dict create block $blk bench $blk/$bench corners short views {sch pex}] $build $set] {
+        lassign $s c v f
+        if {![file readable $f]} continue
+        foreach x [check::pick [zidal::read_result $f] $key] { lappend out [list $c $v $x] }
     }
     return $out
 }
