@@ -73,12 +73,19 @@ proc zidal::corners {{names ""} {set short}} {
     return $out
 }
 
+# A bench header directive ("* KEY: value") of a bench template or deck text, or the default.
+# The one reader of the headers (PINS, CORNERS, MC) for sim, plan, mc and the tests.
+proc zidal::directive {text key {default ""}} {
+    if {[regexp -line "^\\*\\s*$key:\\s*(.*)$" $text -> v]} { return [string trim $v] }
+    return $default
+}
+# Is a bench template a Monte Carlo bench ("* MC: 1")?
+proc zidal::bench_mc {tmpl} { expr {[zidal::directive [zidal::read_file $tmpl] MC 0] eq "1"} }
+
 # Corners a bench template runs at: its "* CORNERS:" line, "short" (or no line) meaning
-# the corner set asked for.  The one reader of that header (plan, mc, tests).
+# the corner set asked for.
 proc zidal::bench_corners {tmpl {set short}} {
-    set cs short
-    regexp -line {^\*\s*CORNERS:\s*(.*)$} [zidal::read_file $tmpl] -> cs
-    set cs [string trim $cs]
+    set cs [zidal::directive [zidal::read_file $tmpl] CORNERS short]
     set rows [expr {$cs eq "short" ? [zidal::corners "" $set] : [zidal::corners $cs]}]
     return [lmap c $rows {dict get $c name}]
 }

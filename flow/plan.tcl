@@ -50,7 +50,7 @@ foreach dir [lsort [glob -nocomplain -type d [file join $root blocks *]]] {
         set bench [file rootname [file tail $tmpl]]
         set corners [zidal::corners [zidal::bench_corners $tmpl $set]]
         set mdeps [glob -nocomplain $dir/bench/$bench.measure.tcl]
-        set skip [expr {$nmc eq "0" && [regexp -line {^\*\s*MC:\s*1\s*$} [zidal::read_file $tmpl]]}]
+        set skip [expr {$nmc eq "0" && [zidal::bench_mc $tmpl]}]
         if {$skip} { lappend skipped "$b/$bench\tNMC=0: Monte Carlo bench not run" }
         foreach c $corners {
             set cn [dict get $c name]

@@ -32,13 +32,9 @@ if {![file readable $tmpl]} { zidal::die "no bench '$bench' for block $block ($t
 set text [zidal::read_file $tmpl]
 
 # header directives
-proc sim::directive {text key {default ""}} {
-    if {[regexp -line "^\\*\\s*$key:\\s*(.*)$" $text -> v]} { return [string trim $v] }
-    return $default
-}
-set pins [sim::directive $text PINS]
+set pins [zidal::directive $text PINS]
 if {$pins eq ""} { zidal::die "$tmpl has no '* PINS:' line" }
-set mc [sim::directive $text MC 0]
+set mc [zidal::directive $text MC 0]
 
 # conditions: the bench's points come from spec/conditions.tsv; an explicit point outside
 # the brief's range is refused.

@@ -19,7 +19,7 @@ set ::tests(flow.decks_match_corner_list) {
         set c [tflow::corner [dict get $info corner]]
         set deck [zidal::read_file $run/deck.spice]
         set dut [zidal::read_file $run/dut.spice]
-        set mc [regexp -line {^\*\s*MC:\s*1} $deck]
+        set mc [expr {[zidal::directive $deck MC 0] eq "1"}]
         set want [dict get $c model][expr {$mc ? "_mm" : ""}]
         incr n
         if {![regexp -line {^\.lib\s+(\S+)\s+(\S+)\s*$} $deck -> lib sec] || $sec ne $want ||

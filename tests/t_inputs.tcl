@@ -130,7 +130,7 @@ set ::tests(input.nmc0_skips_mc) {
     set mk [zidal::read_file $b/flow.mk]
     set mcb {}
     foreach t [lsort [glob blocks/*/bench/*.spice]] {
-        if {[regexp -line {^\*\s*MC:\s*1\s*$} [zidal::read_file $t]]} {
+        if {[zidal::bench_mc $t]} {
             lappend mcb "[file tail [file dirname [file dirname $t]]]/[file rootname [file tail $t]]"
         }
     }
