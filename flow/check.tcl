@@ -27,7 +27,17 @@ proc check::in_limits {row v} {
     return 1
 }
 
-# The result files a row reads: list of {corner view file}
+# Is a view of a row's block built?  beh: the behavioural loop model (handover/zidal.v, issue 6);
+# sch, pex, layout: the block's schematic (blocks/<b>/<b>.sch).
+proc check::view_built {row view} {
+    if {$view eq "beh"} { return [file exists [file join $zidal::root handover zidal.v]] }
+    set b [lindex [dict get $row block] 0]
+    file exists [file join $zidal::root blocks $b $b.sch]
+}
+proc check::built_views {row} { lmap v [dict get $row views] { expr {[check::view_built $row $v] ? $v : [continue]} } }
+
+# The result files a row reads: list of {corner view file}.  The beh view runs at the corners the
+# model has tables for (the short set) whatever the set.
 proc check::sources {row build set} {
     set out {}
     lassign [split [dict get $row bench] /] blk bench
@@ -48,8 +58,9 @@ proc check::sources {row build set} {
         if {$cs in {short long}} {
             set names {}; foreach c [zidal::corners "" [expr {$set eq "long" ? "long" : $cs}]] { lappend names [dict get $c name] }
         } else { set names $cs }
-        foreach c $names {
-            foreach v [dict get $row views] {
+        set short {}; foreach c [zidal::corners "" short] { lappend short [dict get $c name] }
+        foreach v [dict get $row views] {
+            foreach c [expr {$v eq "beh" && $cs in {short long} ? $short : $names}] {
                 lappend out [list $c $v [file join $build $b runs $bench $c $v result.tsv]]
             }
         }
@@ -68,12 +79,14 @@ proc check::skipped {build} {
 
 # Evaluate one row: returns dict status (met|miss|none|skipped) cells {corner view worst} values n
 proc check::row {row build set {force 0}} {
-    if {[dict get $row bench] eq "" || (!$force && ![file isdirectory [file join $zidal::root blocks [lindex [dict get $row block] 0]]])} {
-        return [dict create status none cells {} why "no block or bench yet"]
+    set bv [expr {$force ? [dict get $row views] : [check::built_views $row]}]
+    if {[dict get $row bench] eq "" || $bv eq ""} {
+        return [dict create status none cells {} why "no block or bench yet" bad {} missing {}]
     }
+    dict set row views $bv
     set skip [check::skipped $build]
     if {[dict exists $skip [dict get $row bench]]} {
-        return [dict create status skipped cells {} why [dict get $skip [dict get $row bench]] n 0]
+        return [dict create status skipped cells {} why [dict get $skip [dict get $row bench]] n 0 bad {} missing {}]
     }
     set cells {}; set bad {}; set n 0; set missing {}
     foreach s [check::sources $row $build $set] {
@@ -98,7 +111,7 @@ proc check::row {row build set {force 0}} {
     if {$missing ne ""} { set why "not measured: [join $missing {, }]" }
     if {$bad ne ""} { set why [string trim "$why outside limits: [join [lrange $bad 0 5] {, }]"] }
     set status [expr {$n == 0 ? "none" : ($bad eq "" && $missing eq "" ? "met" : "miss")}]
-    return [dict create status $status cells $cells why $why n $n]
+    return [dict create status $status cells $cells why $why n $n bad $bad missing $missing]
 }
 
 proc check::fmt {x} { return [format %.4g $x] }
@@ -158,7 +171,7 @@ proc check::run {build set specfile unmetfile {delivfile ""} {released 0}} {
     # one column per corner and view of the set (worst value on the row's limited side)
     set cols {}
     foreach c [zidal::corners "" [expr {$set eq "long" ? "long" : "short"}]] {
-        foreach v {sch pex} { lappend cols [dict get $c name]/$v }
+        foreach v {beh sch pex} { lappend cols [dict get $c name]/$v }
     }
     set w 13
     append out [format "%-18s %-8s %-16s" id kind limit]
@@ -169,8 +182,17 @@ proc check::run {build set specfile unmetfile {delivfile ""} {released 0}} {
         set e [check::row $r $build $set]
         set st [dict get $e status]
         set listed [dict exists $unmet $id]
-        # a block row belongs to a block that is built once its folder exists
-        set built [file isdirectory [file join $zidal::root blocks [lindex [dict get $r block] 0]]]
+        # a row is built when every view of it is (check::view_built); the behavioural view is held
+        # against the limits as soon as it exists, whatever the row's kind and the other views
+        set bv [check::built_views $r]
+        set built [expr {[llength $bv] == [llength [dict get $r views]]}]
+        set behbad [lsearch -all -inline [dict get $e bad] */beh=*]
+        foreach m [dict get $e missing] { if {[string match */beh* $m]} { lappend behbad $m } }
+        # block rows: a beh miss fails as soon as the model exists; a binding row's miss on beh is
+        # listed like any other view's (until the first release); a stretch row gates nothing
+        if {$kind eq "block" && $behbad ne "" && !($listed && [check::out_of_reach [dict get $unmet $id]])} {
+            set behfail "FAIL: behavioural model outside the limits or not measured: [join [lrange $behbad 0 5] {, }]"
+        } else { set behfail "" }
         set cell {}; set extra {}
         foreach c [dict get $e cells] {
             lassign $c cn vn lo hi
@@ -178,6 +200,8 @@ proc check::run {build set specfile unmetfile {delivfile ""} {released 0}} {
             if {"$cn/$vn" in $cols} { dict set cell $cn/$vn $txt } else { lappend extra "$cn/$vn: $txt" }
         }
         set verdict ""
+        # a binding or stretch row is met only when all its views are built and met
+        if {!$built && $st eq "met"} { set st partial }
         switch -- [expr {$st eq "skipped" ? "skipped" : $kind}] {
             skipped { set verdict "SKIPPED: [dict get $e why]" }
             stretch {
@@ -188,12 +212,13 @@ proc check::run {build set specfile unmetfile {delivfile ""} {released 0}} {
             binding {
                 if {$st eq "met" && $listed} { set verdict "FAIL: met but still in the unmet list (stale)"; incr nfail }
                 if {$st eq "met" && !$listed} { set verdict "OK" }
-                if {$st ne "met" && $listed} { set verdict "UNMET (listed)" }
+                if {$st ne "met" && $listed} { set verdict [expr {$st eq "partial" ? "[join $bv /] met, [join [lmap v [dict get $r views] {expr {$v in $bv ? [continue] : $v}}] /] not built (listed)" : "UNMET (listed)"}] }
                 if {$st ne "met" && !$listed} { set verdict "FAIL: [dict get $e why]"; incr nfail }
             }
             block {
                 if {!$built} {
-                    set verdict [expr {$listed ? "NOT BUILT (listed)" : "FAIL: block [dict get $r block] not built and the row is not in the unmet list"}]
+                    set part [expr {$bv eq "" ? "NOT BUILT" : "[join $bv /] [expr {$st eq "met" ? "met" : "measured"}], [join [lmap v [dict get $r views] {expr {$v in $bv ? [continue] : $v}}] /] not built"}]
+                    set verdict [expr {$listed ? "$part (listed)" : "FAIL: [join [lmap v [dict get $r views] {expr {$v in $bv ? [continue] : $v}}] /] of block [dict get $r block] not built and the row is not in the unmet list"}]
                     if {!$listed} { incr nfail }
                 } elseif {$listed} { set verdict "FAIL: block [dict get $r block] is built: its rows must be met, not listed"; incr nfail
                 } elseif {$st eq "met"} { set verdict "OK"
@@ -201,6 +226,7 @@ proc check::run {build set specfile unmetfile {delivfile ""} {released 0}} {
             }
             default { set verdict "FAIL: unknown kind '$kind'"; incr nfail }
         }
+        if {$behfail ne "" && ![string match FAIL* $verdict]} { set verdict $behfail; incr nfail }
         append out [format "%-18s %-8s %-16s" $id $kind "[check::limits $r] [dict get $r unit]"]
         foreach c $cols { append out [format " %${w}s" [expr {[dict exists $cell $c] ? [dict get $cell $c] : "-"}]] }
         append out "  $verdict[expr {$kind ne "block" ? "  | brief: [dict get $r brief]" : ""}]\n"

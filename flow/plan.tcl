@@ -64,7 +64,34 @@ foreach dir [lsort [glob -nocomplain -type d [file join $root blocks *]]] {
         }
     }
 }
-append mk "NETLISTS := [join $all]\nSIGNOFF := [join $signoff]\nSIMS := [join $sims]\n"
+# the behavioural loop model (view beh, docs/loop-model.md): Icarus builds per variant and corner,
+# one rule per bench group and corner (its points run in series: one core each), one gathering
+# step per corner; and the controller's synthesis (flow/synth.tcl)
+set beh {}
+if {[file exists [file join $root handover zidal.v]]} {
+    source [file join $root flow behpoints.tcl]
+    set nm [expr {$nmc eq "" ? 30 : $nmc}]
+    set srcs [list $root/handover/zidal.v $root/handover/zidal_tables.vh $root/handover/zidal.f \
+                  $root/blocks/ctrl/ctrl.v $root/beh/tb_zidal.sv $root/beh/ver1.v]
+    foreach c [behpoints::corners] {
+        set done {}
+        foreach g [behpoints::groups $nm] {
+            lassign [split $g /] v sc
+            set vvp $build/beh/$v/$c/tb.vvp
+            if {![string match "*$vvp:*" $mk]} {
+                append mk "$vvp: [join $srcs]\n\t@\$(TCLSH) flow/behsim.tcl compile build=$build variant=$v corner=$c\n"
+            }
+            append mk "$build/beh/$v/$c/$sc.done: $vvp $root/spec/conditions.tsv $root/flow/behedges.tcl\n\t@\$(TCLSH) flow/behsim.tcl run build=$build group=$g corner=$c nmc=$nm\n"
+            lappend done $build/beh/$v/$c/$sc.done
+        }
+        append mk "$build/beh/$c.measured: [join $done]\n\t@\$(TCLSH) flow/behmeasure.tcl build=$build corner=$c nmc=$nm && touch \$@\n"
+        lappend beh $build/beh/$c.measured
+    }
+    if {$nm == 0} { lappend skipped "ctrl/baseline\tNMC=0: the Ver.1 baseline is a Monte Carlo comparison" }
+    append mk "$build/ctrl/synth/result.tsv: $root/blocks/ctrl/ctrl.v\n\t@\$(TCLSH) flow/synth.tcl $build/ctrl\n"
+    lappend beh $build/ctrl/synth/result.tsv
+}
+append mk "NETLISTS := [join $all]\nSIGNOFF := [join $signoff]\nSIMS := [join $sims]\nBEH := [join $beh]\n"
 zidal::write_file [file join $build flow.mk] $mk
 if {$skipped ne ""} {
     zidal::write_file [file join $build skipped.tsv] "bench\twhy\n[join $skipped \n]\n"

@@ -3,8 +3,9 @@
 TCLSH ?= tclsh
 NMC ?= 30
 include $(BUILD)/flow.mk
-.PHONY: results signoff sims netlists
-results: $(NETLISTS) $(SIGNOFF) $(SIMS)
+.PHONY: results signoff sims netlists beh
+results: $(NETLISTS) $(SIGNOFF) $(SIMS) $(BEH)
+beh: $(BEH)
 netlists: $(NETLISTS)
 signoff: $(SIGNOFF)
 sims: $(SIMS)

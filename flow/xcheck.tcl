@@ -36,8 +36,16 @@ proc xcheck::compare {res ind key abs rel} {
 }
 
 # All comparisons of one build; returns {text nfail}
+# The views a pair is compared on: the built views of its spec row (beh, sch, pex)
+proc xcheck::views {id} {
+    foreach r [zidal::read_tsv [zidal::spec_file]] {
+        if {[dict get $r id] eq $id} { return [check::built_views $r] }
+    }
+    return {sch pex}
+}
 proc xcheck::run {build set {override {}}} {
     set out ""; set nfail 0
+    set short {}; foreach c [zidal::corners "" short] { lappend short [dict get $c name] }
     foreach p [zidal::read_tsv [file join $zidal::root spec xcheck.tsv]] {
         lassign [split [dict get $p bench] /] blk bench
         lassign [split [dict get $p indep] /] - indep
@@ -51,8 +59,10 @@ proc xcheck::run {build set {override {}}} {
                 [dict get $skip [expr {[dict exists $skip [dict get $p bench]] ? [dict get $p bench] : [dict get $p indep]}]]]
             continue
         }
+        set views [xcheck::views [dict get $p id]]
         foreach c $cs {
-            foreach v {sch pex} {
+            foreach v $views {
+                if {$v eq "beh" && $c ni $short} continue
                 set fa [file join $build $blk runs $bench $c $v result.tsv]
                 set fb [file join $build $blk runs $indep $c $v result.tsv]
                 if {![file readable $fa] || ![file readable $fb]} { lappend bads "$c/$v: result missing"; continue }

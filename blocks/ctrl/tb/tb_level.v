@@ -1,0 +1,56 @@
+// tb_level -- LEVEL(K), K = 0..4, SAR(K) and the polarity chosen at its end (docs/loop-model.md,
+// algorithm 3-4): for each case the probes of LEVEL(0..K) (DLL coarse 2^(4+K)-1, DDCC at its
+// nominal code 1, sampled DFFs, duty_sel 0), "either pair late" ends the level tests; the SAR(K)
+// (base, n bits, "late" = either pair late); the polarity from the DFF readings at the smallest
+// late code c+1 (falling alone or both late: duty_sel 0; rising alone: duty_sel 1 at the SAR's
+// last decision and the judgement probe +2), including c+1 = the level's top (SAR all early,
+// the readings of the LEVEL probe) and a case where both pairs read late at the top but only
+// the rising one at c+1; JUDGE at c+1 (+2) on the falling sense amplifier; the first-lock code
+// c1 (written out by hand per case); dll_cycles = 2*((K+1) + n + 1) from the end of WAKE to DCC.
+// Ideal detectors: falling target H + 8, rising target L - 8 (DDCC nominal one tap = 8 fine).
+`timescale 1ns/1ps
+module tb_level;
+`define TB_NAME "tb_level"
+`include "tb_common.vh"
+
+task automatic one(input integer h, input integer l, input integer wantK, input integer wantc,
+                   input reg wantds, input integer wantc1);
+  integer K, c, c1, n;
+  reg ds, judged, lf, lr;
+  begin
+    power_on;
+    Hraw = h; Lraw = l;
+    wake_cold;
+    do_level(K, lf, lr);
+    expect_eq($sformatf("H=%0d L=%0d: level K", h, l), K, wantK);
+    do_sar(K, lf, lr, 2'b00, 1'b1, c, ds, c1, judged);
+    if (!judged) die($sformatf("H=%0d L=%0d: judgement of c = %0d failed with ideal detectors", h, l, c));
+    expect_eq($sformatf("H=%0d L=%0d: SAR result c (largest code with both pairs early)", h, l), c, wantc);
+    expect_eq($sformatf("H=%0d L=%0d: duty_sel", h, l), ds, wantds);
+    expect_eq($sformatf("H=%0d L=%0d: first-lock code c1", h, l), c1, wantc1);
+    n = (K == 0) ? 4 : 3 + K;
+    expect_eq($sformatf("H=%0d L=%0d: dll_cycles (K = %0d, n = %0d)", h, l, K, n), ne - 2, 2 * ((K + 1) + n + 1));
+    set_en(1'b0);
+  end
+endtask
+
+initial begin
+  //    H     L     K    c  ds   c1
+  one(  83,  300,   0,  11, 0,  11);   // falling alone late at c+1 = 12
+  one( 300,   83,   0,   9, 1,  11);   // rising alone late at c+1 = 10 (last SAR trial 9 early): judged at 12
+  one(  92,   83,   0,   9, 1,  11);   // both late at the top 15, only the rising pair at c+1 = 10
+  one( 181,  600,   1,  23, 0,  23);
+  one( 237,  600,   1,  30, 0,  30);   // SAR all early: c+1 = 31 = the top, LEVEL(1)'s reading
+  one( 600,  253,   1,  30, 1,  32);   // the same, rising alone late at the top: judged at 33
+  one( 245,  900,   2,  31, 0,  31);   // c = base of SAR(2) (every trial late; the base read early at LEVEL(1))
+  one( 249,  900,   2,  32, 0,  32);
+  one( 400,  410,   2,  50, 0,  50);   // both pairs late at c+1 = 51: the falling pair is kept
+  one( 410,  400,   2,  48, 1,  50);   // rising alone late at c+1 = 49: judged at 51
+  one(1000, 2100,   3, 125, 0, 125);
+  one(3000, 1016,   3, 125, 1, 127);
+  one(1010, 2100,   4, 127, 0, 127);   // c = base of SAR(4)
+  one(1600, 2100,   4, 200, 0, 200);
+  one(2100, 1600,   4, 198, 1, 200);
+  pass("15 cases, K = 0..4, falling alone / rising alone / both late at c+1, c+1 at the level's top");
+end
+endmodule
