@@ -50,6 +50,7 @@ plan: kit
 all: plan ## netlists, layouts, sign-off, benches on both views at the SET corners, spec table
 	-@$(STEPS) NMC=$(NMC) results
 	@rc=0; $(TCLSH) flow/mcreport.tcl $(BUILD) || rc=1; \
+	 $(TCLSH) flow/behreport.tcl build=$(BUILD) || rc=1; \
 	 $(TCLSH) flow/xcheck.tcl build=$(BUILD) set=$(SET) || rc=1; \
 	 $(TCLSH) flow/check.tcl build=$(BUILD) set=$(SET) summary=$(BUILD)/summary.txt || rc=1; \
 	 $(TCLSH) flow/budget.tcl build=$(BUILD) set=$(SET) || rc=1; \

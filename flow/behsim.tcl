@@ -57,9 +57,9 @@ switch -- $action {
     run {
         set group [dict get $opt group]
         lassign [split $group /] variant scenario
+        set pts [behpoints::list $group [dict get $opt nmc]]
         set vvp [file join $build beh $variant $corner tb.vvp]
         if {![file exists $vvp]} { zidal::die "behsim: no $vvp (compile first)" }
-        set pts [behpoints::list $group [dict get $opt nmc]]
         set n [llength $pts]; set k 0; set bad 0; set step [expr {max(1, $n / 10)}]
         foreach p $pts {
             set dir [behpoints::dir $build $group $corner $p]

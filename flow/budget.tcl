@@ -169,10 +169,21 @@ proc budget::model {build set} {
     lappend lines [format $fmt "8-bit line (dcdl)" [format %.0f $m(line_idd)] [format %.3f $m(line_istat)] [expr {$sa eq "" ? "-" : [format %.0f [expr {64*$sa*1.15}]]}] \
         [format "slice x (T/2)/tap + 8 taps; %.1f fF switched per tap; 64 slices asleep (parked low: %.2f uA); +15 %% selector tree" $m(ctap) [expr {64*[budget::max $istlo]}]]]
     lappend lines [format $fmt "DDCC" [format %.0f $m(ddcc_idd)] [format %.3f $m(ddcc_istat)] [expr {$sa eq "" ? "-" : [format %.0f [expr {32*$sa*1.15}]]}] "slice x (0.27 T)/tap + 8 taps; 32 slices"]
-    lappend lines [format $fmt "controller" "-" "-" "~3200" "estimate: ~50 flops + ~200 gates of sky130_fd_sc_hd at 70 % use (issue 6 synthesizes it)"]
+    # the controller: its synthesis when there (flow/synth.tcl: cells, area, leakage at ss 100 C)
+    set sf [file join $build ctrl synth result.tsv]
+    set ca 3200
+    if {[file readable $sf]} {
+        set sr [zidal::read_result $sf]
+        set ca [expr {[dict get $sr area]/0.7}]
+        set m(ctrl_leak) [dict get $sr leak_ss100]
+        lappend lines [format $fmt "controller (synthesized)" "-" [format %.2f $m(ctrl_leak)] [format %.0f $ca] \
+            [format "%d sky130_fd_sc_hd cells (%d flops), %.0f um2 of cells at 70 %% use; leakage from the ss 100 C Liberty" [dict get $sr cells] [dict get $sr flops] [dict get $sr area]]]
+    } else {
+        lappend lines [format $fmt "controller" "-" "-" "~3200" "estimate: ~50 flops + ~200 gates of sky130_fd_sc_hd at 70 % use (not synthesized in this build)"]
+    }
     lappend lines [format $fmt "detectors, output, replica" "-" "-" "~1500" "estimate"]
     if {$sa ne ""} {
-        set tot [expr {[dict get $area lvlshift] + 96*$sa*1.15 + 3200 + 1500}]
+        set tot [expr {[dict get $area lvlshift] + 96*$sa*1.15 + $ca + 1500}]
         lappend lines [format "  corrector estimate: %.0f um2 + 30 %% wiring = %.4f mm2 (stretch row top.area: 0.06 mm2)" $tot [expr {1.3*$tot/1e6}]]
         set m(area) [expr {1.3*$tot/1e6}]
     }

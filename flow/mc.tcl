@@ -33,4 +33,49 @@ foreach c $cmds {
 }
 while {$running > 0} { vwait running }
 exec tclsh [file join $zidal::root flow mcreport.tcl] $build n$n >@stdout
+
+# the behavioural loop model's Monte Carlo (the design and the Ver.1 baseline) with N runs per
+# point, in <build>/beh-n<N>: duty and phase error mean, sigma and 3-sigma bounds per corner/point
+if {[file exists [file join $zidal::root handover zidal.v]]} {
+    source [file join $zidal::root flow behpoints.tcl]
+    set bb [file join $build beh-n$n]
+    set cmds {}
+    foreach c [behpoints::corners] {
+        foreach v {design ver1} {
+            if {[catch {exec tclsh [file join $zidal::root flow behsim.tcl] compile build=$bb variant=$v corner=$c} err]} {
+                puts "FAIL mc beh compile $v/$c: $err"; incr fails
+            }
+            lappend cmds [list beh $c $v [list tclsh [file join $zidal::root flow behsim.tcl] run build=$bb group=$v/mc corner=$c nmc=$n]]
+        }
+    }
+    foreach c $cmds {
+        while {$running >= $jobs} { vwait running }
+        lassign $c b cn v cmd
+        set ch [open "|$cmd 2>@1"]
+        fconfigure $ch -blocking 0
+        fileevent $ch readable [list done $ch "$b $cn/$v"]
+        incr running
+    }
+    while {$running > 0} { vwait running }
+    puts "== Behavioural loop model, Monte Carlo with $n runs per point (mismatch drawn into the tables)"
+    puts [format "%-7s %-6s %-14s %-9s %4s %8s %8s %8s %8s" variant corner point figure runs mean sigma -3s +3s]
+    foreach c [behpoints::corners] {
+        foreach v {design ver1} {
+            set by {}
+            foreach p [behpoints::list $v/mc $n] {
+                set f [file join [behpoints::dir $bb $v/mc $c $p] monitor.tsv]
+                if {![file readable $f]} continue
+                set r [zidal::read_result $f]
+                foreach k {duty_err phase_err} { if {[dict exists $r $k] && !($v eq "ver1" && $k eq "phase_err")} { dict lappend by [dict get $p name],$k [dict get $r $k] } }
+            }
+            dict for {pk vals} $by {
+                lassign [split $pk ,] pt k
+                set m [expr {[tcl::mathop::+ {*}$vals] / double([llength $vals])}]
+                set ss 0.0; foreach x $vals { set ss [expr {$ss + ($x - $m)**2}] }
+                set sd [expr {[llength $vals] > 1 ? sqrt($ss / ([llength $vals] - 1)) : 0.0}]
+                puts [format "%-7s %-6s %-14s %-9s %4d %8.3f %8.3f %8.3f %8.3f" $v $c $pt $k [llength $vals] $m $sd [expr {$m - 3*$sd}] [expr {$m + 3*$sd}]]
+            }
+        }
+    }
+}
 exit [expr {$fails > 0}]

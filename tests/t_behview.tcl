@@ -21,9 +21,11 @@ proc tbeh::run {name rows results unmet} {
     return $nfail
 }
 
-# A row of an unbuilt block with views "beh sch" stays listed, but its beh figures are held:
+# A block row of an unbuilt block with views "beh sch" stays listed, but its beh figures are held:
 # just past the limit fails even though listed, just inside passes; a beh-only row is built, so
-# it must be met and must not be listed; a binding row with beh met and sch not built is listed.
+# it must be met and must not be listed.  A binding row with sch not built stays listed; its beh
+# figures are listed like any view's (a miss is UNMET (listed) before the first release, a fail
+# when not listed).
 set ::tests(beh.view_rules) {
     set blk [list k1 nosuchblock block f count {} 6 x tt nosuchblock/lock n {beh sch} r {}]
     set only [list k2 nosuchblock block f count {} 0 x tt nosuchblock/lock m beh r {}]
@@ -35,8 +37,9 @@ set ::tests(beh.view_rules) {
         6 1 1.9  {k1 b1}    1 "beh-only row past"
         6 0 1.9  {k1 k2 b1} 1 "beh-only row met but listed"
         6 0 1.9  {b1}       1 "block row with sch unbuilt not listed"
-        6 0 2.01 {k1 b1}    1 "beh past a listed binding row"
-        6 0 -2.01 {k1 b1}   1 "beh past a binding row's min"
+        6 0 2.01 {k1 b1}    0 "beh past a listed binding row (UNMET, listed)"
+        6 0 2.01 {k1}       1 "beh past a binding row that is not listed"
+        6 0 -2.01 {k1}      1 "beh past a binding row's min, not listed"
         6 0 1.9  {k1}       1 "binding row not met on every view but not listed"
     } {
         set res [list [list nosuchblock/lock tt beh [dict create n@p $n m@p $m e@p $e]]]
@@ -131,4 +134,31 @@ set ::tests(beh.bad_args) {
     lassign [t::sh vvp -n $::build/beh/design/tt/tb.vvp +scenario=nosuch +out=$::tbuild] rc out
     if {![string match "*nosuch*" $out]} { set ok 0; lappend msg "unknown scenario: $out" }
     list $ok [join $msg {; }]
+}
+
+# The independent reader catches the slips of the behavioural figures on the real tt/beh results:
+# the duty of the low pulse instead of the high one (sign flipped), the phase taken at CLK_OUT's
+# falling edge (half a period off), a cycle count on the wrong edge of CLK_IN (one off), and the
+# relock counted from the wrong EN edge (its value changed by one).
+set ::tests(beh.xcheck_catches_slips) {
+    set ok 1; set msg {}
+    foreach {id slip} {
+        top.duty_err   {expr {-$v}}
+        top.phase_err  {expr {$v + 50.0 > 50.0 ? $v - 50.0 : $v + 50.0}}
+        top.lock_first {expr {$v + 1}}
+        top.relock     {expr {$v - 1}}
+        ctrl.dll_lock  {expr {$v + 1}}
+        ctrl.probe_max {expr {$v * 0.5}}
+    } {
+        foreach q [tx::pairs] {
+            lassign $q p ra rb
+            if {[dict get $p id] ne $id} continue
+            set k [lindex [split [dict get $p key] =] 0]
+            # a slip that leaves every value unchanged (a duty of exactly 0) is not a slip
+            set ra2 [tx::map $ra $k $slip]
+            if {$ra2 eq $ra} continue
+            if {[tx::cmp $p $ra2 $rb] eq ""} { set ok 0; lappend msg "$id: slip not caught" } else { lappend msg "$id caught" }
+        }
+    }
+    list [expr {$ok && [llength $msg] == 6}] [join $msg {, }]
 }

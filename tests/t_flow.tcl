@@ -48,6 +48,8 @@ set ::tests(flow.decks_match_corner_list) {
     # every short corner ran every bench of every block on each view
     foreach b [glob -nocomplain -type d $::build/*/runs/*] {
         set bench [file tail $b]
+        # the behavioural model's result folders (view beh only) are tests/t_behview.tcl's
+        if {[lsort -unique [lmap d [glob -nocomplain -type d $b/*/*] {file tail $d}]] eq "beh"} continue
         set cs [lmap d [glob -nocomplain -type d $b/*] {file tail $d}]
         set want [zidal::bench_corners $zidal::root/blocks/[file tail [file dirname [file dirname $b]]]/bench/$bench.spice]
         foreach c $want { if {$c ni $cs} { lappend bad "$b: corner $c not run" } }

@@ -134,6 +134,8 @@ set ::tests(input.nmc0_skips_mc) {
             lappend mcb "[file tail [file dirname [file dirname $t]]]/[file rootname [file tail $t]]"
         }
     }
+    # the behavioural model's Monte Carlo baseline is skipped with them (flow/plan.tcl)
+    if {[file exists handover/zidal.v]} { lappend mcb ctrl/baseline }
     set skipped [lmap r [zidal::read_tsv $b/skipped.tsv] {dict get $r bench}]
     set rules [regexp -all {/runs/mc/} $mk]
     lassign [t::sh tclsh flow/plan.tcl $b short 30] rc2 out2

@@ -16,9 +16,11 @@ proc tx::pairs {} {
     foreach p [zidal::read_tsv [file join $zidal::root spec xcheck.tsv]] {
         lassign [split [dict get $p bench] /] blk bench
         lassign [split [dict get $p indep] /] - indep
-        set fa $::build/$blk/runs/$bench/tt/sch/result.tsv
-        set fb $::build/$blk/runs/$indep/tt/sch/result.tsv
-        if {![file readable $fa] || ![file readable $fb]} { error "no tt/sch results for [dict get $p id]" }
+        # the row's first built view (sch, or beh for the behavioural model's rows)
+        set v [lindex [xcheck::views [dict get $p id]] 0]
+        set fa $::build/$blk/runs/$bench/tt/$v/result.tsv
+        set fb $::build/$blk/runs/$indep/tt/$v/result.tsv
+        if {![file readable $fa] || ![file readable $fb]} { error "no tt/$v results for [dict get $p id]" }
         lappend out [list $p [zidal::read_result $fa] [zidal::read_result $fb]]
     }
     return $out

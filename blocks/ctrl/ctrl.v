@@ -88,7 +88,7 @@ module zidal_ctrl #(
     wire [9:0]  S = {ddcc_coarse, ddcc_fine};
 
     // coarse code clamped to the line's 8 bits
-    function [10:0] coarse8(input integer c);
+    function [10:0] coarse8(input signed [13:0] c);
         coarse8 = (c > 255) ? 11'd2040 : (c < 0) ? 11'd0 : c * 8;
     endfunction
     // search base and bit count of level K: K = 0 searches 0..15; K >= 1 above the previous top
@@ -99,7 +99,7 @@ module zidal_ctrl #(
         sar_bits = (k == 3'd0) ? 3'd4 : 3'd3 + k;
     endfunction
 
-    integer r, pm, t, i1, i2, i3;
+    reg signed [13:0] r, pm, t, i1, i2, i3;             // code arithmetic: 14-bit signed is enough
     reg [6:0] f;
     always @* begin
         n_C = C; n_S = S; n_c1 = c1; n_valid = valid; n_duty = duty_sel; n_phase = phase_sel;
@@ -233,7 +233,7 @@ module zidal_ctrl #(
                     n_phase = 1'b1; n_frise = 1'b0; n_ffall = 1'b0;
                     // pre-move base: the DCC-lock code, or with the inverted input the first-lock code
                     i1 = c1; i2 = acc; i3 = fl;
-                    r = (8 * (i1 + i2 - 1) + i3 + f[2:0]) / 8;      // the DCC-lock code, in taps
+                    r = (8 * (i1 + i2 - 1) + i3 + $signed({1'b0, f[2:0]})) >>> 3;   // the DCC-lock code, in taps
                     pm = (duty_sel ? i1 : r) - PREMOVE;
                     // Below the search window's reach (the line's minimum delay), take the target
                     // half a period later and flip the output polarity: a whole period later would
@@ -321,11 +321,11 @@ module zidal_ctrl #(
             default: fine_next = {2'b11, 5'd4};
         endcase
     endfunction
-    function [10:0] clampC(input integer x); clampC = (x < 0) ? 11'd0 : (x > 2047) ? 11'd2047 : x; endfunction
-    function [9:0]  clampS(input integer x); clampS = (x < 0) ? 10'd0 : (x > 1023) ? 10'd1023 : x; endfunction
+    function [10:0] clampC(input signed [13:0] x); clampC = (x < 0) ? 11'd0 : (x > 2047) ? 11'd2047 : x; endfunction
+    function [9:0]  clampS(input signed [13:0] x); clampS = (x < 0) ? 10'd0 : (x > 1023) ? 10'd1023 : x; endfunction
 
     // the SAR result after the last trial: the trial kept when early
-    function integer fl_late_pick(input late, input [6:0] a, input integer tr);
+    function [6:0] fl_late_pick(input late, input [6:0] a, input [6:0] tr);
         fl_late_pick = late ? a : tr;
     endfunction
 
@@ -344,7 +344,7 @@ module zidal_ctrl #(
         end
     endtask
     task start_dcc(input [7:0] c);
-        integer R;
+        reg [8:0] R;
         begin
             // the DDCC's range: (B - A)/2 <= 1.17 A for inputs down to 23 % (A = c + 1.5 taps)
             // plus one: the search runs from DDCC code 1 (its nominal), so the DCC can also narrow

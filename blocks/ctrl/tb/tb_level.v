@@ -3,11 +3,14 @@
 // nominal code 1, sampled DFFs, duty_sel 0), "either pair late" ends the level tests; the SAR(K)
 // (base, n bits, "late" = either pair late); the polarity from the DFF readings at the smallest
 // late code c+1 (falling alone or both late: duty_sel 0; rising alone: duty_sel 1 at the SAR's
-// last decision and the judgement probe +2), including c+1 = the level's top (SAR all early,
-// the readings of the LEVEL probe) and a case where both pairs read late at the top but only
-// the rising one at c+1; JUDGE at c+1 (+2) on the falling sense amplifier; the first-lock code
-// c1 (written out by hand per case); dll_cycles = 2*((K+1) + n + 1) from the end of WAKE to DCC.
-// Ideal detectors: falling target H + 8, rising target L - 8 (DDCC nominal one tap = 8 fine).
+// last decision, the judgement probe at the same code c+1: no move on the switch, the DDCC's
+// base tap makes the inverted input's falling target the same code), including c+1 = the level's
+// top (SAR all early, the readings of the LEVEL probe) and a case where both pairs read late at
+// the top but only the rising one at c+1; JUDGE at c+1 on the falling sense amplifier; the
+// first-lock code c1 (written out by hand per case); dll_cycles = 2*((K+1) + n + 1) from the end
+// of WAKE to DCC; the DCC's first probe (DDCC (R+1)/2, DLL coarse c1 + (R+1)/2 - 1).
+// Ideal detectors: at the DDCC's nominal code the falling target is H, the rising one L (fine
+// units, 8 a tap): a pair reads late at code k iff 8k >= its target.
 `timescale 1ns/1ps
 module tb_level;
 `define TB_NAME "tb_level"
@@ -36,21 +39,21 @@ endtask
 
 initial begin
   //    H     L     K    c  ds   c1
-  one(  83,  300,   0,  11, 0,  11);   // falling alone late at c+1 = 12
-  one( 300,   83,   0,   9, 1,  11);   // rising alone late at c+1 = 10 (last SAR trial 9 early): judged at 12
-  one(  92,   83,   0,   9, 1,  11);   // both late at the top 15, only the rising pair at c+1 = 10
-  one( 181,  600,   1,  23, 0,  23);
-  one( 237,  600,   1,  30, 0,  30);   // SAR all early: c+1 = 31 = the top, LEVEL(1)'s reading
-  one( 600,  253,   1,  30, 1,  32);   // the same, rising alone late at the top: judged at 33
-  one( 245,  900,   2,  31, 0,  31);   // c = base of SAR(2) (every trial late; the base read early at LEVEL(1))
-  one( 249,  900,   2,  32, 0,  32);
-  one( 400,  410,   2,  50, 0,  50);   // both pairs late at c+1 = 51: the falling pair is kept
-  one( 410,  400,   2,  48, 1,  50);   // rising alone late at c+1 = 49: judged at 51
-  one(1000, 2100,   3, 125, 0, 125);
-  one(3000, 1016,   3, 125, 1, 127);
-  one(1010, 2100,   4, 127, 0, 127);   // c = base of SAR(4)
-  one(1600, 2100,   4, 200, 0, 200);
-  one(2100, 1600,   4, 198, 1, 200);
-  pass("15 cases, K = 0..4, falling alone / rising alone / both late at c+1, c+1 at the level's top");
+  one(  83,  300,   0,  10, 0,  10);   // falling alone late at c+1 = 11 (88 >= 83)
+  one( 300,   83,   0,  10, 1,  10);   // rising alone late at c+1 = 11: judged at 11 with the input inverted
+  one(  92,   83,   0,  10, 1,  10);   // both late at the top 15, only the rising pair at c+1 = 11
+  one( 181,  600,   1,  22, 0,  22);
+  one( 245,  600,   1,  30, 0,  30);   // SAR all early: c+1 = 31 = the top, LEVEL(1)'s reading
+  one( 600,  245,   1,  30, 1,  30);   // the same, rising alone late at the top: judged at 31
+  one( 250,  900,   2,  31, 0,  31);   // c = base of SAR(2) (every trial late; the base read early at LEVEL(1))
+  one( 257,  900,   2,  32, 0,  32);
+  one( 401,  405,   2,  50, 0,  50);   // both pairs late at c+1 = 51: the falling pair is kept
+  one( 410,  400,   2,  49, 1,  49);   // rising alone late at c+1 = 50: judged at 50
+  one(1000, 2100,   3, 124, 0, 124);
+  one(3000, 1016,   3, 126, 1, 126);   // rising alone late at the top 127
+  one(1020, 2100,   4, 127, 0, 127);   // c = base of SAR(4)
+  one(1600, 2100,   4, 199, 0, 199);
+  one(2100, 1600,   4, 199, 1, 199);
+  pass("15 cases, K = 0..4, falling alone / rising alone / both late at c+1, c+1 at the level's top, no code move on the polarity switch");
 end
 endmodule

@@ -12,8 +12,13 @@ the lock algorithm and every block budget are in docs/hand-analysis.md (mileston
 
 Built so far (issue 2, the "spine"): the input level shifter `lvlshift`, a 4-tap slice
 of the delay line `dcdl_slice`, and the two joined, `spine`, each through schematic,
-benches, layout and every sign-off step.  Everything else the brief asks for is listed,
-with why, in spec/unmet.tsv (CI prints it).
+benches, layout and every sign-off step.  Issue 6: the controller RTL (`blocks/ctrl/ctrl.v`,
+synthesized to sky130_fd_sc_hd by Yosys in every run) and the corrector's calibrated
+behavioural loop model, the hand-over behavioural Verilog `handover/zidal.v` (top `zidal`, its
+analog parts calibrated from the project's own extracted results by `flow/behtables.tcl`;
+`cd handover && iverilog -g2012 -f zidal.f` compiles it standalone); its closed-loop benches
+are the view `beh` of the spec table (docs/loop-model.md).  Everything else the brief asks
+for is listed, with why, in spec/unmet.tsv (CI prints it).
 
 ## The two commands (a fresh machine of kind `chip`, `PDK_ROOT` set)
 
@@ -29,10 +34,13 @@ dcdl_slice one on the extracted view alone takes about 14 min, and every other r
 after about 9.5 min.  `make NMC=0` skips the Monte Carlo benches (listed in
 `build/skipped.tsv`; their rows and independent checks then read SKIPPED).  On 2 cores expect
 about an hour for `make test` (120 CPU-minutes / 2).  A second `make` redoes only what changed.
+The behavioural loop model adds about 1700 closed-loop runs (Icarus; 132 lock points, 576
+harmonic runs, 21 bad-input runs, 810 + 540 Monte Carlo runs, 132 counter-only runs), about
+2.5 CPU-minutes, and the controller's synthesis and unit benches about a minute.
 
 `make help` lists every target and every variable with its default, read from the Makefile:
 `make long` (every corner of spec/corners.tsv, more VDDH and frequency points), `make mc`
-(Monte Carlo, N runs), `make check` (limits only, no simulation; needs a `make` first),
+(Monte Carlo, N runs, the behavioural model's too), `make check` (limits only, no simulation; needs a `make` first),
 `make budget` (the milestone-1 budget from the results), `make release` (refused while
 spec/unmet.tsv holds an item not recorded out of reach).  Variables and defaults:
 `PDK=sky130A`, `BUILD=build`, `SET=short` (or `long`), `JOBS=` the core count, `NMC=30`,
@@ -45,12 +53,14 @@ stops make at once with one line, before anything is written.
 | `build/summary.txt` | the spec table as measured: every row, worst value per corner and view, verdict |
 | `build/<block>/datasheet.md` | the block's datasheet page (worst case, condition, margin per row; Monte Carlo and independent checks; area; plots as PNG beside it) |
 | `build/budget.txt` | the budget table: each binding row's parts, the block rows' shares, analysis and measured figures |
+| `build/beh/report.txt` | the behavioural model's tables: duty/phase error grids, lock and relock cycles, harmonic and bad-input verdicts, Monte Carlo, baselines, the synthesized controller |
+| `build/beh/<variant>/<corner>/<bench>/<point>/` | one closed-loop run: `edges.log`, the bench's `monitor.tsv`, the independent reader's `edges.tsv` |
 | `build/<block>/` | `netlist/`, `layout/` (.mag, .gds), `drc/`, `guardring/`, `lvs/`, `pex/`, `runs/<bench>/<corner>/<view>/` (docs/flow.md) |
 
 ## Where things are
 | path | what |
 |---|---|
-| `spec/spec.tsv` | the one specification table (brief rows + block rows, limits, reasons) |
+| `spec/spec.tsv` | the one specification table (brief rows + block rows, limits, reasons); view `beh` = the behavioural loop model |
 | `spec/corners.tsv` | the one corner list, each device corner paired with its extraction RC |
 | `spec/conditions.tsv` | VDDH points, frequencies, input edge, load; the brief's ranges |
 | `spec/unmet.tsv` | the one unmet list, printed by every CI run: unmet rows and every unbuilt deliverable |
@@ -61,6 +71,10 @@ stops make at once with one line, before anything is written.
 | `flow/` | the shared flow, one script per action, block as argument (docs/flow.md) |
 | `tests/` | test runner, gate cases (`tests/cases/`), fixtures |
 | `docs/hand-analysis.md` | milestone 1: architecture, lock algorithm, the budgets behind the block rows |
+| `docs/loop-model.md` | issue 6: the controller's algorithm as built, the behavioural models, the closed-loop benches, their keys |
+| `blocks/ctrl/` | the controller RTL and its unit benches (`tb/`, run by flow/rtltest.tcl) |
+| `handover/` | the hand-over behavioural Verilog (`zidal.v`, generated tables `zidal_tables.vh`, file list `zidal.f`) |
+| `beh/` | the closed-loop bench (`tb_zidal.sv`) and the Ver.1 baseline (`ver1.v`) |
 | `docs/report.md` | what changed from the 65 nm thesis and why |
 
 ## Tools found on this machine

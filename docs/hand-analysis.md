@@ -367,6 +367,14 @@ Quiet window:
 Timing: one decision per controller cycle at 80 MHz (the 160 MHz input / 2). The controller's
 slow-corner setup slack must be ≥ 0 (ctrl.setup_slack).
 
+Issue 6 built this algorithm in RTL and closed the loop on a calibrated behavioural model; what
+the model showed changed several points of this section (a level 0, the polarity read at the end
+of the search, the DDCC's base tap, reference-clocked sampled detectors, the DCC search probing
+the middle of its range, the judgement on the sense amplifier, the controller's clock, a
+half-period phase choice, checks in the fine searches). docs/loop-model.md ("The controller's
+algorithm as built") gives each change with the run that found it; the limits of this section's
+block rows are unchanged.
+
 ## s8 Where the numbers live; open points
 
 - The block rows of spec/spec.tsv (kind block) carry every limit above with a one-line reason
