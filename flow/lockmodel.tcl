@@ -7,6 +7,9 @@
 #             above the previous top (5 bits at K = 1) and one judgement decision;
 #   vsar    - the brief's VSAR on the thesis' rising pair with the input as it comes: a full
 #             (4+K)-bit search and a judgement at each level K = 1..4;
+#   asbuilt - the controller as built in issue 6 (docs/loop-model.md): a level 0 (top 15) first,
+#             "late" when either pair reads late (the search runs on the shorter target, the
+#             polarity is read where it ends);
 # and reports, per search, decisions, the lock code, and whether it locked a period or more
 # past the right delay (a harmonic) or did not lock.
 namespace eval lockmodel {}
@@ -34,7 +37,34 @@ proc lockmodel::search {lo hi t T tap ins} {
 # dmax (longest delay probed, in periods), verdict (lock | harmonic | fail).
 proc lockmodel::run {alg T h tap ins} {
     set n 0; set dmax 0
-    if {$alg eq "shorter"} {
+    if {$alg eq "asbuilt"} {
+        # the controller as built (docs/loop-model.md): level 0 (top 15) first, "late" = either
+        # pair late, so the search runs on the shorter target; a 4-bit search at K = 0 from 0,
+        # (3+K) bits above the previous top at K >= 1; one judgement
+        set t [expr {min($h, $T - $h)}]
+        for {set K 0} {$K <= 4} {incr K} {
+            set top [expr {(1 << (4+$K)) - 1}]
+            set d [expr {$ins + $top*$tap}]
+            set dmax [expr {max($dmax, $d)}]
+            incr n
+            if {[lockmodel::late $d $h $T] || [lockmodel::late $d [expr {$T - $h}] $T]} break
+        }
+        if {$K > 4} { return [dict create decisions $n verdict fail dmax [expr {$dmax/$T}]] }
+        set lo [expr {$K == 0 ? 0 : (1 << (3+$K))}]
+        # either pair late: the first late code of the shorter target, unless the longer one
+        # reads late below it (modulo the period), which the model then reports
+        set a [expr {$lo - 1}]; set b $top; set k 0; set dm 0
+        while {$b - $a > 1} {
+            set mid [expr {($a + $b)/2}]
+            set dd [expr {$ins + $mid*$tap}]
+            set dm [expr {max($dm, $dd)}]
+            incr k
+            if {[lockmodel::late $dd $h $T] || [lockmodel::late $dd [expr {$T - $h}] $T]} { set b $mid } else { set a $mid }
+        }
+        set c $b
+        incr n $k; incr n
+        set dmax [expr {max($dmax, $dm)}]
+    } elseif {$alg eq "shorter"} {
         for {set K 1} {$K <= 4} {incr K} {
             set top [expr {(1 << (4+$K)) - 1}]
             set d [expr {$ins + $top*$tap}]

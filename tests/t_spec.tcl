@@ -242,3 +242,29 @@ set ::tests(spec.lock_search_window) {
     if {[dict get $v harmonic] == 0} { lappend bad "the model sees no harmonic for the brief's VSAR on the rising pair" }
     list [expr {$bad eq ""}] "window $lo..$hi ps, [llength $F] x [llength $Dt] points[expr {$bad eq "" ? "" : ": [join $bad {; }]"}]"
 }
+
+# The search as built (issue 6, docs/loop-model.md) on the same ideal detectors: with the level 0
+# the harmonic bound is 16.5 taps below one period at 160 MHz (tap < 378.8 ps) instead of 32.5
+# (line.tap's 190 ps), so the slice's tap at ss extracted (222 ps) locks everywhere; the lower end
+# is the range (T/2 at 40 MHz within 256.5 taps); the worst count is 2 x (5 + 7 + 1) = 26 cycles.
+set ::tests(spec.lock_search_asbuilt) {
+    source [file join $zidal::root flow lockmodel.tcl]
+    foreach r [zidal::read_tsv [zidal::spec_file]] { set row([dict get $r id]) $r }
+    set lo [dict get $row(line.tap) min]; set cyc [dict get $row(ctrl.dll_lock) max]
+    set F [lockmodel::freqs]; set Dt [lockmodel::duties]
+    set hi [expr {6250.0/16.5}]
+    set bad {}
+    foreach tap [list $lo 222.1 [expr {$hi - 0.5}]] {
+        set s [lockmodel::grid asbuilt $tap $F $Dt]
+        if {[dict get $s lock] != [dict get $s n]} { lappend bad "tap $tap: [dict get $s worst]" }
+        if {[dict get $s dmax] >= 2} { lappend bad "tap $tap probes [dict get $s dmax] periods" }
+        if {2*[dict get $s maxdec] > $cyc} { lappend bad "tap $tap: [expr {2*[dict get $s maxdec]}] cycles > ctrl.dll_lock $cyc" }
+    }
+    foreach tap [list [expr {$hi + 0.5}] [expr {12500.0/256.5 - 0.5}]] {
+        set s [lockmodel::grid asbuilt $tap $F $Dt]
+        if {[dict get $s lock] == [dict get $s n]} { lappend bad "tap $tap (just past the window's bound) still always locks" }
+    }
+    set s [lockmodel::grid asbuilt $lo $F $Dt]
+    if {[dict get $s maxdec] != 5 + (3+4) + 1} { lappend bad "closed form 13 decisions at K = 4, simulated [dict get $s maxdec]" }
+    list [expr {$bad eq ""}] "window $lo..[format %.1f $hi] ps (the slice at ss pex 222.1 ps inside), [llength $F] x [llength $Dt] points[expr {$bad eq "" ? "" : ": [join $bad {; }]"}]"
+}

@@ -63,10 +63,7 @@ module zidal_ctrl #(
     reg  [6:0] dhi;                // DCC coarse search: upper bound (acc is the lower)
     reg  [2:0] fl;                 // DLL fine offset found on the falling pair
     reg  [1:0] flstep;             // DLL fine search: decisions left (3..0)
-    reg  signed [4:0] flt;         // DLL fine search: the trial (offset in fine steps)
-    reg  [1:0] fstep;              // DDCC / phase fine search: decisions left
-    reg  signed [4:0] fdt, pft;    // DDCC / phase fine search: the trial
-    reg        bad;                // a fine search's check failed (the search was disturbed)
+    reg  signed [4:0] ft;          // the running fine search's trial (DLL offset, DDCC or phase; one at a time)
     reg        flrun;              // the DLL fine search runs (the DCC's coarse range is down to 8 codes)
     reg        retry;              // the SAR was restarted once after a failed judgement
     reg        jearly;             // the judgement expects early (untested code 0 at K = 0)
@@ -80,7 +77,7 @@ module zidal_ctrl #(
     // ---- next-state logic ----
     reg  [10:0] n_C;  reg [9:0] n_S;
     reg  [7:0]  n_c1; reg n_valid, n_duty, n_phase, n_frise, n_ffall;
-    reg  [3:0]  n_state; reg n_ph1; reg n_half; reg [2:0] n_K, n_bitp, n_fl; reg [1:0] n_flstep, n_fstep; reg signed [4:0] n_flt, n_fdt, n_pft; reg n_bad, n_flrun; reg [6:0] n_acc, n_dhi;
+    reg  [3:0]  n_state; reg n_ph1; reg n_half; reg [2:0] n_K, n_bitp, n_fl; reg [1:0] n_flstep; reg signed [4:0] n_ft; reg n_flrun; reg [6:0] n_acc, n_dhi;
     reg         n_atf, n_atr, n_retry, n_jearly, n_bracket, n_havelast, n_lastdir; reg [2:0] n_same; reg [7:0] n_cnt, n_pbase;
     reg         n_lock, n_fail, n_out_en;
 
@@ -105,7 +102,7 @@ module zidal_ctrl #(
         n_C = C; n_S = S; n_c1 = c1; n_valid = valid; n_duty = duty_sel; n_phase = phase_sel;
         n_frise = fine_rise; n_ffall = fine_fall;
         n_state = state; n_ph1 = ~ph1; n_half = half; n_K = K; n_bitp = bitp; n_acc = acc; n_dhi = dhi; n_fl = fl;
-        n_flstep = flstep; n_flt = flt; n_fstep = fstep; n_fdt = fdt; n_pft = pft; n_bad = bad; n_flrun = flrun; n_atf = atf; n_atr = atr; n_retry = retry; n_jearly = jearly; n_bracket = bracket; n_havelast = havelast;
+        n_flstep = flstep; n_ft = ft; n_flrun = flrun; n_atf = atf; n_atr = atr; n_retry = retry; n_jearly = jearly; n_bracket = bracket; n_havelast = havelast;
         n_lastdir = lastdir; n_same = same; n_cnt = cnt; n_pbase = pbase;
         n_lock = lock; n_fail = fail; n_out_en = out_en;
         r = 0; pm = 0; t = 0; i1 = 0; i2 = 0; i3 = 0; f = 7'd0;
@@ -195,33 +192,30 @@ module zidal_ctrl #(
                 // (a plain 3-bit search, 0..7: its target moves with the DDCC/DLL tap mismatch, so
                 // a miss of the tap is no sign of a disturbed search here)
                 if (flrun && flstep != 2'd0) begin
-                    t = flt;
+                    t = ft;
                     if (fl_sa) t = t & ~(1 << (flstep - 1));                 // late: drop the trial bit
                     if (flstep == 2'd1) n_fl = t[2:0];
-                    else n_flt = t | (1 << (flstep - 2));
+                    else n_ft = t | (1 << (flstep - 2));
                     n_flstep = flstep - 2'd1;
                 end
                 if (n_dhi - n_acc <= 7'd7) n_flrun = 1'b1;
                 t = (n_acc == n_dhi) ? n_acc : ((n_acc + n_dhi + 1) >> 1);   // next DDCC coarse trial
-                if (n_acc == n_dhi && n_flstep == 2'd0) begin
-                    if (n_bad) cold;                                // a fine search saw a contradiction
-                    else begin                                      // FINE: DDCC fine on the rising sense amplifier
-                        n_state = FINE; n_frise = 1'b1; n_ffall = 1'b0; n_fdt = 5'sd4; n_fstep = 2'd3;
-                        n_S = {n_acc, 3'b100};
-                        i1 = c1; i2 = n_acc; i3 = n_fl;
-                        n_C = clampC(8 * (i1 + i2 - 1) + 4 + i3);
-                    end
+                if (n_acc == n_dhi && n_flstep == 2'd0) begin    // FINE: DDCC fine on the rising sense amplifier
+                    n_state = FINE; n_frise = 1'b1; n_ffall = 1'b0; n_ft = 5'sd4;
+                    n_S = {n_acc, 3'b100};
+                    i1 = c1; i2 = n_acc; i3 = n_fl;
+                    n_C = clampC(8 * (i1 + i2 - 1) + 4 + i3);
                 end else begin
                     n_S = {t[6:0], 3'b000};
                     i1 = c1;
-                    if (n_flstep != 2'd0) i3 = n_flt; else i3 = n_fl;  // (no ?: : it would make n_flt unsigned)
+                    if (n_flstep != 2'd0) i3 = n_ft; else i3 = n_fl;  // (no ?: : it would make n_ft unsigned)
                     n_C = clampC(8 * (i1 + t - 1) + i3);
                 end
             end
             FINE: begin
-                f = fine_next(fdt, rl_sa);
+                f = fine_next(ft, rl_sa);
                 if (!f[6]) begin                                    // next DDCC fine trial
-                    n_fdt = f[4:0];
+                    n_ft = f[4:0];
                     i1 = c1; i2 = acc; i3 = $signed(f[4:0]);
                     r = clampS(8 * i2 + i3);
                     n_S = r;
@@ -255,23 +249,23 @@ module zidal_ctrl #(
                     r = fl_late_pick(rl_dff, acc, t);
                     n_bracket = (r != 0) && (r != 15);
                     n_C = coarse8(pbase + r) + 3'd4;
-                    n_acc = r; n_pft = 5'sd4; n_fstep = 2'd3; n_frise = 1'b1; n_state = PHASEF;
+                    n_acc = r; n_ft = 5'sd4; n_frise = 1'b1; n_state = PHASEF;
                 end else begin
                     n_bitp = bitp - 3'd1;
                     n_C = coarse8(pbase + (rl_dff ? acc : t) + (1 << (bitp - 1)));
                 end
             end
             PHASEF: begin                                           // 3-bit fine search on the sense amplifier
-                f = fine_next(pft, rl_sa);
+                f = fine_next(ft, rl_sa);
                 if (!f[6]) begin
-                    n_pft = f[4:0];
+                    n_ft = f[4:0];
                     i1 = pbase; i2 = acc; i3 = $signed(f[4:0]);
                     n_C = clampC(8 * (i1 + i2) + i3);
                 end else begin
                     // the result, taken on the side of the last trial's coarse code when that was a
                     // check (-4: 7 below the base; 12: the next coarse code): no coarse change at the
                     // edge that raises LOCK (a coarse change can glitch, a fine one cannot)
-                    i1 = pbase; i2 = acc; i3 = (pft == -5'sd4) ? -1 : (pft == 5'sd12) ? 8 : f[2:0];
+                    i1 = pbase; i2 = acc; i3 = (ft == -5'sd4) ? -1 : (ft == 5'sd12) ? 8 : f[2:0];
                     n_C = clampC(8 * (i1 + i2) + i3);
                     n_state = TRACK; n_havelast = 1'b0; n_same = 3'd0;
                     // LOCK: the coarse result inside its window and the fine search consistent
@@ -351,7 +345,7 @@ module zidal_ctrl #(
             // X by up to a tap (both pairs late at c+1: the shorter is not known within a tap)
             R = c + (c >> 2) + 3;
             if (R > 127) R = 127;
-            n_state = DCC; n_acc = 7'd0; n_dhi = R; n_fl = 3'd0; n_flt = 5'sd4; n_flstep = 2'd3; n_bad = 1'b0;
+            n_state = DCC; n_acc = 7'd0; n_dhi = R; n_fl = 3'd0; n_ft = 5'sd4; n_flstep = 2'd3;
             n_flrun = (R <= 7);
             n_frise = 1'b0; n_ffall = 1'b1;
             n_S = {7'((R + 1) >> 1), 3'b000};
@@ -374,12 +368,12 @@ module zidal_ctrl #(
     always @(posedge ck or negedge rstn_a)
         if (!rstn_a) begin
             state <= SLEEP; ph1 <= 1'b0; K <= 3'd0; bitp <= 3'd0; acc <= 7'd0; dhi <= 7'd0; fl <= 3'd0;
-            flstep <= 2'd0; flt <= 5'sd0; fstep <= 2'd0; fdt <= 5'sd0; pft <= 5'sd0; bad <= 1'b0; flrun <= 1'b0; atf <= 1'b0; atr <= 1'b0; retry <= 1'b0; jearly <= 1'b0; bracket <= 1'b0; pbase <= 8'd0;
+            flstep <= 2'd0; ft <= 5'sd0; flrun <= 1'b0; atf <= 1'b0; atr <= 1'b0; retry <= 1'b0; jearly <= 1'b0; bracket <= 1'b0; pbase <= 8'd0;
             havelast <= 1'b0; same <= 3'd0; cnt <= 8'd0;
             lock <= 1'b0; fail <= 1'b0; out_en <= 1'b0; fine_rise <= 1'b0; fine_fall <= 1'b0;
         end else begin
             state <= n_state; ph1 <= n_ph1; K <= n_K; bitp <= n_bitp; acc <= n_acc; dhi <= n_dhi;
-            fl <= n_fl; flstep <= n_flstep; flt <= n_flt; fstep <= n_fstep; fdt <= n_fdt; pft <= n_pft; bad <= n_bad; flrun <= n_flrun; atf <= n_atf; atr <= n_atr; retry <= n_retry; jearly <= n_jearly; bracket <= n_bracket;
+            fl <= n_fl; flstep <= n_flstep; ft <= n_ft; flrun <= n_flrun; atf <= n_atf; atr <= n_atr; retry <= n_retry; jearly <= n_jearly; bracket <= n_bracket;
             pbase <= n_pbase; havelast <= n_havelast; same <= n_same; cnt <= n_cnt;
             lock <= n_lock; fail <= n_fail; out_en <= n_out_en; fine_rise <= n_frise; fine_fall <= n_ffall;
         end

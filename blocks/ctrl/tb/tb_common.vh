@@ -388,7 +388,7 @@ endtask
 // steps: 4; then 2 (late) or 6 (early); then 3 / 5 when the two went different ways (result
 // 2..5), or the check when they went the same way: -4 after late, late (must read early:
 // result 1) or 12 after early, early (must read late: result 7).
-// tree_next: the next trial offset after the readings so far (i = readings taken, r1, r2).
+// tree_trial: the next trial offset after the readings so far (i = readings taken, r1, r2).
 function integer tree_trial(input integer i, input reg r1, input reg r2);
   begin
     if (i == 0) tree_trial = 4;
