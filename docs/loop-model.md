@@ -241,3 +241,32 @@ one selector delay before a Y edge leaves the line); a fine-code change only mov
 The line model counts every coarse change made with an edge between the old and the new tap
 (`window_viol`); the benches hold it at zero from LOCK on (ctrl.window), and the independent reader
 counts it again from the edge log.
+
+## What the model shows (quoted from one run; `make` regenerates build/beh/report.txt)
+
+- Lock grid (40/80/120/160 MHz x 25..75 % x tt/ss/ff, nominal): every point locks in 40..57 input
+  cycles (limit 64), relocks in 3..5 (limit 16; ctrl.relock_nodrift 6), duty error within
+  -1.24..+0.46 % and phase error within -1.11..+0.82 % (limits +-2 %); no LOCK drop, no code change
+  under an edge after LOCK. Stage worst cases: wake 1, DLL 26 (ff, 40 MHz: K = 4), DCC 20, phase
+  14 cycles - exactly the block rows' limits at their worst points.
+- Harmonic sweep (16 frequencies x 3 duties x 4 starting phases x 3 corners): no harmonic lock;
+  the longest line delay seen from EN to LOCK is 1.12 periods (the brief: never past two).
+- Bad inputs (10 % and 90 % duty, 20 and 250 MHz, a 20-period clock stop and EN low during the
+  search, a runt pulse), then the input returns to 100 MHz 30 %: no false lock, every run relocks
+  within 400 cycles. The runt first locked 9 taps off (a divide-by-2 phase shifted, a stale DCC
+  decision): the fine searches' checks (above) came from it.
+- Monte Carlo (30 runs per point in CI, 200 with `make mc`): the phase stays within +-1.6 %; the
+  duty within +-1.3 % at 40-80 MHz but up to -2.0 % (tt) and -2.7 % (ss) at 160 MHz. The cause is
+  the line's pulse-width mismatch between the DCC-lock code and the phase code (the slice's
+  per-code selector mismatch, 9.8 ps fall / 4.6 ps rise sigma at tt): top.duty_err stays listed
+  and line.pw_mc (+-10 ps) is what the 8-bit line must meet (issue 7).
+- Baselines: the counter-only controller needs up to 264 cycles for the DLL's first lock where
+  the search needs 26 (ratio 0.10-0.16, ctrl.search_ratio <= 0.25). The Ver.1 half-line corrector
+  under the same mismatch has a smaller duty spread (1.0-1.4 % against 1.3-2.7 %, ratio 1.3-1.9,
+  the stretch row ctrl.ver1_ratio reads "missed"): its duty uses rising edges only, so the line's
+  rise/fall selector mismatch does not enter, and it does not align the output's phase (no code
+  move after the duty is set). Ver.2's advantage here is structural (one line, no matched
+  half-period line, phase alignment) rather than a smaller mismatch error with this line.
+- The controller synthesizes to about 1850 sky130_fd_sc_hd cells (99 flops, 13 000 um2 of cells)
+  and leaks about 4.2 uA at ss 100 C against the 0.9 uA share of ctrl.istat: the controller in
+  cells must shrink its logic and cut the supply of the state a sleep does not keep.
