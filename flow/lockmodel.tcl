@@ -19,15 +19,16 @@ namespace eval lockmodel {}
 proc lockmodel::late {d t T} { expr {fmod($d, $T) >= $t} }
 
 # binary search on [lo, hi] for the first code that reads late (lo-1 assumed early); returns
-# {code decisions maxdelay}
-proc lockmodel::search {lo hi t T tap ins} {
+# {code decisions maxdelay}.  The reading: one pair aligned at t, or with t2 also either of two
+# pairs (the search as built reads either pair late).
+proc lockmodel::search {lo hi t T tap ins {t2 ""}} {
     set a [expr {$lo - 1}]; set b $hi; set n 0; set dmax 0
     while {$b - $a > 1} {
         set mid [expr {($a + $b)/2}]
         set d [expr {$ins + $mid*$tap}]
         set dmax [expr {max($dmax, $d)}]
         incr n
-        if {[lockmodel::late $d $t $T]} { set b $mid } else { set a $mid }
+        if {[lockmodel::late $d $t $T] || ($t2 ne "" && [lockmodel::late $d $t2 $T])} { set b $mid } else { set a $mid }
     }
     return [list $b $n $dmax]
 }
@@ -53,15 +54,7 @@ proc lockmodel::run {alg T h tap ins} {
         set lo [expr {$K == 0 ? 0 : (1 << (3+$K))}]
         # either pair late: the first late code of the shorter target, unless the longer one
         # reads late below it (modulo the period), which the model then reports
-        set a [expr {$lo - 1}]; set b $top; set k 0; set dm 0
-        while {$b - $a > 1} {
-            set mid [expr {($a + $b)/2}]
-            set dd [expr {$ins + $mid*$tap}]
-            set dm [expr {max($dm, $dd)}]
-            incr k
-            if {[lockmodel::late $dd $h $T] || [lockmodel::late $dd [expr {$T - $h}] $T]} { set b $mid } else { set a $mid }
-        }
-        set c $b
+        lassign [lockmodel::search $lo $top $h $T $tap $ins [expr {$T - $h}]] c k dm
         incr n $k; incr n
         set dmax [expr {max($dmax, $dm)}]
     } elseif {$alg eq "shorter"} {

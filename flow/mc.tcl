@@ -23,15 +23,20 @@ proc done {ch what} {
         incr running -1
     } else { gets $ch line; if {$line ne ""} { puts $line } }
 }
-foreach c $cmds {
-    while {$running >= $jobs} { vwait running }
-    lassign $c b cn v cmd
-    set ch [open "|$cmd 2>@1"]
-    fconfigure $ch -blocking 0
-    fileevent $ch readable [list done $ch "$b $cn/$v"]
-    incr running
+# run a list of {block corner view command}, at most $jobs at once
+proc pool {cmds} {
+    global running jobs
+    foreach c $cmds {
+        while {$running >= $jobs} { vwait running }
+        lassign $c b cn v cmd
+        set ch [open "|$cmd 2>@1"]
+        fconfigure $ch -blocking 0
+        fileevent $ch readable [list done $ch "$b $cn/$v"]
+        incr running
+    }
+    while {$running > 0} { vwait running }
 }
-while {$running > 0} { vwait running }
+pool $cmds
 exec tclsh [file join $zidal::root flow mcreport.tcl] $build n$n >@stdout
 
 # the behavioural loop model's Monte Carlo (the design and the Ver.1 baseline) with N runs per
@@ -48,15 +53,7 @@ if {[file exists [file join $zidal::root handover zidal.v]]} {
             lappend cmds [list beh $c $v [list tclsh [file join $zidal::root flow behsim.tcl] run build=$bb group=$v/mc corner=$c nmc=$n]]
         }
     }
-    foreach c $cmds {
-        while {$running >= $jobs} { vwait running }
-        lassign $c b cn v cmd
-        set ch [open "|$cmd 2>@1"]
-        fconfigure $ch -blocking 0
-        fileevent $ch readable [list done $ch "$b $cn/$v"]
-        incr running
-    }
-    while {$running > 0} { vwait running }
+    pool $cmds
     puts "== Behavioural loop model, Monte Carlo with $n runs per point (mismatch drawn into the tables)"
     puts [format "%-7s %-6s %-14s %-9s %4s %8s %8s %8s %8s" variant corner point figure runs mean sigma -3s +3s]
     foreach c [behpoints::corners] {

@@ -71,7 +71,7 @@ set beh {}
 if {[file exists [file join $root handover zidal.v]]} {
     source [file join $root flow behpoints.tcl]
     set nm [expr {$nmc eq "" ? 30 : $nmc}]
-    set srcs [list $root/handover/zidal.v $root/handover/zidal_tables.vh $root/handover/zidal.f \
+    set srcs [list $root/handover/zidal.v $root/handover/zidal_tables.vh $root/handover/zidal_mc.vh $root/handover/zidal.f \
                   $root/blocks/ctrl/ctrl.v $root/beh/tb_zidal.sv $root/beh/ver1.v]
     foreach c [behpoints::corners] {
         set done {}

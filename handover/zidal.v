@@ -43,14 +43,7 @@ module zidal_ddcc #(parameter CORNER = "tt", parameter integer MC = 0, parameter
                     parameter integer INST = 0)
   (input wire in, input wire run, input wire [6:0] coarse, input wire [2:0] fine, output wire out);
 `include "zidal_tables.vh"
-  // MC and SEED: the parameters, or the run's plusargs +mc=<0|1> and +seed=<n> when given (a bench
-  // compiles once and runs its points by plusargs); the instance's stream: seed from SEED and INST
-  function integer zidal_mc(input integer p);
-    integer v; begin v = p; if ($value$plusargs("mc=%d", v)) ; zidal_mc = v; end
-  endfunction
-  function integer zidal_seed(input integer p, input integer inst);
-    integer v; begin v = p; if ($value$plusargs("seed=%d", v)) ; zidal_seed = 1 + v * 1000003 + inst * 7919; end
-  endfunction
+`include "zidal_mc.vh"
   real    W [0:127];
   real    sf [0:3];
   real    cum;
@@ -122,14 +115,7 @@ module zidal_dcdl #(parameter CORNER = "tt", parameter integer MC = 0, parameter
                     parameter integer INST = 0)
   (input wire in, input wire run, input wire [7:0] coarse, input wire [2:0] fine, output wire out);
 `include "zidal_tables.vh"
-  // MC and SEED: the parameters, or the run's plusargs +mc=<0|1> and +seed=<n> when given (a bench
-  // compiles once and runs its points by plusargs); the instance's stream: seed from SEED and INST
-  function integer zidal_mc(input integer p);
-    integer v; begin v = p; if ($value$plusargs("mc=%d", v)) ; zidal_mc = v; end
-  endfunction
-  function integer zidal_seed(input integer p, input integer inst);
-    integer v; begin v = p; if ($value$plusargs("seed=%d", v)) ; zidal_seed = 1 + v * 1000003 + inst * 7919; end
-  endfunction
+`include "zidal_mc.vh"
   real    DCDL_DR [0:255];
   real    DCDL_DF [0:255];
   real    sr [0:3], sf [0:3];
@@ -268,14 +254,7 @@ module zidal_pd_dff #(parameter CORNER = "tt", parameter integer MC = 0, paramet
                       parameter integer INST = 0)
   (input wire en, input wire rf, input wire fb, output reg late);
 `include "zidal_tables.vh"
-  // MC and SEED: the parameters, or the run's plusargs +mc=<0|1> and +seed=<n> when given (a bench
-  // compiles once and runs its points by plusargs); the instance's stream: seed from SEED and INST
-  function integer zidal_mc(input integer p);
-    integer v; begin v = p; if ($value$plusargs("mc=%d", v)) ; zidal_mc = v; end
-  endfunction
-  function integer zidal_seed(input integer p, input integer inst);
-    integer v; begin v = p; if ($value$plusargs("seed=%d", v)) ; zidal_seed = 1 + v * 1000003 + inst * 7919; end
-  endfunction
+`include "zidal_mc.vh"
   integer seed, mc_on;
   real    t_fb = -1.0e12;          // fb's last edge (either direction)
   initial begin seed = zidal_seed(SEED, INST); mc_on = zidal_mc(MC); late = 1'b0; end
@@ -304,14 +283,7 @@ module zidal_pd_sa #(parameter CORNER = "tt", parameter integer MC = 0, paramete
                      parameter integer INST = 0)
   (input wire en, input wire rf, input wire fb, output reg late);
 `include "zidal_tables.vh"
-  // MC and SEED: the parameters, or the run's plusargs +mc=<0|1> and +seed=<n> when given (a bench
-  // compiles once and runs its points by plusargs); the instance's stream: seed from SEED and INST
-  function integer zidal_mc(input integer p);
-    integer v; begin v = p; if ($value$plusargs("mc=%d", v)) ; zidal_mc = v; end
-  endfunction
-  function integer zidal_seed(input integer p, input integer inst);
-    integer v; begin v = p; if ($value$plusargs("seed=%d", v)) ; zidal_seed = 1 + v * 1000003 + inst * 7919; end
-  endfunction
+`include "zidal_mc.vh"
   integer seed, mc_on;
   real    offset;
   real    t_ref = -1.0e12;
@@ -346,14 +318,7 @@ module zidal_rep #(parameter CORNER = "tt", parameter integer MC = 0, parameter 
                    parameter integer INST = 0)
   (input wire in, output wire out);
 `include "zidal_tables.vh"
-  // MC and SEED: the parameters, or the run's plusargs +mc=<0|1> and +seed=<n> when given (a bench
-  // compiles once and runs its points by plusargs); the instance's stream: seed from SEED and INST
-  function integer zidal_mc(input integer p);
-    integer v; begin v = p; if ($value$plusargs("mc=%d", v)) ; zidal_mc = v; end
-  endfunction
-  function integer zidal_seed(input integer p, input integer inst);
-    integer v; begin v = p; if ($value$plusargs("seed=%d", v)) ; zidal_seed = 1 + v * 1000003 + inst * 7919; end
-  endfunction
+`include "zidal_mc.vh"
   integer seed, mc_on;
   real    err;
   reg     d = 1'b0;

@@ -244,7 +244,7 @@ counts it again from the edge log.
 
 ## What the model shows (quoted from one run; `make` regenerates build/beh/report.txt)
 
-- Lock grid (40/80/120/160 MHz x 25..75 % x tt/ss/ff, nominal): every point locks in 40..57 input
+- Lock grid (40/80/120/160 MHz x 25..75 % x tt/ss/ff, nominal): every point locks in 40..61 input
   cycles (limit 64), relocks in 3..5 (limit 16; ctrl.relock_nodrift 6), duty error within
   -1.24..+0.46 % and phase error within -1.11..+0.82 % (limits +-2 %); no LOCK drop, no code change
   under an edge after LOCK. Stage worst cases: wake 1, DLL 26 (ff, 40 MHz: K = 4), DCC 20, phase
@@ -255,7 +255,7 @@ counts it again from the edge log.
   search, a runt pulse), then the input returns to 100 MHz 30 %: no false lock, every run relocks
   within 400 cycles. The runt first locked 9 taps off (a divide-by-2 phase shifted, a stale DCC
   decision): the fine searches' checks (above) came from it.
-- Monte Carlo (30 runs per point in CI, 200 with `make mc`): the phase stays within +-1.6 %; the
+- Monte Carlo (30 runs per point in CI, 200 with `make mc`): the phase stays within +-1.5 %; the
   duty within +-1.3 % at 40-80 MHz but up to -2.0 % (tt) and -2.7 % (ss) at 160 MHz. The cause is
   the line's pulse-width mismatch between the DCC-lock code and the phase code (the slice's
   per-code selector mismatch, 9.8 ps fall / 4.6 ps rise sigma at tt): top.duty_err stays listed
