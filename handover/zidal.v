@@ -104,11 +104,12 @@ endmodule
 // Mismatch when MC = 1 (flow/behtables.tcl, bt::mc_split, splits the slice's Monte Carlo so): one
 // draw per tap and edge (sigma TAP_SIGMA) accumulated along the table, and one draw per code and
 // edge (sigma SEL_SIGMA_R / SEL_SIGMA_F: code k's selector path) added to entry k alone; rise and
-// fall draws independent (the slice's Monte Carlo shows them uncorrelated). The delay is taken when
-// the edge enters; transport, no edge lost or reordered. Parked high while run = 0.
-// window_viol counts code changes made with an edge between the old and the new tap: an edge
-// launched at t_in is at tap p = (now - t_in - LINE_INS0) / TAP (one tap per TAP after LINE_INS0,
-// then the selector); a change old -> new (coarse) with some p in [min, max + 1) counts once.
+// fall draws independent (the slice's Monte Carlo shows them uncorrelated). A tapped line with a
+// selector: the output is the input as it was D(code) ago (see the propagation part below); when
+// the code falls, the edges already past the new tap are gone. Parked high while run = 0.
+// window_viol counts coarse code changes made with an edge between the old and the new tap: an
+// edge launched at t_in is at tap p = (now - t_in - LINE_INS0) / TAP (one tap per TAP after
+// LINE_INS0, then the selector); a change old -> new with some p in [min, max) counts once.
 // For benches: delay_now (mean of the edges' delays at the current code, ps), dmin (code 0),
 // last_out_tin (input time of the edge that made out's last transition; -1 when parking made it).
 module zidal_dcdl #(parameter CORNER = "tt", parameter integer MC = 0, parameter integer SEED = 1,
