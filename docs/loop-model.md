@@ -202,6 +202,14 @@ search ends at 0 or 7 without knowing whether the target lies beyond. The result
 check at the LOCK edge is taken on the check's side of the coarse boundary (8*(c-1)+7 or
 8*(c+1)), so the edge that opens the output gate changes no coarse bit.
 
+Details the contract above leaves open, as ctrl.v does them: the DLL fine code is 4 (the middle)
+until the DLL offset's search starts; a feed-forward code past the line's 255 saturates at 255 (only
+at K = 4 with c1 >= 193); a check trial outside the DDCC's codes is clamped to them; after a
+failed phase check the code is still taken on the check's side (LOCK stays low); an input whose
+duty the DDCC cannot reach fails the FINE check at every try, so the search restarts with LOCK
+low (not locked, cleanly; FAIL is kept for the level search); the decision kept over a sleep
+counts as the previous one for the dither test, not as the first of eight of one sign.
+
 What changed from hand-analysis s7, each found on this model:
 - Level 0 (top 15 codes): the first level reaching 31 codes is only entered when both pairs read
   early at 16.5 taps, so the shorter target is above 16.5 taps and the next top (32.5 taps) is
