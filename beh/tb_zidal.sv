@@ -194,6 +194,12 @@ module tb;
         if (!$value$plusargs("seed=%d", seed)) seed = 1;
         if (!$value$plusargs("mc=%d", mc)) mc = 0;
         if (!$value$plusargs("case=%s", bcase)) bcase = "";
+        // bad arguments stop before anything is written
+        if (scenario != "lock" && scenario != "mc" && scenario != "harmonic" && scenario != "badin")
+            $fatal(1, "tb: unknown scenario '%s' (lock harmonic badin mc)", scenario);
+        if (scenario == "badin" && bcase != "d10" && bcase != "d90" && bcase != "f20" && bcase != "f250"
+            && bcase != "stop" && bcase != "enlow" && bcase != "runt")
+            $fatal(1, "tb: unknown badin case '%s' (d10 d90 f20 f250 stop enlow runt)", bcase);
         set_input(fmhz, duty); T = cur_T;
         lf = $fopen({outdir, "/edges.log"}, "w");
         mf = $fopen({outdir, "/monitor.tsv.tmp"}, "w");
@@ -219,10 +225,7 @@ module tb;
             else if (bcase == "d90") set_input(100.0, 90.0);
             else if (bcase == "f20") set_input(20.0, 50.0);
             else if (bcase == "f250") set_input(250.0, 50.0);
-            else if (bcase != "stop" && bcase != "enlow" && bcase != "runt")
-                $fatal(1, "tb: unknown badin case '%s' (d10 d90 f20 f250 stop enlow runt)", bcase);
-        end else if (scenario != "lock" && scenario != "mc" && scenario != "harmonic")
-            $fatal(1, "tb: unknown scenario '%s' (lock harmonic badin mc)", scenario);
+        end
         T = cur_T;
         // EN rises `phase` of a period (+1 ps: never on an input edge) after the 4th input rising edge
         cycles(4); #(phase * T + 1.0); searching = 1'b1; en = 1'b1;

@@ -131,8 +131,11 @@ set ::tests(beh.bad_args) {
     if {!$rc || ![string match "*nosuch*" $out]} { set ok 0; lappend msg "unknown corner: $out" }
     lassign [t::sh tclsh flow/behsim.tcl run build=$::tbuild/x group=design/nosuch corner=tt] rc out
     if {!$rc || ![string match "*nosuch*" $out]} { set ok 0; lappend msg "unknown group: $out" }
-    lassign [t::sh vvp -n $::build/beh/design/tt/tb.vvp +scenario=nosuch +out=$::tbuild] rc out
-    if {![string match "*nosuch*" $out]} { set ok 0; lappend msg "unknown scenario: $out" }
+    set d $::tbuild/beh_badargs; file delete -force $d; file mkdir $d
+    lassign [t::sh vvp -n $::build/beh/design/tt/tb.vvp +scenario=nosuch +out=$d] rc out
+    if {![string match "*nosuch*" $out] || [glob -nocomplain $d/*] ne ""} { set ok 0; lappend msg "unknown scenario: $out" }
+    lassign [t::sh vvp -n $::build/beh/design/tt/tb.vvp +scenario=badin +case=nosuch +out=$d] rc out
+    if {![string match "*nosuch*" $out] || [glob -nocomplain $d/*] ne ""} { set ok 0; lappend msg "unknown badin case: $out" }
     list $ok [join $msg {; }]
 }
 
