@@ -34,9 +34,10 @@ dcdl_slice one on the extracted view alone takes about 14 min, and every other r
 after about 9.5 min.  `make NMC=0` skips the Monte Carlo benches (listed in
 `build/skipped.tsv`; their rows and independent checks then read SKIPPED).  On 2 cores expect
 about an hour for `make test` (120 CPU-minutes / 2).  A second `make` redoes only what changed.
-The behavioural loop model adds about 1700 closed-loop runs (Icarus; 132 lock points, 576
-harmonic runs, 21 bad-input runs, 810 + 540 Monte Carlo runs, 132 counter-only runs), about
-2.5 CPU-minutes, and the controller's synthesis and unit benches about a minute.
+The behavioural loop model adds 2211 closed-loop runs (Icarus; 132 lock points, 576 harmonic
+runs, 21 bad-input runs, 810 + 540 Monte Carlo runs of the design and the Ver.1 baseline, 132
+counter-only runs), about 2.5 CPU-minutes, and the controller's synthesis and unit benches about
+a minute.
 
 `make help` lists every target and every variable with its default, read from the Makefile:
 `make long` (every corner of spec/corners.tsv, more VDDH and frequency points), `make mc`
