@@ -1,5 +1,5 @@
 # The independent edge-log measurement (flow/behedges.tcl) on hand-constructed edge logs with
-# known answers (tests/cases/beh/*.log, written by tests/cases/beh/make_cases.tcl; the
+# known answers (tests/cases/beh/*.edges, written by tests/cases/beh/make_cases.tcl; the
 # construction of each answer is in the generator's comments).  Each case pins one of the
 # slips the comparison with the bench's monitor must catch: a window off by a period, a swapped
 # edge (inverted output: the duty sign flips), a sign, a boundary (>= against >, the 20-cycle
@@ -64,7 +64,7 @@ proc tb::same {got want} {
 proc tb::case {names} {
     set bad {}; set msg {}
     foreach n $names {
-        set r [behedges::measure [file join $tb::dir $n.log]]
+        set r [behedges::measure [file join $tb::dir $n.edges]]
         foreach b [tb::same $r [dict get $tb::expect $n]] { lappend bad "$n: $b" }
         lappend msg "$n: [join [lmap {k v} $r {string cat $k=$v}] { }]"
     }
@@ -81,9 +81,9 @@ set ::tests(behedges.cases_current) {
     # the committed logs are the generator's (a hand edit, or a log lost to .gitignore, fails)
     set bad {}
     foreach {n text} [mk::cases] {
-        set f [file join $tb::dir $n.log]
-        if {![file readable $f]} { lappend bad "$n.log missing"; continue }
-        if {[zidal::read_file $f] ne $text} { lappend bad "$n.log differs from make_cases.tcl" }
+        set f [file join $tb::dir $n.edges]
+        if {![file readable $f]} { lappend bad "$n.edges missing"; continue }
+        if {[zidal::read_file $f] ne $text} { lappend bad "$n.edges differs from make_cases.tcl" }
     }
     list [expr {$bad eq ""}] [expr {$bad eq "" ? "[expr {[llength [mk::cases]]/2}] logs" : [join $bad {, }]}]
 }
@@ -103,7 +103,7 @@ set ::tests(behedges.window_viol)          { tb::case window }
 set ::tests(behedges.window_headers) {
     # without tap_ps and ins0_ps (the Ver.1 baseline: no line) there is no window_viol key; the
     # other keys stay
-    set text [string map {"# tap_ps 95\n" "" "# ins0_ps 200\n" ""} [zidal::read_file [file join $tb::dir window.log]]]
+    set text [string map {"# tap_ps 95\n" "" "# ins0_ps 200\n" ""} [zidal::read_file [file join $tb::dir window.edges]]]
     set r [behedges::measure_text $text nohdr.log]
     set want [dict remove [dict get $tb::expect window] window_viol]
     set bad [tb::same $r $want]
@@ -113,7 +113,7 @@ set ::tests(behedges.window_headers) {
 set ::tests(behedges.malformed_log) {
     # on the command line: exit 2, one clear line naming the file and the line, no result file
     set d [tb::tmp]
-    set log tests/cases/beh/malformed.log
+    set log tests/cases/beh/malformed.edges
     lassign [t::sh tclsh flow/behedges.tcl $log out=$d/r.tsv] rc out
     set ok [expr {$rc == 2 && [string match "ERROR: $log:17: not '<time_ps> <signal> <value>'*" $out]
                   && [llength [split [string trim $out] \n]] == 1 && ![file exists $d/r.tsv]}]
@@ -121,7 +121,7 @@ set ::tests(behedges.malformed_log) {
     list $ok "rc $rc: $out"
 }
 set ::tests(behedges.malformed_variants) {
-    set good [zidal::read_file [file join $tb::dir ideal50.log]]
+    set good [zidal::read_file [file join $tb::dir ideal50.edges]]
     set lines [split $good \n]
     # line numbers: 11 header lines; line 30 is an event line
     set n [lsearch -glob $lines {*EN 1}]; incr n
@@ -136,15 +136,15 @@ set ::tests(behedges.malformed_variants) {
         "no t_ps"            [string map {"# t_ps 25000\n" ""} $good] "bad.log: header line '# t_ps ...' missing" \
         "unknown scenario"   [string map {"# scenario lock" "# scenario lok"} $good] "bad.log: unknown scenario 'lok'*" \
         "window cut"         [join [lrange $lines 0 250] \n] "bad.log: only * CLK_OUT rising edges after LOCK rose*window needs 49" \
-        "line levels differ" [string map {"\n0.000 LINE_OUT 1\n" "\n"} [zidal::read_file [file join $tb::dir harm1.log]]] \
+        "line levels differ" [string map {"\n0.000 LINE_OUT 1\n" "\n"} [zidal::read_file [file join $tb::dir harm1.edges]]] \
                              "bad.log:*: LINE_OUT edge * does not pair with LINE_IN's edge of line *" \
-        "badin no CHANGE"    [regsub -all -line {^.* CHANGE .*\n} [zidal::read_file [file join $tb::dir grace.log]] ""] \
+        "badin no CHANGE"    [regsub -all -line {^.* CHANGE .*\n} [zidal::read_file [file join $tb::dir grace.edges]] ""] \
                              "bad.log: badin log without a CHANGE line" \
         "tap_ps alone"       [string map {"# ins0_ps 200\n" ""} $good] \
                              "bad.log: header line '# ins0_ps <number>' missing (the log has tap_ps*" \
         "tap_ps not a number" [string map {"# tap_ps 95\n" "# tap_ps 9x5\n"} $good] \
                              "bad.log: header tap_ps '9x5' is not a positive number" \
-        "no park at sleep"   [string map {"\n2770000.000 LINE_IN 1\n" "\n"} [zidal::read_file [file join $tb::dir window.log]]] \
+        "no park at sleep"   [string map {"\n2770000.000 LINE_IN 1\n" "\n"} [zidal::read_file [file join $tb::dir window.edges]]] \
                              "bad.log:*: LINE_OUT edge (0 at 3008000*) does not pair with LINE_IN's edge of line *" \
     ] {
         set e [tb::err $text]
@@ -160,7 +160,7 @@ set ::tests(behedges.gather) {
     foreach {sub log pt} {a/plain ideal50 f40_d50  a/harm harm1 harm_f40  mc/s1 ideal50 {mc_f40_d50 1}
                           mc/s2 duty53 {mc_f40_d50 2}  mc/s3 lockdrop {mc_f40_d50 3}  mc/s4 nolock {mc_f40_d50 4}} {
         file mkdir $d/runs/$sub
-        file copy [file join $tb::dir $log.log] $d/runs/$sub/edges.log
+        file copy [file join $tb::dir $log.edges] $d/runs/$sub/edges.log
         zidal::write_file $d/runs/$sub/point.txt "$pt\n"
     }
     lassign [t::sh tclsh flow/behedges.tcl gather $d/runs $d/out.tsv] rc out

@@ -1,4 +1,4 @@
-# tests/cases/beh/make_cases.tcl -- writes the hand-constructed edge logs (*.log in this folder)
+# tests/cases/beh/make_cases.tcl -- writes the hand-constructed edge logs (*.edges in this folder)
 # whose result keys are known by construction (tests/t_behedges.tcl holds the answers).
 #   tclsh tests/cases/beh/make_cases.tcl ?outdir?      (default: this folder)
 # Sourced, it only defines mk::cases (name -> log text) for the test that the committed logs
@@ -313,7 +313,7 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     set dir [expr {[llength $argv] ? [lindex $argv 0] : [file dirname [file normalize [info script]]]}]
     file mkdir $dir
     foreach {name text} [mk::cases] {
-        set f [open [file join $dir $name.log] w]; puts -nonewline $f $text; close $f
-        puts "wrote [file join $dir $name.log]"
+        set f [open [file join $dir $name.edges] w]; puts -nonewline $f $text; close $f
+        puts "wrote [file join $dir $name.edges]"
     }
 }
