@@ -4,10 +4,13 @@
 # For each row: collect, for every corner of the row and every view, the values of its
 # result keys (build/<block>/runs/<bench>/<corner>/<view>/result.tsv, or for sign-off rows
 # build/<block>/<step>/result.tsv); the row is met when there is at least one value and all
-# lie inside [min,max].  The unmet list (spec/unmet.tsv) must name exactly: the binding rows not
-# met, the block rows of blocks not built yet, the stretch rows not measured, and the items of
-# spec/deliverables.tsv not built.  A block row of a built block must be met.  After the first
-# release (a git tag v*), only rows recorded out of reach (best figure + three attempts) may stay.
+# lie inside [min,max].  Views are built separately (check::view_built): beh when the behavioural
+# loop model exists (handover/zidal.v), sch/pex/layout when the block's schematic does.  The unmet
+# list (spec/unmet.tsv) must name exactly: the binding rows not met on every view, the block rows
+# with a view not built yet, the stretch rows not measured, and the items of
+# spec/deliverables.tsv not built.  A block row's built views must be met, beh included while its
+# other views are unbuilt.  After the first release (a git tag v*), only rows recorded out of reach
+# (best figure + three attempts) may stay.
 source [file join [file dirname [info script]] common.tcl]
 namespace eval check {}
 
