@@ -43,14 +43,6 @@ proc behmeasure::runs {build group corner file nmc} {
     return $out
 }
 
-proc behmeasure::stats {vals} {
-    set n [llength $vals]
-    set mu [expr {[tcl::mathop::+ {*}$vals] / double($n)}]
-    set ss 0.0; foreach v $vals { set ss [expr {$ss + ($v - $mu)**2}] }
-    set sd [expr {$n > 1 ? sqrt($ss / ($n - 1)) : 0.0}]
-    list $mu $sd
-}
-
 # MC groups: per point and key, the 3-sigma bounds (or the max for counts)
 proc behmeasure::mc {runs keys} {
     global cyclekeys
@@ -65,7 +57,7 @@ proc behmeasure::mc {runs keys} {
         if {$k in $cyclekeys || $k in {lock_drops window_viol}} {
             dict set out $k@mcmax_$pt [tcl::mathfunc::max {*}$vals]
         } else {
-            lassign [behmeasure::stats $vals] mu sd
+            lassign [zidal::meansd $vals] mu sd
             dict set out $k@mc3s_lo_$pt [expr {$mu - 3*$sd}]
             dict set out $k@mc3s_hi_$pt [expr {$mu + 3*$sd}]
         }

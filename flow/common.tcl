@@ -90,6 +90,15 @@ proc zidal::bench_corners {tmpl {set short}} {
     return [lmap c $rows {dict get $c name}]
 }
 
+# Mean and sample standard deviation (n-1) of a list of numbers: the one Monte Carlo statistic of
+# the flow (flow/mcstat.tcl, flow/behmeasure.tcl, flow/mc.tcl).
+proc zidal::meansd {vals} {
+    set n [llength $vals]
+    set mu [expr {[tcl::mathop::+ {*}$vals] / double($n)}]
+    set ss 0.0; foreach x $vals { set ss [expr {$ss + ($x - $mu)**2}] }
+    list $mu [expr {$n > 1 ? sqrt($ss / ($n - 1)) : 0.0}]
+}
+
 # Write a file atomically: a reader never sees it half-written.
 proc zidal::write_file {file text} {
     file mkdir [file dirname $file]

@@ -67,9 +67,7 @@ if {[file exists [file join $zidal::root handover zidal.v]]} {
             }
             dict for {pk vals} $by {
                 lassign [split $pk ,] pt k
-                set m [expr {[tcl::mathop::+ {*}$vals] / double([llength $vals])}]
-                set ss 0.0; foreach x $vals { set ss [expr {$ss + ($x - $m)**2}] }
-                set sd [expr {[llength $vals] > 1 ? sqrt($ss / ([llength $vals] - 1)) : 0.0}]
+                lassign [zidal::meansd $vals] m sd
                 puts [format "%-7s %-6s %-14s %-9s %4d %8.3f %8.3f %8.3f %8.3f" $v $c $pt $k [llength $vals] $m $sd [expr {$m - 3*$sd}] [expr {$m + 3*$sd}]]
             }
         }

@@ -6,9 +6,7 @@ proc mcstat {key} {
     dict for {k x} $m { if {[string match $key@mc* $k]} { lappend v $x; result $k $x } }
     set n [llength $v]
     if {$n < 2} { error "Monte Carlo: fewer than 2 runs of $key" }
-    set mu [expr {[tcl::mathop::+ {*}$v]/double($n)}]
-    set ss 0.0; foreach x $v { set ss [expr {$ss + ($x-$mu)**2}] }
-    set sg [expr {sqrt($ss/($n-1))}]
+    lassign [zidal::meansd $v] mu sg
     foreach {s val} [list mu $mu sigma $sg min [tcl::mathfunc::min {*}$v] max [tcl::mathfunc::max {*}$v] \
                      lo3s [expr {$mu-3*$sg}] hi3s [expr {$mu+3*$sg}] n $n] {
         result ${key}_$s $val

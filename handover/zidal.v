@@ -47,7 +47,7 @@ module zidal_ddcc #(parameter CORNER = "tt", parameter integer MC = 0, parameter
   real    W [0:127];
   real    sf [0:3];
   real    cum;
-  integer seed, mc_on, k;
+  integer k;
   reg     o = 1'b1, last_in = 1'b1;
   real    t_last = -1.0e12;
   integer gen = 0, seq = 0, last_seq = -1;
@@ -60,8 +60,8 @@ module zidal_ddcc #(parameter CORNER = "tt", parameter integer MC = 0, parameter
     // cum: the taps' sum (per-tap draws accumulate); W[k] = cum + code k's selector draw
     cum = 0.0;
     for (k = 0; k < 128; k = k + 1) begin
-      if (k > 0) cum = cum + sf[(k-1) % 4] + (mc_on ? TAP_SIGMA * $dist_normal(seed, 0, 1000000) / 1.0e6 : 0.0);
-      W[k] = cum + (mc_on ? SEL_SIGMA_F * $dist_normal(seed, 0, 1000000) / 1.0e6 : 0.0);
+      if (k > 0) cum = cum + sf[(k-1) % 4] + draw(TAP_SIGMA);
+      W[k] = cum + draw(SEL_SIGMA_F);
     end
     for (k = 0; k < 256; k = k + 1) killed[k] = 1'b0;
   end
@@ -123,7 +123,7 @@ module zidal_dcdl #(parameter CORNER = "tt", parameter integer MC = 0, parameter
   real    cr, cf;
   real    dmin, delay_now, last_out_tin;
   integer window_viol;
-  integer seed, mc_on, k;
+  integer k;
   reg     o = 1'b1, last_in = 1'b1;
   real    t_last = -1.0e12;        // when the latest input edge leaves (at the current code)
   // A tapped line with a selector: the output is the input as it was D(code) ago, D the selected
@@ -148,11 +148,11 @@ module zidal_dcdl #(parameter CORNER = "tt", parameter integer MC = 0, parameter
     cf = LINE_SEL + LINE_INS0;
     for (k = 0; k < 256; k = k + 1) begin
       if (k > 0) begin
-        cr = cr + sr[(k-1) % 4] + (mc_on ? TAP_SIGMA * $dist_normal(seed, 0, 1000000) / 1.0e6 : 0.0);
-        cf = cf + sf[(k-1) % 4] + (mc_on ? TAP_SIGMA * $dist_normal(seed, 0, 1000000) / 1.0e6 : 0.0);
+        cr = cr + sr[(k-1) % 4] + draw(TAP_SIGMA);
+        cf = cf + sf[(k-1) % 4] + draw(TAP_SIGMA);
       end
-      DCDL_DR[k] = cr + (mc_on ? SEL_SIGMA_R * $dist_normal(seed, 0, 1000000) / 1.0e6 : 0.0);
-      DCDL_DF[k] = cf + (mc_on ? SEL_SIGMA_F * $dist_normal(seed, 0, 1000000) / 1.0e6 : 0.0);
+      DCDL_DR[k] = cr + draw(SEL_SIGMA_R);
+      DCDL_DF[k] = cf + draw(SEL_SIGMA_F);
     end
     // code 0's delay as drawn (its selector draws included)
     dmin = (DCDL_DR[0] + DCDL_DF[0]) / 2.0;
@@ -256,7 +256,6 @@ module zidal_pd_dff #(parameter CORNER = "tt", parameter integer MC = 0, paramet
   (input wire en, input wire rf, input wire fb, output reg late);
 `include "zidal_tables.vh"
 `include "zidal_mc.vh"
-  integer seed, mc_on;
   real    t_fb = -1.0e12;          // fb's last edge (either direction)
   initial begin seed = zidal_seed(SEED, INST); mc_on = zidal_mc(MC); late = 1'b0; end
   always @(fb) t_fb = $realtime;
@@ -285,12 +284,11 @@ module zidal_pd_sa #(parameter CORNER = "tt", parameter integer MC = 0, paramete
   (input wire en, input wire rf, input wire fb, output reg late);
 `include "zidal_tables.vh"
 `include "zidal_mc.vh"
-  integer seed, mc_on;
   real    offset;
   real    t_ref = -1.0e12;
   initial begin
     seed = zidal_seed(SEED, INST); mc_on = zidal_mc(MC);
-    offset = mc_on ? SA_SIGMA * $dist_normal(seed, 0, 1000000) / 1.0e6 : 0.0;
+    offset = draw(SA_SIGMA);
     late = 1'b0;
   end
   always @(posedge rf) t_ref = $realtime;
@@ -320,13 +318,12 @@ module zidal_rep #(parameter CORNER = "tt", parameter integer MC = 0, parameter 
   (input wire in, output wire out);
 `include "zidal_tables.vh"
 `include "zidal_mc.vh"
-  integer seed, mc_on;
   real    err;
   reg     d = 1'b0;
   real    t_last = -1.0e12;
   initial begin
     seed = zidal_seed(SEED, INST); mc_on = zidal_mc(MC);
-    err = REP_ERR + (mc_on ? REP_SIGMA * $dist_normal(seed, 0, 1000000) / 1.0e6 : 0.0);
+    err = REP_ERR + draw(REP_SIGMA);
   end
   always @(in) if (in === 1'b0 || in === 1'b1) begin : sched
     real t;
