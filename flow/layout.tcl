@@ -1,7 +1,9 @@
 # flow/layout.tcl <blockdir> <builddir> ?key=value ...? -- build <b>.mag/<b>.gds in
 # <builddir>/layout by sourcing <blockdir>/layout.tcl inside Magic (batch), with
-# key=value as the layout parameters ::P(key).  Only cells created here are saved:
-# kit cells and other blocks' cells are never rewritten (Magic's writeall would).
+# key=value as the layout parameters ::P(key).  The block script finds the shared
+# helpers of flow/maglib.tcl (ml::rect, ml::via, ml::pin, hd rows ...) loaded.  Only
+# cells created here are saved: kit cells and other blocks' cells are never rewritten
+# (Magic's writeall would).
 source [file join [file dirname [info script]] common.tcl]
 set a [zidal::step_args layout $argv]
 dict with a {}
@@ -13,13 +15,15 @@ foreach f [glob -nocomplain -directory $stepdir *.mag *.gds *.ext] { file delete
 
 
 set script [string map [list @DIR@ [list $stepdir] @PATHS@ [list [zidal::magic_paths $builddir $block]] \
-    @B@ [list $block] @SRC@ [list $src] @P@ [list $params]] {
+    @B@ [list $block] @SRC@ [list $src] @P@ [list $params] \
+    @MAGLIB@ [list [file join $zidal::root flow maglib.tcl]]] {
 cd @DIR@
 foreach p @PATHS@ { addpath $p }
 array set ::P @P@
 load @B@
 box values 0 0 0 0
-if {[catch {source @SRC@} err]} {
+# the shared drawing helpers (ml::*), then the block's script
+if {[catch {source @MAGLIB@; source @SRC@} err]} {
     puts "ZIDAL error [list $err]"
     puts $::errorInfo
 }

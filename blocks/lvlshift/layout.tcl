@@ -1,6 +1,7 @@
 # blocks/lvlshift/layout.tcl -- layout of cell `lvlshift` (3.3 V -> 1.8 V clock receiver).
 # Sourced inside Magic (sky130A tech) with cell lvlshift loaded and edit-able; never saves.
-# Devices are kit generator cells (magic::gencell, guard 1); routing li/met1/met2 only.
+# Devices are kit generator cells (magic::gencell, guard 1); routing li/met1/met2 only,
+# drawn with the shared helpers of flow/maglib.tcl (ml::*).
 #
 # Floorplan (x to the east, y up; drawn with y=0 at the bottom of the well-A pfet diffusions,
 # then the finished cell is moved so that its bounding box starts at (0,0)):
@@ -22,35 +23,8 @@ namespace eval lsl {
     variable geo
     array set geo {}
 }
-# work in internal units (0.005 um); the caller's snap/units are restored at the end
-set lsl::oldsnap [snap list]
-set lsl::oldunits [units list]
-snap internal
-# microns -> internal units (0.005 um)
-proc lsl::u {x} { return [expr {int(round($x*200.0))}] }
-proc lsl::rect {layer x1 y1 x2 y2} {
-    foreach v {x1 y1 x2 y2} { set $v [expr [set $v]] }
-    if {$x1 > $x2} { set t $x1; set x1 $x2; set x2 $t }
-    if {$y1 > $y2} { set t $y1; set y1 $y2; set y2 $t }
-    box values [u $x1] [u $y1] [u $x2] [u $y2]
-    paint $layer
-}
-# wire of width w between two points (horizontal or vertical)
-proc lsl::hw {layer x1 x2 y w} { set y [expr $y]; rect $layer $x1 [expr {$y-$w/2.0}] $x2 [expr {$y+$w/2.0}] }
-proc lsl::vw {layer x y1 y2 w} { set x [expr $x]; rect $layer [expr {$x-$w/2.0}] $y1 [expr {$x+$w/2.0}] $y2 }
-# via1 centred at (x,y): m1 0.26 (x) x 0.32 (y), m2 0.32 (x) x 0.26 (y)
-proc lsl::via1 {x y} {
-    set x [expr $x]; set y [expr $y]
-    rect m1 [expr {$x-0.13}] [expr {$y-0.16}] [expr {$x+0.13}] [expr {$y+0.16}]
-    rect m2 [expr {$x-0.16}] [expr {$y-0.13}] [expr {$x+0.16}] [expr {$y+0.13}]
-    rect via1 [expr {$x-0.13}] [expr {$y-0.13}] [expr {$x+0.13}] [expr {$y+0.13}]
-}
-# mcon centred at (x,y) with li and m1 around it
-proc lsl::mcon {x y} {
-    rect li [expr {$x-0.085}] [expr {$y-0.085}] [expr {$x+0.085}] [expr {$y+0.085}]
-    rect m1 [expr {$x-0.115}] [expr {$y-0.145}] [expr {$x+0.115}] [expr {$y+0.145}]
-    rect mcon [expr {$x-0.085}] [expr {$y-0.085}] [expr {$x+0.085}] [expr {$y+0.085}]
-}
+# microns on the internal grid (flow/maglib.tcl); ml::end restores the caller's snap/units
+ml::begin um
 
 # Place one kit device.  kind: hp/hn (HV pfet/nfet), lp/ln (01v8 pfet/nfet); side: gate
 # contact on top (t) or bottom (b); the diffusion bottom (anchor db) or top (anchor dt)
@@ -71,8 +45,8 @@ proc lsl::dev {name kind w l cx y anchor side} {
     magic::gencell sky130::$cell $name w $w l $l nf 1 m 1 guard 1 topc $tc botc $bc
     select cell $name
     lassign [select bbox] x1 y1 x2 y2
-    set dx [expr {[u $cx] - ($x1 + $x2)/2}]
-    set dy [expr {[u $cy] - ($y1 + $y2)/2}]
+    set dx [expr {[ml::i $cx] - ($x1 + $x2)/2}]
+    set dy [expr {[ml::i $cy] - ($y1 + $y2)/2}]
     if {$dx > 0} { move e $dx } elseif {$dx < 0} { move w [expr {-$dx}] }
     if {$dy > 0} { move n $dy } elseif {$dy < 0} { move s [expr {-$dy}] }
     select clear
@@ -93,45 +67,21 @@ proc lsl::g {name key} { variable geo; return [dict get $geo($name) $key] }
 # li tie from a source strip (side l|r) to the ring on the same side, at height y
 proc lsl::tie {name side y} {
     if {$side eq "l"} { set xs [g $name sl]; set xr [g $name rl] } else { set xs [g $name sr]; set xr [g $name rr] }
-    hw li $xs $xr $y 0.17
+    ml::hwire li $xs $xr $y 0.17
 }
 # met1 jumper from a drain strip (side) horizontally to x, at height y (0.23 high)
 proc lsl::jump {name side x y} {
     if {$side eq "l"} { set xs [g $name sl] } else { set xs [g $name sr] }
-    hw m1 $xs $x $y 0.23
+    ml::hwire m1 $xs $x $y 0.23
 }
 # gate pad -> met1 horizontal to x (at pad height)
 proc lsl::padto {name x} {
-    rect m1 [g $name px1] [g $name py1] $x [g $name py2]
+    ml::rect m1 [g $name px1] [g $name py1] $x [g $name py2]
     set xm [expr {$x < [g $name cx] ? $x - 0.13 : $x + 0.13}]
-    rect m1 $x [g $name py1] $xm [g $name py2]
+    ml::rect m1 $x [g $name py1] $xm [g $name py2]
 }
 # vertical met1 corridor (0.26 wide) at x from y1 to y2
-proc lsl::cor {x y1 y2} { vw m1 $x $y1 $y2 0.26 }
-# contacted li+met1 strip along a ring segment (mcons every 0.34 um)
-proc lsl::railh {x1 x2 y} {
-    hw m1 $x1 $x2 $y 0.23
-    hw li $x1 $x2 $y 0.17
-    for {set x [expr {$x1 + 0.2}]} {$x <= $x2 - 0.2} {set x [expr {$x + 0.40}]} {
-        rect mcon [expr {$x-0.085}] [expr {$y-0.085}] [expr {$x+0.085}] [expr {$y+0.085}]
-    }
-}
-proc lsl::railv {x y1 y2} {
-    vw m1 $x $y1 $y2 0.23
-    vw li $x $y1 $y2 0.17
-    for {set y [expr {$y1 + 0.2}]} {$y <= $y2 - 0.2} {set y [expr {$y + 0.40}]} {
-        rect mcon [expr {$x-0.085}] [expr {$y-0.085}] [expr {$x+0.085}] [expr {$y+0.085}]
-    }
-}
-proc lsl::pin {name idx layer x1 y1 x2 y2} {
-    rect $layer $x1 $y1 $x2 $y2
-    box values [u $x1] [u $y1] [u $x2] [u $y2]
-    label $name c $layer
-    port make $idx
-    port $name class [expr {$name in {VDDH VDD VSS} ? "inout" : ($name eq "CLK_OUT" ? "output" : "input")}]
-    port $name use [expr {$name in {VDDH VDD} ? "power" : ($name eq "VSS" ? "ground" : "signal")}]
-}
-
+proc lsl::cor {x y1 y2} { ml::vwire m1 $x $y1 $y2 0.26 }
 namespace eval lsl {
     # device widths (um), must match lvlshift.sch
     array set W {MUP 0.42 MNPB 0.42 MNPA 12.5 MDP 8.0 MUN 1.0 MNNA 5.0 MNNB 5.0 MDN 2.0 MDC 2.0
@@ -186,52 +136,52 @@ namespace eval lsl {
     padto MUP1 $R2               ;# MUP1 G = ENH
     padto MNPB $R2               ;# MNPB G = ENH
     # MNPA G = CLK_IN: gate pad at the bottom, straight down to T4; MNPA S strip up to the rail
-    cor [g MNPA cx] [expr {$T4-0.16}] [g MNPA py2]; via1 [g MNPA cx] $T4
-    vw m1 [g MNPA sr] [g MNPA dt] [g MNPA rt] 0.23
-    cor $R0 [expr {$T2-0.16}] 0.325;        via1 $R0 $T2
-    cor $R1 [expr {$T3-0.16}] [g MUP2 py2]; via1 $R1 $T3
-    cor $R2 [expr {$T2-0.16}] [g MUP1 py2]; via1 $R2 $T2
-    cor $R3 [expr {$T1-0.16}] 0.325;        via1 $R3 $T1
-    railh [expr {$R0 + 0.2}] [expr {[g MNPA rl] + 0.115}] [g MUP2 rt]
-    vw m1 [g MNPA rl] [g MUP2 rt] [g MNPA rt] 0.23
-    railh [expr {[g MNPA rl] - 0.115}] [expr {$R4 - 0.2}] [g MNPA rt]
+    cor [g MNPA cx] [expr {$T4-0.16}] [g MNPA py2]; ml::via [g MNPA cx] $T4 m1 m2
+    ml::vwire m1 [g MNPA sr] [g MNPA dt] [g MNPA rt] 0.23
+    cor $R0 [expr {$T2-0.16}] 0.325;        ml::via $R0 $T2 m1 m2
+    cor $R1 [expr {$T3-0.16}] [g MUP2 py2]; ml::via $R1 $T3 m1 m2
+    cor $R2 [expr {$T2-0.16}] [g MUP1 py2]; ml::via $R2 $T2 m1 m2
+    cor $R3 [expr {$T1-0.16}] 0.325;        ml::via $R3 $T1 m1 m2
+    ml::lim1 h [expr {$R0 + 0.2}] [expr {[g MNPA rl] + 0.115}] [g MUP2 rt]
+    ml::vwire m1 [g MNPA rl] [g MUP2 rt] [g MNPA rt] 0.23
+    ml::lim1 h [expr {[g MNPA rl] - 0.115}] [expr {$R4 - 0.2}] [g MNPA rt]
     # ---------------- down-converter MDP/MDN/MDC
     tie MDP l 3.0                                 ;# MDP S = VDD (well-B ring)
-    vw m1 [g MDP sl] [g MDP dt] [g MDP rt] 0.23   ;# ... and in met1 to the VDD rail
+    ml::vwire m1 [g MDP sl] [g MDP dt] [g MDP rt] 0.23   ;# ... and in met1 to the VDD rail
     jump MDP r $RB1 0.5                           ;# MDP D = Y -> corridor RB1
-    cor $RB1 [expr {$T2-0.16}] 0.615; via1 $RB1 $T2
-    cor $xB [g MDN py1] [g MDP py2]; via1 $xB $T1  ;# X: MDP gate pad straight down to MDN gate pad
+    cor $RB1 [expr {$T2-0.16}] 0.615; ml::via $RB1 $T2 m1 m2
+    cor $xB [g MDN py1] [g MDP py2]; ml::via $xB $T1 m1 m2  ;# X: MDP gate pad straight down to MDN gate pad
     jump MDN l $QB0 [expr {$YN - 0.5}]            ;# MDN D = Y -> corridor QB0
-    cor $QB0 [expr {$YN - 0.615}] [expr {$T2+0.16}]; via1 $QB0 $T2
+    cor $QB0 [expr {$YN - 0.615}] [expr {$T2+0.16}]; ml::via $QB0 $T2 m1 m2
     jump MDN r [g MDC sl] [expr {$YN - 1.0}]      ;# DM
     tie MDC r [expr {$YN - 1.0}]
     padto MDC $QB2                                ;# MDC G = VDD: up to the well-B ring
     cor $QB2 [g MDC py1] 3.145
-    vw m1 [g MDC sr] [g MDC rb] [g MDC db] 0.23   ;# MDC S to the VSS rail
-    hw m1 $RB1 [expr {$QB2 + 0.13}] 3.0 0.29
-    mcon $RB1 3.0
-    railh [expr {[g MDP rl] + 0.2}] [expr {$RB1 - 0.2}] [g MDP rt]
+    ml::vwire m1 [g MDC sr] [g MDC rb] [g MDC db] 0.23   ;# MDC S to the VSS rail
+    ml::hwire m1 $RB1 [expr {$QB2 + 0.13}] 3.0 0.29
+    ml::via $RB1 3.0 li m1
+    ml::lim1 h [expr {[g MDP rl] + 0.2}] [expr {$RB1 - 0.2}] [g MDP rt]
     # ---------------- HV nfet wiring
     tie MUN2 l [expr {$YN - 0.5}]; tie MUN1 l [expr {$YN - 0.5}]; tie MNNB l [expr {$YN - 1.1}]
     jump MNNB r [g MNNA sl] [expr {$YN - 1.1}]    ;# MID
-    vw m1 [g MNNB sl] [g MNNB rb] [g MNNB db] 0.23 ;# MNNB S to the VSS rail
+    ml::vwire m1 [g MNNB sl] [g MNNB rb] [g MNNB db] 0.23 ;# MNNB S to the VSS rail
     padto MUN2 $Q0; padto MUN1 $Q1; padto MNNB $Q2; padto MNNA $Q4
-    cor $Q0 [g MUN2 py1] [expr {$T6+0.16}]; via1 $Q0 $T6     ;# ENB
-    cor $Q1 [g MUN1 py1] [expr {$T5+0.16}]; via1 $Q1 $T5     ;# EN
-    cor $Q2 [g MNNB py1] [expr {$T2+0.16}]; via1 $Q2 $T2     ;# ENH
-    cor $Q4 [g MNNA py1] [expr {$T4+0.16}]; via1 $Q4 $T4     ;# CLK_IN
-    vw m1 [g MUN2 sr] [g MUN2 db] [expr {$T2+0.16}] 0.26; via1 [g MUN2 sr] $T2  ;# ENH
-    vw m1 [g MUN1 sr] [g MUN1 db] [expr {$T3+0.16}] 0.26; via1 [g MUN1 sr] $T3  ;# ENHB
-    vw m1 [g MNNA sr] [g MNNA db] [expr {$T1+0.16}] 0.26; via1 [g MNNA sr] $T1  ;# X
+    cor $Q0 [g MUN2 py1] [expr {$T6+0.16}]; ml::via $Q0 $T6 m1 m2     ;# ENB
+    cor $Q1 [g MUN1 py1] [expr {$T5+0.16}]; ml::via $Q1 $T5 m1 m2     ;# EN
+    cor $Q2 [g MNNB py1] [expr {$T2+0.16}]; ml::via $Q2 $T2 m1 m2     ;# ENH
+    cor $Q4 [g MNNA py1] [expr {$T4+0.16}]; ml::via $Q4 $T4 m1 m2     ;# CLK_IN
+    ml::vwire m1 [g MUN2 sr] [g MUN2 db] [expr {$T2+0.16}] 0.26; ml::via [g MUN2 sr] $T2 m1 m2  ;# ENH
+    ml::vwire m1 [g MUN1 sr] [g MUN1 db] [expr {$T3+0.16}] 0.26; ml::via [g MUN1 sr] $T3 m1 m2  ;# ENHB
+    ml::vwire m1 [g MNNA sr] [g MNNA db] [expr {$T1+0.16}] 0.26; ml::via [g MNNA sr] $T1 m1 m2  ;# X
     # VSS rails on the HV nfet bottom rings (dropped to the p+ ring below)
-    railh [expr {$Q0 + 0.2}] [expr {$Q2 - 0.3}] [g MUN2 rb]
-    railh [expr {[g MNNB rl] + 0.2}] [expr {[g MNNB rr] - 0.2}] [g MNNB rb]
-    railh [expr {[g MNNA rl] + 0.2}] [expr {$Q4 - 0.2}] [g MNNA rb]
-    railh [expr {$QB0 + 0.2}] [expr {$QB2 - 0.2}] [g MDN rb]
+    ml::lim1 h [expr {$Q0 + 0.2}] [expr {$Q2 - 0.3}] [g MUN2 rb]
+    ml::lim1 h [expr {[g MNNB rl] + 0.2}] [expr {[g MNNB rr] - 0.2}] [g MNNB rb]
+    ml::lim1 h [expr {[g MNNA rl] + 0.2}] [expr {$Q4 - 0.2}] [g MNNA rb]
+    ml::lim1 h [expr {$QB0 + 0.2}] [expr {$QB2 - 0.2}] [g MDN rb]
     # channel tracks (met2)
-    hw m2 [expr {$R3 - 0.16}] [expr {$xB + 0.16}] $T1 $TW                ;# X
-    hw m2 [expr {$R0 - 0.16}] [expr {$R2 + 0.16}] $T2 $TW                ;# ENH
-    hw m2 [expr {$R1 - 0.16}] [expr {[g MUN1 sr] + 0.16}] $T3 $TW        ;# ENHB
+    ml::hwire m2 [expr {$R3 - 0.16}] [expr {$xB + 0.16}] $T1 $TW                ;# X
+    ml::hwire m2 [expr {$R0 - 0.16}] [expr {$R2 + 0.16}] $T2 $TW                ;# ENH
+    ml::hwire m2 [expr {$R1 - 0.16}] [expr {[g MUN1 sr] + 0.16}] $T3 $TW        ;# ENHB
 
     # ---------------- p+ substrate ring around the HV region ----------------
     set hx1 [expr {min([lindex $wellA 0] - 0.8, $Q0 - 0.475 - 0.8)}]
@@ -242,25 +192,10 @@ namespace eval lsl {
     set ring [list [expr {$hx1 - $RW}] [expr {$hy1 - $RW}] [expr {$hx2 + $RW}] [expr {$hy2 + $RW}]]
     lassign $ring ox1 oy1 ox2 oy2
     if {$::P(guard_ring)} {
-        foreach {a b c d} [list $ox1 $oy1 $ox2 $hy1  $ox1 $hy2 $ox2 $oy2  $ox1 $oy1 $hx1 $oy2  $hx2 $oy1 $ox2 $oy2] {
-            rect psubdiff $a $b $c $d
-            rect li $a $b $c $d
-            rect m1 $a $b $c $d
-        }
-        set m [expr {$RW/2.0}]
-        foreach {a b c d} [list $ox1 [expr {$oy1+$m}] $ox2 [expr {$oy1+$m}]  $ox1 [expr {$oy2-$m}] $ox2 [expr {$oy2-$m}] \
-                                [expr {$ox1+$m}] $oy1 [expr {$ox1+$m}] $oy2  [expr {$ox2-$m}] $oy1 [expr {$ox2-$m}] $oy2] {
-            if {$a == $c} {
-                rect psc [expr {$a-0.085}] [expr {$b+0.15}] [expr {$a+0.085}] [expr {$d-0.15}]
-                rect mcon [expr {$a-0.085}] [expr {$b+0.15}] [expr {$a+0.085}] [expr {$d-0.15}]
-            } else {
-                rect psc [expr {$a+0.15}] [expr {$b-0.085}] [expr {$c-0.15}] [expr {$b+0.085}]
-                rect mcon [expr {$a+0.15}] [expr {$b-0.085}] [expr {$c-0.15}] [expr {$b+0.085}]
-            }
-        }
+        ml::ring $ox1 $oy1 $ox2 $oy2 $RW psubdiff
         foreach {x yb} [list [expr {$Q0 + 0.5}] [g MUN2 rb] [expr {$Q4 - 0.5}] [g MNNA rb] [g MNNB cx] [g MNNB rb] \
                              $xB [g MDN rb] [g MDC cx] [g MDC rb]] {
-            vw m1 $x [expr {$hy1 - 0.1}] $yb 0.23
+            ml::vwire m1 $x [expr {$hy1 - 0.1}] $yb 0.23
         }
     }
 
@@ -269,15 +204,15 @@ namespace eval lsl {
     dev MEIP lp $W(MEIP) 0.15 $xi -2.2 db t
     dev MEIN ln $W(MEIN) 0.15 $xi -4.3 dt b
     tie MEIP l -1.7; tie MEIN l -4.5
-    vw m1 [g MEIP sr] [g MEIN dt] [g MEIP db] 0.23     ;# ENB (drains)
-    via1 [g MEIP sr] $T6
+    ml::vwire m1 [g MEIP sr] [g MEIN dt] [g MEIP db] 0.23     ;# ENB (drains)
+    ml::via [g MEIP sr] $T6 m1 m2
     padto MEIP [g MEIP rl]; padto MEIN [g MEIN rl]
     cor [g MEIP rl] [g MEIN py1] [g MEIP py2]          ;# EN
-    via1 [g MEIP rl] $T5
-    hw m2 [expr {[g MEIP sr] - 0.16}] [expr {$Q0 + 0.16}] $T6 $TW
-    railh [expr {[g MEIP rl] + 0.2}] [expr {[g MEIP rr] - 0.2}] [g MEIP rt]
-    railh [expr {[g MEIN rl] + 0.2}] [expr {[g MEIN rr] - 0.2}] [g MEIN rb]
-    hw m1 [expr {[g MEIN rr] - 0.3}] $ox1 [g MEIN rb] 0.23   ;# VSS to the p+ ring
+    ml::via [g MEIP rl] $T5 m1 m2
+    ml::hwire m2 [expr {[g MEIP sr] - 0.16}] [expr {$Q0 + 0.16}] $T6 $TW
+    ml::lim1 h [expr {[g MEIP rl] + 0.2}] [expr {[g MEIP rr] - 0.2}] [g MEIP rt]
+    ml::lim1 h [expr {[g MEIN rl] + 0.2}] [expr {[g MEIN rr] - 0.2}] [g MEIN rb]
+    ml::hwire m1 [expr {[g MEIN rr] - 0.3}] $ox1 [g MEIN rb] 0.23   ;# VSS to the p+ ring
 
     # ---------------- buffers (01v8), east of the ring: gate pads face each other ----------------
     set xb1 [expr {$ox2 + 1.4}]
@@ -294,7 +229,7 @@ namespace eval lsl {
     dev MB1N ln $W(MB1N) $LB(MB1N) $xb1 $yNB db t
     dev MB2N ln $W(MB2N) $LB(MB2N) $xb2 $yNB db t
     # one n-well for both buffer pfets (their generator wells would be 0.37 um apart)
-    rect nwell [g MB1P rr] [expr {max([g MB1P rb], [g MB2P rb]) - 0.265}] [g MB2P rl] [expr {min([g MB1P rt], [g MB2P rt]) + 0.265}]
+    ml::rect nwell [g MB1P rr] [expr {max([g MB1P rb], [g MB2P rb]) - 0.265}] [g MB2P rl] [expr {min([g MB1P rt], [g MB2P rt]) + 0.265}]
     set ZC [mid MB1P MB2P]
     # CLK_OUT corridor on the right ring side of the 0.15 um column (MB2N): with MB2P at
     # L = 0.18 its ring is 0.015 um wider on each side; keeping OC here keeps the east edge
@@ -302,59 +237,56 @@ namespace eval lsl {
     set OC [g MB2N rr]
     set yPj [expr {$yPT - 0.4}]; set yNj [expr {$yNB + 0.3}]
     tie MB1P l $yPj; tie MB2P l $yPj; tie MB1N l $yNj; tie MB2N l $yNj
-    foreach d {MB1P MB2P} { vw m1 [g $d sl] [g $d dt] [g $d rt] 0.23 }   ;# sources to the rails in met1
-    foreach d {MB1N MB2N} { vw m1 [g $d sl] [g $d rb] [g $d db] 0.23 }
+    foreach d {MB1P MB2P} { ml::vwire m1 [g $d sl] [g $d dt] [g $d rt] 0.23 }   ;# sources to the rails in met1
+    foreach d {MB1N MB2N} { ml::vwire m1 [g $d sl] [g $d rb] [g $d db] 0.23 }
     set yPd [expr {$yPT - 0.9}]; set yNd [expr {$yNB + 0.4}]
     jump MB1P r $ZC $yPd; jump MB1N r $ZC $yNd
     jump MB2P r $OC $yPd; jump MB2N r $OC $yNd
-    cor $xb1 [g MB1N py1] [g MB1P py2]; via1 $xb1 $T2   ;# Y: gate pads of inverter 1
+    cor $xb1 [g MB1N py1] [g MB1P py2]; ml::via $xb1 $T2 m1 m2   ;# Y: gate pads of inverter 1
     cor $xb2 [g MB2N py1] [g MB2P py2]                  ;# Z: gate pads of inverter 2
     cor $ZC [expr {$yNd - 0.115}] [expr {$yPd + 0.115}]
-    hw m1 $ZC $xb2 [expr {([g MB2P db] + [g MB2N dt])/2.0}] 0.23
+    ml::hwire m1 $ZC $xb2 [expr {([g MB2P db] + [g MB2N dt])/2.0}] 0.23
     cor $OC [expr {$yNd - 0.115}] [expr {$yPd + 0.115}]
-    hw m2 [expr {$QB0 - 0.16}] [expr {$xb1 + 0.16}] $T2 $TW   ;# Y track
+    ml::hwire m2 [expr {$QB0 - 0.16}] [expr {$xb1 + 0.16}] $T2 $TW   ;# Y track
     # rails: VDD on the pfet top rings, VSS on the nfet bottom rings
     set xe [expr {$OC + 1.2}]
-    railh [expr {[g MB1P rl] + 0.2}] [expr {$OC - 0.2}] [g MB2P rt]
-    railh [expr {[g MB1N rl] + 0.2}] [expr {$OC - 0.2}] [g MB2N rb]
-    hw m1 [expr {$OC - 0.2}] $xe [g MB2P rt] 0.23
-    hw m1 [expr {$OC - 0.2}] $xe [g MB2N rb] 0.23
-    hw m1 $ox2 [expr {[g MB1N rl] + 0.2}] [g MB2N rb] 0.23   ;# buffer VSS to the p+ ring
+    ml::lim1 h [expr {[g MB1P rl] + 0.2}] [expr {$OC - 0.2}] [g MB2P rt]
+    ml::lim1 h [expr {[g MB1N rl] + 0.2}] [expr {$OC - 0.2}] [g MB2N rb]
+    ml::hwire m1 [expr {$OC - 0.2}] $xe [g MB2P rt] 0.23
+    ml::hwire m1 [expr {$OC - 0.2}] $xe [g MB2N rb] 0.23
+    # buffer VSS to the p+ ring: the ring's only metal path to the VSS pin (everything west of
+    # the buffers reaches VSS through the ring); fault site fault_ring_strap (its middle part)
+    set ySS [g MB2N rb]
+    ml::hwire m1 $ox2 [expr {[g MB1N rl] + 0.2}] $ySS 0.23
+    set strap [list [expr {$ox2 + 0.05}] [expr {$ySS - 0.115}] [expr {[g MB1N rl] - 0.2}] [expr {$ySS + 0.115}]]
     # ---------------- VDD: top line (met1) above the ring, joining west and east ----------------
     set yv [expr {$oy2 + 0.8}]
     set xw [expr {[g MEIP rl] - 0.6}]
-    hw m1 $xw $xe $yv 0.4
-    vw m1 $xw [g MEIP rt] [expr {$yv + 0.2}] 0.4
-    hw m1 $xw [expr {[g MEIP rl] + 0.3}] [g MEIP rt] 0.23
-    vw m1 [expr {$xe - 0.2}] [g MB2P rt] [expr {$yv + 0.2}] 0.4
+    ml::hwire m1 $xw $xe $yv 0.4
+    ml::vwire m1 $xw [g MEIP rt] [expr {$yv + 0.2}] 0.4
+    ml::hwire m1 $xw [expr {[g MEIP rl] + 0.3}] [g MEIP rt] 0.23
+    ml::vwire m1 [expr {$xe - 0.2}] [g MB2P rt] [expr {$yv + 0.2}] 0.4
     # well B ring -> VDD line (met2 over the p+ ring)
-    via1 $xB [g MDP rt]; via1 $xB $yv
-    vw m2 $xB [g MDP rt] $yv 0.3
+    ml::via $xB [g MDP rt] m1 m2; ml::via $xB $yv m1 m2
+    ml::vwire m2 $xB [g MDP rt] $yv 0.3
     # ---------------- pins ----------------
     set xp [expr {$xw - 0.6}]
     set yh [g MUP2 rt]
-    hw m2 $xp [expr {$R0 + 0.6}] $yh 0.4       ;# VDDH to the well-A rail
-    via1 [expr {$R0 + 0.45}] $yh
-    hw m2 $xp [expr {$Q4 + 0.16}] $T4 $TW      ;# CLK_IN
-    hw m2 $xp [expr {$Q1 + 0.16}] $T5 $TW      ;# EN
-    via1 $OC $T1
-    hw m2 [expr {$OC - 0.16}] $xe $T1 $TW      ;# CLK_OUT
-    pin VDDH    1 m2 $xp [expr {$yh - 0.2}] [expr {$xp + 0.4}] [expr {$yh + 0.2}]
-    pin VDD     2 m1 [expr {$xe - 0.4}] [expr {$yv - 0.2}] $xe [expr {$yv + 0.2}]
-    pin VSS     3 m1 [expr {$xe - 0.4}] [expr {[g MB2N rb] - 0.2}] $xe [expr {[g MB2N rb] + 0.2}]
-    pin CLK_IN  4 m2 $xp [expr {$T4 - 0.15}] [expr {$xp + 0.4}] [expr {$T4 + 0.15}]
-    pin EN      5 m2 $xp [expr {$T5 - 0.15}] [expr {$xp + 0.4}] [expr {$T5 + 0.15}]
-    pin CLK_OUT 6 m2 [expr {$xe - 0.4}] [expr {$T1 - 0.15}] $xe [expr {$T1 + 0.15}]
+    ml::hwire m2 $xp [expr {$R0 + 0.6}] $yh 0.4       ;# VDDH to the well-A rail
+    ml::via [expr {$R0 + 0.45}] $yh m1 m2
+    ml::hwire m2 $xp [expr {$Q4 + 0.16}] $T4 $TW      ;# CLK_IN
+    ml::hwire m2 $xp [expr {$Q1 + 0.16}] $T5 $TW      ;# EN
+    ml::via $OC $T1 m1 m2
+    ml::hwire m2 [expr {$OC - 0.16}] $xe $T1 $TW      ;# CLK_OUT
+    ml::pin VDDH    1 m2 $xp [expr {$yh - 0.2}] [expr {$xp + 0.4}] [expr {$yh + 0.2}]
+    ml::pin VDD     2 m1 [expr {$xe - 0.4}] [expr {$yv - 0.2}] $xe [expr {$yv + 0.2}]
+    ml::pin VSS     3 m1 [expr {$xe - 0.4}] [expr {[g MB2N rb] - 0.2}] $xe [expr {[g MB2N rb] + 0.2}]
+    ml::pin CLK_IN  4 m2 $xp [expr {$T4 - 0.15}] [expr {$xp + 0.4}] [expr {$T4 + 0.15}]
+    ml::pin EN      5 m2 $xp [expr {$T5 - 0.15}] [expr {$xp + 0.4}] [expr {$T5 + 0.15}]
+    ml::pin CLK_OUT 6 m2 [expr {$xe - 0.4}] [expr {$T1 - 0.15}] $xe [expr {$T1 + 0.15}] -class output
 
     # move the cell so that its bounding box starts at (0,0)
-    select top cell
-    lassign [box values] bx1 by1 bx2 by2
-    select area
-    foreach n [array names geo] { select more cell $n }
-    if {$bx1 < 0} { move e [expr {-$bx1}] } elseif {$bx1 > 0} { move w $bx1 }
-    if {$by1 < 0} { move n [expr {-$by1}] } elseif {$by1 > 0} { move s $by1 }
-    select clear
-    set sx [expr {-$bx1/200.0}]; set sy [expr {-$by1/200.0}]
+    lassign [ml::to_origin [array names geo]] sx sy
     proc shifted {r sx sy} {
         lassign $r a b c d
         set o {}
@@ -366,7 +298,11 @@ namespace eval lsl {
     # published geometry for checkers (microns, after the move)
     property hv_well_a  "[shifted $wellA $sx $sy] nwell VDDH"
     property hv_well_b  "[shifted $wellB $sx $sy] nwell VDD"
-    if {$::P(guard_ring)} { property pplus_ring "[shifted $ring $sx $sy] psubdiff width $RW" }
+    if {$::P(guard_ring)} {
+        property pplus_ring "[shifted $ring $sx $sy] psubdiff width $RW"
+        # fault site (tests/t_faults.tcl): erasing it leaves the ring, the HV nfets and the EN
+        # inverter joined to VSS through the substrate only (flow/supplies.py must say so)
+        property fault_ring_strap "[shifted $strap $sx $sy] metal1"
+    }
 }
-snap $lsl::oldsnap
-catch {units $lsl::oldunits}
+ml::end
