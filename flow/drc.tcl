@@ -4,6 +4,8 @@
 #  with feol/beol/offgrid on (density/fill is a separate deck, not run: not a tile).
 # OK only when both tools report zero.  Magic also has nwell.8 (HV well spacing),
 # LU.* and difftap.17 that the KLayout deck lacks; KLayout has a few Magic lacks.
+# Latch-up (LU.2/LU.3: diffusion within 15 um of a tap) is thus Magic's alone: its sum is
+# written as magic_latchup too (tests: fault.taps_missing, gate drc_latchup_tap_*).
 source [file join [file dirname [info script]] common.tcl]
 set a [zidal::step_args drc $argv]
 dict with a {}
@@ -78,6 +80,7 @@ if {$i >= 0} {
 }
 
 dict set res magic_total $mtotal
+dict set res magic_latchup [tcl::mathop::+ 0 {*}[lmap {k v} $mrules { expr {[string match LU.* $k] ? $v : 0} }]]
 dict set res klayout_total $ktotal
 dict for {k v} $mrules { dict set res magic:$k $v }
 dict for {k v} $krules { dict set res klayout:$k $v }

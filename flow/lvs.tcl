@@ -5,6 +5,11 @@
 # whose side also reads the kit's sky130_fd_sc_hd spice so standard cells compare
 # at transistor level.  netgen exits 0 on every outcome: the verdict is parsed
 # from its report (top-level "Circuits match uniquely.", no property/pin errors).
+# Then supply connectivity by metal (flow/supplies.py, KLayout, on <b>.gds): extraction
+# joins every p+ tap through the substrate and every n+ tap through its well, so a supply
+# cut in two metal pieces (a strap or via missing) still matches; each supply pin (port use
+# power/ground in <b>.mag) must be one piece of li/met1..met5 and vias.  A split supply is
+# an LVS error (row so.lvs).
 source [file join [file dirname [info script]] common.tcl]
 set a [zidal::step_args lvs $argv]
 dict with a {}
@@ -94,13 +99,46 @@ set nd [regexp -all -line {^\s*Number of devices:.*Mismatch} $top]
 set nn [regexp -all -line {^\s*Number of nets:.*Mismatch} $top]
 if {$nd} { lappend why "device count differs" }
 if {$nn} { lappend why "net count differs" }
+set nomatch [llength $why]
+
+# --- supply connectivity by metal (KLayout) ---------------------------------------
+# supply pins: the ports of <b>.mag with use power or ground, or named as a supply
+set supplies {}
+foreach {- name use} [regexp -all -inline -line {^[rf]label \S+ .* (\S+)\nport \d+ \S+(?: (\S+))?} \
+        [zidal::read_file [file join $lay $block.mag]]] {
+    if {$use in {power ground} || [regexp -nocase {^(VDD|VSS|VPWR|VGND|VPB|VNB)} $name]} { lappend supplies $name }
+}
+set supplies [lsort -unique $supplies]
+set gds [file join $lay $block.gds]
+set nsplit 0; set splitmsg {}; set sumline ""
+if {[llength $supplies]} {
+    if {![file exists $gds]} { zidal::fail lvs $block "no $gds for the supply check (run flow/layout.tcl first)" }
+    lassign [zidal::run_tool [file join $stepdir supplies.log] klayout -b -r [file join $zidal::root flow supplies.py] \
+        -rd gds=$gds -rd top=$block -rd supplies=[join $supplies { }] < /dev/null] - slog
+    foreach line [split $slog \n] {
+        if {[regexp {^SUPPLY net (\S+) pieces=\d+ FAIL ?(.*)$} $line -> sn sw]} {
+            # where the pieces without the pin lie
+            set pcs {}
+            foreach l [split $slog \n] {
+                if {[regexp {^SUPPLY piece (\S+) \d+ (\S+) no-pin$} $l -> n2 bb] && $n2 eq $sn} { lappend pcs $bb }
+            }
+            lappend splitmsg "supply $sn: $sw[expr {[llength $pcs] ? " (piece without the pin at [join $pcs {, }])" : ""}]"
+        }
+        regexp {^SUPPLY summary .*$} $line sumline
+    }
+    if {$sumline eq ""} { zidal::fail lvs $block "the supply check did not finish (see $stepdir/supplies.log)" }
+    regexp {split=(\d+)} $sumline -> nsplit
+    if {$nsplit && ![llength $splitmsg]} { lappend splitmsg "$nsplit supply net(s) split (see $stepdir/supplies.log)" }
+    lappend why {*}$splitmsg
+}
 set why [lsort -unique $why]
 zidal::write_result [file join $stepdir result.tsv] [dict create errors [llength $why] \
-    match [expr {[llength $why] == 0}] layout_pins [llength $lp] schematic_pins [llength $sp] extract_warnings [llength $extwarn] report $rpt]
+    match [expr {$nomatch == 0}] layout_pins [llength $lp] schematic_pins [llength $sp] extract_warnings [llength $extwarn] \
+    supplies [llength $supplies] supplies_split $nsplit report $rpt]
 if {[llength $why]} {
     set msg "[join $why {, }] (report $rpt)"
     if {[llength $extwarn]} { append msg "; Magic: [join [lrange $extwarn 0 2] {; }]" }
     zidal::fail lvs $block $msg
 }
 zidal::write_file [file join $stepdir ok] ""
-zidal::ok lvs $block "circuits match uniquely, pins match"
+zidal::ok lvs $block "circuits match uniquely, pins match; supplies [join $supplies {, }] each one metal net"

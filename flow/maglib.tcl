@@ -47,6 +47,8 @@ namespace eval ml {
         ptap {0.17 0.33} ntap {0.17 0.33} pdiff {0.17 0.33} ndiff {0.17 0.33} poly {0.17 0.33} \
         li {0.23 0.29}   m1 {0.32 0.26}   m2 {0.33 0.33}    m3 {0.33 0.33}]
     variable above [dict create ptap li ntap li pdiff li ndiff li poly li li m1 m1 m2 m2 m3 m3 m4]
+    # minimum areas (um2) a pad in the middle of a stack grows to (li.6, met1.6, met2.6, met3.6, met4.4a)
+    variable minarea [dict create li 0.0561 m1 0.083 m2 0.0676 m3 0.24 m4 0.24]
     variable paint [dict create ptap psubdiff ntap nsubdiff pdiff pdiff ndiff ndiff poly poly \
         li locali m1 metal1 m2 metal2 m3 metal3 m4 metal4]
 }
@@ -60,8 +62,8 @@ proc ml::begin {{unit um}} {
         internal     { set scale 1 }
         default      { error "ml::begin: unit '$unit' is neither um nor internal" }
     }
-    ::magic::snap internal
     catch {::magic::units internal}
+    ::magic::snap internal
 }
 # ml::end -- restore the snap and units ml::begin found.
 proc ml::end {} {
@@ -126,19 +128,25 @@ proc ml::clear {} {
 }
 
 # ---------------------------------------------------------------- contacts
-# ml::via x y from to ?-pad {layer {w h} ...}? -- contact stack centred at (x,y) from layer
-# <from> (ptap ntap pdiff ndiff poly li m1 m2 m3) up to <to> (li m1 m2 m3 m4): each
-# contact square (psc/nsc/pdc/ndc/pc, mcon, via1, via2, via3) with its pads.  A layer's
-# pad is the bounding box of what the contacts below and above it need; -pad sets a
-# layer's pad ({w h} in the caller unit) instead.  Pads meet the enclosure rules, not the
-# minimum-area ones: a lone via needs its wires (met1.6, met3.6 ...).
+# ml::via x y from to ?-pad {layer {w h} ...}? ?-min {layer {w h} ...}? -- contact stack
+# centred at (x,y) from layer <from> (ptap ntap pdiff ndiff poly li m1 m2 m3) up to <to>
+# (li m1 m2 m3 m4): each contact square (psc/nsc/pdc/ndc/pc, mcon, via1, via2, via3) with
+# its pads.  A layer's pad is the bounding box of what the contacts below and above it
+# need (enclosure rules); a layer in the middle of the stack also grows to its minimum
+# area (met3: 0.24 um2).  -pad sets a layer's pad ({w h}, caller unit) as given; -min
+# makes it at least that big.  The end layers are left at the enclosure sizes: the wires
+# they land on give them their area (a lone li or met3 pad is too small).
 proc ml::via {x y from to args} {
     variable cut; variable padlo; variable padhi; variable above; variable paint; variable scale
+    variable minarea
     set from [ml::norm $from]; set to [ml::norm $to]
-    set pads {}
+    set pads {}; set mins {}
     foreach {k v} $args {
-        if {$k ne "-pad"} { error "ml::via: unknown option $k" }
-        foreach {l wh} $v { dict set pads [ml::norm $l] $wh }
+        switch -- $k {
+            -pad { foreach {l wh} $v { dict set pads [ml::norm $l] $wh } }
+            -min { foreach {l wh} $v { dict set mins [ml::norm $l] $wh } }
+            default { error "ml::via: unknown option $k" }
+        }
     }
     # the layers of the stack, bottom up
     set ls [list $from]
@@ -148,7 +156,7 @@ proc ml::via {x y from to args} {
         lappend ls [dict get $above $l]
     }
     if {[llength $ls] < 2} { error "ml::via: $from to $to is not a stack" }
-    # pad of each layer: union (bounding box) of the needs of the contact below and above
+    # pad of each layer (um): union (bounding box) of the needs of the contact below and above
     set need {}
     foreach l [lrange $ls 0 end-1] {
         set u [dict get $above $l]
@@ -161,6 +169,15 @@ proc ml::via {x y from to args} {
             dict set need $ll [list $w $h]
         }
     }
+    # middle layers: minimum area, the longer side grown (to 0.01 um, so the centre stays on grid)
+    foreach l [lrange $ls 1 end-1] {
+        lassign [dict get $need $l] w h
+        set a [dict get $minarea $l]
+        if {$w*$h < $a - 1e-9} {
+            if {$w >= $h} { set w [expr {ceil($a/$h*100.0 - 1e-6)/100.0}] } else { set h [expr {ceil($a/$w*100.0 - 1e-6)/100.0}] }
+        }
+        dict set need $l [list $w $h]
+    }
     set x [expr $x]; set y [expr $y]
     foreach l $ls {
         if {[dict exists $pads $l]} {
@@ -168,6 +185,10 @@ proc ml::via {x y from to args} {
         } else {
             lassign [dict get $need $l] w h
             set w [expr {$w*200.0/$scale}]; set h [expr {$h*200.0/$scale}]
+            if {[dict exists $mins $l]} {
+                lassign [dict get $mins $l] mw mh
+                set w [expr {max($w,$mw)}]; set h [expr {max($h,$mh)}]
+            }
         }
         ml::rect [dict get $paint $l] [expr {$x-$w/2.0}] [expr {$y-$h/2.0}] [expr {$x+$w/2.0}] [expr {$y+$h/2.0}]
     }
@@ -176,6 +197,12 @@ proc ml::via {x y from to args} {
         set s [expr {$s*200.0/$scale/2.0}]
         ml::rect $c [expr {$x-$s}] [expr {$y-$s}] [expr {$x+$s}] [expr {$y+$s}]
     }
+    # the pad of the top layer, {w h} in the caller unit
+    if {[dict exists $pads $to]} { return [dict get $pads $to] }
+    lassign [dict get $need $to] w h
+    set w [expr {$w*200.0/$scale}]; set h [expr {$h*200.0/$scale}]
+    if {[dict exists $mins $to]} { lassign [dict get $mins $to] mw mh; set w [expr {max($w,$mw)}]; set h [expr {max($h,$mh)}] }
+    list $w $h
 }
 # ml::lim1 h|v a1 a2 c ?pitch? ?end? -- contacted li + met1 strip along a line: horizontal
 # (h: x a1..a2 at y c) or vertical (v: y a1..a2 at x c); met1 0.23 wide, li 0.17, mcons
@@ -442,8 +469,9 @@ proc ml::taps {name r sites {prefix tap} {cell {}}} {
 # ml::rail_strap name net x ?-layer m2? ?-width w? ?-pad {w h}? ?-from k? ?-to k? -- strap the
 # rails of one net (VGND or VPWR) together at x: a via stack met1 -> <layer> on each of
 # those rails (rails -from..-to, default all) and a <layer> bar from the lowest to the
-# highest (width w, default the pad width; the bar's ends are the end pads' edges).  Via
-# pads default to 0.32 x 0.32 um on met1 and on the strap layer.  Returns the rails' y.
+# highest (width w, default the pad width; its ends are the end pads' edges).  The pads
+# are at least {w h} (default 0.32 x 0.32 um) on every layer of the stack.  Returns the
+# rails' y.
 proc ml::rail_strap {name net x args} {
     variable scale
     set k [expr {200.0/$scale}]
@@ -453,17 +481,16 @@ proc ml::rail_strap {name net x args} {
         dict set o $a $v
     }
     set lay [ml::norm [dict get $o -layer]]
-    lassign [dict get $o -pad] pw ph
-    set w [dict get $o -width]; if {$w eq ""} { set w $pw }
     set ys {}
     for {set r [dict get $o -from]} {$r <= [dict get $o -to]} {incr r} {
         if {[ml::rail_net $name $r] eq $net} { lappend ys [ml::rail_y $name $r] }
     }
     if {[llength $ys] < 2} { error "ml::rail_strap: fewer than two $net rails to strap in $name" }
     set x [expr $x]
-    set padl {}
-    foreach l {m1 m2 m3 m4} { lappend padl $l [list $pw $ph]; if {$l eq $lay} break }
-    foreach y $ys { ml::via $x $y m1 $lay -pad $padl }
+    set mins {}
+    foreach l {m1 m2 m3 m4} { lappend mins $l [dict get $o -pad]; if {$l eq $lay} break }
+    foreach y $ys { lassign [ml::via $x $y m1 $lay -min $mins] pw ph }
+    set w [dict get $o -width]; if {$w eq ""} { set w $pw }
     ml::rect [dict get {m1 metal1 m2 metal2 m3 metal3 m4 metal4} $lay] [expr {$x-$w/2.0}] [expr {[lindex $ys 0]-$ph/2.0}] \
         [expr {$x+$w/2.0}] [expr {[lindex $ys end]+$ph/2.0}]
     return $ys

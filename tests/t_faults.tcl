@@ -92,3 +92,38 @@ set ::tests(fault.device_missized) {
     }
     tf::verdict device_missized [expr {$missed ne ""}] "spec check ([join $missed {, }])" "W of $dev / 8"
 }
+
+# Supply connected by metal (flow/lvs.tcl -> flow/supplies.py): a strap cut so that two pieces
+# of a supply meet only through the substrate (p+ taps).  Extraction joins them, so netgen
+# matches; the supply check must fail.  Caught only when netgen matched and the supply check
+# split the net (else the fault would not prove the supply check); DRC's verdict is printed.
+proc tf::supply_fault {fault b prop} {
+    tf::good $b lvs
+    lassign [tf::setup $fault $b] bd bld
+    tf::edit_site $bd/layout.tcl $prop erase
+    foreach s {netlist layout} { lassign [tf::step $s $bd $bld] rc out; if {$rc} { error "$s: $out" } }
+    lassign [tf::step drc $bd $bld] drc -
+    lassign [tf::step lvs $bd $bld] rc out
+    set r [zidal::read_result $bld/lvs/result.tsv]
+    set hit [expr {$rc != 0 && [dict get $r match] == 1 && [dict get $r supplies_split] > 0}]
+    set msg [lindex [split $out \n] end]
+    tf::verdict $fault $hit "the supply check (netgen alone: [expr {[dict get $r match] ? "match" : "no match"}], DRC [expr {$drc ? "fails" : "clean"}])" $msg
+}
+# the met2 strap between the slice's VSS rail (y 0) and the row-1/2 VGND rail (y 5.44)
+set ::tests(fault.vss_strap)  { tf::supply_fault vss_strap dcdl_slice fault_vss_strap }
+# the met1 strap from the shifter's VSS (buffer rail, east pin) to its p+ guard ring
+set ::tests(fault.ring_strap) { tf::supply_fault ring_strap lvlshift fault_ring_strap }
+
+# Latch-up (Magic drc(full) LU.2/LU.3, which the KLayout deck lacks): the slice's row 2
+# (decoder) drawn without its two tap cells (layout parameter notaps=2); its p-diff is then
+# farther than 15 um from any n-tap of its well.  Counted per rule from drc listall why.
+set ::tests(fault.taps_missing) {
+    tf::good dcdl_slice drc
+    lassign [tf::setup taps_missing dcdl_slice] bd bld
+    lassign [tf::step layout $bd $bld notaps=2] rc out; if {$rc} { error "layout: $out" }
+    lassign [tf::step drc $bd $bld] rc out
+    set r [zidal::read_result $bld/drc/result.tsv]
+    set lu {}
+    dict for {k v} $r { if {[string match magic:LU.* $k] && $v > 0} { lappend lu "[string range $k 6 end]=$v" } }
+    tf::verdict taps_missing [expr {$rc != 0 && [llength $lu]}] "DRC (Magic [join $lu { }])" [lindex [split $out \n] end]
+}

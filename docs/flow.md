@@ -22,7 +22,7 @@ flow step.
 | file | what |
 |---|---|
 | `<b>.sch`, `<b>.sym` | xschem schematic + symbol; the symbol's pin order is the canonical pin order |
-| `layout.tcl` | Magic Tcl, sourced by `flow/layout.tcl` inside Magic with the new cell `<b>` already loaded and edit-able; it paints/instances everything, puts labels+ports on every pin; never saves/writes itself |
+| `layout.tcl` | Magic Tcl, sourced by `flow/layout.tcl` inside Magic with the new cell `<b>` already loaded and edit-able; it paints/instances everything, puts labels+ports on every pin; never saves/writes itself. The shared helpers of `flow/maglib.tcl` (`ml::*`: rectangles, via stacks, pins, hd rows, tap cells, rail straps; each documented in its header) are loaded first |
 | `bench/<bench>.spice` | bench deck template: header `* PINS:` (the order it instances the DUT in; mapped by name onto either netlist), `* CORNERS: short\|<names>`, `* MC: 1`; placeholders `@KIT@ @MODEL@ @TEMP@ @VDD@ @VDDH@ @DUT@ @SC@ @STEP@ @FREQS@ @VDDHS@ @FPOWER@ @TRIN@ @CLOAD@ @RSRC@ @NMC@ @SEED@` filled by flow/sim.tcl from spec/corners.tsv and spec/conditions.tsv; writes `meas.txt` (key TAB value) and/or wrdata tables |
 | `bench/<bench>.measure.tcl` | optional measure step (flow/measure.tcl sources it with `m` = meas.txt and the `wave::` procs; it calls `result key value`) |
 | `uses` | the blocks whose layouts this one instances (Magic's search path is exactly these) |
@@ -41,7 +41,7 @@ geometric edit are published by the layout as cell properties
 | `layout/<b>.mag`, `layout/<b>.gds` | `flow/layout.tcl` |
 | `drc/magic.rpt`, `drc/klayout.lyrdb`, `drc/result.tsv` | `flow/drc.tcl` |
 | `guardring/result.tsv` | `flow/guardring.tcl` (KLayout Python inside) |
-| `lvs/…`, `lvs/result.tsv` | `flow/lvs.tcl` |
+| `lvs/…`, `lvs/result.tsv` | `flow/lvs.tcl` (netgen, then the supply check `flow/supplies.py`: each supply pin one piece of metal, not joined through substrate or well) |
 | `pex/<b>.<rc>.spice`, `pex/<rc>/result.tsv` | `flow/pex.tcl` (one per RC corner used by spec/corners.tsv; R from extresist, C from the plain extraction) |
 | `runs/<bench>/<corner>/<view>/` | `flow/sim.tcl` (one folder per ngspice run: deck, dut wrapper, .spiceinit, run.info, result.tsv) |
 | `build/summary.txt`, `build/flow.mk` | the generated spec table; the generated make rules (flow/plan.tcl) |

@@ -83,6 +83,8 @@ at x 0.2 um; VDD: middle rail strapped to the row-2 VPWR rail by met2 at x 23.23
 from xo down onto the bottom rail and along it to the right edge (off the dummy tap's input and T3).
 `dcdl_tap` is drawn by the script (4.60 um = 10 sites, kept >= 10 sites whatever the gate lengths). Kit
 cells are instanced by reference (`addpath` + `getcell`), and `gds write` copies them from the kit GDS.
+Rows, rails, the n-well, the rail straps, vias and pins come from the shared helpers of flow/maglib.tcl
+(`ml::rowset`, `ml::place`, `ml::rails`, `ml::nwell`, `ml::rail_strap`, `ml::via`, `ml::pin`).
 Parameters: `::P(ln)`, `::P(lp)` (inverter gate lengths, default 0.225 / 0.175), `::P(lg)`
 (isolation/dummy gate length, 0.15). (`::P(mx)`, the old mux x, is gone.)
 
@@ -105,6 +107,12 @@ Cell boundary (FIXED_BBOX): x 0..23.46, y -0.24..8.40 um. Ports (index = pin ord
 Fault site: `property fault_tap_open "8.485 0.975 10.110 1.195 metal1"` — the parent's met1 between
 tap 1's Y pad and tap 2's A pad. Erasing it leaves T1 on tap 1 only and x2.A floating; LVS then fails
 ("net count differs, pin mismatch", checked on a copy in the build folder).
+Fault site: `property fault_vss_strap "0.040 0.160 0.360 5.280 metal2"` — the met2 of the VSS strap
+between its via pads. Erased, the row-1/2 VGND rail reaches VSS only through the tap cells and the
+substrate: DRC clean, netgen matches, and flow/lvs.tcl's supply check fails (the vss_strap fault).
+`::P(notaps)` lists rows drawn without their tap cells (default none); `notaps=2` leaves row 2's
+p-diff more than 15 um from an n-tap of its well: Magic LU.3 (16 boxes) and nwell.4 fail, the
+KLayout deck has no latch-up rule (the taps_missing fault).
 
 ## Sign-off
 flow/drc.tcl, flow/lvs.tcl (kit cells at transistor level), flow/pex.tcl (T0..T3 keep their

@@ -136,10 +136,15 @@ Guard-ring checker geometry (also published as cell properties, µm, default par
   outside both HV wells and all HV nfet guard rings; tied to VSS.
 * Each HV pfet also has the generator's contacted n+ ring inside its well; each HV nfet its
   own contacted p+ ring.
+* `fault_ring_strap` = 27.110 6.920 27.470 7.150 metal1 — the middle of the met1 strap from the
+  buffers' VSS rail (east pin) to the p+ ring, the ring's only metal path to VSS (the HV nfet
+  rings and the EN inverter reach VSS through the ring).  Erased (the ring_strap fault), LVS
+  still matches (extraction joins the ring to VSS through the substrate) and DRC is clean;
+  flow/lvs.tcl's supply check fails ("supply VSS: 2 metal pieces ...").
 
 Parameters: `::P(hv_gap)` (default 2.5 µm), `::P(guard_ring)` (default 1; 0 omits the p+
-ring and its property). The script works in internal units (`snap internal`) and restores
-the caller's snap/units at the end; it moves the finished cell so the bounding box starts
+ring and its properties). The script draws with the shared helpers of flow/maglib.tcl
+(`ml::begin um` ... `ml::end`: microns on the internal grid, the caller's snap/units restored); it moves the finished cell so the bounding box starts
 at (0,0). Generator ring offsets used for placement (measured from the generator output):
 ring centre to diffusion 1.015 / 0.655 µm (HV p, contact side / other side), 0.965 / 0.655
 (HV n), 0.835 / 0.475 (01v8 p), 0.785 / 0.475 (01v8 n); side ring at L/2 + 0.815 (HV) or
