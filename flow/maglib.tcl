@@ -11,8 +11,8 @@
 # would otherwise shadow Magic's label and erase).
 #
 # Contents:
-#   session    ml::begin ml::end ml::i ml::c ml::fromum ml::um
-#   paint      ml::rect ml::erase ml::hwire ml::vwire ml::clear
+#   session    ml::begin ml::end ml::i ml::c ml::fromum ml::um ml::norm
+#   paint      ml::rect ml::erase ml::setbox ml::hwire ml::vwire ml::clear
 #   contacts   ml::via (any stack ptap/ntap/pdiff/ndiff/poly/li -> m1..m4), ml::lim1 (contacted
 #              li+met1 strip), ml::ring (closed contacted tap ring)
 #   pins       ml::label ml::pin
@@ -447,8 +447,9 @@ proc ml::place {name r site cell inst args} {
     ml::inst $cell $x $y $inst $orient
 }
 # ml::tap_sites name first last ?pitch? -- sites for tap cells from <first> to <last> (both
-# included), at most <pitch> um apart (default 14 um, i.e. no point of the row more than
-# ~7.5 um from a tap; the rule is 15 um).
+# included), at most <pitch> um apart (microns whatever the unit; default 14 um, so no
+# diffusion is more than ~7.5 um from a tap: Magic's LU reach, measured, is 14.915 um from
+# the tap's contact, tests/cases/lutap).
 proc ml::tap_sites {name first last {pitch 14.0}} {
     variable scale
     set p [expr {max(1, int(floor($pitch*200.0/$scale/[ml::rs $name site])))}]

@@ -93,24 +93,24 @@ def fnet_at(mname, pt):
     n = F.probe_net(LF[mname], pt)
     return n.cluster_id if n else None
 
-# each metal piece -> the full net it belongs to
-pieces = {}   # full cluster id -> [(bbox, labels)]
+# each metal piece -> the full net it belongs to (probed on the piece's first routing shape)
+ROUTING = [(name, l, d) for name, l, d in METAL if not (name.startswith("via") or name == "mcon")]
+pieces = {}   # full cluster id -> [M net]
 for n in cm.each_net():
-    for name, l, d in METAL:
-        if name.startswith("via") or name == "mcon":
-            continue
+    for name, l, d in ROUTING:
         r = M.shapes_of_net(n, LM[name], False)
         if r.is_empty():
             continue
-        pt = inner_point(r)
-        fid = fnet_at(name, pt)
-        if fid is None:
-            break
-        bb = db.Box()
-        for nm2, l2, d2 in METAL:
-            bb += M.shapes_of_net(n, LM[nm2], False).bbox()
-        pieces.setdefault(fid, []).append((bb, n))
+        fid = fnet_at(name, inner_point(r))
+        if fid is not None:
+            pieces.setdefault(fid, []).append(n)
         break
+
+def bbox_of(n):
+    bb = db.Box()
+    for name, l, d in METAL:
+        bb += M.shapes_of_net(n, LM[name], False).bbox()
+    return bb
 
 # labels of the top cell -> metal piece (M net) and full net
 def mnet_at(mname, pt):
@@ -136,6 +136,7 @@ for sname in supplies:
     for f in fids:
         ps += pieces.get(f, [])
     labelled = set(mnet_at(m, p) for m, p in hits)
+    ps = [(bbox_of(n), n) for n in ps]
     for i, (bb, n) in enumerate(sorted(ps, key=lambda x: (x[0].left, x[0].bottom)), 1):
         print("SUPPLY piece %s %d (%.3f,%.3f)-(%.3f,%.3f) %s" % (
             sname, i, um(bb.left), um(bb.bottom), um(bb.right), um(bb.top),
