@@ -102,6 +102,14 @@ set subst [list \
     @STEP@ [dict get $opt step] @FREQS@ [dict get $cond freq] @VDDHS@ [dict get $cond vddh] \
     @FPOWER@ [dict get $cond fpower] @TRIN@ [dict get $cond tr_in] @CLOAD@ [dict get $cond cload] @RSRC@ [dict get $cond rsrc] \
     @NMC@ [dict get $opt nmc] @SEED@ [dict get $opt seed]]
+# every other condition row is a placeholder too: @<NAME>@ (a:b expands to the integers a..b)
+dict for {k v} $cond {
+    set vals {}
+    foreach x $v {
+        if {[regexp {^(\d+):(\d+)$} $x -> a b]} { for {set i $a} {$i <= $b} {incr i} { lappend vals $i } } else { lappend vals $x }
+    }
+    lappend subst @[string toupper $k]@ $vals
+}
 set deck [string map $subst $text]
 if {[regexp {@[A-Z]+@} $deck m]} { zidal::die "$tmpl: unknown placeholder $m" }
 zidal::write_file [file join $run deck.spice] $deck

@@ -114,9 +114,11 @@ endmodule
 // last_out_tin (input time of the edge that made out's last transition; -1 when parking made it).
 module zidal_dcdl #(parameter CORNER = "tt", parameter integer MC = 0, parameter integer SEED = 1,
                     parameter integer INST = 0)
-  (input wire in, input wire run, input wire [7:0] coarse, input wire [2:0] fine, output wire out);
+  (input wire in, input wire run, input wire [7:0] code, input wire [2:0] fine, output wire out);
 `include "zidal_tables.vh"
 `include "zidal_mc.vh"
+  // CODE is the reflected Gray code of the step (the controller's code flops hold it)
+  wire [7:0] coarse = code ^ (code >> 1) ^ (code >> 2) ^ (code >> 3) ^ (code >> 4) ^ (code >> 5) ^ (code >> 6) ^ (code >> 7);
   real    DCDL_DR [0:255];
   real    DCDL_DF [0:255];
   real    sr [0:3], sf [0:3];
@@ -396,7 +398,7 @@ module zidal #(parameter CORNER = "tt", parameter integer MC = 0, parameter inte
   wire en_ctrl = (por_n === 1'bx) ? 1'bx : EN;
 
   wire       ck, ck_sel, x, line_out, y, x_ref, rep, clk_pol, clk_tap;
-  wire [7:0] dll_coarse;  wire [2:0] dll_fine;
+  wire [7:0] dll_coarse, dll_gray;  wire [2:0] dll_fine;
   wire [6:0] ddcc_coarse; wire [2:0] ddcc_fine;
   wire       duty_sel, phase_sel, out_inv, fine_rise, fine_fall, run, out_en, lock, fail;
   wire [3:0] state;
@@ -414,7 +416,7 @@ module zidal #(parameter CORNER = "tt", parameter integer MC = 0, parameter inte
   zidal_ddcc #(.CORNER(CORNER), .MC(MC), .SEED(SEED), .INST(2)) u_ddcc
     (.in(ck_sel), .run(run), .coarse(ddcc_coarse), .fine(ddcc_fine), .out(x));
   zidal_dcdl #(.CORNER(CORNER), .MC(MC), .SEED(SEED), .INST(3)) u_dcdl
-    (.in(x), .run(run), .coarse(dll_coarse), .fine(dll_fine), .out(line_out));
+    (.in(x), .run(run), .code(dll_gray), .fine(dll_fine), .out(line_out));
   assign y = ~line_out;
   zidal_selcopy #(.CORNER(CORNER), .MC(MC), .SEED(SEED), .INST(4)) u_selcopy (.in(x), .out(x_ref));
 
@@ -457,7 +459,7 @@ module zidal #(parameter CORNER = "tt", parameter integer MC = 0, parameter inte
     (.por_n(por_n), .ck(ck_ctrl), .en(en_ctrl),
      .rise_late_dff(rise_late_dff), .fall_late_dff(fall_late_dff),
      .rise_late_sa(rise_late_sa), .fall_late_sa(fall_late_sa),
-     .dll_coarse(dll_coarse), .dll_fine(dll_fine), .ddcc_coarse(ddcc_coarse), .ddcc_fine(ddcc_fine),
+     .dll_coarse(dll_coarse), .dll_gray(dll_gray), .dll_fine(dll_fine), .ddcc_coarse(ddcc_coarse), .ddcc_fine(ddcc_fine),
      .duty_sel(duty_sel), .phase_sel(phase_sel), .out_inv(out_inv), .fine_rise(fine_rise), .fine_fall(fine_fall), .run(run), .out_en(out_en),
      .lock(lock), .fail(fail), .state(state));
   assign LOCK = lock;

@@ -18,7 +18,9 @@ module zidal_ctrl #(
     input  wire       fall_late_dff,
     input  wire       rise_late_sa,
     input  wire       fall_late_sa,
-    output reg  [7:0] dll_coarse,
+    output wire [7:0] dll_coarse,   // binary view of dll_gray (the arithmetic's and the benches' code)
+    output reg  [7:0] dll_gray,     // the line's CODE pins: reflected Gray, held in the code flops, so a
+                                    // +-1 step (and 127<->128, 255<->0) flips one pin: no decode hazard
     output reg  [2:0] dll_fine,
     output reg  [6:0] ddcc_coarse,
     output reg  [2:0] ddcc_fine,
@@ -357,12 +359,18 @@ module zidal_ctrl #(
     endtask
 
     // ---- registers ----
+    function [7:0] bin2gray(input [7:0] b); bin2gray = b ^ (b >> 1); endfunction
+    function [7:0] gray2bin(input [7:0] g);
+        integer i;
+        begin gray2bin[7] = g[7]; for (i = 6; i >= 0; i = i - 1) gray2bin[i] = gray2bin[i+1] ^ g[i]; end
+    endfunction
+    assign dll_coarse = gray2bin(dll_gray);
     always @(posedge ck or negedge por_n)
         if (!por_n) begin
-            {dll_coarse, dll_fine} <= 11'd0; {ddcc_coarse, ddcc_fine} <= 10'd0;
+            {dll_gray, dll_fine} <= 11'd0; {ddcc_coarse, ddcc_fine} <= 10'd0;
             c1 <= 8'd0; valid <= 1'b0; duty_sel <= 1'b0; phase_sel <= 1'b0; half <= 1'b0; lastdir <= 1'b0;
         end else if (en) begin
-            {dll_coarse, dll_fine} <= n_C; {ddcc_coarse, ddcc_fine} <= n_S;
+            dll_gray <= bin2gray(n_C[10:3]); dll_fine <= n_C[2:0]; {ddcc_coarse, ddcc_fine} <= n_S;
             c1 <= n_c1; valid <= n_valid; duty_sel <= n_duty; phase_sel <= n_phase; half <= n_half; lastdir <= n_lastdir;
         end
     always @(posedge ck or negedge rstn_a)

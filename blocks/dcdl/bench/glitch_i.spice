@@ -1,0 +1,142 @@
+* dcdl independent glitch deck (against glitch.spice), tt: the same moves (127 <-> 128, 15 <-> 16,
+* and 255 -> 0 -> 255 on a line settled high), but judged against reference runs: each move is
+* simulated three times - at the old code, at the new code, and with the switches - and every OUT
+* crossing of the switching run must be a crossing of one of the two references (glitch_i.measure.tcl).
+* The switch falls T/4 + T/8 after the estimated edge at the tap (inside the window, off its centre).
+* PINS: VDD VSS IN CODE[7] CODE[6] CODE[5] CODE[4] CODE[3] CODE[2] CODE[1] CODE[0] FINE[2] FINE[1] FINE[0] OUT XREF
+* CORNERS: tt
+.lib @KIT@/libs.tech/combined/sky130.lib.spice @MODEL@
+.include @SC@
+.include @DUT@
+.temp @TEMP@
+.options klu reltol=1e-4 chgtol=1e-16
+Vsup vdd 0 @VDD@
+Vq7 q7 0 pwl(0 0 1 0)
+Vq6 q6 0 0
+Vq5 q5 0 0
+Vq4 q4 0 pwl(0 0 1 0)
+Vq3 q3 0 0
+Vq2 q2 0 0
+Vq1 q1 0 0
+Vq0 q0 0 0
+Va a 0 pwl(0 @VDD@ 1 @VDD@)
+Xdrv1 a 0 0 vdd vdd ab sky130_fd_sc_hd__inv_2
+Xdrv2 ab 0 0 vdd vdd in sky130_fd_sc_hd__inv_2
+Xdut vdd 0 in q7 q6 q5 q4 q3 q2 q1 q0 0 0 0 out xref dut
+Clo  out 0 @CLOAD@
+Clx  xref 0 @CLOAD@
+.control
+set wr_singlescale
+set wr_vecnames
+let fx = 0
+foreach f @FREQS@
+  if $f > fx
+    let fx = $f
+  end
+end
+let T = 1/fx
+* the tap: code 0 and code 31 (Gray 00010000), one low pulse
+alter @va[pwl] = [ 0 @VDD@ 1n @VDD@ 1.05n 0 4n 0 4.05n @VDD@ ]
+alter @vq4[pwl] = [ 0 0 1 0 ]
+tran 1p 16n 0 @STEP@
+meas tran ta WHEN v(out)=@VDD@/2 FALL=1
+alter @vq4[pwl] = [ 0 @VDD@ 1 @VDD@ ]
+tran 1p 16n 0 @STEP@
+meas tran tb WHEN v(out)=@VDD@/2 FALL=1
+let tp = (tb - ta)/31
+let d0 = ta - 1n
+* a clock of 12 periods from 1 ns, IN low first (a pwl built edge by edge)
+let cw = vector(8*nclk + 2)
+let cw[0] = 0
+let cw[1] = @VDD@
+let j = 0
+while j < nclk
+  let tq = 1n + j*T
+  let cw[2 + 8*j] = tq
+  let cw[3 + 8*j] = @VDD@
+  let cw[4 + 8*j] = tq + 40p
+  let cw[5 + 8*j] = 0
+  let cw[6 + 8*j] = tq + T/2
+  let cw[7 + 8*j] = 0
+  let cw[8 + 8*j] = tq + T/2 + 40p
+  let cw[9 + 8*j] = @VDD@
+  let j = j + 1
+end
+alter @va[pwl] = cw
+foreach tr 127 15
+  if $tr = 127
+    alter vq6 dc = @VDD@
+    alter vq3 dc = 0
+    set pn = vq7
+    set po = vq4
+  else
+    alter vq6 dc = 0
+    alter vq3 dc = @VDD@
+    set pn = vq4
+    set po = vq7
+  end
+  alter @$po[pwl] = [ 0 0 1 0 ]
+  * the 4th IN edge (the 2nd fall) at tap tr's output, then + T/4 + T/8
+  let tsa = 1n + T + ($tr + 1)*tp + T/4 + T/8
+  let tsb = tsa + 2*T
+  let tend = tsb + 3*T + d0 + 2*tp
+  alter @$pn[pwl] = [ 0 0 1 0 ]
+  tran 1p $&tend 0 @STEP@
+  wrdata gi_t{$tr}_old.txt v(in) v(out)
+  alter @$pn[pwl] = [ 0 @VDD@ 1 @VDD@ ]
+  tran 1p $&tend 0 @STEP@
+  wrdata gi_t{$tr}_new.txt v(in) v(out)
+  let tsa2 = tsa + 20p
+  let tsb2 = tsb + 20p
+  alter @$pn[pwl] = [ 0 0 $&tsa 0 $&tsa2 @VDD@ $&tsb @VDD@ $&tsb2 0 ]
+  tran 1p $&tend 0 @STEP@
+  wrdata gi_t{$tr}_sw.txt v(in) v(out)
+end
+* wake: the line settled high; codes 0 and 255 differ in CODE[7] alone
+alter vq6 dc = 0
+alter vq3 dc = 0
+alter @vq4[pwl] = [ 0 0 1 0 ]
+* burst 1 at 3 ns, burst 2 at 3 ns + 12 T (two periods each), switches at 1 ns and 3 ns + 6 T
+let u1 = 3n
+let u2 = 3n + 12*T
+let k1 = 1n
+let k2 = 3n + 6*T
+let bw = vector(18)
+let bw[0] = 0
+let bw[1] = @VDD@
+let bw[2] = u1
+let bw[3] = @VDD@
+let bw[4] = u1 + 40p
+let bw[5] = 0
+let bw[6] = u1 + T/2
+let bw[7] = 0
+let bw[8] = u1 + T/2 + 40p
+let bw[9] = @VDD@
+let bw[10] = u2
+let bw[11] = @VDD@
+let bw[12] = u2 + 40p
+let bw[13] = 0
+let bw[14] = u2 + T/2
+let bw[15] = 0
+let bw[16] = u2 + T/2 + 40p
+let bw[17] = @VDD@
+alter @va[pwl] = bw
+let tend = u2 + T + d0 + 260*tp + 1n
+alter @vq7[pwl] = [ 0 0 1 0 ]
+let tend0 = u2 - 1n
+tran 1p $&tend0 0 @STEP@
+wrdata gi_wake_old.txt v(in) v(out)
+alter @vq7[pwl] = [ 0 @VDD@ 1 @VDD@ ]
+tran 1p $&tend 0 @STEP@
+wrdata gi_wake_new.txt v(in) v(out)
+let k1b = k1 + 20p
+let k2b = k2 + 20p
+alter @vq7[pwl] = [ 0 @VDD@ $&k1 @VDD@ $&k1b 0 $&k2 0 $&k2b @VDD@ ]
+tran 1p $&tend 0 @STEP@
+wrdata gi_wake_sw.txt v(in) v(out)
+echo "sw_a@wake	$&k1" >> meas.txt
+echo "sw_b@wake	$&k2" >> meas.txt
+echo "tap_est	$&tp" >> meas.txt
+quit
+.endc
+.end

@@ -1,0 +1,30 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {type=subcircuit
+format="@name @pinlist @symname"
+template="name=x1"
+}
+V {}
+S {}
+E {}
+L 4 -40 -20 40 -20 {}
+L 4 40 -20 40 80 {}
+L 4 40 80 -40 80 {}
+L 4 -40 80 -40 -20 {}
+L 7 -60 0 -40 0 {}
+B 5 -62.5 -2.5 -57.5 2.5 {name=VDD dir=inout pinnumber=1}
+T {VDD} -35 -6 0 0 0.15 0.15 {}
+L 7 -60 20 -40 20 {}
+B 5 -62.5 17.5 -57.5 22.5 {name=VSS dir=inout pinnumber=2}
+T {VSS} -35 14 0 0 0.15 0.15 {}
+L 7 -60 40 -40 40 {}
+B 5 -62.5 37.5 -57.5 42.5 {name=A dir=in pinnumber=3}
+T {A} -35 34 0 0 0.15 0.15 {}
+L 7 -60 60 -40 60 {}
+B 5 -62.5 57.5 -57.5 62.5 {name=EN dir=in pinnumber=4}
+T {EN} -35 54 0 0 0.15 0.15 {}
+L 7 40 0 60 0 {}
+B 5 57.5 -2.5 62.5 2.5 {name=Y dir=out pinnumber=5}
+T {Y} 35 -6 0 1 0.15 0.15 {}
+T {@symname} -40 85 0 0 0.2 0.2 {}
+T {@name} -40 -35 0 0 0.2 0.2 {}

@@ -44,7 +44,9 @@ module zidal_ctrl #(parameter integer PREMOVE = 16,   // phase pre-move in taps 
   input  wire        en,           // EN; low = SLEEP (async: lock, out_en, run low; codes kept)
   input  wire        rise_late_dff, fall_late_dff,   // sampled-DFF detectors (coarse)
   input  wire        rise_late_sa,  fall_late_sa,    // sense-amplifier detectors (fine)
-  output reg  [7:0]  dll_coarse,   output reg [2:0] dll_fine,
+  output wire [7:0]  dll_coarse,   // binary view of dll_gray (the arithmetic's code)
+  output reg  [7:0]  dll_gray,     // the line's CODE pins: reflected Gray, held in the code flops
+  output reg  [2:0]  dll_fine,
   output reg  [6:0]  ddcc_coarse,  output reg [2:0] ddcc_fine,
   output reg         duty_sel,     // 1: inverted input and inverted output
   output reg         phase_sel,    // 1: rising detector compares CK with rep(CLK_OUT)
@@ -56,6 +58,11 @@ module zidal_ctrl #(parameter integer PREMOVE = 16,   // phase pre-move in taps 
   output reg         lock, fail,
   output reg  [3:0]  state);       // for benches: see the state codes below
 ```
+The DLL's coarse code is held as its reflected Gray code (issue 7): the 8-bit line's CODE pins take
+it, so a +-1 step (and 127<->128, 255<->0) flips one pin and the line's selector tree needs no decoder
+(blocks/dcdl/README.md). The controller's arithmetic works on `dll_coarse = gray2bin(dll_gray)`;
+results are unchanged (the model's line converts back).
+
 Detector inputs: `*_late` = 1 when the feedback edge (Y, or rep in phase mode) comes after the
 reference edge. The controller reads them on the next decision edge. The sampled DFFs are clocked
 by the reference edge and sample the feedback's level (late = feedback still low), so their
