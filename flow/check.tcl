@@ -80,18 +80,34 @@ proc check::skipped {build} {
     return $d
 }
 
-# Evaluate one row: returns dict status (met|miss|none|skipped) cells {corner view worst} values n
+# The netlist a run result came from must be its view's (zidal::netlist_mismatch: the fingerprint
+# flow/sim.tcl wrote into run.info against the extraction's or the schematic netlist's record):
+# "" or why not.  Held for every sch/pex run of a flow build, i.e. when the run folder has a run.info
+# or the build holds the view's record; a bare result file of a synthetic table (tests) has neither.
+proc check::netlist_bad {build f view} {
+    if {$view ni {sch pex} || ![string match */runs/*/result.tsv $f]} { return "" }
+    set run [file dirname $f]
+    set parts [file split $run]
+    lassign [lrange $parts end-4 end] b - - corner
+    set info [file join $run run.info]
+    set ref [zidal::netref $build $b $corner $view]
+    if {![file exists $info] && ![file exists $ref]} { return "" }
+    zidal::netlist_mismatch $build $b $corner $view $info
+}
+
+# Evaluate one row: returns dict status (met|miss|none|skipped) cells {corner view worst} values n;
+# wrongnet: the runs whose netlist was not their view's (check::netlist_bad), never accepted
 proc check::row {row build set {force 0}} {
     set bv [expr {$force ? [dict get $row views] : [check::built_views $row]}]
     if {[dict get $row bench] eq "" || $bv eq ""} {
-        return [dict create status none cells {} why "no block or bench yet" bad {} missing {}]
+        return [dict create status none cells {} why "no block or bench yet" bad {} missing {} wrongnet {}]
     }
     dict set row views $bv
     set skip [check::skipped $build]
     if {[dict exists $skip [dict get $row bench]]} {
-        return [dict create status skipped cells {} why [dict get $skip [dict get $row bench]] n 0 bad {} missing {}]
+        return [dict create status skipped cells {} why [dict get $skip [dict get $row bench]] n 0 bad {} missing {} wrongnet {}]
     }
-    set cells {}; set bad {}; set n 0; set missing {}
+    set cells {}; set bad {}; set n 0; set missing {}; set wrongnet {}
     foreach s [check::sources $row $build $set] {
         lassign $s c v f
         if {![file readable $f]} {
@@ -100,6 +116,8 @@ proc check::row {row build set {force 0}} {
             lappend missing [expr {[file exists $log] ? "$c/$v (simulation failed: see $log)" : "$c/$v"}]
             continue
         }
+        set nb [check::netlist_bad $build $f $v]
+        if {$nb ne ""} { lappend wrongnet "$c/$v: $nb"; continue }
         set res [zidal::read_result $f]
         set vals {}
         foreach key [dict get $row result] { lappend vals {*}[check::pick $res $key] }
@@ -113,8 +131,9 @@ proc check::row {row build set {force 0}} {
     set why ""
     if {$missing ne ""} { set why "not measured: [join $missing {, }]" }
     if {$bad ne ""} { set why [string trim "$why outside limits: [join [lrange $bad 0 5] {, }]"] }
-    set status [expr {$n == 0 ? "none" : ($bad eq "" && $missing eq "" ? "met" : "miss")}]
-    return [dict create status $status cells $cells why $why n $n bad $bad missing $missing]
+    if {$wrongnet ne ""} { set why [string trim "$why not the view's netlist: [join $wrongnet {; }]"] }
+    set status [expr {$wrongnet ne "" ? "miss" : $n == 0 ? "none" : ($bad eq "" && $missing eq "" ? "met" : "miss")}]
+    return [dict create status $status cells $cells why $why n $n bad $bad missing $missing wrongnet $wrongnet]
 }
 
 proc check::fmt {x} { return [format %.4g $x] }
@@ -230,6 +249,11 @@ proc check::run {build set specfile unmetfile {delivfile ""} {released 0}} {
             default { set verdict "FAIL: unknown kind '$kind'"; incr nfail }
         }
         if {$behfail ne "" && ![string match FAIL* $verdict]} { set verdict $behfail; incr nfail }
+        # a result simulated on another netlist than its view's fails whatever the row's kind
+        if {[dict get $e wrongnet] ne ""} {
+            if {![string match FAIL* $verdict]} { incr nfail }
+            set verdict "FAIL: not the view's netlist: [join [dict get $e wrongnet] {; }]"
+        }
         append out [format "%-18s %-8s %-16s" $id $kind "[check::limits $r] [dict get $r unit]"]
         foreach c $cols { append out [format " %${w}s" [expr {[dict exists $cell $c] ? [dict get $cell $c] : "-"}]] }
         append out "  $verdict[expr {$kind ne "block" ? "  | brief: [dict get $r brief]" : ""}]\n"

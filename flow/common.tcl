@@ -200,3 +200,75 @@ proc zidal::magic_run {dir name text} {
     }
     return [list $log $marks]
 }
+
+# ---- what a run simulated (tests/t_signoff.tcl) ----
+
+# The fingerprint of a netlist file: element counts by first letter (net_R resistors, net_C
+# capacitors, net_M MOS written as M lines, net_X subcircuit calls: the kit's devices and cells)
+# of its lines, continuation lines (+) joined, and net_sum, the CRC-32 of its bytes ("crc32:<hex>",
+# never read as a number).  One
+# function for every record: the extraction's (flow/pex.tcl, pex/<rc>/result.tsv), the schematic
+# netlist's (flow/netlist.tcl, netlist/result.tsv) and the netlist each run's DUT wrapper included
+# (flow/sim.tcl, run.info).
+proc zidal::netrecord {file} {
+    set f [open $file rb]; set data [read $f]; close $f
+    set n [dict create R 0 C 0 M 0 X 0]
+    foreach l [split [string map {"\n+" " "} $data] \n] {
+        set c [string toupper [string index $l 0]]
+        if {[dict exists $n $c]} { dict incr n $c }
+    }
+    set out {}
+    dict for {k v} $n { dict set out net_$k $v }
+    dict set out net_sum [format crc32:%08x [zlib crc32 $data]]
+    return $out
+}
+
+# The record a run of <build>/<block> at <corner> on <view> must match: the file holding it
+# (pex: the extraction of the corner's RC style; sch: the netlist step's result).
+proc zidal::netref {build block corner view} {
+    switch -- $view {
+        pex { file join $build $block pex [dict get [lindex [zidal::corners $corner] 0] rc] result.tsv }
+        sch { file join $build $block netlist result.tsv }
+        default { return "" }
+    }
+}
+
+# Is the netlist a run included (its run.info net_* keys, written by flow/sim.tcl) the one its view
+# stands for?  Returns "" when it is, else why not.  Every key of the reference record must be in
+# the run's with the same value.
+proc zidal::netlist_mismatch {build block corner view runinfo} {
+    set ref [zidal::netref $build $block $corner $view]
+    if {$ref eq ""} { return "" }
+    if {![file readable $runinfo]} { return "no $runinfo: not a flow/sim.tcl run" }
+    set got [zidal::read_result $runinfo]
+    if {![dict exists $got net_sum]} { return "$runinfo records no netlist counts (a run older than the record: simulate it again)" }
+    if {![file readable $ref]} { return "no reference record $ref for the $view view" }
+    set want [zidal::read_result $ref]
+    set keys [lsearch -all -inline -glob [dict keys $want] net_*]
+    if {"net_sum" ni $keys} { return "$ref records no netlist counts (run its step again)" }
+    set diff {}
+    foreach k $keys {
+        set g none
+        if {[dict exists $got $k]} { set g [dict get $got $k] }
+        if {$g ne [dict get $want $k]} { lappend diff "[string range $k 4 end] [dict get $want $k] -> $g" }
+    }
+    if {$diff eq ""} { return "" }
+    set what [expr {$view eq "pex" ? "the extracted netlist" : "the schematic netlist"}]
+    set inc ?
+    if {[dict exists $got netlist]} { set inc [dict get $got netlist] }
+    return "the run included $inc, not $what recorded in $ref ([join $diff {, }])"
+}
+
+# The max step of every transient analysis of a bench deck (a `tran` line of .control or a .tran
+# card; `meas tran` is not one): a list of {line maxstep}, maxstep "" when the line gives none.
+# flow/sim.tcl refuses a bench whose max step is not the flow's @STEP@.
+proc zidal::tran_steps {text} {
+    set out {}
+    foreach l [split [string map {"\n+" " "} $text] \n] {
+        if {![regexp -nocase {^\s*\.?tran\s+(.*)$} $l -> rest]} continue
+        set w [regexp -all -inline {\S+} [lindex [split $rest ";"] 0]]
+        set w [lsearch -all -inline -not -nocase $w uic]
+        lappend out [list [string trim $l] [lindex $w 3]]
+    }
+    return $out
+}

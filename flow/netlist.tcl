@@ -45,8 +45,8 @@ set ndev 0; set nsub 0
 foreach line [split [zidal::read_file $out] \n] {
     if {[regexp -nocase {^(m|xm|xr|xc|xd|xq)} $line]} { incr ndev } elseif {[regexp -nocase {^x} $line]} { incr nsub }
 }
-zidal::write_result [file join $stepdir result.tsv] [dict create errors [llength $bad] \
-    devices $ndev instances $nsub netlist $out]
+zidal::write_result [file join $stepdir result.tsv] [dict merge [dict create errors [llength $bad] \
+    devices $ndev instances $nsub netlist $out] [zidal::netrecord $out]]
 if {[llength $bad]} {
     file rename -force $out $out.bad   ;# keep it for reading, but not as make's target
     file rename -force $lvs $lvs.bad

@@ -110,10 +110,9 @@ set t [join [concat [lrange $keep 0 [expr {$ends-1}]] $caps [lrange $keep $ends 
 # The flattened cell is <b>_flat: give the subckt the block's name.
 set t [regsub -all -line -nocase "^(\\.(subckt|ends)\\s+)${block}_flat\\M" $t "\\1$block"]
 zidal::write_file $out $t
-set nr 0; set nc 0; set nx 0
-foreach line [split $t \n] {
-    switch -regexp -- [string tolower $line] { {^r} { incr nr } {^c} { incr nc } {^x} { incr nx } }
-}
+# counts and checksum of the file as written: the record every pex-view run must match
+set rec [zidal::netrecord $out]
+lassign [lmap k {R C X} {dict get $rec net_$k}] nr nc nx
 set why {}
 if {![regexp -line -nocase "^\\.subckt\\s+$block\\s" $t]} { lappend why "no .subckt $block" }
 if {$nr == 0} { lappend why "no R element" }
@@ -134,7 +133,7 @@ if {![llength $why] && (![dict exists $params check] || [dict get $params check]
     if {$sim ne "ok"} { lappend why "ngspice could not run it (see $run/check.log)" }
 }
 # One result file per RC corner (in its own run folder: parallel corners never race).
-zidal::write_result [file join $run result.tsv] [dict create R $nr C $nc devices $nx sim $sim \
-    ok [expr {[llength $why] == 0}]]
+zidal::write_result [file join $run result.tsv] [dict merge [dict create R $nr C $nc devices $nx sim $sim \
+    ok [expr {[llength $why] == 0}]] $rec]
 if {[llength $why]} { zidal::fail pex $block "rc=$rc: [join $why {, }] ($out)" }
 zidal::ok pex $block "rc=$rc ($style): $nr R, $nc C, $nx devices, ngspice load $sim -> $out"

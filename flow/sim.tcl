@@ -114,6 +114,16 @@ zidal::write_result [file join $run run.info] [dict create block $block blockdir
     rc $rc netlist $net step [dict get $opt step] freqs [dict get $cond freq] \
     vddhs [dict get $cond vddh] fpower [dict get $cond fpower] nmc [dict get $opt nmc] seed [dict get $opt seed]]
 
+# What the run simulates, for the checkers: every tran line takes its max step from the flow
+# (@STEP@), and the netlist the DUT wrapper includes is fingerprinted into run.info
+# (zidal::netrecord; flow/check.tcl and flow/xcheck.tcl hold it against the view's record).
+foreach ts [zidal::tran_steps $text] {
+    if {[lindex $ts 1] ne "@STEP@"} { zidal::die "$tmpl: '[lindex $ts 0]' does not take its max step from the flow (@STEP@)" }
+}
+regexp -line {^\.include\s+(\S+)} [zidal::read_file [file join $run dut.spice]] -> inc
+zidal::write_result [file join $run run.info] [dict merge [zidal::read_result [file join $run run.info]] \
+    [dict create netlist $inc] [zidal::netrecord $inc]]
+
 cd $run
 catch {exec ngspice -b deck.spice >& sim.log}   ;# verdict from the log and the measures
 set log [zidal::read_file sim.log]

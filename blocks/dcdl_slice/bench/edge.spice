@@ -71,7 +71,7 @@ foreach lvl 0 1
     let v1 = floor($code / 2)*@VDD@
     alter vsel0 dc = $&v0
     alter vsel1 dc = $&v1
-    tran 10p 20n
+    tran 10p 20n 0 @STEP@
     wrdata leak_c{$code}_in{$lvl}.txt i(vsense)
   end
 end
