@@ -1,33 +1,45 @@
 # flow/xcheck.tcl -- compare each figure with its independent deck (spec/xcheck.tsv).
 #   tclsh flow/xcheck.tcl ?build=build? ?set=short?
-# For every pair, corner and view: every key present in the independent result must be in
-# the bench result and agree within abs + rel*|indep|; so must the extremes (min, max).
+# For every pair, corner and view: the row's key (key and key@<condition>) must be present with
+# the same conditions on both sides -- a key one side lacks fails, naming the key and the side --
+# and agree within abs + rel*|indep|; so must the extremes (min, max).  Both runs must have
+# simulated their view's netlist (check::netlist_bad).
 source [file join [file dirname [info script]] common.tcl]
 source [file join [file dirname [info script]] check.tcl]
 namespace eval xcheck {}
 
 proc xcheck::agree {a b abs rel} { expr {abs($a - $b) <= $abs + $rel*abs($b)} }
 
-# Compare two result dicts on one key pattern; returns list of mismatch texts ("" = agree)
-proc xcheck::compare {res ind key abs rel} {
+# the keys of a result dict that a key pattern names: key itself and key@<anything>
+proc xcheck::keys {res key} {
+    lsort [lmap k [dict keys $res] { expr {$k eq $key || [string match "$key@*" $k] ? $k : [continue]} }]
+}
+# Compare two result dicts on one key pattern; returns list of mismatch texts ("" = agree).
+# sa, sb: how the two sides are named in a missing-key text.
+proc xcheck::compare {res ind key abs rel {sa "the bench side"} {sb "the independent side"}} {
     set bad {}; set va {}; set vb {}
     if {[regexp {^([^=]+)=(.+)$} $key -> ka kb]} {
         # two named keys, e.g. a Monte Carlo mean against the nominal bench value
-        foreach k [list $ka $kb] r [list $res $ind] {
-            if {![dict exists $r $k]} { return [list "$k missing"] }
+        foreach k [list $ka $kb] r [list $res $ind] side [list $sa $sb] {
+            if {![dict exists $r $k]} { lappend bad "$k missing on $side" }
         }
+        if {$bad ne ""} { return $bad }
         set a [dict get $res $ka]; set b [dict get $ind $kb]
         if {![xcheck::agree $a $b $abs $rel]} { return [list "$ka [format %.4g $a] vs $kb [format %.4g $b]"] }
         return {}
     }
-    dict for {k v} $ind {
-        if {$k ne $key && ![string match "$key@*" $k]} continue
-        if {![dict exists $res $k]} { lappend bad "$k missing"; continue }
-        set a [dict get $res $k]
+    # every key either side has must be on both sides
+    set kr [xcheck::keys $res $key]; set ki [xcheck::keys $ind $key]
+    if {$kr eq ""} { lappend bad "no $key on $sa" }
+    if {$ki eq ""} { lappend bad "no $key on $sb" }
+    foreach k $ki { if {$k ni $kr} { lappend bad "$k missing on $sa" } }
+    foreach k $kr { if {$k ni $ki} { lappend bad "$k missing on $sb" } }
+    if {$bad ne ""} { return $bad }
+    foreach k $ki {
+        set a [dict get $res $k]; set v [dict get $ind $k]
         lappend va $a; lappend vb $v
         if {![xcheck::agree $a $v $abs $rel]} { lappend bad "$k [format %.4g $a] vs [format %.4g $v]" }
     }
-    if {$vb eq ""} { return [list "no $key in the independent result"] }
     foreach f {min max} {
         set a [tcl::mathfunc::$f {*}$va]; set b [tcl::mathfunc::$f {*}$vb]
         if {![xcheck::agree $a $b $abs $rel]} { lappend bad "$f [format %.4g $a] vs [format %.4g $b]" }
@@ -65,10 +77,17 @@ proc xcheck::run {build set {override {}}} {
                 if {$v eq "beh" && $c ni $short} continue
                 set fa [file join $build $blk runs $bench $c $v result.tsv]
                 set fb [file join $build $blk runs $indep $c $v result.tsv]
-                if {![file readable $fa] || ![file readable $fb]} { lappend bads "$c/$v: result missing"; continue }
+                set sa "the bench side ([dict get $p bench])"; set sb "the independent side ([dict get $p indep])"
+                set miss {}
+                foreach f [list $fa $fb] side [list $sa $sb] {
+                    if {![file readable $f]} { lappend miss "result missing on $side"; continue }
+                    set nb [check::netlist_bad $build $f $v]
+                    if {$nb ne ""} { lappend miss "not the view's netlist on $side: $nb" }
+                }
+                if {$miss ne ""} { lappend bads "$c/$v: [join $miss {; }]"; continue }
                 set ra [zidal::read_result $fa]
                 if {[dict exists $override $c/$v]} { set ra [{*}[dict get $override $c/$v] $ra] }
-                set bad [xcheck::compare $ra [zidal::read_result $fb] [dict get $p key] [dict get $p abs] [dict get $p rel]]
+                set bad [xcheck::compare $ra [zidal::read_result $fb] [dict get $p key] [dict get $p abs] [dict get $p rel] $sa $sb]
                 if {$bad eq ""} { incr nok } else { lappend bads "$c/$v: [join [lrange $bad 0 2] {; }]" }
             }
         }
