@@ -58,20 +58,36 @@ set ::tests(flow.decks_match_corner_list) {
 }
 
 # The same delays at half the max step, within 1 ps (default 5 ps -> 2.5 ps).
+# tflow::step_agree: the delays (keys) of two run folders of one bench within 1 ps: {n bad}.  Each
+# run's deck must have run at the step its run.info names, or the two could be one run twice
+# (tests/t_signoff.tcl shows it fails on a coarse step).
+proc tflow::step_agree {keys a h} {
+    set bad {}; set n 0
+    foreach d [list $a $h] {
+        set step [dict get [zidal::read_result $d/run.info] step]
+        foreach t [zidal::tran_steps [zidal::read_file $d/deck.spice]] {
+            if {[lindex $t 1] ne $step} { lappend bad "[file tail $d]: '[lindex $t 0]' not at its step $step" }
+        }
+    }
+    set ra [zidal::read_result $a/result.tsv]
+    dict for {k v} [zidal::read_result $h/result.tsv] {
+        if {[lindex [split $k @] 0] ni $keys} continue
+        if {![dict exists $ra $k]} { lappend bad "$k not in [file tail $a]"; continue }
+        incr n
+        if {abs($v - [dict get $ra $k]) > 1.0} { lappend bad "$k [format %.2f [dict get $ra $k]] vs [format %.2f $v] at [file tail $h]" }
+    }
+    list $n $bad
+}
 set ::tests(flow.half_step_within_1ps) {
     set bad {}; set n 0
     foreach {blk bench keys} {dcdl_slice delay {tdr tdf} lvlshift clock {tpr tpf}} {
         # at 160 MHz and VDDH 3.3 V only (a point of the default run) to keep CI short
         set out [exec tclsh flow/sim.tcl blocks/$blk $::build/$blk bench=$bench corner=tt view=sch \
                      step=2.5p freq=160e6 vddh=3.3 tag=halfstep]
-        set a [zidal::read_result $::build/$blk/runs/$bench/tt/sch/result.tsv]
-        set h [zidal::read_result $::build/$blk/runs/$bench/tt/sch-halfstep/result.tsv]
-        dict for {k v} $h {
-            if {[lindex [split $k @] 0] ni $keys} continue
-            if {![dict exists $a $k]} { lappend bad "$k not in the default run"; continue }
-            incr n
-            if {abs($v - [dict get $a $k]) > 1.0} { lappend bad "$blk $k [format %.2f [dict get $a $k]] vs half step [format %.2f $v]" }
-        }
+        set r $::build/$blk/runs/$bench/tt
+        lassign [tflow::step_agree $keys $r/sch $r/sch-halfstep] k b
+        incr n $k
+        foreach x $b { lappend bad "$blk $x" }
     }
     list [expr {$bad eq "" && $n > 0}] "$n delays[expr {$bad eq "" ? "" : ": [join $bad {; }]"}]"
 }
