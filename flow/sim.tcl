@@ -104,6 +104,20 @@ set subst [list \
     @NMC@ [dict get $opt nmc] @SEED@ [dict get $opt seed]]
 set deck [string map $subst $text]
 if {[regexp {@[A-Z]+@} $deck m]} { zidal::die "$tmpl: unknown placeholder $m" }
+# models: the kit's .lib line turned to that section trimmed to the devices and bins the deck
+# uses (flow/trimlib.tcl, written into the run folder; identical results, less memory and load
+# time); models=full runs the kit line as written.  bypass=1 adds .options bypass=1 (faster, but
+# it moved delays by up to 0.5 ps and a transient leakage by 0.4 uA: never for the flow's figures).
+if {![dict exists $opt models] || [dict get $opt models] ne "full"} {
+    source [file join $zidal::root flow trimlib.tcl]
+    if {[catch {trimlib::deck $deck $run [file join $run models.lib.spice]} res]} {
+        zidal::fail sim "$block/$bench" "[dict get $corner name]/$view: $res"
+    }
+    set deck [lindex $res 0]
+}
+if {[dict exists $opt bypass] && [dict get $opt bypass] eq "1"} {
+    regsub -line {^\.lib\s.*$} $deck "&\n.options bypass=1" deck
+}
 zidal::write_file [file join $run deck.spice] $deck
 # .spiceinit from the kit's combined/spinit, one thread per run
 zidal::write_file [file join $run .spiceinit] \

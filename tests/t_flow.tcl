@@ -22,8 +22,11 @@ set ::tests(flow.decks_match_corner_list) {
         set mc [expr {[zidal::directive $deck MC 0] eq "1"}]
         set want [dict get $c model][expr {$mc ? "_mm" : ""}]
         incr n
+        # the kit library, or that section trimmed into the run folder (flow/trimlib.tcl)
+        set kitlib [file join [zidal::kit] libs.tech combined sky130.lib.spice]
         if {![regexp -line {^\.lib\s+(\S+)\s+(\S+)\s*$} $deck -> lib sec] || $sec ne $want ||
-            $lib ne [file join [zidal::kit] libs.tech combined sky130.lib.spice]} {
+            ($lib ne $kitlib && !($lib eq "$run/models.lib.spice" &&
+                                  [string match "* Section $sec of $kitlib,*" [zidal::read_file $lib]]))} {
             lappend bad "$run: model section [expr {[info exists sec] ? $sec : {?}}] != $want"
         }
         if {![regexp -line {^\.temp\s+(\S+)} $deck -> tmp] || $tmp != [dict get $c temp]} { lappend bad "$run: temp" }
