@@ -496,3 +496,85 @@ proc ml::rail_strap {name net x args} {
         [expr {$x+$w/2.0}] [expr {[lindex $ys end]+$ph/2.0}]
     return $ys
 }
+
+# ================================================================ transistor-level cells (h5)
+# ml::cc_* -- drawing a transistor-level cell on a row of height H (any height, not only the hd
+# 2.72 um): met1 rails (0.48 um) and li rails (0.17 um, mcons every 0.46 um) centred on y 0
+# (VSS) and y H (VDD), n devices above the VSS rail, p devices below the VDD rail, an n-well
+# from y nwy up to H + 0.19 um, and a body-tie column at the cell's left edge (p-tap to VSS,
+# n-tap to VDD: the cell meets latch-up rules on its own, no tap cell needed in its row).
+# Coordinates and lengths in the caller unit (ml::begin um or internal).
+# ml::k -- caller units per micron.
+proc ml::k {} { variable scale; expr {200.0/$scale} }
+# ml::cc_rails W H -- the cell's met1 and li rails from x 0 to W.
+proc ml::cc_rails {W H} {
+    set k [ml::k]
+    foreach y [list 0 $H] {
+        ml::hwire m1 0 $W $y [expr {0.48*$k}]
+        ml::hwire li 0 $W $y [expr {0.17*$k}]
+        for {set x [expr {0.145*$k}]} {$x + 0.17*$k <= $W - 0.1*$k} {set x [expr {$x + 0.46*$k}]} {
+            ml::rect mcon $x [expr {$y-0.085*$k}] [expr {$x+0.17*$k}] [expr {$y+0.085*$k}]
+        }
+    }
+}
+# ml::cc_ties H nwy ?x? -- body ties at x (default 0.145 um; 0.17 um wide): a p-tap from
+# 0.32 um up to 0.845 um (or nwy - 0.46 um if lower) with li to the VSS rail, an n-tap from
+# nwy + 0.22 um up to H - 0.32 um with li to the VDD rail; contacts every 0.34 um.
+proc ml::cc_ties {H nwy {x {}}} {
+    set k [ml::k]
+    if {$x eq ""} { set x [expr {0.145*$k}] }
+    set x2 [expr {$x + 0.17*$k}]
+    set p1 [expr {0.32*$k}]; set p2 [expr {min(0.845*$k, $nwy - 0.46*$k)}]
+    set n1 [expr {$nwy + 0.22*$k}]; set n2 [expr {$H - 0.32*$k}]
+    ml::rect psubdiff $x $p1 $x2 $p2
+    set cs [ml::cc_cuts psc $x [expr {$p1+0.12*$k}] [expr {$p2-0.12*$k}]]
+    ml::rect li [expr {$x-0.06*$k}] [expr {-0.085*$k}] [expr {$x2+0.06*$k}] [expr {[lindex $cs end]+0.165*$k}]
+    ml::rect nsubdiff $x $n1 $x2 $n2
+    set cs [ml::cc_cuts nsc $x [expr {$n1+0.12*$k}] [expr {$n2-0.12*$k}]]
+    ml::rect li [expr {$x-0.06*$k}] [expr {[lindex $cs 0]-0.165*$k}] [expr {$x2+0.06*$k}] [expr {$H+0.085*$k}]
+}
+# ml::cc_cuts layer x y1 y2 -- a column of 0.17 um contact cuts (<layer>: ndc pdc psc nsc ...)
+# with its left edge at x, as many as fit in y1..y2 at a 0.34 um pitch, centred; returns the
+# cuts' centre y values.
+proc ml::cc_cuts {layer x y1 y2} {
+    set k [ml::k]
+    set n [expr {max(1, int(floor(($y2 - $y1 + 0.17*$k)/(0.34*$k) + 1e-6)))}]
+    set y0 [expr {($y1 + $y2)/2.0 - ($n-1)*0.17*$k}]
+    set out {}
+    for {set i 0} {$i < $n} {incr i} {
+        set yc [expr {$y0 + $i*0.34*$k}]
+        ml::rect $layer $x [expr {$yc-0.085*$k}] [expr {$x+0.17*$k}] [expr {$yc+0.085*$k}]
+        lappend out $yc
+    }
+    return $out
+}
+# ml::cc_col diff x y1 y2 ?rail_y? -- contact column on a diffusion (ndiff|pdiff) spanning
+# y1..y2 (the device width): cuts with left edge x, 0.06 um inside the diffusion's ends, li
+# 0.17 um wide over them (0.08 um past the end cuts); with rail_y the li runs on to that rail.
+# Returns {li_y1 li_y2 cut_centres}.
+proc ml::cc_col {diff x y1 y2 {rail {}}} {
+    set k [ml::k]
+    set cut [dict get {ndiff ndc pdiff pdc} $diff]
+    set cs [ml::cc_cuts $cut $x [expr {min($y1,$y2)+0.06*$k}] [expr {max($y1,$y2)-0.06*$k}]]
+    set l1 [expr {[lindex $cs 0]-0.165*$k}]; set l2 [expr {[lindex $cs end]+0.165*$k}]
+    if {$rail ne ""} { set l1 [expr {min($l1,$rail)}]; set l2 [expr {max($l2,$rail)}] }
+    ml::rect li $x $l1 [expr {$x+0.17*$k}] $l2
+    return [list $l1 $l2 $cs]
+}
+# ml::cc_pad x y ?top? -- poly contact centred on (x,y): poly 0.27 x 0.33, li 0.17 x 0.33
+# (both vertical); top m1 adds an mcon and a met1 pad 0.23 x 0.29.
+proc ml::cc_pad {x y {top li}} {
+    set k [ml::k]
+    ml::rect poly [expr {$x-0.135*$k}] [expr {$y-0.165*$k}] [expr {$x+0.135*$k}] [expr {$y+0.165*$k}]
+    ml::rect pc [expr {$x-0.085*$k}] [expr {$y-0.085*$k}] [expr {$x+0.085*$k}] [expr {$y+0.085*$k}]
+    ml::rect li [expr {$x-0.085*$k}] [expr {$y-0.165*$k}] [expr {$x+0.085*$k}] [expr {$y+0.165*$k}]
+    if {$top eq "m1"} { ml::cc_mcon $x $y }
+}
+# ml::cc_mcon x y -- an mcon centred on (x,y) with its met1 pad (0.23 wide, 0.29 tall) and li
+# 0.17 x 0.17 under it.
+proc ml::cc_mcon {x y} {
+    set k [ml::k]
+    ml::rect li [expr {$x-0.085*$k}] [expr {$y-0.085*$k}] [expr {$x+0.085*$k}] [expr {$y+0.085*$k}]
+    ml::rect mcon [expr {$x-0.085*$k}] [expr {$y-0.085*$k}] [expr {$x+0.085*$k}] [expr {$y+0.085*$k}]
+    ml::rect m1 [expr {$x-0.115*$k}] [expr {$y-0.145*$k}] [expr {$x+0.115*$k}] [expr {$y+0.145*$k}]
+}

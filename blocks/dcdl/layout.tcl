@@ -1,0 +1,204 @@
+# dcdl layout (Magic Tcl): the 8-bit delay line.  Contract (flow/layout.tcl): sourced inside
+# Magic with cell dcdl loaded and editable, the helpers of flow/maglib.tcl (ml::*) loaded;
+# builds the sub-cells line_tap, line_mux, line_muxr, line_fine, line_gate, line_ctl,
+# line_oct; never saves.  Device sizes from blocks/dcdl/params.tcl (the schematic's source).
+# ::P(only) = a cell name builds that cell alone (a leaf check), nothing else.
+# Coordinates in microns (ml::begin um).
+#
+# Transistor-level cells (line_tap, line_mux, line_muxr, line_fine) are drawn on rows of
+# height H (not the hd 2.72 um: the mux's split enable gates need a taller band), each with
+# its own body ties at its left edge, rails on y 0 (VSS) and y H (VDD), n devices at the
+# bottom (from y 0.235), p devices at the top (to y H - 0.235); the band between holds the
+# poly contacts and the cell's wiring (levels named below per cell).
+namespace eval dcdl {
+    variable nb 0.235   ;# n diffusion bottom / p diffusion top distance from the rails
+}
+set dcdl::dir [file dirname [file normalize [info script]]]
+namespace eval dcdl { source [file join $dcdl::dir params.tcl] }
+foreach {k v} [array get ::P] { set dcdl::P($k) $v }
+
+# microns on the 0.005 grid, and rounded up to a 0.02 um multiple
+proc dcdl::g {v} { expr {round($v*200.0)/200.0} }
+proc dcdl::up {v} { expr {ceil($v/0.02 - 1e-6)*0.02} }
+proc dcdl::ii {v} { ml::i $v }
+# a cell's frame: rails, n-well, ties, FIXED_BBOX and implant hints
+proc dcdl::frame {W H nwy ntop pbot} {
+    ml::cc_rails $W $H
+    ml::rect nwell -0.19 $nwy [expr {$W + 0.19}] [expr {$H + 0.19}]
+    ml::cc_ties $H $nwy
+    property FIXED_BBOX "0 0 [ml::i $W] [ml::i $H]"
+    property MASKHINTS_NSDM "[ml::i 0.475] [ml::i -0.185] [ml::i $W] [ml::i [expr {$ntop + 0.13}]]"
+    property MASKHINTS_PSDM "[ml::i 0.475] [ml::i [expr {$pbot - 0.13}]] [ml::i $W] [ml::i [expr {$H + 0.19}]]"
+}
+proc dcdl::gate {x L y1 y2} { ml::rect poly $x $y1 [expr {$x + $L}] $y2 }
+proc dcdl::pin {name idx layer x1 y1 x2 y2} {
+    ml::pin $name $idx $layer $x1 $y1 $x2 $y2 -paint 0 \
+        -class [expr {$name in {VDD VSS} ? "inout" : ($name in {Y} ? "output" : "input")}]
+}
+
+# ---------------------------------------------------------------- line_tap
+# VDD VSS A EN Y: inverter A -> M (left island), NAND2 (M, EN) -> Y (right island).
+#   n: [VSS] A [M] | [Y] M [x] EN [VSS]      p: [VDD] A [M] | [VDD] M [Y] EN [VDD]
+# Band levels: yP (poly contacts A, M, EN; M joins its gate on li), yC = yP + 0.40 (the chain
+# wire: Y's met1 runs at yC, and A's met1 pad reaches up to it, so tap k's Y meets tap k+1's
+# A on one met1 line).  Returns {W H}; dcdl::tapgeo holds the pin positions.
+proc dcdl::tap_need {} {
+    variable P
+    expr {1.065 + max($P(wn_inv),$P(wn_nand)) + max($P(wp_inv),$P(wp_nand))}
+}
+proc dcdl::build_tap {H} {
+    variable P; variable nb
+    set L $P(l_tap)
+    set wni $P(wn_inv); set wpi $P(wp_inv); set wnn $P(wn_nand); set wpn $P(wp_nand)
+    set pt [expr {$H - $nb}]
+    set ntop [expr {$nb + max($wni,$wnn)}]; set pbot [expr {$pt - max($wpi,$wpn)}]
+    set yP [dcdl::g [expr {$ntop + 0.275}]]; set yC [expr {$yP + 0.40}]
+    if {$pbot < $yP + 0.32} { error "line_tap: row height $H too small" }
+    set nwy [dcdl::g [expr {($ntop + 0.34 + $pbot - 0.18)/2.0}]]
+    set cL 0.64; set gA 0.865; set gAr [expr {$gA + $L}]
+    set cM [expr {$gAr + 0.055}]; set invR [expr {$cM + 0.21}]
+    set d2 [expr {$invR + 0.27}]; set cY1 [expr {$d2 + 0.04}]
+    set gM [expr {$cY1 + 0.225}]; set gMr [expr {$gM + $L}]; set gMc [expr {$gM + $L/2.0}]
+    set cY2 [expr {$gMr + 0.055}]
+    set gE [expr {$cY2 + 0.225}]; set gEr [expr {$gE + $L}]
+    set cR [expr {$gEr + 0.055}]; set dR [expr {$cR + 0.21}]
+    set W [dcdl::up [expr {max($dR + 0.13, $cR + 0.355)}]]
+    load line_tap -silent
+    ml::clear
+    dcdl::frame $W $H $nwy $ntop $pbot
+    ml::rect ndiff 0.6 $nb $invR [expr {$nb + $wni}]
+    ml::rect pdiff 0.6 [expr {$pt - $wpi}] $invR $pt
+    ml::rect ndiff $d2 $nb $dR [expr {$nb + $wnn}]
+    ml::rect pdiff $d2 [expr {$pt - $wpn}] $dR $pt
+    foreach g [list $gA $gM $gE] { dcdl::gate $g $L [expr {$nb - 0.13}] [expr {$pt + 0.13}] }
+    # contact columns
+    ml::cc_col ndiff $cL $nb [expr {$nb + $wni}] 0
+    ml::cc_col pdiff $cL [expr {$pt - $wpi}] $pt $H
+    lassign [ml::cc_col ndiff $cM $nb [expr {$nb + $wni}]] a -
+    lassign [ml::cc_col pdiff $cM [expr {$pt - $wpi}] $pt] - b
+    ml::rect li $cM $a [expr {$cM + 0.17}] $b
+    lassign [ml::cc_col ndiff $cY1 $nb [expr {$nb + $wnn}]] - - ycn
+    ml::cc_col pdiff $cY1 [expr {$pt - $wpn}] $pt $H
+    lassign [ml::cc_col pdiff $cY2 [expr {$pt - $wpn}] $pt] - - ycp
+    ml::cc_col ndiff $cR $nb [expr {$nb + $wnn}] 0
+    ml::cc_col pdiff $cR [expr {$pt - $wpn}] $pt $H
+    # A: gate jogs left to a contact over the left rail column
+    set xA [expr {$cL + 0.085}]
+    ml::rect poly [expr {$xA - 0.135}] [expr {$yP - 0.165}] $gAr [expr {$yP + 0.165}]
+    ml::cc_pad $xA $yP m1
+    ml::rect m1 [expr {$xA - 0.115}] [expr {$yP - 0.145}] [expr {$xA + 0.115}] [expr {$yC + 0.115}]
+    # M: li from the M column to the contact on gate M
+    ml::rect li $cM [expr {$yP - 0.085}] $gMc [expr {$yP + 0.085}]
+    ml::cc_pad $gMc $yP
+    # EN: gate jogs right to a contact over the right rail column
+    set xE [expr {$cR + 0.085}]
+    ml::rect poly $gE [expr {$yP - 0.165}] [expr {$xE + 0.135}] [expr {$yP + 0.165}]
+    ml::cc_pad $xE $yP m1
+    ml::rect m1 [expr {$xE - 0.115}] [expr {$yP - 0.245}] [expr {$xE + 0.115}] [expr {$yP + 0.145}]
+    # Y: n contact (left of gate M) and p contact (right of it) on met1, joined at yC
+    set xY1 [expr {$cY1 + 0.085}]; set xY2 [expr {$cY2 + 0.085}]
+    set yn [lindex $ycn end]; set yp [lindex $ycp 0]
+    ml::cc_mcon $xY1 $yn
+    ml::cc_mcon $xY2 $yp
+    ml::rect m1 [expr {$xY1 - 0.115}] $yn [expr {$xY1 + 0.115}] [expr {$yC + 0.115}]
+    ml::rect m1 [expr {$xY2 - 0.115}] [expr {$yC - 0.115}] [expr {$xY2 + 0.115}] $yp
+    ml::rect m1 [expr {$xY1 - 0.115}] [expr {$yC - 0.115}] [expr {$xY2 + 0.115}] [expr {$yC + 0.115}]
+    ml::label M li $cM [expr {$yP - 0.085}] [expr {$cM + 0.17}] [expr {$yP + 0.085}]
+    dcdl::pin VDD 1 m1 0 [expr {$H - 0.24}] $W [expr {$H + 0.24}]
+    dcdl::pin VSS 2 m1 0 -0.24 $W 0.24
+    dcdl::pin A 3 m1 [expr {$xA - 0.115}] [expr {$yP - 0.115}] [expr {$xA + 0.115}] [expr {$yP + 0.115}]
+    dcdl::pin EN 4 m1 [expr {$xE - 0.115}] [expr {$yP - 0.115}] [expr {$xE + 0.115}] [expr {$yP + 0.115}]
+    dcdl::pin Y 5 m1 [expr {$xY1 + 0.115}] [expr {$yC - 0.115}] [expr {$xY2 - 0.115}] [expr {$yC + 0.115}]
+    variable tapgeo [dict create W $W H $H xA $xA yP $yP yC $yC xE $xE xY1 $xY1 xY2 $xY2 \
+        yVDDli [expr {$pt - $wpn}] cR $cR]
+    return [list $W $H]
+}
+
+# ---------------------------------------------------------------- line_mux / line_muxr
+# VDD VSS A B S SB Y: two clocked inverters onto Y, data devices at the rails, enable devices
+# next to Y.   p: [VDD] A [pa] S [Y] SB [pb] B [VDD]    n: [VSS] A [na] SB [Y] S [nb] B [VSS]
+# The enable gates are split (p part / n part): contacts at Uc (p parts: S, SB) and Lc (n parts:
+# SB, S).  S runs on li (upper left -> lane -> lower right), SB on met1 (lower left -> lane ->
+# upper right), Y on li below Ym and on met1 above (each crossing the other two on another
+# layer).  A and B: the outer gates jog out to contacts over the rail columns at Ym.
+proc dcdl::mux_need {sfx} {
+    variable P
+    expr {0.47 + 1.455 + max($P(wn_$sfx),$P(wne_$sfx)) + max($P(wp_$sfx),$P(wpe_$sfx))}
+}
+proc dcdl::build_mux {cell sfx H} {
+    variable P; variable nb
+    set L $P(l_mux)
+    set wn $P(wn_$sfx); set wne $P(wne_$sfx); set wp $P(wp_$sfx); set wpe $P(wpe_$sfx)
+    set pt [expr {$H - $nb}]
+    set ntop [expr {$nb + max($wn,$wne)}]; set pbot [expr {$pt - max($wp,$wpe)}]
+    set Lc [dcdl::g [expr {$ntop + 0.275}]]; set Uc [dcdl::g [expr {$pbot - 0.32}]]
+    if {$Uc - $Lc < 0.86 - 1e-6} { error "$cell: row height $H too small" }
+    set Ym [dcdl::g [expr {($Lc + $Uc)/2.0}]]
+    set nwy [dcdl::g [expr {($ntop + 0.34 + $pbot - 0.18)/2.0}]]
+    set cL 0.64; set g1 0.865; set g1r [expr {$g1 + $L}]
+    set g2 [expr {$g1r + 0.27}]; set g2r [expr {$g2 + $L}]; set g2c [expr {$g2 + $L/2.0}]
+    set cY [expr {$g2r + 0.18}]; set xl [expr {$cY + 0.34}]
+    set g3c [expr {$xl + 0.425}]; set g3 [expr {$g3c - $L/2.0}]; set g3r [expr {$g3 + $L}]
+    set g4 [expr {$g3r + 0.27}]; set g4r [expr {$g4 + $L}]
+    set cR [expr {$g4r + 0.055}]; set dR [expr {$cR + 0.21}]
+    set W [dcdl::up [expr {max($dR + 0.13, $cR + 0.355)}]]
+    load $cell -silent
+    ml::clear
+    dcdl::frame $W $H $nwy $ntop $pbot
+    set m1 [expr {$g1r + 0.135}]; set m3 [expr {$g3r + 0.135}]
+    ml::rect ndiff 0.6 $nb $m1 [expr {$nb + $wn}]
+    ml::rect ndiff $m1 $nb $m3 [expr {$nb + $wne}]
+    ml::rect ndiff $m3 $nb $dR [expr {$nb + $wn}]
+    ml::rect pdiff 0.6 [expr {$pt - $wp}] $m1 $pt
+    ml::rect pdiff $m1 [expr {$pt - $wpe}] $m3 $pt
+    ml::rect pdiff $m3 [expr {$pt - $wp}] $dR $pt
+    foreach g [list $g1 $g4] { dcdl::gate $g $L [expr {$nb - 0.13}] [expr {$pt + 0.13}] }
+    foreach g [list $g2 $g3] {
+        dcdl::gate $g $L [expr {$nb - 0.13}] [expr {$Lc + 0.135}]
+        dcdl::gate $g $L [expr {$Uc - 0.135}] [expr {$pt + 0.13}]
+    }
+    foreach c [list $cL $cR] {
+        ml::cc_col ndiff $c $nb [expr {$nb + $wn}] 0
+        ml::cc_col pdiff $c [expr {$pt - $wp}] $pt $H
+    }
+    # Y
+    set xY [expr {$cY + 0.085}]
+    lassign [ml::cc_col ndiff $cY $nb [expr {$nb + $wne}]] - a
+    lassign [ml::cc_col pdiff $cY [expr {$pt - $wpe}] $pt] - - ycp
+    ml::rect li $cY $a [expr {$cY + 0.17}] [expr {$Ym + 0.085}]
+    ml::cc_mcon $xY $Ym
+    set yp [lindex $ycp 0]
+    ml::cc_mcon $xY $yp
+    ml::rect m1 $cY $Ym [expr {$cY + 0.17}] $yp
+    # A, B
+    set xA [expr {$cL + 0.085}]; set xB [expr {$cR + 0.085}]
+    ml::rect poly [expr {$xA - 0.135}] [expr {$Ym - 0.165}] $g1r [expr {$Ym + 0.165}]
+    ml::cc_pad $xA $Ym m1
+    ml::rect poly $g4 [expr {$Ym - 0.165}] [expr {$xB + 0.135}] [expr {$Ym + 0.165}]
+    ml::cc_pad $xB $Ym m1
+    foreach x [list $xA $xB] { ml::rect m1 [expr {$x - 0.115}] [expr {$Ym - 0.185}] [expr {$x + 0.115}] [expr {$Ym + 0.185}] }
+    # S (li): g2 upper -> lane -> g3 lower
+    set g3cc [expr {$g3 + $L/2.0}]
+    ml::cc_pad $g2c $Uc m1
+    ml::rect m1 [expr {$g2c - 0.115}] [expr {$Uc - 0.145}] [expr {$g2c + 0.115}] [expr {$Uc + 0.225}]
+    ml::rect li $g2c [expr {$Uc - 0.085}] [expr {$xl + 0.17}] [expr {$Uc + 0.085}]
+    ml::rect li $xl [expr {$Lc - 0.085}] [expr {$xl + 0.17}] [expr {$Uc + 0.085}]
+    ml::rect li $xl [expr {$Lc - 0.085}] $g3cc [expr {$Lc + 0.085}]
+    ml::cc_pad $g3cc $Lc
+    # SB (met1): g2 lower -> lane -> g3 upper
+    ml::cc_pad $g2c $Lc m1
+    ml::rect m1 [expr {$g2c - 0.115}] [expr {$Lc - 0.115}] [expr {$xl + 0.17}] [expr {$Lc + 0.115}]
+    ml::rect m1 $xl [expr {$Lc - 0.115}] [expr {$xl + 0.17}] [expr {$Uc + 0.115}]
+    ml::rect m1 $xl [expr {$Uc - 0.115}] [expr {$g3cc + 0.115}] [expr {$Uc + 0.115}]
+    ml::cc_pad $g3cc $Uc m1
+    dcdl::pin VDD 1 m1 0 [expr {$H - 0.24}] $W [expr {$H + 0.24}]
+    dcdl::pin VSS 2 m1 0 -0.24 $W 0.24
+    dcdl::pin A 3 m1 [expr {$xA - 0.115}] [expr {$Ym - 0.115}] [expr {$xA + 0.115}] [expr {$Ym + 0.115}]
+    dcdl::pin B 4 m1 [expr {$xB - 0.115}] [expr {$Ym - 0.115}] [expr {$xB + 0.115}] [expr {$Ym + 0.115}]
+    dcdl::pin S 5 m1 [expr {$g2c - 0.115}] [expr {$Uc - 0.115}] [expr {$g2c + 0.115}] [expr {$Uc + 0.115}]
+    dcdl::pin SB 6 m1 [expr {$g2c - 0.115}] [expr {$Lc - 0.115}] [expr {$g2c + 0.115}] [expr {$Lc + 0.115}]
+    dcdl::pin Y 7 m1 $cY [expr {$Ym + 0.2}] [expr {$cY + 0.17}] [expr {$Ym + 0.3}]
+    variable muxgeo
+    dict set muxgeo $cell [dict create W $W H $H xA $xA xB $xB yA $Ym xS $g2c yS $Uc xSB $g2c ySB $Lc xY $xY yY $Ym yYt $yp]
+    return [list $W $H]
+}
