@@ -549,13 +549,17 @@ proc ml::cc_cuts {layer x y1 y2} {
     return $out
 }
 # ml::cc_col diff x y1 y2 ?rail_y? -- contact column on a diffusion (ndiff|pdiff) spanning
-# y1..y2 (the device width): cuts with left edge x, 0.06 um inside the diffusion's ends, li
+# y1..y2 (the device width): cuts with left edge x, 0.06/0.10 um inside the diffusion's ends, li
 # 0.17 um wide over them (0.08 um past the end cuts); with rail_y the li runs on to that rail.
 # Returns {li_y1 li_y2 cut_centres}.
 proc ml::cc_col {diff x y1 y2 {rail {}}} {
     set k [ml::k]
     set cut [dict get {ndiff ndc pdiff pdc} $diff]
-    set cs [ml::cc_cuts $cut $x [expr {min($y1,$y2)+0.06*$k}] [expr {max($y1,$y2)-0.06*$k}]]
+    # cuts 0.06 um inside a diffusion end at a rail (li runs on to the rail), 0.10 um inside
+    # elsewhere: the li (0.08 um past the end cuts) then keeps 0.17 um off the rails' li
+    set e1 [expr {($rail ne "" && $rail <= min($y1,$y2)) ? 0.06 : 0.10}]
+    set e2 [expr {($rail ne "" && $rail >= max($y1,$y2)) ? 0.06 : 0.10}]
+    set cs [ml::cc_cuts $cut $x [expr {min($y1,$y2)+$e1*$k}] [expr {max($y1,$y2)-$e2*$k}]]
     set l1 [expr {[lindex $cs 0]-0.165*$k}]; set l2 [expr {[lindex $cs end]+0.165*$k}]
     if {$rail ne ""} { set l1 [expr {min($l1,$rail)}]; set l2 [expr {max($l2,$rail)}] }
     ml::rect li $x $l1 [expr {$x+0.17*$k}] $l2

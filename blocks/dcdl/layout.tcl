@@ -202,3 +202,128 @@ proc dcdl::build_mux {cell sfx H} {
     dict set muxgeo $cell [dict create W $W H $H xA $xA xB $xB yA $Ym xS $g2c yS $Uc xSB $g2c ySB $Lc xY $xY yY $Ym yYt $yp]
     return [list $W $H]
 }
+
+# ---------------------------------------------------------------- line_fine
+# VDD VSS A F2 F1 F0 Y.  Left to right: per bit b = 2, 1, 0 a group [VSS/VDD] F [FB] | loads,
+# the loads' gates (all N) joined by a poly bar at y1 (one contact, onto the N line); the
+# loads' n contacts (FB) joined on met1 over the n diffusion, their p contacts (F) on met1 over
+# the p diffusion, up to the F contact at y3 over the group's rail column.  Then the driver and
+# the output inverter: [N] A [VSS/VDD] N [Y]; A's contact at y3, the output gate's at y1, both
+# over the shared rail column.  N runs on met1 at y1 from the first group to the output gate.
+proc dcdl::fine_need {} {
+    variable P
+    set wn [expr {max($P(wn_fd),$P(wn_fo),$P(wn_fc),$P(wn_fu))}]
+    set wp [expr {max($P(wp_fd),$P(wp_fo),$P(wp_fc),$P(wp_fu))}]
+    expr {0.47 + $wn + $wp + 1.135}
+}
+proc dcdl::build_fine {H} {
+    variable P; variable nb
+    set L $P(l_fine); set Lu $P(l_fu)
+    set pt [expr {$H - $nb}]
+    set ntop [expr {$nb + max($P(wn_fd),$P(wn_fo),$P(wn_fc),$P(wn_fu))}]
+    set pbot [expr {$pt - max($P(wp_fd),$P(wp_fo),$P(wp_fc),$P(wp_fu))}]
+    set y1 [dcdl::g [expr {$ntop + 0.275}]]; set y3 [expr {$y1 + 0.54}]
+    if {$pbot < $y3 + 0.32 - 1e-6} { error "line_fine: row height $H too small" }
+    set nwy [dcdl::g [expr {($ntop + 0.34 + $pbot - 0.18)/2.0}]]
+    load line_fine -silent
+    ml::clear
+    set xs 0.6
+    set pins {}
+    set nx1 {}
+    foreach b {2 1 0} {
+        set wnc $P(wn_fc); set wpc $P(wp_fc); set wnu $P(wn_fu); set wpu $P(wp_fu)
+        set cR [expr {$xs + 0.04}]; set gF [expr {$cR + 0.225}]; set gFr [expr {$gF + $L}]
+        set cFB [expr {$gFr + 0.055}]; set pF0 [expr {$cFB + 0.52}]
+        set cols [list $pF0]; set gates {}
+        set x $pF0
+        for {set u 0} {$u < (1 << $b)} {incr u} {
+            set g [expr {$x + 0.225}]; lappend gates $g
+            set x [expr {$g + $Lu + 0.055}]; lappend cols $x
+        }
+        set xe [expr {$x + 0.21}]
+        set mid [expr {$cFB + 0.17 + ($pF0 + 0.225 - $cFB - 0.17)/2.0}]
+        ml::rect ndiff $xs $nb $mid [expr {$nb + $wnc}]
+        ml::rect ndiff $mid $nb $xe [expr {$nb + $wnu}]
+        ml::rect pdiff $xs [expr {$pt - $wpc}] [expr {$cFB + 0.21}] $pt
+        ml::rect pdiff [expr {$pF0 - 0.04}] [expr {$pt - $wpu}] $xe $pt
+        dcdl::gate $gF $L [expr {$nb - 0.13}] [expr {$pt + 0.13}]
+        foreach g $gates { dcdl::gate $g $Lu [expr {$nb - 0.13}] [expr {$pt + 0.13}] }
+        ml::rect poly [expr {$pF0 + 0.085 - 0.135}] [expr {$y1 - 0.165}] [expr {[lindex $gates end] + $Lu}] [expr {$y1 + 0.165}]
+        ml::cc_col ndiff $cR $nb [expr {$nb + $wnc}] 0
+        ml::cc_col pdiff $cR [expr {$pt - $wpc}] $pt $H
+        lassign [ml::cc_col ndiff $cFB $nb [expr {$nb + $wnc}]] a - ycn
+        lassign [ml::cc_col pdiff $cFB [expr {$pt - $wpc}] $pt] - c
+        ml::rect li $cFB $a [expr {$cFB + 0.17}] $c
+        # FB on met1 over the n diffusion, F on met1 over the p diffusion
+        set yfb [expr {max([lindex $ycn end], 0.525)}]
+        ml::cc_mcon [expr {$cFB + 0.085}] $yfb
+        foreach c $cols {
+            lassign [ml::cc_col ndiff $c $nb [expr {$nb + $wnu}]] - - yn
+            lassign [ml::cc_col pdiff $c [expr {$pt - $wpu}] $pt] - - yp
+            ml::cc_mcon [expr {$c + 0.085}] $yfb
+            ml::cc_mcon [expr {$c + 0.085}] [lindex $yp 0]
+        }
+        set yf [expr {min([lindex $yp 0], $H - 0.525)}]
+        ml::rect m1 [expr {$cFB + 0.085}] [expr {$yfb - 0.085}] [expr {[lindex $cols end] + 0.085}] [expr {$yfb + 0.085}]
+        # F: the gate's contact over the rail column at y3, met1 up to the F line
+        set xF [expr {$cR + 0.085}]
+        ml::rect poly [expr {$xF - 0.135}] [expr {$y3 - 0.165}] $gFr [expr {$y3 + 0.165}]
+        ml::cc_pad $xF $y3 m1
+        ml::rect m1 [expr {$xF - 0.115}] [expr {$y3 - 0.145}] [expr {$xF + 0.115}] [expr {$yf + 0.085}]
+        ml::rect m1 $xF [expr {$yf - 0.085}] [expr {[lindex $cols end] + 0.085}] [expr {$yf + 0.085}]
+        # the loads' gate contact (N) over the first load column
+        ml::cc_pad [expr {$pF0 + 0.085}] $y1 m1
+        if {$nx1 eq ""} { set nx1 [expr {$pF0 + 0.085}] }
+        lappend pins F$b [list $xF $y3]
+        ml::label FB$b m1 [expr {$cFB + 0.05}] [expr {$yfb - 0.05}] [expr {$cFB + 0.12}] [expr {$yfb + 0.05}]
+        set xs [expr {$xe + 0.27}]
+    }
+    # driver and output: [N] A [rail] N [Y]
+    set cN [expr {$xs + 0.04}]; set gA [expr {$cN + 0.225}]; set gAr [expr {$gA + $L}]
+    # the rail column carries both gate contacts (A at y3, N at y1): 0.21 um poly space each side
+    set cRr [expr {$gAr + 0.26}]; set gO [expr {$cRr + 0.43}]; set gOr [expr {$gO + $L}]
+    set cYo [expr {$gOr + 0.055}]; set xe [expr {$cYo + 0.21}]
+    set mid [expr {$cRr + 0.085}]
+    ml::rect ndiff $xs $nb $mid [expr {$nb + $P(wn_fd)}]
+    ml::rect ndiff $mid $nb $xe [expr {$nb + $P(wn_fo)}]
+    ml::rect pdiff $xs [expr {$pt - $P(wp_fd)}] $mid $pt
+    ml::rect pdiff $mid [expr {$pt - $P(wp_fo)}] $xe $pt
+    dcdl::gate $gA $L [expr {$nb - 0.13}] [expr {$pt + 0.13}]
+    dcdl::gate $gO $L [expr {$nb - 0.13}] [expr {$pt + 0.13}]
+    set wnr [expr {min($P(wn_fd),$P(wn_fo))}]; set wpr [expr {min($P(wp_fd),$P(wp_fo))}]
+    ml::cc_col ndiff $cRr $nb [expr {$nb + $wnr}] 0
+    ml::cc_col pdiff $cRr [expr {$pt - $wpr}] $pt $H
+    lassign [ml::cc_col ndiff $cN $nb [expr {$nb + $P(wn_fd)}]] a
+    lassign [ml::cc_col pdiff $cN [expr {$pt - $P(wp_fd)}] $pt] - c
+    ml::rect li $cN $a [expr {$cN + 0.17}] $c
+    ml::cc_mcon [expr {$cN + 0.085}] $y1
+    lassign [ml::cc_col ndiff $cYo $nb [expr {$nb + $P(wn_fo)}]] a
+    lassign [ml::cc_col pdiff $cYo [expr {$pt - $P(wp_fo)}] $pt] - c
+    ml::rect li $cYo $a [expr {$cYo + 0.17}] $c
+    set xY [expr {$cYo + 0.085}]
+    ml::cc_mcon $xY $y3
+    ml::rect m1 [expr {$xY - 0.115}] [expr {$y3 - 0.185}] [expr {$xY + 0.115}] [expr {$y3 + 0.185}]
+    set xR [expr {$cRr + 0.085}]
+    ml::rect poly $gA [expr {$y3 - 0.165}] [expr {$xR + 0.135}] [expr {$y3 + 0.165}]
+    ml::cc_pad $xR $y3 m1
+    ml::rect m1 [expr {$xR - 0.115}] [expr {$y3 - 0.185}] [expr {$xR + 0.115}] [expr {$y3 + 0.185}]
+    ml::rect poly [expr {$xR - 0.135}] [expr {$y1 - 0.165}] $gOr [expr {$y1 + 0.165}]
+    ml::cc_pad $xR $y1 m1
+    # N line
+    ml::rect m1 $nx1 [expr {$y1 - 0.115}] $xR [expr {$y1 + 0.115}]
+    ml::label N m1 [expr {$cN + 0.05}] [expr {$y1 - 0.05}] [expr {$cN + 0.12}] [expr {$y1 + 0.05}]
+    set W [dcdl::up [expr {$xe + 0.13}]]
+    dcdl::frame $W $H $nwy $ntop $pbot
+    dcdl::pin VDD 1 m1 0 [expr {$H - 0.24}] $W [expr {$H + 0.24}]
+    dcdl::pin VSS 2 m1 0 -0.24 $W 0.24
+    dcdl::pin A 3 m1 [expr {$xR - 0.115}] [expr {$y3 - 0.115}] [expr {$xR + 0.115}] [expr {$y3 + 0.115}]
+    set i 4
+    foreach b {2 1 0} {
+        lassign [dict get $pins F$b] x y
+        dcdl::pin F$b $i m1 [expr {$x - 0.115}] [expr {$y - 0.115}] [expr {$x + 0.115}] [expr {$y + 0.115}]
+        incr i
+    }
+    dcdl::pin Y 7 m1 [expr {$xY - 0.115}] [expr {$y3 - 0.115}] [expr {$xY + 0.115}] [expr {$y3 + 0.115}]
+    variable finegeo [dict create W $W H $H xA $xR yA $y3 xY $xY yY $y3 pins $pins]
+    return [list $W $H]
+}
