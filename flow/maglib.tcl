@@ -501,8 +501,8 @@ proc ml::rail_strap {name net x args} {
 # ml::cc_* -- drawing a transistor-level cell on a row of height H (any height, not only the hd
 # 2.72 um): met1 rails (0.48 um) and li rails (0.17 um, mcons every 0.46 um) centred on y 0
 # (VSS) and y H (VDD), n devices above the VSS rail, p devices below the VDD rail, an n-well
-# from y nwy up to H + 0.19 um, and a body-tie column at the cell's left edge (p-tap to VSS,
-# n-tap to VDD: the cell meets latch-up rules on its own, no tap cell needed in its row).
+# from y nwy up to H + 0.19 um; body-tie columns (ml::cc_ties, p-tap to VSS, n-tap to VDD) are
+# placed by the parent where its rows have room (latch-up: within 15 um of every device).
 # Coordinates and lengths in the caller unit (ml::begin um or internal).
 # ml::k -- caller units per micron.
 proc ml::k {} { variable scale; expr {200.0/$scale} }
@@ -517,21 +517,34 @@ proc ml::cc_rails {W H} {
         }
     }
 }
-# ml::cc_ties H nwy ?x? -- body ties at x (default 0.145 um; 0.17 um wide): a p-tap from
-# 0.32 um up to 0.845 um (or nwy - 0.46 um if lower) with li to the VSS rail, an n-tap from
-# nwy + 0.22 um up to H - 0.32 um with li to the VDD rail; contacts every 0.34 um.
-proc ml::cc_ties {H nwy {x {}}} {
+# ml::cc_ties H nwy ?x? ?y0? ?flip? -- body ties at x (default 0.145 um; 0.17 um wide) in a row
+# of height H whose VSS rail is at y0 (default 0; flip 1: the row is mirrored, VSS at y0 + H):
+# a p-tap from 0.32 um up to 0.845 um (or nwy - 0.46 um if lower) with li to the VSS rail, an
+# n-tap from nwy + 0.22 um up to H - 0.32 um with li to the VDD rail; contacts every 0.34 um.
+proc ml::cc_ties {H nwy {x {}} {y0 0} {flip 0}} {
     set k [ml::k]
     if {$x eq ""} { set x [expr {0.145*$k}] }
     set x2 [expr {$x + 0.17*$k}]
+    # y in the row's own (upright) frame -> the caller's
+    set Y [list apply {{y0 H flip y} { expr {$flip ? $y0 + $H - $y : $y0 + $y} }} $y0 $H $flip]
     set p1 [expr {0.32*$k}]; set p2 [expr {min(0.845*$k, $nwy - 0.46*$k)}]
     set n1 [expr {$nwy + 0.22*$k}]; set n2 [expr {$H - 0.32*$k}]
-    ml::rect psubdiff $x $p1 $x2 $p2
-    set cs [ml::cc_cuts psc $x [expr {$p1+0.12*$k}] [expr {$p2-0.12*$k}]]
-    ml::rect li [expr {$x-0.06*$k}] [expr {-0.085*$k}] [expr {$x2+0.06*$k}] [expr {[lindex $cs end]+0.165*$k}]
-    ml::rect nsubdiff $x $n1 $x2 $n2
-    set cs [ml::cc_cuts nsc $x [expr {$n1+0.12*$k}] [expr {$n2-0.12*$k}]]
-    ml::rect li [expr {$x-0.06*$k}] [expr {[lindex $cs 0]-0.165*$k}] [expr {$x2+0.06*$k}] [expr {$H+0.085*$k}]
+    ml::rect psubdiff $x [{*}$Y $p1] $x2 [{*}$Y $p2]
+    set n [expr {max(1, int(floor(($p2 - $p1 - 0.24*$k + 0.17*$k)/(0.34*$k) + 1e-6)))}]
+    set c0 [expr {($p1 + $p2)/2.0 - ($n-1)*0.17*$k}]
+    for {set i 0} {$i < $n} {incr i} {
+        set c [expr {$c0 + $i*0.34*$k}]
+        ml::rect psc $x [{*}$Y [expr {$c-0.085*$k}]] $x2 [{*}$Y [expr {$c+0.085*$k}]]
+    }
+    ml::rect li [expr {$x-0.06*$k}] [{*}$Y [expr {-0.085*$k}]] [expr {$x2+0.06*$k}] [{*}$Y [expr {$c+0.165*$k}]]
+    ml::rect nsubdiff $x [{*}$Y $n1] $x2 [{*}$Y $n2]
+    set n [expr {max(1, int(floor(($n2 - $n1 - 0.24*$k + 0.17*$k)/(0.34*$k) + 1e-6)))}]
+    set c0 [expr {($n1 + $n2)/2.0 - ($n-1)*0.17*$k}]
+    for {set i 0} {$i < $n} {incr i} {
+        set c [expr {$c0 + $i*0.34*$k}]
+        ml::rect nsc $x [{*}$Y [expr {$c-0.085*$k}]] $x2 [{*}$Y [expr {$c+0.085*$k}]]
+    }
+    ml::rect li [expr {$x-0.06*$k}] [{*}$Y [expr {$c0-0.165*$k}]] [expr {$x2+0.06*$k}] [{*}$Y [expr {$H+0.085*$k}]]
 }
 # ml::cc_cuts layer x y1 y2 -- a column of 0.17 um contact cuts (<layer>: ndc pdc psc nsc ...)
 # with its left edge at x, as many as fit in y1..y2 at a 0.34 um pitch, centred; returns the

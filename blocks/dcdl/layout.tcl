@@ -20,15 +20,24 @@ foreach {k v} [array get ::P] { set dcdl::P($k) $v }
 # microns on the 0.005 grid, and rounded up to a 0.02 um multiple
 proc dcdl::g {v} { expr {round($v*200.0)/200.0} }
 proc dcdl::up {v} { expr {ceil($v/0.02 - 1e-6)*0.02} }
+# a cell width: whole hd sites (0.46 um), so the rail contacts of cells placed on the site grid
+# coincide where two rows share a rail (Magic: contacts may not partially overlap across cells)
+proc dcdl::sites {v} { expr {ceil($v/0.46 - 1e-6)*0.46} }
 proc dcdl::ii {v} { ml::i $v }
 # a cell's frame: rails, n-well, ties, FIXED_BBOX and implant hints
+# Body ties in a column at the cell's left edge (x 0..0.46, one hd site: ml::cc_ties), the
+# devices from x 0.6.  Implant hints on the site grid: in the tie column p+ from the VSS rail
+# line up to nwy and n+ above; right of it n+ from the VSS rail line over the n devices and p+
+# over the p devices up to the VDD rail line.  Rows sharing a rail (mirrored or not) with cells
+# on the 0.46 um grid then meet edge to edge, never leaving a sliver.
 proc dcdl::frame {W H nwy ntop pbot} {
     ml::cc_rails $W $H
     ml::rect nwell -0.19 $nwy [expr {$W + 0.19}] [expr {$H + 0.19}]
     ml::cc_ties $H $nwy
     property FIXED_BBOX "0 0 [ml::i $W] [ml::i $H]"
-    property MASKHINTS_NSDM "[ml::i 0.475] [ml::i -0.185] [ml::i $W] [ml::i [expr {$ntop + 0.13}]]"
-    property MASKHINTS_PSDM "[ml::i 0.475] [ml::i [expr {$pbot - 0.13}]] [ml::i $W] [ml::i [expr {$H + 0.19}]]"
+    set s [ml::i 0.46]
+    property MASKHINTS_NSDM "$s 0 [ml::i $W] [ml::i [expr {$ntop + 0.13}]] 0 [ml::i $nwy] $s [ml::i $H]"
+    property MASKHINTS_PSDM "$s [ml::i [expr {$pbot - 0.13}]] [ml::i $W] [ml::i $H] 0 0 $s [ml::i $nwy]"
 }
 proc dcdl::gate {x L y1 y2} { ml::rect poly $x $y1 [expr {$x + $L}] $y2 }
 proc dcdl::pin {name idx layer x1 y1 x2 y2} {
@@ -46,7 +55,7 @@ proc dcdl::tap_need {} {
     variable P
     expr {1.065 + max($P(wn_inv),$P(wn_nand)) + max($P(wp_inv),$P(wp_nand))}
 }
-proc dcdl::build_tap {H} {
+proc dcdl::build_tap {H {Wmin 0}} {
     variable P; variable nb
     set L $P(l_tap)
     set wni $P(wn_inv); set wpi $P(wp_inv); set wnn $P(wn_nand); set wpn $P(wp_nand)
@@ -62,7 +71,7 @@ proc dcdl::build_tap {H} {
     set cY2 [expr {$gMr + 0.055}]
     set gE [expr {$cY2 + 0.225}]; set gEr [expr {$gE + $L}]
     set cR [expr {$gEr + 0.055}]; set dR [expr {$cR + 0.21}]
-    set W [dcdl::up [expr {max($dR + 0.13, $cR + 0.355)}]]
+    set W [dcdl::sites [expr {max($dR + 0.13, $cR + 0.355, $Wmin)}]]
     load line_tap -silent
     ml::clear
     dcdl::frame $W $H $nwy $ntop $pbot
@@ -110,7 +119,7 @@ proc dcdl::build_tap {H} {
     dcdl::pin EN 4 m1 [expr {$xE - 0.115}] [expr {$yP - 0.115}] [expr {$xE + 0.115}] [expr {$yP + 0.115}]
     dcdl::pin Y 5 m1 [expr {$xY1 + 0.115}] [expr {$yC - 0.115}] [expr {$xY2 - 0.115}] [expr {$yC + 0.115}]
     variable tapgeo [dict create W $W H $H xA $xA yP $yP yC $yC xE $xE xY1 $xY1 xY2 $xY2 \
-        yVDDli [expr {$pt - $wpn}] cR $cR]
+        cR $cR nwy $nwy]
     return [list $W $H]
 }
 
@@ -141,7 +150,7 @@ proc dcdl::build_mux {cell sfx H} {
     set g3c [expr {$xl + 0.425}]; set g3 [expr {$g3c - $L/2.0}]; set g3r [expr {$g3 + $L}]
     set g4 [expr {$g3r + 0.27}]; set g4r [expr {$g4 + $L}]
     set cR [expr {$g4r + 0.055}]; set dR [expr {$cR + 0.21}]
-    set W [dcdl::up [expr {max($dR + 0.13, $cR + 0.355)}]]
+    set W [dcdl::sites [expr {max($dR + 0.13, $cR + 0.355)}]]
     load $cell -silent
     ml::clear
     dcdl::frame $W $H $nwy $ntop $pbot
@@ -170,6 +179,7 @@ proc dcdl::build_mux {cell sfx H} {
     set yp [lindex $ycp 0]
     ml::cc_mcon $xY $yp
     ml::rect m1 $cY $Ym [expr {$cY + 0.17}] $yp
+    ml::rect m1 $cY [expr {$yp - 0.16}] [expr {$cY + 0.385}] [expr {$yp + 0.16}]
     # A, B
     set xA [expr {$cL + 0.085}]; set xB [expr {$cR + 0.085}]
     ml::rect poly [expr {$xA - 0.135}] [expr {$Ym - 0.165}] $g1r [expr {$Ym + 0.165}]
@@ -189,7 +199,7 @@ proc dcdl::build_mux {cell sfx H} {
     ml::cc_pad $g2c $Lc m1
     ml::rect m1 [expr {$g2c - 0.115}] [expr {$Lc - 0.115}] [expr {$xl + 0.17}] [expr {$Lc + 0.115}]
     ml::rect m1 $xl [expr {$Lc - 0.115}] [expr {$xl + 0.17}] [expr {$Uc + 0.115}]
-    ml::rect m1 $xl [expr {$Uc - 0.115}] [expr {$g3cc + 0.115}] [expr {$Uc + 0.115}]
+    ml::rect m1 $xl [expr {$Uc - 0.16}] [expr {$g3cc + 0.13}] [expr {$Uc + 0.16}]
     ml::cc_pad $g3cc $Uc m1
     dcdl::pin VDD 1 m1 0 [expr {$H - 0.24}] $W [expr {$H + 0.24}]
     dcdl::pin VSS 2 m1 0 -0.24 $W 0.24
@@ -199,7 +209,10 @@ proc dcdl::build_mux {cell sfx H} {
     dcdl::pin SB 6 m1 [expr {$g2c - 0.115}] [expr {$Lc - 0.115}] [expr {$g2c + 0.115}] [expr {$Lc + 0.115}]
     dcdl::pin Y 7 m1 $cY [expr {$Ym + 0.2}] [expr {$cY + 0.17}] [expr {$Ym + 0.3}]
     variable muxgeo
-    dict set muxgeo $cell [dict create W $W H $H xA $xA xB $xB yA $Ym xS $g2c yS $Uc xSB $g2c ySB $Lc xY $xY yY $Ym yYt $yp]
+    # where a parent drops its via1s: A, B at Ym; S at (xSv, Uc), SB at (xSBv, Uc) (the g3 upper
+    # contact), Y at (xYv, yYv) (the p contact end of Y's met1): five columns >= 0.51 um apart
+    dict set muxgeo $cell [dict create W $W H $H xA $xA xB $xB yA $Ym yS $Uc yL $Lc \
+        xSv [expr {$cY - 0.27}] xSBv $g3cc xYv [expr {$cY + 0.255}] yYv $yp nwy $nwy]
     return [list $W $H]
 }
 
@@ -312,7 +325,7 @@ proc dcdl::build_fine {H} {
     # N line
     ml::rect m1 $nx1 [expr {$y1 - 0.115}] $xR [expr {$y1 + 0.115}]
     ml::label N m1 [expr {$cN + 0.05}] [expr {$y1 - 0.05}] [expr {$cN + 0.12}] [expr {$y1 + 0.05}]
-    set W [dcdl::up [expr {$xe + 0.13}]]
+    set W [dcdl::sites [expr {$xe + 0.13}]]
     dcdl::frame $W $H $nwy $ntop $pbot
     dcdl::pin VDD 1 m1 0 [expr {$H - 0.24}] $W [expr {$H + 0.24}]
     dcdl::pin VSS 2 m1 0 -0.24 $W 0.24
@@ -326,4 +339,120 @@ proc dcdl::build_fine {H} {
     dcdl::pin Y 7 m1 [expr {$xY - 0.115}] [expr {$y3 - 0.115}] [expr {$xY + 0.115}] [expr {$y3 + 0.115}]
     variable finegeo [dict create W $W H $H xA $xR yA $y3 xY $xY yY $y3 pins $pins]
     return [list $W $H]
+}
+
+# ---------------------------------------------------------------- line_oct
+# VDD VSS A GE S5 SB5 S6 SB6 S7 SB7 Y O: 8 taps (row 0, upright, pitch P = the mux width) and
+# their 3 selector levels (row 1, flipped, sharing VDD): slots 0..6 = m7_0 m6_0 m7_1 m5 m7_2
+# m6_1 m7_3 (in order: each node between its children), shifted by dx so that a leaf's A
+# column falls in the gap after tap 2i (on T2i's met1) and its B column on tap 2i+1's Y.
+# Wiring: met1 chain at the taps' yC; met2 stubs on five columns per mux (A S Y SB B, from the
+# mux's pins); met3 tracks across the whole oct (y = 0.55 + 0.65 t): GE, S7, SB7, S6, SB6, S5,
+# SB5 (ports), the level-7 outputs (alpha), the level-6 outputs (beta) and O.
+proc dcdl::oct_tracks {} {
+    set t {}
+    set y 0.55
+    foreach n {GE S7 SB7 S6 SB6 S5 SB5 alpha beta O} { dict set t $n $y; set y [expr {$y + 0.65}] }
+    return $t
+}
+proc dcdl::m2stub {x y1 y2} { ml::vwire m2 $x [expr {min($y1,$y2) - 0.16}] [expr {max($y1,$y2) + 0.16}] 0.2 }
+proc dcdl::v1 {x y} { ml::via $x $y m1 m2 }
+proc dcdl::v2 {x y} { ml::via $x $y m2 m3 }
+proc dcdl::build_oct {H} {
+    variable tapgeo; variable muxgeo
+    set tg $tapgeo; set mg [dict get $muxgeo line_mux]
+    set P [dict get $mg W]; set Wt [dict get $tg W]
+    if {$Wt > $P} { error "line_oct: tap wider than the mux" }
+    foreach k {xA yP yC xE xY1 xY2 cR} { set t$k [dict get $tg $k] }
+    foreach k {xA xB yA yS xSv xSBv xYv yYv} { set m$k [dict get $mg $k] }
+    # dx on the site grid: the largest that keeps the leaf's B column on tap 2i+1's Y
+    set dx [expr {floor(($P + $txY2 + 0.01 - $mxB)/0.46 + 1e-6)*0.46}]
+    set xb [expr {$dx + $mxB - $P}]
+    set xa [expr {$dx + $mxA}]
+    if {$xb < $txY1 || $xb > $txY2 + 0.01} { error "line_oct: a leaf's B column misses its tap's Y" }
+    if {$xa < [dict get $tg xE] + 0.4 || $xa > $P + $txA - 0.4} { error "line_oct: a leaf's A column misses the chain" }
+    set W [expr {8*$P}]
+    set tr [dcdl::oct_tracks]
+    load line_oct -silent
+    ml::clear
+    for {set k 0} {$k < 8} {incr k} { ml::inst line_tap [expr {$k*$P}] 0 t$k }
+    set slots {m7_0 m6_0 m7_1 m5 m7_2 m6_1 m7_3}
+    set sx {}
+    foreach n $slots s {0 1 2 3 4 5 6} {
+        set x [expr {$s*$P + $dx}]
+        ml::inst line_mux $x [expr {2*$H}] $n v
+        dict set sx $n $x
+    }
+    # rails and wells across the gaps
+    foreach y [list 0 $H [expr {2*$H}]] { ml::hwire m1 0 $W $y 0.48 }
+    ml::rect nwell -0.19 [dict get $tg nwy] [expr {$W + 0.19}] $H
+    ml::rect nwell -0.19 $H [expr {$W + 0.19}] [expr {2*$H - [dict get $mg nwy]}]
+    # chain and EN ties
+    for {set k 0} {$k < 7} {incr k} {
+        set x1 [expr {$k*$P + $txY2}]; set x2 [expr {($k+1)*$P + $txA}]
+        ml::rect m1 $x1 [expr {$tyC - 0.115}] $x2 [expr {$tyC + 0.115}]
+        ml::label T$k m1 [expr {($x1+$x2)/2.0 - 0.05}] [expr {$tyC - 0.05}] [expr {($x1+$x2)/2.0 + 0.05}] [expr {$tyC + 0.05}]
+    }
+    for {set k 1} {$k < 8} {incr k} {
+        set x [expr {$k*$P + $tcR}]
+        ml::rect li $x $tyP [expr {$x + 0.17}] [expr {$H - 0.3}]
+    }
+    # GE: tap 0's EN -> met2 down to the GE track
+    set yge [dict get $tr GE]
+    set yv [expr {$tyP - 0.13}]
+    dcdl::v1 $txE $yv
+    dcdl::m2stub $txE $yge $yv
+    dcdl::v2 $txE $yge
+    # mux pins in the row (flipped at 2H)
+    set yA [expr {2*$H - $myA}]; set yS [expr {2*$H - $myS}]; set yY [expr {2*$H - $myYv}]
+    # leaves: A = T(2i) (gap after tap 2i), B = T(2i+1) (tap 2i+1's Y)
+    foreach i {0 1 2 3} {
+        set x0 [dict get $sx m7_$i]
+        foreach c [list $mxA $mxB] {
+            set x [expr {$x0 + $c}]
+            dcdl::v1 $x $tyC; dcdl::m2stub $x $tyC $yA; dcdl::v1 $x $yA
+        }
+    }
+    # controls: level j of node i takes (S_j, SB_j), swapped for odd i
+    foreach n $slots {
+        regexp {m(\d)_(\d)} "${n}_0" -> j i
+        if {$n eq "m5"} { set j 5; set i 0 } else { regexp {m(\d)_(\d)} $n -> j i }
+        set x0 [dict get $sx $n]
+        set ts [expr {$i % 2 ? "SB$j" : "S$j"}]; set tsb [expr {$i % 2 ? "S$j" : "SB$j"}]
+        foreach c [list $mxSv $mxSBv] t [list $ts $tsb] {
+            set x [expr {$x0 + $c}]; set yt [dict get $tr $t]
+            dcdl::v1 $x $yS; dcdl::m2stub $x $yS $yt; dcdl::v2 $x $yt
+        }
+        dcdl::v1 [expr {$x0 + $mxYv}] $yY
+    }
+    # tree: Y of a child -> A/B of its parent on the alpha/beta track, m5's Y on O
+    foreach {src dst pin trk net} {m7_0 m6_0 A alpha n7_0  m7_1 m6_0 B alpha n7_1  m7_2 m6_1 A alpha n7_2
+                                   m7_3 m6_1 B alpha n7_3  m6_0 m5 A beta n6_0  m6_1 m5 B beta n6_1} {
+        set yt [dict get $tr $trk]
+        set xs [expr {[dict get $sx $src] + $mxYv}]
+        set xd [expr {[dict get $sx $dst] + ($pin eq "A" ? $mxA : $mxB)}]
+        dcdl::m2stub $xs $yY $yt; dcdl::v2 $xs $yt
+        dcdl::v1 $xd $yA; dcdl::m2stub $xd $yA $yt; dcdl::v2 $xd $yt
+        ml::rect m3 [expr {min($xs,$xd) - 0.165}] [expr {$yt - 0.165}] [expr {max($xs,$xd) + 0.165}] [expr {$yt + 0.165}]
+        ml::label $net m3 [expr {($xs+$xd)/2.0 - 0.05}] [expr {$yt - 0.05}] [expr {($xs+$xd)/2.0 + 0.05}] [expr {$yt + 0.05}]
+    }
+    set xs [expr {[dict get $sx m5] + $mxYv}]; set yo [dict get $tr O]
+    dcdl::m2stub $xs $yY $yo; dcdl::v2 $xs $yo
+    # full-width tracks
+    foreach t {GE S7 SB7 S6 SB6 S5 SB5 O} { ml::hwire m3 0 $W [dict get $tr $t] 0.33 }
+    property FIXED_BBOX "0 0 [ml::i $W] [ml::i [expr {2*$H}]]"
+    dcdl::pin VDD 1 m1 0 [expr {$H - 0.24}] $W [expr {$H + 0.24}]
+    dcdl::pin VSS 2 m1 0 -0.24 $W 0.24
+    ml::pin A 3 m1 [expr {$txA - 0.115}] [expr {$tyC - 0.115}] [expr {$txA + 0.115}] [expr {$tyC + 0.115}]
+    set i 4
+    foreach t {GE S5 SB5 S6 SB6 S7 SB7} {
+        set y [dict get $tr $t]
+        dcdl::pin $t $i m3 0 [expr {$y - 0.165}] 0.33 [expr {$y + 0.165}]
+        incr i
+    }
+    set x7 [expr {7*$P}]
+    ml::pin Y 11 m1 [expr {$x7 + $txY1 + 0.115}] [expr {$tyC - 0.115}] [expr {$x7 + $txY2 - 0.115}] [expr {$tyC + 0.115}] -class output
+    ml::pin O 12 m3 0 [expr {$yo - 0.165}] 0.33 [expr {$yo + 0.165}] -paint 0 -class output
+    variable octgeo [dict create W $W H $H tracks $tr dx $dx P $P]
+    return [list $W [expr {2*$H}]]
 }
