@@ -595,3 +595,90 @@ proc ml::cc_mcon {x y} {
     ml::rect mcon [expr {$x-0.085*$k}] [expr {$y-0.085*$k}] [expr {$x+0.085*$k}] [expr {$y+0.085*$k}]
     ml::rect m1 [expr {$x-0.115*$k}] [expr {$y-0.145*$k}] [expr {$x+0.115*$k}] [expr {$y+0.145*$k}]
 }
+
+# ml::chan terms y0 ?pitch? ?gap? -- a horizontal routing channel: one met3 track per net
+# (left-edge packing: nets whose x spans are apart share a track), tracks at y0 + i*pitch
+# (default 0.70 um) going up.  terms: a list of {net x y kind ?dy?}: kind li or m1 = a pin on
+# that layer at (x,y), joined by a met2 stub (mcon/via1 at the pin, the via1 dy away from a li
+# pin, via2 at the track); m2 = the end
+# of a met2 wire at (x,y) (stub and via2 only); m4 = a via3 at x on the track (a met4 line the
+# caller draws from there).  Every terminal needs its own x column for the stub (the caller's
+# placement: pins of kit cells are >= 0.46 um apart).  Returns a dict net -> track y.
+proc ml::chan {terms y0 {pitch {}} {gap {}}} {
+    set k [ml::k]
+    if {$pitch eq ""} { set pitch [expr {0.70*$k}] }
+    if {$gap eq ""} { set gap [expr {0.40*$k}] }
+    set span {}
+    foreach t $terms {
+        lassign $t net x
+        if {[dict exists $span $net]} {
+            lassign [dict get $span $net] a b
+            dict set span $net [list [expr {min($a,$x)}] [expr {max($b,$x)}]]
+        } else { dict set span $net [list $x $x] }
+    }
+    set order [lsort -real -index 1 [lmap n [dict keys $span] { list $n [lindex [dict get $span $n] 0] }]]
+    set ends {}; set ty {}
+    foreach o $order {
+        set n [lindex $o 0]; lassign [dict get $span $n] a b
+        set i 0
+        while {$i < [llength $ends] && [lindex $ends $i] > $a - 0.33*$k - $gap} { incr i }
+        if {$i == [llength $ends]} { lappend ends $b } else { lset ends $i $b }
+        dict set ty $n [expr {$y0 + $i*$pitch}]
+    }
+    foreach t $terms {
+        lassign $t net x y kind dy
+        set yt [dict get $ty $net]
+        if {$dy eq ""} { set dy 0 }
+        switch -- $kind {
+            li {
+                # mcon on the pin (met1 0.29 x 0.23), via1 dy away (clear of a rail above or below)
+                set h [expr {0.085*$k}]
+                ml::rect mcon [expr {$x-$h}] [expr {$y-$h}] [expr {$x+$h}] [expr {$y+$h}]
+                ml::rect m1 [expr {$x-0.145*$k}] [expr {$y-0.115*$k}] [expr {$x+0.145*$k}] [expr {$y+0.115*$k}]
+                set y [expr {$y + $dy}]
+                ml::via $x $y m1 m2
+            }
+            m1 { ml::via $x $y m1 m2 }
+            m2 {}
+            m4 { ml::via $x $yt m3 m4; continue }
+            default { error "ml::chan: unknown terminal kind $kind" }
+        }
+        ml::vwire m2 $x [expr {min($y,$yt) - 0.13*$k}] [expr {max($y,$yt) + 0.13*$k}] [expr {0.2*$k}]
+        ml::via $x $yt m2 m3
+    }
+    dict for {n s} $span {
+        lassign $s a b
+        set c [expr {($a + $b)/2.0}]
+        set a [expr {min($a - 0.19*$k, $c - 0.4*$k)}]; set b [expr {max($b + 0.19*$k, $c + 0.4*$k)}]
+        ml::hwire m3 $a $b [dict get $ty $n] [expr {0.33*$k}]
+    }
+    return $ty
+}
+# ml::pinxy inst cell pin dx dy ?flip? ?H? -- centre of a kit cell's pin (ml::ports) for an
+# instance with origin (dx,dy) (upright; flip 1: mirrored about x in a row of height H whose
+# bottom is dy).  Returns {x y layer}.
+proc ml::pinxy {cell pin dx dy {flip 0} {H 0}} {
+    variable pinc
+    if {![info exists pinc($cell)]} {
+        # every label of each port (a kit pin may carry several): keep the one nearest the
+        # row's middle (1.36 um), where a via clears the rails
+        set fp [::magic::cellname list filepath $cell]
+        if {[file isdirectory $fp]} { set fp [file join $fp $cell] }
+        set f [open $fp.mag]; set t [read $f]; close $f
+        set d {}
+        foreach {- layer x1 y1 x2 y2 name} [regexp -all -inline -line \
+                {^[rf]label (\S+) (?:s )?(-?\d+) (-?\d+) (-?\d+) (-?\d+) .* (\S+)\n(?=port )} $t] {
+            set box [list $layer [ml::c $x1] [ml::c $y1] [ml::c $x2] [ml::c $y2]]
+            if {[dict exists $d $name]} {
+                set o [dict get $d $name]
+                if {abs(($y1+$y2)/2.0 - 272) >= abs(([ml::i [lindex $o 2]]+[ml::i [lindex $o 4]])/2.0 - 272)} continue
+            }
+            dict set d $name $box
+        }
+        set pinc($cell) $d
+    }
+    lassign [dict get $pinc($cell) $pin] layer x1 y1 x2 y2
+    set x [expr {$dx + ($x1+$x2)/2.0}]; set yc [expr {($y1+$y2)/2.0}]
+    set y [expr {$flip ? $dy + $H - $yc : $dy + $yc}]
+    return [list $x $y [ml::norm $layer]]
+}

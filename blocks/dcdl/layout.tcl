@@ -456,3 +456,159 @@ proc dcdl::build_oct {H} {
     variable octgeo [dict create W $W H $H tracks $tr dx $dx P $P]
     return [list $W [expr {2*$H}]]
 }
+
+# ---------------------------------------------------------------- kit-cell blocks
+# line_ctl and line_gate: sky130_fd_sc_hd cells by reference in hd rows (tap cells at <= 14 um),
+# each row with a met3 channel above it (ml::chan: one track per net, met2 stubs from the
+# pins).  Inputs leave on met4 through the bottom edge, outputs on met4 through the top edge,
+# at the x the parent asks for (dict net -> x); a net in two rows joins its two channels on
+# met4.  dcdl::kitrow places a list of {inst cell} in a row with tap cells; returns the
+# instances' origins.
+proc dcdl::kitrow {name r cells {dry 0}} {
+    set L sky130_fd_sc_hd__
+    set site 1
+    set org {}
+    set last 0
+    if {!$dry} { ml::place $name $r 0 ${L}tapvpwrvgnd_1 ${name}tap${r}_0 }
+    foreach c $cells {
+        lassign $c inst cell
+        set w [expr {int(round([ml::cellwidth $L$cell]/0.46))}]
+        if {($site + $w - $last)*0.46 > 13.0} {
+            if {!$dry} { ml::place $name $r $site ${L}tapvpwrvgnd_1 ${name}tap${r}_$site }
+            set last $site; incr site
+        }
+        if {!$dry} {
+            ml::place $name $r $site $L$cell $inst
+            dict set org $inst [list $cell [ml::site_x $name $site] [ml::row_y $name $r]]
+        }
+        incr site $w
+    }
+    if {!$dry} { ml::place $name $r $site ${L}tapvpwrvgnd_1 ${name}tap${r}_$site }
+    incr site
+    return [list $org $site]
+}
+# dcdl::kitblock name rows ins outs order -- build a kit-cell block in the edit cell: rows (bottom
+# up) of {inst cell {pin net ...}}; ins / outs: dict net -> x of the net's met4 port (inputs at
+# the bottom edge, outputs at the top edge); a net with pins in two rows is joined on met4 at
+# an x right of the rows.  order: the port order {name ...} after VDD VSS.  Returns {W H}.
+proc dcdl::kitblock {name rows ins outs order} {
+    set L sky130_fd_sc_hd__
+    # rows each net has pins in
+    set nrow {}
+    set ri 0
+    foreach row $rows {
+        foreach {i c pins} [concat {*}$row] {
+            foreach {p n} $pins { if {![dict exists $nrow $n] || $ri ni [dict get $nrow $n]} { dict lappend nrow $n $ri } }
+        }
+        incr ri
+    }
+    # row widths first (to put the link columns right of every row)
+    set y 0; set tracks {}; set wmax 0
+    set ri 0; set ends {}
+    set links {}
+    set placed {}
+    foreach row $rows {
+        ml::rowset $name$ri 0 $y 1
+        lassign [dcdl::kitrow $name$ri 0 [lmap c $row { lrange $c 0 1 }] 1] org w
+        set wmax [expr {max($wmax, $w*0.46)}]
+        incr ri
+    }
+    # met4 x of each net that needs one
+    set m4x {}
+    dict for {n x} $ins { dict set m4x $n $x }
+    dict for {n x} $outs { dict set m4x $n $x }
+    set lx [expr {$wmax + 0.6}]
+    dict for {n rs} $nrow {
+        if {![dict exists $m4x $n] && [llength $rs] > 1} { dict set m4x $n $lx; set lx [expr {$lx + 0.7}] }
+    }
+    set W [expr {max($wmax, $lx)}]
+    set y 0; set ri 0
+    set span {}
+    set rowy {}
+    foreach row $rows {
+        ml::rowset $name$ri 0 $y 1
+        lassign [dcdl::kitrow $name$ri 0 [lmap c $row { lrange $c 0 1 }]] org w
+        lappend rowy $y
+        ml::rails $name$ri -0.9 [expr {$W + 0.9}]
+        ml::nwell $name$ri 0 [expr {$w*0.46}]
+        set terms {}
+        foreach c $row {
+            lassign $c i cell pins
+            lassign [dict get $org $i] - x0 y0
+            foreach {p n} $pins {
+                lassign [ml::pinxy $L$cell $p $x0 $y0] px py ly
+                set ly [expr {$py - $y0}]
+                set dy [expr {$ly > 1.9 ? -0.2 : ($ly < 0.8 ? 0.2 : 0)}]
+                lappend terms [list $n $px $py li $dy]
+            }
+        }
+        set here [lsort -unique [lmap t $terms { lindex $t 0 }]]
+        foreach n $here { if {[dict exists $m4x $n]} { lappend terms [list $n [dict get $m4x $n] 0 m4] } }
+        set ty [ml::chan $terms [expr {$y + 2.72 + 0.6}]]
+        set top [expr {$y + 2.72}]
+        dict for {n t} $ty {
+            set top [expr {max($top, $t)}]
+            if {[dict exists $span $n]} { lassign [dict get $span $n] a b; dict set span $n [list [expr {min($a,$t)}] [expr {max($b,$t)}]] } else { dict set span $n [list $t $t] }
+        }
+        set y [expr {$top + 1.0}]
+        incr ri
+    }
+    set ytop [expr {$y - 0.4}]
+    # met4: inputs from the bottom edge, outputs to the top edge, links between channels
+    dict for {n x} $m4x {
+        lassign [dict get $span $n] a b
+        if {[dict exists $ins $n]} { set a -0.6 }
+        if {[dict exists $outs $n]} { set b $ytop }
+        ml::vwire m4 $x [expr {$a - 0.165}] [expr {$b + 0.165}] 0.3
+    }
+    # supplies: every row's rails strapped on met2 at both ends (VGND left, VPWR right)
+    set nr [llength $rows]
+    if {$nr > 1} {
+        set ys0 {}; set ys1 {}
+        foreach yr $rowy { lappend ys0 $yr; lappend ys1 [expr {$yr + 2.72}] }
+        foreach yy $ys0 { ml::via -0.5 $yy m1 m2 }
+        ml::vwire m2 -0.5 [expr {[lindex $ys0 0] - 0.16}] [expr {[lindex $ys0 end] + 0.16}] 0.32
+        foreach yy $ys1 { ml::via [expr {$W + 0.5}] $yy m1 m2 }
+        ml::vwire m2 [expr {$W + 0.5}] [expr {[lindex $ys1 0] - 0.16}] [expr {[lindex $ys1 end] + 0.16}] 0.32
+    }
+    property FIXED_BBOX "[ml::i -0.9] [ml::i -0.6] [ml::i [expr {$W + 0.9}]] [ml::i $ytop]"
+    ml::pin VDD 1 m1 -0.9 2.48 [expr {$W + 0.9}] 2.96 -paint 0
+    ml::pin VSS 2 m1 -0.9 -0.24 [expr {$W + 0.9}] 0.24 -paint 0
+    set i 3
+    foreach n $order {
+        set x [dict get $m4x $n]
+        if {[dict exists $ins $n]} {
+            ml::pin $n $i m4 [expr {$x - 0.15}] -0.6 [expr {$x + 0.15}] -0.3 -paint 0 -class input
+        } else {
+            ml::pin $n $i m4 [expr {$x - 0.15}] [expr {$ytop - 0.3}] [expr {$x + 0.15}] $ytop -paint 0 -class output
+        }
+        incr i
+    }
+    return [list [expr {$W + 1.8}] [expr {$ytop + 0.6}]]
+}
+
+# line_ctl: VDD VSS C7..C0 S0..S7 SB0..SB7; level j: buf/inv of size ctl_leaf (j 7),
+# ctl_mid (j 5, 6), ctl_root (below) on C(7-j); one row.  xs: dict net -> x of the port
+# (default: spread at 0.7 um over the row).
+proc dcdl::ctl_cells {} {
+    variable P
+    set row {}
+    for {set j 0} {$j < 8} {incr j} {
+        set sz [expr {$j == 7 ? $P(ctl_leaf) : ($j >= 5 ? $P(ctl_mid) : $P(ctl_root))}]
+        set c C[expr {7 - $j}]
+        lappend row [list bs$j buf_$sz [list A $c X S$j]] [list bi$j inv_$sz [list A $c Y SB$j]]
+    }
+    return $row
+}
+proc dcdl::build_ctl {{xs {}}} {
+    load line_ctl -silent
+    ml::clear
+    set ins {}; set outs {}
+    set order {C7 C6 C5 C4 C3 C2 C1 C0 S0 S1 S2 S3 S4 S5 S6 S7 SB0 SB1 SB2 SB3 SB4 SB5 SB6 SB7}
+    set x 0.5
+    foreach n $order {
+        if {[dict exists $xs $n]} { set v [dict get $xs $n] } else { set v $x; set x [expr {$x + 0.7}] }
+        if {[string match C* $n]} { dict set ins $n $v } else { dict set outs $n $v }
+    }
+    dcdl::kitblock ctl [list [dcdl::ctl_cells]] $ins $outs $order
+}
