@@ -612,3 +612,48 @@ proc dcdl::build_ctl {{xs {}}} {
     }
     dcdl::kitblock ctl [list [dcdl::ctl_cells]] $ins $outs $order
 }
+
+# line_gate: VDD VSS G7 G6 G5 G4 G3 GE2..GE31: the recursive Gray thermometer (as schgen.tcl
+# builds it: T_m(t) = g OR T_(m-1)(t) for t <= 2^(m-1), else g AND NOT T_(m-1)(2^m - t)), the
+# gates in generation order over nrows rows.
+proc dcdl::therm {m t} {
+    variable gates
+    set g G[expr {$m + 2}]
+    if {$m == 1} { return G3 }
+    set half [expr {1 << ($m - 1)}]
+    if {$t == $half} { return $g }
+    set net [expr {$m == 5 ? "GE[expr {$t + 1}]" : "t${m}_$t"}]
+    if {[dict exists $gates $net]} { return $net }
+    if {$t < $half} {
+        dict set gates $net [list or2_1 [list A $g B [dcdl::therm [expr {$m - 1}] $t] X $net]]
+    } else {
+        dict set gates $net [list nor2b_1 [list A [dcdl::therm [expr {$m - 1}] [expr {2 * $half - $t}]] B_N $g Y $net]]
+    }
+    return $net
+}
+proc dcdl::gate_cells {} {
+    variable gates {}
+    set ge {}
+    for {set h 2} {$h < 32} {incr h} { dict set ge $h [dcdl::therm 5 [expr {$h - 1}]] }
+    set cells {}
+    dict for {net g} $gates { lassign $g cell pins; lappend cells [list x$net $cell $pins] }
+    dict for {h net} $ge { if {$net ne "GE$h"} { lappend cells [list xb$h buf_1 [list A $net X GE$h]] } }
+    return $cells
+}
+proc dcdl::build_gate {{xs {}} {nrows 2}} {
+    load line_gate -silent
+    ml::clear
+    set cells [dcdl::gate_cells]
+    set n [llength $cells]; set per [expr {int(ceil($n/double($nrows)))}]
+    set rows {}
+    for {set r 0} {$r < $nrows} {incr r} { lappend rows [lrange $cells [expr {$r*$per}] [expr {($r+1)*$per - 1}]] }
+    set order {G7 G6 G5 G4 G3}
+    for {set h 2} {$h < 32} {incr h} { lappend order GE$h }
+    set ins {}; set outs {}
+    set x 0.5
+    foreach nn $order {
+        if {[dict exists $xs $nn]} { set v [dict get $xs $nn] } else { set v $x; set x [expr {$x + 0.7}] }
+        if {[string match G? $nn]} { dict set ins $nn $v } else { dict set outs $nn $v }
+    }
+    dcdl::kitblock gate $rows $ins $outs $order
+}
