@@ -12,9 +12,11 @@
 # poly contacts and the cell's wiring (levels named below per cell).
 namespace eval dcdl {
     variable nb 0.235   ;# n diffusion bottom / p diffusion top distance from the rails
+    variable yt 1.3     ;# n+/p+ implant boundary above the VSS rail in every transistor cell
 }
 set dcdl::dir [file dirname [file normalize [info script]]]
 namespace eval dcdl { source [file join $dcdl::dir params.tcl] }
+if {![info exists dcdl::P(wc_sites)]} { set dcdl::P(wc_sites) 28 }   ;# tree column channel width, sites
 foreach {k v} [array get ::P] { set dcdl::P($k) $v }
 
 # microns on the 0.005 grid, and rounded up to a 0.02 um multiple
@@ -26,18 +28,25 @@ proc dcdl::sites {v} { expr {ceil($v/0.46 - 1e-6)*0.46} }
 proc dcdl::ii {v} { ml::i $v }
 # a cell's frame: rails, n-well, ties, FIXED_BBOX and implant hints
 # Body ties in a column at the cell's left edge (x 0..0.46, one hd site: ml::cc_ties), the
-# devices from x 0.6.  Implant hints on the site grid: in the tie column p+ from the VSS rail
-# line up to nwy and n+ above; right of it n+ from the VSS rail line over the n devices and p+
-# over the p devices up to the VDD rail line.  Rows sharing a rail (mirrored or not) with cells
-# on the 0.46 um grid then meet edge to edge, never leaving a sliver.
+# devices from x 0.6.  Implant hints on the site grid: n+ over the whole width along the VSS
+# rail (0.18 um, under the p-tap too) and over the n devices, p+ over the whole width along the
+# VDD rail and over the p devices; the n+/p+ boundary at the same height yt (dcdl::yt) in every
+# cell, inverted in the tie column 0.4 um higher (p+ from 0.195 um up to yt + 0.4, n+ from there
+# up to 0.195 um short of the VDD rail line: no corner where four implant quadrants meet).  Cells side by side and rows sharing a rail, mirrored or not, then meet
+# edge to edge, never corner to corner.
 proc dcdl::frame {W H nwy ntop pbot} {
     ml::cc_rails $W $H
     ml::rect nwell -0.19 $nwy [expr {$W + 0.19}] [expr {$H + 0.19}]
     ml::cc_ties $H $nwy
     property FIXED_BBOX "0 0 [ml::i $W] [ml::i $H]"
-    set s [ml::i 0.46]
-    property MASKHINTS_NSDM "$s 0 [ml::i $W] [ml::i [expr {$ntop + 0.13}]] 0 [ml::i $nwy] $s [ml::i $H]"
-    property MASKHINTS_PSDM "$s [ml::i [expr {$pbot - 0.13}]] [ml::i $W] [ml::i $H] 0 0 $s [ml::i $nwy]"
+    variable yt
+    set yt2 [expr {$yt + 0.4}]
+    if {$yt < $ntop + 0.13 - 1e-6 || $yt2 > $nwy + 0.095 + 1e-6 || $yt > $pbot - 0.13 + 1e-6} {
+        error "dcdl: implant boundary $yt does not fit a cell (ntop $ntop nwy $nwy pbot $pbot)"
+    }
+    set s [ml::i 0.46]; set e [ml::i 0.195]; set w [ml::i $W]; set h [ml::i $H]; set t [ml::i $yt]; set t2 [ml::i $yt2]
+    property MASKHINTS_NSDM "$s 0 $w $t 0 0 $s $e 0 $t2 $s [expr {$h - $e}]"
+    property MASKHINTS_PSDM "$s $t $w $h 0 [expr {$h - $e}] $s $h 0 $e $s $t2"
 }
 proc dcdl::gate {x L y1 y2} { ml::rect poly $x $y1 [expr {$x + $L}] $y2 }
 proc dcdl::pin {name idx layer x1 y1 x2 y2} {
@@ -212,7 +221,7 @@ proc dcdl::build_mux {cell sfx H} {
     # where a parent drops its via1s: A, B at Ym; S at (xSv, Uc), SB at (xSBv, Uc) (the g3 upper
     # contact), Y at (xYv, yYv) (the p contact end of Y's met1): five columns >= 0.51 um apart
     dict set muxgeo $cell [dict create W $W H $H xA $xA xB $xB yA $Ym yS $Uc yL $Lc \
-        xSv [expr {$cY - 0.27}] xSBv $g3cc xYv [expr {$cY + 0.255}] yYv $yp nwy $nwy]
+        xSv [expr {$cY - 0.27}] xSBv $g3cc xSBl $g2c xYv [expr {$cY + 0.255}] yYv $yp nwy $nwy]
     return [list $W $H]
 }
 
@@ -441,6 +450,8 @@ proc dcdl::build_oct {H} {
     # full-width tracks
     foreach t {GE S7 SB7 S6 SB6 S5 SB5 O} { ml::hwire m3 0 $W [dict get $tr $t] 0.33 }
     property FIXED_BBOX "0 0 [ml::i $W] [ml::i [expr {2*$H}]]"
+    property MASKHINTS_NSDM "0 [ml::i -0.195] [ml::i $W] [ml::i 0.195] 0 [ml::i [expr {2*$H - 0.195}]] [ml::i $W] [ml::i [expr {2*$H + 0.195}]]"
+    property MASKHINTS_PSDM "0 [ml::i [expr {$H - 0.195}]] [ml::i $W] [ml::i [expr {$H + 0.195}]]"
     dcdl::pin VDD 1 m1 0 [expr {$H - 0.24}] $W [expr {$H + 0.24}]
     dcdl::pin VSS 2 m1 0 -0.24 $W 0.24
     ml::pin A 3 m1 [expr {$txA - 0.115}] [expr {$tyC - 0.115}] [expr {$txA + 0.115}] [expr {$tyC + 0.115}]
@@ -656,4 +667,336 @@ proc dcdl::build_gate {{xs {}} {nrows 2}} {
         if {[string match G? $nn]} { dict set ins $nn $v } else { dict set outs $nn $v }
     }
     dcdl::kitblock gate $rows $ins $outs $order
+}
+
+# ---------------------------------------------------------------- dcdl (the line)
+# Floorplan (x): [col 1: octs 16..31][tree column: left slot | channel | right slot][col 0:
+# octs 0..15]; 32 rows of height H (even rows upright, odd rows flipped), oct k of col 0 on
+# rows 2k, 2k+1, oct 16+j of col 1 on rows 30-2j, 31-2j.  The chain runs up col 0 and down
+# col 1, every other oct mirrored (serpentine): the hop between two octs is a met2 line at the
+# column's edge (0.44 um in), the top hop crosses the tree column above the rows.  The upper
+# tree levels sit in the tree column, col 0's in the right slot, col 1's in the left slot,
+# each node midway between its children's rows (level 4 at rows 4i+2, 3 at 8i+4, 2 at 16i+8,
+# 1 at 16); the root m0_0 (row 17) and the fine stage (row 15) in the channel.  Tree links: met2
+# stubs on the pins' columns into the odd row next to the node, met3 jogs there (slots), met4
+# lanes where a link spans more than one odd row.  Node controls: met3 from the S/SB pins to
+# met4 lanes in the channel.  Below row 0: the root region (line_ctl, line_gate, the X
+# reference chain), see dcdl::build_root.
+proc dcdl::stack {x y top} {
+    ml::via $x $y m1 $top
+    if {$top eq "m4"} { ml::rect m3 [expr {$x - 0.19}] [expr {$y - 0.33}] [expr {$x + 0.19}] [expr {$y + 0.33}] }
+}
+proc dcdl::hop {x1 y1 xh y2 x2} {
+    ml::rect m1 [expr {min($x1,$xh) - 0.13}] [expr {$y1 - 0.115}] [expr {max($x1,$xh) + 0.13}] [expr {$y1 + 0.115}]
+    ml::via $xh $y1 m1 m2
+    ml::vwire m2 $xh [expr {min($y1,$y2) - 0.16}] [expr {max($y1,$y2) + 0.16}] 0.26
+    ml::via $xh $y2 m1 m2
+    ml::rect m1 [expr {min($x2,$xh) - 0.13}] [expr {$y2 - 0.115}] [expr {max($x2,$xh) + 0.13}] [expr {$y2 + 0.115}]
+}
+proc dcdl::build_top {} {
+    variable P; variable tapgeo; variable muxgeo; variable octgeo; variable finegeo
+    variable T   ;# the floorplan, for build_root
+    set H [dict get $octgeo H]; set Pw [dict get $octgeo P]
+    set Wo [dict get $octgeo W]
+    set tr [dict get $octgeo tracks]
+    foreach k {xA yP yC xE xY1 xY2 cR} { set t$k [dict get $tapgeo $k] }
+    set Wc [expr {$P(wc_sites)*0.46}]
+    set XT $Wo; set xL $XT; set xC0 [expr {$XT + $Pw}]; set xR [expr {$xC0 + $Wc}]; set X0 [expr {$xR + $Pw}]
+    set Wt [expr {$X0 + $Wo}]
+    set nroot $P(nroot)
+    load dcdl -silent
+    # ---- octs
+    for {set k 0} {$k < 16} {incr k} {
+        set y [expr {2*$k*$H}]
+        if {$k % 2} { ml::inst line_oct [expr {$X0 + $Wo}] $y xo$k h } else { ml::inst line_oct $X0 $y xo$k }
+        set j $k; set o [expr {16 + $j}]
+        set y [expr {2*(15 - $j)*$H}]
+        if {$j % 2} { ml::inst line_oct 0 $y xo$o } else { ml::inst line_oct $Wo $y xo$o h }
+    }
+    # oct o: origin row pair, side (1 = col 0), mirrored
+    proc ::dcdl::octpos {o} {
+        if {$o < 16} { return [list $o 1 [expr {$o % 2}]] }
+        set j [expr {$o - 16}]
+        return [list [expr {15 - $j}] 0 [expr {1 - ($j % 2)}]]
+    }
+    # ---- chain hops
+    for {set k 0} {$k < 15} {incr k} {
+        set y1 [expr {2*$k*$H + $tyC}]; set y2 [expr {2*($k+1)*$H + $tyC}]
+        if {$k % 2} {
+            dcdl::hop [expr {$X0 + $Pw - $txY2}] $y1 [expr {$X0 + 0.3}] $y2 [expr {$X0 + $txA}]
+        } else {
+            dcdl::hop [expr {$X0 + 7*$Pw + $txY2}] $y1 [expr {$X0 + $Wo - 0.3}] $y2 [expr {$X0 + $Wo - $txA}]
+        }
+        set j $k
+        set y1 [expr {2*(15 - $j)*$H + $tyC}]; set y2 [expr {2*(14 - $j)*$H + $tyC}]
+        if {$j % 2} {
+            dcdl::hop [expr {7*$Pw + $txY2}] $y1 [expr {$Wo - 0.3}] $y2 [expr {$Wo - $txA}]
+        } else {
+            dcdl::hop [expr {$Pw - $txY2}] $y1 0.3 $y2 $txA
+        }
+    }
+    # top hop: oct 15 (col 0, mirrored, ends at its left) -> oct 16 (col 1, mirrored, starts at its right)
+    set y1 [expr {30*$H + $tyC}]; set yt [expr {32*$H + 0.8}]
+    set xa [expr {$X0 + 0.3}]; set xb [expr {$Wo - 0.3}]
+    ml::rect m1 [expr {$xa - 0.13}] [expr {$y1 - 0.115}] [expr {$X0 + $Pw - $txY2 + 0.13}] [expr {$y1 + 0.115}]
+    ml::via $xa $y1 m1 m2; ml::via $xb $y1 m1 m2
+    ml::vwire m2 $xa [expr {$y1 - 0.16}] [expr {$yt + 0.13}] 0.26
+    ml::vwire m2 $xb [expr {$y1 - 0.16}] [expr {$yt + 0.13}] 0.26
+    ml::hwire m2 [expr {$xb - 0.13}] [expr {$xa + 0.13}] $yt 0.26
+    ml::rect m1 [expr {$Wo - $txA - 0.13}] [expr {$y1 - 0.115}] [expr {$xb + 0.13}] [expr {$y1 + 0.115}]
+    # the oct outputs (plain labels on the chain wires next to each oct's end)
+    for {set o 0} {$o < 32} {incr o} {
+        lassign [dcdl::octpos $o] rp side mir
+        set x0 [expr {$side ? $X0 : 0}]
+        set xe [expr {$mir ? $x0 + $Pw - $txY2 - 0.02 : $x0 + 7*$Pw + $txY2 + 0.02}]
+        set y [expr {2*$rp*$H + $tyC}]
+        if {$o == 31} continue
+        ml::label T[expr {8*$o + 7}] m1 [expr {$xe - 0.01}] [expr {$y - 0.05}] [expr {$xe + 0.01}] [expr {$y + 0.05}]
+    }
+    # ---- dummy tap after T255 (oct 31: col 1, row pair 0, not mirrored, ends at its right)
+    ml::inst line_tap $XT 0 xtd
+    ml::rect m1 [expr {7*$Pw + $txY2}] [expr {$tyC - 0.115}] [expr {$XT + $txA}] [expr {$tyC + 0.115}]
+    ml::label T255 m1 [expr {8*$Pw - 0.2}] [expr {$tyC - 0.05}] [expr {8*$Pw - 0.1}] [expr {$tyC + 0.05}]
+    ml::rect li [expr {$XT + $tcR}] $tyP [expr {$XT + $tcR + 0.17}] [expr {$H - 0.3}]
+    # ---- rails across the whole width (rows 0..32), strapped on met2 at both ends below
+    set hn {}; set hp {}
+    for {set r 0} {$r <= 32} {incr r} {
+        # one implant band along every rail across the whole width (n+ on VSS, p+ on VDD): the
+        # rows' own bands end wherever their cells end
+        set b [list [ml::i -0.9] [ml::i [expr {$r*$H - 0.195}]] [ml::i [expr {$Wt + 0.9}]] [ml::i [expr {$r*$H + 0.195}]]]
+        if {$r % 2} { lappend hp {*}$b } else { lappend hn {*}$b }
+        ml::hwire m1 -0.9 [expr {$Wt + 0.9}] [expr {$r*$H}] 0.48
+        # n-well continuous along every VDD rail (the cells' wells leave gaps in the tree column)
+        if {$r % 2} { ml::rect nwell -0.19 [expr {$r*$H - 1.0}] [expr {$Wt + 0.19}] [expr {$r*$H + 1.0}] }
+    }
+    property MASKHINTS_NSDM $hn
+    property MASKHINTS_PSDM $hp
+    dict set T H $H; dict set T Wt $Wt; dict set T X0 $X0; dict set T XT $XT; dict set T xC0 $xC0
+    dict set T xR $xR; dict set T Wc $Wc; dict set T Wo $Wo; dict set T Pw $Pw
+    dcdl::build_tree
+}
+
+# the tree column (see dcdl::build_top)
+proc dcdl::noderow {j i} {
+    if {$j == 0} { return 17 }
+    set h [expr {1 << ($j - 1)}]
+    if {$i < $h} {
+        switch $j { 4 { return [expr {4*$i + 2}] } 3 { return [expr {8*$i + 4}] } 2 { return [expr {16*$i + 8}] } 1 { return 16 } }
+    }
+    set k [expr {$i - $h}]
+    switch $j { 4 { return [expr {30 - 4*$k}] } 3 { return [expr {28 - 8*$k}] } 2 { return [expr {24 - 16*$k}] } 1 { return 16 } }
+}
+proc dcdl::build_tree {} {
+    variable P; variable T; variable muxgeo; variable finegeo; variable octgeo
+    dict with T {}
+    set tO [dict get [dict get $octgeo tracks] O]
+    # m0_0 and the fine stage share the channel's x: place them so that no fine pin (each goes
+    # straight up to a met4 lane) comes within 0.7 um of m0_0's S / SB contacts (met4 too)
+    set g [dict get $muxgeo line_muxr]; set Wm [dict get $g W]; set Wf [dict get $finegeo W]
+    set fp [list [dict get $finegeo xY] {*}[lmap {n xy} [dict get $finegeo pins] { lindex $xy 0 }]]
+    set found 0
+    for {set f 0} {!$found && $f*0.46 + $Wf <= $Wc + 1e-6} {incr f} {
+        for {set m 0} {!$found && $m*0.46 + $Wm <= $Wc + 1e-6} {incr m} {
+            set ok 1
+            foreach r [list [expr {$m*0.46 + $Wm - [dict get $g xSv]}] [expr {$m*0.46 + $Wm - [dict get $g xSBv]}]] {
+                foreach p $fp { if {abs($f*0.46 + $p - $r) < 0.7} { set ok 0 } }
+            }
+            if {$ok} { set found 1; dict set T m0off [expr {$m*0.46}]; dict set T foff [expr {$f*0.46}] }
+        }
+    }
+    if {!$found} { error "dcdl: no place for m0_0 and the fine stage in the channel" }
+    set slo 0.7; set s2 2.65; set shi 3.85
+    # nodes: name -> {x0 row cell orient} and pin positions
+    set node {}
+    for {set j 4} {$j >= 0} {incr j -1} {
+        set cell [expr {$j < $P(nroot) ? "line_muxr" : "line_mux"}]
+        for {set i 0} {$i < (1 << $j)} {incr i} {
+            set r [dcdl::noderow $j $i]
+            if {$j == 0} {
+                set x0 [expr {$xC0 + [dict get $T m0off]}]
+            } else {
+                set x0 [expr {$i < (1 << ($j - 1)) ? $xR : $XT}]
+            }
+            set g [dict get $muxgeo $cell]
+            set W [dict get $g W]
+            if {$j == 0} {
+                ml::inst $cell [expr {$x0 + $W}] [expr {($r + 1)*$H}] m0_0 180
+                set fx [list apply {{x0 W x} { expr {$x0 + $W - $x} }} $x0 $W]
+                set fy [list apply {{r H y} { expr {($r + 1)*$H - $y} }} $r $H]
+            } else {
+                ml::inst $cell $x0 [expr {$r*$H}] m${j}_$i
+                set fx [list apply {{x0 x} { expr {$x0 + $x} }} $x0]
+                set fy [list apply {{r H y} { expr {$r*$H + $y} }} $r $H]
+            }
+            set pins [dict create \
+                A [list [{*}$fx [dict get $g xA]] [{*}$fy [dict get $g yA]]] \
+                B [list [{*}$fx [dict get $g xB]] [{*}$fy [dict get $g yA]]] \
+                Y [list [{*}$fx [dict get $g xYv]] [{*}$fy [dict get $g yYv]]] \
+                S [list [{*}$fx [dict get $g xSv]] [{*}$fy [dict get $g yS]]] \
+                SB [list [{*}$fx [dict get $g xSBl]] [{*}$fy [dict get $g yL]]] \
+                SBu [list [{*}$fx [dict get $g xSBv]] [{*}$fy [dict get $g yS]]]]
+            dict set node m${j}_$i [dict create row $r x0 $x0 pins $pins cell $cell side [expr {$x0 == $xR ? 1 : 0}]]
+        }
+    }
+    dict set T node $node
+    # ---- level 4 inputs: the octs' O tracks, extended into the slot, a met2 stub to the pin
+    for {set i 0} {$i < 16} {incr i} {
+        set nd [dict get $node m4_$i]
+        foreach pin {A B} o [list [expr {2*$i}] [expr {2*$i + 1}]] {
+            lassign [dcdl::octpos $o] rp side mir
+            set yo [expr {2*$rp*$H + $tO}]
+            lassign [dict get $nd pins $pin] xp yp
+            set xe [expr {$side ? $X0 : $XT}]
+            ml::rect m3 [expr {min($xp,$xe) - 0.165}] [expr {$yo - 0.165}] [expr {max($xp,$xe)}] [expr {$yo + 0.165}]
+            ml::via $xp $yo m2 m3
+            ml::vwire m2 $xp [expr {min($yo,$yp) - 0.13}] [expr {max($yo,$yp) + 0.13}] 0.2
+            ml::via $xp $yp m1 m2
+            ml::label n5_$o m3 [expr {$xe - 0.1}] [expr {$yo - 0.05}] [expr {$xe}] [expr {$yo + 0.05}]
+        }
+    }
+    # ---- links between nodes (levels 3..1), lanes at 0.3 (A links) / 3.4 (B links) in the slot
+    for {set j 3} {$j >= 1} {incr j -1} {
+        for {set i 0} {$i < (1 << $j)} {incr i} {
+            set p [dict get $node m${j}_$i]
+            foreach pin {A B} c [list m[expr {$j+1}]_[expr {2*$i}] m[expr {$j+1}]_[expr {2*$i+1}]] {
+                set ch [dict get $node $c]
+                set rc [dict get $ch row]; set rp [dict get $p row]
+                lassign [dict get $ch pins Y] xc yc
+                lassign [dict get $p pins $pin] xp yp
+                set xl [expr {[dict get $p x0] + ($pin eq "A" ? 0.3 : 3.4)}]
+                if {abs($rp - $rc) == 2} {
+                    set q [expr {($rp + $rc)/2}]
+                    set y [expr {$q*$H + $s2}]
+                    dcdl::jog $xc $yc $xp $yp $y
+                } else {
+                    if {$rp > $rc} {
+                        set y1 [expr {($rc + 1)*$H + $slo}]; set y2 [expr {($rp - 1)*$H + $shi}]
+                    } else {
+                        set y1 [expr {($rc - 1)*$H + $shi}]; set y2 [expr {($rp + 1)*$H + $slo}]
+                    }
+                    dcdl::lanejog $xc $yc $xl $y1 $y2 $xp $yp
+                }
+                ml::label n[expr {$j+1}]_[expr {$pin eq "A" ? 2*$i : 2*$i+1}] m2 [expr {$xc - 0.05}] [expr {$yc + 0.2}] [expr {$xc + 0.05}] [expr {$yc + 0.3}]
+            }
+        }
+    }
+    # ---- root: n1_0 -> m0_0 A, n1_1 -> m0_0 B (row 17, slot 0)
+    set p [dict get $node m0_0]
+    foreach pin {A B} c {m1_0 m1_1} {
+        lassign [dict get $node $c pins Y] xc yc
+        lassign [dict get $p pins $pin] xp yp
+        dcdl::jog $xc $yc $xp $yp [expr {17*$H + $slo}]
+        ml::label [string map {m n} $c] m2 [expr {$xc - 0.05}] [expr {$yc + 0.2}] [expr {$xc + 0.05}] [expr {$yc + 0.3}]
+    }
+    dcdl::build_fine_place
+    dcdl::tree_controls
+}
+# child Y (met1 pin) -> met2 stub to y -> met3 jog -> met2 stub -> parent pin
+proc dcdl::jog {xc yc xp yp y} {
+    ml::via $xc $yc m1 m2; ml::via $xp $yp m1 m2
+    ml::vwire m2 $xc [expr {min($yc,$y) - 0.13}] [expr {max($yc,$y) + 0.13}] 0.2
+    ml::vwire m2 $xp [expr {min($yp,$y) - 0.13}] [expr {max($yp,$y) + 0.13}] 0.2
+    ml::via $xc $y m2 m3; ml::via $xp $y m2 m3
+    ml::hwire m3 [expr {min($xc,$xp) - 0.165}] [expr {max($xc,$xp) + 0.165}] $y 0.33
+}
+proc dcdl::lanejog {xc yc xl y1 y2 xp yp} {
+    ml::via $xc $yc m1 m2; ml::via $xp $yp m1 m2
+    ml::vwire m2 $xc [expr {min($yc,$y1) - 0.13}] [expr {max($yc,$y1) + 0.13}] 0.2
+    ml::vwire m2 $xp [expr {min($yp,$y2) - 0.13}] [expr {max($yp,$y2) + 0.13}] 0.2
+    ml::via $xc $y1 m2 m3; ml::via $xp $y2 m2 m3
+    ml::hwire m3 [expr {min($xc,$xl) - 0.165}] [expr {max($xc,$xl) + 0.165}] $y1 0.33
+    ml::hwire m3 [expr {min($xp,$xl) - 0.165}] [expr {max($xp,$xl) + 0.165}] $y2 0.33
+    ml::via $xl $y1 m3 m4; ml::via $xl $y2 m3 m4
+    ml::vwire m4 $xl [expr {min($y1,$y2) - 0.165}] [expr {max($y1,$y2) + 0.165}] 0.3
+}
+
+# the fine stage in the channel at row 15 (flipped): A from m0_0's Y (a met3 jog in row 16),
+# F2/F1/F0 and Y (OUT) straight up to met4 lanes that run down to the root region
+proc dcdl::build_fine_place {} {
+    variable T; variable finegeo; variable muxgeo
+    dict with T {}
+    set node [dict get $T node]
+    set xf [expr {$xC0 + [dict get $T foff]}]
+    ml::inst line_fine $xf [expr {16*$H}] xfine v
+    set fy [list apply {{H y} { expr {16*$H - $y} }} $H]
+    # A <- m0_0 Y
+    lassign [dict get $node m0_0 pins Y] xc yc
+    set xa [expr {$xf + [dict get $finegeo xA]}]; set ya [{*}$fy [dict get $finegeo yA]]
+    dcdl::jog $xc $yc $xa $ya [expr {16*$H + 3.55}]
+    ml::label n0_0 m2 [expr {$xc - 0.05}] [expr {$yc - 0.3}] [expr {$xc + 0.05}] [expr {$yc - 0.2}]
+    set lanes {}
+    foreach {n xy} [dict get $finegeo pins] {
+        lassign $xy x y
+        set x [expr {$xf + $x}]; set y [{*}$fy $y]
+        dcdl::stack $x $y m4
+        dict set lanes FINE\[[string index $n 1]\] [list $x $y]
+    }
+    set x [expr {$xf + [dict get $finegeo xY]}]; set y [{*}$fy [dict get $finegeo yY]]
+    dcdl::stack $x $y m4
+    dict set lanes OUT [list $x $y]
+    # m0_0's controls: S0 on its S pin, SB0 on its upper SB contact, straight up to met4
+    foreach n {S0 SB0} pin {S SBu} {
+        lassign [dict get $node m0_0 pins $pin] x y
+        dcdl::stack $x $y m4
+        dict set lanes $n [list $x $y]
+    }
+    dict set T lanes $lanes
+}
+# node controls: met3 from the S/SB pins to met4 lanes S_j / SB_j in the channel (right slot:
+# S at Uc, SB at Lc; left slot: 0.65 um above / below, through a met2 stub)
+proc dcdl::tree_controls {} {
+    variable T
+    dict with T {}
+    set node [dict get $T node]
+    set lanes [dict get $T lanes]
+    set res {}
+    dict for {n xy} $lanes { lappend res [expr {[lindex $xy 0] - $xC0}] }
+    set cand {}
+    for {set x 0.35} {$x < $Wc - 0.3} {set x [expr {$x + 0.05}]} {
+        set ok 1
+        foreach r [concat $res $cand] { if {abs($x - $r) < 0.7 - 1e-6} { set ok 0 } }
+        if {$ok} { lappend cand [dcdl::g $x] }
+    }
+    set need {S1 SB1 S2 SB2 S3 SB3 S4 SB4}
+    if {[llength $cand] < [llength $need]} { error "dcdl: channel too narrow for the control lanes (free: $cand, reserved: $res)" }
+    set lx {}
+    foreach n $need x [lrange $cand 0 [expr {[llength $need] - 1}]] { dict set lx $n [expr {$xC0 + $x}] }
+    set top {}
+    dict for {name nd} $node {
+        if {$name eq "m0_0"} continue
+        regexp {m(\d)_(\d+)} $name -> j i
+        set ns [expr {$i % 2 ? "SB$j" : "S$j"}]; set nsb [expr {$i % 2 ? "S$j" : "SB$j"}]
+        set right [dict get $nd side]
+        foreach pin {S SB} net [list $ns $nsb] {
+            lassign [dict get $nd pins $pin] x y
+            ml::via $x $y m1 m2
+            set yy [expr {$right ? $y : ($pin eq "S" ? $y + 0.65 : $y - 0.65)}]
+            if {$yy != $y} { ml::vwire m2 $x [expr {min($y,$yy) - 0.13}] [expr {max($y,$yy) + 0.13}] 0.2 }
+            ml::via $x $yy m2 m3
+            set xl [dict get $lx $net]
+            ml::hwire m3 [expr {min($x,$xl) - 0.165}] [expr {max($x,$xl) + 0.165}] $yy 0.33
+            ml::via $xl $yy m3 m4
+            if {![dict exists $top $net] || [dict get $top $net] < $yy} { dict set top $net $yy }
+        }
+    }
+    dict for {n x} $lx { dict set lanes $n [list $x [dict get $top $n]] }
+    dict set T lanes $lanes
+}
+
+# ---------------------------------------------------------------- build
+proc dcdl::build_all {} {
+    set H [dcdl::up [expr {max([dcdl::tap_need], [dcdl::mux_need mx], [dcdl::mux_need mr], [dcdl::fine_need])}]]
+    set P [lindex [dcdl::build_mux line_mux mx $H] 0]
+    lassign [dcdl::build_mux line_muxr mr $H] Pr
+    if {$Pr != $P} { error "line_muxr and line_mux differ in width" }
+    dcdl::build_tap $H $P
+    dcdl::build_fine $H
+    dcdl::build_oct $H
+    dcdl::build_top
+    load dcdl -silent
+}
+if {![info exists ::P(only)] || $::P(only) ne "none"} {
+    ml::begin um
+    dcdl::build_all
+    ml::end
 }
