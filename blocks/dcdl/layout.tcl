@@ -529,8 +529,12 @@ proc dcdl::kitblock {name rows ins outs order} {
     dict for {n x} $ins { dict set m4x $n $x }
     dict for {n x} $outs { dict set m4x $n $x }
     set lx [expr {$wmax + 0.6}]
+    set taken [dict values $m4x]
     dict for {n rs} $nrow {
-        if {![dict exists $m4x $n] && [llength $rs] > 1} { dict set m4x $n $lx; set lx [expr {$lx + 0.7}] }
+        if {![dict exists $m4x $n] && [llength $rs] > 1} {
+            while {[llength [lmap t $taken { expr {abs($t - $lx) < 0.7 ? 1 : [continue]} }]]} { set lx [expr {$lx + 0.1}] }
+            dict set m4x $n $lx; lappend taken $lx; set lx [expr {$lx + 0.7}]
+        }
     }
     set W [expr {max($wmax, $lx)}]
     set y 0; set ri 0
@@ -771,6 +775,7 @@ proc dcdl::build_top {} {
     }
     property MASKHINTS_NSDM $hn
     property MASKHINTS_PSDM $hp
+    dict set T hn $hn; dict set T hp $hp
     dict set T H $H; dict set T Wt $Wt; dict set T X0 $X0; dict set T XT $XT; dict set T xC0 $xC0
     dict set T xR $xR; dict set T Wc $Wc; dict set T Wo $Wo; dict set T Pw $Pw
     dcdl::build_tree
@@ -795,8 +800,8 @@ proc dcdl::build_tree {} {
     set g [dict get $muxgeo line_muxr]; set Wm [dict get $g W]; set Wf [dict get $finegeo W]
     set fp [list [dict get $finegeo xY] {*}[lmap {n xy} [dict get $finegeo pins] { lindex $xy 0 }]]
     set found 0
-    for {set f 0} {!$found && $f*0.46 + $Wf <= $Wc + 1e-6} {incr f} {
-        for {set m 0} {!$found && $m*0.46 + $Wm <= $Wc + 1e-6} {incr m} {
+    for {set f 1} {!$found && $f*0.46 + $Wf <= $Wc + 1e-6} {incr f} {
+        for {set m 1} {!$found && $m*0.46 + $Wm <= $Wc + 1e-6} {incr m} {
             set ok 1
             foreach r [list [expr {$m*0.46 + $Wm - [dict get $g xSv]}] [expr {$m*0.46 + $Wm - [dict get $g xSBv]}]] {
                 foreach p $fp { if {abs($f*0.46 + $p - $r) < 0.7} { set ok 0 } }
@@ -983,6 +988,224 @@ proc dcdl::tree_controls {} {
     dict set T lanes $lanes
 }
 
+# ---------------------------------------------------------------- root region
+# Below row 0: row -1 (flipped, shares row 0's VSS rail) holds the X reference chain r7..r0
+# and its fine stage (B = VDD on met1, S to VSS and SB to VDD on met2, Y -> next A on met3);
+# below it channel J (met3: IN, XREF, and the col 1 copies of S5..SB7), then line_ctl, then
+# line_gate.  met4 lanes: controls and group enables up over the columns (via3 onto each oct's
+# tracks), the tree lanes down into line_ctl, CODE / FINE / OUT / IN / XREF down to the bottom
+# edge, where the ports sit on met3.
+proc dcdl::build_root {} {
+    variable P; variable T; variable muxgeo; variable finegeo; variable octgeo; variable tapgeo
+    dict with T {}
+    set tr [dict get $octgeo tracks]
+    set lanes [dict get $T lanes]
+    # ---- x plan of the met4 lanes
+    set c1 {}; set x 1.0
+    foreach n {S7 SB7 S6 SB6 S5 SB5} { dict set c1 $n $x; set x [expr {$x + 1.2}] }
+    set ge {}
+    for {set o 16} {$o < 32} {incr o} { dict set ge $o $x; set x [expr {$x + 1.2}] }
+    set c0 {}; set x [expr {$X0 + 1.5}]
+    foreach n {S7 SB7 S6 SB6 S5 SB5} { dict set c0 $n $x; set x [expr {$x + 1.2}] }
+    set x [expr {$X0 + 11.6}]
+    for {set o 2} {$o < 16} {incr o} { dict set ge $o $x; set x [expr {$x + 1.2}] }
+    set code {}; set x 27.0
+    for {set k 7} {$k >= 0} {incr k -1} { dict set code $k $x; set x [expr {$x + 0.7}] }
+    if {$x > $xC0 - 0.4} { error "dcdl: CODE lanes run into the tree channel" }
+    set xIN [expr {$X0 + 9.8}]; set xXR [expr {$X0 + 10.5}]
+    # ---- row -1: X reference chain
+    set xs 0.46
+    set prevY {}
+    set mx 0
+    for {set j 7} {$j >= 0} {incr j -1} {
+        set cell [expr {$j < $P(nroot) ? "line_muxr" : "line_mux"}]
+        set g [dict get $muxgeo $cell]
+        set x0 [expr {$xs + (7 - $j)*$Pw}]
+        ml::inst $cell $x0 0 r$j v
+        foreach k {xA xB yA yS yL xSv xSBv xYv yYv} { set $k [dict get $g $k] }
+        # B -> VDD (met1 up to the VDD rail), S -> VSS and SB -> VDD (met2)
+        ml::rect m1 [expr {$x0 + $xB - 0.115}] [expr {-($H - 0.24)}] [expr {$x0 + $xB + 0.115}] [expr {-$yA}]
+        ml::via [expr {$x0 + $xSv}] [expr {-$yS}] m1 m2; ml::via [expr {$x0 + $xSv}] 0 m1 m2
+        ml::vwire m2 [expr {$x0 + $xSv}] [expr {-$yS - 0.16}] 0.16 0.26
+        ml::via [expr {$x0 + $xSBv}] [expr {-$yS}] m1 m2; ml::via [expr {$x0 + $xSBv}] [expr {-$H}] m1 m2
+        ml::vwire m2 [expr {$x0 + $xSBv}] [expr {-$H - 0.16}] [expr {-$yS + 0.16}] 0.26
+        # A: from IN (r7) or the previous node's Y (met3 at this node's A height)
+        set xa [expr {$x0 + $xA}]; set ya [expr {-$yA}]
+        if {$prevY eq ""} {
+            ml::via $xa $ya m1 m2
+            set rA [list $xa $ya]
+        } else {
+            lassign $prevY px py
+            dcdl::stack $xa $ya m3
+            ml::via $px $py m1 m2
+            ml::vwire m2 $px [expr {min($py,$ya) - 0.13}] [expr {max($py,$ya) + 0.13}] 0.2
+            ml::via $px $ya m2 m3
+            ml::hwire m3 [expr {$px - 0.165}] [expr {$xa + 0.165}] $ya 0.33
+            ml::label r[expr {$j + 1}] m3 [expr {($px+$xa)/2 - 0.05}] [expr {$ya - 0.05}] [expr {($px+$xa)/2 + 0.05}] [expr {$ya + 0.05}]
+        }
+        set prevY [list [expr {$x0 + $xYv}] [expr {-$yYv}]]
+        set lastYa $ya
+    }
+    # reference fine stage: A <- r0 (met3 at r0's A height), F = VSS, Y -> XREF
+    set xf [expr {$xs + 8*$Pw}]
+    ml::inst line_fine $xf 0 xrfine v
+    lassign $prevY px py
+    set xa [expr {$xf + [dict get $finegeo xA]}]; set ya [expr {-[dict get $finegeo yA]}]
+    ml::via $px $py m1 m2
+    ml::vwire m2 $px [expr {min($py,$lastYa) - 0.13}] [expr {max($py,$lastYa) + 0.13}] 0.2
+    ml::via $px $lastYa m2 m3
+    ml::hwire m3 [expr {$px - 0.165}] [expr {$xa + 0.165}] $lastYa 0.33
+    ml::via $xa $lastYa m2 m3
+    ml::vwire m2 $xa [expr {min($ya,$lastYa) - 0.13}] [expr {max($ya,$lastYa) + 0.13}] 0.2
+    ml::via $xa $ya m1 m2
+    ml::label r0 m3 [expr {$xa - 0.3}] [expr {$lastYa - 0.05}] [expr {$xa - 0.2}] [expr {$lastYa + 0.05}]
+    foreach {n xy} [dict get $finegeo pins] {
+        lassign $xy x y
+        set x [expr {$xf + $x}]
+        ml::via $x [expr {-$y}] m1 m2; ml::via $x 0 m1 m2
+        ml::vwire m2 $x [expr {-$y - 0.16}] 0.16 0.26
+    }
+    set xrY [expr {$xf + [dict get $finegeo xY]}]; set yrY [expr {-[dict get $finegeo yY]}]
+    ml::via $xrY $yrY m1 m2
+    # ---- channel J
+    set yJ [expr {-$H - 0.9}]
+    set J {}
+    foreach n {IN XREF S7 SB7 S6 SB6 S5 SB5} { dict set J $n $yJ; set yJ [expr {$yJ - 0.7}] }
+    set yJb [expr {$yJ + 0.7 - 0.5}]
+    # IN: r7's A and oct 0's A (row 0) and the IN lane
+    set y [dict get $J IN]
+    lassign $rA xa ya
+    dcdl::m2to $xa $ya $y
+    set xo [expr {$X0 + [dict get $tapgeo xA]}]
+    ml::via $xo [dict get $tapgeo yC] m1 m2
+    dcdl::m2to $xo [dict get $tapgeo yC] $y
+    ml::via $xIN $y m3 m4
+    ml::hwire m3 [expr {$xa - 0.165}] [expr {max($xo,$xIN) + 0.19}] $y 0.33
+    # XREF: the reference fine's Y -> the XREF lane
+    set y [dict get $J XREF]
+    dcdl::m2to $xrY $yrY $y
+    ml::via $xXR $y m3 m4
+    ml::hwire m3 [expr {min($xrY,$xXR) - 0.19}] [expr {max($xrY,$xXR) + 0.19}] $y 0.33
+    # col 1 copies of the oct controls
+    foreach n {S7 SB7 S6 SB6 S5 SB5} {
+        set y [dict get $J $n]
+        ml::via [dict get $c1 $n] $y m3 m4; ml::via [dict get $c0 $n] $y m3 m4
+        ml::hwire m3 [expr {[dict get $c1 $n] - 0.19}] [expr {[dict get $c0 $n] + 0.19}] $y 0.33
+    }
+    dict set T root [dict create c0 $c0 c1 $c1 ge $ge code $code xIN $xIN xXR $xXR yJb $yJb J $J]
+    dcdl::build_root2
+}
+proc dcdl::build_root2 {} {
+    variable P; variable T; variable octgeo; variable tapgeo
+    dict with T {}
+    dict with root {}
+    set tr [dict get $octgeo tracks]
+    # ---- line_ctl and line_gate, their ports at the lanes' x
+    set xco 26.5; set xgo 0.9
+    set cx {}
+    dict for {k x} $code { dict set cx C$k [expr {$x - $xco}] }
+    foreach n {S1 SB1 S2 SB2 S3 SB3 S4 SB4 S0 SB0} { dict set cx $n [expr {[lindex [dict get $lanes $n] 0] - $xco}] }
+    dict for {n x} $c0 { dict set cx $n [expr {$x - $xco}] }
+    lassign [dcdl::build_ctl $cx] wc hc
+    set gx {}
+    for {set k 7} {$k >= 3} {incr k -1} { dict set gx G$k [expr {[dict get $code $k] - $xgo}] }
+    dict for {o x} $ge { dict set gx GE$o [expr {$x - $xgo}] }
+    lassign [dcdl::build_gate $gx] wg hg
+    load dcdl -silent
+    set ctop [expr {$yJb - 0.5}]; set yco [expr {$ctop - ($hc - 0.6)}]
+    ml::inst line_ctl $xco $yco xctl
+    set gtop [expr {$yco - 0.6 - 1.0}]; set ygo [expr {$gtop - ($hg - 0.6)}]
+    ml::inst line_gate $xgo $ygo xgate
+    set ybot [expr {$ygo - 0.6 - 1.6}]
+    # ---- lanes
+    foreach n {S1 SB1 S2 SB2 S3 SB3 S4 SB4 S0 SB0} {
+        lassign [dict get $lanes $n] x y
+        ml::vwire m4 $x [expr {$ctop - 0.3}] [expr {$y + 0.165}] 0.3
+    }
+    set ports {}
+    foreach n {{FINE[2]} {FINE[1]} {FINE[0]} OUT} {
+        lassign [dict get $lanes $n] x y
+        ml::vwire m4 $x $ybot [expr {$y + 0.165}] 0.3
+        dict set ports $n $x
+    }
+    # oct controls: col 0 from line_ctl up, col 1 from channel J up; a via3 on each oct's track
+    foreach side {0 1} {
+        foreach n {S7 SB7 S6 SB6 S5 SB5} {
+            set x [dict get [expr {$side ? $c1 : $c0}] $n]
+            set ylo [expr {$side ? [dict get $J $n] : $ctop - 0.3}]
+            set yhi $ylo
+            for {set o [expr {$side ? 16 : 0}]} {$o < ($side ? 32 : 16)} {incr o} {
+                lassign [dcdl::octpos $o] rp
+                set port $n
+                if {$n in {S5 SB5} && $o % 2} { set port [expr {$n eq "S5" ? "SB5" : "S5"}] }
+                set y [expr {2*$rp*$H + [dict get $tr $port]}]
+                ml::via $x $y m3 m4
+                set yhi [expr {max($yhi, $y)}]
+            }
+            ml::vwire m4 $x [expr {$ylo - 0.165}] [expr {$yhi + 0.165}] 0.3
+        }
+    }
+    # group enables: line_gate's outputs up to each oct's GE track; octs 0 and 1 run always
+    dict for {o x} $ge {
+        lassign [dcdl::octpos $o] rp
+        set y [expr {2*$rp*$H + [dict get $tr GE]}]
+        ml::via $x $y m3 m4
+        ml::vwire m4 $x [expr {$gtop - 0.3}] [expr {$y + 0.165}] 0.3
+        ml::label GE$o m4 [expr {$x - 0.05}] [expr {$y - 0.4}] [expr {$x + 0.05}] [expr {$y - 0.3}]
+    }
+    foreach o {0 1} x [list [expr {$X0 + 1.6}] [expr {$X0 + 1.0}]] {
+        lassign [dcdl::octpos $o] rp
+        set y [expr {2*$rp*$H + [dict get $tr GE]}]; set yv [expr {(2*$rp + 1)*$H}]
+        ml::via $x $y m2 m3; ml::via $x $yv m1 m2
+        ml::vwire m2 $x [expr {$y - 0.16}] [expr {$yv + 0.16}] 0.26
+    }
+    # CODE: from the bottom edge up to line_ctl (through line_gate, where CODE[7:3] are its G inputs)
+    dict for {k x} $code {
+        ml::vwire m4 $x $ybot [expr {$yco - 0.3}] 0.3
+        dict set ports CODE\[$k\] $x
+    }
+    ml::vwire m4 $xIN $ybot [expr {[dict get $J IN] + 0.165}] 0.3
+    ml::vwire m4 $xXR $ybot [expr {[dict get $J XREF] + 0.165}] 0.3
+    dict set ports IN $xIN; dict set ports XREF $xXR
+    # ---- supplies: rails of row -1 and of the kit blocks across the width, met2 straps at both
+    # edges (VSS left, VDD right) with a via1 on every rail of their net
+    set vss {}; set vdd {}
+    for {set r -1} {$r <= 32} {incr r} { if {$r % 2} { lappend vdd [expr {$r*$H}] } else { lappend vss [expr {$r*$H}] } }
+    ml::hwire m1 -0.9 [expr {$Wt + 0.9}] [expr {-$H}] 0.48
+    lappend vss $yco $ygo [expr {$ygo + $hg}]
+    lappend vdd [expr {$yco + 2.72}] [expr {$ygo + 2.72}]
+    foreach y [list $yco [expr {$yco + 2.72}] $ygo [expr {$ygo + 2.72}]] { ml::hwire m1 -0.9 [expr {$Wt + 0.9}] $y 0.48 }
+    set vss [lsort -real [lrange $vss 0 end-1]]; set vdd [lsort -real $vdd]
+    foreach y $vss { ml::via -0.6 $y m1 m2 }
+    foreach y $vdd { ml::via [expr {$Wt + 0.6}] $y m1 m2 }
+    ml::vwire m2 -0.6 $ybot [expr {[lindex $vss end] + 0.16}] 0.32
+    ml::vwire m2 [expr {$Wt + 0.6}] $ybot [expr {[lindex $vdd end] + 0.16}] 0.32
+    # n-well and implant band along the row -1 VDD rail
+    ml::rect nwell -0.19 [expr {-$H - 1.0}] [expr {$Wt + 0.19}] [expr {-$H + 1.0}]
+    property MASKHINTS_PSDM [concat $hp [ml::i -0.9] [ml::i [expr {-$H - 0.195}]] [ml::i [expr {$Wt + 0.9}]] [ml::i [expr {-$H + 0.195}]]]
+    property MASKHINTS_NSDM $hn
+    # ---- ports (pin order of the schematic): supplies on the edge straps, the rest on met3 at
+    # the bottom edge
+    ml::pin VDD 1 m2 [expr {$Wt + 0.44}] $ybot [expr {$Wt + 0.76}] [expr {$ybot + 0.4}] -paint 0
+    ml::pin VSS 2 m2 -0.76 $ybot -0.44 [expr {$ybot + 0.4}] -paint 0
+    set i 3
+    foreach n {IN CODE[7] CODE[6] CODE[5] CODE[4] CODE[3] CODE[2] CODE[1] CODE[0] FINE[2] FINE[1] FINE[0] OUT XREF} {
+        set x [dict get $ports $n]
+        ml::via $x [expr {$ybot + 0.4}] m3 m4
+        ml::rect m3 [expr {$x - 0.2}] $ybot [expr {$x + 0.2}] [expr {$ybot + 0.7}]
+        ml::pin $n $i m3 [expr {$x - 0.15}] $ybot [expr {$x + 0.15}] [expr {$ybot + 0.3}] -paint 0 \
+            -class [expr {$n in {OUT XREF} ? "output" : "input"}]
+        incr i
+    }
+    property FIXED_BBOX "[ml::i -0.9] [ml::i $ybot] [ml::i [expr {$Wt + 0.9}]] [ml::i [expr {32*$H + 1.2}]]"
+    dict set T ybot $ybot
+}
+# met2 from a via1 at (x,y) (already drawn) to a met3 track at yt (via2 there)
+proc dcdl::m2to {x y yt} {
+    ml::vwire m2 $x [expr {min($y,$yt) - 0.13}] [expr {max($y,$yt) + 0.13}] 0.2
+    ml::via $x $yt m2 m3
+}
+
 # ---------------------------------------------------------------- build
 proc dcdl::build_all {} {
     set H [dcdl::up [expr {max([dcdl::tap_need], [dcdl::mux_need mx], [dcdl::mux_need mr], [dcdl::fine_need])}]]
@@ -993,6 +1216,7 @@ proc dcdl::build_all {} {
     dcdl::build_fine $H
     dcdl::build_oct $H
     dcdl::build_top
+    dcdl::build_root
     load dcdl -silent
 }
 if {![info exists ::P(only)] || $::P(only) ne "none"} {
