@@ -1145,6 +1145,17 @@ proc dcdl::build_root2 {} {
             ml::vwire m4 $x [expr {$ylo - 0.165}] [expr {$yhi + 0.165}] 0.3
         }
     }
+    # plain labels on the control lanes (coupling capacitances survive extraction)
+    foreach side {0 1} {
+        dict for {n x} [expr {$side ? $c1 : $c0}] {
+            set y [expr {$side ? [dict get $J $n] + 0.4 : $ctop + 0.2}]
+            ml::label $n m4 [expr {$x - 0.05}] $y [expr {$x + 0.05}] [expr {$y + 0.1}]
+        }
+    }
+    foreach n {S1 SB1 S2 SB2 S3 SB3 S4 SB4 S0 SB0} {
+        set x [lindex [dict get $lanes $n] 0]
+        ml::label $n m4 [expr {$x - 0.05}] [expr {$ctop + 0.2}] [expr {$x + 0.05}] [expr {$ctop + 0.3}]
+    }
     # group enables: line_gate's outputs up to each oct's GE track; octs 0 and 1 run always
     dict for {o x} $ge {
         lassign [dcdl::octpos $o] rp
