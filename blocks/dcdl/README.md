@@ -1,0 +1,64 @@
+## Layout (`layout.tcl`)
+
+Magic Tcl, run by `flow/layout.tcl blocks/dcdl <build>`; device sizes from `params.tcl` (the
+schematic's source), so a size change needs no layout edit (checked: `wp_mx=1.0 wne_mx=0.5
+wn_inv=0.5 wp_nand=1.0 wn_fu=0.5` builds DRC clean).  `P(only)=none` defines the procs only.
+Shared helpers added to `flow/maglib.tcl` (section "transistor-level cells"): `ml::cc_*`
+(rails, body-tie column, contact columns, poly contacts), `ml::chan` (a met3 channel router:
+one track per net, left-edge packing, met2 stubs from pins), `ml::pinxy` (kit pin centres).
+
+Cells (hierarchy = the schematic's, LVS compares cell by cell):
+- `line_tap`, `line_mux`, `line_muxr`, `line_fine`: transistor level, drawn by the script on rows
+  of one height H = 4.46 um (the tallest need: the root mux's 0.84/1.68 um devices beside a
+  split-gate band; computed from the sizes), widths on the 0.46 um site grid (3.68 um for tap,
+  mux, muxr; 10.12 um for the fine stage).  Each has a body-tie column at its left edge.  Tap:
+  `[VSS] A [M] | [Y] M [x] EN [VSS]`, the chain wire on met1 at one height (tap k's Y meets tap
+  k+1's A).  Mux: data devices at the rails, enable gates split (p part / n part); S on li, SB on
+  met1, Y on li then met1 (each crossing the others on another layer); five pin columns (A S Y
+  SB B) >= 0.51 um apart for the parent's met2.  Fine: per bit an inverter F->FB and 2^b unit
+  loads whose gates form one poly comb, driver and output inverter; N on met1.
+- `line_oct`: 8 taps (row 0) and 7 muxes (row 1, flipped, in-order m7_0 m6_0 m7_1 m5 m7_2 m6_1
+  m7_3 so each node sits between its children), shifted 2.76 um so a leaf's A column lands on
+  T2i's chain wire and its B column on tap 2i+1's Y.  met3 tracks over the oct (y = 0.55 +
+  0.65 t): GE, S7, SB7, S6, SB6, S5, SB5, level-7 outputs, level-6 outputs, O.
+- `line_ctl`, `line_gate`: kit cells by reference in hd rows with tap cells, a met3 channel
+  above each row; inputs leave through the bottom edge and outputs through the top edge on met4
+  at the x the parent asks for.
+
+Floorplan (um; row r at y = 4.46 r, even rows upright, odd flipped; 32 rows):
+```
+ y 142.7 +------------------+-----------------------+------------------+
+         | col 1: octs 16..31| tree column          | col 0: octs 0..15|
+         | (down, serpentine)| L slot|channel|R slot| (up, serpentine) |
+ y 0     +------------------+-----------------------+------------------+
+ row -1: X reference chain r7..r0 + its fine stage        channel J (met3)
+         line_ctl                         line_gate (2 rows)
+ y -72   ports IN CODE[7:0] FINE[2:0] OUT XREF on met3 at the bottom edge; VDD/VSS met2 straps
+         at the right/left edges
+```
+- Chain: inside an oct on met1; between octs a met2 hop 0.3 um inside the column edge (every
+  other oct mirrored); the top hop (T127 -> oct 16) crosses the tree column above the rows;
+  T255 runs on into the dummy tap at the tree column's row 0.
+- Upper tree in the tree column: col 0's nodes in the right slot, col 1's in the left, each
+  midway between its children's rows (level 4 at rows 4i+2, 3 at 8i+4, 2 at 16i+8, the root
+  muxes m1_* at row 16), so a node's two inputs see alike wire.  The octs' O tracks run into
+  the slot; node links: met2 stubs on the pin columns into the odd row next to the node, a met3
+  jog there, met4 lanes (0.3 / 3.4 um into the slot) when a link spans more than two rows.
+  m0_0 (row 17) and the fine stage (row 15) sit in the channel.
+- Controls: line_ctl's outputs go up on met4 (S0..S4/SB0..SB4 as lanes in the tree channel, met3
+  from each node's S/SB pin; S5..SB7 as straps over col 0, copied to col 1 through channel J),
+  with a via3 onto each oct's track (S5/SB5 swapped on odd octs).  GE2..GE31: line_gate's
+  outputs straight up on met4 to each oct's GE track; octs 0 and 1 have GE tied to VDD.
+- Supplies: rails across the whole width on every row boundary, met2 straps at both edges (VSS
+  left, VDD right, a via1 on each rail of the net), the kit blocks' rails tied in the same way.
+  n-well band along every VDD rail; implants: every cell has the same n+/p+ boundary (y 1.3 um,
+  the tie column's 0.4 um higher) and the top cell an implant band along every rail, so rows
+  meet edge to edge whatever their mirroring.
+- Plain labels (for the extraction's coupling caps): T7..T255 on the chain hops, n5_* on the O
+  tracks, n4_*..n0_0 on the tree stubs, GE* and S*/SB* on the met4 lanes, r0..r7, M, T0..T6,
+  n7_*, n6_*, FB* inside the cells.
+
+Results (this machine): Magic drc(full) 0, KLayout mr deck (feol/beol/offgrid) 0, LVS "circuits
+match uniquely, pins match" against the schematic netlist, extraction (nom) 15485 R, 34660 C,
+4072 devices, ngspice load ok.  Footprint 87.8 x 215.9 um = 0.0190 mm2 (budget 0.015): the root
+region (line_gate 86 x 46.6 um with long output tracks, line_ctl, channel J) is a third of it.
