@@ -16,7 +16,7 @@ namespace eval dcdl {
 }
 set dcdl::dir [file dirname [file normalize [info script]]]
 namespace eval dcdl { source [file join $dcdl::dir params.tcl] }
-if {![info exists dcdl::P(wc_sites)]} { set dcdl::P(wc_sites) 28 }   ;# tree column channel width, sites
+if {![info exists dcdl::P(wc_sites)]} { set dcdl::P(wc_sites) 30 }   ;# tree column channel width, sites
 foreach {k v} [array get ::P] { set dcdl::P($k) $v }
 
 # microns on the 0.005 grid, and rounded up to a 0.02 um multiple
@@ -72,7 +72,7 @@ proc dcdl::build_tap {H {Wmin 0}} {
     set ntop [expr {$nb + max($wni,$wnn)}]; set pbot [expr {$pt - max($wpi,$wpn)}]
     set yP [dcdl::g [expr {$ntop + 0.275}]]; set yC [expr {$yP + 0.40}]
     if {$pbot < $yP + 0.32} { error "line_tap: row height $H too small" }
-    set nwy [dcdl::g [expr {($ntop + 0.34 + $pbot - 0.18)/2.0}]]
+    set nwy [dcdl::g [expr {$pbot - 0.18}]]   ;# as high as the p devices allow: the tie column's n-tap stays above the implant boundary
     set cL 0.64; set gA 0.865; set gAr [expr {$gA + $L}]
     set cM [expr {$gAr + 0.055}]; set invR [expr {$cM + 0.21}]
     set d2 [expr {$invR + 0.27}]; set cY1 [expr {$d2 + 0.04}]
@@ -152,7 +152,7 @@ proc dcdl::build_mux {cell sfx H} {
     set Lc [dcdl::g [expr {$ntop + 0.275}]]; set Uc [dcdl::g [expr {$pbot - 0.32}]]
     if {$Uc - $Lc < 0.86 - 1e-6} { error "$cell: row height $H too small" }
     set Ym [dcdl::g [expr {($Lc + $Uc)/2.0}]]
-    set nwy [dcdl::g [expr {($ntop + 0.34 + $pbot - 0.18)/2.0}]]
+    set nwy [dcdl::g [expr {$pbot - 0.18}]]   ;# as high as the p devices allow: the tie column's n-tap stays above the implant boundary
     set cL 0.64; set g1 0.865; set g1r [expr {$g1 + $L}]
     set g2 [expr {$g1r + 0.27}]; set g2r [expr {$g2 + $L}]; set g2c [expr {$g2 + $L/2.0}]
     set cY [expr {$g2r + 0.18}]; set xl [expr {$cY + 0.34}]
@@ -246,7 +246,7 @@ proc dcdl::build_fine {H} {
     set pbot [expr {$pt - max($P(wp_fd),$P(wp_fo),$P(wp_fc),$P(wp_fu))}]
     set y1 [dcdl::g [expr {$ntop + 0.275}]]; set y3 [expr {$y1 + 0.54}]
     if {$pbot < $y3 + 0.32 - 1e-6} { error "line_fine: row height $H too small" }
-    set nwy [dcdl::g [expr {($ntop + 0.34 + $pbot - 0.18)/2.0}]]
+    set nwy [dcdl::g [expr {$pbot - 0.18}]]   ;# as high as the p devices allow: the tie column's n-tap stays above the implant boundary
     load line_fine -silent
     ml::clear
     set xs 0.6
@@ -356,12 +356,12 @@ proc dcdl::build_fine {H} {
 # m6_1 m7_3 (in order: each node between its children), shifted by dx so that a leaf's A
 # column falls in the gap after tap 2i (on T2i's met1) and its B column on tap 2i+1's Y.
 # Wiring: met1 chain at the taps' yC; met2 stubs on five columns per mux (A S Y SB B, from the
-# mux's pins); met3 tracks across the whole oct (y = 0.55 + 0.65 t): GE, S7, SB7, S6, SB6, S5,
+# mux's pins); met3 tracks across the whole oct (y = 0.55 + 0.63 t): GE, S7, SB7, S6, SB6, S5,
 # SB5 (ports), the level-7 outputs (alpha), the level-6 outputs (beta) and O.
 proc dcdl::oct_tracks {} {
     set t {}
     set y 0.55
-    foreach n {GE S7 SB7 S6 SB6 S5 SB5 alpha beta O} { dict set t $n $y; set y [expr {$y + 0.65}] }
+    foreach n {GE S7 SB7 S6 SB6 S5 SB5 alpha beta O} { dict set t $n $y; set y [expr {$y + 0.63}] }
     return $t
 }
 proc dcdl::m2stub {x y1 y2} { ml::vwire m2 $x [expr {min($y1,$y2) - 0.16}] [expr {max($y1,$y2) + 0.16}] 0.2 }
@@ -686,6 +686,16 @@ proc dcdl::build_gate {{xs {}} {nrows 2}} {
 # lanes where a link spans more than one odd row.  Node controls: met3 from the S/SB pins to
 # met4 lanes in the channel.  Below row 0: the root region (line_ctl, line_gate, the X
 # reference chain), see dcdl::build_root.
+# rows: 0..33, rows 16 and 17 (the root band) of height HR, the others HC (the octs' rows)
+proc dcdl::ry {r} {
+    variable T
+    set HC [dict get $T HC]; set HR [dict get $T HR]
+    if {$r <= 16} { return [expr {$r*$HC}] }
+    if {$r == 17} { return [expr {16*$HC + $HR}] }
+    return [expr {16*$HC + 2*$HR + ($r - 18)*$HC}]
+}
+proc dcdl::rh {r} { variable T; expr {$r == 16 || $r == 17 ? [dict get $T HR] : [dict get $T HC]} }
+proc dcdl::pairrow {p} { expr {$p < 8 ? 2*$p : 2*$p + 2} }
 proc dcdl::stack {x y top} {
     ml::via $x $y m1 $top
     if {$top eq "m4"} { ml::rect m3 [expr {$x - 0.19}] [expr {$y - 0.33}] [expr {$x + 0.19}] [expr {$y + 0.33}] }
@@ -711,10 +721,10 @@ proc dcdl::build_top {} {
     load dcdl -silent
     # ---- octs
     for {set k 0} {$k < 16} {incr k} {
-        set y [expr {2*$k*$H}]
+        set y [dcdl::ry [dcdl::pairrow $k]]
         if {$k % 2} { ml::inst line_oct [expr {$X0 + $Wo}] $y xo$k h } else { ml::inst line_oct $X0 $y xo$k }
         set j $k; set o [expr {16 + $j}]
-        set y [expr {2*(15 - $j)*$H}]
+        set y [dcdl::ry [dcdl::pairrow [expr {15 - $j}]]]
         if {$j % 2} { ml::inst line_oct 0 $y xo$o } else { ml::inst line_oct $Wo $y xo$o h }
     }
     # oct o: origin row pair, side (1 = col 0), mirrored
@@ -725,14 +735,14 @@ proc dcdl::build_top {} {
     }
     # ---- chain hops
     for {set k 0} {$k < 15} {incr k} {
-        set y1 [expr {2*$k*$H + $tyC}]; set y2 [expr {2*($k+1)*$H + $tyC}]
+        set y1 [expr {[dcdl::ry [dcdl::pairrow $k]] + $tyC}]; set y2 [expr {[dcdl::ry [dcdl::pairrow [expr {$k+1}]]] + $tyC}]
         if {$k % 2} {
             dcdl::hop [expr {$X0 + $Pw - $txY2}] $y1 [expr {$X0 + 0.3}] $y2 [expr {$X0 + $txA}]
         } else {
             dcdl::hop [expr {$X0 + 7*$Pw + $txY2}] $y1 [expr {$X0 + $Wo - 0.3}] $y2 [expr {$X0 + $Wo - $txA}]
         }
         set j $k
-        set y1 [expr {2*(15 - $j)*$H + $tyC}]; set y2 [expr {2*(14 - $j)*$H + $tyC}]
+        set y1 [expr {[dcdl::ry [dcdl::pairrow [expr {15 - $j}]]] + $tyC}]; set y2 [expr {[dcdl::ry [dcdl::pairrow [expr {14 - $j}]]] + $tyC}]
         if {$j % 2} {
             dcdl::hop [expr {7*$Pw + $txY2}] $y1 [expr {$Wo - 0.3}] $y2 [expr {$Wo - $txA}]
         } else {
@@ -740,7 +750,7 @@ proc dcdl::build_top {} {
         }
     }
     # top hop: oct 15 (col 0, mirrored, ends at its left) -> oct 16 (col 1, mirrored, starts at its right)
-    set y1 [expr {30*$H + $tyC}]; set yt [expr {32*$H + 0.8}]
+    set y1 [expr {[dcdl::ry 32] + $tyC}]; set yt [expr {[dcdl::ry 34] + 0.8}]
     set xa [expr {$X0 + 0.3}]; set xb [expr {$Wo - 0.3}]
     ml::rect m1 [expr {$xa - 0.13}] [expr {$y1 - 0.115}] [expr {$X0 + $Pw - $txY2 + 0.13}] [expr {$y1 + 0.115}]
     ml::via $xa $y1 m1 m2; ml::via $xb $y1 m1 m2
@@ -753,7 +763,7 @@ proc dcdl::build_top {} {
         lassign [dcdl::octpos $o] rp side mir
         set x0 [expr {$side ? $X0 : 0}]
         set xe [expr {$mir ? $x0 + $Pw - $txY2 - 0.02 : $x0 + 7*$Pw + $txY2 + 0.02}]
-        set y [expr {2*$rp*$H + $tyC}]
+        set y [expr {[dcdl::ry [dcdl::pairrow $rp]] + $tyC}]
         if {$o == 31} continue
         ml::label T[expr {8*$o + 7}] m1 [expr {$xe - 0.01}] [expr {$y - 0.05}] [expr {$xe + 0.01}] [expr {$y + 0.05}]
     }
@@ -764,15 +774,19 @@ proc dcdl::build_top {} {
     ml::rect li [expr {$XT + $tcR}] $tyP [expr {$XT + $tcR + 0.17}] [expr {$H - 0.3}]
     # ---- rails across the whole width (rows 0..32), strapped on met2 at both ends below
     set hn {}; set hp {}
-    for {set r 0} {$r <= 32} {incr r} {
+    for {set r 0} {$r <= 34} {incr r} {
+        set yr [dcdl::ry $r]
         # one implant band along every rail across the whole width (n+ on VSS, p+ on VDD): the
         # rows' own bands end wherever their cells end
-        set b [list [ml::i -0.9] [ml::i [expr {$r*$H - 0.195}]] [ml::i [expr {$Wt + 0.9}]] [ml::i [expr {$r*$H + 0.195}]]]
+        set b [list [ml::i -0.9] [ml::i [expr {$yr - 0.195}]] [ml::i [expr {$Wt + 0.9}]] [ml::i [expr {$yr + 0.195}]]]
         if {$r % 2} { lappend hp {*}$b } else { lappend hn {*}$b }
-        ml::hwire m1 -0.9 [expr {$Wt + 0.9}] [expr {$r*$H}] 0.48
+        ml::hwire m1 -0.9 [expr {$Wt + 0.9}] $yr 0.48
         # n-well continuous along every VDD rail (the cells' wells leave gaps in the tree column)
-        if {$r % 2} { ml::rect nwell -0.19 [expr {$r*$H - 1.0}] [expr {$Wt + 0.19}] [expr {$r*$H + 1.0}] }
+        if {$r % 2} { ml::rect nwell -0.19 [expr {$yr - 1.0}] [expr {$Wt + 0.19}] [expr {$yr + 1.0}] }
     }
+    # the band (rows 16, 17): one n-well over its p devices across the whole width
+    set nwr [dict get [dict get $muxgeo line_muxr] nwy]
+    ml::rect nwell -0.19 [expr {[dcdl::ry 16] + $nwr}] [expr {$Wt + 0.19}] [expr {[dcdl::ry 18] - $nwr}]
     property MASKHINTS_NSDM $hn
     property MASKHINTS_PSDM $hp
     dict set T hn $hn; dict set T hp $hp
@@ -784,6 +798,11 @@ proc dcdl::build_top {} {
 # the tree column (see dcdl::build_top)
 proc dcdl::noderow {j i} {
     if {$j == 0} { return 17 }
+    if {$j == 1} { return 16 }
+    set r [dcdl::noderow0 $j $i]
+    return [expr {$r < 16 ? $r : $r + 2}]
+}
+proc dcdl::noderow0 {j i} {
     set h [expr {1 << ($j - 1)}]
     if {$i < $h} {
         switch $j { 4 { return [expr {4*$i + 2}] } 3 { return [expr {8*$i + 4}] } 2 { return [expr {16*$i + 8}] } 1 { return 16 } }
@@ -800,9 +819,9 @@ proc dcdl::build_tree {} {
     set g [dict get $muxgeo line_muxr]; set Wm [dict get $g W]; set Wf [dict get $finegeo W]
     set fp [list [dict get $finegeo xY] {*}[lmap {n xy} [dict get $finegeo pins] { lindex $xy 0 }]]
     set found 0
-    for {set f 1} {!$found && $f*0.46 + $Wf <= $Wc + 1e-6} {incr f} {
-        for {set m 1} {!$found && $m*0.46 + $Wm <= $Wc + 1e-6} {incr m} {
-            set ok 1
+    for {set f 0} {!$found && $f*0.46 + $Wf <= $Wc + 1e-6} {incr f} {
+        for {set m 0} {!$found && $m*0.46 + $Wm <= $Wc + 1e-6} {incr m} {
+            set ok [expr {$m*0.46 >= $f*0.46 + $Wf - 1e-6 || $m*0.46 + $Wm <= $f*0.46 + 1e-6}]
             foreach r [list [expr {$m*0.46 + $Wm - [dict get $g xSv]}] [expr {$m*0.46 + $Wm - [dict get $g xSBv]}]] {
                 foreach p $fp { if {abs($f*0.46 + $p - $r) < 0.7} { set ok 0 } }
             }
@@ -824,14 +843,15 @@ proc dcdl::build_tree {} {
             }
             set g [dict get $muxgeo $cell]
             set W [dict get $g W]
+            set yb [dcdl::ry $r]; set yt [expr {$yb + [dcdl::rh $r]}]
             if {$j == 0} {
-                ml::inst $cell [expr {$x0 + $W}] [expr {($r + 1)*$H}] m0_0 180
+                ml::inst $cell [expr {$x0 + $W}] $yt m0_0 180
                 set fx [list apply {{x0 W x} { expr {$x0 + $W - $x} }} $x0 $W]
-                set fy [list apply {{r H y} { expr {($r + 1)*$H - $y} }} $r $H]
+                set fy [list apply {{yt y} { expr {$yt - $y} }} $yt]
             } else {
-                ml::inst $cell $x0 [expr {$r*$H}] m${j}_$i
+                ml::inst $cell $x0 $yb m${j}_$i
                 set fx [list apply {{x0 x} { expr {$x0 + $x} }} $x0]
-                set fy [list apply {{r H y} { expr {$r*$H + $y} }} $r $H]
+                set fy [list apply {{yb y} { expr {$yb + $y} }} $yb]
             }
             set pins [dict create \
                 A [list [{*}$fx [dict get $g xA]] [{*}$fy [dict get $g yA]]] \
@@ -849,7 +869,7 @@ proc dcdl::build_tree {} {
         set nd [dict get $node m4_$i]
         foreach pin {A B} o [list [expr {2*$i}] [expr {2*$i + 1}]] {
             lassign [dcdl::octpos $o] rp side mir
-            set yo [expr {2*$rp*$H + $tO}]
+            set yo [expr {[dcdl::ry [dcdl::pairrow $rp]] + $tO}]
             lassign [dict get $nd pins $pin] xp yp
             set xe [expr {$side ? $X0 : $XT}]
             ml::rect m3 [expr {min($xp,$xe) - 0.165}] [expr {$yo - 0.165}] [expr {max($xp,$xe)}] [expr {$yo + 0.165}]
@@ -868,16 +888,16 @@ proc dcdl::build_tree {} {
                 set rc [dict get $ch row]; set rp [dict get $p row]
                 lassign [dict get $ch pins Y] xc yc
                 lassign [dict get $p pins $pin] xp yp
-                set xl [expr {[dict get $p x0] + ($pin eq "A" ? 0.3 : 3.4)}]
+                set xl [expr {[dict get $p x0] + ($pin eq "A" ? 0.9 : 2.8)}]
                 if {abs($rp - $rc) == 2} {
                     set q [expr {($rp + $rc)/2}]
-                    set y [expr {$q*$H + $s2}]
+                    set y [expr {[dcdl::ry $q] + [dcdl::slot $q s2]}]
                     dcdl::jog $xc $yc $xp $yp $y
                 } else {
                     if {$rp > $rc} {
-                        set y1 [expr {($rc + 1)*$H + $slo}]; set y2 [expr {($rp - 1)*$H + $shi}]
+                        set y1 [expr {[dcdl::ry [expr {$rc + 1}]] + [dcdl::slot [expr {$rc + 1}] lo]}]; set y2 [expr {[dcdl::ry [expr {$rp - 1}]] + [dcdl::slot [expr {$rp - 1}] hi]}]
                     } else {
-                        set y1 [expr {($rc - 1)*$H + $shi}]; set y2 [expr {($rp + 1)*$H + $slo}]
+                        set y1 [expr {[dcdl::ry [expr {$rc - 1}]] + [dcdl::slot [expr {$rc - 1}] hi]}]; set y2 [expr {[dcdl::ry [expr {$rp + 1}]] + [dcdl::slot [expr {$rp + 1}] lo]}]
                     }
                     dcdl::lanejog $xc $yc $xl $y1 $y2 $xp $yp
                 }
@@ -890,27 +910,40 @@ proc dcdl::build_tree {} {
     foreach pin {A B} c {m1_0 m1_1} {
         lassign [dict get $node $c pins Y] xc yc
         lassign [dict get $p pins $pin] xp yp
-        dcdl::jog $xc $yc $xp $yp [expr {17*$H + $slo}]
+        dcdl::jog $xc $yc $xp $yp [expr {[dcdl::ry 17] + [dcdl::slot 17 lo]}]
         ml::label [string map {m n} $c] m2 [expr {$xc - 0.05}] [expr {$yc + 0.2}] [expr {$xc + 0.05}] [expr {$yc + 0.3}]
     }
     dcdl::build_fine_place
     dcdl::tree_controls
 }
+# met3 jog heights in an odd row: below the O track in an oct's mux row, spread in the band
+proc dcdl::slot {q which} {
+    variable T; variable octgeo
+    if {$q == 17} { return [dict get {lo 0.7 s2 2.65 hi 3.85} $which] }
+    set tO [expr {[dict get [dict get $octgeo tracks] O] - [dict get $T HC]}]
+    return [dict get [list lo 0.45 s2 1.1 hi [expr {$tO - 0.63}]] $which]
+}
 # child Y (met1 pin) -> met2 stub to y -> met3 jog -> met2 stub -> parent pin
+# a met3 piece from x1 to x2 at y, at least 0.75 um long (met3 minimum area)
+proc dcdl::m3h {x1 x2 y} {
+    set a [expr {min($x1,$x2) - 0.165}]; set b [expr {max($x1,$x2) + 0.165}]
+    if {$b - $a < 0.75} { set c [expr {($a + $b)/2.0}]; set a [expr {$c - 0.375}]; set b [expr {$c + 0.375}] }
+    ml::hwire m3 $a $b $y 0.33
+}
 proc dcdl::jog {xc yc xp yp y} {
     ml::via $xc $yc m1 m2; ml::via $xp $yp m1 m2
     ml::vwire m2 $xc [expr {min($yc,$y) - 0.13}] [expr {max($yc,$y) + 0.13}] 0.2
     ml::vwire m2 $xp [expr {min($yp,$y) - 0.13}] [expr {max($yp,$y) + 0.13}] 0.2
     ml::via $xc $y m2 m3; ml::via $xp $y m2 m3
-    ml::hwire m3 [expr {min($xc,$xp) - 0.165}] [expr {max($xc,$xp) + 0.165}] $y 0.33
+    dcdl::m3h $xc $xp $y
 }
 proc dcdl::lanejog {xc yc xl y1 y2 xp yp} {
     ml::via $xc $yc m1 m2; ml::via $xp $yp m1 m2
     ml::vwire m2 $xc [expr {min($yc,$y1) - 0.13}] [expr {max($yc,$y1) + 0.13}] 0.2
     ml::vwire m2 $xp [expr {min($yp,$y2) - 0.13}] [expr {max($yp,$y2) + 0.13}] 0.2
     ml::via $xc $y1 m2 m3; ml::via $xp $y2 m2 m3
-    ml::hwire m3 [expr {min($xc,$xl) - 0.165}] [expr {max($xc,$xl) + 0.165}] $y1 0.33
-    ml::hwire m3 [expr {min($xp,$xl) - 0.165}] [expr {max($xp,$xl) + 0.165}] $y2 0.33
+    dcdl::m3h $xc $xl $y1
+    dcdl::m3h $xp $xl $y2
     ml::via $xl $y1 m3 m4; ml::via $xl $y2 m3 m4
     ml::vwire m4 $xl [expr {min($y1,$y2) - 0.165}] [expr {max($y1,$y2) + 0.165}] 0.3
 }
@@ -922,12 +955,13 @@ proc dcdl::build_fine_place {} {
     dict with T {}
     set node [dict get $T node]
     set xf [expr {$xC0 + [dict get $T foff]}]
-    ml::inst line_fine $xf [expr {16*$H}] xfine v
-    set fy [list apply {{H y} { expr {16*$H - $y} }} $H]
+    set yt17 [expr {[dcdl::ry 17] + [dcdl::rh 17]}]
+    ml::inst line_fine $xf $yt17 xfine v
+    set fy [list apply {{yt y} { expr {$yt - $y} }} $yt17]
     # A <- m0_0 Y
     lassign [dict get $node m0_0 pins Y] xc yc
     set xa [expr {$xf + [dict get $finegeo xA]}]; set ya [{*}$fy [dict get $finegeo yA]]
-    dcdl::jog $xc $yc $xa $ya [expr {16*$H + 3.55}]
+    dcdl::jog $xc $yc $xa $ya [expr {[dcdl::ry 17] + [dcdl::slot 17 hi]}]
     ml::label n0_0 m2 [expr {$xc - 0.05}] [expr {$yc - 0.3}] [expr {$xc + 0.05}] [expr {$yc - 0.2}]
     set lanes {}
     foreach {n xy} [dict get $finegeo pins] {
@@ -947,8 +981,8 @@ proc dcdl::build_fine_place {} {
     }
     dict set T lanes $lanes
 }
-# node controls: met3 from the S/SB pins to met4 lanes S_j / SB_j in the channel (right slot:
-# S at Uc, SB at Lc; left slot: 0.65 um above / below, through a met2 stub)
+# node controls: met3 from the S/SB pins (met2 stubs to four levels in the node's row) to met4
+# lanes S_j / SB_j in the channel
 proc dcdl::tree_controls {} {
     variable T
     dict with T {}
@@ -972,10 +1006,14 @@ proc dcdl::tree_controls {} {
         regexp {m(\d)_(\d+)} $name -> j i
         set ns [expr {$i % 2 ? "SB$j" : "S$j"}]; set nsb [expr {$i % 2 ? "S$j" : "SB$j"}]
         set right [dict get $nd side]
+        set yb [dcdl::ry [dict get $nd row]]
         foreach pin {S SB} net [list $ns $nsb] {
             lassign [dict get $nd pins $pin] x y
             ml::via $x $y m1 m2
-            set yy [expr {$right ? $y : ($pin eq "S" ? $y + 0.65 : $y - 0.65)}]
+            # met3 levels in the node's row, 0.63 um apart from 0.45 um up (clear of the O track
+            # of the mux row below and of the jogs in the row above): SB at 0.45 (left slot) /
+            # 1.08 (right), S at 2.34 (right) / 2.97 (left); met2 stubs from the pins
+            set yy [expr {$yb + ($right ? ($pin eq "S" ? 2.34 : 1.08) : ($pin eq "S" ? 2.97 : 0.45))}]
             if {$yy != $y} { ml::vwire m2 $x [expr {min($y,$yy) - 0.13}] [expr {max($y,$yy) + 0.13}] 0.2 }
             ml::via $x $yy m2 m3
             set xl [dict get $lx $net]
@@ -1007,33 +1045,64 @@ proc dcdl::build_root {} {
     for {set o 16} {$o < 32} {incr o} { dict set ge $o $x; set x [expr {$x + 1.2}] }
     set c0 {}; set x [expr {$X0 + 1.5}]
     foreach n {S7 SB7 S6 SB6 S5 SB5} { dict set c0 $n $x; set x [expr {$x + 1.2}] }
-    set x [expr {$X0 + 11.6}]
+    set x [expr {$X0 + 12.2}]
     for {set o 2} {$o < 16} {incr o} { dict set ge $o $x; set x [expr {$x + 1.2}] }
     set code {}; set x 27.0
     for {set k 7} {$k >= 0} {incr k -1} { dict set code $k $x; set x [expr {$x + 0.7}] }
     if {$x > $xC0 - 0.4} { error "dcdl: CODE lanes run into the tree channel" }
     set xIN [expr {$X0 + 9.8}]; set xXR [expr {$X0 + 10.5}]
-    # ---- row -1: X reference chain
-    set xs 0.46
-    set prevY {}
-    set mx 0
+    set xRL [expr {$X0 + 11.2}]
+    # ---- X reference chain: the line_mux nodes (levels >= nroot) in row -1 (flipped, below
+    # row 0) from x X0, the root muxes and the fine stage in the band's row 16 from X0 + 0.92;
+    # B = VDD (met1), S = VSS and SB = VDD (met2), Y -> next A on met3 at the A's height
+    set HC [dict get $T HC]
+    set prevY {}; set k 0; set rA {}
     for {set j 7} {$j >= 0} {incr j -1} {
         set cell [expr {$j < $P(nroot) ? "line_muxr" : "line_mux"}]
         set g [dict get $muxgeo $cell]
-        set x0 [expr {$xs + (7 - $j)*$Pw}]
-        ml::inst $cell $x0 0 r$j v
-        foreach k {xA xB yA yS yL xSv xSBv xYv yYv} { set $k [dict get $g $k] }
-        # B -> VDD (met1 up to the VDD rail), S -> VSS and SB -> VDD (met2)
-        ml::rect m1 [expr {$x0 + $xB - 0.115}] [expr {-($H - 0.24)}] [expr {$x0 + $xB + 0.115}] [expr {-$yA}]
-        ml::via [expr {$x0 + $xSv}] [expr {-$yS}] m1 m2; ml::via [expr {$x0 + $xSv}] 0 m1 m2
-        ml::vwire m2 [expr {$x0 + $xSv}] [expr {-$yS - 0.16}] 0.16 0.26
-        ml::via [expr {$x0 + $xSBv}] [expr {-$yS}] m1 m2; ml::via [expr {$x0 + $xSBv}] [expr {-$H}] m1 m2
-        ml::vwire m2 [expr {$x0 + $xSBv}] [expr {-$H - 0.16}] [expr {-$yS + 0.16}] 0.26
-        # A: from IN (r7) or the previous node's Y (met3 at this node's A height)
-        set xa [expr {$x0 + $xA}]; set ya [expr {-$yA}]
+        set Hc [dict get $g H]
+        if {$j >= $P(nroot)} {
+            set x0 [expr {$X0 + $k*$Pw}]; incr k
+            ml::inst $cell $x0 0 r$j v
+            set fy [list apply {{y} { expr {-$y} }}]
+            set yS0 0; set yD0 [expr {-$Hc}]
+        } else {
+            if {![info exists kb]} { set kb 0 }
+            set x0 [expr {$X0 + 0.92 + $kb*$Pw}]; incr kb
+            set yb [dcdl::ry 16]
+            ml::inst $cell $x0 $yb r$j
+            set fy [list apply {{yb y} { expr {$yb + $y} }} $yb]
+            set yS0 $yb; set yD0 [expr {$yb + $Hc}]
+        }
+        foreach q {xA xB yA yS yL xSv xSBv xYv yYv} { set $q [dict get $g $q] }
+        set yBm [{*}$fy $yA]; set yVd [{*}$fy [expr {$Hc - 0.24}]]
+        ml::rect m1 [expr {$x0 + $xB - 0.115}] [expr {min($yBm,$yVd)}] [expr {$x0 + $xB + 0.115}] [expr {max($yBm,$yVd)}]
+        set ys [{*}$fy $yS]
+        ml::via [expr {$x0 + $xSv}] $ys m1 m2; ml::via [expr {$x0 + $xSv}] $yS0 m1 m2
+        ml::vwire m2 [expr {$x0 + $xSv}] [expr {min($ys,$yS0) - 0.16}] [expr {max($ys,$yS0) + 0.16}] 0.26
+        ml::via [expr {$x0 + $xSBv}] $ys m1 m2; ml::via [expr {$x0 + $xSBv}] $yD0 m1 m2
+        ml::vwire m2 [expr {$x0 + $xSBv}] [expr {min($ys,$yD0) - 0.16}] [expr {max($ys,$yD0) + 0.16}] 0.26
+        set xa [expr {$x0 + $xA}]; set ya [{*}$fy $yA]
         if {$prevY eq ""} {
             ml::via $xa $ya m1 m2
             set rA [list $xa $ya]
+        } elseif {$j == $P(nroot) - 1} {
+            # from row -1 up to the band on a met4 lane
+            lassign $prevY px py pfy
+            set y1 [{*}$pfy [expr {[dict get $muxgeo line_mux yA] + 0.7}]]
+            ml::via $px $py m1 m2
+            ml::vwire m2 $px [expr {min($py,$y1) - 0.13}] [expr {max($py,$y1) + 0.13}] 0.2
+            ml::via $px $y1 m2 m3
+            ml::hwire m3 [expr {min($px,$xRL) - 0.165}] [expr {max($px,$xRL) + 0.19}] $y1 0.33
+            ml::via $xRL $y1 m3 m4
+            set y2 [expr {$ya + 0.7}]
+            ml::via $xRL $y2 m3 m4
+            ml::vwire m4 $xRL [expr {$y1 - 0.165}] [expr {$y2 + 0.165}] 0.3
+            ml::hwire m3 [expr {$xa - 0.165}] [expr {$xRL + 0.19}] $y2 0.33
+            ml::via $xa $y2 m2 m3
+            ml::via $xa $ya m1 m2
+            ml::vwire m2 $xa [expr {$ya - 0.13}] [expr {$y2 + 0.13}] 0.2
+            ml::label r[expr {$j + 1}] m4 [expr {$xRL - 0.05}] [expr {$y2 - 0.5}] [expr {$xRL + 0.05}] [expr {$y2 - 0.4}]
         } else {
             lassign $prevY px py
             dcdl::stack $xa $ya m3
@@ -1043,14 +1112,15 @@ proc dcdl::build_root {} {
             ml::hwire m3 [expr {$px - 0.165}] [expr {$xa + 0.165}] $ya 0.33
             ml::label r[expr {$j + 1}] m3 [expr {($px+$xa)/2 - 0.05}] [expr {$ya - 0.05}] [expr {($px+$xa)/2 + 0.05}] [expr {$ya + 0.05}]
         }
-        set prevY [list [expr {$x0 + $xYv}] [expr {-$yYv}]]
-        set lastYa $ya
+        set prevY [list [expr {$x0 + $xYv}] [{*}$fy $yYv] $fy]
+        set lastYa $ya; set lastx0 $x0
     }
-    # reference fine stage: A <- r0 (met3 at r0's A height), F = VSS, Y -> XREF
-    set xf [expr {$xs + 8*$Pw}]
-    ml::inst line_fine $xf 0 xrfine v
+    # the reference fine stage (band row 16): A <- r0, F = VSS, Y -> XREF lane
+    set yb [dcdl::ry 16]
+    set xf [expr {$lastx0 + $Pw}]
+    ml::inst line_fine $xf $yb xrfine
     lassign $prevY px py
-    set xa [expr {$xf + [dict get $finegeo xA]}]; set ya [expr {-[dict get $finegeo yA]}]
+    set xa [expr {$xf + [dict get $finegeo xA]}]; set ya [expr {$yb + [dict get $finegeo yA]}]
     ml::via $px $py m1 m2
     ml::vwire m2 $px [expr {min($py,$lastYa) - 0.13}] [expr {max($py,$lastYa) + 0.13}] 0.2
     ml::via $px $lastYa m2 m3
@@ -1062,30 +1132,31 @@ proc dcdl::build_root {} {
     foreach {n xy} [dict get $finegeo pins] {
         lassign $xy x y
         set x [expr {$xf + $x}]
-        ml::via $x [expr {-$y}] m1 m2; ml::via $x 0 m1 m2
-        ml::vwire m2 $x [expr {-$y - 0.16}] 0.16 0.26
+        ml::via $x [expr {$yb + $y}] m1 m2; ml::via $x $yb m1 m2
+        ml::vwire m2 $x [expr {$yb - 0.16}] [expr {$yb + $y + 0.16}] 0.26
     }
-    set xrY [expr {$xf + [dict get $finegeo xY]}]; set yrY [expr {-[dict get $finegeo yY]}]
+    set xrY [expr {$xf + [dict get $finegeo xY]}]; set yrY [expr {$yb + [dict get $finegeo yY]}]
     ml::via $xrY $yrY m1 m2
+    set yx [expr {$yrY + 1.3}]
+    ml::via $xrY $yx m2 m3
+    ml::vwire m2 $xrY [expr {$yrY - 0.13}] [expr {$yx + 0.13}] 0.2
+    ml::hwire m3 [expr {$xXR - 0.19}] [expr {$xrY + 0.165}] $yx 0.33
+    ml::via $xXR $yx m3 m4
+    ml::label XREF m3 [expr {$xrY - 0.4}] [expr {$yx - 0.05}] [expr {$xrY - 0.3}] [expr {$yx + 0.05}]
     # ---- channel J
-    set yJ [expr {-$H - 0.9}]
+    set yJ [expr {-$HC - 0.9}]
     set J {}
-    foreach n {IN XREF S7 SB7 S6 SB6 S5 SB5} { dict set J $n $yJ; set yJ [expr {$yJ - 0.7}] }
+    foreach n {IN S7 SB7 S6 SB6 S5 SB5} { dict set J $n $yJ; set yJ [expr {$yJ - 0.7}] }
     set yJb [expr {$yJ + 0.7 - 0.5}]
-    # IN: r7's A and oct 0's A (row 0) and the IN lane
+    # IN: one met2 line from channel J up through r7's A to oct 0's A (both at X0 + xA)
     set y [dict get $J IN]
     lassign $rA xa ya
-    dcdl::m2to $xa $ya $y
-    set xo [expr {$X0 + [dict get $tapgeo xA]}]
-    ml::via $xo [dict get $tapgeo yC] m1 m2
-    dcdl::m2to $xo [dict get $tapgeo yC] $y
+    set yo [dict get $tapgeo yC]
+    ml::via $xa $yo m1 m2
+    ml::vwire m2 $xa [expr {$y - 0.13}] [expr {$yo + 0.16}] 0.26
+    ml::via $xa $y m2 m3
     ml::via $xIN $y m3 m4
-    ml::hwire m3 [expr {$xa - 0.165}] [expr {max($xo,$xIN) + 0.19}] $y 0.33
-    # XREF: the reference fine's Y -> the XREF lane
-    set y [dict get $J XREF]
-    dcdl::m2to $xrY $yrY $y
-    ml::via $xXR $y m3 m4
-    ml::hwire m3 [expr {min($xrY,$xXR) - 0.19}] [expr {max($xrY,$xXR) + 0.19}] $y 0.33
+    ml::hwire m3 [expr {$xa - 0.165}] [expr {$xIN + 0.19}] $y 0.33
     # col 1 copies of the oct controls
     foreach n {S7 SB7 S6 SB6 S5 SB5} {
         set y [dict get $J $n]
@@ -1096,7 +1167,7 @@ proc dcdl::build_root {} {
     dcdl::build_root2
 }
 proc dcdl::build_root2 {} {
-    variable P; variable T; variable octgeo; variable tapgeo
+    variable P; variable T; variable octgeo; variable tapgeo; variable finegeo
     dict with T {}
     dict with root {}
     set tr [dict get $octgeo tracks]
@@ -1138,7 +1209,7 @@ proc dcdl::build_root2 {} {
                 lassign [dcdl::octpos $o] rp
                 set port $n
                 if {$n in {S5 SB5} && $o % 2} { set port [expr {$n eq "S5" ? "SB5" : "S5"}] }
-                set y [expr {2*$rp*$H + [dict get $tr $port]}]
+                set y [expr {[dcdl::ry [dcdl::pairrow $rp]] + [dict get $tr $port]}]
                 ml::via $x $y m3 m4
                 set yhi [expr {max($yhi, $y)}]
             }
@@ -1159,14 +1230,14 @@ proc dcdl::build_root2 {} {
     # group enables: line_gate's outputs up to each oct's GE track; octs 0 and 1 run always
     dict for {o x} $ge {
         lassign [dcdl::octpos $o] rp
-        set y [expr {2*$rp*$H + [dict get $tr GE]}]
+        set y [expr {[dcdl::ry [dcdl::pairrow $rp]] + [dict get $tr GE]}]
         ml::via $x $y m3 m4
         ml::vwire m4 $x [expr {$gtop - 0.3}] [expr {$y + 0.165}] 0.3
         ml::label GE$o m4 [expr {$x - 0.05}] [expr {$y - 0.4}] [expr {$x + 0.05}] [expr {$y - 0.3}]
     }
     foreach o {0 1} x [list [expr {$X0 + 1.6}] [expr {$X0 + 1.0}]] {
         lassign [dcdl::octpos $o] rp
-        set y [expr {2*$rp*$H + [dict get $tr GE]}]; set yv [expr {(2*$rp + 1)*$H}]
+        set y [expr {[dcdl::ry [dcdl::pairrow $rp]] + [dict get $tr GE]}]; set yv [dcdl::ry [expr {[dcdl::pairrow $rp] + 1}]]
         ml::via $x $y m2 m3; ml::via $x $yv m1 m2
         ml::vwire m2 $x [expr {$y - 0.16}] [expr {$yv + 0.16}] 0.26
     }
@@ -1176,13 +1247,15 @@ proc dcdl::build_root2 {} {
         dict set ports CODE\[$k\] $x
     }
     ml::vwire m4 $xIN $ybot [expr {[dict get $J IN] + 0.165}] 0.3
-    ml::vwire m4 $xXR $ybot [expr {[dict get $J XREF] + 0.165}] 0.3
+    ml::vwire m4 $xXR $ybot [expr {[dcdl::ry 16] + [dict get $finegeo yY] + 1.3 + 0.165}] 0.3
     dict set ports IN $xIN; dict set ports XREF $xXR
     # ---- supplies: rails of row -1 and of the kit blocks across the width, met2 straps at both
     # edges (VSS left, VDD right) with a via1 on every rail of their net
     set vss {}; set vdd {}
-    for {set r -1} {$r <= 32} {incr r} { if {$r % 2} { lappend vdd [expr {$r*$H}] } else { lappend vss [expr {$r*$H}] } }
-    ml::hwire m1 -0.9 [expr {$Wt + 0.9}] [expr {-$H}] 0.48
+    set HC [dict get $T HC]
+    lappend vdd [expr {-$HC}]
+    for {set r 0} {$r <= 34} {incr r} { if {$r % 2} { lappend vdd [dcdl::ry $r] } else { lappend vss [dcdl::ry $r] } }
+    ml::hwire m1 -0.9 [expr {$Wt + 0.9}] [expr {-$HC}] 0.48
     lappend vss $yco $ygo [expr {$ygo + $hg}]
     lappend vdd [expr {$yco + 2.72}] [expr {$ygo + 2.72}]
     foreach y [list $yco [expr {$yco + 2.72}] $ygo [expr {$ygo + 2.72}]] { ml::hwire m1 -0.9 [expr {$Wt + 0.9}] $y 0.48 }
@@ -1192,8 +1265,8 @@ proc dcdl::build_root2 {} {
     ml::vwire m2 -0.6 $ybot [expr {[lindex $vss end] + 0.16}] 0.32
     ml::vwire m2 [expr {$Wt + 0.6}] $ybot [expr {[lindex $vdd end] + 0.16}] 0.32
     # n-well and implant band along the row -1 VDD rail
-    ml::rect nwell -0.19 [expr {-$H - 1.0}] [expr {$Wt + 0.19}] [expr {-$H + 1.0}]
-    property MASKHINTS_PSDM [concat $hp [ml::i -0.9] [ml::i [expr {-$H - 0.195}]] [ml::i [expr {$Wt + 0.9}]] [ml::i [expr {-$H + 0.195}]]]
+    ml::rect nwell -0.19 [expr {-$HC - 1.0}] [expr {$Wt + 0.19}] [expr {-$HC + 1.0}]
+    property MASKHINTS_PSDM [concat $hp [ml::i -0.9] [ml::i [expr {-$HC - 0.195}]] [ml::i [expr {$Wt + 0.9}]] [ml::i [expr {-$HC + 0.195}]]]
     property MASKHINTS_NSDM $hn
     # ---- ports (pin order of the schematic): supplies on the edge straps, the rest on met3 at
     # the bottom edge
@@ -1208,7 +1281,7 @@ proc dcdl::build_root2 {} {
             -class [expr {$n in {OUT XREF} ? "output" : "input"}]
         incr i
     }
-    property FIXED_BBOX "[ml::i -0.9] [ml::i $ybot] [ml::i [expr {$Wt + 0.9}]] [ml::i [expr {32*$H + 1.2}]]"
+    property FIXED_BBOX "[ml::i -0.9] [ml::i $ybot] [ml::i [expr {$Wt + 0.9}]] [ml::i [expr {[dcdl::ry 34] + 1.2}]]"
     dict set T ybot $ybot
 }
 # met2 from a via1 at (x,y) (already drawn) to a met3 track at yt (via2 there)
@@ -1219,13 +1292,18 @@ proc dcdl::m2to {x y yt} {
 
 # ---------------------------------------------------------------- build
 proc dcdl::build_all {} {
-    set H [dcdl::up [expr {max([dcdl::tap_need], [dcdl::mux_need mx], [dcdl::mux_need mr], [dcdl::fine_need])}]]
-    set P [lindex [dcdl::build_mux line_mux mx $H] 0]
-    lassign [dcdl::build_mux line_muxr mr $H] Pr
+    variable T
+    # two row heights: HC for the octs and the tree (taps, muxes), HR for the root band (root
+    # muxes, fine stages)
+    set HC [dcdl::up [expr {max([dcdl::tap_need], [dcdl::mux_need mx])}]]
+    set HR [dcdl::up [expr {max($HC, [dcdl::mux_need mr], [dcdl::fine_need])}]]
+    set T [dict create HC $HC HR $HR]
+    set P [lindex [dcdl::build_mux line_mux mx $HC] 0]
+    lassign [dcdl::build_mux line_muxr mr $HR] Pr
     if {$Pr != $P} { error "line_muxr and line_mux differ in width" }
-    dcdl::build_tap $H $P
-    dcdl::build_fine $H
-    dcdl::build_oct $H
+    dcdl::build_tap $HC $P
+    dcdl::build_fine $HR
+    dcdl::build_oct $HC
     dcdl::build_top
     dcdl::build_root
     load dcdl -silent
