@@ -483,57 +483,90 @@ proc dcdl::kitrow {name r cells {dry 0}} {
     if {!$dry} { ml::place $name $r 0 ${L}tapvpwrvgnd_1 ${name}tap${r}_0 }
     foreach c $cells {
         lassign $c inst cell
+        if {$cell eq "gap"} { incr site $inst; continue }   ;# {N gap}: leave N sites empty
+        if {$cell eq "at"} { set site [expr {max($site, $inst)}]; continue }   ;# {S at}: go on from site S
         set w [expr {int(round([ml::cellwidth $L$cell]/0.46))}]
         if {($site + $w - $last)*0.46 > 13.0} {
             if {!$dry} { ml::place $name $r $site ${L}tapvpwrvgnd_1 ${name}tap${r}_$site }
             set last $site; incr site
         }
-        if {!$dry} {
-            ml::place $name $r $site $L$cell $inst
-            dict set org $inst [list $cell [ml::site_x $name $site] [ml::row_y $name $r]]
-        }
+        if {!$dry} { ml::place $name $r $site $L$cell $inst }
+        dict set org $inst [list $cell [ml::site_x $name $site] [ml::row_y $name $r]]
         incr site $w
     }
     if {!$dry} { ml::place $name $r $site ${L}tapvpwrvgnd_1 ${name}tap${r}_$site }
     incr site
     return [list $org $site]
 }
-# dcdl::kitblock name rows ins outs order -- build a kit-cell block in the edit cell: rows (bottom
-# up) of {inst cell {pin net ...}}; ins / outs: dict net -> x of the net's met4 port (inputs at
-# the bottom edge, outputs at the top edge); a net with pins in two rows is joined on met4 at
-# an x right of the rows.  order: the port order {name ...} after VDD VSS.  Returns {W H}.
-proc dcdl::kitblock {name rows ins outs order} {
+# dcdl::kitblock name rows ins outs order ?forbid? ?lxs? -- build a kit-cell block in the edit
+# cell: rows (bottom up) of {inst cell {pin net ...}} ({N gap} leaves N sites empty); ins /
+# outs: dict net -> x of the net's met4 port (inputs at the bottom edge, outputs at the top
+# edge; an output given as "pin" goes up at its driver's pin, or the nearest free x); a net with
+# pins in two rows is joined on met4 at the candidate x of lxs nearest its pins (default: right
+# of the rows); forbid: x kept free of met4 (lanes of the parent).  order: the port order after
+# VDD VSS.  Returns {W H}.
+proc dcdl::kitblock {name rows ins outs order {forbid {}} {lxs {}}} {
     set L sky130_fd_sc_hd__
     # rows each net has pins in
     set nrow {}
     set ri 0
     foreach row $rows {
-        foreach {i c pins} [concat {*}$row] {
+        foreach e $row {
+            lassign $e i c pins
+            if {$c in {gap at}} continue
             foreach {p n} $pins { if {![dict exists $nrow $n] || $ri ni [dict get $nrow $n]} { dict lappend nrow $n $ri } }
         }
         incr ri
     }
-    # row widths first (to put the link columns right of every row)
-    set y 0; set tracks {}; set wmax 0
-    set ri 0; set ends {}
-    set links {}
-    set placed {}
+    # a dry placement: row widths and every pin's x
+    set y 0; set wmax 0
+    set ri 0
+    set pinx {}
     foreach row $rows {
         ml::rowset $name$ri 0 $y 1
         lassign [dcdl::kitrow $name$ri 0 [lmap c $row { lrange $c 0 1 }] 1] org w
         set wmax [expr {max($wmax, $w*0.46)}]
+        foreach c $row {
+            lassign $c i cell pins
+            if {$cell in {gap at}} continue
+            lassign [dict get $org $i] - x0 y0
+            foreach {p n} $pins { dict lappend pinx $n [lindex [ml::pinxy $L$cell $p $x0 $y0] 0] }
+        }
         incr ri
     }
     # met4 x of each net that needs one
     set m4x {}
     dict for {n x} $ins { dict set m4x $n $x }
-    dict for {n x} $outs { dict set m4x $n $x }
+    set taken [concat [dict values $ins] [lmap {n x} $outs { expr {$x eq "pin" ? [continue] : $x} }] $forbid]
+    proc ::dcdl::freex {x taken} {
+        for {set d 0} {$d < 40} {incr d} {
+            foreach c [list [expr {$x + $d*0.05}] [expr {$x - $d*0.05}]] {
+                if {![llength [lmap t $taken { expr {abs($t - $c) < 0.7 - 1e-6 ? 1 : [continue]} }]]} { return [dcdl::g $c] }
+            }
+        }
+        error "dcdl::kitblock: no free met4 column near $x"
+    }
+    dict for {n x} $outs {
+        if {$x eq "pin"} { set x [dcdl::freex [lindex [dict get $pinx $n] 0] $taken]; lappend taken $x }
+        dict set m4x $n $x
+    }
     set lx [expr {$wmax + 0.6}]
-    set taken [dict values $m4x]
     dict for {n rs} $nrow {
         if {![dict exists $m4x $n] && [llength $rs] > 1} {
-            while {[llength [lmap t $taken { expr {abs($t - $lx) < 0.7 ? 1 : [continue]} }]]} { set lx [expr {$lx + 0.1}] }
-            dict set m4x $n $lx; lappend taken $lx; set lx [expr {$lx + 0.7}]
+            if {[llength $lxs]} {
+                set xs [dict get $pinx $n]
+                set c [expr {([tcl::mathfunc::min {*}$xs] + [tcl::mathfunc::max {*}$xs])/2.0}]
+                set best {}
+                foreach x $lxs {
+                    if {[llength [lmap t $taken { expr {abs($t - $x) < 0.7 - 1e-6 ? 1 : [continue]} }]]} continue
+                    if {$best eq "" || abs($x - $c) < abs($best - $c)} { set best $x }
+                }
+                if {$best eq ""} { error "dcdl::kitblock: no link column left for $n" }
+                dict set m4x $n $best; lappend taken $best
+            } else {
+                while {[llength [lmap t $taken { expr {abs($t - $lx) < 0.7 ? 1 : [continue]} }]]} { set lx [expr {$lx + 0.1}] }
+                dict set m4x $n $lx; lappend taken $lx; set lx [expr {$lx + 0.7}]
+            }
         }
     }
     set W [expr {max($wmax, $lx)}]
@@ -549,6 +582,7 @@ proc dcdl::kitblock {name rows ins outs order} {
         set terms {}
         foreach c $row {
             lassign $c i cell pins
+            if {$cell in {gap at}} continue
             lassign [dict get $org $i] - x0 y0
             foreach {p n} $pins {
                 lassign [ml::pinxy $L$cell $p $x0 $y0] px py ly
@@ -599,7 +633,7 @@ proc dcdl::kitblock {name rows ins outs order} {
         }
         incr i
     }
-    return [list [expr {$W + 1.8}] [expr {$ytop + 0.6}]]
+    return [list [expr {$W + 1.8}] [expr {$ytop + 0.6}] $m4x]
 }
 
 # line_ctl: VDD VSS C7..C0 S0..S7 SB0..SB7; level j: buf/inv of size ctl_leaf (j 7),
@@ -655,13 +689,15 @@ proc dcdl::gate_cells {} {
     dict for {h net} $ge { if {$net ne "GE$h"} { lappend cells [list xb$h buf_1 [list A $net X GE$h]] } }
     return $cells
 }
-proc dcdl::build_gate {{xs {}} {nrows 2}} {
+# plan (from the parent, local x): dict c1lo c0lo (where the col 1 / col 0 group enables
+# start), xint (where the internal gates start), forbid, lxs.  Rows: 0 the internal gates
+# (t2_*, t3_*, t4_*), 1 and 2 the group-enable drivers, those of col 1 (GE16..GE31) at the
+# left and of col 0 (GE2..GE15) at the right, row 2 shifted by 3 sites: each output then goes
+# up at its own pin, under the column whose oct it feeds.  Without a plan: two plain rows.
+proc dcdl::build_gate {{xs {}} {plan {}}} {
     load line_gate -silent
     ml::clear
     set cells [dcdl::gate_cells]
-    set n [llength $cells]; set per [expr {int(ceil($n/double($nrows)))}]
-    set rows {}
-    for {set r 0} {$r < $nrows} {incr r} { lappend rows [lrange $cells [expr {$r*$per}] [expr {($r+1)*$per - 1}]] }
     set order {G7 G6 G5 G4 G3}
     for {set h 2} {$h < 32} {incr h} { lappend order GE$h }
     set ins {}; set outs {}
@@ -670,7 +706,27 @@ proc dcdl::build_gate {{xs {}} {nrows 2}} {
         if {[dict exists $xs $nn]} { set v [dict get $xs $nn] } else { set v $x; set x [expr {$x + 0.7}] }
         if {[string match G? $nn]} { dict set ins $nn $v } else { dict set outs $nn $v }
     }
-    dcdl::kitblock gate $rows $ins $outs $order
+    if {$plan eq ""} {
+        set per [expr {int(ceil([llength $cells]/2.0))}]
+        set rows [list [lrange $cells 0 [expr {$per - 1}]] [lrange $cells $per end]]
+        return [dcdl::kitblock gate $rows $ins $outs $order]
+    }
+    set drv {}; set int {}
+    foreach c $cells {
+        lassign $c i cell pins
+        set out [lindex $pins end]
+        if {[regexp {^GE(\d+)$} $out -> o]} { dict set drv $o $c } else { lappend int $c }
+    }
+    set s [list apply {{x} { expr {int(ceil(($x - 2.07)/0.46 - 1e-6))}}}]
+    set rows [list [concat [list [list [expr {int([dict get $plan xint]/0.46)}] at]] $int]]
+    foreach {a b c d sh} {16 23 2 8 0  24 31 9 15 3} {
+        set row [list [list [expr {[{*}$s [dict get $plan c1lo]] + $sh}] at]]
+        for {set o $a} {$o <= $b} {incr o} { lappend row [dict get $drv $o] }
+        lappend row [list [expr {[{*}$s [dict get $plan c0lo]] + $sh}] at]
+        for {set o $c} {$o <= $d} {incr o} { lappend row [dict get $drv $o] }
+        lappend rows $row
+    }
+    dcdl::kitblock gate $rows $ins $outs $order [dict get $plan forbid] [dict get $plan lxs]
 }
 
 # ---------------------------------------------------------------- dcdl (the line)
@@ -1042,16 +1098,19 @@ proc dcdl::build_root {} {
     set c1 {}; set x 1.0
     foreach n {S7 SB7 S6 SB6 S5 SB5} { dict set c1 $n $x; set x [expr {$x + 1.2}] }
     set ge {}
-    for {set o 16} {$o < 32} {incr o} { dict set ge $o $x; set x [expr {$x + 1.2}] }
     set c0 {}; set x [expr {$X0 + 1.5}]
     foreach n {S7 SB7 S6 SB6 S5 SB5} { dict set c0 $n $x; set x [expr {$x + 1.2}] }
-    set x [expr {$X0 + 12.2}]
-    for {set o 2} {$o < 16} {incr o} { dict set ge $o $x; set x [expr {$x + 1.2}] }
-    set code {}; set x 27.0
-    for {set k 7} {$k >= 0} {incr k -1} { dict set code $k $x; set x [expr {$x + 0.7}] }
-    if {$x > $xC0 - 0.4} { error "dcdl: CODE lanes run into the tree channel" }
-    set xIN [expr {$X0 + 9.8}]; set xXR [expr {$X0 + 10.5}]
-    set xRL [expr {$X0 + 11.2}]
+
+    # CODE lanes (bottom edge -> line_gate / line_ctl only) under the right slot
+    set code {}; set x [expr {$X0 + 1.5 - 0.7}]
+    set busy [lmap n {{FINE[2]} {FINE[1]} {FINE[0]} OUT} { lindex [dict get $lanes $n] 0 }]
+    for {set k 0} {$k <= 7} {incr k} {
+        while {[llength [lmap t $busy { expr {abs($t - $x) < 0.7 - 1e-6 ? 1 : [continue]} }]]} { set x [expr {$x - 0.05}] }
+        dict set code $k [dcdl::g $x]; lappend busy $x; set x [expr {$x - 0.7}]
+    }
+    if {$x < $xC0} { error "dcdl: no room for the CODE lanes" }
+    set xIN [expr {$X0 + 8.3}]; set xXR [expr {$X0 + 9.0}]
+    set xRL [expr {$X0 + 9.7}]
     # ---- X reference chain: the line_mux nodes (levels >= nroot) in row -1 (flipped, below
     # row 0) from x X0, the root muxes and the fine stage in the band's row 16 from X0 + 0.92;
     # B = VDD (met1), S = VSS and SB = VDD (met2), Y -> next A on met3 at the A's height
@@ -1180,8 +1239,28 @@ proc dcdl::build_root2 {} {
     lassign [dcdl::build_ctl $cx] wc hc
     set gx {}
     for {set k 7} {$k >= 3} {incr k -1} { dict set gx G$k [expr {[dict get $code $k] - $xgo}] }
-    dict for {o x} $ge { dict set gx GE$o [expr {$x - $xgo}] }
-    lassign [dcdl::build_gate $gx] wg hg
+    for {set o 2} {$o < 32} {incr o} { dict set gx GE$o pin }
+    # group enables straight up at their drivers' pins: col 1's between its control straps and
+    # the tree column, col 0's right of the IN / XREF / reference lanes
+    set c1lo [expr {[dict get $c1 SB5] + 0.7}]; set c1hi [expr {$XT - 0.35}]
+    set c0lo [expr {$X0 + 9.7 + 0.7}]; set c0hi [expr {$X0 + $Wo - 0.35}]
+    set forbid [list $xIN $xXR]
+    dict for {k x} $code { if {$k < 3} { lappend forbid $x } }
+    foreach n {{FINE[2]} {FINE[1]} {FINE[0]} OUT} { lappend forbid [lindex [dict get $lanes $n] 0] }
+    set lxs {}
+    for {set x 0.5} {$x < $Wt - 0.6} {set x [expr {$x + 0.7}]} { lappend lxs [expr {$x - $xgo}] }
+    set plan [dict create c1lo [expr {$c1lo - $xgo}] c0lo [expr {$c0lo - $xgo}] xint 0.0 \
+        forbid [lmap x $forbid { expr {$x - $xgo} }] lxs $lxs]
+    lassign [dcdl::build_gate $gx $plan] wg hg gm4
+    set ge {}
+    dict for {n xl} $gm4 {
+        if {[regexp {^GE(\d+)$} $n -> o]} {
+            set x [expr {$xgo + $xl}]
+            set ok [expr {$o >= 16 ? $x >= $c1lo - 1e-6 && $x <= $c1hi : $x >= $c0lo - 1e-6 && $x <= $c0hi}]
+            if {!$ok} { error "dcdl: GE$o leaves line_gate at x $x, off its column" }
+            dict set ge $o $x
+        }
+    }
     load dcdl -silent
     set ctop [expr {$yJb - 0.5}]; set yco [expr {$ctop - ($hc - 0.6)}]
     ml::inst line_ctl $xco $yco xctl
