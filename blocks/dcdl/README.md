@@ -9,8 +9,9 @@ one track per net, left-edge packing, met2 stubs from pins), `ml::pinxy` (kit pi
 
 Cells (hierarchy = the schematic's, LVS compares cell by cell):
 - `line_tap`, `line_mux`, `line_muxr`, `line_fine`: transistor level, drawn by the script on rows
-  of one height H = 4.46 um (the tallest need: the root mux's 0.84/1.68 um devices beside a
-  split-gate band; computed from the sizes), widths on the 0.46 um site grid (3.68 um for tap,
+  of two heights computed from the sizes: HC = 3.20 um for the taps and tree muxes, HR = 4.46 um
+  for the root muxes and fine stages (0.84/1.68 um devices beside a
+  split-gate band), widths on the 0.46 um site grid (3.68 um for tap,
   mux, muxr; 10.12 um for the fine stage).  Each has a body-tie column at its left edge.  Tap:
   `[VSS] A [M] | [Y] M [x] EN [VSS]`, the chain wire on met1 at one height (tap k's Y meets tap
   k+1's A).  Mux: data devices at the rails, enable gates split (p part / n part); S on li, SB on
@@ -20,31 +21,40 @@ Cells (hierarchy = the schematic's, LVS compares cell by cell):
 - `line_oct`: 8 taps (row 0) and 7 muxes (row 1, flipped, in-order m7_0 m6_0 m7_1 m5 m7_2 m6_1
   m7_3 so each node sits between its children), shifted 2.76 um so a leaf's A column lands on
   T2i's chain wire and its B column on tap 2i+1's Y.  met3 tracks over the oct (y = 0.55 +
-  0.65 t): GE, S7, SB7, S6, SB6, S5, SB5, level-7 outputs, level-6 outputs, O.
+  0.63 t): GE, S7, SB7, S6, SB6, S5, SB5, level-7 outputs, level-6 outputs, O.
 - `line_ctl`, `line_gate`: kit cells by reference in hd rows with tap cells, a met3 channel
   above each row; inputs leave through the bottom edge and outputs through the top edge on met4
-  at the x the parent asks for.
+  at the x the parent asks for.  line_gate has 3 rows: the internal gates, then the group-enable
+  drivers, col 1's at the left and col 0's at the right, so each GE goes straight up at its
+  driver's pin under the column whose oct it feeds.
 
-Floorplan (um; row r at y = 4.46 r, even rows upright, odd flipped; 32 rows):
+Floorplan (um; 34 rows, even upright, odd flipped; rows 16-17 are the root band of height HR,
+the others HC; x: col 1 0..29.44, tree column 29.44..50.6 (left slot, channel 13.8, right
+slot), col 0 50.6..80.04):
 ```
- y 142.7 +------------------+-----------------------+------------------+
-         | col 1: octs 16..31| tree column          | col 0: octs 0..15|
-         | (down, serpentine)| L slot|channel|R slot| (up, serpentine) |
+ y 174   +------------------+-----------------------+------------------+
+         | col 1: octs 16..23| tree: L slot|ch|R slot| col 0: octs 8..15 |
+ y 60.1  +-- band row 17: ----- m0_0 + fine (channel) ------------------+
+         +-- band row 16: m1_1 (L) ......... m1_0 (R) | r1 r0 ref fine --+
+ y 51.2  | col 1: octs 24..31| level 4..2 nodes      | col 0: octs 0..7 |
  y 0     +------------------+-----------------------+------------------+
- row -1: X reference chain r7..r0 + its fine stage        channel J (met3)
-         line_ctl                         line_gate (2 rows)
- y -72   ports IN CODE[7:0] FINE[2:0] OUT XREF on met3 at the bottom edge; VDD/VSS met2 straps
+ row -1: X reference r7..r2 (under col 0); channel J (met3); line_ctl; line_gate (3 rows)
+ y -63   ports IN CODE[7:0] FINE[2:0] OUT XREF on met3 at the bottom edge; VDD/VSS met2 straps
          at the right/left edges
 ```
 - Chain: inside an oct on met1; between octs a met2 hop 0.3 um inside the column edge (every
-  other oct mirrored); the top hop (T127 -> oct 16) crosses the tree column above the rows;
-  T255 runs on into the dummy tap at the tree column's row 0.
+  other oct mirrored; the hop T63 -> oct 8 and T191 -> oct 24 crosses the band, 8.9 um longer);
+  the top hop (T127 -> oct 16) crosses the tree column above the rows; T255 runs on into the
+  dummy tap at the tree column's row 0.
 - Upper tree in the tree column: col 0's nodes in the right slot, col 1's in the left, each
-  midway between its children's rows (level 4 at rows 4i+2, 3 at 8i+4, 2 at 16i+8, the root
-  muxes m1_* at row 16), so a node's two inputs see alike wire.  The octs' O tracks run into
+  midway between its children's rows (level 4 at rows 4i+2, 3 at 8i+4, 2 at 16i+8, counted
+  without the band; the root muxes m1_* in band row 16), so a node's two inputs see alike wire.  The octs' O tracks run into
   the slot; node links: met2 stubs on the pin columns into the odd row next to the node, a met3
-  jog there, met4 lanes (0.3 / 3.4 um into the slot) when a link spans more than two rows.
-  m0_0 (row 17) and the fine stage (row 15) sit in the channel.
+  jog there, met4 lanes (0.9 / 2.8 um into the slot) when a link spans more than two rows.
+  m0_0 and the fine stage sit in the channel of band row 17.
+- X reference: r7..r2 (line_mux, HC) in row -1 under col 0, r1 r0 (line_muxr) and its fine
+  stage in band row 16 over col 0, r2 -> r1 on a met4 lane (its wire is longer than the tree's
+  own links: XREF does not copy the selected path's wiring).
 - Controls: line_ctl's outputs go up on met4 (S0..S4/SB0..SB4 as lanes in the tree channel, met3
   from each node's S/SB pin; S5..SB7 as straps over col 0, copied to col 1 through channel J),
   with a via3 onto each oct's track (S5/SB5 swapped on odd octs).  GE2..GE31: line_gate's
@@ -59,6 +69,7 @@ Floorplan (um; row r at y = 4.46 r, even rows upright, odd flipped; 32 rows):
   n7_*, n6_*, FB* inside the cells.
 
 Results (this machine): Magic drc(full) 0, KLayout mr deck (feol/beol/offgrid) 0, LVS "circuits
-match uniquely, pins match" against the schematic netlist, extraction (nom) 15485 R, 34660 C,
-4072 devices, ngspice load ok.  Footprint 87.8 x 215.9 um = 0.0190 mm2 (budget 0.015): the root
-region (line_gate 86 x 46.6 um with long output tracks, line_ctl, channel J) is a third of it.
+match uniquely, pins match" against the schematic netlist (hierarchical: line_tap, line_mux,
+line_muxr, line_fine, line_oct, line_ctl, line_gate, dcdl each compared), extraction (nom) loads
+in ngspice.  Footprint 81.84 x 175.0 um = 14322 um2 (budget 15000).  Magic's extraction notes 14
+warnings in line_fine: its 7 unit loads are MOS capacitors (source = drain) by design.
