@@ -531,7 +531,7 @@ proc ml::cc_ties {H nwy {x {}} {y0 0} {flip 0}} {
     set n1 [expr {$nwy + 0.22*$k}]; set n2 [expr {$H - 0.32*$k}]
     ml::rect psubdiff $x [{*}$Y $p1] $x2 [{*}$Y $p2]
     set n [expr {max(1, int(floor(($p2 - $p1 - 0.24*$k + 0.17*$k)/(0.34*$k) + 1e-6)))}]
-    set c0 [expr {($p1 + $p2)/2.0 - ($n-1)*0.17*$k}]
+    set c0 [expr {round((($p1 + $p2)/2.0 - ($n-1)*0.17*$k)*200.0/$k)*$k/200.0}]
     for {set i 0} {$i < $n} {incr i} {
         set c [expr {$c0 + $i*0.34*$k}]
         ml::rect psc $x [{*}$Y [expr {$c-0.085*$k}]] $x2 [{*}$Y [expr {$c+0.085*$k}]]
@@ -539,7 +539,7 @@ proc ml::cc_ties {H nwy {x {}} {y0 0} {flip 0}} {
     ml::rect li [expr {$x-0.06*$k}] [{*}$Y [expr {-0.085*$k}]] [expr {$x2+0.06*$k}] [{*}$Y [expr {$c+0.165*$k}]]
     ml::rect nsubdiff $x [{*}$Y $n1] $x2 [{*}$Y $n2]
     set n [expr {max(1, int(floor(($n2 - $n1 - 0.24*$k + 0.17*$k)/(0.34*$k) + 1e-6)))}]
-    set c0 [expr {($n1 + $n2)/2.0 - ($n-1)*0.17*$k}]
+    set c0 [expr {round((($n1 + $n2)/2.0 - ($n-1)*0.17*$k)*200.0/$k)*$k/200.0}]
     for {set i 0} {$i < $n} {incr i} {
         set c [expr {$c0 + $i*0.34*$k}]
         ml::rect nsc $x [{*}$Y [expr {$c-0.085*$k}]] $x2 [{*}$Y [expr {$c+0.085*$k}]]
@@ -553,6 +553,7 @@ proc ml::cc_cuts {layer x y1 y2} {
     set k [ml::k]
     set n [expr {max(1, int(floor(($y2 - $y1 + 0.17*$k)/(0.34*$k) + 1e-6)))}]
     set y0 [expr {($y1 + $y2)/2.0 - ($n-1)*0.17*$k}]
+    set y0 [expr {round($y0*200.0/$k)*$k/200.0}]   ;# on the grid: equal spacing after rounding
     set out {}
     for {set i 0} {$i < $n} {incr i} {
         set yc [expr {$y0 + $i*0.34*$k}]

@@ -12,10 +12,11 @@
 # poly contacts and the cell's wiring (levels named below per cell).
 namespace eval dcdl {
     variable nb 0.235   ;# n diffusion bottom / p diffusion top distance from the rails
-    variable yt 1.3     ;# n+/p+ implant boundary above the VSS rail in every transistor cell
+    variable ytH {}     ;# row height -> n+/p+ implant boundary above the VSS rail (the same in
+                        ;# every cell of that height: set by build_all)
 }
 set dcdl::dir [file dirname [file normalize [info script]]]
-namespace eval dcdl { source [file join $dcdl::dir params.tcl] }
+namespace eval dcdl { variable P; source [file join $dcdl::dir params.tcl] }   ;# (variable first: else params.tcl would write the flow's global P)
 if {![info exists dcdl::P(wc_sites)]} { set dcdl::P(wc_sites) 30 }   ;# tree column channel width, sites
 foreach {k v} [array get ::P] { set dcdl::P($k) $v }
 
@@ -39,7 +40,8 @@ proc dcdl::frame {W H nwy ntop pbot} {
     ml::rect nwell -0.19 $nwy [expr {$W + 0.19}] [expr {$H + 0.19}]
     ml::cc_ties $H $nwy
     property FIXED_BBOX "0 0 [ml::i $W] [ml::i $H]"
-    variable yt
+    variable ytH
+    set yt [expr {[dict exists $ytH $H] ? [dict get $ytH $H] : max(1.3, [dcdl::g [expr {$ntop + 0.13}]])}]
     set yt2 [expr {$yt + 0.4}]
     if {$yt < $ntop + 0.13 - 1e-6 || $yt2 > $nwy + 0.095 + 1e-6 || $yt > $pbot - 0.13 + 1e-6} {
         error "dcdl: implant boundary $yt does not fit a cell (ntop $ntop nwy $nwy pbot $pbot)"
@@ -121,6 +123,9 @@ proc dcdl::build_tap {H {Wmin 0}} {
     ml::rect m1 [expr {$xY1 - 0.115}] $yn [expr {$xY1 + 0.115}] [expr {$yC + 0.115}]
     ml::rect m1 [expr {$xY2 - 0.115}] [expr {$yC - 0.115}] [expr {$xY2 + 0.115}] $yp
     ml::rect m1 [expr {$xY1 - 0.115}] [expr {$yC - 0.115}] [expr {$xY2 + 0.115}] [expr {$yC + 0.115}]
+    # the bar 0.32 um tall between the two verticals: a parent's via1 on it (the leaf's B
+    # column) then never leaves a notch against the n-side vertical
+    ml::rect m1 [expr {$xY1 - 0.115}] [expr {$yC - 0.16}] [expr {$xY2 + 0.05}] [expr {$yC + 0.16}]
     ml::label M li $cM [expr {$yP - 0.085}] [expr {$cM + 0.17}] [expr {$yP + 0.085}]
     dcdl::pin VDD 1 m1 0 [expr {$H - 0.24}] $W [expr {$H + 0.24}]
     dcdl::pin VSS 2 m1 0 -0.24 $W 0.24
@@ -975,7 +980,14 @@ proc dcdl::build_tree {} {
 # met3 jog heights in an odd row: below the O track in an oct's mux row, spread in the band
 proc dcdl::slot {q which} {
     variable T; variable octgeo
-    if {$q == 17} { return [dict get {lo 0.7 s2 2.65 hi 3.85} $which] }
+    if {$q == 17} {
+        # the band's upper row (m0_0 and the fine stage, flipped): the high jog clears their pin
+        # stacks (met3 0.33 um around the pins' heights)
+        variable muxgeo; variable finegeo
+        set H [dict get $T HR]
+        set top [expr {max($H - [dict get $finegeo yA], $H - [dict get [dict get $muxgeo line_muxr] yS])}]
+        return [dict get [list lo 0.7 s2 2.65 hi [expr {max(3.85, [dcdl::g [expr {$top + 0.8}]])}]] $which]
+    }
     set tO [expr {[dict get [dict get $octgeo tracks] O] - [dict get $T HC]}]
     return [dict get [list lo 0.45 s2 1.1 hi [expr {$tO - 0.63}]] $which]
 }
@@ -1377,10 +1389,15 @@ proc dcdl::build_all {} {
     set HC [dcdl::up [expr {max([dcdl::tap_need], [dcdl::mux_need mx])}]]
     set HR [dcdl::up [expr {max($HC, [dcdl::mux_need mr], [dcdl::fine_need])}]]
     set T [dict create HC $HC HR $HR]
-    set P [lindex [dcdl::build_mux line_mux mx $HC] 0]
+    variable ytH; variable P; variable nb
+    set nC [expr {$nb + max($P(wn_inv),$P(wn_nand),$P(wn_mx),$P(wne_mx)) + 0.13}]
+    set nR [expr {$nb + max($P(wn_mr),$P(wne_mr),$P(wn_fd),$P(wn_fo),$P(wn_fc),$P(wn_fu)) + 0.13}]
+    set ytH [dict create $HC [expr {max(1.3, [dcdl::g $nC])}]]
+    if {$HR != $HC} { dict set ytH $HR [expr {max(1.3, [dcdl::g $nR])}] }
+    set Pw [lindex [dcdl::build_mux line_mux mx $HC] 0]
     lassign [dcdl::build_mux line_muxr mr $HR] Pr
-    if {$Pr != $P} { error "line_muxr and line_mux differ in width" }
-    dcdl::build_tap $HC $P
+    if {$Pr != $Pw} { error "line_muxr and line_mux differ in width" }
+    dcdl::build_tap $HC $Pw
     dcdl::build_fine $HR
     dcdl::build_oct $HC
     dcdl::build_top
