@@ -35,10 +35,9 @@ proc dcdl::ii {v} { ml::i $v }
 # cell, inverted in the tie column 0.4 um higher (p+ from 0.195 um up to yt + 0.4, n+ from there
 # up to 0.195 um short of the VDD rail line: no corner where four implant quadrants meet).  Cells side by side and rows sharing a rail, mirrored or not, then meet
 # edge to edge, never corner to corner.
-proc dcdl::frame {W H nwy ntop pbot} {
+proc dcdl::frame {W H nwy ntop pbot {ties {}}} {
     ml::cc_rails $W $H
     ml::rect nwell -0.19 $nwy [expr {$W + 0.19}] [expr {$H + 0.19}]
-    ml::cc_ties $H $nwy
     property FIXED_BBOX "0 0 [ml::i $W] [ml::i $H]"
     variable ytH
     set yt [expr {[dict exists $ytH $H] ? [dict get $ytH $H] : max(1.3, [dcdl::g [expr {$ntop + 0.13}]])}]
@@ -46,9 +45,21 @@ proc dcdl::frame {W H nwy ntop pbot} {
     if {$yt < $ntop + 0.13 - 1e-6 || $yt2 > $nwy + 0.095 + 1e-6 || $yt > $pbot - 0.13 + 1e-6} {
         error "dcdl: implant boundary $yt does not fit a cell (ntop $ntop nwy $nwy pbot $pbot)"
     }
-    set s [ml::i 0.46]; set e [ml::i 0.195]; set w [ml::i $W]; set h [ml::i $H]; set t [ml::i $yt]; set t2 [ml::i $yt2]
-    property MASKHINTS_NSDM "$s 0 $w $t 0 0 $s $e 0 $t2 $s [expr {$h - $e}]"
-    property MASKHINTS_PSDM "$s $t $w $h 0 [expr {$h - $e}] $s $h 0 $e $s $t2"
+    # tie columns: at x 0 and at the x given (a wide cell's extra columns, 0.46 um each)
+    set e [ml::i 0.195]; set h [ml::i $H]; set t [ml::i $yt]; set t2 [ml::i $yt2]
+    set hn {}; set hp {}
+    set x0 0
+    foreach xt [concat 0 $ties] {
+        ml::cc_ties $H $nwy [expr {$xt + 0.145}]
+        set a [ml::i $xt]; set b [ml::i [expr {$xt + 0.46}]]
+        lappend hn $a 0 $b $e $a $t2 $b [expr {$h - $e}]
+        lappend hp $a [expr {$h - $e}] $b $h $a $e $b $t2
+        if {$xt > 0} { lappend hn [ml::i $x0] 0 $a $t; lappend hp [ml::i $x0] $t $a $h }
+        set x0 [expr {$xt + 0.46}]
+    }
+    lappend hn [ml::i $x0] 0 [ml::i $W] $t; lappend hp [ml::i $x0] $t [ml::i $W] $h
+    property MASKHINTS_NSDM $hn
+    property MASKHINTS_PSDM $hp
 }
 proc dcdl::gate {x L y1 y2} { ml::rect poly $x $y1 [expr {$x + $L}] $y2 }
 proc dcdl::pin {name idx layer x1 y1 x2 y2} {
@@ -231,119 +242,218 @@ proc dcdl::build_mux {cell sfx H} {
 }
 
 # ---------------------------------------------------------------- line_fine
-# VDD VSS A F2 F1 F0 Y.  Left to right: per bit b = 2, 1, 0 a group [VSS/VDD] F [FB] | loads,
-# the loads' gates (all N) joined by a poly bar at y1 (one contact, onto the N line); the
-# loads' n contacts (FB) joined on met1 over the n diffusion, their p contacts (F) on met1 over
-# the p diffusion, up to the F contact at y3 over the group's rail column.  Then the driver and
-# the output inverter: [N] A [VSS/VDD] N [Y]; A's contact at y3, the output gate's at y1, both
-# over the shared rail column.  N runs on met1 at y1 from the first group to the output gate.
-proc dcdl::fine_need {} {
+# VDD VSS A F2 F1 F0 Y.  Left to right: per bit b = 2, 1, 0: the local inverter F_b -> FB_b,
+# with P(fine_ft) 1 a second one FB_b -> FT_b (h3's local load rails, sized with the bit
+# weight), then the 2^b unit loads (gates on N, n source/drain FB_b, p source/drain F_b or
+# FT_b); then the driver A -> N and the output inverter N -> Y.  Every device wider than the
+# root mux's widths is split into fingers (parallel: LVS adds them up).  An inverter: regions
+# rail/out/rail/... between its gates, the out regions' n and p contacts joined on li through
+# the band, the gates joined by a poly bar, its input contact over its first (rail) region.
+# Band: y1 = the N line (met1) with the loads' and the output's gate contacts; y3 = y1 + 0.54:
+# the F, A and FB (li, to the second inverter) inputs, the Y pin.  FB on met1 over the n
+# diffusion, F / FT on met1 over the p diffusion.
+proc dcdl::fine_fingers {wn wp} {
     variable P
-    set wn [expr {max($P(wn_fd),$P(wn_fo),$P(wn_fc),$P(wn_fu))}]
-    set wp [expr {max($P(wp_fd),$P(wp_fo),$P(wp_fc),$P(wp_fu))}]
+    set nmax [expr {max(0.84, $P(wn_mr), $P(wne_mr))}]; set pmax [expr {max(1.68, $P(wp_mr), $P(wpe_mr))}]
+    # n and p finger counts of their own (a gate column may carry n or p diffusion only), each
+    # the smallest that keeps the fingers under the root mux's widths and on the 0.005 um grid
+    set out [list]
+    foreach w [list $wn $wp] m [list $nmax $pmax] {
+        set u [expr {round($w*200)}]
+        set f [expr {max(1, int(ceil($w/$m - 1e-6)))}]
+        for {set k 0} {$k < 12 && $u % ($f + $k) != 0} {incr k} {}
+        if {$u % ($f + $k) == 0} { set f [expr {$f + $k}] }
+        set q [expr {$u / $f}]; set r [expr {$u % $f}]
+        set ws {}
+        for {set i 0} {$i < $f} {incr i} { lappend ws [expr {($q + ($i < $r ? 1 : 0))/200.0}] }
+        lappend out $ws
+    }
+    return [list [expr {max([llength [lindex $out 0]], [llength [lindex $out 1]])}] {*}$out]
+}
+proc dcdl::fine_devs {} {
+    variable P
+    set ft [expr {[info exists P(fine_ft)] ? $P(fine_ft) : 0}]
+    set d [dict create drv [dcdl::fine_fingers $P(wn_fd) $P(wp_fd)] out [dcdl::fine_fingers $P(wn_fo) $P(wp_fo)] \
+        unit [dcdl::fine_fingers $P(wn_fu) $P(wp_fu)] ft $ft]
+    foreach b {0 1 2} {
+        set k [expr {$ft ? (1 << $b) : 1}]
+        dict set d c$b [dcdl::fine_fingers [expr {$P(wn_fc)*$k}] [expr {$P(wp_fc)*$k}]]
+    }
+    return $d
+}
+proc dcdl::fine_need {} {
+    set wn 0; set wp 0
+    dict for {k v} [dcdl::fine_devs] {
+        if {$k eq "ft"} continue
+        set wn [expr {max($wn, [tcl::mathfunc::max {*}[lindex $v 1]])}]; set wp [expr {max($wp, [tcl::mathfunc::max {*}[lindex $v 2]])}]
+    }
     expr {0.47 + $wn + $wp + 1.135}
+}
+# one strip of nf gates at x (left diffusion edge); kinds: inv (regions rail/out/...) or comb
+# (every region a plain contact); returns {xend rails outs gatesL} (contact column left edges)
+proc dcdl::fine_strip {x wns wps L H kind {yext {}}} {
+    variable nb
+    set pt [expr {$H - $nb}]
+    set nn [llength $wns]; set np [llength $wps]
+    set nf [expr {max($nn, $np)}]
+    set c [expr {$x + 0.04}]
+    set cols [list $c]; set gates {}
+    for {set i 0} {$i < $nf} {incr i} {
+        set g [expr {$c + 0.225}]; lappend gates $g
+        set c [expr {$g + $L + 0.055}]; lappend cols $c
+    }
+    set xe [expr {$c + 0.21}]
+    # each finger's diffusion from the middle of the contact column before it to the middle of
+    # the one after it (widths may differ by a grid step between fingers)
+    foreach ws [list $wns $wps] kind2 {n p} {
+        set k [llength $ws]
+        for {set i 0} {$i < $k} {incr i} {
+            set a [expr {$i == 0 ? $x : [lindex $cols $i] + 0.085}]
+            set b [expr {$i == $k - 1 ? [lindex $cols $k] + 0.21 : [lindex $cols [expr {$i + 1}]] + 0.085}]
+            if {$kind2 eq "n"} { ml::rect ndiff $a $nb $b [expr {$nb + [lindex $ws $i]}] } else { ml::rect pdiff $a [expr {$pt - [lindex $ws $i]}] $b $pt }
+        }
+    }
+    # gates beyond the shorter of the two strips stop 0.075 um short of the other's diffusion
+    set i 0
+    foreach g $gates {
+        set y1 [expr {$i < $nn ? $nb - 0.13 : $nb + [lindex $wns end] + 0.075}]
+        set y2 [expr {$i < $np ? $pt + 0.13 : $pt - [lindex $wps end] - 0.075}]
+        dcdl::gate $g $L $y1 $y2
+        incr i
+    }
+    set rails {}; set outs {}; set on {}; set op {}
+    set i 0
+    foreach c $cols {
+        set hasn [expr {$i <= $nn}]; set hasp [expr {$i <= $np}]
+        set wn [expr {$hasn ? min([lindex $wns [expr {max(0, $i - 1)}]], [lindex $wns [expr {min($i, $nn - 1)}]]) : 0}]
+        set wp [expr {$hasp ? min([lindex $wps [expr {max(0, $i - 1)}]], [lindex $wps [expr {min($i, $np - 1)}]]) : 0}]
+        if {$kind eq "inv" && $i % 2 == 0} {
+            if {$hasn} { ml::cc_col ndiff $c $nb [expr {$nb + $wn}] 0 }
+            if {$hasp} { ml::cc_col pdiff $c [expr {$pt - $wp}] $pt $H }
+            lappend rails $c
+        } else {
+            set a {}; set b {}
+            if {$hasn} { lassign [ml::cc_col ndiff $c $nb [expr {$nb + $wn}]] a }
+            if {$hasp} { lassign [ml::cc_col pdiff $c [expr {$pt - $wp}] $pt] - b }
+            if {$kind eq "inv"} {
+                # an out column joins its n and p contacts, or runs on to yext where one is missing
+                if {$a eq ""} { set a [lindex $yext 0] }
+                if {$b eq ""} { set b [lindex $yext 1] }
+                ml::rect li $c $a [expr {$c + 0.17}] $b
+            }
+            lappend outs $c
+            if {$hasn} { lappend on $c }
+            if {$hasp} { lappend op $c }
+        }
+        incr i
+    }
+    return [list $xe $rails $outs $gates $on $op]
+}
+# the input of a strip: its gates joined at y by a poly bar, a contact over its first column
+proc dcdl::fine_input {first gates L y} {
+    set xp [expr {$first + 0.085}]
+    ml::rect poly [expr {$xp - 0.135}] [expr {$y - 0.165}] [expr {[lindex $gates end] + $L}] [expr {$y + 0.165}]
+    return $xp
 }
 proc dcdl::build_fine {H} {
     variable P; variable nb
+    set d [dcdl::fine_devs]
+    set ft [dict get $d ft]
     set L $P(l_fine); set Lu $P(l_fu)
     set pt [expr {$H - $nb}]
-    set ntop [expr {$nb + max($P(wn_fd),$P(wn_fo),$P(wn_fc),$P(wn_fu))}]
-    set pbot [expr {$pt - max($P(wp_fd),$P(wp_fo),$P(wp_fc),$P(wp_fu))}]
+    set wn 0; set wp 0
+    dict for {k v} $d { if {$k ne "ft"} { set wn [expr {max($wn, [tcl::mathfunc::max {*}[lindex $v 1]])}]; set wp [expr {max($wp, [tcl::mathfunc::max {*}[lindex $v 2]])}] } }
+    set ntop [expr {$nb + $wn}]; set pbot [expr {$pt - $wp}]
     set y1 [dcdl::g [expr {$ntop + 0.275}]]; set y3 [expr {$y1 + 0.54}]
     if {$pbot < $y3 + 0.32 - 1e-6} { error "line_fine: row height $H too small" }
-    set nwy [dcdl::g [expr {$pbot - 0.18}]]   ;# as high as the p devices allow: the tie column's n-tap stays above the implant boundary
+    set nwy [dcdl::g [expr {$pbot - 0.18}]]
+    set yfb 0.525; set yf [expr {$H - 0.525}]
+    set yx [list [expr {$yfb - 0.085}] [expr {$yf + 0.085}]]
     load line_fine -silent
     ml::clear
-    set xs 0.6
-    set pins {}
-    set nx1 {}
-    foreach b {2 1 0} {
-        set wnc $P(wn_fc); set wpc $P(wp_fc); set wnu $P(wn_fu); set wpu $P(wp_fu)
-        set cR [expr {$xs + 0.04}]; set gF [expr {$cR + 0.225}]; set gFr [expr {$gF + $L}]
-        set cFB [expr {$gFr + 0.055}]; set pF0 [expr {$cFB + 0.52}]
-        set cols [list $pF0]; set gates {}
-        set x $pF0
-        for {set u 0} {$u < (1 << $b)} {incr u} {
-            set g [expr {$x + 0.225}]; lappend gates $g
-            set x [expr {$g + $Lu + 0.055}]; lappend cols $x
+    set x 0.6
+    set pins {}; set nx1 {}
+    set ties {}; set lastt 0
+    # a tie column (0.46 um) before a segment when the last one is more than 10 um back
+    proc ::dcdl::finetie {xvar tvar lvar} {
+        upvar $xvar x $tvar ties $lvar lastt
+        if {$x - $lastt > 10.0} {
+            set xt [expr {$x - 0.07}]; lappend ties $xt; set lastt $xt; set x [expr {$xt + 0.6}]
         }
-        set xe [expr {$x + 0.21}]
-        set mid [expr {$cFB + 0.17 + ($pF0 + 0.225 - $cFB - 0.17)/2.0}]
-        ml::rect ndiff $xs $nb $mid [expr {$nb + $wnc}]
-        ml::rect ndiff $mid $nb $xe [expr {$nb + $wnu}]
-        ml::rect pdiff $xs [expr {$pt - $wpc}] [expr {$cFB + 0.21}] $pt
-        ml::rect pdiff [expr {$pF0 - 0.04}] [expr {$pt - $wpu}] $xe $pt
-        dcdl::gate $gF $L [expr {$nb - 0.13}] [expr {$pt + 0.13}]
-        foreach g $gates { dcdl::gate $g $Lu [expr {$nb - 0.13}] [expr {$pt + 0.13}] }
-        ml::rect poly [expr {$pF0 + 0.085 - 0.135}] [expr {$y1 - 0.165}] [expr {[lindex $gates end] + $Lu}] [expr {$y1 + 0.165}]
-        ml::cc_col ndiff $cR $nb [expr {$nb + $wnc}] 0
-        ml::cc_col pdiff $cR [expr {$pt - $wpc}] $pt $H
-        lassign [ml::cc_col ndiff $cFB $nb [expr {$nb + $wnc}]] a - ycn
-        lassign [ml::cc_col pdiff $cFB [expr {$pt - $wpc}] $pt] - c
-        ml::rect li $cFB $a [expr {$cFB + 0.17}] $c
-        # FB on met1 over the n diffusion, F on met1 over the p diffusion
-        set yfb [expr {max([lindex $ycn end], 0.525)}]
-        ml::cc_mcon [expr {$cFB + 0.085}] $yfb
-        foreach c $cols {
-            lassign [ml::cc_col ndiff $c $nb [expr {$nb + $wnu}]] - - yn
-            lassign [ml::cc_col pdiff $c [expr {$pt - $wpu}] $pt] - - yp
-            ml::cc_mcon [expr {$c + 0.085}] $yfb
-            ml::cc_mcon [expr {$c + 0.085}] [lindex $yp 0]
-        }
-        set yf [expr {min([lindex $yp 0], $H - 0.525)}]
-        ml::rect m1 [expr {$cFB + 0.085}] [expr {$yfb - 0.085}] [expr {[lindex $cols end] + 0.085}] [expr {$yfb + 0.085}]
-        # F: the gate's contact over the rail column at y3, met1 up to the F line
-        set xF [expr {$cR + 0.085}]
-        ml::rect poly [expr {$xF - 0.135}] [expr {$y3 - 0.165}] $gFr [expr {$y3 + 0.165}]
-        ml::cc_pad $xF $y3 m1
-        ml::rect m1 [expr {$xF - 0.115}] [expr {$y3 - 0.145}] [expr {$xF + 0.115}] [expr {$yf + 0.085}]
-        ml::rect m1 $xF [expr {$yf - 0.085}] [expr {[lindex $cols end] + 0.085}] [expr {$yf + 0.085}]
-        # the loads' gate contact (N) over the first load column
-        ml::cc_pad [expr {$pF0 + 0.085}] $y1 m1
-        if {$nx1 eq ""} { set nx1 [expr {$pF0 + 0.085}] }
-        lappend pins F$b [list $xF $y3]
-        ml::label FB$b m1 [expr {$cFB + 0.05}] [expr {$yfb - 0.05}] [expr {$cFB + 0.12}] [expr {$yfb + 0.05}]
-        set xs [expr {$xe + 0.27}]
     }
-    # driver and output: [N] A [rail] N [Y]
-    set cN [expr {$xs + 0.04}]; set gA [expr {$cN + 0.225}]; set gAr [expr {$gA + $L}]
-    # the rail column carries both gate contacts (A at y3, N at y1): 0.21 um poly space each side
-    set cRr [expr {$gAr + 0.26}]; set gO [expr {$cRr + 0.43}]; set gOr [expr {$gO + $L}]
-    set cYo [expr {$gOr + 0.055}]; set xe [expr {$cYo + 0.21}]
-    set mid [expr {$cRr + 0.085}]
-    ml::rect ndiff $xs $nb $mid [expr {$nb + $P(wn_fd)}]
-    ml::rect ndiff $mid $nb $xe [expr {$nb + $P(wn_fo)}]
-    ml::rect pdiff $xs [expr {$pt - $P(wp_fd)}] $mid $pt
-    ml::rect pdiff $mid [expr {$pt - $P(wp_fo)}] $xe $pt
-    dcdl::gate $gA $L [expr {$nb - 0.13}] [expr {$pt + 0.13}]
-    dcdl::gate $gO $L [expr {$nb - 0.13}] [expr {$pt + 0.13}]
-    set wnr [expr {min($P(wn_fd),$P(wn_fo))}]; set wpr [expr {min($P(wp_fd),$P(wp_fo))}]
-    ml::cc_col ndiff $cRr $nb [expr {$nb + $wnr}] 0
-    ml::cc_col pdiff $cRr [expr {$pt - $wpr}] $pt $H
-    lassign [ml::cc_col ndiff $cN $nb [expr {$nb + $P(wn_fd)}]] a
-    lassign [ml::cc_col pdiff $cN [expr {$pt - $P(wp_fd)}] $pt] - c
-    ml::rect li $cN $a [expr {$cN + 0.17}] $c
-    ml::cc_mcon [expr {$cN + 0.085}] $y1
-    lassign [ml::cc_col ndiff $cYo $nb [expr {$nb + $P(wn_fo)}]] a
-    lassign [ml::cc_col pdiff $cYo [expr {$pt - $P(wp_fo)}] $pt] - c
-    ml::rect li $cYo $a [expr {$cYo + 0.17}] $c
-    set xY [expr {$cYo + 0.085}]
-    ml::cc_mcon $xY $y3
-    ml::rect m1 [expr {$xY - 0.115}] [expr {$y3 - 0.185}] [expr {$xY + 0.115}] [expr {$y3 + 0.185}]
-    set xR [expr {$cRr + 0.085}]
-    ml::rect poly $gA [expr {$y3 - 0.165}] [expr {$xR + 0.135}] [expr {$y3 + 0.165}]
-    ml::cc_pad $xR $y3 m1
-    ml::rect m1 [expr {$xR - 0.115}] [expr {$y3 - 0.185}] [expr {$xR + 0.115}] [expr {$y3 + 0.185}]
-    ml::rect poly [expr {$xR - 0.135}] [expr {$y1 - 0.165}] $gOr [expr {$y1 + 0.165}]
-    ml::cc_pad $xR $y1 m1
+    foreach b {2 1 0} {
+        # F -> FB
+        lassign [dict get $d c$b] nf fwn fwp
+        dcdl::finetie x ties lastt
+        lassign [dcdl::fine_strip $x $fwn $fwp $L $H inv $yx] xe rails outs gates
+        set xF [dcdl::fine_input [lindex $rails 0] $gates $L $y3]
+        ml::cc_pad $xF $y3 m1
+        ml::rect m1 [expr {$xF - 0.115}] [expr {$y3 - 0.185}] [expr {$xF + 0.115}] [expr {$y3 + 0.185}]
+        dict set pins F$b [list $xF $y3]
+        set fbo $outs
+        set x [expr {$xe + 0.27}]
+        set pnet F
+        if {$ft} {
+            # FB -> FT; its input joined to FB's last out column on li at y3
+            dcdl::finetie x ties lastt
+            lassign [dcdl::fine_strip $x $fwn $fwp $L $H inv $yx] xe rails outs gates
+            set xi [dcdl::fine_input [lindex $rails 0] $gates $L $y3]
+            ml::cc_pad $xi $y3
+            ml::rect li [lindex $fbo end] [expr {$y3 - 0.085}] $xi [expr {$y3 + 0.085}]
+            set fto $outs
+            set x [expr {$xe + 0.27}]
+            set pnet FT
+        }
+        # the loads
+        lassign [dict get $d unit] nfu uwn uwp
+        set lwn {}; set lwp {}
+        for {set u 0} {$u < (1 << $b)} {incr u} { lappend lwn {*}$uwn; lappend lwp {*}$uwp }
+        dcdl::finetie x ties lastt
+        lassign [dcdl::fine_strip $x $lwn $lwp $Lu $H comb] xe - lcols lgates lcn lcp
+        set xl [dcdl::fine_input [lindex $lcols 0] $lgates $Lu $y1]
+        ml::cc_pad $xl $y1 m1
+        if {$nx1 eq ""} { set nx1 $xl }
+        # FB on met1 over the n diffusion: the inverter's out columns and the loads' columns
+        set fbx [concat $fbo $lcn]
+        foreach c $fbx { ml::cc_mcon [expr {$c + 0.085}] $yfb }
+        ml::rect m1 [expr {[lindex $fbx 0] + 0.085}] [expr {$yfb - 0.085}] [expr {[lindex $fbx end] + 0.085}] [expr {$yfb + 0.085}]
+        ml::label FB$b m1 [expr {[lindex $fbx 0] + 0.05}] [expr {$yfb - 0.05}] [expr {[lindex $fbx 0] + 0.12}] [expr {$yfb + 0.05}]
+        # F (or FT) on met1 over the p diffusion to the loads' p columns
+        if {$ft} { set px $fto } else { set px {} }
+        set px [concat $px $lcp]
+        foreach c $px { ml::cc_mcon [expr {$c + 0.085}] $yf }
+        set x1 [expr {$ft ? [lindex $px 0] + 0.085 : $xF}]
+        ml::rect m1 $x1 [expr {$yf - 0.085}] [expr {[lindex $px end] + 0.085}] [expr {$yf + 0.085}]
+        if {!$ft} { ml::rect m1 [expr {$xF - 0.115}] $y3 [expr {$xF + 0.115}] [expr {$yf + 0.085}] }
+        if {$ft} { ml::label FT$b m1 [expr {[lindex $px 0] + 0.05}] [expr {$yf - 0.05}] [expr {[lindex $px 0] + 0.12}] [expr {$yf + 0.05}] }
+        set x [expr {$xe + 0.27}]
+    }
+    # driver A -> N
+    lassign [dict get $d drv] nf dwn dwp
+    dcdl::finetie x ties lastt
+    lassign [dcdl::fine_strip $x $dwn $dwp $L $H inv $yx] xe rails outs gates
+    set xA [dcdl::fine_input [lindex $rails 0] $gates $L $y3]
+    ml::cc_pad $xA $y3 m1
+    ml::rect m1 [expr {$xA - 0.115}] [expr {$y3 - 0.185}] [expr {$xA + 0.115}] [expr {$y3 + 0.185}]
+    foreach c $outs { ml::cc_mcon [expr {$c + 0.085}] $y1 }
+    set x [expr {$xe + 0.27}]
+    # output N -> Y
+    lassign [dict get $d out] nf own owp
+    dcdl::finetie x ties lastt
+    lassign [dcdl::fine_strip $x $own $owp $L $H inv $yx] xe rails outs gates
+    set xN [dcdl::fine_input [lindex $rails 0] $gates $L $y1]
+    ml::cc_pad $xN $y1 m1
+    foreach c $outs { ml::cc_mcon [expr {$c + 0.085}] $y3 }
+    set xY [expr {[lindex $outs 0] + 0.085}]
+    ml::rect m1 [expr {$xY - 0.115}] [expr {$y3 - 0.185}] [expr {[lindex $outs end] + 0.2}] [expr {$y3 + 0.185}]
     # N line
-    ml::rect m1 $nx1 [expr {$y1 - 0.115}] $xR [expr {$y1 + 0.115}]
-    ml::label N m1 [expr {$cN + 0.05}] [expr {$y1 - 0.05}] [expr {$cN + 0.12}] [expr {$y1 + 0.05}]
+    ml::rect m1 $nx1 [expr {$y1 - 0.115}] $xN [expr {$y1 + 0.115}]
+    ml::label N m1 [expr {$nx1 + 0.3}] [expr {$y1 - 0.05}] [expr {$nx1 + 0.4}] [expr {$y1 + 0.05}]
     set W [dcdl::sites [expr {$xe + 0.13}]]
-    dcdl::frame $W $H $nwy $ntop $pbot
+    dcdl::frame $W $H $nwy $ntop $pbot $ties
     dcdl::pin VDD 1 m1 0 [expr {$H - 0.24}] $W [expr {$H + 0.24}]
     dcdl::pin VSS 2 m1 0 -0.24 $W 0.24
-    dcdl::pin A 3 m1 [expr {$xR - 0.115}] [expr {$y3 - 0.115}] [expr {$xR + 0.115}] [expr {$y3 + 0.115}]
+    dcdl::pin A 3 m1 [expr {$xA - 0.115}] [expr {$y3 - 0.115}] [expr {$xA + 0.115}] [expr {$y3 + 0.115}]
     set i 4
     foreach b {2 1 0} {
         lassign [dict get $pins F$b] x y
@@ -351,7 +461,7 @@ proc dcdl::build_fine {H} {
         incr i
     }
     dcdl::pin Y 7 m1 [expr {$xY - 0.115}] [expr {$y3 - 0.115}] [expr {$xY + 0.115}] [expr {$y3 + 0.115}]
-    variable finegeo [dict create W $W H $H xA $xR yA $y3 xY $xY yY $y3 pins $pins]
+    variable finegeo [dict create W $W H $H xA $xA yA $y3 xY $xY yY $y3 pins $pins]
     return [list $W $H]
 }
 
@@ -775,7 +885,8 @@ proc dcdl::build_top {} {
     set Wo [dict get $octgeo W]
     set tr [dict get $octgeo tracks]
     foreach k {xA yP yC xE xY1 xY2 cR} { set t$k [dict get $tapgeo $k] }
-    set Wc [expr {$P(wc_sites)*0.46}]
+    # the channel: P(wc_sites), or wide enough for m0_0 beside the fine stage (band row 17)
+    set Wc [expr {max($P(wc_sites), int(ceil(([dict get $finegeo W] + [dict get [dict get $muxgeo line_muxr] W])/0.46)))*0.46}]
     set XT $Wo; set xL $XT; set xC0 [expr {$XT + $Pw}]; set xR [expr {$xC0 + $Wc}]; set X0 [expr {$xR + $Pw}]
     set Wt [expr {$X0 + $Wo}]
     set nroot $P(nroot)
@@ -1082,7 +1193,7 @@ proc dcdl::tree_controls {} {
             # of the mux row below and of the jogs in the row above): SB at 0.45 (left slot) /
             # 1.08 (right), S at 2.34 (right) / 2.97 (left); met2 stubs from the pins
             set yy [expr {$yb + ($right ? ($pin eq "S" ? 2.34 : 1.08) : ($pin eq "S" ? 2.97 : 0.45))}]
-            if {$yy != $y} { ml::vwire m2 $x [expr {min($y,$yy) - 0.13}] [expr {max($y,$yy) + 0.13}] 0.2 }
+            if {$yy != $y} { ml::vwire m2 $x [expr {min($y,$yy) - 0.13}] [expr {max($y,$yy) + 0.13}] 0.32 }
             ml::via $x $yy m2 m3
             set xl [dict get $lx $net]
             ml::hwire m3 [expr {min($x,$xl) - 0.165}] [expr {max($x,$xl) + 0.165}] $yy 0.33
@@ -1189,6 +1300,9 @@ proc dcdl::build_root {} {
     # the reference fine stage (band row 16): A <- r0, F = VSS, Y -> XREF lane
     set yb [dcdl::ry 16]
     set xf [expr {$lastx0 + $Pw}]
+    if {$xf + [dict get $finegeo W] > $X0 + $Wo + 1e-6} {
+        error "dcdl: the reference fine stage ([dict get $finegeo W] um) does not fit beside the root muxes over col 0"
+    }
     ml::inst line_fine $xf $yb xrfine
     lassign $prevY px py
     set xa [expr {$xf + [dict get $finegeo xA]}]; set ya [expr {$yb + [dict get $finegeo yA]}]
@@ -1391,7 +1505,9 @@ proc dcdl::build_all {} {
     set T [dict create HC $HC HR $HR]
     variable ytH; variable P; variable nb
     set nC [expr {$nb + max($P(wn_inv),$P(wn_nand),$P(wn_mx),$P(wne_mx)) + 0.13}]
-    set nR [expr {$nb + max($P(wn_mr),$P(wne_mr),$P(wn_fd),$P(wn_fo),$P(wn_fc),$P(wn_fu)) + 0.13}]
+    set fn 0
+    dict for {k v} [dcdl::fine_devs] { if {$k ne "ft"} { set fn [expr {max($fn, [tcl::mathfunc::max {*}[lindex $v 1]])}] } }
+    set nR [expr {$nb + max($P(wn_mr),$P(wne_mr),$fn) + 0.13}]
     set ytH [dict create $HC [expr {max(1.3, [dcdl::g $nC])}]]
     if {$HR != $HC} { dict set ytH $HR [expr {max(1.3, [dcdl::g $nR])}] }
     set Pw [lindex [dcdl::build_mux line_mux mx $HC] 0]
