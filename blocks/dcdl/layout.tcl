@@ -1323,6 +1323,7 @@ proc dcdl::build_root {} {
     set xrY [expr {$xf + [dict get $finegeo xY]}]; set yrY [expr {$yb + [dict get $finegeo yY]}]
     ml::via $xrY $yrY m1 m2
     set yx [expr {$yrY + 1.3}]
+    if {[info exists y2]} { set yx [expr {max($yx, $y2 + 0.7)}] }   ;# clear of the r2 -> r1 jog
     ml::via $xrY $yx m2 m3
     ml::vwire m2 $xrY [expr {$yrY - 0.13}] [expr {$yx + 0.13}] 0.2
     ml::hwire m3 [expr {$xXR - 0.19}] [expr {$xrY + 0.165}] $yx 0.33
@@ -1348,7 +1349,7 @@ proc dcdl::build_root {} {
         ml::via [dict get $c1 $n] $y m3 m4; ml::via [dict get $c0 $n] $y m3 m4
         ml::hwire m3 [expr {[dict get $c1 $n] - 0.19}] [expr {[dict get $c0 $n] + 0.19}] $y 0.33
     }
-    dict set T root [dict create c0 $c0 c1 $c1 ge $ge code $code xIN $xIN xXR $xXR yJb $yJb J $J]
+    dict set T root [dict create c0 $c0 c1 $c1 ge $ge code $code xIN $xIN xXR $xXR yJb $yJb J $J yXR $yx]
     dcdl::build_root2
 }
 proc dcdl::build_root2 {} {
@@ -1452,7 +1453,7 @@ proc dcdl::build_root2 {} {
         dict set ports CODE\[$k\] $x
     }
     ml::vwire m4 $xIN $ybot [expr {[dict get $J IN] + 0.165}] 0.3
-    ml::vwire m4 $xXR $ybot [expr {[dcdl::ry 16] + [dict get $finegeo yY] + 1.3 + 0.165}] 0.3
+    ml::vwire m4 $xXR $ybot [expr {$yXR + 0.165}] 0.3
     dict set ports IN $xIN; dict set ports XREF $xXR
     # ---- supplies: rails of row -1 and of the kit blocks across the width, met2 straps at both
     # edges (VSS left, VDD right) with a via1 on every rail of their net
