@@ -1,8 +1,11 @@
 ## Layout (`layout.tcl`)
 
 Magic Tcl, run by `flow/layout.tcl blocks/dcdl <build>`; device sizes from `params.tcl` (the
-schematic's source), so a size change needs no layout edit (checked: `wp_mx=1.0 wne_mx=0.5
-wn_inv=0.5 wp_nand=1.0 wn_fu=0.5` builds DRC clean).  `P(only)=none` defines the procs only.
+schematic's source), so a size change needs no layout edit; `key=value` on the layout step
+overrides one.  Layout-only parameters: `fine_ft` (0: the fine stage's pfet loads on F, as the
+schematic now has it; 1: h3's local rails FB = !F, FT = !FB sized with the bit weight, checked by
+LVS against h3's generator), `wc_sites` (tree-channel width in sites, default 30, widened by the
+script when the fine stage needs it).  `P(only)=none` defines the procs only.
 Shared helpers added to `flow/maglib.tcl` (section "transistor-level cells"): `ml::cc_*`
 (rails, body-tie column, contact columns, poly contacts), `ml::chan` (a met3 channel router:
 one track per net, left-edge packing, met2 stubs from pins), `ml::pinxy` (kit pin centres).
@@ -16,8 +19,10 @@ Cells (hierarchy = the schematic's, LVS compares cell by cell):
   `[VSS] A [M] | [Y] M [x] EN [VSS]`, the chain wire on met1 at one height (tap k's Y meets tap
   k+1's A).  Mux: data devices at the rails, enable gates split (p part / n part); S on li, SB on
   met1, Y on li then met1 (each crossing the others on another layer); five pin columns (A S Y
-  SB B) >= 0.51 um apart for the parent's met2.  Fine: per bit an inverter F->FB and 2^b unit
-  loads whose gates form one poly comb, driver and output inverter; N on met1.
+  SB B) >= 0.51 um apart for the parent's met2.  Fine: strips of fingers (a device wider than
+  the root mux's widths is split, n and p fingers counted apart; LVS adds parallel widths), per
+  bit the local inverter(s) and the 2^b unit loads as one poly comb, then driver and output
+  inverter; tie columns every 10 um; N on met1.
 - `line_oct`: 8 taps (row 0) and 7 muxes (row 1, flipped, in-order m7_0 m6_0 m7_1 m5 m7_2 m6_1
   m7_3 so each node sits between its children), shifted 2.76 um so a leaf's A column lands on
   T2i's chain wire and its B column on tap 2i+1's Y.  met3 tracks over the oct (y = 0.55 +
@@ -67,6 +72,13 @@ slot), col 0 50.6..80.04):
 - Plain labels (for the extraction's coupling caps): T7..T255 on the chain hops, n5_* on the O
   tracks, n4_*..n0_0 on the tree stubs, GE* and S*/SB* on the met4 lanes, r0..r7, M, T0..T6,
   n7_*, n6_*, FB* inside the cells.
+
+Size changes tried (build, Magic + KLayout DRC, LVS against a schematic regenerated with the
+sizes): h3's current values l_tap 0.20, wp_nand 1.085, muxr 1.26/2.52, fd 1.0/2.0, fo 1.68/3.36,
+fc 0.84/1.68 with units 0.42/0.84: clean, 14668 um2.  Not yet: h3's units 5.75/3.63 make the fine
+stage about 30 um wide (it fits the widened channel, but the reference fine stage no longer fits
+beside r1 r0 over col 0: the script stops with that message); nroot 3 (level-2 nodes as
+line_muxr) would need HR rows at rows 8/24 of the tree column (the script does not do it).
 
 Results (this machine): Magic drc(full) 0, KLayout mr deck (feol/beol/offgrid) 0, LVS "circuits
 match uniquely, pins match" against the schematic netlist (hierarchical: line_tap, line_mux,
