@@ -1016,6 +1016,9 @@ proc dcdl::build_tree {} {
             set g [dict get $muxgeo $cell]
             set W [dict get $g W]
             set yb [dcdl::ry $r]; set yt [expr {$yb + [dcdl::rh $r]}]
+            if {[dict get [dict get $muxgeo $cell] H] != [dcdl::rh $r]} {
+                error "dcdl: node m${j}_$i ($cell) does not fit row $r: only levels 0 and 1 sit in the root band (nroot <= 2)"
+            }
             if {$j == 0} {
                 ml::inst $cell [expr {$x0 + $W}] $yt m0_0 180
                 set fx [list apply {{x0 W x} { expr {$x0 + $W - $x} }} $x0 $W]
