@@ -1076,7 +1076,7 @@ proc dcdl::build_tree {} {
                     }
                     dcdl::lanejog $xc $yc $xl $y1 $y2 $xp $yp
                 }
-                ml::label n[expr {$j+1}]_[expr {$pin eq "A" ? 2*$i : 2*$i+1}] m2 [expr {$xc - 0.05}] [expr {$yc + 0.2}] [expr {$xc + 0.05}] [expr {$yc + 0.3}]
+                ml::label n[expr {$j+1}]_[expr {$pin eq "A" ? 2*$i : 2*$i+1}] m2 [expr {$xc - 0.05}] [expr {$yc - 0.05}] [expr {$xc + 0.05}] [expr {$yc + 0.05}]
             }
         }
     }
@@ -1086,7 +1086,7 @@ proc dcdl::build_tree {} {
         lassign [dict get $node $c pins Y] xc yc
         lassign [dict get $p pins $pin] xp yp
         dcdl::jog $xc $yc $xp $yp [expr {[dcdl::ry 17] + [dcdl::slot 17 lo]}]
-        ml::label [string map {m n} $c] m2 [expr {$xc - 0.05}] [expr {$yc + 0.2}] [expr {$xc + 0.05}] [expr {$yc + 0.3}]
+        ml::label [string map {m n} $c] m2 [expr {$xc - 0.05}] [expr {$yc - 0.05}] [expr {$xc + 0.05}] [expr {$yc + 0.05}]
     }
     dcdl::build_fine_place
     dcdl::tree_controls
@@ -1144,7 +1144,7 @@ proc dcdl::build_fine_place {} {
     lassign [dict get $node m0_0 pins Y] xc yc
     set xa [expr {$xf + [dict get $finegeo xA]}]; set ya [{*}$fy [dict get $finegeo yA]]
     dcdl::jog $xc $yc $xa $ya [expr {[dcdl::ry 17] + [dcdl::slot 17 hi]}]
-    ml::label n0_0 m2 [expr {$xc - 0.05}] [expr {$yc - 0.3}] [expr {$xc + 0.05}] [expr {$yc - 0.2}]
+    ml::label n0_0 m2 [expr {$xc - 0.05}] [expr {$yc - 0.05}] [expr {$xc + 0.05}] [expr {$yc + 0.05}]
     set lanes {}
     foreach {n xy} [dict get $finegeo pins] {
         lassign $xy x y
