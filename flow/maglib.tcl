@@ -496,3 +496,190 @@ proc ml::rail_strap {name net x args} {
         [expr {$x+$w/2.0}] [expr {[lindex $ys end]+$ph/2.0}]
     return $ys
 }
+
+# ================================================================ transistor-level cells (h5)
+# ml::cc_* -- drawing a transistor-level cell on a row of height H (any height, not only the hd
+# 2.72 um): met1 rails (0.48 um) and li rails (0.17 um, mcons every 0.46 um) centred on y 0
+# (VSS) and y H (VDD), n devices above the VSS rail, p devices below the VDD rail, an n-well
+# from y nwy up to H + 0.19 um; body-tie columns (ml::cc_ties, p-tap to VSS, n-tap to VDD) are
+# placed by the parent where its rows have room (latch-up: within 15 um of every device).
+# Coordinates and lengths in the caller unit (ml::begin um or internal).
+# ml::k -- caller units per micron.
+proc ml::k {} { variable scale; expr {200.0/$scale} }
+# ml::cc_rails W H -- the cell's met1 and li rails from x 0 to W.
+proc ml::cc_rails {W H} {
+    set k [ml::k]
+    foreach y [list 0 $H] {
+        ml::hwire m1 0 $W $y [expr {0.48*$k}]
+        ml::hwire li 0 $W $y [expr {0.17*$k}]
+        for {set x [expr {0.145*$k}]} {$x + 0.17*$k <= $W - 0.1*$k} {set x [expr {$x + 0.46*$k}]} {
+            ml::rect mcon $x [expr {$y-0.085*$k}] [expr {$x+0.17*$k}] [expr {$y+0.085*$k}]
+        }
+    }
+}
+# ml::cc_ties H nwy ?x? ?y0? ?flip? -- body ties at x (default 0.145 um; 0.17 um wide) in a row
+# of height H whose VSS rail is at y0 (default 0; flip 1: the row is mirrored, VSS at y0 + H):
+# a p-tap from 0.32 um up to 0.845 um (or nwy - 0.46 um if lower) with li to the VSS rail, an
+# n-tap from nwy + 0.22 um up to H - 0.32 um with li to the VDD rail; contacts every 0.34 um.
+proc ml::cc_ties {H nwy {x {}} {y0 0} {flip 0}} {
+    set k [ml::k]
+    if {$x eq ""} { set x [expr {0.145*$k}] }
+    set x2 [expr {$x + 0.17*$k}]
+    # y in the row's own (upright) frame -> the caller's
+    set Y [list apply {{y0 H flip y} { expr {$flip ? $y0 + $H - $y : $y0 + $y} }} $y0 $H $flip]
+    set p1 [expr {0.32*$k}]; set p2 [expr {min(0.845*$k, $nwy - 0.46*$k)}]
+    set n1 [expr {$nwy + 0.22*$k}]; set n2 [expr {$H - 0.32*$k}]
+    ml::rect psubdiff $x [{*}$Y $p1] $x2 [{*}$Y $p2]
+    set n [expr {max(1, int(floor(($p2 - $p1 - 0.24*$k + 0.17*$k)/(0.34*$k) + 1e-6)))}]
+    set c0 [expr {round((($p1 + $p2)/2.0 - ($n-1)*0.17*$k)*200.0/$k)*$k/200.0}]
+    for {set i 0} {$i < $n} {incr i} {
+        set c [expr {$c0 + $i*0.34*$k}]
+        ml::rect psc $x [{*}$Y [expr {$c-0.085*$k}]] $x2 [{*}$Y [expr {$c+0.085*$k}]]
+    }
+    ml::rect li [expr {$x-0.06*$k}] [{*}$Y [expr {-0.085*$k}]] [expr {$x2+0.06*$k}] [{*}$Y [expr {$c+0.165*$k}]]
+    ml::rect nsubdiff $x [{*}$Y $n1] $x2 [{*}$Y $n2]
+    set n [expr {max(1, int(floor(($n2 - $n1 - 0.24*$k + 0.17*$k)/(0.34*$k) + 1e-6)))}]
+    set c0 [expr {round((($n1 + $n2)/2.0 - ($n-1)*0.17*$k)*200.0/$k)*$k/200.0}]
+    for {set i 0} {$i < $n} {incr i} {
+        set c [expr {$c0 + $i*0.34*$k}]
+        ml::rect nsc $x [{*}$Y [expr {$c-0.085*$k}]] $x2 [{*}$Y [expr {$c+0.085*$k}]]
+    }
+    ml::rect li [expr {$x-0.06*$k}] [{*}$Y [expr {$c0-0.165*$k}]] [expr {$x2+0.06*$k}] [{*}$Y [expr {$H+0.085*$k}]]
+}
+# ml::cc_cuts layer x y1 y2 -- a column of 0.17 um contact cuts (<layer>: ndc pdc psc nsc ...)
+# with its left edge at x, as many as fit in y1..y2 at a 0.34 um pitch, centred; returns the
+# cuts' centre y values.
+proc ml::cc_cuts {layer x y1 y2} {
+    set k [ml::k]
+    set n [expr {max(1, int(floor(($y2 - $y1 + 0.17*$k)/(0.34*$k) + 1e-6)))}]
+    set y0 [expr {($y1 + $y2)/2.0 - ($n-1)*0.17*$k}]
+    set y0 [expr {round($y0*200.0/$k)*$k/200.0}]   ;# on the grid: equal spacing after rounding
+    set out {}
+    for {set i 0} {$i < $n} {incr i} {
+        set yc [expr {$y0 + $i*0.34*$k}]
+        ml::rect $layer $x [expr {$yc-0.085*$k}] [expr {$x+0.17*$k}] [expr {$yc+0.085*$k}]
+        lappend out $yc
+    }
+    return $out
+}
+# ml::cc_col diff x y1 y2 ?rail_y? -- contact column on a diffusion (ndiff|pdiff) spanning
+# y1..y2 (the device width): cuts with left edge x, 0.06/0.10 um inside the diffusion's ends, li
+# 0.17 um wide over them (0.08 um past the end cuts); with rail_y the li runs on to that rail.
+# Returns {li_y1 li_y2 cut_centres}.
+proc ml::cc_col {diff x y1 y2 {rail {}}} {
+    set k [ml::k]
+    set cut [dict get {ndiff ndc pdiff pdc} $diff]
+    # cuts 0.06 um inside a diffusion end at a rail (li runs on to the rail), 0.10 um inside
+    # elsewhere: the li (0.08 um past the end cuts) then keeps 0.17 um off the rails' li
+    set e1 [expr {($rail ne "" && $rail <= min($y1,$y2)) ? 0.06 : 0.10}]
+    set e2 [expr {($rail ne "" && $rail >= max($y1,$y2)) ? 0.06 : 0.10}]
+    set cs [ml::cc_cuts $cut $x [expr {min($y1,$y2)+$e1*$k}] [expr {max($y1,$y2)-$e2*$k}]]
+    set l1 [expr {[lindex $cs 0]-0.165*$k}]; set l2 [expr {[lindex $cs end]+0.165*$k}]
+    if {$rail ne ""} { set l1 [expr {min($l1,$rail)}]; set l2 [expr {max($l2,$rail)}] }
+    ml::rect li $x $l1 [expr {$x+0.17*$k}] $l2
+    return [list $l1 $l2 $cs]
+}
+# ml::cc_pad x y ?top? -- poly contact centred on (x,y): poly 0.27 x 0.33, li 0.17 x 0.33
+# (both vertical); top m1 adds an mcon and a met1 pad 0.23 x 0.29.
+proc ml::cc_pad {x y {top li}} {
+    set k [ml::k]
+    ml::rect poly [expr {$x-0.135*$k}] [expr {$y-0.165*$k}] [expr {$x+0.135*$k}] [expr {$y+0.165*$k}]
+    ml::rect pc [expr {$x-0.085*$k}] [expr {$y-0.085*$k}] [expr {$x+0.085*$k}] [expr {$y+0.085*$k}]
+    ml::rect li [expr {$x-0.085*$k}] [expr {$y-0.165*$k}] [expr {$x+0.085*$k}] [expr {$y+0.165*$k}]
+    if {$top eq "m1"} { ml::cc_mcon $x $y }
+}
+# ml::cc_mcon x y -- an mcon centred on (x,y) with its met1 pad (0.23 wide, 0.29 tall) and li
+# 0.17 x 0.17 under it.
+proc ml::cc_mcon {x y} {
+    set k [ml::k]
+    ml::rect li [expr {$x-0.085*$k}] [expr {$y-0.085*$k}] [expr {$x+0.085*$k}] [expr {$y+0.085*$k}]
+    ml::rect mcon [expr {$x-0.085*$k}] [expr {$y-0.085*$k}] [expr {$x+0.085*$k}] [expr {$y+0.085*$k}]
+    ml::rect m1 [expr {$x-0.115*$k}] [expr {$y-0.145*$k}] [expr {$x+0.115*$k}] [expr {$y+0.145*$k}]
+}
+
+# ml::chan terms y0 ?pitch? ?gap? -- a horizontal routing channel: one met3 track per net
+# (left-edge packing: nets whose x spans are apart share a track), tracks at y0 + i*pitch
+# (default 0.70 um) going up.  terms: a list of {net x y kind ?dy?}: kind li or m1 = a pin on
+# that layer at (x,y), joined by a met2 stub (mcon/via1 at the pin, the via1 dy away from a li
+# pin, via2 at the track); m2 = the end
+# of a met2 wire at (x,y) (stub and via2 only); m4 = a via3 at x on the track (a met4 line the
+# caller draws from there).  Every terminal needs its own x column for the stub (the caller's
+# placement: pins of kit cells are >= 0.46 um apart).  Returns a dict net -> track y.
+proc ml::chan {terms y0 {pitch {}} {gap {}}} {
+    set k [ml::k]
+    if {$pitch eq ""} { set pitch [expr {0.70*$k}] }
+    if {$gap eq ""} { set gap [expr {0.40*$k}] }
+    set span {}
+    foreach t $terms {
+        lassign $t net x
+        if {[dict exists $span $net]} {
+            lassign [dict get $span $net] a b
+            dict set span $net [list [expr {min($a,$x)}] [expr {max($b,$x)}]]
+        } else { dict set span $net [list $x $x] }
+    }
+    set order [lsort -real -index 1 [lmap n [dict keys $span] { list $n [lindex [dict get $span $n] 0] }]]
+    set ends {}; set ty {}
+    foreach o $order {
+        set n [lindex $o 0]; lassign [dict get $span $n] a b
+        set i 0
+        while {$i < [llength $ends] && [lindex $ends $i] > $a - 0.33*$k - $gap} { incr i }
+        if {$i == [llength $ends]} { lappend ends $b } else { lset ends $i $b }
+        dict set ty $n [expr {$y0 + $i*$pitch}]
+    }
+    foreach t $terms {
+        lassign $t net x y kind dy
+        set yt [dict get $ty $net]
+        if {$dy eq ""} { set dy 0 }
+        switch -- $kind {
+            li {
+                # mcon on the pin (met1 0.29 x 0.23), via1 dy away (clear of a rail above or below)
+                set h [expr {0.085*$k}]
+                ml::rect mcon [expr {$x-$h}] [expr {$y-$h}] [expr {$x+$h}] [expr {$y+$h}]
+                ml::rect m1 [expr {$x-0.145*$k}] [expr {$y-0.115*$k}] [expr {$x+0.145*$k}] [expr {$y+0.115*$k}]
+                set y [expr {$y + $dy}]
+                ml::via $x $y m1 m2
+            }
+            m1 { ml::via $x $y m1 m2 }
+            m2 {}
+            m4 { ml::via $x $yt m3 m4; continue }
+            default { error "ml::chan: unknown terminal kind $kind" }
+        }
+        ml::vwire m2 $x [expr {min($y,$yt) - 0.13*$k}] [expr {max($y,$yt) + 0.13*$k}] [expr {0.2*$k}]
+        ml::via $x $yt m2 m3
+    }
+    dict for {n s} $span {
+        lassign $s a b
+        set c [expr {($a + $b)/2.0}]
+        set a [expr {min($a - 0.19*$k, $c - 0.4*$k)}]; set b [expr {max($b + 0.19*$k, $c + 0.4*$k)}]
+        ml::hwire m3 $a $b [dict get $ty $n] [expr {0.33*$k}]
+    }
+    return $ty
+}
+# ml::pinxy inst cell pin dx dy ?flip? ?H? -- centre of a kit cell's pin (ml::ports) for an
+# instance with origin (dx,dy) (upright; flip 1: mirrored about x in a row of height H whose
+# bottom is dy).  Returns {x y layer}.
+proc ml::pinxy {cell pin dx dy {flip 0} {H 0}} {
+    variable pinc
+    if {![info exists pinc($cell)]} {
+        # every label of each port (a kit pin may carry several): keep the one nearest the
+        # row's middle (1.36 um), where a via clears the rails
+        set fp [::magic::cellname list filepath $cell]
+        if {[file isdirectory $fp]} { set fp [file join $fp $cell] }
+        set f [open $fp.mag]; set t [read $f]; close $f
+        set d {}
+        foreach {- layer x1 y1 x2 y2 name} [regexp -all -inline -line \
+                {^[rf]label (\S+) (?:s )?(-?\d+) (-?\d+) (-?\d+) (-?\d+) .* (\S+)\n(?=port )} $t] {
+            set box [list $layer [ml::c $x1] [ml::c $y1] [ml::c $x2] [ml::c $y2]]
+            if {[dict exists $d $name]} {
+                set o [dict get $d $name]
+                if {abs(($y1+$y2)/2.0 - 272) >= abs(([ml::i [lindex $o 2]]+[ml::i [lindex $o 4]])/2.0 - 272)} continue
+            }
+            dict set d $name $box
+        }
+        set pinc($cell) $d
+    }
+    lassign [dict get $pinc($cell) $pin] layer x1 y1 x2 y2
+    set x [expr {$dx + ($x1+$x2)/2.0}]; set yc [expr {($y1+$y2)/2.0}]
+    set y [expr {$flip ? $dy + $H - $yc : $dy + $yc}]
+    return [list $x $y [ml::norm $layer]]
+}
