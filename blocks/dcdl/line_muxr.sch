@@ -9,7 +9,7 @@ Two clocked inverters: the data devices (MPA/MNA, MPB/MNB) at the rails, the ena
 so an unselected input that toggles only moves a node behind an off device (no kick on Y).} -300 -600 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MPA
 L=0.15
-W=1.68
+W=2.52
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -29,7 +29,7 @@ N 20 0 60 0 {}
 N 60 0 60 -340 {}
 C {sky130_fd_pr/pfet_01v8.sym} 140 0 0 0 {name=MPEA
 L=0.15
-W=1.68
+W=2.52
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -49,7 +49,7 @@ N 160 0 200 0 {}
 N 200 0 200 -340 {}
 C {sky130_fd_pr/nfet_01v8.sym} 280 0 0 0 {name=MNEA
 L=0.15
-W=0.84
+W=1.26
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -69,7 +69,7 @@ N 300 0 340 0 {}
 N 340 0 340 -320 {}
 C {sky130_fd_pr/nfet_01v8.sym} 420 0 0 0 {name=MNA
 L=0.15
-W=0.84
+W=1.26
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -89,7 +89,7 @@ N 440 0 480 0 {}
 N 480 0 480 -320 {}
 C {sky130_fd_pr/pfet_01v8.sym} 560 0 0 0 {name=MPB
 L=0.15
-W=1.68
+W=2.52
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -109,7 +109,7 @@ N 580 0 620 0 {}
 N 620 0 620 -340 {}
 C {sky130_fd_pr/pfet_01v8.sym} 700 0 0 0 {name=MPEB
 L=0.15
-W=1.68
+W=2.52
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -129,7 +129,7 @@ N 720 0 760 0 {}
 N 760 0 760 -340 {}
 C {sky130_fd_pr/nfet_01v8.sym} 840 0 0 0 {name=MNEB
 L=0.15
-W=0.84
+W=1.26
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -149,7 +149,7 @@ N 860 0 900 0 {}
 N 900 0 900 -320 {}
 C {sky130_fd_pr/nfet_01v8.sym} 980 0 0 0 {name=MNB
 L=0.15
-W=0.84
+W=1.26
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

@@ -60,16 +60,21 @@ so an unselected input that toggles only moves a node behind an off device (no k
 
 # ---- line_fine: driver A -> N, binary-weighted switched gate loads on N, output N -> Y
 schgen::begin "line_fine: the 3-bit fine stage (load-switched), Y = A delayed by FINE steps.
-MPD/MND drive N; MPO/MNO invert N onto Y (non-inverting overall).  Bit b: MPC<b>/MNC<b> make FB<b> = !F<b>;
-2^b unit loads MNU<b>_u (gate on N, source/drain at FB<b>) and MPU<b>_u (gate on N, source/drain at F<b>):
+MPD/MND drive N; MPO/MNO invert N onto Y (non-inverting overall).  Bit b: MPC<b>/MNC<b> make FB<b> = !F<b>, MPT<b>/MNT<b> FT<b> = F<b> (both 2^b x the unit inverter);
+2^b unit loads MNU<b>_u (gate on N, source/drain at FB<b>) and MPU<b>_u (gate on N, source/drain at FT<b>):
 enabled (F<b> = 1) the nfet's S/D sit at VSS and the pfet's at VDD (an inverter's input load on N),
 disabled they are swapped (no channel forms: overlap only).  The step is a gate load, like the tap's."
 set devs [list [list p MPD N A VDD VDD $P(wp_fd) $P(l_fine)] [list n MND N A VSS VSS $P(wn_fd) $P(l_fine)] \
     [list p MPO Y N VDD VDD $P(wp_fo) $P(l_fine)] [list n MNO Y N VSS VSS $P(wn_fo) $P(l_fine)]]
 foreach b {0 1 2} {
-    lappend devs [list p MPC$b FB$b F$b VDD VDD $P(wp_fc) $P(l_fine)] [list n MNC$b FB$b F$b VSS VSS $P(wn_fc) $P(l_fine)]
-    for {set u 0} {$u < (1 << $b)} {incr u} {
-        lappend devs [list n MNU${b}_$u FB$b N FB$b VSS $P(wn_fu) $P(l_fu)] [list p MPU${b}_$u F$b N F$b VDD $P(wp_fu) $P(l_fu)]
+    # local load rails, sized with the bit weight (the units' channel charge flows through them):
+    # FB = !F (the nfet units' source/drain), FT = !FB (the pfet units')
+    set k [expr {1 << $b}]
+    set wn [format %.2f [expr {$P(wn_fc) * $k}]]; set wp [format %.2f [expr {$P(wp_fc) * $k}]]
+    lappend devs [list p MPC$b FB$b F$b VDD VDD $wp $P(l_fine)] [list n MNC$b FB$b F$b VSS VSS $wn $P(l_fine)] \
+                 [list p MPT$b FT$b FB$b VDD VDD $wp $P(l_fine)] [list n MNT$b FT$b FB$b VSS VSS $wn $P(l_fine)]
+    for {set u 0} {$u < $k} {incr u} {
+        lappend devs [list n MNU${b}_$u FB$b N FB$b VSS $P(wn_fu) $P(l_fu)] [list p MPU${b}_$u FT$b N FT$b VDD $P(wp_fu) $P(l_fu)]
     }
 }
 schgen::busrows {VDD inout VSS inout A in F2 in F1 in F0 in Y out} $devs
