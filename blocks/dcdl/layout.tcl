@@ -35,9 +35,9 @@ proc dcdl::ii {v} { ml::i $v }
 # cell, inverted in the tie column 0.4 um higher (p+ from 0.195 um up to yt + 0.4, n+ from there
 # up to 0.195 um short of the VDD rail line: no corner where four implant quadrants meet).  Cells side by side and rows sharing a rail, mirrored or not, then meet
 # edge to edge, never corner to corner.
-proc dcdl::frame {W H nwy ntop pbot {ties {}}} {
+proc dcdl::frame {W H nwy ntop pbot {ties {}} {nwr 0.19}} {
     ml::cc_rails $W $H
-    ml::rect nwell -0.19 $nwy [expr {$W + 0.19}] [expr {$H + 0.19}]
+    ml::rect nwell -0.19 $nwy [expr {$W + $nwr}] [expr {$H + 0.19}]
     property FIXED_BBOX "0 0 [ml::i $W] [ml::i $H]"
     variable ytH
     set yt [expr {[dict exists $ytH $H] ? [dict get $ytH $H] : max(1.3, [dcdl::g [expr {$ntop + 0.13}]])}]
@@ -178,7 +178,9 @@ proc dcdl::build_mux {cell sfx H} {
     set W [dcdl::sites [expr {max($dR + 0.13, $cR + 0.355)}]]
     load $cell -silent
     ml::clear
-    dcdl::frame $W $H $nwy $ntop $pbot
+    # line_muxr's n-well stops at its right edge: a level-2 node in the right slot then keeps
+    # 0.145 um from the p-tap of the oct beside it (its p devices stay 0.5 um inside)
+    dcdl::frame $W $H $nwy $ntop $pbot {} [expr {$cell eq "line_muxr" ? 0 : 0.19}]
     set m1 [expr {$g1r + 0.135}]; set m3 [expr {$g3r + 0.135}]
     ml::rect ndiff 0.6 $nb $m1 [expr {$nb + $wn}]
     ml::rect ndiff $m1 $nb $m3 [expr {$nb + $wne}]
@@ -858,12 +860,19 @@ proc dcdl::build_gate {{xs {}} {plan {}}} {
 # met4 lanes in the channel.  Below row 0: the root region (line_ctl, line_gate, the X
 # reference chain), see dcdl::build_root.
 # rows: 0..33, rows 16 and 17 (the root band) of height HR, the others HC (the octs' rows)
+# With nroot 3 the level-2 nodes (line_muxr, height HR) sit in the tree column at rows 8 and
+# 26: a stripe of height S = HR - HC is inserted below each of those rows across the whole
+# width (empty over the columns, its two VSS rails joined there), so that the node, from the
+# stripe's bottom up to the row's VDD rail, is exactly HR tall; ry gives a row's bottom above
+# its stripe.
 proc dcdl::ry {r} {
     variable T
     set HC [dict get $T HC]; set HR [dict get $T HR]
-    if {$r <= 16} { return [expr {$r*$HC}] }
-    if {$r == 17} { return [expr {16*$HC + $HR}] }
-    return [expr {16*$HC + 2*$HR + ($r - 18)*$HC}]
+    if {$r <= 16} { set y [expr {$r*$HC}] } elseif {$r == 17} { set y [expr {16*$HC + $HR}] } else {
+        set y [expr {16*$HC + 2*$HR + ($r - 18)*$HC}]
+    }
+    foreach s [dict get $T stripes] { if {$r >= $s} { set y [expr {$y + [dict get $T S]}] } }
+    return $y
 }
 proc dcdl::rh {r} { variable T; expr {$r == 16 || $r == 17 ? [dict get $T HR] : [dict get $T HC]} }
 proc dcdl::pairrow {p} { expr {$p < 8 ? 2*$p : 2*$p + 2} }
@@ -886,7 +895,7 @@ proc dcdl::build_top {} {
     set tr [dict get $octgeo tracks]
     foreach k {xA yP yC xE xY1 xY2 cR} { set t$k [dict get $tapgeo $k] }
     # the channel: P(wc_sites), or wide enough for m0_0 beside the fine stage (band row 17)
-    set Wc [expr {max($P(wc_sites), int(ceil(([dict get $finegeo W] + [dict get [dict get $muxgeo line_muxr] W])/0.46)))*0.46}]
+    set Wc [expr {$P(wc_sites)*0.46}]
     set XT $Wo; set xL $XT; set xC0 [expr {$XT + $Pw}]; set xR [expr {$xC0 + $Wc}]; set X0 [expr {$xR + $Pw}]
     set Wt [expr {$X0 + $Wo}]
     set nroot $P(nroot)
@@ -950,6 +959,22 @@ proc dcdl::build_top {} {
         set yr [dcdl::ry $r]
         # one implant band along every rail across the whole width (n+ on VSS, p+ on VDD): the
         # rows' own bands end wherever their cells end
+        if {$r in [dict get $T stripes]} {
+            # a stripe below this row: the level-2 nodes span the row's VSS rail in the tree
+            # column, so the rail and its band stop at the columns' inner edges; a second VSS
+            # rail at the stripe's bottom (the nodes' own), joined to this one over the columns
+            set ys [expr {$yr - [dict get $T S]}]
+            lappend hn [ml::i -0.9] [ml::i [expr {$ys - 0.195}]] [ml::i [expr {$Wt + 0.9}]] [ml::i [expr {$ys + 0.195}]]
+            ml::hwire m1 -0.9 [expr {$Wt + 0.9}] $ys 0.48
+            foreach {x1 x2} [list -0.9 $XT $X0 [expr {$Wt + 0.9}]] {
+                lappend hn [ml::i $x1] [ml::i [expr {$yr - 0.195}]] [ml::i $x2] [ml::i [expr {$yr + 0.195}]]
+                ml::hwire m1 $x1 $x2 $yr 0.48
+            }
+            foreach x0 [list 0 $X0] {
+                foreach dx {1.5 14.7 27.9} { ml::vwire m1 [expr {$x0 + $dx}] $ys $yr 0.48 }
+            }
+            continue
+        }
         set b [list [ml::i -0.9] [ml::i [expr {$yr - 0.195}]] [ml::i [expr {$Wt + 0.9}]] [ml::i [expr {$yr + 0.195}]]]
         if {$r % 2} { lappend hp {*}$b } else { lappend hn {*}$b }
         ml::hwire m1 -0.9 [expr {$Wt + 0.9}] $yr 0.48
@@ -986,21 +1011,11 @@ proc dcdl::build_tree {} {
     variable P; variable T; variable muxgeo; variable finegeo; variable octgeo
     dict with T {}
     set tO [dict get [dict get $octgeo tracks] O]
-    # m0_0 and the fine stage share the channel's x: place them so that no fine pin (each goes
-    # straight up to a met4 lane) comes within 0.7 um of m0_0's S / SB contacts (met4 too)
-    set g [dict get $muxgeo line_muxr]; set Wm [dict get $g W]; set Wf [dict get $finegeo W]
-    set fp [list [dict get $finegeo xY] {*}[lmap {n xy} [dict get $finegeo pins] { lindex $xy 0 }]]
-    set found 0
-    for {set f 0} {!$found && $f*0.46 + $Wf <= $Wc + 1e-6} {incr f} {
-        for {set m 0} {!$found && $m*0.46 + $Wm <= $Wc + 1e-6} {incr m} {
-            set ok [expr {$m*0.46 >= $f*0.46 + $Wf - 1e-6 || $m*0.46 + $Wm <= $f*0.46 + 1e-6}]
-            foreach r [list [expr {$m*0.46 + $Wm - [dict get $g xSv]}] [expr {$m*0.46 + $Wm - [dict get $g xSBv]}]] {
-                foreach p $fp { if {abs($f*0.46 + $p - $r) < 0.7} { set ok 0 } }
-            }
-            if {$ok} { set found 1; dict set T m0off [expr {$m*0.46}]; dict set T foff [expr {$f*0.46}] }
-        }
-    }
-    if {!$found} { error "dcdl: no place for m0_0 and the fine stage in the channel" }
+    # m0_0 in the channel (row 17, turned 180), where its A (from m1_0, right slot) and B (from
+    # m1_1, left slot) jogs come out equally long
+    set g [dict get $muxgeo line_muxr]; set Wm [dict get $g W]
+    set m [expr {($Wc - $Pw + 2*[dict get $g xYv] + [dict get $g xA] + [dict get $g xB])/2.0 - $Wm}]
+    dict set T m0off [expr {round($m/0.46)*0.46}]
     set slo 0.7; set s2 2.65; set shi 3.85
     # nodes: name -> {x0 row cell orient} and pin positions
     set node {}
@@ -1016,8 +1031,9 @@ proc dcdl::build_tree {} {
             set g [dict get $muxgeo $cell]
             set W [dict get $g W]
             set yb [dcdl::ry $r]; set yt [expr {$yb + [dcdl::rh $r]}]
-            if {[dict get [dict get $muxgeo $cell] H] != [dcdl::rh $r]} {
-                error "dcdl: node m${j}_$i ($cell) does not fit row $r: only levels 0 and 1 sit in the root band (nroot <= 2)"
+            if {$r in [dict get $T stripes]} { set yb [expr {$yb - [dict get $T S]}] }
+            if {abs([dict get [dict get $muxgeo $cell] H] - ($yt - $yb)) > 1e-6} {
+                error "dcdl: node m${j}_$i ($cell) does not fit row $r"
             }
             if {$j == 0} {
                 ml::inst $cell [expr {$x0 + $W}] $yt m0_0 180
@@ -1035,7 +1051,7 @@ proc dcdl::build_tree {} {
                 S [list [{*}$fx [dict get $g xSv]] [{*}$fy [dict get $g yS]]] \
                 SB [list [{*}$fx [dict get $g xSBl]] [{*}$fy [dict get $g yL]]] \
                 SBu [list [{*}$fx [dict get $g xSBv]] [{*}$fy [dict get $g yS]]]]
-            dict set node m${j}_$i [dict create row $r x0 $x0 pins $pins cell $cell side [expr {$x0 == $xR ? 1 : 0}]]
+            dict set node m${j}_$i [dict create row $r x0 $x0 yb $yb pins $pins cell $cell side [expr {$x0 == $xR ? 1 : 0}]]
         }
     }
     dict set T node $node
@@ -1130,31 +1146,49 @@ proc dcdl::lanejog {xc yc xl y1 y2 xp yp} {
     ml::vwire m4 $xl [expr {min($y1,$y2) - 0.165}] [expr {max($y1,$y2) + 0.165}] 0.3
 }
 
-# the fine stage in the channel at row 15 (flipped): A from m0_0's Y (a met3 jog in row 16),
-# F2/F1/F0 and Y (OUT) straight up to met4 lanes that run down to the root region
+# the fine stage of OUT in band row 17 (flipped) left of m0_0, over col 1 / left slot /
+# channel: A from m0_0's Y (a met3 jog at the row's high level); F2, F1, F0 and Y (OUT) by met2
+# stubs to met3 levels of their own in row 17 (below the pins for F, above them for OUT), met3 to
+# met4 lanes at the channel's left edge that run down to the root region.  The reference fine
+# stage (XREF's, the same cell) sits in the same row right of m0_0 (dcdl::build_root).
+proc dcdl::fine_levels {} {
+    set hi [expr {[dcdl::slot 17 hi] + 0.63}]
+    return [dict create FINE\[2\] 1.33 FINE\[1\] 1.96 FINE\[0\] 2.59 OUT $hi ref 1.33 XREF $hi]
+}
 proc dcdl::build_fine_place {} {
     variable T; variable finegeo; variable muxgeo
     dict with T {}
     set node [dict get $T node]
-    set xf [expr {$xC0 + [dict get $T foff]}]
-    set yt17 [expr {[dcdl::ry 17] + [dcdl::rh 17]}]
+    set Wf [dict get $finegeo W]
+    set xf [expr {[dict get $node m0_0 x0] - 0.46 - $Wf}]
+    if {$xf < 0} { error "dcdl: the fine stage ($Wf um) does not fit left of m0_0 in band row 17" }
+    dict set T xfine $xf
+    set y17 [dcdl::ry 17]
+    set yt17 [expr {$y17 + [dcdl::rh 17]}]
     ml::inst line_fine $xf $yt17 xfine v
     set fy [list apply {{yt y} { expr {$yt - $y} }} $yt17]
     # A <- m0_0 Y
     lassign [dict get $node m0_0 pins Y] xc yc
     set xa [expr {$xf + [dict get $finegeo xA]}]; set ya [{*}$fy [dict get $finegeo yA]]
-    dcdl::jog $xc $yc $xa $ya [expr {[dcdl::ry 17] + [dcdl::slot 17 hi]}]
+    dcdl::jog $xc $yc $xa $ya [expr {$y17 + [dcdl::slot 17 hi]}]
     ml::label n0_0 m2 [expr {$xc - 0.05}] [expr {$yc - 0.05}] [expr {$xc + 0.05}] [expr {$yc + 0.05}]
+    set lv [dcdl::fine_levels]
     set lanes {}
-    foreach {n xy} [dict get $finegeo pins] {
+    set xl [expr {$xC0 + 0.4}]
+    set pl {}
+    foreach {n xy} [dict get $finegeo pins] { lappend pl FINE\[[string index $n 1]\] $xy }
+    lappend pl OUT [list [dict get $finegeo xY] [dict get $finegeo yY]]
+    foreach {n xy} $pl {
         lassign $xy x y
         set x [expr {$xf + $x}]; set y [{*}$fy $y]
-        dcdl::stack $x $y m4
-        dict set lanes FINE\[[string index $n 1]\] [list $x $y]
+        set yl [expr {$y17 + [dict get $lv $n]}]
+        ml::via $x $y m1 m2
+        dcdl::m2to $x $y $yl
+        ml::hwire m3 [expr {min($x,$xl) - 0.165}] [expr {max($x,$xl) + 0.19}] $yl 0.33
+        ml::via $xl $yl m3 m4
+        dict set lanes $n [list $xl $yl]
+        set xl [expr {$xl + 0.7}]
     }
-    set x [expr {$xf + [dict get $finegeo xY]}]; set y [{*}$fy [dict get $finegeo yY]]
-    dcdl::stack $x $y m4
-    dict set lanes OUT [list $x $y]
     # m0_0's controls: S0 on its S pin, SB0 on its upper SB contact, straight up to met4
     foreach n {S0 SB0} pin {S SBu} {
         lassign [dict get $node m0_0 pins $pin] x y
@@ -1188,7 +1222,7 @@ proc dcdl::tree_controls {} {
         regexp {m(\d)_(\d+)} $name -> j i
         set ns [expr {$i % 2 ? "SB$j" : "S$j"}]; set nsb [expr {$i % 2 ? "S$j" : "SB$j"}]
         set right [dict get $nd side]
-        set yb [dcdl::ry [dict get $nd row]]
+        set yb [dict get $nd yb]
         foreach pin {S SB} net [list $ns $nsb] {
             lassign [dict get $nd pins $pin] x y
             ml::via $x $y m1 m2
@@ -1300,35 +1334,37 @@ proc dcdl::build_root {} {
         set prevY [list [expr {$x0 + $xYv}] [{*}$fy $yYv] $fy]
         set lastYa $ya; set lastx0 $x0
     }
-    # the reference fine stage (band row 16): A <- r0, F = VSS, Y -> XREF lane
-    set yb [dcdl::ry 16]
-    set xf [expr {$lastx0 + $Pw}]
-    if {$xf + [dict get $finegeo W] > $X0 + $Wo + 1e-6} {
-        error "dcdl: the reference fine stage ([dict get $finegeo W] um) does not fit beside the root muxes over col 0"
+    # the reference fine stage (the same cell as OUT's, band row 17, flipped, at the right
+    # edge of col 0): A <- r0's Y (met2 up into row 17, met3 at the level "ref"), F = VSS (met2
+    # up to the row's VSS rail), Y -> met3 at the level XREF -> the XREF lane
+    set y17 [dcdl::ry 17]; set yt17 [expr {$y17 + [dcdl::rh 17]}]
+    set lv [dcdl::fine_levels]
+    set xf [expr {$X0 + $Wo - [dict get $finegeo W]}]
+    set xm0 [expr {$xC0 + [dict get $T m0off] + [dict get [dict get $muxgeo line_muxr] W]}]
+    if {$xf < $xm0 + 0.46 - 1e-6} {
+        error "dcdl: the reference fine stage ([dict get $finegeo W] um) does not fit right of m0_0 in band row 17"
     }
-    ml::inst line_fine $xf $yb xrfine
+    ml::inst line_fine $xf $yt17 xrfine v
+    set fy [list apply {{yt y} { expr {$yt - $y} }} $yt17]
     lassign $prevY px py
-    set xa [expr {$xf + [dict get $finegeo xA]}]; set ya [expr {$yb + [dict get $finegeo yA]}]
+    set xa [expr {$xf + [dict get $finegeo xA]}]; set ya [{*}$fy [dict get $finegeo yA]]
+    set yl [expr {$y17 + [dict get $lv ref]}]
     ml::via $px $py m1 m2
-    ml::vwire m2 $px [expr {min($py,$lastYa) - 0.13}] [expr {max($py,$lastYa) + 0.13}] 0.2
-    ml::via $px $lastYa m2 m3
-    ml::hwire m3 [expr {$px - 0.165}] [expr {$xa + 0.165}] $lastYa 0.33
-    ml::via $xa $lastYa m2 m3
-    ml::vwire m2 $xa [expr {min($ya,$lastYa) - 0.13}] [expr {max($ya,$lastYa) + 0.13}] 0.2
+    dcdl::m2to $px $py $yl
     ml::via $xa $ya m1 m2
-    ml::label r0 m3 [expr {$xa - 0.3}] [expr {$lastYa - 0.05}] [expr {$xa - 0.2}] [expr {$lastYa + 0.05}]
+    dcdl::m2to $xa $ya $yl
+    dcdl::m3h $px $xa $yl
+    ml::label r0 m3 [expr {$xa - 0.3}] [expr {$yl - 0.05}] [expr {$xa - 0.2}] [expr {$yl + 0.05}]
     foreach {n xy} [dict get $finegeo pins] {
         lassign $xy x y
-        set x [expr {$xf + $x}]
-        ml::via $x [expr {$yb + $y}] m1 m2; ml::via $x $yb m1 m2
-        ml::vwire m2 $x [expr {$yb - 0.16}] [expr {$yb + $y + 0.16}] 0.26
+        set x [expr {$xf + $x}]; set y [{*}$fy $y]
+        ml::via $x $y m1 m2; ml::via $x $yt17 m1 m2
+        ml::vwire m2 $x [expr {$y - 0.16}] [expr {$yt17 + 0.16}] 0.26
     }
-    set xrY [expr {$xf + [dict get $finegeo xY]}]; set yrY [expr {$yb + [dict get $finegeo yY]}]
+    set xrY [expr {$xf + [dict get $finegeo xY]}]; set yrY [{*}$fy [dict get $finegeo yY]]
+    set yx [expr {$y17 + [dict get $lv XREF]}]
     ml::via $xrY $yrY m1 m2
-    set yx [expr {$yrY + 1.3}]
-    if {[info exists y2]} { set yx [expr {max($yx, $y2 + 0.7)}] }   ;# clear of the r2 -> r1 jog
-    ml::via $xrY $yx m2 m3
-    ml::vwire m2 $xrY [expr {$yrY - 0.13}] [expr {$yx + 0.13}] 0.2
+    dcdl::m2to $xrY $yrY $yx
     ml::hwire m3 [expr {$xXR - 0.19}] [expr {$xrY + 0.165}] $yx 0.33
     ml::via $xXR $yx m3 m4
     ml::label XREF m3 [expr {$xrY - 0.4}] [expr {$yx - 0.05}] [expr {$xrY - 0.3}] [expr {$yx + 0.05}]
@@ -1464,6 +1500,7 @@ proc dcdl::build_root2 {} {
     set HC [dict get $T HC]
     lappend vdd [expr {-$HC}]
     for {set r 0} {$r <= 34} {incr r} { if {$r % 2} { lappend vdd [dcdl::ry $r] } else { lappend vss [dcdl::ry $r] } }
+    foreach s [dict get $T stripes] { lappend vss [expr {[dcdl::ry $s] - [dict get $T S]}] }
     ml::hwire m1 -0.9 [expr {$Wt + 0.9}] [expr {-$HC}] 0.48
     lappend vss $yco $ygo [expr {$ygo + $hg}]
     lappend vdd [expr {$yco + 2.72}] [expr {$ygo + 2.72}]
@@ -1506,7 +1543,9 @@ proc dcdl::build_all {} {
     # muxes, fine stages)
     set HC [dcdl::up [expr {max([dcdl::tap_need], [dcdl::mux_need mx])}]]
     set HR [dcdl::up [expr {max($HC, [dcdl::mux_need mr], [dcdl::fine_need])}]]
-    set T [dict create HC $HC HR $HR]
+    variable P
+    if {$P(nroot) < 2 || $P(nroot) > 3} { error "dcdl: nroot $P(nroot) not drawn (2 or 3: the root band holds levels 0 and 1, stripes level 2)" }
+    set T [dict create HC $HC HR $HR S [expr {$HR - $HC}] stripes [expr {$P(nroot) >= 3 ? {8 26} : {}}]]
     variable ytH; variable P; variable nb
     set nC [expr {$nb + max($P(wn_inv),$P(wn_nand),$P(wn_mx),$P(wne_mx)) + 0.13}]
     set fn 0
