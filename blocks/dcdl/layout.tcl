@@ -939,6 +939,10 @@ proc dcdl::build_top {} {
     ml::vwire m2 $xb [expr {$y1 - 0.16}] [expr {$yt + 0.13}] 0.26
     ml::hwire m2 [expr {$xb - 0.13}] [expr {$xa + 0.13}] $yt 0.26
     ml::rect m1 [expr {$Wo - $txA - 0.13}] [expr {$y1 - 0.115}] [expr {$xb + 0.13}] [expr {$y1 + 0.115}]
+    # fault site (tests/t_faults.tcl): 1 um of this hop's met2 over the middle of the channel;
+    # erased, T127 ends at oct 15 and oct 16's A floats: the chain is open and LVS fails
+    set xm [expr {$xC0 + $Wc/2.0}]
+    property fault_tap_open [format "%.3f %.3f %.3f %.3f metal2" [expr {$xm - 0.5}] [expr {$yt - 0.13}] [expr {$xm + 0.5}] [expr {$yt + 0.13}]]
     # the oct outputs (plain labels on the chain wires next to each oct's end)
     for {set o 0} {$o < 32} {incr o} {
         lassign [dcdl::octpos $o] rp side mir
