@@ -854,7 +854,9 @@ proc dcdl::build_gate {{xs {}} {plan {}}} {
 # column's edge (0.44 um in), the top hop crosses the tree column above the rows.  The upper
 # tree levels sit in the tree column, col 0's in the right slot, col 1's in the left slot,
 # each node midway between its children's rows (level 4 at rows 4i+2, 3 at 8i+4, 2 at 16i+8,
-# 1 at 16); the root m0_0 (row 17) and the fine stage (row 15) in the channel.  Tree links: met2
+# 1 at 16; with nroot 3 level 2 over the stripes below rows 8 and 26, see dcdl::ry); the root
+# m0_0 in the channel of band row 17, the two fine stages beside it (dcdl::build_fine_place,
+# dcdl::build_root).  Tree links: met2
 # stubs on the pins' columns into the odd row next to the node, met3 jogs there (slots), met4
 # lanes where a link spans more than one odd row.  Node controls: met3 from the S/SB pins to
 # met4 lanes in the channel.  Below row 0: the root region (line_ctl, line_gate, the X
@@ -894,7 +896,7 @@ proc dcdl::build_top {} {
     set Wo [dict get $octgeo W]
     set tr [dict get $octgeo tracks]
     foreach k {xA yP yC xE xY1 xY2 cR} { set t$k [dict get $tapgeo $k] }
-    # the channel: P(wc_sites), or wide enough for m0_0 beside the fine stage (band row 17)
+    # the channel: P(wc_sites) (the fine stages sit beside m0_0 in band row 17, over the columns)
     set Wc [expr {$P(wc_sites)*0.46}]
     set XT $Wo; set xL $XT; set xC0 [expr {$XT + $Pw}]; set xR [expr {$xC0 + $Wc}]; set X0 [expr {$xR + $Pw}]
     set Wt [expr {$X0 + $Wo}]
@@ -1247,8 +1249,9 @@ proc dcdl::tree_controls {} {
 }
 
 # ---------------------------------------------------------------- root region
-# Below row 0: row -1 (flipped, shares row 0's VSS rail) holds the X reference chain r7..r0
-# and its fine stage (B = VDD on met1, S to VSS and SB to VDD on met2, Y -> next A on met3);
+# Below row 0: row -1 (flipped, shares row 0's VSS rail) holds the X reference chain's line_mux
+# nodes (B = VDD on met1, S to VSS and SB to VDD on met2, Y -> next A on met3), its line_muxr
+# nodes sit in band row 16 over col 0, its fine stage in band row 17;
 # below it channel J (met3: IN, XREF, and the col 1 copies of S5..SB7), then line_ctl, then
 # line_gate.  met4 lanes: controls and group enables up over the columns (via3 onto each oct's
 # tracks), the tree lanes down into line_ctl, CODE / FINE / OUT / IN / XREF down to the bottom
@@ -1276,7 +1279,7 @@ proc dcdl::build_root {} {
     set xIN [expr {$X0 + 8.3}]; set xXR [expr {$X0 + 9.0}]
     set xRL [expr {$X0 + 9.7}]
     # ---- X reference chain: the line_mux nodes (levels >= nroot) in row -1 (flipped, below
-    # row 0) from x X0, the root muxes and the fine stage in the band's row 16 from X0 + 0.92;
+    # row 0) from x X0, the root muxes in the band's row 16 from X0 + 0.92;
     # B = VDD (met1), S = VSS and SB = VDD (met2), Y -> next A on met3 at the A's height
     set HC [dict get $T HC]
     set prevY {}; set k 0; set rA {}

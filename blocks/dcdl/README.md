@@ -54,25 +54,29 @@ Magic Tcl, run by `flow/layout.tcl blocks/dcdl <build>`; device sizes from `para
 schematic's source), so a size change needs no layout edit; `key=value` on the layout step
 overrides one.  Layout-only parameters: `fine_ft` (0: the fine stage's pfet loads on F, as the
 schematic now has it; 1: h3's local rails FB = !F, FT = !FB sized with the bit weight, checked by
-LVS against h3's generator), `wc_sites` (tree-channel width in sites, default 30, widened by the
-script when the fine stage needs it).  `P(only)=none` defines the procs only.
+LVS against h3's generator), `wc_sites` (tree-channel width in sites, default 30).  params.tcl's
+`nroot` may be 2 or 3 (3: the level-2 nodes are `line_muxr`, each over a stripe, see Floorplan).
+`P(only)=none` defines the procs only.
 Shared helpers added to `flow/maglib.tcl` (section "transistor-level cells"): `ml::cc_*`
 (rails, body-tie column, contact columns, poly contacts), `ml::chan` (a met3 channel router:
 one track per net, left-edge packing, met2 stubs from pins), `ml::pinxy` (kit pin centres).
 
 Cells (hierarchy = the schematic's, LVS compares cell by cell):
 - `line_tap`, `line_mux`, `line_muxr`, `line_fine`: transistor level, drawn by the script on rows
-  of two heights computed from the sizes: HC = 3.20 um for the taps and tree muxes, HR = 4.46 um
-  for the root muxes and fine stages (0.84/1.68 um devices beside a
-  split-gate band), widths on the 0.46 um site grid (3.68 um for tap,
-  mux, muxr; 10.12 um for the fine stage).  Each has a body-tie column at its left edge.  Tap:
+  of two heights computed from the sizes: HC = 3.20 um for the taps and tree muxes, HR = 5.72 um
+  for the root muxes (1.26/2.52 um devices beside a split-gate band) and fine stages, widths on
+  the 0.46 um site grid (3.68 um for tap, mux, muxr; 30.82 um for the fine stage).  line_muxr's
+  n-well stops at its right edge (a level-2 node in the right slot keeps 0.145 um from the p-tap
+  of the oct beside it).  Each has a body-tie column at its left edge.  Tap:
   `[VSS] A [M] | [Y] M [x] EN [VSS]`, the chain wire on met1 at one height (tap k's Y meets tap
   k+1's A).  Mux: data devices at the rails, enable gates split (p part / n part); S on li, SB on
   met1, Y on li then met1 (each crossing the others on another layer); five pin columns (A S Y
   SB B) >= 0.51 um apart for the parent's met2.  Fine: strips of fingers (a device wider than
   the root mux's widths is split, n and p fingers counted apart; LVS adds parallel widths), per
   bit the local inverter(s) and the 2^b unit loads as one poly comb, then driver and output
-  inverter; tie columns every 10 um; N on met1.
+  inverter; tie columns every 10 um; N on met1.  With the final sizes a unit load is 5 n fingers
+  of 1.15 um and 2 p fingers of 1.815 um (L 0.20), the bit-2 inverters 3 + 3 fingers, so the 7
+  units are a 35-gate comb.
 - `line_oct`: 8 taps (row 0) and 7 muxes (row 1, flipped, in-order m7_0 m6_0 m7_1 m5 m7_2 m6_1
   m7_3 so each node sits between its children), shifted 2.76 um so a leaf's A column lands on
   T2i's chain wire and its B column on tap 2i+1's Y.  met3 tracks over the oct (y = 0.55 +
@@ -84,21 +88,29 @@ Cells (hierarchy = the schematic's, LVS compares cell by cell):
   driver's pin under the column whose oct it feeds.
 
 Floorplan (um; 34 rows, even upright, odd flipped; rows 16-17 are the root band of height HR,
-the others HC; x: col 1 0..29.44, tree column 29.44..50.6 (left slot, channel 13.8, right
-slot), col 0 50.6..80.04):
+the others HC; with nroot 3 a stripe of S = HR - HC = 2.52 um below rows 8 and 26; x: col 1
+0..29.44, tree column 29.44..46.92+3.68 (left slot, channel 13.8, right slot), col 0 50.6..80.04):
 ```
- y 174   +------------------+-----------------------+------------------+
+ y 120   +------------------+-----------------------+------------------+
          | col 1: octs 16..23| tree: L slot|ch|R slot| col 0: octs 8..15 |
- y 60.1  +-- band row 17: ----- m0_0 + fine (channel) ------------------+
-         +-- band row 16: m1_1 (L) ......... m1_0 (R) | r1 r0 ref fine --+
- y 51.2  | col 1: octs 24..31| level 4..2 nodes      | col 0: octs 0..7 |
+         |   (stripe below row 26: m2_1 R, m2_2 L, each HR tall)        |
+ y 65.2  +-- band row 17: fine (OUT) .... m0_0 .... reference fine -----+
+         +-- band row 16: m1_1 (L) ......... m1_0 (R) | r2 r1 r0 -------+
+ y 53.7  | col 1: octs 24..31| level 4..2 nodes      | col 0: octs 0..7 |
+         |   (stripe below row 8: m2_3 L, m2_0 R)                       |
  y 0     +------------------+-----------------------+------------------+
- row -1: X reference r7..r2 (under col 0); channel J (met3); line_ctl; line_gate (3 rows)
- y -63   ports IN CODE[7:0] FINE[2:0] OUT XREF on met3 at the bottom edge; VDD/VSS met2 straps
+ row -1: X reference r7..r3 (under col 0); channel J (met3); line_ctl; line_gate (3 rows)
+ y -62.5 ports IN CODE[7:0] FINE[2:0] OUT XREF on met3 at the bottom edge; VDD/VSS met2 straps
          at the right/left edges
 ```
+- Stripes (nroot 3): a level-2 node (line_muxr, HR tall) sits in its slot from the stripe's bottom
+  up to its row's VDD rail; the row's VSS rail and its n+ band stop at the columns' inner edges
+  (the node spans them), a second VSS rail runs along the stripe's bottom (the node's own) and
+  three met1 straps per column join the two over the empty stripe.  The node stays midway between
+  its children's rows (3 HC rows of gap on either side).
 - Chain: inside an oct on met1; between octs a met2 hop 0.3 um inside the column edge (every
-  other oct mirrored; the hop T63 -> oct 8 and T191 -> oct 24 crosses the band, 8.9 um longer);
+  other oct mirrored; the hops T63 -> oct 8 and T191 -> oct 24 cross the band, 11.44 um longer,
+  and T31 -> oct 4, T95 -> oct 12, T159 -> oct 20, T223 -> oct 28 a stripe, 2.52 um longer);
   the top hop (T127 -> oct 16) crosses the tree column above the rows; T255 runs on into the
   dummy tap at the tree column's row 0.
 - Upper tree in the tree column: col 0's nodes in the right slot, col 1's in the left, each
@@ -106,32 +118,45 @@ slot), col 0 50.6..80.04):
   without the band; the root muxes m1_* in band row 16), so a node's two inputs see alike wire.  The octs' O tracks run into
   the slot; node links: met2 stubs on the pin columns into the odd row next to the node, a met3
   jog there, met4 lanes (0.9 / 2.8 um into the slot) when a link spans more than two rows.
-  m0_0 and the fine stage sit in the channel of band row 17.
-- X reference: r7..r2 (line_mux, HC) in row -1 under col 0, r1 r0 (line_muxr) and its fine
-  stage in band row 16 over col 0, r2 -> r1 on a met4 lane (its wire is longer than the tree's
-  own links: XREF does not copy the selected path's wiring).
+  m0_0 sits in the channel of band row 17 (turned 180), placed so that its A (from m1_0) and B
+  (from m1_1) jogs are equally long within 0.12 um.
+- Fine stages: both the same cell in band row 17 (flipped): OUT's left of m0_0 (over col 1, the
+  left slot and the channel's left part), XREF's at the right edge of col 0 (over the right slot
+  and col 0).  OUT's: A from m0_0's Y (met3 jog at the row's high level); F2, F1, F0 by met2 stubs
+  to met3 levels 1.33/1.96/2.59 um above the row's bottom, Y (OUT) to the level 0.63 um above the
+  jog, met3 into the channel's left edge and met4 lanes down to the root region.  The met4 lanes
+  of the columns (GE, S5..SB7 straps) pass over both cells.
+- X reference: the line_mux nodes (r7..r3 with nroot 3) in row -1 under col 0, the line_muxr
+  nodes (r2 r1 r0) in band row 16 over col 0, r3 -> r2 on a met4 lane, r0 -> the reference fine
+  stage (band row 17) by met2 up and met3 at 1.33 um; F2..F0 on met2 to row 17's VSS rail, Y on
+  met3 to the XREF lane (its wires are longer than the tree's own links: XREF does not copy the
+  selected path's wiring).
 - Controls: line_ctl's outputs go up on met4 (S0..S4/SB0..SB4 as lanes in the tree channel, met3
   from each node's S/SB pin; S5..SB7 as straps over col 0, copied to col 1 through channel J),
   with a via3 onto each oct's track (S5/SB5 swapped on odd octs).  GE2..GE31: line_gate's
   outputs straight up on met4 to each oct's GE track; octs 0 and 1 have GE tied to VDD.
 - Supplies: rails across the whole width on every row boundary, met2 straps at both edges (VSS
   left, VDD right, a via1 on each rail of the net), the kit blocks' rails tied in the same way.
-  n-well band along every VDD rail; implants: every cell has the same n+/p+ boundary (y 1.3 um,
-  the tie column's 0.4 um higher) and the top cell an implant band along every rail, so rows
+  n-well band along every VDD rail; implants: every cell of a height has the same n+/p+ boundary
+  (y 1.3 um in HC cells, 1.625 um in HR cells, the tie column's 0.4 um higher) and the top cell an implant band along every rail, so rows
   meet edge to edge whatever their mirroring.
 - Plain labels (for the extraction's coupling caps): T7..T255 on the chain hops, n5_* on the O
   tracks, n4_*..n0_0 on the tree stubs, GE* and S*/SB* on the met4 lanes, r0..r7, M, T0..T6,
-  n7_*, n6_*, FB* inside the cells.
+  n7_*, n6_*, FB*, FT*, N inside the cells.
 
-Size changes tried (build, Magic + KLayout DRC, LVS against a schematic regenerated with the
-sizes): h3's current values l_tap 0.20, wp_nand 1.085, muxr 1.26/2.52, fd 1.0/2.0, fo 1.68/3.36,
-fc 0.84/1.68 with units 0.42/0.84: clean, 14668 um2.  Not yet: h3's units 5.75/3.63 make the fine
-stage about 30 um wide (it fits the widened channel, but the reference fine stage no longer fits
-beside r1 r0 over col 0: the script stops with that message); nroot 3 (level-2 nodes as
-line_muxr) would need HR rows at rows 8/24 of the tree column (the script does not do it).
+Fault site (tests/t_faults.tcl): `property fault_tap_open "39.520 119.550 40.520 119.810 metal2"`
+on dcdl: 1 um of the top hop's met2 (T127 -> oct 16) over the middle of the channel.  Erased,
+oct 16's A floats and the chain is open: flow/lvs.tcl fails ("net count differs, pin mismatch,
+top circuits do not match uniquely"; checked on a copy in the build folder); untouched it passes.
 
-Results (this machine): Magic drc(full) 0, KLayout mr deck (feol/beol/offgrid) 0, LVS "circuits
-match uniquely, pins match" against the schematic netlist (hierarchical: line_tap, line_mux,
-line_muxr, line_fine, line_oct, line_ctl, line_gate, dcdl each compared), extraction (nom) loads
-in ngspice.  Footprint 81.84 x 175.0 um = 14322 um2 (budget 15000).  Magic's extraction notes 14
-warnings in line_fine: its 7 unit loads are MOS capacitors (source = drain) by design.
+Results with the committed params.tcl (l_tap 0.20, wp_nand 1.077, nroot 3, muxr 1.26/2.52, fd
+1.0/2.0, fo 1.68/3.36, fc 0.84/1.68 x 2^b with FB/FT, units 5.75/3.63 at L 0.20), this machine:
+Magic drc(full) 0, KLayout mr deck (feol/beol/offgrid) 0, LVS "circuits match uniquely, pins
+match" against the schematic netlist (hierarchical: line_tap, line_mux, line_muxr, line_fine,
+line_oct, line_ctl, line_gate, dcdl each compared), supplies VDD, VSS each one metal net,
+extraction nom/hrhc/lrlc loads in ngspice (nom: 16037 R, 36590 C, 4182 devices).  Footprint
+81.84 x 182.56 um = 14941 um2 (budget 15000; the stripes cost 2 x 2.52 um of height, the taller
+band 2 x 1.26 um).  Magic's extraction notes 49 warnings in line_fine: its unit loads (7 units x
+7 fingers) are MOS capacitors (source = drain) by design.
+Not alike: a level-2 node's pins sit low in its HR cell, so its B link's last met2 stub (down
+from row 9/27) is 0.94 um longer than its A link's (up from row 7/25).
