@@ -11,6 +11,8 @@ SET      ?= short
 NMC      ?= 30
 ## Monte Carlo runs of make mc
 N        ?= 200
+## 1: also run the benches marked '* DEFER:' (hours of simulation each; make long always runs them)
+FULL     ?= 0
 ## parallel steps (one ngspice thread each); default: the core count
 JOBS     ?= $(shell nproc)
 ## the Tcl shell the flow runs with
@@ -26,7 +28,7 @@ q = '$(subst ','\'',$(1))'
 GOALS := $(or $(MAKECMDGOALS),$(.DEFAULT_GOAL))
 ifneq ($(filter-out help,$(GOALS)),)
 ARGS_BAD := $(shell $(TCLSH) flow/args.tcl build=$(call q,$(BUILD)) set=$(call q,$(SET)) \
-  nmc=$(call q,$(NMC)) n=$(call q,$(N)) jobs=$(call q,$(JOBS)) \
+  nmc=$(call q,$(NMC)) n=$(call q,$(N)) jobs=$(call q,$(JOBS)) full=$(call q,$(FULL)) \
   $(if $(filter check xcheck budget,$(GOALS)),$(if $(filter all long test,$(GOALS)),,need=results)) 2>&1)
 ifneq ($(.SHELLSTATUS),0)
 $(error $(or $(ARGS_BAD),flow/args.tcl failed))
@@ -45,7 +47,7 @@ kit: ## stop at once unless PDK_ROOT/PDK name an installed kit
 	@$(TCLSH) flow/kitcheck.tcl
 
 plan: kit
-	@$(TCLSH) flow/plan.tcl $(BUILD) $(SET) $(NMC)
+	@$(TCLSH) flow/plan.tcl $(BUILD) $(SET) $(NMC) $(FULL)
 
 all: plan ## netlists, layouts, sign-off, benches on both views at the SET corners, spec table
 	-@$(STEPS) NMC=$(NMC) results
@@ -69,7 +71,7 @@ long: ## the long form: every corner of spec/corners.tsv, more VDDH and frequenc
 	@$(MAKE) --no-print-directory all SET=long BUILD=$(BUILD)/long
 
 mc: plan ## Monte Carlo with N runs (default 200) on the mc benches
-	@$(TCLSH) flow/mc.tcl $(BUILD) $(N) $(JOBS)
+	@$(TCLSH) flow/mc.tcl $(BUILD) $(N) $(JOBS) $(FULL)
 
 test: ## the CI form: make all, then every test; ends with "N passed, N failed"
 	@$(TCLSH) tests/run.tcl

@@ -63,7 +63,8 @@ module tb;
     always @(lock)     if (lf) $fdisplay(lf, "%0.3f LOCK %0d", $realtime, lock);
     always @(fail)     if (lf) $fdisplay(lf, "%0.3f FAIL %0d", $realtime, fail);
     always @(st)       if (lf) $fdisplay(lf, "%0.3f STATE %0d", $realtime, st);
-    always @(dllcode)  if (lf) $fdisplay(lf, "%0.3f DLLCODE %0d", $realtime, dllcode);
+    // the code flops hold Gray (dll_coarse = gray2bin of them): x until the power-on reset, not logged
+    always @(dllcode)  if (lf && ^dllcode !== 1'bx) $fdisplay(lf, "%0.3f DLLCODE %0d", $realtime, dllcode);
 `ifndef VER1
     wire [9:0] ddcccode = {dut.u_ctrl.ddcc_coarse, dut.u_ctrl.ddcc_fine};
     always @(ddcccode) if (lf) $fdisplay(lf, "%0.3f DDCCCODE %0d", $realtime, ddcccode);

@@ -73,6 +73,14 @@ proc check::sources {row build set} {
 
 # Benches the build skipped on purpose: <build>/skipped.tsv (bench, why), written by
 # flow/plan.tcl for make NMC=0.  Returns a dict bench -> why.
+# Benches flow/plan.tcl left out of this build on purpose ('* DEFER:' without make FULL=1): their
+# rows are not measured here, so they count as not built and must stay in the unmet list.
+proc check::deferred {build} {
+    set d {}
+    set f [file join $build deferred.tsv]
+    if {[file readable $f]} { foreach r [zidal::read_tsv $f] { dict set d [dict get $r bench] [dict get $r why] } }
+    return $d
+}
 proc check::skipped {build} {
     set d {}
     set f [file join $build skipped.tsv]
@@ -103,6 +111,10 @@ proc check::row {row build set {force 0}} {
         return [dict create status none cells {} why "no block or bench yet" bad {} missing {} wrongnet {}]
     }
     dict set row views $bv
+    set def [check::deferred $build]
+    if {[dict exists $def [dict get $row bench]]} {
+        return [dict create status none cells {} why "bench deferred: [dict get $def [dict get $row bench]]" bad {} missing {} wrongnet {}]
+    }
     set skip [check::skipped $build]
     if {[dict exists $skip [dict get $row bench]]} {
         return [dict create status skipped cells {} why [dict get $skip [dict get $row bench]] n 0 bad {} missing {} wrongnet {}]
@@ -208,6 +220,8 @@ proc check::run {build set specfile unmetfile {delivfile ""} {released 0}} {
         # against the limits as soon as it exists, whatever the row's kind and the other views
         set bv [check::built_views $r]
         set built [expr {[llength $bv] == [llength [dict get $r views]]}]
+        set defer [dict exists [check::deferred $build] [dict get $r bench]]
+        if {$defer} { set bv [lsearch -all -inline $bv beh]; set built 0 }
         set behbad [lsearch -all -inline [dict get $e bad] */beh=*]
         foreach m [dict get $e missing] { if {[string match */beh* $m]} { lappend behbad $m } }
         # block rows: a beh miss fails as soon as the model exists; a binding row's miss on beh is
@@ -239,7 +253,7 @@ proc check::run {build set specfile unmetfile {delivfile ""} {released 0}} {
             }
             block {
                 if {!$built} {
-                    set part [expr {$bv eq "" ? "NOT BUILT" : "[join $bv /] [expr {$st eq "met" ? "met" : "measured"}], [join [lmap v [dict get $r views] {expr {$v in $bv ? [continue] : $v}}] /] not built"}]
+                    set part [expr {$defer ? "DEFERRED (bench not in this build: make FULL=1)" : ($bv eq "" ? "NOT BUILT" : "[join $bv /] [expr {$st eq "met" ? "met" : "measured"}], [join [lmap v [dict get $r views] {expr {$v in $bv ? [continue] : $v}}] /] not built")}]
                     set verdict [expr {$listed ? "$part (listed)" : "FAIL: [join [lmap v [dict get $r views] {expr {$v in $bv ? [continue] : $v}}] /] of block [dict get $r block] not built and the row is not in the unmet list"}]
                     if {!$listed} { incr nfail }
                 } elseif {$listed} { set verdict "FAIL: block [dict get $r block] is built: its rows must be met, not listed"; incr nfail
@@ -296,6 +310,7 @@ proc check::run {build set specfile unmetfile {delivfile ""} {released 0}} {
         if {[dict get $u kind] ni {row cell bench fault view next}} { append out "FAIL: unmet item $id has unknown kind '[dict get $u kind]'\n"; incr nfail }
     }
     dict for {b why} [check::skipped $build] { append out "Skipped on purpose ($build/skipped.tsv): $b -- $why\n" }
+    dict for {b why} [check::deferred $build] { append out "Deferred ($build/deferred.tsv, rows listed as unmet): $b -- $why\n" }
     return [list $out $nfail]
 }
 

@@ -1,14 +1,16 @@
-# flow/mc.tcl <build> <N> <jobs> -- Monte Carlo with N runs of every block's mc bench on
+# flow/mc.tcl <build> <N> <jobs> ?full? -- Monte Carlo with N runs of every block's mc bench on
 # both views, in parallel (one ngspice thread each), into runs/mc/<corner>/<view>-n<N>;
 # prints the runs, mean, sigma and the 3-sigma bounds (flow/mcreport.tcl).
 source [file join [file dirname [info script]] common.tcl]
-lassign $argv build n jobs
+lassign $argv build n jobs full
+# a bench marked '* DEFER:' (the 8-bit line's: hours) runs only with full 1 (make mc FULL=1)
 zidal::pdk_check
 if {![string is integer -strict $n] || $n < 2} { zidal::die "N=$n: want a run count >= 2" }
 set cmds {}
 foreach t [lsort [glob -nocomplain [file join $zidal::root blocks * bench mc.spice]]] {
     set bd [file dirname [file dirname $t]]; set b [file tail $bd]
     set c [lindex [zidal::bench_corners $t] 0]
+    if {[zidal::directive [zidal::read_file $t] DEFER] ne "" && $full ne "1"} { puts "mc: $b deferred (make mc FULL=1)"; continue }
     foreach v [expr {[file exists $bd/layout.tcl] ? {sch pex} : {sch}}] {
         lappend cmds [list $b $c $v [list tclsh [file join $zidal::root flow sim.tcl] $bd [file join $build $b] \
             bench=mc corner=$c view=$v nmc=$n tag=n$n]]

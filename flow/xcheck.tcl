@@ -65,7 +65,7 @@ proc xcheck::run {build set {override {}}} {
         set cs [dict get $p corners]
         if {$cs eq "short"} { set cs {}; foreach c [zidal::corners "" $set] { lappend cs [dict get $c name] } }
         set nok 0; set bads {}
-        set skip [check::skipped $build]
+        set skip [dict merge [check::skipped $build] [check::deferred $build]]
         if {[dict exists $skip [dict get $p bench]] || [dict exists $skip [dict get $p indep]]} {
             append out [format "SKIP %-14s %s vs %s: %s\n" [dict get $p id] [dict get $p bench] [dict get $p indep] \
                 [dict get $skip [expr {[dict exists $skip [dict get $p bench]] ? [dict get $p bench] : [dict get $p indep]}]]]

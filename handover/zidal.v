@@ -114,11 +114,11 @@ endmodule
 // last_out_tin (input time of the edge that made out's last transition; -1 when parking made it).
 module zidal_dcdl #(parameter CORNER = "tt", parameter integer MC = 0, parameter integer SEED = 1,
                     parameter integer INST = 0)
-  (input wire in, input wire run, input wire [7:0] code, input wire [2:0] fine, output wire out);
+  (input wire in, input wire run, input wire [7:0] coarse, input wire [2:0] fine, output wire out);
 `include "zidal_tables.vh"
 `include "zidal_mc.vh"
-  // CODE is the reflected Gray code of the step (the controller's code flops hold it)
-  wire [7:0] coarse = code ^ (code >> 1) ^ (code >> 2) ^ (code >> 3) ^ (code >> 4) ^ (code >> 5) ^ (code >> 6) ^ (code >> 7);
+  // coarse: the step n; the circuit's CODE pins (blocks/dcdl) take its Gray code, which the
+  // controller's code flops hold (dll_gray) - the model needs only n
   real    DCDL_DR [0:255];
   real    DCDL_DF [0:255];
   real    sr [0:3], sf [0:3];
@@ -416,7 +416,7 @@ module zidal #(parameter CORNER = "tt", parameter integer MC = 0, parameter inte
   zidal_ddcc #(.CORNER(CORNER), .MC(MC), .SEED(SEED), .INST(2)) u_ddcc
     (.in(ck_sel), .run(run), .coarse(ddcc_coarse), .fine(ddcc_fine), .out(x));
   zidal_dcdl #(.CORNER(CORNER), .MC(MC), .SEED(SEED), .INST(3)) u_dcdl
-    (.in(x), .run(run), .code(dll_gray), .fine(dll_fine), .out(line_out));
+    (.in(x), .run(run), .coarse(dll_coarse), .fine(dll_fine), .out(line_out));
   assign y = ~line_out;
   zidal_selcopy #(.CORNER(CORNER), .MC(MC), .SEED(SEED), .INST(4)) u_selcopy (.in(x), .out(x_ref));
 

@@ -44,7 +44,7 @@ proc tf::lvs_fault {fault b children prop action} {
     lassign [tf::step lvs $bd $bld] rc out
     tf::verdict $fault [expr {$rc != 0}] LVS [lindex [split $out \n] end]
 }
-set ::tests(fault.tap_open)    { tf::lvs_fault tap_open dcdl_slice {} fault_tap_open erase }
+set ::tests(fault.tap_open)    { tf::lvs_fault tap_open dcdl {} fault_tap_open erase }
 set ::tests(fault.rails_short) { tf::lvs_fault rails_short spine {lvlshift dcdl_slice} fault_rails_short paint }
 set ::tests(fault.hv_spacing) {
     tf::good lvlshift drc

@@ -3,6 +3,7 @@
 * the fine stage's eight codes at coarse code 0, X_ref and Y (= an inverter on OUT) for line.ins.
 * PINS: VDD VSS IN CODE[7] CODE[6] CODE[5] CODE[4] CODE[3] CODE[2] CODE[1] CODE[0] FINE[2] FINE[1] FINE[0] OUT XREF
 * CORNERS: short
+* DEFER: the whole 4,084-transistor line at a 5 ps step costs 15-25 s of one core per simulated ns (measured; extracted about 3x): hours at tt/ss/ff on both views, beyond CI's hour on 8 cores (make FULL=1)
 * IN is parked high (the line's sleep level); one low pulse of half the highest brief frequency's
 * period, shaped by two kit inverters, enters at 1 ns.  CODE is the Gray code of the step.  Each
 * code is its own transient (DC start), stopped once the pulse has left OUT: the stop time comes

@@ -4,6 +4,7 @@
 * wrdata tables (edge.measure.tcl), not by meas.
 * PINS: VDD VSS IN CODE[7] CODE[6] CODE[5] CODE[4] CODE[3] CODE[2] CODE[1] CODE[0] FINE[2] FINE[1] FINE[0] OUT XREF
 * CORNERS: tt
+* DEFER: the whole 4,084-transistor line at a 5 ps step costs 15-25 s of one core per simulated ns (measured; extracted about 3x): hours at tt/ss/ff on both views, beyond CI's hour on 8 cores (make FULL=1)
 * (the independent check of the measurement: one corner, both views; the figures at every
 * corner come from delay.spice)
 .lib @KIT@/libs.tech/combined/sky130.lib.spice @MODEL@
