@@ -158,5 +158,7 @@ extraction nom/hrhc/lrlc loads in ngspice (nom: 16037 R, 36590 C, 4182 devices).
 81.84 x 182.56 um = 14941 um2 (budget 15000; the stripes cost 2 x 2.52 um of height, the taller
 band 2 x 1.26 um).  Magic's extraction notes 49 warnings in line_fine: its unit loads (7 units x
 7 fingers) are MOS capacitors (source = drain) by design.
-Not alike: a level-2 node's pins sit low in its HR cell, so its B link's last met2 stub (down
-from row 9/27) is 0.94 um longer than its A link's (up from row 7/25).
+Not alike: a level-2 node's A/B pins sit 2.21 um above its bottom in a 5.72 um cell (an HC mux's
+at 1.37 of 3.2), so the link from its child above (B) is 0.84 um longer relative to the link from
+its child below (A) than it was with an HC node in row 8/26 (the tree's links already differed
+by twice the children's Y-pin offset from the node's pin height).
