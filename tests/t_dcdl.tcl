@@ -202,3 +202,27 @@ set ::tests(dcdl.selects_gray_catches) {
     lassign [tdl::check [lreplace $flat $j $j [lreplace $e 2 2 $pm]]] ok2 m2
     list [expr {!$ok1 && !$ok2}] "leaves swapped: [expr {$ok1 ? {NOT caught} : $m1}] | wrong enable: [expr {$ok2 ? {NOT caught} : $m2}]"
 }
+
+# Deferred benches ('* DEFER:', the line's): without FULL=1 the plan has no rule for them and lists
+# them; their rows must then stay in the unmet list (a row taken out of it fails the check);
+# with FULL=1 they are planned like any other bench.
+set ::tests(dcdl.deferred_rows_listed) {
+    set d [file join $::tbuild deferred]
+    file delete -force $d; file mkdir $d
+    lassign [t::sh tclsh flow/plan.tcl $d/b0 short 30 0] rc0 out0
+    lassign [t::sh tclsh flow/plan.tcl $d/b1 short 30 1] rc1 out1
+    if {$rc0 || $rc1} { error "plan: $out0 $out1" }
+    set mk0 [zidal::read_file $d/b0/flow.mk]; set mk1 [zidal::read_file $d/b1/flow.mk]
+    set listed [expr {[file exists $d/b0/deferred.tsv] && [string match "*dcdl/delay*" [zidal::read_file $d/b0/deferred.tsv]]}]
+    set planned0 [string match "*dcdl/runs/delay/*" $mk0]
+    set planned1 [expr {[string match "*dcdl/runs/delay/tt/sch*" $mk1] && ![file exists $d/b1/deferred.tsv]}]
+    # the check, on the real build, with line.tap taken out of the unmet list
+    set u [file join $d unmet.tsv]
+    zidal::write_file $u [join [lsearch -all -inline -not -glob [split [zidal::read_file spec/unmet.tsv] \n] "line.tap\t*"] \n]
+    lassign [check::run $::build short [zidal::spec_file] $u] text nfail
+    set caught [regexp -line {^line\.tap .*FAIL} $text]
+    lassign [check::run $::build short [zidal::spec_file] spec/unmet.tsv] text2 nfail2
+    set clean [expr {![regexp -line {^line\.\S+ .*FAIL} $text2]}]
+    list [expr {$listed && !$planned0 && $planned1 && $caught && $clean}] \
+        "deferred.tsv lists dcdl/delay: $listed; planned without FULL: $planned0, with FULL=1: $planned1; line.tap out of the unmet list fails: $caught; the real list: no line row fails: $clean"
+}

@@ -13,7 +13,10 @@ proc tx::map {res key script} {
 }
 proc tx::pairs {} {
     set out {}
+    # pairs of benches the build deferred ('* DEFER:', make FULL=1) have no results to compare
+    set def [check::deferred $::build]
     foreach p [zidal::read_tsv [file join $zidal::root spec xcheck.tsv]] {
+        if {[dict exists $def [dict get $p bench]] || [dict exists $def [dict get $p indep]]} continue
         lassign [split [dict get $p bench] /] blk bench
         lassign [split [dict get $p indep] /] - indep
         # the row's first built view (sch, or beh for the behavioural model's rows)

@@ -32,6 +32,10 @@ Xinv out 0 0 vdd vdd y sky130_fd_sc_hd__inv_1
 Cly  y 0 @CLOAD@
 Clx  xref 0 @CLOAD@
 .control
+* scalars used across analyses are declared before the first one (a vector first made after an
+* analysis belongs to its plot and is gone at the next)
+let kl = 0
+let kk = 0
 set wr_singlescale
 set wr_vecnames
 * the pulse: IN low for half a period of the highest brief frequency, from 1 ns

@@ -41,6 +41,32 @@ Xdut vdd 0 in g7 g6 g5 g4 g3 g2 g1 g0 f2 f1 f0 out xref dut
 Cl   out 0 @CLOAD@
 Cx   xref 0 @CLOAD@
 .control
+* scalars used across analyses are declared before the first one (a vector first made after an
+* analysis belongs to its plot and is gone at the next)
+let d0v = 0
+let d1v = 0
+let tap = 0
+let tarr = 0
+let tsw1 = 0
+let tsw2 = 0
+let tsw1b = 0
+let tsw2b = 0
+let tstop = 0
+let kn = 0
+let t1 = 0
+let c1 = 0
+let e1 = 0
+let e1b = 0
+let e2 = 0
+let e2b = 0
+let t2 = 0
+let t2b = 0
+let c2 = 0
+let e3 = 0
+let e3b = 0
+let e4 = 0
+let e4b = 0
+let t1b = 0
 set wr_singlescale
 set wr_vecnames
 let vm = @VDD@/2
@@ -54,8 +80,6 @@ let per = 1/fmax
 let pw = per/2 - 50p
 * ---- the tap, from codes 0 and 31 (Gray 10000: CODE[4] alone), one low pulse
 alter @vcp[pulse] = [ @VDD@ 0 1n 50p 50p 3n 1u ]
-let d = vector(2)
-let i = 0
 foreach code 0 31
   alter @vg4[pwl] = [ 0 0 1 0 ]
   if $code = 31
@@ -66,10 +90,13 @@ foreach code 0 31
   meas tran tof WHEN v(out)=vm FALL=1
   meas tran tir WHEN v(in)=vm RISE=1
   meas tran tor WHEN v(out)=vm RISE=1
-  let d[i] = 0.5*(tof - tif + tor - tir)
-  let i = i + 1
+  if $code = 0
+    let d0v = 0.5*(tof - tif + tor - tir)
+  else
+    let d1v = 0.5*(tof - tif + tor - tir)
+  end
 end
-let tap = (d[1] - d[0])/31
+let tap = (d1v - d0v)/31
 echo "tap_est	$&tap" >> meas.txt
 alter @vcp[pulse] = [ @VDD@ 0 1n 50p 50p $&pw $&per ]
 * ---- tracking moves
@@ -95,7 +122,7 @@ foreach tr 127 15
   let tsw1b = tsw1 + 30p
   let tsw2b = tsw2 + 30p
   alter @$pin[pwl] = [ 0 0 $&tsw1 0 $&tsw1b @VDD@ $&tsw2 @VDD@ $&tsw2b 0 ]
-  let tstop = tsw2 + 3*per + d[0] + 2*tap
+  let tstop = tsw2 + 3*per + d0v + 2*tap
   tran 1p $&tstop 0 @STEP@
   let kn = $tr
   set kns = "$&kn"
@@ -126,7 +153,7 @@ let t1b = t1 + 30p
 alter @vcp[pulse] = [ @VDD@ 0 $&c1 50p 50p $&pw $&per ]
 alter @ven[pwl] = [ 0 0 $&e1 0 $&e1b @VDD@ $&e2 @VDD@ $&e2b 0 $&e3 0 $&e3b @VDD@ $&e4 @VDD@ $&e4b 0 ]
 alter @vg7[pwl] = [ 0 @VDD@ $&t1 @VDD@ $&t1b 0 $&t2 0 $&t2b @VDD@ ]
-let tstop = c2 + 2*per + d[0] + 256*tap + 1n
+let tstop = c2 + 2*per + d0v + 256*tap + 1n
 tran 1p $&tstop 0 @STEP@
 wrdata glitch_wake.txt v(in) v(out)
 echo "tsw1@wake	$&t1" >> meas.txt

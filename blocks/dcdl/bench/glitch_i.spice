@@ -20,13 +20,44 @@ Vq3 q3 0 0
 Vq2 q2 0 0
 Vq1 q1 0 0
 Vq0 q0 0 0
-Va a 0 pwl(0 @VDD@ 1 @VDD@)
+* the stimulus: a free-running clock (the tracking moves) or a two-burst pwl (the wake), picked by a
+* DC level - a bench-side source, no part of the line
+Vpa ca 0 pulse(@VDD@ 0 1n 40p 40p 3n 6n)
+Vpw cb 0 pwl(0 @VDD@ 1 @VDD@)
+Vpk k 0 0
+Ba a 0 V = v(k) > 0.5 ? v(cb) : v(ca)
 Xdrv1 a 0 0 vdd vdd ab sky130_fd_sc_hd__inv_2
 Xdrv2 ab 0 0 vdd vdd in sky130_fd_sc_hd__inv_2
 Xdut vdd 0 in q7 q6 q5 q4 q3 q2 q1 q0 0 0 0 out xref dut
 Clo  out 0 @CLOAD@
 Clx  xref 0 @CLOAD@
 .control
+* scalars used across analyses are declared before the first one (a vector first made after an
+* analysis belongs to its plot and is gone at the next)
+let tp = 0
+let tav = 0
+let hw = 0
+let w1 = 0
+let w2 = 0
+let w3 = 0
+let w4 = 0
+let w5 = 0
+let w6 = 0
+let d0 = 0
+let tsa = 0
+let tsb = 0
+let tend = 0
+let tsa2 = 0
+let tsb2 = 0
+let tq = 0
+let j = 0
+let u1 = 0
+let u2 = 0
+let k1 = 0
+let k2 = 0
+let tend0 = 0
+let k1b = 0
+let k2b = 0
 set wr_singlescale
 set wr_vecnames
 let fx = 0
@@ -37,33 +68,21 @@ foreach f @FREQS@
 end
 let T = 1/fx
 * the tap: code 0 and code 31 (Gray 00010000), one low pulse
-alter @va[pwl] = [ 0 @VDD@ 1n @VDD@ 1.05n 0 4n 0 4.05n @VDD@ ]
+alter vpk dc = 1
+alter @vpw[pwl] = [ 0 @VDD@ 1n @VDD@ 1.05n 0 4n 0 4.05n @VDD@ ]
 alter @vq4[pwl] = [ 0 0 1 0 ]
 tran 1p 16n 0 @STEP@
 meas tran ta WHEN v(out)=@VDD@/2 FALL=1
+let tav = ta
 alter @vq4[pwl] = [ 0 @VDD@ 1 @VDD@ ]
 tran 1p 16n 0 @STEP@
 meas tran tb WHEN v(out)=@VDD@/2 FALL=1
-let tp = (tb - ta)/31
-let d0 = ta - 1n
-* a clock of 12 periods from 1 ns, IN low first (a pwl built edge by edge)
-let cw = vector(8*nclk + 2)
-let cw[0] = 0
-let cw[1] = @VDD@
-let j = 0
-while j < nclk
-  let tq = 1n + j*T
-  let cw[2 + 8*j] = tq
-  let cw[3 + 8*j] = @VDD@
-  let cw[4 + 8*j] = tq + 40p
-  let cw[5 + 8*j] = 0
-  let cw[6 + 8*j] = tq + T/2
-  let cw[7 + 8*j] = 0
-  let cw[8 + 8*j] = tq + T/2 + 40p
-  let cw[9 + 8*j] = @VDD@
-  let j = j + 1
-end
-alter @va[pwl] = cw
+let tp = (tb - tav)/31
+let d0 = tav - 1n
+* the clock from 1 ns (IN low first), free-running
+let hw = T/2 - 40p
+alter @vpa[pulse] = [ @VDD@ 0 1n 40p 40p $&hw $&T ]
+alter vpk dc = 0
 foreach tr 127 15
   if $tr = 127
     alter vq6 dc = @VDD@
@@ -102,26 +121,14 @@ let u1 = 3n
 let u2 = 3n + 12*T
 let k1 = 1n
 let k2 = 3n + 6*T
-let bw = vector(18)
-let bw[0] = 0
-let bw[1] = @VDD@
-let bw[2] = u1
-let bw[3] = @VDD@
-let bw[4] = u1 + 40p
-let bw[5] = 0
-let bw[6] = u1 + T/2
-let bw[7] = 0
-let bw[8] = u1 + T/2 + 40p
-let bw[9] = @VDD@
-let bw[10] = u2
-let bw[11] = @VDD@
-let bw[12] = u2 + 40p
-let bw[13] = 0
-let bw[14] = u2 + T/2
-let bw[15] = 0
-let bw[16] = u2 + T/2 + 40p
-let bw[17] = @VDD@
-alter @va[pwl] = bw
+let w1 = u1 + 40p
+let w2 = u1 + T/2
+let w3 = w2 + 40p
+let w4 = u2 + 40p
+let w5 = u2 + T/2
+let w6 = w5 + 40p
+alter @vpw[pwl] = [ 0 @VDD@ $&u1 @VDD@ $&w1 0 $&w2 0 $&w3 @VDD@ $&u2 @VDD@ $&w4 0 $&w5 0 $&w6 @VDD@ ]
+alter vpk dc = 1
 let tend = u2 + T + d0 + 260*tp + 1n
 alter @vq7[pwl] = [ 0 0 1 0 ]
 let tend0 = u2 - 1n

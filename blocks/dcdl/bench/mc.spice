@@ -33,16 +33,25 @@ Cl   out 0 @CLOAD@
 Cx   xref 0 @CLOAD@
 .control
 setseed @SEED@
+* scalars used across analyses are declared before the first one (a vector first made after an
+* analysis belongs to its plot and is gone at the next)
+let d0v = 0
+let d1v = 0
+let tstop = 0
+let kk = 0
+let g = 0
+let vv = 0
+let tdf = 0
+let tdr = 0
+let pw = 0
 let vm = @VDD@/2
 let run = 1
 let kc = -1
-let d = vector(2)
 while run <= @NMC@
   mc_source
   set r = "$&run"
   if kc < 0
     * the lock code, from draw 1 at codes 0 and 31 (Gray 10000: CODE[4] alone)
-    let i = 0
     foreach code 0 31
       alter vg4 dc = 0
       if $code = 31
@@ -53,10 +62,13 @@ while run <= @NMC@
       meas tran tir WHEN v(in)=vm RISE=1
       meas tran tof WHEN v(out)=vm FALL=1
       meas tran tor WHEN v(out)=vm RISE=1
-      let d[i] = 0.5*(tof - tif + tor - tir)
-      let i = i + 1
+      if $code = 0
+        let d0v = 0.5*(tof - tif + tor - tir)
+      else
+        let d1v = 0.5*(tof - tif + tor - tir)
+      end
     end
-    let kc = floor((3.125n - d[0])/((d[1] - d[0])/31) + 0.5)
+    let kc = floor((3.125n - d0v)/((d1v - d0v)/31) + 0.5)
     echo "code_lock	$&kc" >> meas.txt
     let tstop = 1n + 3.125n + 1.5*3.125n + 1n
   end

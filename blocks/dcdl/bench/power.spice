@@ -32,11 +32,23 @@ Xdut vdut 0 in g7 g6 g5 g4 g3 g2 g1 g0 f2 f1 f0 out xref dut
 Cl   out 0 @CLOAD@
 Cx   xref 0 @CLOAD@
 .control
+* scalars used across analyses are declared before the first one (a vector first made after an
+* analysis belongs to its plot and is gone at the next)
+let d0v = 0
+let d1v = 0
+let tap = 0
+let per = 0
+let pw = 0
+let t0 = 0
+let t1 = 0
+let kc = 0
+let g = 0
+let vv = 0
+let idd = 0
+let istat = 0
 let vm = @VDD@/2
 * delays at codes 0 and 31 (Gray 10000: CODE[4] alone; one low pulse of 3 ns): the lock codes follow
 alter @vclk[pulse] = [ @VDD@ 0 1n 50p 50p 3n 1u ]
-let d = vector(2)
-let i = 0
 foreach code 0 31
   alter vg4 dc = 0
   if $code = 31
@@ -47,10 +59,13 @@ foreach code 0 31
   meas tran tir WHEN v(in)=vm RISE=1
   meas tran tof WHEN v(out)=vm FALL=1
   meas tran tor WHEN v(out)=vm RISE=1
-  let d[i] = 0.5*(tof - tif + tor - tir)
-  let i = i + 1
+  if $code = 0
+    let d0v = 0.5*(tof - tif + tor - tir)
+  else
+    let d1v = 0.5*(tof - tif + tor - tir)
+  end
 end
-let tap = (d[1] - d[0])/31
+let tap = (d1v - d0v)/31
 let per = 1/@FPOWER@
 let pw = per/2 - 50p
 let t0 = 1n + per
@@ -58,7 +73,7 @@ let t1 = t0 + 3*per
 set t0s = "$&t0"
 set t1s = "$&t1"
 foreach fl 40e6 @FPOWER@ 160e6
-  let kc = floor((0.5/$fl - d[0])/tap + 0.5)
+  let kc = floor((0.5/$fl - d0v)/tap + 0.5)
   if kc < 0
     let kc = 0
   end
@@ -96,7 +111,7 @@ foreach fl 40e6 @FPOWER@ 160e6
   let idd = iavg*1e6
   if $fl = @FPOWER@
     echo "idd	$&idd" >> meas.txt
-    echo "code_lock	$&kc" >> meas.txt
+    echo "code_lock	$ks" >> meas.txt
     * asleep at this code: IN parked high
     alter vclk dc = @VDD@
     op
@@ -104,7 +119,7 @@ foreach fl 40e6 @FPOWER@ 160e6
     echo "istat@c_lock	$&istat" >> meas.txt
   else
     echo "idd_code@f{$fl}	$&idd" >> meas.txt
-    echo "code@f{$fl}	$&kc" >> meas.txt
+    echo "code@f{$fl}	$ks" >> meas.txt
   end
 end
 * asleep at codes 0 and 255

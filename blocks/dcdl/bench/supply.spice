@@ -27,13 +27,31 @@ Xdut vl 0 in b7 b6 b5 b4 b3 b2 b1 b0 0 0 0 out xref dut
 Clo  out 0 @CLOAD@
 Clx  xref 0 @CLOAD@
 .control
+* scalars used across analyses are declared before the first one (a vector first made after an
+* analysis belongs to its plot and is gone at the next)
+let d0v = 0
+let d1v = 0
+let tp = 0
+let kk = 0
+let y = 0
+let bx = 0
+let by = 0
+let gi = 0
+let vv = 0
+let p1 = 0
+let p2 = 0
+let p3 = 0
+let p4 = 0
+let p5 = 0
+let p6 = 0
+let p7 = 0
+let p8 = 0
+let tstop = 0
 set wr_singlescale
 set wr_vecnames
 let h = 0.5/@FPOWER@
 * one low pulse: the delays at codes 0 and 63 (Gray 00100000: CODE[5] alone)
 alter @va[pwl] = [ 0 @VDD@ 1n @VDD@ 1.05n 0 3n 0 3.05n @VDD@ ]
-let dd = vector(2)
-let j = 0
 foreach code 0 63
   alter vb5 dc = 0
   if $code = 63
@@ -41,11 +59,14 @@ foreach code 0 63
   end
   tran 1p 30n 0 @STEP@
   meas tran tx WHEN v(out)=@VDD@/2 FALL=1
-  let dd[j] = tx - 1n
-  let j = j + 1
+  if $code = 0
+    let d0v = tx - 1n
+  else
+    let d1v = tx - 1n
+  end
 end
-let tp = (dd[1] - dd[0])/63
-let kk = floor((h - dd[0])/tp + 0.5)
+let tp = (d1v - d0v)/63
+let kk = floor((h - d0v)/tp + 0.5)
 echo "code_lock	$&kk" >> meas.txt
 let y = floor(kk/2)
 foreach i 0 1 2 3 4 5 6 7

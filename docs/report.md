@@ -75,6 +75,25 @@ What the hand analysis changed from the thesis' Ver.2, each with its reason ther
 - The lines' unused taps are gated (ungated both would draw 2.4 mA at 100 MHz) and the lines are
   parked high in sleep (10x less leakage than parked low at ss 100 C).
 
+## The 8-bit line (`dcdl`, issue 7)
+- Selector: a binary tree of 255 identical
+  2:1 clocked-inverter nodes addressed directly by the **reflected Gray code** of the step, which
+  the controller's code flops now hold (`dll_gray`).  A +-1 step (and 127<->128, 255<->0, 15->16)
+  flips one pin and switches one node between two adjacent taps: no decoder, no decode hazard,
+  every path the same 8 nodes.  Groups of 8 taps beyond the selected one + 1 are gated by a
+  single-path Gray thermometer (hazard-free for one-bit changes); a gated group sits at the
+  line's sleep level (IN parked high).  A copy of the selector path gives X_ref.
+- Schematic generated from one size table (blocks/dcdl/params.tcl) by blocks/dcdl/schgen.tcl;
+  layout (0.0149 mm^2) from the same table; DRC, LVS, supply connectivity and extraction clean
+  in CI.  Tests read the netlist back and check every one of the 256 codes.
+- Not signed off on figures: the whole line (4,084 transistors) costs 15-25 s of one core per
+  simulated ns at 5 ps (extracted ~3x), hours per bench and corner; its benches exist but are
+  deferred from CI (make FULL=1), and its rows stay in the unmet list.  Measured by hand so far
+  (schematic): see blocks/dcdl/README.md and DESIGN.md.
+- The pulse-width mismatch row line.pw_mc (+-10 ps at 3 sigma) is out of reach by analysis:
+  the taps of a 160 MHz lock alone give ~15 ps sigma; the design's 28 ps sigma puts the
+  corrector's duty 3-sigma error above its budget (top.duty_err under mismatch).
+
 ## Process and flow
 - Corners: tt 27 C 1.8 V, ss 100 C 1.62 V, ff -40 C 1.98 V (CI); sf, fs and temperature
   extremes in `make long`.  Each device corner is paired with Magic's extraction RC

@@ -52,9 +52,9 @@ IN -> 8 tree nodes (input A fixed) -> line_fine (code 0) -> XREF
 
 Magic Tcl, run by `flow/layout.tcl blocks/dcdl <build>`; device sizes from `params.tcl` (the
 schematic's source), so a size change needs no layout edit; `key=value` on the layout step
-overrides one.  Layout-only parameters: `fine_ft` (0: the fine stage's pfet loads on F, as the
-schematic now has it; 1: h3's local rails FB = !F, FT = !FB sized with the bit weight, checked by
-LVS against h3's generator), `wc_sites` (tree-channel width in sites, default 30).  params.tcl's
+overrides one.  Layout-only parameters: `fine_ft` (params.tcl sets 1: the fine stage's local rails
+FB = !F, FT = !FB sized with the bit weight, as the schematic draws them; 0 was an earlier variant
+with the pfet loads on F), `wc_sites` (tree-channel width in sites, default 30).  params.tcl's
 `nroot` may be 2 or 3 (3: the level-2 nodes are `line_muxr`, each over a stripe, see Floorplan).
 `P(only)=none` defines the procs only.
 Shared helpers added to `flow/maglib.tcl` (section "transistor-level cells"): `ml::cc_*`
