@@ -17,6 +17,7 @@ namespace eval dcdl {
 }
 set dcdl::dir [file dirname [file normalize [info script]]]
 namespace eval dcdl { variable P; source [file join $dcdl::dir params.tcl] }   ;# (variable first: else params.tcl would write the flow's global P)
+source [file join $dcdl::dir gating.tcl]
 if {![info exists dcdl::P(wc_sites)]} { set dcdl::P(wc_sites) 30 }   ;# tree column channel width, sites
 foreach {k v} [array get ::P] { set dcdl::P($k) $v }
 
@@ -779,33 +780,9 @@ proc dcdl::build_ctl {{xs {}}} {
     dcdl::kitblock ctl [list [dcdl::ctl_cells]] $ins $outs $order
 }
 
-# line_gate: VDD VSS G7 G6 G5 G4 G3 GE2..GE31: the recursive Gray thermometer (as schgen.tcl
-# builds it: T_m(t) = g OR T_(m-1)(t) for t <= 2^(m-1), else g AND NOT T_(m-1)(2^m - t)), the
-# gates in generation order over nrows rows.
-proc dcdl::therm {m t} {
-    variable gates
-    set g G[expr {$m + 2}]
-    if {$m == 1} { return G3 }
-    set half [expr {1 << ($m - 1)}]
-    if {$t == $half} { return $g }
-    set net [expr {$m == 5 ? "GE[expr {$t + 1}]" : "t${m}_$t"}]
-    if {[dict exists $gates $net]} { return $net }
-    if {$t < $half} {
-        dict set gates $net [list or2_1 [list A $g B [dcdl::therm [expr {$m - 1}] $t] X $net]]
-    } else {
-        dict set gates $net [list nor2b_1 [list A [dcdl::therm [expr {$m - 1}] [expr {2 * $half - $t}]] B_N $g Y $net]]
-    }
-    return $net
-}
-proc dcdl::gate_cells {} {
-    variable gates {}
-    set ge {}
-    for {set h 2} {$h < 32} {incr h} { dict set ge $h [dcdl::therm 5 [expr {$h - 1}]] }
-    set cells {}
-    dict for {net g} $gates { lassign $g cell pins; lappend cells [list x$net $cell $pins] }
-    dict for {h net} $ge { if {$net ne "GE$h"} { lappend cells [list xb$h buf_1 [list A $net X GE$h]] } }
-    return $cells
-}
+# line_gate: VDD VSS G7 G6 G5 G4 G3 GE2..GE31 (gating.tcl: the gates in generation order, then
+# the buffers), over nrows rows.
+proc dcdl::gate_cells {} { dcdl_gating::cells }
 # plan (from the parent, local x): dict c1lo c0lo (where the col 1 / col 0 group enables
 # start), xint (where the internal gates start), forbid, lxs.  Rows: 0 the internal gates
 # (t2_*, t3_*, t4_*), 1 and 2 the group-enable drivers, those of col 1 (GE16..GE31) at the

@@ -6,29 +6,12 @@
 set here [file dirname [file normalize [info script]]]
 source [file join $here .. .. flow schgen.tcl]
 source [file join $here params.tcl]
+source [file join $here gating.tcl]
 set out [expr {[llength $argv] ? [file normalize [lindex $argv 0]] : $here}]
 file mkdir $out
 set KIT " VGND=VSS VNB=VSS VPB=VDD VPWR=VDD prefix=sky130_fd_sc_hd__ "
 proc sym {cell pins} { global out; schgen::symbol [file join $out $cell.sym] $pins }
 proc sch {cell} { global out; schgen::finish [file join $out $cell.sch] }
-# the Gray-code thermometer of the group enables (README.md "Gating"): GE_h = [v >= h-1],
-# v = gray2bin(G7..G3); T_m(t) = g OR T_{m-1}(t) for t <= 2^(m-1), g AND NOT T_{m-1}(2^m - t) above
-proc therm {m t} {
-    global gates
-    set g G[expr {$m + 2}]
-    if {$m == 1} { return G3 }
-    set half [expr {1 << ($m - 1)}]
-    if {$t == $half} { return $g }
-    set net [expr {$m == 5 ? "GE[expr {$t + 1}]" : "t${m}_$t"}]
-    if {[dict exists $gates $net]} { return $net }
-    if {$t < $half} {
-        dict set gates $net [list or2_1 [dict create A $g B [therm [expr {$m - 1}] $t] X $net]]
-    } else {
-        dict set gates $net [list nor2b_1 [dict create A [therm [expr {$m - 1}] [expr {2 * $half - $t}]] B_N $g Y $net]]
-    }
-    return $net
-}
-
 # ---- line_tap: inverter A -> M, NAND2 (M, EN) -> Y
 schgen::begin "line_tap: one non-inverting tap of the 8-bit line, A -> M -> Y.
 MP1/MN1: inverter A -> M.  MP2/MP3/MN2/MN3: NAND2 (M, EN) -> Y.
@@ -82,9 +65,6 @@ sch line_fine
 sym line_fine {VDD inout VSS inout A in F2 in F1 in F0 in Y out}
 
 # ---- line_gate: the group enables GE2..GE31 from the Gray bits G7..G3 (kit cells)
-set gates [dict create]
-set ge [dict create]
-for {set h 2} {$h < 32} {incr h} { dict set ge $h [therm 5 [expr {$h - 1}]] }
 schgen::begin "line_gate: group enables of the 8-bit line, GE_h = 1 when the coarse step n >= 8(h-1), from the
 Gray bits G7..G3 = CODE\[7:3\] (the selected group and the next one run; groups 0 and 1 always do).
 Recursive thermometer of a Gray word: T_m(t) = g OR T_(m-1)(t) for t <= 2^(m-1), else g AND NOT T_(m-1)(2^m - t).
@@ -94,17 +74,10 @@ for {set h 2} {$h < 32} {incr h} { lappend pins GE$h out }
 set y -400
 foreach {n d} $pins { schgen::port $n $d [expr {$d eq "out" ? 1500 : -300}] $y; incr y 40 }
 set i 0
-dict for {net g} $gates {
-    lassign $g cell pn
-    schgen::inst sky130_stdcells/$cell.sym x$net [expr {($i % 6) * 220}] [expr {($i / 6) * 120}] $pn $KIT
+foreach c [dcdl_gating::cells] {
+    lassign $c inst cell pm
+    schgen::inst sky130_stdcells/$cell.sym $inst [expr {($i % 6) * 220}] [expr {($i / 6) * 120}] $pm $KIT
     incr i
-}
-# T5(16) = G7 is a wire: its enable gets a buffer (the same load on G7 as a gate input)
-dict for {h net} $ge {
-    if {$net ne "GE$h"} {
-        schgen::inst sky130_stdcells/buf_1.sym xb$h [expr {($i % 6) * 220}] [expr {($i / 6) * 120}] [dict create A $net X GE$h] $KIT
-        incr i
-    }
 }
 sch line_gate
 sym line_gate $pins
