@@ -124,7 +124,11 @@ set sim skipped
 if {![llength $why] && (![dict exists $params check] || [dict get $params check])} {
     regexp -line -nocase "^\\.subckt\\s+$block\\s+(.*)$" $t -> pins
     set deck [file join $run check.spice]
-    zidal::write_file $deck "* pex load check\n.lib [file join $kit libs.tech combined sky130.lib.spice] tt\n.include $out\nX1 [lrepeat [llength [lsearch -all -inline -not -regexp $pins =]] 0] $block\n.control\nop\necho ZIDAL-SIM-OK\n.endc\n.end\n"
+    set text "* pex load check\n.lib [file join $kit libs.tech combined sky130.lib.spice] tt\n.include $out\nX1 [lrepeat [llength [lsearch -all -inline -not -regexp $pins =]] 0] $block\n.control\nop\necho ZIDAL-SIM-OK\n.endc\n.end\n"
+    # the kit section trimmed to the devices and bins used (flow/trimlib.tcl), as the benches load it
+    source [file join $zidal::root flow trimlib.tcl]
+    if {[catch {trimlib::deck $text $run [file join $run models.lib.spice]} res]} { lappend why $res } else { set text [lindex $res 0] }
+    zidal::write_file $deck $text
     file copy -force [file join $kit libs.tech combined spinit] [file join $run .spiceinit]
     set f [open [file join $run .spiceinit] a]; puts $f "set num_threads=1"; close $f
     set pwd [pwd]; cd $run
