@@ -162,14 +162,14 @@ proc trimlib::deck_read {text dir lib {acc {}}} {
                 if {[file normalize [string trim [lindex [regexp -all -inline {\S+} [string trim $s]] 1] "\"'"]] eq $lib} continue
                 error "trimlib: deck line '[string trim $s]': only the kit's combined library is handled"
             }
-            .subckt { lappend stack [trimlib::word $f 1]; dict set acc subckts [trimlib::word $f 1] {}; continue }
-            .ends { set stack [lrange $stack 0 end-1]; continue }
+            .subckt { lappend stack [trimlib::word $f 1]; set body([trimlib::word $f 1]) {}; continue }
+            .ends {
+                if {$stack ne ""} { dict set acc subckts [lindex $stack end] $body([lindex $stack end]) }
+                set stack [lrange $stack 0 end-1]; continue
+            }
             .end continue
         }
-        if {$stack ne ""} {
-            set n [lindex $stack end]
-            dict set acc subckts $n [linsert [dict get $acc subckts $n] end $f]
-        } else { dict lappend acc top $f }
+        if {$stack ne ""} { lappend body([lindex $stack end]) $f } else { dict lappend acc top $f }
     }
     return $acc
 }
@@ -210,6 +210,8 @@ proc trimlib::trim {decktext deckdir lib sec out} {
         foreach f $body {
             set c [string index $f 0]
             if {$c eq "." || ![string is alpha $c]} continue
+            # a plain R, C or L with its value (most of an extraction): names no model
+            if {$c in {r c l} && [regexp {^\S+\s+\S+\s+\S+\s+[-+.0-9]} $f]} continue
             set h [trimlib::head $f]
             set at "instance [lindex $h 0][expr {$sc eq "" ? "" : " in subckt $sc"}]"
             # the device an element names: X its subckt (last token before the parameters),
