@@ -16,14 +16,18 @@ flow step.
   `sky130_stdcells/mux4_1.sym`.
 - ngspice: `.lib $PDK_ROOT/$PDK/libs.tech/combined/sky130.lib.spice <section>`,
   combined/spinit copied as `.spiceinit` (+ `set num_threads=1`) into the run
-  folder, `.options klu`, max step from the bench.
+  folder, `.options klu`; every `tran` line takes its max step from the flow (`@STEP@`,
+  sim.tcl refuses a deck that does not); the kit line is replaced at run time by the section
+  trimmed to the devices the deck uses (flow/trimlib.tcl, written into the run folder).  Each run
+  records in `run.info` the R/C/M/X counts and checksum of the netlist it included, and the
+  checker fails a run whose netlist is not its view's (the extraction's or the schematic's record).
 
 ## Block folder `blocks/<b>/`
 | file | what |
 |---|---|
 | `<b>.sch`, `<b>.sym` | xschem schematic + symbol; the symbol's pin order is the canonical pin order |
 | `layout.tcl` | Magic Tcl, sourced by `flow/layout.tcl` inside Magic with the new cell `<b>` already loaded and edit-able; it paints/instances everything, puts labels+ports on every pin; never saves/writes itself. The shared helpers of `flow/maglib.tcl` (`ml::*`: rectangles, via stacks, pins, hd rows, tap cells, rail straps; each documented in its header) are loaded first |
-| `bench/<bench>.spice` | bench deck template: header `* PINS:` (the order it instances the DUT in; mapped by name onto either netlist), `* CORNERS: short\|<names>`, `* MC: 1`; placeholders `@KIT@ @MODEL@ @TEMP@ @VDD@ @VDDH@ @DUT@ @SC@ @STEP@ @FREQS@ @VDDHS@ @FPOWER@ @TRIN@ @CLOAD@ @RSRC@ @NMC@ @SEED@` filled by flow/sim.tcl from spec/corners.tsv and spec/conditions.tsv; writes `meas.txt` (key TAB value) and/or wrdata tables |
+| `bench/<bench>.spice` | bench deck template: header `* PINS:` (the order it instances the DUT in; mapped by name onto either netlist), `* CORNERS: short\|<names>`, `* MC: 1`, `* DEFER: <why>` (a bench of hours: run only with `make FULL=1` or `make long`; its rows stay in the unmet list); placeholders `@KIT@ @MODEL@ @TEMP@ @VDD@ @VDDH@ @DUT@ @SC@ @STEP@ @FREQS@ @VDDHS@ @FPOWER@ @TRIN@ @CLOAD@ @RSRC@ @NMC@ @SEED@`, and `@<NAME>@` for any other row of spec/conditions.tsv (`a:b` expands to the integers a..b), filled by flow/sim.tcl from spec/corners.tsv and spec/conditions.tsv; writes `meas.txt` (key TAB value) and/or wrdata tables |
 | `bench/<bench>.measure.tcl` | optional measure step (flow/measure.tcl sources it with `m` = meas.txt and the `wave::` procs; it calls `result key value`) |
 | `uses` | the blocks whose layouts this one instances (Magic's search path is exactly these) |
 | other `*.sch/*.sym` | sub-cells of the block (e.g. `dcdl_tap`) |
