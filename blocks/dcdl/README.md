@@ -48,6 +48,31 @@ IN -> 8 tree nodes (input A fixed) -> line_fine (code 0) -> XREF
 | power | VDD current at 100 MHz at the 40/100/160 MHz lock codes; asleep (IN high) at three codes | supply (tt) |
 | mc | at the 160 MHz lock code: PW(OUT) − PW(XREF), the delay, the step (30 draws in CI, 200 with `make mc`) | edge (nominal) |
 
+## Measured so far (by hand, 2026-12-17; not maintained)
+The benches are deferred from CI (`* DEFER:`, `make FULL=1`): the whole 4,084-transistor line costs
+15-25 s of one core per simulated ns at the flow's 5 ps step on a loaded machine (extracted ~3x),
+hours per bench, corner and view.  These are the flow's own benches run one by one (delay with
+`line_codes` 0 1 7 255, schematic unless noted); the spec rows stay in spec/unmet.tsv.
+
+| figure (row, limit) | tt | ss | ff | tt extracted |
+|---|---|---|---|---|
+| mean tap, ps (line.tap 58.8..190) | 123.3 | 177.6 | 86.4 | ~159 (0 -> 16) |
+| range D(255)-D(0), ns (line.range >= 15) | 31.3 | 45.3 | 22.0 | - |
+| selector, code-0 delay - tap, rise / fall, ns (line.sel <= 1.5) | 0.97 / 1.02 | 1.47 / **1.50** | 0.68 / 0.74 | code-0 delay 1.61 / 1.70 |
+| line.ins, ns (<= 1.2) | 0.15 / 0.19 | 0.23 / 0.28 | 0.10 / 0.15 | 0.19 / 0.21 |
+| taps' own pulse-width change, % of a tap (line.dpw +-0.75) | -0.68 | -0.01 | -0.50 | - |
+| selector pulse-width spread, ps (line.dpw_sel <= 10) | - | 2 | - | - |
+| fine steps, ps (line.fine_step 1..28) | 15.7..18.0 | 22.4..24.5 | - | - |
+| fine range, % of the tap (line.fine_range 100..150) | ~94 | **89 / 94** | - | - |
+| PW(OUT) - PW(XREF) at the 160 MHz lock code, mismatch (line.pw_mc +-10) | first draws spread -41..+54 ps | - | - | - |
+
+What they say: the sizes were tuned on a design netlist without junction geometry (DESIGN.md: tap
+99.7 ps at tt); with it the tap is 24 % slower and the fine stage no longer spans a tap, and the
+extracted line is slower again (tap +29 %, code-0 delay +50 % at tt: the chain and tree wiring).  At
+ss extracted line.tap and line.sel will be missed and line.fine_range is missed already: the next
+step resizes the tap (shorter L), the fine loads and the upper tree, and shortens the wiring.  The
+pulse-width mismatch (line.pw_mc) is out of reach by analysis (DESIGN.md, spec/unmet.tsv).
+
 ## Layout (`layout.tcl`)
 
 Magic Tcl, run by `flow/layout.tcl blocks/dcdl <build>`; device sizes from `params.tcl` (the
