@@ -3,8 +3,10 @@
 # OUT crossing is paired, in order, with IN's crossing of the same direction.  A glitch is:
 #   - a crossing pair of different directions, or an OUT crossing with no IN crossing (extra
 #     edge), or an IN crossing whose OUT edge never came (lost edge);
-#   - a delay not equal (3 ps) to the others of its edge and code phase (before / between / after
-#     the switches), or a phase's delay moved the wrong way or by a wrong amount for the code step;
+#   - a delay off the others of its edge and code phase (before / between / after the switches) by
+#     more than half a tap (a mispaired edge is off by about half a period; the first edges after
+#     the DC start differ by some ps: history), or a phase's delay (its last, settled edge) moved
+#     the wrong way or by a wrong amount for the code step;
 #   - OUT not reaching 10 % / 90 % of VDD between two crossings (a runt).
 # Results: glitches@<run> (count), and the delays seen, d<e>@<run>_p<phase> (ps).
 set vdd [dict get $info vdd]
@@ -43,12 +45,15 @@ proc runts {t v cr vdd} {
 }
 # pair and classify; phase of an edge: which code held when it passed the selected tap (about
 # tin + (k+1) taps), 0 before tsw1, 1 between, 2 after tsw2; expect: the step in taps per phase
-proc glitchrun {name tin tout k sw step} {
+proc glitchrun {name tin tout k sw step tend} {
     upvar tap tap
     set g 0
-    set n [llength $tin]
-    # IN edges whose OUT edge must have come by the end of the run are the ones paired
-    if {[llength $tout] != $n} { incr g [expr {abs([llength $tout] - $n)}] }
+    # lost edges: IN edges whose OUT edge was due before the run's end (a generous bound on the
+    # delay: (k + 2) taps x 1.3 + 2 ns) but did not come; extra: more OUT edges than IN edges
+    set due 0
+    foreach ci $tin { if {[lindex $ci 0] + 1.3 * ($k + 2) * $tap + 2e-9 < $tend} { incr due } }
+    if {[llength $tout] < $due} { incr g [expr {$due - [llength $tout]}] }
+    if {[llength $tout] > [llength $tin]} { incr g [expr {[llength $tout] - [llength $tin]}] }
     foreach ci $tin co $tout {
         if {$co eq ""} break
         lassign $ci ti di; lassign $co to do
@@ -61,9 +66,9 @@ proc glitchrun {name tin tout k sw step} {
     foreach key [array names dl] {
         set v $dl($key)
         set mu [expr {[tcl::mathfunc::max {*}$v] - [tcl::mathfunc::min {*}$v]}]
-        if {$mu > 3.0} { incr g }
-        dict set seen $key [lindex $v 0]
-        result d[lindex [split $key ,] 0]@${name}_p[lindex [split $key ,] 1] [lindex $v 0]
+        if {$mu > 0.5 * $tap * 1e12} { incr g }
+        dict set seen $key [lindex $v end]
+        result d[lindex [split $key ,] 0]@${name}_p[lindex [split $key ,] 1] [lindex $v end]
     }
     # the phases' delays: phase 1 differs from 0 and 2 by the step (taps, sign), within half a tap
     foreach e {r f} {
@@ -91,10 +96,7 @@ foreach run {t127 t15} k {127 15} {
     }
     set tin [crossings $t [dict get $w v(in)] $vm]
     set tout [crossings $t [dict get $w v(out)] $vm]
-    # IN edges that cannot have reached OUT by the end of the run are not expected
-    set tend [lindex $t end]
-    set tin [lmap c $tin { expr {[lindex $c 0] + ($k + 8) * $tap + 1.5e-9 < $tend ? $c : [continue]} }]
-    set g [glitchrun $run $tin $tout $k $sw 1.0]
+    set g [glitchrun $run $tin $tout $k $sw 1.0 [lindex $t end]]
     incr g [runts $t [dict get $w v(out)] $tout $vdd]
     result glitches@$run $g
 }
@@ -115,12 +117,12 @@ foreach ci $tin co $tout {
 }
 foreach key [array names dl] {
     set v $dl($key)
-    if {[tcl::mathfunc::max {*}$v] - [tcl::mathfunc::min {*}$v] > 3.0} { incr g }
-    result d[lindex [split $key ,] 0]@wake_p[lindex [split $key ,] 1] [lindex $v 0]
+    if {[tcl::mathfunc::max {*}$v] - [tcl::mathfunc::min {*}$v] > 0.5 * $tap * 1e12} { incr g }
+    result d[lindex [split $key ,] 0]@wake_p[lindex [split $key ,] 1] [lindex $v end]
 }
 foreach e {r f} {
     if {[info exists dl($e,0)] && [info exists dl($e,1)]} {
-        set dd [expr {([lindex $dl($e,1) 0] - [lindex $dl($e,0) 0]) / ($tap * 1e12)}]
+        set dd [expr {([lindex $dl($e,1) end] - [lindex $dl($e,0) end]) / ($tap * 1e12)}]
         if {abs($dd - 255) > 0.5 * 255} { incr g }
     } else { incr g }
 }

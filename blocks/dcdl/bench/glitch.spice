@@ -105,15 +105,13 @@ foreach tr 127 15
   if $tr = 127
     alter vg6 dc = @VDD@
     alter vg3 dc = 0
-    set pin = vg7
-    set other = vg4
   else
     alter vg6 dc = 0
     alter vg3 dc = @VDD@
-    set pin = vg4
-    set other = vg7
   end
-  alter @$other[pwl] = [ 0 0 1 0 ]
+  * (ngspice substitutes no variable inside @source[param]: each pin by its name)
+  alter @vg7[pwl] = [ 0 0 1 0 ]
+  alter @vg4[pwl] = [ 0 0 1 0 ]
   * the 3rd edge at tap tr's output: IN's 3rd edge (1 ns + per) + the input drivers and
   * tr+1 taps (about d0 - the selector + (tr+1) taps: the selector taken as d0 - tap)
   let tarr = 1n + per + tap + $tr*tap + 50p
@@ -121,7 +119,11 @@ foreach tr 127 15
   let tsw2 = tsw1 + 2*per
   let tsw1b = tsw1 + 30p
   let tsw2b = tsw2 + 30p
-  alter @$pin[pwl] = [ 0 0 $&tsw1 0 $&tsw1b @VDD@ $&tsw2 @VDD@ $&tsw2b 0 ]
+  if $tr = 127
+    alter @vg7[pwl] = [ 0 0 $&tsw1 0 $&tsw1b @VDD@ $&tsw2 @VDD@ $&tsw2b 0 ]
+  else
+    alter @vg4[pwl] = [ 0 0 $&tsw1 0 $&tsw1b @VDD@ $&tsw2 @VDD@ $&tsw2b 0 ]
+  end
   let tstop = tsw2 + 3*per + d0v + 2*tap
   tran 1p $&tstop 0 @STEP@
   let kn = $tr

@@ -87,28 +87,33 @@ foreach tr 127 15
   if $tr = 127
     alter vq6 dc = @VDD@
     alter vq3 dc = 0
-    set pn = vq7
-    set po = vq4
   else
     alter vq6 dc = 0
     alter vq3 dc = @VDD@
-    set pn = vq4
-    set po = vq7
   end
-  alter @$po[pwl] = [ 0 0 1 0 ]
+  * (ngspice substitutes no variable inside @source[param]: each pin by its name)
+  alter @vq7[pwl] = [ 0 0 1 0 ]
+  alter @vq4[pwl] = [ 0 0 1 0 ]
   * the 4th IN edge (the 2nd fall) at tap tr's output, then + T/4 + T/8
   let tsa = 1n + T + ($tr + 1)*tp + T/4 + T/8
   let tsb = tsa + 2*T
   let tend = tsb + 3*T + d0 + 2*tp
-  alter @$pn[pwl] = [ 0 0 1 0 ]
   tran 1p $&tend 0 @STEP@
   wrdata gi_t{$tr}_old.txt v(in) v(out)
-  alter @$pn[pwl] = [ 0 @VDD@ 1 @VDD@ ]
+  if $tr = 127
+    alter @vq7[pwl] = [ 0 @VDD@ 1 @VDD@ ]
+  else
+    alter @vq4[pwl] = [ 0 @VDD@ 1 @VDD@ ]
+  end
   tran 1p $&tend 0 @STEP@
   wrdata gi_t{$tr}_new.txt v(in) v(out)
   let tsa2 = tsa + 20p
   let tsb2 = tsb + 20p
-  alter @$pn[pwl] = [ 0 0 $&tsa 0 $&tsa2 @VDD@ $&tsb @VDD@ $&tsb2 0 ]
+  if $tr = 127
+    alter @vq7[pwl] = [ 0 0 $&tsa 0 $&tsa2 @VDD@ $&tsb @VDD@ $&tsb2 0 ]
+  else
+    alter @vq4[pwl] = [ 0 0 $&tsa 0 $&tsa2 @VDD@ $&tsb @VDD@ $&tsb2 0 ]
+  end
   tran 1p $&tend 0 @STEP@
   wrdata gi_t{$tr}_sw.txt v(in) v(out)
 end
