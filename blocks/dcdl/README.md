@@ -64,7 +64,8 @@ hours per bench, corner and view.  These are the flow's own benches run one by o
 | selector pulse-width spread, ps (line.dpw_sel <= 10) | - | 2 | - | - |
 | fine steps, ps (line.fine_step 1..28) | 15.7..18.0 | 22.4..24.5 | - | - |
 | fine range, % of the tap (line.fine_range 100..150) | ~94 | **89 / 94** | - | - |
-| PW(OUT) - PW(XREF) at the 160 MHz lock code, mismatch (line.pw_mc +-10) | first draws spread -41..+54 ps | - | - | - |
+| PW(OUT) - PW(XREF) at the 160 MHz lock code (16), mismatch, 10 draws (line.pw_mc +-10) | mean -9, sigma 40 ps (-58..+54) | - | - | - |
+| glitch bench at 160 MHz in the quiet window, 127 -> 128 -> 127 and 15 -> 16 -> 15 (line.glitch 0) | 0 and 0: every OUT edge paired with its IN edge, the delay one tap longer (+125 / +132 ps, +125 / +125 ps) while at the higher code (the wake run 255 -> 0 -> 255 not run) | - | - | - |
 
 What they say: the sizes were tuned on a design netlist without junction geometry (DESIGN.md: tap
 99.7 ps at tt); with it the tap is 24 % slower and the fine stage no longer spans a tap, and the
