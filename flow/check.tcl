@@ -73,20 +73,17 @@ proc check::sources {row build set} {
 
 # Benches the build skipped on purpose: <build>/skipped.tsv (bench, why), written by
 # flow/plan.tcl for make NMC=0.  Returns a dict bench -> why.
-# Benches flow/plan.tcl left out of this build on purpose ('* DEFER:' without make FULL=1): their
-# rows are not measured here, so they count as not built and must stay in the unmet list.
-proc check::deferred {build} {
+# Benches flow/plan.tcl left out of a build on purpose, as a dict bench -> why, from the list it
+# wrote there: skipped.tsv (make NMC=0: the Monte Carlo benches) or deferred.tsv ('* DEFER:' without
+# make FULL=1: their rows are not measured, so they count as not built and stay in the unmet list).
+proc check::left_out {build file} {
     set d {}
-    set f [file join $build deferred.tsv]
+    set f [file join $build $file]
     if {[file readable $f]} { foreach r [zidal::read_tsv $f] { dict set d [dict get $r bench] [dict get $r why] } }
     return $d
 }
-proc check::skipped {build} {
-    set d {}
-    set f [file join $build skipped.tsv]
-    if {[file readable $f]} { foreach r [zidal::read_tsv $f] { dict set d [dict get $r bench] [dict get $r why] } }
-    return $d
-}
+proc check::deferred {build} { check::left_out $build deferred.tsv }
+proc check::skipped {build} { check::left_out $build skipped.tsv }
 
 # The netlist a run result came from must be its view's (zidal::netlist_mismatch: the fingerprint
 # flow/sim.tcl wrote into run.info against the extraction's or the schematic netlist's record):

@@ -81,6 +81,8 @@ proc zidal::directive {text key {default ""}} {
 }
 # Is a bench template a Monte Carlo bench ("* MC: 1")?
 proc zidal::bench_mc {tmpl} { expr {[zidal::directive [zidal::read_file $tmpl] MC 0] eq "1"} }
+# why a bench template is deferred ('* DEFER: <why>', run only with make FULL=1), or ""
+proc zidal::bench_defer {tmpl} { zidal::directive [zidal::read_file $tmpl] DEFER }
 
 # Corners a bench template runs at: its "* CORNERS:" line, "short" (or no line) meaning
 # the corner set asked for.

@@ -10,7 +10,7 @@ set cmds {}
 foreach t [lsort [glob -nocomplain [file join $zidal::root blocks * bench mc.spice]]] {
     set bd [file dirname [file dirname $t]]; set b [file tail $bd]
     set c [lindex [zidal::bench_corners $t] 0]
-    if {[zidal::directive [zidal::read_file $t] DEFER] ne "" && $full ne "1"} { puts "mc: $b deferred (make mc FULL=1)"; continue }
+    if {[zidal::bench_defer $t] ne "" && $full ne "1"} { puts "mc: $b deferred (make mc FULL=1)"; continue }
     foreach v [expr {[file exists $bd/layout.tcl] ? {sch pex} : {sch}}] {
         lappend cmds [list $b $c $v [list tclsh [file join $zidal::root flow sim.tcl] $bd [file join $build $b] \
             bench=mc corner=$c view=$v nmc=$n tag=n$n]]

@@ -59,7 +59,7 @@ foreach dir [lsort [glob -nocomplain -type d [file join $root blocks *]]] {
         set mdeps [glob -nocomplain $dir/bench/$bench.measure.tcl]
         set skip [expr {$nmc eq "0" && [zidal::bench_mc $tmpl]}]
         if {$skip} { lappend skipped "$b/$bench\tNMC=0: Monte Carlo bench not run" }
-        set why [zidal::directive [zidal::read_file $tmpl] DEFER]
+        set why [zidal::bench_defer $tmpl]
         if {!$skip && $why ne "" && $full ne "1" && $set ne "long"} {
             lappend deferred "$b/$bench\t$why"
             file delete -force $bd/runs/$bench
