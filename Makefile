@@ -11,8 +11,6 @@ SET      ?= short
 NMC      ?= 30
 ## Monte Carlo runs of make mc
 N        ?= 200
-## 1: also run the benches marked '* DEFER:' (hours of simulation each; make long always runs them)
-FULL     ?= 0
 ## parallel steps (one ngspice thread each); default: the core count
 JOBS     ?= $(shell nproc)
 ## the Tcl shell the flow runs with
@@ -28,7 +26,7 @@ q = '$(subst ','\'',$(1))'
 GOALS := $(or $(MAKECMDGOALS),$(.DEFAULT_GOAL))
 ifneq ($(filter-out help,$(GOALS)),)
 ARGS_BAD := $(shell $(TCLSH) flow/args.tcl build=$(call q,$(BUILD)) set=$(call q,$(SET)) \
-  nmc=$(call q,$(NMC)) n=$(call q,$(N)) jobs=$(call q,$(JOBS)) full=$(call q,$(FULL)) \
+  nmc=$(call q,$(NMC)) n=$(call q,$(N)) jobs=$(call q,$(JOBS)) \
   $(if $(filter check xcheck budget,$(GOALS)),$(if $(filter all long test,$(GOALS)),,need=results)) 2>&1)
 ifneq ($(.SHELLSTATUS),0)
 $(error $(or $(ARGS_BAD),flow/args.tcl failed))
@@ -47,16 +45,19 @@ kit: ## stop at once unless PDK_ROOT/PDK name an installed kit
 	@$(TCLSH) flow/kitcheck.tcl
 
 plan: kit
-	@$(TCLSH) flow/plan.tcl $(BUILD) $(SET) $(NMC) $(FULL)
+	@$(TCLSH) flow/plan.tcl $(BUILD) $(SET) $(NMC)
 
 all: plan ## netlists, layouts, sign-off, benches on both views at the SET corners, spec table
+	@mkdir -p $(BUILD) && date +%s > $(BUILD)/make.start
+	-@$(STEPS) NMC=$(NMC) prep
 	-@$(STEPS) NMC=$(NMC) results
 	@rc=0; $(TCLSH) flow/mcreport.tcl $(BUILD) || rc=1; \
 	 $(TCLSH) flow/behreport.tcl build=$(BUILD) || rc=1; \
 	 $(TCLSH) flow/xcheck.tcl build=$(BUILD) set=$(SET) || rc=1; \
 	 $(TCLSH) flow/check.tcl build=$(BUILD) set=$(SET) summary=$(BUILD)/summary.txt || rc=1; \
 	 $(TCLSH) flow/budget.tcl build=$(BUILD) set=$(SET) || rc=1; \
-	 $(TCLSH) flow/datasheet.tcl build=$(BUILD) set=$(SET) || rc=1; exit $$rc
+	 $(TCLSH) flow/datasheet.tcl build=$(BUILD) set=$(SET) || rc=1; \
+	 $(TCLSH) flow/cost.tcl build=$(BUILD) start=$$(cat $(BUILD)/make.start) || rc=1; exit $$rc
 
 check: kit ## hold the results already in BUILD against the spec table (no simulation)
 	@$(TCLSH) flow/check.tcl build=$(BUILD) set=$(SET) summary=$(BUILD)/summary.txt
@@ -71,7 +72,7 @@ long: ## the long form: every corner of spec/corners.tsv, more VDDH and frequenc
 	@$(MAKE) --no-print-directory all SET=long BUILD=$(BUILD)/long
 
 mc: plan ## Monte Carlo with N runs (default 200) on the mc benches
-	@$(TCLSH) flow/mc.tcl $(BUILD) $(N) $(JOBS) $(FULL)
+	@$(TCLSH) flow/mc.tcl $(BUILD) $(N) $(JOBS)
 
 test: ## the CI form: make all, then every test; ends with "N passed, N failed"
 	@$(TCLSH) tests/run.tcl

@@ -1,5 +1,5 @@
 # flow/args.tcl -- refuse a bad make command line before anything is written.
-#   tclsh flow/args.tcl build=<dir> set=<set> ?nmc=<n>? ?n=<n>? ?jobs=<n>? ?full=0|1? ?need=results?
+#   tclsh flow/args.tcl build=<dir> set=<set> ?nmc=<n>? ?n=<n>? ?jobs=<n>? ?need=results?
 # The Makefile runs it while it reads itself (before any target): on a bad value it prints
 # one line naming the value and what is allowed, exits 2, and make stops with that line.
 # Writes nothing.  The allowed corner sets are the `set` column of spec/corners.tsv.
@@ -7,7 +7,7 @@ source [file join [file dirname [info script]] common.tcl]
 
 proc refuse {msg} { puts $msg; exit 2 }
 
-set opt [dict create build build set short nmc 30 n 200 jobs 1 need "" full 0]
+set opt [dict create build build set short nmc 30 n 200 jobs 1 need ""]
 foreach a $argv {
     if {![regexp {^(\w+)=(.*)$} $a -> k v] || ![dict exists $opt $k]} {
         refuse "flow/args.tcl: bad argument '$a' (want [join [dict keys $opt] =,]=)"
@@ -46,7 +46,6 @@ set n [dict get $opt n]
 if {![string is integer -strict $n] || $n < 2} { refuse "N=$n: want a Monte Carlo run count >= 2" }
 set j [dict get $opt jobs]
 if {![string is integer -strict $j] || $j < 1} { refuse "JOBS=$j: want a job count >= 1" }
-if {[dict get $opt full] ni {0 1}} { refuse "FULL=[dict get $opt full]: want 0 or 1" }
 
 # make check / make xcheck read results only: an empty or missing build has none
 if {[dict get $opt need] eq "results"} {

@@ -6,11 +6,23 @@
 # build/<block>/<step>/result.tsv); the row is met when there is at least one value and all
 # lie inside [min,max].  Views are built separately (check::view_built): beh when the behavioural
 # loop model exists (handover/zidal.v), sch/pex/layout when the block's schematic does.  The unmet
-# list (spec/unmet.tsv) must name exactly: the binding rows not met on every view, the block rows
-# with a view not built yet, the stretch rows not measured, and the items of
-# spec/deliverables.tsv not built.  A block row's built views must be met, beh included while its
-# other views are unbuilt.  After the first release (a git tag v*), only rows recorded out of reach
-# (best figure + three attempts) may stay.
+# list (spec/unmet.tsv) is the ONE list of every figure not met and every deliverable not built; it
+# must name exactly: the binding rows not met on every view, the block rows with a view not built
+# yet, the block rows of a built block measured and missed, the stretch rows not measured, and the
+# items of spec/deliverables.tsv not built.
+# A block row whose block is built (every view of the row built):
+#   - measured on every corner and view and met: OK; FAIL as stale when still listed;
+#   - measured everywhere and outside the limits on some corner/view: UNMET (listed) when listed
+#     (the table's cells give the worst value per corner and view, for the list to quote), else FAIL;
+#   - not measured on some corner/view (a result file or key missing, a simulation that failed):
+#     FAIL whether listed or not (a listed row never excuses a missing measurement);
+#   - a view its bench does not run in this set ('* VIEWS:', zidal::bench_views: the 8-bit line's
+#     Monte Carlo on the extracted view, make mc and make long only), met elsewhere: UNMET (listed)
+#     when listed, else FAIL.
+# A block row with a view not built must be listed; its beh view is held against the limits as soon
+# as the behavioural model exists.  A run simulated on another netlist than its view's fails whatever
+# the row.  After the first release (a git tag v*), only rows recorded out of reach (best figure +
+# three attempts) may stay.
 source [file join [file dirname [info script]] common.tcl]
 namespace eval check {}
 
@@ -71,18 +83,14 @@ proc check::sources {row build set} {
     return $out
 }
 
-# Benches the build skipped on purpose: <build>/skipped.tsv (bench, why), written by
-# flow/plan.tcl for make NMC=0.  Returns a dict bench -> why.
 # Benches flow/plan.tcl left out of a build on purpose, as a dict bench -> why, from the list it
-# wrote there: skipped.tsv (make NMC=0: the Monte Carlo benches) or deferred.tsv ('* DEFER:' without
-# make FULL=1: their rows are not measured, so they count as not built and stay in the unmet list).
+# wrote there: skipped.tsv (make NMC=0: the Monte Carlo benches; their rows read SKIPPED).
 proc check::left_out {build file} {
     set d {}
     set f [file join $build $file]
     if {[file readable $f]} { foreach r [zidal::read_tsv $f] { dict set d [dict get $r bench] [dict get $r why] } }
     return $d
 }
-proc check::deferred {build} { check::left_out $build deferred.tsv }
 proc check::skipped {build} { check::left_out $build skipped.tsv }
 
 # The netlist a run result came from must be its view's (zidal::netlist_mismatch: the fingerprint
@@ -108,17 +116,25 @@ proc check::row {row build set {force 0}} {
         return [dict create status none cells {} why "no block or bench yet" bad {} missing {} wrongnet {}]
     }
     dict set row views $bv
-    set def [check::deferred $build]
-    if {[dict exists $def [dict get $row bench]]} {
-        return [dict create status none cells {} why "bench deferred: [dict get $def [dict get $row bench]]" bad {} missing {} wrongnet {}]
-    }
     set skip [check::skipped $build]
     if {[dict exists $skip [dict get $row bench]]} {
         return [dict create status skipped cells {} why [dict get $skip [dict get $row bench]] n 0 bad {} missing {} wrongnet {}]
     }
-    set cells {}; set bad {}; set n 0; set missing {}; set wrongnet {}
+    set cells {}; set bad {}; set n 0; set missing {}; set wrongnet {}; set notrun {}
+    # a view the row's bench does not run in this set ('* VIEWS:', zidal::bench_views): not run,
+    # never "not measured"; the row must then be listed (check::run)
+    lassign [split [dict get $row bench] /] bb bn
+    set tmpl [file join $zidal::root blocks $bb bench $bn.spice]
+    set hl [file exists [file join $zidal::root blocks $bb layout.tcl]]
     foreach s [check::sources $row $build $set] {
         lassign $s c v f
+        if {[file exists $tmpl] && $v in {sch pex}} {
+            lassign [zidal::bench_views $tmpl $hl $set $c] runs vwhy
+            if {$v ni $runs} {
+                if {"$c/$v" ni $notrun} { lappend notrun "$c/$v" }
+                continue
+            }
+        }
         if {![file readable $f]} {
             # a run that was tried and failed: name its log
             set log [file join [file dirname $f] sim.log]
@@ -128,21 +144,29 @@ proc check::row {row build set {force 0}} {
         set nb [check::netlist_bad $build $f $v]
         if {$nb ne ""} { lappend wrongnet "$c/$v: $nb"; continue }
         set res [zidal::read_result $f]
-        set vals {}
-        foreach key [dict get $row result] { lappend vals {*}[check::pick $res $key] }
-        if {$vals eq ""} { lappend missing "$c/$v (no [dict get $row result])"; continue }
+        # every key of the row must be measured on every corner and view
+        set vals {}; set nokey {}
+        foreach key [dict get $row result] {
+            set kv [check::pick $res $key]
+            if {$kv eq ""} { lappend nokey $key }
+            lappend vals {*}$kv
+        }
+        if {$nokey ne ""} { lappend missing "$c/$v (no [join $nokey { }])" }
+        if {$vals eq ""} continue
         foreach x $vals {
             incr n
             if {![check::in_limits $row $x]} { lappend bad "$c/$v=$x" }
         }
         lappend cells [list $c $v [tcl::mathfunc::min {*}$vals] [tcl::mathfunc::max {*}$vals]]
     }
-    set why ""
-    if {$missing ne ""} { set why "not measured: [join $missing {, }]" }
-    if {$bad ne ""} { set why [string trim "$why outside limits: [join [lrange $bad 0 5] {, }]"] }
-    if {$wrongnet ne ""} { set why [string trim "$why not the view's netlist: [join $wrongnet {; }]"] }
-    set status [expr {$wrongnet ne "" ? "miss" : $n == 0 ? "none" : ($bad eq "" && $missing eq "" ? "met" : "miss")}]
-    return [dict create status $status cells $cells why $why n $n bad $bad missing $missing wrongnet $wrongnet]
+    set why {}
+    if {$missing ne ""} { lappend why "not measured: [join $missing {, }]" }
+    if {$bad ne ""} { lappend why "outside limits: [join [lrange $bad 0 5] {, }][expr {[llength $bad] > 6 ? ", ... ([llength $bad] values)" : ""}]" }
+    if {$wrongnet ne ""} { lappend why "not the view's netlist: [join $wrongnet {; }]" }
+    if {$notrun ne ""} { lappend why "not run in this set: [join $notrun {, }] ([lindex [zidal::bench_views $tmpl $hl $set [lindex [split [lindex $notrun 0] /] 0]] 1])" }
+    set why [join $why "; "]
+    set status [expr {$wrongnet ne "" ? "miss" : $n == 0 ? "none" : ($bad eq "" && $missing eq "" ? ($notrun eq "" ? "met" : "notrun") : "miss")}]
+    return [dict create status $status cells $cells why $why n $n bad $bad missing $missing wrongnet $wrongnet notrun $notrun]
 }
 
 proc check::fmt {x} { return [format %.4g $x] }
@@ -217,13 +241,12 @@ proc check::run {build set specfile unmetfile {delivfile ""} {released 0}} {
         # against the limits as soon as it exists, whatever the row's kind and the other views
         set bv [check::built_views $r]
         set built [expr {[llength $bv] == [llength [dict get $r views]]}]
-        set defer [dict exists [check::deferred $build] [dict get $r bench]]
-        if {$defer} { set bv [lsearch -all -inline $bv beh]; set built 0 }
         set behbad [lsearch -all -inline [dict get $e bad] */beh=*]
         foreach m [dict get $e missing] { if {[string match */beh* $m]} { lappend behbad $m } }
-        # block rows: a beh miss fails as soon as the model exists; a binding row's miss on beh is
+        # block rows with a view not built yet: a beh miss fails as soon as the model exists (a built
+        # block's rows follow the block rules below, beh included); a binding row's miss on beh is
         # listed like any other view's (until the first release); a stretch row gates nothing
-        if {$kind eq "block" && $behbad ne "" && !($listed && [check::out_of_reach [dict get $unmet $id]])} {
+        if {$kind eq "block" && !$built && $behbad ne "" && !($listed && [check::out_of_reach [dict get $unmet $id]])} {
             set behfail "FAIL: behavioural model outside the limits or not measured: [join [lrange $behbad 0 5] {, }]"
         } else { set behfail "" }
         set cell {}; set extra {}
@@ -250,11 +273,21 @@ proc check::run {build set specfile unmetfile {delivfile ""} {released 0}} {
             }
             block {
                 if {!$built} {
-                    set part [expr {$defer ? "DEFERRED (bench not in this build: make FULL=1)" : ($bv eq "" ? "NOT BUILT" : "[join $bv /] [expr {$st eq "met" ? "met" : "measured"}], [join [lmap v [dict get $r views] {expr {$v in $bv ? [continue] : $v}}] /] not built")}]
+                    set part [expr {$bv eq "" ? "NOT BUILT" : "[join $bv /] [expr {$st eq "met" ? "met" : "measured"}], [join [lmap v [dict get $r views] {expr {$v in $bv ? [continue] : $v}}] /] not built"}]
                     set verdict [expr {$listed ? "$part (listed)" : "FAIL: [join [lmap v [dict get $r views] {expr {$v in $bv ? [continue] : $v}}] /] of block [dict get $r block] not built and the row is not in the unmet list"}]
                     if {!$listed} { incr nfail }
-                } elseif {$listed} { set verdict "FAIL: block [dict get $r block] is built: its rows must be met, not listed"; incr nfail
-                } elseif {$st eq "met"} { set verdict "OK"
+                } elseif {[dict get $e missing] ne "" || $st eq "none"} {
+                    # a missing measurement is never allowed, listed or not
+                    set verdict "FAIL: [expr {[dict get $e why] ne "" ? [dict get $e why] : "not measured"}][expr {$listed ? " (listed, but the unmet list never excuses a missing measurement)" : ""}]"
+                    incr nfail
+                } elseif {$st eq "met"} {
+                    if {$listed} { set verdict "FAIL: met on every corner and view but still in the unmet list (stale)"; incr nfail } \
+                    else { set verdict "OK" }
+                } elseif {$st eq "notrun"} {
+                    # met where it ran; a view its bench leaves to make mc / make long must be listed
+                    if {$listed} { set verdict "UNMET (listed): [dict get $e why]" } \
+                    else { set verdict "FAIL: [dict get $e why], and the row is not in the unmet list"; incr nfail }
+                } elseif {$listed} { set verdict "UNMET (listed): [dict get $e why]"
                 } else { set verdict "FAIL: [dict get $e why]"; incr nfail }
             }
             default { set verdict "FAIL: unknown kind '$kind'"; incr nfail }
@@ -307,7 +340,6 @@ proc check::run {build set specfile unmetfile {delivfile ""} {released 0}} {
         if {[dict get $u kind] ni {row cell bench fault view next}} { append out "FAIL: unmet item $id has unknown kind '[dict get $u kind]'\n"; incr nfail }
     }
     dict for {b why} [check::skipped $build] { append out "Skipped on purpose ($build/skipped.tsv): $b -- $why\n" }
-    dict for {b why} [check::deferred $build] { append out "Deferred ($build/deferred.tsv, rows listed as unmet): $b -- $why\n" }
     return [list $out $nfail]
 }
 
@@ -327,5 +359,5 @@ if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info scri
     puts -nonewline $text
     if {[dict get $opt summary] ne ""} { zidal::write_file [dict get $opt summary] $text }
     if {$nfail} { puts "FAIL check: $nfail row(s)"; exit 1 }
-    puts "OK   check: every binding row met or listed, every built block's rows met, the unmet list exact"
+    puts "OK   check: every binding row met or listed, every built block's rows measured and met or listed, the unmet list exact"
 }

@@ -81,8 +81,54 @@ proc zidal::directive {text key {default ""}} {
 }
 # Is a bench template a Monte Carlo bench ("* MC: 1")?
 proc zidal::bench_mc {tmpl} { expr {[zidal::directive [zidal::read_file $tmpl] MC 0] eq "1"} }
-# why a bench template is deferred ('* DEFER: <why>', run only with make FULL=1), or ""
-proc zidal::bench_defer {tmpl} { zidal::directive [zidal::read_file $tmpl] DEFER }
+# The parts a bench's simulation is split into ("* PARTS: a b ...", run in parallel, one run
+# folder each, gathered into the bench's run folder by flow/gather.tcl), or "" for one run.
+proc zidal::bench_parts {tmpl} {
+    set p [zidal::directive [zidal::read_file $tmpl] PARTS]
+    foreach x $p {
+        if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} $x]} { error "$tmpl: part name '$x' (want a letter, then letters, digits, _)" }
+    }
+    if {[llength [lsort -unique $p]] != [llength $p]} { error "$tmpl: a part named twice in '* PARTS: $p'" }
+    return $p
+}
+# The probe of a bench: a short deck bench/<pb>.probe.sp run first (flow/sim.tcl phase=probe, into
+# runs/<pb>/<corner>/<view>/probe/), whose table the bench's stimulus script (bench/<bench>.stim.tcl)
+# turns into the deck's @STIM@ placeholders.  <pb> is the bench itself when it has such a deck, or the
+# bench its "* PROBE: <pb>" line names (one probe run serves every bench of a corner and view).
+# Returns <pb>, or "" for a bench without one.
+proc zidal::bench_probe {tmpl} {
+    set pb [zidal::directive [zidal::read_file $tmpl] PROBE]
+    if {$pb eq "" && [file exists [file rootname $tmpl].probe.sp]} { set pb [file rootname [file tail $tmpl]] }
+    if {$pb ne "" && ![file exists [file join [file dirname $tmpl] $pb.probe.sp]]} {
+        error "$tmpl: no probe deck [file join [file dirname $tmpl] $pb.probe.sp]"
+    }
+    return $pb
+}
+# The views a bench runs on at a corner of a set: every view the block has (sch, and pex with a
+# layout), unless its "* VIEWS: <views> <why>" line narrows the CI form (set short): each word a view
+# (sch, pex) run at every corner of the bench, or view@c1,c2 run at those corners only; the long set
+# and make mc always run every view.  Returns {views why} for the corner.
+proc zidal::bench_views {tmpl haslayout set {corner ""}} {
+    set all [expr {$haslayout ? {sch pex} : {sch}}]
+    set d [zidal::directive [zidal::read_file $tmpl] VIEWS]
+    if {$d eq "" || $set eq "long"} { return [list $all ""] }
+    set v {}; set why $d; set n 0
+    foreach w $d {
+        if {![regexp {^(sch|pex)(?:@([a-z0-9_,]+))?$} $w -> view cs]} break
+        if {$view ni $all} { error "$tmpl: view $view: block has no such view" }
+        if {$cs eq "" || $corner eq "" || $corner in [split $cs ,]} { if {$view ni $v} { lappend v $view } }
+        set why [string trimleft [string range $why [string length $w] end]]
+        incr n
+    }
+    if {$n == 0 || $why eq ""} { error "$tmpl: '* VIEWS: $d' (want the views, then why)" }
+    return [list $v $why]
+}
+# The max step a bench runs at: "* STEP: <value> <why>" (its first word), else the flow's 5p.
+proc zidal::bench_step {tmpl} {
+    set s [lindex [zidal::directive [zidal::read_file $tmpl] STEP 5p] 0]
+    if {![regexp {^[0-9.]+(e-?[0-9]+)?[pfn]?$} $s]} { error "$tmpl: '* STEP: $s' is not a time" }
+    return $s
+}
 
 # Corners a bench template runs at: its "* CORNERS:" line, "short" (or no line) meaning
 # the corner set asked for.
@@ -273,4 +319,44 @@ proc zidal::tran_steps {text} {
         lappend out [list [string trim $l] [lindex $w 3]]
     }
     return $out
+}
+
+# ---- probed nets (issue 13: flow/lvs.tcl pairs them, flow/probes.tcl) ----
+
+# The probe names of a "* PROBES:" value: words separated by white space, each a net path joined
+# with '.' in the schematic's case; an integer range {a:b} or {a:b:step} (a <= b, step >= 1, no
+# leading zeros) expands to a, a+step, ... <= b, several in one word expand to their cartesian
+# product (the leftmost varies slowest): xo{0:1}.T{0:1} -> xo0.T0 xo0.T1 xo1.T0 xo1.T1.  A repeated
+# name is kept once, in its first place.  A brace that is not part of such a range is an error.
+proc zidal::probes_expand {words} {
+    set out {}
+    foreach w [regexp -all -inline {\S+} $words] {
+        set names [list ""]
+        set rest $w
+        while {$rest ne ""} {
+            if {[regexp {^([^{}]+)(.*)$} $rest -> lit rest]} {
+                set names [lmap n $names { string cat $n $lit }]
+                continue
+            }
+            if {![regexp {^\{(0|[1-9][0-9]*):(0|[1-9][0-9]*)(?::([1-9][0-9]*))?\}(.*)$} $rest -> a b s rest]} {
+                error "malformed probe range in '$w' (want {a:b} or {a:b:step}, integers without leading zeros)"
+            }
+            if {$s eq ""} { set s 1 }
+            if {$a > $b} { error "empty probe range in '$w': $a > $b" }
+            if {($b - $a) / $s + 1 > 100000 / [llength $names]} { error "probe range in '$w' expands to more than 100000 names" }
+            set vals {}
+            for {set i $a} {$i <= $b} {incr i $s} { lappend vals $i }
+            set names [concat {*}[lmap n $names { lmap v $vals { string cat $n $v } }]]
+        }
+        foreach n $names { if {$n ni $out} { lappend out $n } }
+    }
+    return $out
+}
+# The expanded probes of a bench template's "* PROBES:" line ("" when it has none); two PROBES
+# lines (the reader would take only the first) or a malformed range are an error.
+proc zidal::bench_probes {tmpl} {
+    set t [zidal::read_file $tmpl]
+    if {[regexp -all -line {^\*\s*PROBES:} $t] > 1} { error "$tmpl: more than one PROBES line" }
+    if {[catch {zidal::probes_expand [zidal::directive $t PROBES]} r]} { error "$tmpl: $r" }
+    return $r
 }

@@ -10,7 +10,13 @@
 # cut in two metal pieces (a strap or via missing) still matches; each supply pin (port use
 # power/ground in <b>.mag) must be one piece of li/met1..met5 and vias.  A split supply is
 # an LVS error (row so.lvs).
+# Probed nets: when the block's bench templates declare "* PROBES: <names>" (nets a bench reads by
+# name in the extracted netlist), each must name, in the flat extraction as flow/pex.tcl names it,
+# the net LVS pairs with the schematic net of that name (flow/probes.tcl: a second, flat netgen
+# comparison with the probes promoted to ports on both sides).  A probe that is not is an LVS
+# error; <stepdir>/probes.tsv ("probe<TAB>status", status "paired" or why not) records each.
 source [file join [file dirname [info script]] common.tcl]
+source [file join [file dirname [info script]] probes.tcl]
 set a [zidal::step_args lvs $argv]
 dict with a {}
 set kit [zidal::kit]
@@ -21,6 +27,14 @@ if {![file exists $sch]} { zidal::fail lvs $block "no $sch (run flow/netlist.tcl
 file mkdir $stepdir
 file delete -force [file join $stepdir ok]   ;# make target, written on OK only
 foreach f [glob -nocomplain -directory $stepdir *.ext *.spice *.out *.json] { file delete $f }
+file delete -force [file join $stepdir probes.tsv] [file join $stepdir probes]
+# the probes of the block's bench templates (their union, in the order met); a malformed
+# PROBES line stops the step: the pairing it asks for cannot be made
+set probes {}
+foreach tmpl [lsort [glob -nocomplain -directory [file join $blockdir bench] *.spice]] {
+    if {[catch {zidal::bench_probes $tmpl} pl]} { zidal::fail lvs $block "PROBES of [file tail $tmpl]: $pl" }
+    foreach p $pl { if {$p ni $probes} { lappend probes $p } }
+}
 
 # --- extraction (all .ext files into the lvs folder, never next to kit cells) ---
 set ext [file join $stepdir $block.spice]
@@ -132,13 +146,28 @@ if {[llength $supplies]} {
     lappend why {*}$splitmsg
 }
 set why [lsort -unique $why]
-zidal::write_result [file join $stepdir result.tsv] [dict create errors [llength $why] \
+
+# --- probed nets: each paired with the schematic net of its name (flow/probes.tcl) -------
+set unpaired {}
+set pmsg ""
+if {[llength $probes]} {
+    set pr [probes::pair $block $builddir $lay $sch [file join $stepdir probes] $probes]
+    probes::write_tsv [file join $stepdir probes.tsv] [dict get $pr status]
+    dict for {p s} [dict get $pr status] { if {$s ne "paired"} { lappend unpaired "$p ($s)" } }
+    set pmsg "; [llength $probes] probed net(s) paired ([dict get $pr seconds] s)"
+}
+set errors [expr {[llength $why] + [llength $unpaired]}]
+if {[llength $unpaired]} {
+    set more [expr {[llength $unpaired] > 4 ? " and [expr {[llength $unpaired] - 4}] more" : ""}]
+    lappend why "[llength $unpaired] of [llength $probes] probed net(s) not paired with the schematic net of their name: [join [lrange $unpaired 0 3] {, }]$more (see [file join $stepdir probes.tsv])"
+}
+zidal::write_result [file join $stepdir result.tsv] [dict create errors $errors \
     match [expr {$nomatch == 0}] layout_pins [llength $lp] schematic_pins [llength $sp] extract_warnings [llength $extwarn] \
-    supplies [llength $supplies] supplies_split $nsplit report $rpt]
+    supplies [llength $supplies] supplies_split $nsplit probes [llength $probes] probes_unpaired [llength $unpaired] report $rpt]
 if {[llength $why]} {
     set msg "[join $why {, }] (report $rpt)"
     if {[llength $extwarn]} { append msg "; Magic: [join [lrange $extwarn 0 2] {; }]" }
     zidal::fail lvs $block $msg
 }
 zidal::write_file [file join $stepdir ok] ""
-zidal::ok lvs $block "circuits match uniquely, pins match; supplies [join $supplies {, }] each one metal net"
+zidal::ok lvs $block "circuits match uniquely, pins match; supplies [join $supplies {, }] each one metal net$pmsg"

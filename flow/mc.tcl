@@ -1,19 +1,26 @@
-# flow/mc.tcl <build> <N> <jobs> ?full? -- Monte Carlo with N runs of every block's mc bench on
-# both views, in parallel (one ngspice thread each), into runs/mc/<corner>/<view>-n<N>;
-# prints the runs, mean, sigma and the 3-sigma bounds (flow/mcreport.tcl).
+# flow/mc.tcl <build> <N> <jobs> -- Monte Carlo with N runs of every block's mc bench on both views,
+# in parallel (one ngspice thread each), into runs/mc/<corner>/<view>-n<N>; prints the runs, mean,
+# sigma and the 3-sigma bounds (flow/mcreport.tcl).  A bench in parts ('* PARTS:') runs its parts
+# (the draws shared out over them) and flow/gather.tcl joins them; a bench with a probe
+# ('* PROBE:' or its own bench/<bench>.probe.sp) needs the probe's run (made here if `make` has not).
 source [file join [file dirname [info script]] common.tcl]
-lassign $argv build n jobs full
-# a bench marked '* DEFER:' (the 8-bit line's: hours) runs only with full 1 (make mc FULL=1)
+lassign $argv build n jobs
 zidal::pdk_check
 if {![string is integer -strict $n] || $n < 2} { zidal::die "N=$n: want a run count >= 2" }
-set cmds {}
+set probes {}; set cmds {}; set gathers {}
 foreach t [lsort [glob -nocomplain [file join $zidal::root blocks * bench mc.spice]]] {
     set bd [file dirname [file dirname $t]]; set b [file tail $bd]
     set c [lindex [zidal::bench_corners $t] 0]
-    if {[zidal::bench_defer $t] ne "" && $full ne "1"} { puts "mc: $b deferred (make mc FULL=1)"; continue }
+    if {[catch {zidal::bench_parts $t} parts]} { zidal::die $parts }
+    if {[catch {zidal::bench_probe $t} pb]} { zidal::die $pb }
     foreach v [expr {[file exists $bd/layout.tcl] ? {sch pex} : {sch}}] {
-        lappend cmds [list $b $c $v [list tclsh [file join $zidal::root flow sim.tcl] $bd [file join $build $b] \
-            bench=mc corner=$c view=$v nmc=$n tag=n$n]]
+        set sim [list tclsh [file join $zidal::root flow sim.tcl] $bd [file join $build $b] bench=mc corner=$c view=$v nmc=$n tag=n$n]
+        if {$pb ne "" && ![file exists [file join $build $b runs $pb $c $v probe probe.txt]]} {
+            lappend probes [list $b $c $v [list tclsh [file join $zidal::root flow sim.tcl] $bd [file join $build $b] bench=$pb corner=$c view=$v phase=probe]]
+        }
+        if {$parts eq ""} { lappend cmds [list $b $c $v $sim]; continue }
+        foreach p $parts { lappend cmds [list $b $c/$p $v [concat $sim part=$p]] }
+        lappend gathers [list $b $c $v [list tclsh [file join $zidal::root flow gather.tcl] $bd [file join $build $b] bench=mc corner=$c view=$v tag=n$n]]
     }
 }
 # a small pool of workers: at most $jobs runs at once
@@ -38,7 +45,9 @@ proc pool {cmds} {
     }
     while {$running > 0} { vwait running }
 }
+pool $probes
 pool $cmds
+pool $gathers
 exec tclsh [file join $zidal::root flow mcreport.tcl] $build n$n >@stdout
 
 # the behavioural loop model's Monte Carlo (the design and the Ver.1 baseline) with N runs per

@@ -4,12 +4,15 @@
 # by ngspice; wave_*.txt: wrdata tables).  If blocks/<b>/bench/<bench>.measure.tcl exists it
 # is sourced with the dict `m` (meas.txt) and the wave:: procs, and calls `result key value`;
 # otherwise meas.txt is the result.  Writes <rundir>/result.tsv; re-runnable without simulating.
+# A bench run in parts (flow/gather.tcl) has its parts' folders in `parts` (run.info parts_dirs),
+# each holding its deck's own files (e.g. the schedule its stimulus script wrote).
 source [file join [file dirname [info script]] common.tcl]
 source [file join [file dirname [info script]] wave.tcl]
 
 set run [file normalize [lindex $argv 0]]
 if {![file readable [file join $run run.info]]} { zidal::die "$run has no run.info" }
 set info [zidal::read_result [file join $run run.info]]
+set parts [expr {[dict exists $info parts_dirs] ? [dict get $info parts_dirs] : {}}]
 set m {}
 if {[file readable [file join $run meas.txt]]} {
     foreach line [split [zidal::read_file [file join $run meas.txt]] \n] {

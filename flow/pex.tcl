@@ -1,6 +1,7 @@
 # flow/pex.tcl <blockdir> <builddir> ?rc=nom|hrhc|lrlc|...? -- parasitic extraction of
 # the flattened layout with Magic's ngspice(<rc>) style (nom = ngspice()), R by
-# extresist, C to cthresh 0, into <builddir>/pex/<b>.<rc>.spice as .subckt <b>.
+# extresist, C to cthresh 0 (capacitors written as exactly 0 left out), into
+# <builddir>/pex/<b>.<rc>.spice as .subckt <b>.
 # A silent zero is a known failure: FAIL when the file has no R or no C element.
 # ngspice then loads it with the kit's combined library (check=0 skips this).
 source [file join [file dirname [info script]] common.tcl]
@@ -98,11 +99,20 @@ proc pex::map {n nodes} {
     set sub [lsort [lsearch -all -inline -glob [dict keys $nodes] "[string trimright $n #].*"]]
     return [expr {[llength $sub] ? [lindex $sub 0] : $n}]
 }
-set caps {}; set k 0
+# A capacitor Magic writes as exactly 0 (cthresh 0 keeps every coupling pair, however small, and
+# prints one below its resolution as "0") is left out: it is no element at all, yet each one adds
+# matrix entries and fill-in (the 8-bit line: 16,171 of 36,590, KLU factor time -56 %, the
+# delays bit-identical).  Any other value is kept, however small.
+set caps {}; set k 0; set nzero 0
 foreach l [pex::lines [zidal::read_file $out.cnet]] {
     set w [regexp -all -inline {\S+} $l]
     if {![string match -nocase c* [lindex $w 0]]} continue
-    lappend caps "C[incr k] [pex::map [lindex $w 1] $nodes] [pex::map [lindex $w 2] $nodes] [lindex $w 3]"
+    set val [lindex $w 3]
+    if {![regexp -nocase {^([-+0-9.eE]+)([a-z]*)$} $val -> num unit] || ![string is double -strict $num]} {
+        zidal::fail pex $block "capacitor line not understood: '$l'"
+    }
+    if {$num == 0} { incr nzero; continue }
+    lappend caps "C[incr k] [pex::map [lindex $w 1] $nodes] [pex::map [lindex $w 2] $nodes] $val"
 }
 set ends [lsearch -regexp $keep {^\.ends}]
 if {$ends < 0} { zidal::fail pex $block "no .ends in the extresist netlist" }
@@ -137,7 +147,7 @@ if {![llength $why] && (![dict exists $params check] || [dict get $params check]
     if {$sim ne "ok"} { lappend why "ngspice could not run it (see $run/check.log)" }
 }
 # One result file per RC corner (in its own run folder: parallel corners never race).
-zidal::write_result [file join $run result.tsv] [dict merge [dict create R $nr C $nc devices $nx sim $sim \
+zidal::write_result [file join $run result.tsv] [dict merge [dict create R $nr C $nc C_zero_dropped $nzero devices $nx sim $sim \
     ok [expr {[llength $why] == 0}]] $rec]
 if {[llength $why]} { zidal::fail pex $block "rc=$rc: [join $why {, }] ($out)" }
-zidal::ok pex $block "rc=$rc ($style): $nr R, $nc C, $nx devices, ngspice load $sim -> $out"
+zidal::ok pex $block "rc=$rc ($style): $nr R, $nc C ($nzero zero-valued left out), $nx devices, ngspice load $sim -> $out"

@@ -65,16 +65,28 @@ proc xcheck::run {build set {override {}}} {
         set cs [dict get $p corners]
         if {$cs eq "short"} { set cs {}; foreach c [zidal::corners "" $set] { lappend cs [dict get $c name] } }
         set nok 0; set bads {}
-        set skip [dict merge [check::skipped $build] [check::deferred $build]]
+        # benches make NMC=0 skipped on purpose (skipped.tsv): the pair reads SKIP
+        set skip [check::skipped $build]
         if {[dict exists $skip [dict get $p bench]] || [dict exists $skip [dict get $p indep]]} {
             append out [format "SKIP %-14s %s vs %s: %s\n" [dict get $p id] [dict get $p bench] [dict get $p indep] \
                 [dict get $skip [expr {[dict exists $skip [dict get $p bench]] ? [dict get $p bench] : [dict get $p indep]}]]]
             continue
         }
         set views [xcheck::views [dict get $p id]]
+        # a view either bench does not run in this set ('* VIEWS:') is not compared here: the row
+        # is then listed (flow/check.tcl); it is said on the pair's line
+        set notrun {}
         foreach c $cs {
             foreach v $views {
                 if {$v eq "beh" && $c ni $short} continue
+                set skipv 0
+                foreach bnm [list $bench $indep] {
+                    set tmpl [file join $zidal::root blocks $blk bench $bnm.spice]
+                    if {![file exists $tmpl] || $v ni {sch pex}} continue
+                    lassign [zidal::bench_views $tmpl [file exists [file join $zidal::root blocks $blk layout.tcl]] $set $c] runs
+                    if {$v ni $runs} { set skipv 1 }
+                }
+                if {$skipv} { lappend notrun $c/$v; continue }
                 set fa [file join $build $blk runs $bench $c $v result.tsv]
                 set fb [file join $build $blk runs $indep $c $v result.tsv]
                 set sa "the bench side ([dict get $p bench])"; set sb "the independent side ([dict get $p indep])"
@@ -93,9 +105,10 @@ proc xcheck::run {build set {override {}}} {
         }
         set ok [expr {$bads eq ""}]
         if {!$ok} { incr nfail }
-        append out [format "%-4s %-14s %-10s %s vs %s: %d corner/views agree (abs %s, rel %s)%s\n" \
+        append out [format "%-4s %-14s %-10s %s vs %s: %d corner/views agree (abs %s, rel %s)%s%s\n" \
             [expr {$ok ? "OK" : "FAIL"}] [dict get $p id] [dict get $p key] [dict get $p bench] \
             [dict get $p indep] $nok [dict get $p abs] [dict get $p rel] \
+            [expr {$notrun ne "" ? "; [join $notrun {, }] not run in this set ('* VIEWS:')" : ""}] \
             [expr {$ok ? "" : "\n       [join $bads "\n       "]"}]]
     }
     return [list $out $nfail]

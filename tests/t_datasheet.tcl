@@ -100,15 +100,8 @@ set ::tests(datasheet.plots_are_png) {
         set text [tds::page $b]
         set refs [regexp -all -inline {!\[[^\]]*\]\(([^)]+\.png)\)} $text]
         set pngs [lmap {- f} $refs {set f}]
-        if {$pngs eq ""} {
-            # a block whose every bench the build deferred (make FULL=1) has nothing to plot: its
-            # page must say so
-            set benches [lmap f [glob -nocomplain $zidal::root/blocks/$b/bench/*.spice] {file rootname [file tail $f]}]
-            set def [check::deferred $::build]
-            set alldef [expr {$benches ne "" && [llength [lmap x $benches {expr {[dict exists $def $b/$x] ? $x : [continue]}}]] == [llength $benches]}]
-            if {$alldef && [string match "*bench deferred*" $text]} { continue }
-            lappend bad "$b: no plot on the page"; continue
-        }
+        # every block with a layout has benches, so its page has plots
+        if {$pngs eq ""} { lappend bad "$b: no plot on the page"; continue }
         foreach f $pngs {
             set p [file join $::build $b $f]
             if {![file exists $p]} { lappend bad "$b: $f missing"; continue }

@@ -203,26 +203,54 @@ set ::tests(dcdl.selects_gray_catches) {
     list [expr {!$ok1 && !$ok2}] "leaves swapped: [expr {$ok1 ? {NOT caught} : $m1}] | wrong enable: [expr {$ok2 ? {NOT caught} : $m2}]"
 }
 
-# Deferred benches ('* DEFER:', the line's): without FULL=1 the plan has no rule for them and lists
-# them; their rows must then stay in the unmet list (a row taken out of it fails the check);
-# with FULL=1 they are planned like any other bench.
-set ::tests(dcdl.deferred_rows_listed) {
-    set d [file join $::tbuild deferred]
-    file delete -force $d; file mkdir $d
-    lassign [t::sh tclsh flow/plan.tcl $d/b0 short 30 0] rc0 out0
-    lassign [t::sh tclsh flow/plan.tcl $d/b1 short 30 1] rc1 out1
-    if {$rc0 || $rc1} { error "plan: $out0 $out1" }
-    set mk0 [zidal::read_file $d/b0/flow.mk]; set mk1 [zidal::read_file $d/b1/flow.mk]
-    set listed [expr {[file exists $d/b0/deferred.tsv] && [string match "*dcdl/delay*" [zidal::read_file $d/b0/deferred.tsv]]}]
-    set planned0 [string match "*dcdl/runs/delay/*" $mk0]
-    set planned1 [expr {[string match "*dcdl/runs/delay/tt/sch*" $mk1] && ![file exists $d/b1/deferred.tsv]}]
-    # the check, on the real build, with line.tap taken out of the unmet list
-    set u [file join $d unmet.tsv]
-    zidal::write_file $u [join [lsearch -all -inline -not -glob [split [zidal::read_file spec/unmet.tsv] \n] "line.tap\t*"] \n]
-    lassign [check::run $::build short [zidal::spec_file] $u] text nfail
-    set caught [regexp -line {^line\.tap .*FAIL} $text]
-    lassign [check::run $::build short [zidal::spec_file] spec/unmet.tsv] text2 nfail2
-    set clean [expr {![regexp -line {^line\.\S+ .*FAIL} $text2]}]
-    list [expr {$listed && !$planned0 && $planned1 && $caught && $clean}] \
-        "deferred.tsv lists dcdl/delay: $listed; planned without FULL: $planned0, with FULL=1: $planned1; line.tap out of the unmet list fails: $caught; the real list: no line row fails: $clean"
+# Issue 13: no bench is left out of a build any more, so the DEFER header and the FULL switch are
+# gone everywhere.  git grep (tracked and new files) over Makefile, flow/, blocks/ and tests/ (this
+# file excepted) must find no bench directive '* DEFER:', no FULL variable or switch (FULL ?=, full=,
+# $(FULL)), no list of left-out benches of that kind or its reader (deferred.tsv, zidal::bench_defer,
+# check::deferred; removing an older build's deferred.tsv is allowed) and no code line naming defer;
+# words in prose (*.md, comment lines) are printed, not counted.  Planted lines first: each kind
+# must be found, prose and this file must not.
+# tdl::defer_scan: git grep -n output -> {found prose}; an unparsed line is an error
+proc tdl::defer_scan {out} {
+    set found {}; set prose {}
+    foreach line [split [string trim $out] \n] {
+        if {$line eq ""} continue
+        if {![regexp {^([^:]+):(\d+):(.*)$} $line -> f n t]} { error "unparsed git grep line: $line" }
+        if {$f eq "tests/t_dcdl.tcl"} continue
+        set what ""
+        # prose docs, and the removal of an older build's list
+        if {[string match *.md $f] || [regexp {^\s*file delete [^;]*deferred\.tsv\]?\s*(;#.*)?$} $t]} { lappend prose "$f:$n"; continue }
+        if {[regexp {^\s*\*\s*DEFER\s*:} $t]} { set what "bench directive" } \
+        elseif {[regexp {DEFER\s*:} $t]} { set what "names the DEFER header" } \
+        elseif {[regexp -nocase {\mfull\s*[?:+]?=|\$[({]full[)}]} $t]} { set what "FULL variable or switch" } \
+        elseif {[regexp -nocase {deferred\.tsv|bench_defer|check::deferred} $t]} { set what "deferred list or its reader" } \
+        elseif {![regexp {^\s*(#|\*|//)} $t]} { set what "code" }
+        if {$what eq ""} { lappend prose "$f:$n"; continue }
+        lappend found "$f:$n ($what): [string range [string trim $t] 0 80]"
+    }
+    list $found $prose
+}
+set ::tests(flow.no_defer) {
+    set bad {}
+    foreach {line want} {
+        "blocks/x/bench/b.spice:3:* DEFER: hours"                1
+        "Makefile:9:FULL     ?= 0"                               1
+        "Makefile:30:\t@\$(TCLSH) flow/plan.tcl \$(BUILD) \$(FULL)" 1
+        "flow/args.tcl:4:  full=1"                               1
+        "flow/check.tcl:7:    check::deferred \$build"           1
+        "flow/plan.tcl:5:set deferred {}"                        1
+        "flow/x.tcl:3:set d [zidal::read_tsv [file join \$b deferred.tsv]]" 1
+        "flow/plan.tcl:124:file delete [file join \$build deferred.tsv]" 0
+        "flow/plan.tcl:5:# the bench was deferred once"          0
+        "blocks/dcdl/README.md:52:was deferred (`* DEFER:`, `make FULL=1`)" 0
+        "tests/t_dcdl.tcl:1:* DEFER: x"                          0
+    } {
+        lassign [tdl::defer_scan $line] found
+        if {([llength $found] > 0) != $want} { lappend bad "planted '$line': [expr {$want ? "not found" : "counted"}]" }
+    }
+    lassign [t::sh git -C $zidal::root grep --untracked -n -i -E {defer|full *[?:+]?=|\$[({]full[)}]} \
+                 -- Makefile flow blocks tests] rc out
+    if {$rc > 1 || ($rc == 1 && [string trim $out] ne "")} { error "git grep failed (rc $rc): $out" }
+    lassign [tdl::defer_scan $out] found prose
+    list [expr {$found eq "" && $bad eq ""}] "[join $bad {; }][llength $found] found[expr {$found eq "" ? "" : ":\n    [join $found "\n    "]"}][expr {$prose eq "" ? "" : "\n  prose, not counted: [join $prose {, }]"}]"
 }

@@ -1,20 +1,23 @@
 # Gate cases of the specification table, generated from its own values: for every row and
 # each side of its limit, a value just past the limit must fail the checker and one just
 # inside must pass, end to end through check::row on result files (one corner/view each).
-# Plus the unmet-list rules: a missing block row fails, a met listed row is stale.
+# Plus the unmet-list rules: a missing block row fails, a met listed row is stale; a built block's
+# row measured and missed may be listed (UNMET (listed)), one not measured on some corner/view fails
+# listed or not (issue 13).
 
 namespace eval tspec {}
 proc tspec::eps {row lim} {
     if {[dict get $row unit] eq "count"} { return 1 }
     return [expr {1e-3*max(abs($lim), 1.0)}]
 }
-# write one synthetic result for a row: value v under its first result key, at one corner/view
+# write one synthetic result for a row: value v under each of its result keys (every key of a row
+# must be measured), at one corner/view
 proc tspec::case {row v dir} {
     file delete -force $dir
     set r [dict replace $row corners tt views sch]
     foreach s [check::sources $r $dir short] {
         lassign $s c vw f
-        zidal::write_result $f [dict create [lindex [dict get $row result] 0]@case $v]
+        zidal::write_result $f [dict create {*}[concat {*}[lmap k [dict get $row result] {list $k@case $v}]]]
     }
     return [dict get [check::row $r $dir short 1] status]
 }
@@ -65,7 +68,8 @@ proc tspec::spec {file rows} {
 }
 
 set ::tests(spec.unmet_rules) {
-    # synthetic spec: one binding and one block row, both with one measured value; no deliverables
+    # synthetic spec: one binding and one block row, both with one measured value; no deliverables.
+    # k1 is a row of a built block (lvlshift): measured and missed it may be listed, met it may not
     set d $::tbuild/unmet
     file delete -force $d; file mkdir $d
     tspec::spec $d/spec.tsv [list [list b1 lvlshift binding f ps {} 10 x tt lvlshift/clock tpr sch r {}] \
@@ -78,7 +82,8 @@ set ::tests(spec.unmet_rules) {
         20 5 {k2} 1
         20 5 {b1 k2} 0
         5 20 {k2} 1
-        5 20 {k1 k2} 1
+        5 20 {k1 k2} 0
+        5 5 {k1 k2} 1
         5 5 {} 1
         5 5 {k2 nosuchrow} 1
     } {
@@ -267,4 +272,144 @@ set ::tests(spec.lock_search_asbuilt) {
     set s [lockmodel::grid asbuilt $lo $F $Dt]
     if {[dict get $s maxdec] != 5 + (3+4) + 1} { lappend bad "closed form 13 decisions at K = 4, simulated [dict get $s maxdec]" }
     list [expr {$bad eq ""}] "window $lo..[format %.1f $hi] ps (the slice at ss pex 222.1 ps inside), [llength $F] x [llength $Dt] points[expr {$bad eq "" ? "" : ": [join $bad {; }]"}]"
+}
+
+# ---- block rows of a built block (issue 13): measured and missed -> UNMET (listed) when listed, else
+# FAIL; met -> OK, stale FAIL when listed; not measured on some corner/view -> FAIL, listed or not.
+# Synthetic one-row tables of a built block (lvlshift: blocks/lvlshift/lvlshift.sch) on synthetic
+# result folders under $::tbuild.
+# tspec::block name keys lo hi corners views results listed ?setup?: results is a dict
+# "<corner>/<view>" -> result dict (a corner/view without an entry has no result file); setup is a
+# script run in the build folder $d before the check.  Returns {nfail row-line text}.
+proc tspec::block {name keys lo hi corners views results listed {setup {}}} {
+    set d $::tbuild/blockrow/$name
+    file delete -force $d; file mkdir $d
+    tspec::spec $d/spec.tsv [list [list k1 lvlshift block f ps $lo $hi x $corners lvlshift/mc $keys $views r {}]]
+    zidal::write_file $d/deliv.tsv "id\tkind\twhat\tbrief\tbuilt_when\n"
+    dict for {cv res} $results {
+        lassign [split $cv /] c v
+        zidal::write_result $d/lvlshift/runs/mc/$c/$v/result.tsv $res
+    }
+    zidal::write_file $d/unmet.tsv "id\tkind\twhy\tbest\tattempts\n[expr {$listed ? "k1\trow\twhy\t\t\n" : ""}]"
+    if {$setup ne ""} { apply [list d $setup] $d }
+    lassign [check::run $d short $d/spec.tsv $d/unmet.tsv $d/deliv.tsv 0] text nfail
+    set line [lsearch -inline -regexp [split $text \n] {^k1 }]
+    if {$line eq ""} { error "no row k1 in the table: $text" }
+    list $nfail $line $text
+}
+# the verdict of a table line (after the cells) and the cell of column <corner>/<view>
+proc tspec::verdict {line} { string trim [string range $line [expr {44 + 14*9}] end] }
+proc tspec::cell {text line col} {
+    set hdr [lindex [split $text \n] 0]
+    set cols [lrange [regexp -all -inline {\S+} $hdr] 3 end-1]
+    set k [lsearch -exact $cols $col]
+    if {$k < 0} { error "no column $col in: $hdr" }
+    lindex [regexp -all -inline {\S+} [string range $line 44 end]] $k
+}
+# results of every corner/view of a row: the same dict at each
+proc tspec::everywhere {corners views res} {
+    set out {}
+    foreach c $corners { foreach v $views { dict set out $c/$v $res } }
+    return $out
+}
+
+# Just past each limit (the second key of a two-key row) on every corner and view, and just inside:
+# listed/not listed against UNMET (listed), FAIL, stale FAIL, OK; the table's verdict and the exit
+# code of flow/check.tcl for the listed miss (0) and the unlisted one (1).
+set ::tests(spec.block_row_listed_miss) {
+    set ok 1; set msg {}; set n 0
+    foreach {side past inside} {max 10.01 9.99 min -10.01 -9.99} {
+        foreach {v listed wantfail pat} [list \
+            $past 1 0 "UNMET (listed)*" \
+            $past 0 1 "FAIL*outside limits*" \
+            $inside 1 1 "FAIL*stale*" \
+            $inside 0 0 "OK"] {
+            set res [tspec::everywhere {tt ss ff} {sch pex} [dict create pw_lo3s 0 pw_hi3s $v]]
+            lassign [tspec::block listed "pw_lo3s pw_hi3s" -10 10 "tt ss ff" "sch pex" $res $listed] nfail line
+            incr n
+            if {($nfail > 0) != $wantfail || ![string match $pat [tspec::verdict $line]]} {
+                set ok 0; lappend msg "$side $v listed=$listed: nfail $nfail, '[tspec::verdict $line]' (want $pat)"
+            }
+        }
+        # the command's exit code: a listed miss passes the check, an unlisted one fails it
+        foreach listed {1 0} want {0 1} {
+            set res [tspec::everywhere {tt ss ff} {sch pex} [dict create pw_lo3s 0 pw_hi3s $past]]
+            tspec::block rc$listed "pw_lo3s pw_hi3s" -10 10 "tt ss ff" "sch pex" $res $listed
+            set d $::tbuild/blockrow/rc$listed
+            lassign [t::sh tclsh flow/check.tcl build=$d spec=$d/spec.tsv unmet=$d/unmet.tsv deliv=$d/deliv.tsv released=0] rc out
+            incr n
+            if {$rc != $want} { set ok 0; lappend msg "$side past, listed=$listed: flow/check.tcl exit $rc (want $want)" }
+        }
+    }
+    list $ok "$n cases[expr {$msg eq "" ? "" : ": [join $msg {; }]"}]"
+}
+
+# A listed row with one corner/view not measured fails: no result file, a key missing, a simulation
+# that failed (its log named), a run on another netlist than its view's; with everything measured
+# (and missed) the same listed row is UNMET (listed); not listed, a missing measurement fails too.
+set ::tests(spec.block_row_listed_not_measured) {
+    set ok 1; set msg {}
+    set all [tspec::everywhere {tt ss ff} {sch pex} [dict create pw_lo3s 0 pw_hi3s 10.01]]
+    set cases [list \
+        "all measured" $all 1 {} 0 "UNMET (listed)*" \
+        "ss/pex no result file" [dict remove $all ss/pex] 1 {} 1 "FAIL*not measured*ss/pex*" \
+        "ss/pex no result file, not listed" [dict remove $all ss/pex] 0 {} 1 "FAIL*not measured*ss/pex*" \
+        "ff/sch without its second key" [dict replace $all ff/sch [dict create pw_lo3s 0]] 1 {} 1 "FAIL*not measured*ff/sch (no pw_hi3s)*" \
+        "tt/pex simulation failed" [dict remove $all tt/pex] 1 {zidal::write_file $d/lvlshift/runs/mc/tt/pex/sim.log "timestep too small\n"} 1 "FAIL*simulation failed*tt/pex/sim.log*" \
+        "tt/sch on another netlist" $all 1 {
+            zidal::write_result $d/lvlshift/netlist/result.tsv [dict create net_R 1 net_sum crc32:00000001]
+            foreach c {tt ss ff} { zidal::write_result $d/lvlshift/runs/mc/$c/sch/run.info [dict create net_R 1 net_sum crc32:00000001] }
+            zidal::write_result $d/lvlshift/runs/mc/tt/sch/run.info [dict create net_R 2 net_sum crc32:00000002]
+        } 1 "FAIL*not the view's netlist*tt/sch*"]
+    foreach {what res listed setup wantfail pat} $cases {
+        lassign [tspec::block notmeasured "pw_lo3s pw_hi3s" -10 10 "tt ss ff" "sch pex" $res $listed $setup] nfail line
+        if {($nfail > 0) != $wantfail || ![string match $pat [tspec::verdict $line]]} {
+            set ok 0; lappend msg "$what: nfail $nfail, '[tspec::verdict $line]' (want $pat)"
+        }
+    }
+    list $ok "[expr {[llength $cases] / 6}] cases[expr {$msg eq "" ? "" : ": [join $msg {; }]"}]"
+}
+
+# One corner/view failing while the others pass, for a two-key row with only the second key of the
+# row failing, at each of the six corner/views in turn, just past max and just past min (and just
+# inside: OK), in both orders of the row's keys.  Not listed: FAIL naming that corner/view; listed:
+# UNMET (listed), and the table prints that corner/view's worst values low..high (the extreme past
+# the limit on its side: a swapped min and max prints high..low and fails) and the others' unchanged.
+set ::tests(spec.block_row_one_corner_fails) {
+    set ok 1; set msg {}; set n 0
+    foreach keys {{pw_lo3s pw_hi3s} {pw_hi3s pw_lo3s}} {
+        lassign $keys k1 k2
+        foreach {side past inside pastcell} {max 10.01 9.99 0..10.01 min -10.01 -9.99 -10.01..0} {
+            foreach at {tt/sch ss/sch ff/sch tt/pex ss/pex ff/pex} {
+                foreach v [list $past $inside] {
+                    set res [tspec::everywhere {tt ss ff} {sch pex} [dict create $k1 0 $k2 1]]
+                    dict set res $at $k2 $v
+                    foreach listed {0 1} {
+                        lassign [tspec::block onecorner $keys -10 10 "tt ss ff" "sch pex" $res $listed] nfail line text
+                        set vd [tspec::verdict $line]
+                        incr n
+                        set what "keys {$keys} $side $at=$v listed=$listed"
+                        if {$v == $inside} {
+                            set want [expr {$listed ? "FAIL*stale*" : "OK"}]
+                            if {($nfail > 0) != $listed || ![string match $want $vd]} { set ok 0; lappend msg "$what: nfail $nfail, '$vd'" }
+                            continue
+                        }
+                        if {!$listed} {
+                            if {$nfail == 0 || ![string match "FAIL*outside limits: $at=$v*" $vd] || [llength [regexp -all -inline {=} $vd]] != 1} {
+                                set ok 0; lappend msg "$what: nfail $nfail, '$vd' (want FAIL naming $at=$v alone)"
+                            }
+                            continue
+                        }
+                        if {$nfail != 0 || ![string match "UNMET (listed)*" $vd]} { set ok 0; lappend msg "$what: nfail $nfail, '$vd'" }
+                        foreach col {tt/sch ss/sch ff/sch tt/pex ss/pex ff/pex} {
+                            set want [expr {$col eq $at ? $pastcell : "0..1"}]
+                            set got [tspec::cell $text $line $col]
+                            if {$got ne $want} { set ok 0; lappend msg "$what: cell $col '$got', want '$want'" }
+                        }
+                    }
+                }
+            }
+        }
+    }
+    list $ok "$n cases[expr {$msg eq "" ? "" : ": [join [lrange $msg 0 5] {; }]"}]"
 }

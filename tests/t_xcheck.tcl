@@ -13,10 +13,8 @@ proc tx::map {res key script} {
 }
 proc tx::pairs {} {
     set out {}
-    # pairs of benches the build deferred ('* DEFER:', make FULL=1) have no results to compare
-    set def [check::deferred $::build]
+    # every pair has results on both sides: a missing one is an error, never a skipped pair
     foreach p [zidal::read_tsv [file join $zidal::root spec xcheck.tsv]] {
-        if {[dict exists $def [dict get $p bench]] || [dict exists $def [dict get $p indep]]} continue
         lassign [split [dict get $p bench] /] blk bench
         lassign [split [dict get $p indep] /] - indep
         # the row's first built view (sch, or beh for the behavioural model's rows)
@@ -87,4 +85,33 @@ set ::tests(xcheck.catches_min_for_max) {
         if {[tx::cmp $p [tx::map $ra $k "expr {$mn}"] $rb] ne ""} { lappend caught [dict get $p id] } else { lappend missed [dict get $p id] }
     }
     list [expr {$missed eq "" && [llength $caught] >= 2}] "caught: [join $caught {, }][expr {$missed eq "" ? "" : "; MISSED: [join $missed {, }]"}]"
+}
+
+# The 8-bit line's figures of each edge (key@..._r / _f, or @r / @f): the rising and falling values
+# exchanged on the bench side must fail the comparison with the untouched independent deck, pair by
+# pair (every line pair with edge keys whose edges differ by more than the tolerance).
+proc tx::swap_edges {res key} {
+    set out $res
+    dict for {k v} $res {
+        if {!($k eq $key || [string match "$key@*" $k])} continue
+        if {[regexp {^(.*[@_])r$} $k -> stem]} { set o ${stem}f } elseif {[regexp {^(.*[@_])f$} $k -> stem]} { set o ${stem}r } else continue
+        if {[dict exists $res $o]} { dict set out $k [dict get $res $o] }
+    }
+    return $out
+}
+set ::tests(xcheck.catches_swapped_edges_line) {
+    set caught {}; set missed {}; set alike {}
+    foreach q [tx::pairs] {
+        lassign $q p ra rb
+        if {![string match line.* [dict get $p id]]} continue
+        set k [lindex [split [dict get $p key] =] 0]
+        set sw [tx::swap_edges $ra $k]
+        if {$sw eq $ra} continue
+        # edges within the tolerance of each other cannot be told apart
+        set d 0
+        dict for {kk v} $sw { set d [expr {max($d, abs($v - [dict get $ra $kk]) - [dict get $p abs] - [dict get $p rel] * abs($v))}] }
+        if {$d <= 0} { lappend alike [dict get $p id]; continue }
+        if {[tx::cmp $p $sw $rb] ne ""} { lappend caught [dict get $p id] } else { lappend missed [dict get $p id] }
+    }
+    list [expr {$missed eq "" && [llength $caught] >= 4}] "caught: [join $caught {, }][expr {$alike eq "" ? "" : "; edges alike within tolerance: [join $alike {, }]"}][expr {$missed eq "" ? "" : "; MISSED: [join $missed {, }]"}]"
 }

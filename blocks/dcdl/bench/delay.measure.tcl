@@ -1,81 +1,180 @@
-# dcdl figures from per-code edge delays, shared by the delay bench (meas) and the independent
-# deck (edge.measure.tcl, crossings from wrdata in Tcl).  Input dict m (ps unless noted):
-#   tdr@c<k>, tdf@c<k>   IN -> OUT delay of the rising / falling edge at coarse code k
-#   tdr@f<j>, tdf@f<j>   the same at coarse code 0, fine code j = 1..7 (fine 0 = c0)
-#   ins@r, ins@f (ns)     Y (inverted OUT) minus X_ref, after X's rising / falling edge, code 0
-#   pwin                  the input pulse width (low pulse)
-#   pwn@c<k>, tnf/tnr@c<k> pulse width and crossings at net t<k> (the output of tap k, k = 8m+7)
-#   pwn@c7l, tnf/tnr@c7l  the same at t7 in the code-255 run (the per-tap pulse-width change)
-# Figures (spec rows line.*): tap, range (ns), step@c<k>_<e>, nonmono, inl@c<k>, sel_delay@<e> (ns),
-# ins@<e> (ns), fine_step@f<j>_<e>, fine_range@<e> (%), dpw_rel (%), dpw_sel, pwchg@c<k>.
-set codes {}
-foreach k [dict keys $m] { if {[regexp {^tdr@c(\d+)$} $k -> c]} { lappend codes $c } }
-set codes [lsort -integer -unique $codes]
-foreach c {0 255} {
-    if {$c ni $codes} { error "no delay at code $c: the line's figures need both ends" }
-}
-foreach c $codes {
-    foreach e {r f} {
-        if {![dict exists $m td$e@c$c]} { error "td$e@c$c missing" }
-        set d($e,$c) [dict get $m td$e@c$c]
-        result td$e@c$c $d($e,$c)
+# dcdl delay bench: the line's figures from its two pulse trains (delay.spice; the parts' folders in
+# `parts`, each with schedule.tsv and train.txt, read by train.tcl; the chain pulse's tap crossings
+# in m as tt<e>_abs@t<j>, absolute times in s).  Keys (ps unless noted; e = r|f the edge of IN):
+#   td<e>@c<k>     IN -> OUT at coarse code k (fine 0): the chain train's codes 127 128 255, the codes
+#                  train's 0 (just woken from 255) 1 15 16 and those around the lock code (the first
+#                  pulse at each code)
+#   td<e>@f<j>     IN -> OUT at code 0, fine j = 0..7 (the codes train)
+#   tt<e>@t<j>     IN -> output of tap j, j = 0..255 (the chain pulse)
+#   tap, range (ns), tapn, step@t<j>_<e> (tap j -> j+1), step@c<k>_<e> (code k -> k+1 where both are
+#   measured), nonmono, inl@t<j>_<e> and inl@c<k>_<e> (against the straight line through both ends),
+#   sel_delay@<e> (ns: code-0 delay less one mean tap), ins@<e> (ns: Y less XREF at code 0),
+#   fine_step@f<j>_<e>, fine_range@<e> (% of the mean tap), dpw_tap (ps per tap), dpw_rel (%),
+#   selpw@c<k> and dpw_sel (the selector's pulse-width change PW(OUT) - PW(tap k), its spread),
+#   pwchg@c<k> (PW(OUT) - PW(IN)), xpw (PW(XREF) - PW(IN)), pwx (PW(OUT) - PW(XREF) at the lock code),
+#   code_lock, step_lock, glitches (windows of OUT that are not one clean pulse), moves (code changes),
+#   settle@<line> (ns: CODE pin -> select line or group enable, from the probe),
+#   wake@c<k>_<e> (the first pulse after the line sat parked at 255, woken at k = 0 or 127, less the
+#   same code's delay in the train).
+source [file join [dict get $info blockdir] bench train.tcl]
+set vdd [dict get $info vdd]
+if {[llength $parts] != 2} { error "want the chain and codes parts, have [llength $parts]" }
+foreach pd $parts { set tr([file tail $pd]) [train::read $pd $vdd] }
+foreach p {chain codes} { if {![info exists tr($p)]} { error "no $p part" } }
+proc ps {x} { expr {$x * 1e12} }
+
+# delays of every clean pulse, first pulse per role
+set glitches 0; set moves 0; set why {}
+foreach p {chain codes} {
+    incr glitches [dict get $tr($p) glitches]
+    incr moves [dict get $tr($p) moves]
+    lappend why {*}[dict get $tr($p) why]
+    foreach q [dict get $tr($p) pulses] {
+        if {![dict exists $q out_f]} continue
+        set role [dict get $q role]
+        if {[info exists P($p,$role)]} continue
+        set P($p,$role) $q
     }
-    # pulse-width change through the line at this code (a low pulse: fall first, rise last)
-    result pwchg@c$c [expr {$d(r,$c) - $d(f,$c)}]
 }
-# mean tap over the whole line, each edge, then their mean; range: the shorter edge's (ns)
+result glitches $glitches
+result moves $moves
+if {$glitches} { puts "glitches: [join $why "\n  "]" }
+proc need {key} {
+    upvar #0 P P
+    if {![info exists P($key)]} { error "no clean pulse $key (a glitch in its window, or not in the train)" }
+    return $P($key)
+}
+proc dly {q e} { expr {([dict get $q out_$e] - [dict get $q in_$e]) * 1e12} }
+# coarse codes: 0 127 128 255 from the chain train, the rest from the codes train
+set code_lock [dict get $m code_lock]
+result code_lock $code_lock
+set cset {}
+foreach {part role} [list codes c0 chain c127 chain c128 chain chain codes c1 codes c15 codes c16] {
+    set c [expr {$role eq "chain" ? 255 : [string range $role 1 end]}]
+    # 15 and 16 are the long set's (unless the lock code's moves read them)
+    if {$role in {c15 c16} && ![info exists P($part,$role)] && [dict get $info set] ne "long"} continue
+    dict set cset $c [need $part,$role]
+}
+foreach c [list [expr {$code_lock - 1}] $code_lock [expr {$code_lock + 1}]] {
+    if {$c < 0 || [dict exists $cset $c]} continue
+    dict set cset $c [need codes,c$c]
+}
+set codes [lsort -integer [dict keys $cset]]
+foreach c $codes {
+    set q [dict get $cset $c]
+    foreach e {r f} { set d($e,$c) [dly $q $e]; result td$e@c$c $d($e,$c) }
+    result pwchg@c$c [expr {$d(r,$c) - $d(f,$c)}]
+    # the selector's own pulse-width change: PW(OUT) - PW(tap c) of the same pulse (a low pulse)
+    set pwo [expr {[dict get $q out_r] - [dict get $q out_f]}]
+    set pwt [expr {[dict get $q tap_r] - [dict get $q tap_f]}]
+    set selpw($c) [ps [expr {$pwo - $pwt}]]
+    result selpw@c$c $selpw($c)
+}
+# the line's mean tap and range, the selector
 foreach e {r f} { set tape($e) [expr {($d($e,255) - $d($e,0)) / 255.0}] }
-set tap [expr {($tape(r) + $tape(f)) / 2.0}]
-result tap $tap
+result tap [expr {($tape(r) + $tape(f)) / 2.0}]
 result range [expr {min($d(r,255) - $d(r,0), $d(f,255) - $d(f,0)) / 1000.0}]
-# each code step k -> k+1 that the list holds; monotonic: every step, and every pair of listed codes
+foreach e {r f} { result sel_delay@$e [expr {($d($e,0) - $tape($e)) / 1000.0}] }
+# the first pulse after the line sat parked (255 -> 0, 255 -> 127) against the same code in the train
+foreach {part c} {codes 0 chain 127} {
+    set qw [need $part,wake]
+    foreach e {r f} { result wake@c${c}_$e [expr {[dly $qw $e] - $d($e,$c)}] }
+}
+# a code read again later in its train (after the move back) against its first reading: the first
+# use of a branch of the selector after the line sat parked is slower, as the wake is
+foreach part {codes chain} {
+    foreach q [dict get $tr($part) pulses] {
+        if {[dict get $q role] ne "again" || ![dict exists $q out_f]} continue
+        set cc [dict get $q code]
+        if {![dict exists $cset $cc]} continue
+        foreach e {r f} { result again@c${cc}_$e [expr {[dly $q $e] - $d($e,$cc)}] }
+    }
+}
+# line.ins: Y (the inverted OUT) less XREF, each edge of X, at code 0
+set q [dict get $cset 0]
+# (train.tcl: y_f is Y rising, after OUT's falling edge, i.e. after X's falling edge)
+result ins@f [expr {([dict get $q y_f] - [dict get $q xref_f]) * 1e9}]
+result ins@r [expr {([dict get $q y_r] - [dict get $q xref_r]) * 1e9}]
+
+# the chain pulse: every tap, each edge
+set qc [dict get $cset 255]
+for {set j 0} {$j < 256} {incr j} {
+    foreach e {r f} {
+        if {![dict exists $m tt${e}_abs@t$j]} { error "no tt${e}_abs@t$j (the chain train's tap crossings)" }
+        set tt($e,$j) [ps [expr {[dict get $m tt${e}_abs@t$j] - [dict get $qc in_$e]}]]
+        result tt$e@t$j $tt($e,$j)
+    }
+}
+# steps: tap to tap (every one), code to code where both are measured; monotonic: every step,
+# and the measured codes in order
 set nonmono 0
+for {set j 0} {$j < 255} {incr j} {
+    foreach e {r f} {
+        set s [expr {$tt($e,[expr {$j + 1}]) - $tt($e,$j)}]
+        result step@t${j}_$e $s
+        if {$s <= 0} { incr nonmono }
+    }
+}
 set prev ""
 foreach c $codes {
     foreach e {r f} {
-        if {[dict exists $m td$e@c[expr {$c + 1}]]} {
-            set s [expr {[dict get $m td$e@c[expr {$c + 1}]] - $d($e,$c)}]
+        if {[dict exists $cset [expr {$c + 1}]]} {
+            set s [expr {$d($e,[expr {$c + 1}]) - $d($e,$c)}]
             result step@c${c}_$e $s
-            if {$s <= 0} { incr nonmono }
+            if {$c == $code_lock} { lappend sl $s }
         }
         if {$prev ne "" && $d($e,$c) <= $d($e,$prev)} { incr nonmono }
     }
     set prev $c
 }
 result nonmono $nonmono
-# INL against the straight line through both ends, each edge (ps)
-foreach c $codes {
-    foreach e {r f} {
-        result inl@c${c}_$e [expr {$d($e,$c) - ($d($e,0) + $c * $tape($e))}]
-    }
+if {[info exists sl]} { result step_lock [expr {([lindex $sl 0] + [lindex $sl 1]) / 2.0}] }
+# INL against the straight line through both ends: the taps (chain pulse) and the measured codes
+for {set j 0} {$j < 256} {incr j} {
+    foreach e {r f} { result inl@t${j}_$e [expr {$tt($e,$j) - ($tt($e,0) + $j * ($tt($e,255) - $tt($e,0)) / 255.0)}] }
 }
-# the selector path: code-0 delay minus one tap, each edge (ns); line.ins as measured (ns)
+foreach c $codes { foreach e {r f} { result inl@c${c}_$e [expr {$d($e,$c) - ($d($e,0) + $c * $tape($e))}] } }
+# the fine stage at code 0 (codes train): each step and the range in % of the mean tap
 foreach e {r f} {
-    result sel_delay@$e [expr {($d($e,0) - $tape($e)) / 1000.0}]
-    result ins@$e [dict get $m ins@$e]
-}
-# the fine stage at coarse code 0: each step, and the range in % of the tap (each edge)
-foreach e {r f} {
-    set fd(0) $d($e,0)
+    set fd(0) [dly [need codes,c0] $e]
+    result td$e@f0 $fd(0)
     for {set j 1} {$j <= 7} {incr j} {
-        if {![dict exists $m td$e@f$j]} { error "td$e@f$j missing" }
-        set fd($j) [dict get $m td$e@f$j]
+        set fd($j) [dly [need codes,f$j] $e]
+        result td$e@f$j $fd($j)
         result fine_step@f[expr {$j - 1}]_$e [expr {$fd($j) - $fd([expr {$j - 1}])}]
     }
     result fine_range@$e [expr {100.0 * ($fd(7) - $fd(0)) / $tape($e)}]
 }
-# the taps' own pulse-width change per tap, from t7 (tap 7) to t255 in the code-255 run,
-# in % of the tap delay between those nodes (mean of the two edges)
-set n [expr {255 - 7}]
-set tapn [expr {(([dict get $m tnf@c255] - [dict get $m tnf@c7l]) + ([dict get $m tnr@c255] - [dict get $m tnr@c7l])) / (2.0 * $n) * 1e12}]
-set dpw [expr {([dict get $m pwn@c255] - [dict get $m pwn@c7l]) / $n}]
+# the taps' own pulse-width change per tap (chain pulse, tap 0 to tap 255), in % of the mean tap
+set pw0 [expr {$tt(r,0) - $tt(f,0)}]; set pw255 [expr {$tt(r,255) - $tt(f,255)}]
+set tapn [expr {(($tt(r,255) - $tt(r,0)) + ($tt(f,255) - $tt(f,0))) / 510.0}]
 result tapn $tapn
-result dpw_tap $dpw
-result dpw_rel [expr {100.0 * $dpw / $tapn}]
-# the selector's pulse-width change, PW(OUT) - PW(tap k output), spread over the listed codes k = 8m+7
-set sel {}
-foreach c $codes {
-    if {$c % 8 == 7} { lappend sel [expr {($d(r,$c) - $d(f,$c) + [dict get $m pwin]) - [dict get $m pwn@c$c]}] }
+result dpw_tap [expr {($pw255 - $pw0) / 255.0}]
+result dpw_rel [expr {100.0 * ($pw255 - $pw0) / 255.0 / $tapn}]
+# the selector's pulse-width change over the measured codes: its spread
+set sp [lmap c $codes {set selpw($c)}]
+result dpw_sel [train::spread $sp]
+# XREF's own pulse-width change (every pulse of both trains), and OUT against XREF at the lock code
+set xs {}
+foreach p {chain codes} {
+    foreach q [dict get $tr($p) pulses] {
+        lappend xs [ps [expr {([dict get $q xref_r] - [dict get $q xref_f]) - ([dict get $q in_r] - [dict get $q in_f])}]]
+    }
 }
-if {[llength $sel] < 2} { error "fewer than two codes 8m+7 in the list: no selector spread" }
-result dpw_sel [expr {[tcl::mathfunc::max {*}$sel] - [tcl::mathfunc::min {*}$sel]}]
+result xpw [expr {[tcl::mathop::+ {*}$xs] / [llength $xs]}]
+set q [dict get $cset $code_lock]
+result pwx [ps [expr {([dict get $q out_r] - [dict get $q out_f]) - ([dict get $q xref_r] - [dict get $q xref_f])}]]
+# the probe's timing of the select lines and group enables (probe/probe.txt beside this run: every
+# CODE bit changed together): how long after the CODE pins each line crosses VDD/2 (ns): S0..S7,
+# SB0..SB7, the first and last group enables that open
+# (a tagged run, <view>-<tag>, reads the untagged probe its stimulus was placed from)
+set pf [file join [file dirname [pwd]] [lindex [split [file tail [pwd]] -] 0] probe probe.txt]
+if {![file readable $pf]} { error "no probe table $pf" }
+set p {}
+foreach l [split [zidal::read_file $pf] \n] { if {[string trim $l] ne ""} { lassign [split $l \t] k v; dict set p $k [string trim $v] } }
+set sk {settle@ge2 tge2 settle@ge22 tge22}
+for {set j 0} {$j < 8} {incr j} { lappend sk settle@s$j ts$j settle@sb$j tsb$j }
+foreach {key a} $sk {
+    if {![dict exists $p $a] || ![string is double -strict [dict get $p $a]]} { error "probe table: no $a" }
+    result $key [expr {([dict get $p $a] - [dict get $p tsw]) * 1e9}]
+}

@@ -1,9 +1,8 @@
-# Independent dcdl supply figures (supply.spice): the second clock period's mean current and the
-# last value of each 20 ns sleep run, in uA.
-set w [wave::load supply_lock.txt]
-result idd [expr {1e6 * [wave::avg [dict get $w time] [dict get $w i(vsense)] [dict get $m t_avg0] [dict get $m t_avg1]]}]
-foreach {f k} {leak_lock.txt c_lock leak_c0.txt c0 leak_c255.txt c255} {
-    set w [wave::load $f]
-    result istat@$k [expr {1e6 * [lindex [dict get $w i(vsense)] end]}]
-}
+# Independent dcdl supply figures (supply.spice): idd (uA) over the second clock period at the lock
+# code, istat@c0, istat@c255 (uA) at the end of each 1 ns sleep run, code_lock.
+foreach k {idd code_lock} { if {![dict exists $m $k]} { error "no $k in meas.txt" } }
+result idd [dict get $m idd]
 result code_lock [dict get $m code_lock]
+set n 0
+dict for {k v} $m { if {[string match istat@c* $k]} { result $k $v; incr n } }
+if {$n < 2} { error "$n sleep currents (want codes 0 and 255)" }

@@ -1,6 +1,7 @@
 * dcdl_slice clocked bench: IN->OUT delay of each edge at every code, pulse widths.
 * PINS: VDD VSS IN CODE[1] CODE[0] OUT
 * CORNERS: short
+* PROBES: T{0:3}
 * IN is a 50 % clock shaped by two kit inverters (a real slew); OUT loaded with @CLOAD@.
 * Delays at the 2nd cycle; delay.measure.tcl turns them into tap, steps and pulse-width change.
 * The tap outputs T0..T3 (labelled nets inside the slice) are probed at code 0.

@@ -4,6 +4,7 @@
 * (edge.measure.tcl).
 * PINS: VDD VSS IN CODE[1] CODE[0] OUT
 * CORNERS: short
+* PROBES: T{0:3}
 .lib @KIT@/libs.tech/combined/sky130.lib.spice @MODEL@
 .include @SC@
 .include @DUT@

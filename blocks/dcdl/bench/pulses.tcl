@@ -1,0 +1,223 @@
+# blocks/dcdl/bench/pulses.tcl -- the 8-bit line's pulse trains: one transient carries a sequence of
+# low pulses on IN, each read at OUT with its own coarse and fine code, the codes changed between
+# pulses in the quiet window that the line's own timing (the probe, delay.probe.sp) predicts.  Sourced
+# by the stimulus scripts of the delay, power and mc benches (bench/<bench>.stim.tcl, flow/sim.tcl).
+#
+# Why a train: the whole line is 4,084 transistors; a run costs ~8 s (schematic) / ~14 s (extracted)
+# of one core per simulated ns whatever the line does (idle devices are evaluated at every step), so
+# the simulated time is the cost.  A code measured on its own costs a DC point plus the pulse's whole
+# trip; in a train it costs its pulse width plus the selector delay (the next pulse is launched so
+# that it reaches its tap just after the code changes).
+#
+# The rules that keep every reading clean (measure-side checks: delay.measure.tcl):
+#  - a code (or fine) change S_i+1 comes after pulse i has left OUT (both edges, upper bound E_i);
+#  - going up (c_i+1 > c_i), pulse i must first be past tap c_i+1 or stopped by the gate of its last
+#    enabled group (group h runs when n >= 8(h-1): code c runs taps 0 .. 8 floor(c/8) + 15), and when
+#    the change opens groups, past that gate's input (else its low phase would leak through as a
+#    runt); pulses launched earlier are further down the line, so they are past too;
+#  - pulse i+1 reaches tap c_i+1 only after the select lines (and, when it must cross a newly opened
+#    gate, the group enables) have settled: the settle times come from the probe;
+#  - a change of several Gray bits passes through any mix of old and new bits (pulses::between): no
+#    pulse may be at any of those codes' taps while it settles (a run of the codes train
+#    showed it: 1 -> 15 went through code 0 while the next pulse was at tap 0, a runt on OUT);
+#  - IN stays high at least a quarter of a 160 MHz period between pulses (the shortest high time of a
+#    25-75 % input at the highest brief frequency).
+# Times: tap positions scale with the probe's tap between `lo` (arrival, early) and `hi` (clearing,
+# late) factors; the measure step checks from the waveforms that every change did fall in its window.
+namespace eval pulses {
+    variable lo 0.95       ;# an arrival is predicted early: t0 + j*tap*lo
+    variable hi 1.05       ;# a clearing is predicted late:  t0 + j*tap*hi (the measure step checks the windows)
+    variable fstep 40e-12  ;# upper bound of a fine step (line.fine_step max is 28 ps)
+    variable ramp 50e-12   ;# edge time of every PWL stimulus
+    variable fsettle 0.6e-9 ;# FINE -> the fine stage's load rails (two inverters inside line_fine)
+    variable margin 0.2e-9 ;# after an upper bound, before a change
+    variable hmin [expr {0.25 / 160e6}]
+}
+
+# Gray bits of step n, CODE[7] first
+proc pulses::gray {n} {
+    set g [expr {$n ^ ($n >> 1)}]
+    lmap i {7 6 5 4 3 2 1 0} { expr {($g >> $i) & 1} }
+}
+# the net of tap j's output, as the schematic names it (line_oct instance xo<j/8>, net T<j%8>; the
+# last tap of an oct drives the line-level net T<j>)
+proc pulses::tapnet {j} { expr {$j % 8 == 7 ? "T$j" : "xo[expr {$j / 8}].T[expr {$j % 8}]"} }
+# the ngspice vector of a DUT net (the bench instances the DUT as xdut, the flow's wrapper as xw)
+proc pulses::vec {net} { return "v(xdut.xw.[string tolower $net])" }
+
+# The line's timing from the probe's table p (delay.probe.sp): dict
+#   delta  clk -> IN (s), t0  IN -> tap 0 (s), tap (s), sel  code-0 delay less t0 (s),
+#   settle  CODE pins -> the slowest of the 16 select lines (s), gesettle  -> the group enables (s)
+proc pulses::model {p} {
+    set sel {}
+    for {set j 0} {$j < 8} {incr j} { lappend sel ts$j tsb$j }
+    foreach k [concat {tclk tin_f tin_r tout_f tout_r tt0_f tt0_r tt15_f tt15_r tsw tge2 tge22} $sel] {
+        if {![dict exists $p $k]} { error "probe: no $k" }
+    }
+    set delta [expr {[dict get $p tin_f] - [dict get $p tclk] + $pulses::ramp / 2.0}]   ;# from the clk edge's start
+    set t0 [expr {([dict get $p tt0_f] - [dict get $p tin_f] + [dict get $p tt0_r] - [dict get $p tin_r]) / 2.0}]
+    set tap [expr {([dict get $p tt15_f] - [dict get $p tt0_f] + [dict get $p tt15_r] - [dict get $p tt0_r]) / 30.0}]
+    set d0 [expr {([dict get $p tout_f] - [dict get $p tin_f] + [dict get $p tout_r] - [dict get $p tin_r]) / 2.0}]
+    set settle [expr {[tcl::mathfunc::max {*}[lmap k $sel {dict get $p $k}]] - [dict get $p tsw]}]
+    set ge [expr {max([dict get $p tge2], [dict get $p tge22]) - [dict get $p tsw]}]
+    foreach {n v} [list delta $delta t0 $t0 tap $tap d0 $d0 settle $settle gesettle $ge] {
+        if {$v <= 0 || $v > 20e-9} { error "probe: $n = $v s is not a delay of this line" }
+    }
+    dict create delta $delta t0 $t0 tap $tap sel [expr {$d0 - $t0}] d0 $d0 \
+        settle [expr {1.3 * $settle + 0.1e-9}] gesettle [expr {1.3 * $ge + 0.1e-9}]
+}
+# predicted IN -> tap j (early / late) and IN -> OUT at code c, fine f (late)
+proc pulses::t_lo {m j} { expr {[dict get $m t0] + $j * [dict get $m tap] * $pulses::lo} }
+proc pulses::t_hi {m j} { expr {[dict get $m t0] * 1.05 + $j * [dict get $m tap] * $pulses::hi} }
+proc pulses::d_hi {m c f} { expr {[pulses::t_hi $m $c] + 1.1 * [dict get $m sel] + $f * $pulses::fstep} }
+# every code the line may pass through while the Gray bits change from a's to b's (one bit: a and b;
+# several: any mix of old and new bits, as the select lines settle in any order)
+proc pulses::between {a b} {
+    set ga [expr {$a ^ ($a >> 1)}]; set gb [expr {$b ^ ($b >> 1)}]
+    set x [expr {$ga ^ $gb}]
+    set bits {}
+    for {set i 0} {$i < 8} {incr i} { if {($x >> $i) & 1} { lappend bits $i } }
+    set out {}
+    for {set s 0} {$s < (1 << [llength $bits])} {incr s} {
+        set g $ga
+        foreach i $bits j [lsearch -all $bits *] { if {($s >> $j) & 1} { set g [expr {$g ^ (1 << $i)}] } }
+        set n 0
+        for {set i 7} {$i >= 0} {incr i -1} { set n [expr {$n | (((($n >> ($i + 1)) & 1) ^ (($g >> $i) & 1)) << $i)}] }
+        lappend out $n
+    }
+    lsort -integer -unique $out
+}
+# the earliest launch >= Lmin of a pulse of width pw such that, for every tap j of taps, the pulse
+# reaches j only after the change at S has settled or has left it (rising edge past) before S
+proc pulses::launch {m Lmin S pw taps} {
+    variable margin
+    set delta [dict get $m delta]
+    set after {}; set before {}
+    foreach j $taps {
+        lappend after [expr {$S + [dict get $m settle] - $delta - [pulses::t_lo $m $j]}]
+        lappend before [expr {$S - $margin - $delta - $pw - [pulses::t_hi $m $j]}]
+    }
+    foreach L [lsort -real [concat [list $Lmin] [lmap a $after { expr {$a > $Lmin ? $a : [continue]} }]]] {
+        set ok 1
+        foreach a $after b $before { if {$L < $a && $L > $b} { set ok 0; break } }
+        if {$ok} { return $L }
+    }
+    error "no launch time found (taps $taps)"
+}
+# the first gated tap of code c (the first tap of group floor(c/8) + 2), 256 when none is
+proc pulses::gate {c} { expr {min(256, 8 * ($c / 8 + 2))} }
+
+# Schedule a sequence: seq is a list of pulses {code fine pw ?role?}; init the code (and fine) the
+# line holds at t = 0 (parked, IN high).  Returns a list of dicts: code fine pw role L (clk falls) S
+# (the change before it; -1 when none) E (its OUT rise, upper bound), plus the end time as the last
+# element's `tstop`.
+proc pulses::schedule {m seq init {initfine 0}} {
+    variable margin; variable hmin; variable ramp
+    set out {}
+    set prev ""
+    set delta [dict get $m delta]
+    foreach p $seq {
+        lassign $p c f pw role
+        if {$c < 0 || $c > 255 || $f < 0 || $f > 7} { error "pulse $p: code 0..255, fine 0..7" }
+        if {$prev eq ""} {
+            # from the parked line: the change first (if any), then the first pulse
+            set S [expr {($c != $init || $f != $initfine) ? 0.1e-9 : -1}]
+            set L [expr {max(0.3e-9, $S + [dict get $m settle] - $delta - [pulses::t_lo $m $c])}]
+            if {$S >= 0 && [pulses::gate $init] <= $c} {
+                set L [expr {max($L, $S + [dict get $m gesettle] - $delta - [pulses::t_lo $m [expr {[pulses::gate $init] - 1}]])}]
+            }
+        } else {
+            set pc [dict get $prev code]; set pL [dict get $prev L]; set ppw [dict get $prev pw]
+            # the codes the line passes through on the way (several bits: any mix of them)
+            set via [pulses::between $pc $c]
+            set chi [tcl::mathfunc::max {*}$via]; set clo [tcl::mathfunc::min {*}$via]
+            set clear {}
+            lappend clear [dict get $prev E]
+            set g [pulses::gate $pc]
+            if {$chi > $pc} {
+                lappend clear [expr {$pL + $delta + $ppw + [pulses::t_hi $m [expr {min($chi, $g - 1)}]] + 0.1e-9}]
+            }
+            set opens [expr {$c / 8 > $pc / 8 && $g < 256}]
+            if {$opens} { lappend clear [expr {$pL + $delta + $ppw + [pulses::t_hi $m [expr {$g - 1}]] + 0.1e-9}] }
+            set S [expr {[tcl::mathfunc::max {*}$clear] + $margin}]
+            # the new pulse reaches its tap after the change has settled, and every other tap on the
+            # way either after it too, or it has passed that tap entirely before the change
+            # (a change of FINE alone: the pulse must reach the fine stage, past most of the selector)
+            # (its own inverters settle FINE's loads: 0.6 ns allowed, the select lines' settling not waited for)
+            set arr [expr {[pulses::t_lo $m $c] + ($c == $pc ? 0.5 * [dict get $m sel] : 0.0)}]
+            set st [expr {$c == $pc ? $pulses::fsettle : [dict get $m settle]}]
+            set Lmin [expr {max($pL + $ppw + $hmin, $S + $st - $delta - $arr)}]
+            if {$opens && $c >= $g} {
+                set Lmin [expr {max($Lmin, $S + [dict get $m gesettle] - $delta - [pulses::t_lo $m [expr {$g - 1}]])}]
+            }
+            set L [pulses::launch $m $Lmin $S $pw [lsearch -all -inline -not -exact $via $c]]
+        }
+        set E [expr {$L + $delta + $pw + [pulses::d_hi $m $c $f] + $ramp}]
+        set prev [dict create code $c fine $f pw $pw role $role L $L S $S E $E]
+        lappend out $prev
+    }
+    lset out end [dict set prev tstop [expr {[dict get $prev E] + 0.3e-9}]]
+    return $out
+}
+
+# SPICE sources of a schedule: clk (the bench drives IN through two kit inverters from node clk),
+# g7..g0 (CODE[7..0]), f2..f0 (FINE[2..0]); vdd the supply value
+proc pulses::sources {sched init initfine vdd} {
+    variable ramp
+    set fmt {%.6g}
+    set clk [list 0 $vdd]
+    foreach p $sched {
+        set L [dict get $p L]; set pw [dict get $p pw]
+        lappend clk $L $vdd [expr {$L + $ramp}] 0 [expr {$L + $pw}] 0 [expr {$L + $pw + $ramp}] $vdd
+    }
+    set txt "Vclk clk 0 pwl([join [lmap x $clk {format $fmt $x}] { }])\n"
+    set bits [pulses::gray $init]
+    set fb [list [expr {($initfine >> 2) & 1}] [expr {($initfine >> 1) & 1}] [expr {$initfine & 1}]]
+    set gw {}; set fw {}
+    foreach b $bits i {7 6 5 4 3 2 1 0} { dict set gw $i [list 0 [expr {$b * $vdd}]] }
+    foreach b $fb i {2 1 0} { dict set fw $i [list 0 [expr {$b * $vdd}]] }
+    set cur $bits; set curf $fb
+    foreach p $sched {
+        set S [dict get $p S]
+        if {$S < 0} continue
+        set nb [pulses::gray [dict get $p code]]
+        set f [dict get $p fine]
+        set nf [list [expr {($f >> 2) & 1}] [expr {($f >> 1) & 1}] [expr {$f & 1}]]
+        foreach o $cur n $nb i {7 6 5 4 3 2 1 0} {
+            if {$o != $n} { dict lappend gw $i $S [expr {$o * $vdd}] [expr {$S + $ramp}] [expr {$n * $vdd}] }
+        }
+        foreach o $curf n $nf i {2 1 0} {
+            if {$o != $n} { dict lappend fw $i $S [expr {$o * $vdd}] [expr {$S + $ramp}] [expr {$n * $vdd}] }
+        }
+        set cur $nb; set curf $nf
+    }
+    foreach i {7 6 5 4 3 2 1 0} { append txt "Vg$i g$i 0 pwl([join [lmap x [dict get $gw $i] {format $fmt $x}] { }])\n" }
+    foreach i {2 1 0} { append txt "Vf$i f$i 0 pwl([join [lmap x [dict get $fw $i] {format $fmt $x}] { }])\n" }
+    return $txt
+}
+
+# the schedule as a table (schedule.tsv in the run folder) for the measure step
+proc pulses::write {sched m file} {
+    set t "# pulse train of this run (blocks/dcdl/bench/pulses.tcl); times in s; probe model:"
+    dict for {k v} $m { append t " $k=[format %.4g $v]" }
+    append t "\ni\tcode\tfine\tpw\trole\tL\tS\tE\n"
+    set i 0
+    foreach p $sched {
+        append t "[incr i]\t[dict get $p code]\t[dict get $p fine]\t[format %.6g [dict get $p pw]]\t[dict get $p role]\t[format %.6g [dict get $p L]]\t[format %.6g [dict get $p S]]\t[format %.6g [dict get $p E]]\n"
+    }
+    zidal::write_file $file $t
+}
+# read it back: list of dicts (i code fine pw role L S E)
+proc pulses::read {file} {
+    if {![file readable $file]} { error "no pulse schedule $file" }
+    set rows [zidal::read_tsv $file]
+    if {![llength $rows]} { error "$file: no pulse" }
+    foreach r $rows {
+        foreach k {i code fine pw role L S E} {
+            if {![dict exists $r $k]} { error "$file: no column $k" }
+        }
+    }
+    return $rows
+}
+# the 160 MHz lock code at the model's timing: the code whose delay is half that period
+proc pulses::lock {m f} { expr {max(0, min(254, int(round((0.5 / $f - [dict get $m d0]) / [dict get $m tap]))))} }

@@ -1,0 +1,285 @@
+# The 8-bit line's pulse trains (blocks/dcdl/bench/pulses.tcl, train.tcl) and the flow pieces they
+# run on (flow/sim.tcl parts and probes, flow/gather.tcl):
+#   line.gray_between        the Gray bits of every code; the codes a change passes through
+#   line.schedule_rules      every train the benches place, at several line timings, keeps the rules
+#                            (each change after the previous pulse has left OUT and the taps it may
+#                            select are quiet; each pulse at its tap after the change has settled;
+#                            IN high a quarter period at least); a train placed with a rule removed
+#                            (a patch on a copy of pulses.tcl, tests/cases/line/) is caught
+#   line.train_reads_glitches a clean synthetic train reads 0 glitches; a runt, an extra and a lost
+#                            OUT edge each make one; a change on a tap edge and a pulse at its tap
+#                            before the change settled are errors
+#   line.spread_min_max      the spread (max - min) and the least range, on unequal inputs both ways
+#   flow.gather_rules        gather joins parts; a key two parts wrote, a part on another netlist and
+#                            a part that did not finish each fail it
+#   flow.sim_part_probe_args sim.tcl refuses a part a bench does not have, a probe of a bench without
+#                            its own, and a stimulus without its probe's table
+#   line.half_step           the probe at half the max step (3.75 ps): the code-0 delays within 1 ps of
+#                            the bench's 7.5 ps, the span of taps 0..15 within 0.15 ps a tap
+namespace eval tline {
+    variable dir [file join $zidal::root blocks dcdl bench]
+}
+proc tline::src {} {
+    uplevel #0 [list source [file join $zidal::root flow wave.tcl]]
+    uplevel #0 [list source [file join $tline::dir pulses.tcl]]
+    uplevel #0 [list source [file join $tline::dir train.tcl]]
+}
+# a line timing: tap (s), code-0 delay (s); the probe's other figures follow it
+proc tline::model {tap d0} {
+    dict create delta 80e-12 t0 [expr {$tap * 0.9}] tap $tap sel [expr {$d0 - $tap * 0.9}] d0 $d0 settle 0.45e-9 gesettle 0.25e-9
+}
+# the rules a placed train keeps (tline::violations returns what breaks them, "" when none), with
+# the line's true timing = the model's nominal one (t0 + j tap), inside the lo/hi factors
+proc tline::violations {m sched init} {
+    set bad {}
+    set d [dict get $m delta]; set t0 [dict get $m t0]; set tap [dict get $m tap]; set sel [dict get $m sel]
+    proc at {t0 tap j} { expr {$t0 + $j * $tap} }
+    set prev ""
+    foreach p $sched {
+        set c [dict get $p code]; set L [dict get $p L]; set S [dict get $p S]; set pw [dict get $p pw]
+        if {$prev ne ""} {
+            set pc [dict get $prev code]; set pL [dict get $prev L]; set ppw [dict get $prev pw]
+            if {$L - ($pL + $ppw) < 0.25 / 160e6 - 1e-15} { lappend bad "pulse $c: IN high [expr {($L - $pL - $ppw) * 1e9}] ns" }
+            # the previous pulse left OUT before the change
+            set outdone [expr {$pL + $d + $ppw + [at $t0 $tap $pc] + $sel + [dict get $prev fine] * 25e-12}]
+            if {$outdone >= $S} { lappend bad "pulse $c: change at [expr {$S * 1e9}] ns before the previous left OUT ([expr {$outdone * 1e9}])" }
+            if {$pc == $c} {
+                # FINE alone: the pulse reaches the fine stage (past most of the selector) after it settled
+                if {$L + $d + [at $t0 $tap $c] + 0.6 * $sel < $S + $pulses::fsettle} { lappend bad "fine change before pulse $c: not settled at the fine stage" }
+                set prev $p
+                continue
+            }
+            # every tap the change may select: no pulse of the train on it while the change settles
+            foreach j [pulses::between $pc $c] {
+                foreach q $sched {
+                    if {[dict get $q L] > $L} break
+                    set a [expr {[dict get $q L] + $d + [at $t0 $tap $j]}]
+                    set b [expr {$a + [dict get $q pw]}]
+                    # a pulse stopped at a gate before tap j never reaches it
+                    if {$j >= [pulses::gate [dict get $q code]] && [dict get $q L] < $L} continue
+                    if {$a < $S + [dict get $m settle] && $b > $S} {
+                        if {!($q eq $p && $j == $c && $a >= $S + [dict get $m settle])} {
+                            lappend bad "change to $c at [format %.3f [expr {$S * 1e9}]] ns: the pulse launched at [format %.3f [expr {[dict get $q L] * 1e9}]] ns is on tap $j then"
+                        }
+                    }
+                }
+            }
+            if {$L + $d + [at $t0 $tap $c] < $S + [dict get $m settle]} { lappend bad "pulse $c reaches its tap before the change settled" }
+        }
+        set prev $p
+    }
+    return $bad
+}
+
+set ::tests(line.gray_between) {
+    tline::src
+    set bad {}
+    for {set n 0} {$n < 256} {incr n} {
+        set g [expr {$n ^ ($n >> 1)}]
+        set want [lmap i {7 6 5 4 3 2 1 0} { expr {($g >> $i) & 1} }]
+        if {[pulses::gray $n] ne $want} { lappend bad "gray $n" }
+        if {$n < 255 && [pulses::between $n [expr {$n + 1}]] ne [list $n [expr {$n + 1}]]} { lappend bad "between $n [expr {$n + 1}]: [pulses::between $n [expr {$n + 1}]]" }
+    }
+    foreach {a b want} {1 15 {0 1 14 15} 127 255 {0 127 128 255} 255 0 {0 255} 15 16 {15 16} 0 127 {0 127}} {
+        if {[pulses::between $a $b] ne $want} { lappend bad "between $a $b: [pulses::between $a $b], want $want" }
+        if {[pulses::between $b $a] ne $want} { lappend bad "between $b $a: [pulses::between $b $a]" }
+    }
+    list [expr {$bad eq ""}] "256 codes, their +1 moves and 5 jumps both ways[expr {$bad eq "" ? "" : ": [join [lrange $bad 0 4] {; }]"}]"
+}
+
+set ::tests(line.schedule_rules) {
+    tline::src
+    source [file join $tline::dir delay.stim.tcl]
+    set bad {}; set n 0
+    # tt, ss and ff like timings (schematic and extracted), lock codes from 0 to 20
+    foreach {tap d0} {123e-12 1.12e-9 177e-12 1.62e-9 86e-12 0.78e-9 158e-12 1.65e-9 247e-12 2.71e-9 103e-12 1.07e-9 250e-12 3.2e-9} {
+        set m [tline::model $tap $d0]
+        set tr [stim::trains $m]
+        foreach part {chain codes} {
+            lassign [dict get $tr $part] init seq
+            set s [pulses::schedule $m $seq $init]
+            incr n
+            foreach v [tline::violations $m $s $init] { lappend bad "tap [expr {$tap * 1e12}] ps $part: $v" }
+        }
+    }
+    # the planted copy: pulses.tcl without the rule for changes of several bits (tests/cases/line)
+    set copy [file join $::tbuild line schedule]
+    file delete -force $copy; file mkdir $copy
+    file copy -force [file join $tline::dir pulses.tcl] $copy/pulses.tcl
+    set patch [file join $zidal::root tests cases line no_between.patch]
+    lassign [t::sh patch -s -d $copy -p0 -i $patch] rc out
+    if {$rc} { error "the planted patch does not apply: $out" }
+    namespace delete pulses
+    source $copy/pulses.tcl
+    set m [tline::model 123e-12 1.12e-9]
+    set tr [stim::trains $m]
+    lassign [dict get $tr codes] init seq
+    set caught [llength [tline::violations $m [pulses::schedule $m $seq $init] $init]]
+    namespace delete pulses
+    source [file join $tline::dir pulses.tcl]
+    list [expr {$bad eq "" && $n == 14 && $caught > 0}] "$n trains at 7 timings keep the rules[expr {$bad eq "" ? "" : ": [join [lrange $bad 0 3] {; }]"}]; without the several-bit rule: $caught violation(s) caught"
+}
+
+# A synthetic train (two pulses, codes 1 then 2) for train::read: IN low pw from L + 0.1 ns, each
+# pulse at its tap 0.2 ns later, XREF 0.9 ns later, OUT 1 ns later, Y (inverted OUT) 50 ps after it,
+# sampled every 10 ps; `edit` changes OUT or a tap: {runt t} a dip of OUT to 1.0 V for 0.1 ns at t,
+# {extra t} an extra OUT pulse at t, {lost i} no OUT pulse i, {tapedge t} the tap of pulse 2 low
+# 0.1 ns at t.  The change before pulse 2 is at S2.
+proc tline::synth {dir edit {S2 3.0e-9}} {
+    file delete -force $dir; file mkdir $dir
+    set vdd 1.8
+    set pul [list [list 1 0.3e-9] [list 2 3.4e-9]]
+    set pw 1.5e-9
+    zidal::write_file $dir/schedule.tsv "i\tcode\tfine\tpw\trole\tL\tS\tE\n1\t1\t0\t$pw\tc1\t0.3e-9\t-1\t3e-9\n2\t2\t0\t$pw\tc2\t3.4e-9\t$S2\t6e-9\n"
+    proc lvl {t a b} { expr {$t > $a && $t < $b ? 0.0 : 1.8} }
+    set rows "time v(clk) v(in) v(out) v(xref) v(y) v(xdut.xw.xo0.t1) v(xdut.xw.xo0.t2)\n"
+    for {set i 0} {$i <= 800} {incr i} {
+        set t [expr {$i * 10e-12}]
+        set in 1.8; set out 1.8; set x 1.8; set t1 1.8; set t2 1.8
+        foreach p $pul k {1 2} {
+            set a [expr {[lindex $p 1] + 0.1e-9}]; set b [expr {$a + $pw}]
+            if {[lvl $t $a $b] == 0} { set in 0.0 }
+            if {[lvl $t [expr {$a + 0.9e-9}] [expr {$b + 0.9e-9}]] == 0} { set x 0.0 }
+            if {!([lindex $edit 0] eq "lost" && [lindex $edit 1] == $k) && [lvl $t [expr {$a + 1e-9}] [expr {$b + 1e-9}]] == 0} { set out 0.0 }
+            if {$k == 1 && [lvl $t [expr {$a + 0.2e-9}] [expr {$b + 0.2e-9}]] == 0} { set t1 0.0 }
+            if {$k == 2 && [lvl $t [expr {$a + 0.2e-9}] [expr {$b + 0.2e-9}]] == 0} { set t2 0.0 }
+        }
+        switch -- [lindex $edit 0] {
+            runt    { if {abs($t - [lindex $edit 1]) < 0.05e-9} { set out 1.0 } }
+            extra   { if {abs($t - [lindex $edit 1]) < 0.2e-9} { set out 0.0 } }
+            tapedge { if {abs($t - [lindex $edit 1]) < 0.05e-9} { set t2 0.0 } }
+        }
+        # Y: OUT inverted, 50 ps later (the sample 5 steps back)
+        lappend ob $out
+        set yo [expr {$i >= 5 ? [lindex $ob end-5] : 1.8}]
+        append rows "$t $in $in $out $x [expr {1.8 - $yo}] $t1 $t2\n"
+    }
+    zidal::write_file $dir/train.txt $rows
+    return $dir
+}
+set ::tests(line.train_reads_glitches) {
+    tline::src
+    set d [file join $::tbuild line train]
+    set r {}
+    set tr [train::read [tline::synth $d {}] 1.8]
+    lappend r clean [dict get $tr glitches]
+    set ok [expr {[dict get $tr glitches] == 0 && abs([dict get [lindex [dict get $tr pulses] 1] out_f] - 4.5e-9) < 0.02e-9}]
+    foreach {name edit} {runt {runt 5.5e-9} extra {extra 6.5e-9} lost {lost 2}} {
+        set tr [train::read [tline::synth $d $edit] 1.8]
+        lappend r $name [dict get $tr glitches]
+        if {[dict get $tr glitches] != 1} { set ok 0 }
+    }
+    # the schedule's own faults are errors, never glitches
+    foreach {name edit S2} {on_tap_edge {tapedge 3.0e-9} 3.0e-9 too_early {} 3.65e-9} {
+        set e [catch {train::read [tline::synth $d $edit $S2] 1.8} msg]
+        lappend r $name [expr {$e ? "error" : "read"}]
+        if {!$e} { set ok 0 }
+    }
+    list $ok [join $r " "]
+}
+set ::tests(line.spread_min_max) {
+    tline::src
+    set ok [expr {[train::spread {3.0 -2.0 7.5}] == 9.5 && [train::spread {7.5 -2.0 3.0}] == 9.5 && [train::spread {-2.0 7.5}] == 9.5}]
+    # the least range of the real results is the shorter edge's (each view and corner measured)
+    set n 0
+    foreach f [glob -nocomplain $::build/dcdl/runs/delay/*/*/result.tsv] {
+        set r [zidal::read_result $f]
+        set sr [expr {[dict get $r tdr@c255] - [dict get $r tdr@c0]}]; set sf [expr {[dict get $r tdf@c255] - [dict get $r tdf@c0]}]
+        if {abs([dict get $r range] - min($sr, $sf) / 1000.0) > 1e-4 * [dict get $r range] || $sr == $sf} { set ok 0 }
+        incr n
+    }
+    list [expr {$ok && $n > 0}] "spread of unequal lists both ways; range the shorter edge's span on $n runs"
+}
+
+# synthetic part folders of bench tb of block gblk (tests/cases/line/gblk): {part meas-lines netlist-sum done?}
+proc tline::parts {bd spec} {
+    file delete -force $bd
+    foreach s $spec {
+        lassign $s p lines sum done
+        set d [file join $bd runs tb tt sch parts $p]
+        file mkdir $d
+        zidal::write_result $d/run.info [dict create block gblk bench tb corner tt view sch model tt temp 27 vdd 1.8 vddh 3.3 \
+            rc nom netlist /x/gblk.spice step 5p freqs 1 vddhs 1 fpower 1 set short net_R 0 net_C 0 net_M 0 net_X 2 net_sum $sum \
+            wall_s 10 sim_ns 2.5 nmc 0 seed 1 blockdir x]
+        zidal::write_file $d/meas.txt [join $lines \n]\n
+        if {$done} { zidal::write_file $d/done "" }
+    }
+}
+set ::tests(flow.gather_rules) {
+    set blk [file join $zidal::root tests cases line gblk]
+    set bd [file join $::tbuild line gather]
+    set r {}; set ok 1
+    foreach {name spec want} {
+        joined    {{a {"x\t1" "y\t2"} crc32:1 1} {b {"z\t3"} crc32:1 1}} OK
+        dup_key   {{a {"x\t1"} crc32:1 1} {b {"x\t3"} crc32:1 1}} FAIL
+        other_net {{a {"x\t1"} crc32:1 1} {b {"z\t3"} crc32:2 1}} FAIL
+        not_done  {{a {"x\t1"} crc32:1 1} {b {"z\t3"} crc32:1 0}} FAIL
+    } {
+        tline::parts $bd $spec
+        lassign [t::sh tclsh flow/gather.tcl $blk $bd bench=tb corner=tt view=sch] rc out
+        set got [expr {$rc == 0 && [string match "OK*" [lindex [split [string trim $out] \n] end]] ? "OK" : "FAIL"}]
+        lappend r "$name $got"
+        if {$got ne $want} { set ok 0; lappend r "($out)" }
+        if {$name eq "joined"} {
+            set res [zidal::read_result $bd/runs/tb/tt/sch/result.tsv]
+            set inf [zidal::read_result $bd/runs/tb/tt/sch/run.info]
+            if {[dict get $res z] != 3 || [dict get $inf wall_s] != 20 || [dict get $inf sim_ns] != 5 || [dict get $inf parts] != 2} { set ok 0; lappend r "joined: $res / $inf" }
+        }
+    }
+    list $ok [join $r ", "]
+}
+set ::tests(flow.sim_part_probe_args) {
+    set r {}; set ok 1
+    foreach {name args pat} {
+        part_of_none   {bench=power corner=tt view=sch part=x}    {*has no parts*}
+        part_unknown   {bench=delay corner=tt view=sch part=x}    {*runs in parts*}
+        probe_borrowed {bench=power corner=tt view=sch phase=probe} {*no probe deck of its own*}
+    } {
+        lassign [t::sh tclsh flow/sim.tcl blocks/dcdl [file join $::tbuild line simargs dcdl] {*}$args] rc out
+        set hit [expr {$rc != 0 && [string match $pat $out]}]
+        lappend r "$name [expr {$hit ? "refused" : "NOT refused"}]"
+        if {!$hit} { set ok 0; lappend r "($out)" }
+    }
+    # a stimulus without its probe's table: a scratch build holding the netlist only
+    set bd [file join $::tbuild line simargs dcdl]
+    file mkdir $bd/netlist
+    file copy -force $::build/dcdl/netlist/dcdl.spice $bd/netlist/dcdl.spice
+    lassign [t::sh tclsh flow/sim.tcl blocks/dcdl $bd bench=power corner=tt view=sch] rc out
+    set hit [expr {$rc != 0 && [string match {*no probe results*} $out]}]
+    lappend r "stim_without_probe [expr {$hit ? "refused" : "NOT refused"}]"
+    if {!$hit} { set ok 0; lappend r "($out)" }
+    list $ok [join $r ", "]
+}
+
+# The bench's max step (its STEP line, 7.5 ps with ngspice's default tolerances) against half of it:
+# the probe's code-0 delays within 1 ps and the span of taps 0..15 (both edges) within 0.15 ps a tap.
+# The half-step probe runs in a scratch build on the same schematic netlist.
+set ::tests(line.half_step) {
+    set ref $::build/dcdl/runs/delay/tt/sch/probe
+    if {![file readable $ref/probe.txt]} { error "no probe at tt/sch in the build ($ref)" }
+    set bd [file join $::tbuild line half dcdl]
+    file delete -force $bd; file mkdir $bd/netlist
+    file copy $::build/dcdl/netlist/dcdl.spice $bd/netlist/dcdl.spice
+    set step [zidal::bench_step [file join $zidal::root blocks dcdl bench delay.spice]]
+    if {![regexp {^([0-9.]+)p$} $step -> ps]} { error "the delay bench's step '$step' is not in ps" }
+    lassign [t::sh tclsh flow/sim.tcl blocks/dcdl $bd bench=delay corner=tt view=sch phase=probe step=[expr {$ps / 2.0}]p] rc out
+    if {$rc} { error "half-step probe: $out" }
+    foreach d [list $ref $bd/runs/delay/tt/sch/probe] n {a h} {
+        set p {}
+        foreach l [split [zidal::read_file $d/probe.txt] \n] { if {$l ne ""} { lassign [split $l \t] k v; dict set p $k $v } }
+        set x($n,d0f) [expr {[dict get $p tout_f] - [dict get $p tin_f]}]
+        set x($n,d0r) [expr {[dict get $p tout_r] - [dict get $p tin_r]}]
+        set x($n,spf) [expr {[dict get $p tt15_f] - [dict get $p tt0_f]}]
+        set x($n,spr) [expr {[dict get $p tt15_r] - [dict get $p tt0_r]}]
+        set st($n) [dict get [zidal::read_result $d/run.info] step]
+    }
+    # code 0 within 1 ps; the 15 taps within 0.15 ps each (the step's bias grows with the taps: at
+    # 7.5 ps about 0.1 ps a tap late against 2.5 ps, measured-facts), 2.25 ps over the span
+    set bad {}; set txt {}
+    foreach k {d0f d0r spf spr} tol {1.0 1.0 2.25 2.25} {
+        set dd [expr {($x(a,$k) - $x(h,$k)) * 1e12}]
+        lappend txt "$k [format %+.2f $dd] ps (<= $tol)"
+        if {abs($dd) > $tol} { lappend bad $k }
+    }
+    list [expr {$bad eq "" && $st(a) eq $step && $st(h) eq "[expr {$ps / 2.0}]p"}] "$st(a) against $st(h): [join $txt {, }]"
+}

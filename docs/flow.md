@@ -27,7 +27,9 @@ flow step.
 |---|---|
 | `<b>.sch`, `<b>.sym` | xschem schematic + symbol; the symbol's pin order is the canonical pin order |
 | `layout.tcl` | Magic Tcl, sourced by `flow/layout.tcl` inside Magic with the new cell `<b>` already loaded and edit-able; it paints/instances everything, puts labels+ports on every pin; never saves/writes itself. The shared helpers of `flow/maglib.tcl` (`ml::*`: rectangles, via stacks, pins, hd rows, tap cells, rail straps; each documented in its header) are loaded first |
-| `bench/<bench>.spice` | bench deck template: header `* PINS:` (the order it instances the DUT in; mapped by name onto either netlist), `* CORNERS: short\|<names>`, `* MC: 1`, `* DEFER: <why>` (a bench of hours: run only with `make FULL=1` or `make long`; its rows stay in the unmet list); placeholders `@KIT@ @MODEL@ @TEMP@ @VDD@ @VDDH@ @DUT@ @SC@ @STEP@ @FREQS@ @VDDHS@ @FPOWER@ @TRIN@ @CLOAD@ @RSRC@ @NMC@ @SEED@`, and `@<NAME>@` for any other row of spec/conditions.tsv (`a:b` expands to the integers a..b), filled by flow/sim.tcl from spec/corners.tsv and spec/conditions.tsv; writes `meas.txt` (key TAB value) and/or wrdata tables |
+| `bench/<bench>.spice` | bench deck template: header `* PINS:` (the order it instances the DUT in; mapped by name onto either netlist), `* CORNERS: short\|<names>`, `* MC: 1`, `* STEP: <max step> <why>` (the max step its `tran` lines take as `@STEP@`; default the flow's 5p), `* PARTS: <names>` (its simulation split into parts run in parallel, see below), `* PROBE: <bench>` (it sizes its stimulus from that bench's probe), `* PROBES: <nets>` (internal nets it reads by name, see "Probed nets"); placeholders `@KIT@ @MODEL@ @TEMP@ @VDD@ @VDDH@ @DUT@ @SC@ @STEP@ @FREQS@ @VDDHS@ @FPOWER@ @TRIN@ @CLOAD@ @RSRC@ @NMC@ @MC0@ @SEED@ @PART@ @PROBES@`, `@<NAME>@` for any other row of spec/conditions.tsv (`a:b` expands to the integers a..b), filled by flow/sim.tcl from spec/corners.tsv and spec/conditions.tsv, and the ones its stimulus script returns (`@STIM@` ...); writes `meas.txt` (key TAB value) and/or wrdata tables |
+| `bench/<bench>.probe.sp` | optional probe deck: a short run (nominal model, `phase=probe`, one per corner and view in `runs/<bench>/<corner>/<view>/probe/`) that writes `probe.txt` (key TAB value): the timing a stimulus script places its pulses from |
+| `bench/<bench>.stim.tcl` | the stimulus script of a template holding `@STIM@`: flow/sim.tcl sources it in the run folder; its `stim::text {probe info part}` returns a dict NAME -> text, each put in place of `@NAME@` (it may write files there, e.g. the schedule its measure script checks) |
 | `bench/<bench>.measure.tcl` | optional measure step (flow/measure.tcl sources it with `m` = meas.txt and the `wave::` procs; it calls `result key value`) |
 | `uses` | the blocks whose layouts this one instances (Magic's search path is exactly these) |
 | other `*.sch/*.sym` | sub-cells of the block (e.g. `dcdl_tap`) |
@@ -52,6 +54,7 @@ geometric edit are published by the layout as cell properties
 | `build/budget.txt` | `flow/budget.tcl` — the milestone-1 budget: model figures from the results, each binding row's parts and their sum |
 | `build/<b>/datasheet.md`, `build/<b>/*.png` (+ `.gp`, `.dat`) | `flow/datasheet.tcl` — the block's generated datasheet page and its plots (gnuplot, `flow/plot.tcl`) |
 | `build/skipped.tsv` | `flow/plan.tcl` with `NMC=0`: the Monte Carlo benches skipped on purpose |
+| `runs/<bench>/<corner>/<view>/probe/`, `.../parts/<p>/` | the probe run and the parts of a bench (flow/sim.tcl phase=probe, part=<p>); `flow/gather.tcl` joins the parts |
 
 Every script: `tclsh flow/<step>.tcl <blockdir> <builddir> ?key=value ...?`,
 prints `OK <step> <block> ...` or `FAIL <step> <block>: why`, exits 1 on FAIL,
@@ -70,7 +73,61 @@ and never trusts a tool's exit code alone (counts come from the reports).
 - `spec/budget.tsv` – each binding row's parts: the block rows that hold them and the equation
   that turns their limits into the row's unit (docs/hand-analysis.md).
 
+## Benches in parts, probes, cost
+- `* PARTS: a b`: each part runs as its own ngspice process (`sim.tcl part=<p>`, folder
+  `runs/<bench>/<corner>/<view>/parts/<p>/`, no measure there: it ends with a file `done`);
+  `flow/gather.tcl` then writes the bench's folder: `meas.txt` (every part's keys; a key two parts
+  wrote is an error), `run.info` (the parts' common record: the same netlist, corner, view and
+  conditions, else an error; wall_s and sim_ns summed; `parts_dirs`) and runs the measure step, which
+  finds the parts' folders in `parts`.  A Monte Carlo bench in parts shares its draws out: part i of n
+  runs `@NMC@` = its share of NMC, numbered from `@MC0@` + 1, from seed `@SEED@` = seed + i - 1.
+- A probe (`bench/<pb>.probe.sp`) runs before the benches that read it (its own or `* PROBE: <pb>`);
+  its table sizes their stimulus, never a figure.
+- Each run records in `run.info` `wall_s` (its ngspice wall time: one thread, about core-seconds) and
+  `sim_ns` (the simulated time summed over its transients: flow/sim.tcl adds it after every `tran`
+  line of the deck).  `make` prints flow/cost.tcl's tables after the datasheets: core-minutes per
+  block against the CI budget (45 minutes on 8 cores) and core-seconds per simulated ns per block,
+  bench and view.
+- make runs in two stages, `prep` (netlists, sign-off, probes, the behavioural model, and the short
+  runs that wait for no probe, which fill the cores meanwhile) and then `results` (every other run,
+  the dearest first: flow/plan.tcl orders them, benches in parts or Monte
+  Carlo, the extracted view, the slow corner).  GNU make -j starts a goal whose prerequisite is
+  still being made only after every later goal has started, so without the first stage the
+  benches that wait for a probe would start last.
+- `* VIEWS: <views> <why>` narrows a bench's CI form to those views (the 8-bit line's Monte Carlo:
+  the schematic); make mc and make long run every view.  A row whose bench leaves a view out of the
+  set must be in the unmet list (flow/check.tcl: "view not run in this set"), and flow/xcheck.tcl
+  says so on the pair's line.
+
 ## Steps of `make` (flow/plan.tcl writes them as make rules, run with -k -j)
 netlist -> layout -> drc, guardring, lvs, pex (per RC) -> sim (per bench, corner, view)
 -> measure (inside sim) -> flow/mcreport.tcl, flow/xcheck.tcl, flow/check.tcl (limits, the unmet
 list), flow/budget.tcl (the budget), flow/datasheet.tcl (per-block pages).
+
+## Probed nets
+A bench that reads internal nets of the extracted netlist by name (`v(xdut.xw.xo3.t2)`) declares
+them in its template: `* PROBES: <names>`, each the schematic's hierarchical path joined with `.`
+in the schematic's case (`T15`, `xo3.T2`, `XREF` for a port), with integer ranges `{a:b}` or
+`{a:b:step}` (cartesian product when several in one word): `xo{0:31}.T{0:6} T{7:255:8} XREF`.
+`zidal::probes_expand` expands a value (a malformed range is an error), `zidal::bench_probes` a
+template's line (flow/common.tcl).  In the extraction those names come from layout labels, and the
+ordinary LVS matches internal nets by topology only, so a label on the wrong net passes it.
+`flow/lvs.tcl` therefore takes the union of the block's PROBES and proves (flow/probes.tcl) that
+each names, in the flat extraction named exactly as `flow/pex.tcl` names it (same Magic flatten
+and extract, capacitors dropped; device by device, nets by name, identical to
+`pex/<b>.<rc>.spice.cnet`), the net LVS pairs with the schematic net of that name: the schematic
+(`<b>.lvs.spice`, kit cells expanded) is flattened in Tcl with `.`-joined net names, each probe's
+net becomes a port of the same (short) name on both sides, and one flat netgen comparison must
+match uniquely (no symmetry resolved by pin name) with each probe port paired with itself.  A probe
+on another net, absent from the layout or the schematic, or not provable (the flat comparison
+failing, an unparsed pin row) is an LVS error (row so.lvs): keys `probes`, `probes_unpaired` of
+`lvs/result.tsv`, counted into `errors`.  `lvs/probes.tsv` is deleted at the start of every LVS run
+and written only when the pairing ran: first line exactly `probe<TAB>status`, then one line per
+probe in declared order, `<probe><TAB>paired` or `<probe><TAB><why not>` (no tab or CR in it);
+`probes::read_tsv` / `probes::unpaired` (flow/probes.tcl) read it strictly.  Blocks without
+PROBES run as before.  Cost, measured: +1.5-2.1 s on the 8-bit line (257-262 probes, 4,182
+devices; LVS about 4.6 -> 6.5 s), +0.5-0.8 s on dcdl_slice.  Planted cases (tests/t_probes.tcl,
+tests/cases/probes/): the tap labels T2/T3 swapped inside line_oct of dcdl (64 probes fail), the
+hop labels T15/T23 of dcdl, T1/T2 of dcdl_slice (each failing through the pairing alone, netgen's
+ordinary verdict still a match), probes absent from the layout, a malformed PROBES line, netgen
+reports altered, and probes.tsv missing or garbled.

@@ -41,38 +41,26 @@ IN -> 8 tree nodes (input A fixed) -> line_fine (code 0) -> XREF
 - `line_ctl`, `line_gate`: kit sky130_fd_sc_hd cells by reference.
 
 ## Benches (`bench/`)
+The whole line is 4,084 transistors (about 8 s of one core per simulated ns on the schematic, about
+14 s extracted, whatever the line does: idle devices are evaluated at every step), so the simulated
+time is the cost.  The benches therefore read many codes from one transient: a **pulse train**
+(`pulses.tcl`) of low pulses a quarter of a 160 MHz period long, each read at OUT with its own code,
+the code changed between pulses in the quiet window the line's own timing predicts.  That timing
+comes from a **probe** (`delay.probe.sp`, one short run per corner and view: code-0 delay, the first
+15 taps, how long the select lines and group enables take to switch); `train.tcl` reads a train back
+and checks from the tap outputs that every change did fall in its window (else the run is an error,
+never a glitch).  Max step 7.5 ps with ngspice's default tolerances (`* STEP:`; tests/t_line.tcl
+`line.half_step` holds it against 3.75 ps).
+
 | bench | what | independent deck |
 |---|---|---|
-| delay | one low pulse (half a 160 MHz period) per code of `line_codes` (spec/conditions.tsv: CI both ends and every power-of-two boundary, `make long` all 256): delay of each edge, mean tap, each step, monotonicity, INL, range, selector delay, line.ins (Y against XREF), fine steps and range, the taps' and the selector's pulse-width change | edge (tt) |
-| glitch | 127→128→127 and 15→16→15 in the middle of the quiet window at the highest frequency, 255→0→255 on a line settled high; every OUT edge paired with its IN edge | glitch_i (tt): against reference runs |
-| power | VDD current at 100 MHz at the 40/100/160 MHz lock codes; asleep (IN high) at three codes | supply (tt) |
-| mc | at the 160 MHz lock code: PW(OUT) − PW(XREF), the delay, the step (30 draws in CI, 200 with `make mc`) | edge (nominal) |
+| delay (parts `chain`, `codes`, run in parallel) | chain: parked at 255, woken at 127, then 128, 127 and one pulse through the whole chain at 255 with every tap's output timed; codes: woken at 0 (255 -> 0), fine 1..7, fine 0, then 1, 15, 16 and the moves around the 160 MHz lock code k (k-1, k, k+1, k).  Figures: delay of each edge at the measured codes, every tap's delay and step (and the code steps where both codes are measured), monotonicity, INL, range, mean tap, selector delay, line.ins (Y against XREF), fine steps and range, the taps' and the selector's pulse-width change, and the glitch verdict of every code change (each OUT edge paired with its IN edge, OUT at the rails between) | edge (tt): the same codes and moves placed by its own rule, every crossing found in Tcl from wrdata |
+| power | VDD current at 100 MHz at the 100 MHz lock code from the charge one pulse draws above the leakage (make long: also 40 and 160 MHz); asleep (IN high) at codes 0, the lock code and 255 | supply (tt): a real 100 MHz clock, the current averaged over its second period |
+| mc (parts p1..p6) | 30 draws (make mc: 200) at the 160 MHz lock code: a pulse waking the line, then k+1, then k: the step, PW(OUT) - PW(XREF) at k, IN -> each tap up to k+1 | edge (nominal) |
 
-## Measured so far (by hand, 2026-12-17; not maintained)
-The benches are deferred from CI (`* DEFER:`, `make FULL=1`): the whole 4,084-transistor line costs
-15-25 s of one core per simulated ns at the flow's 5 ps step on a loaded machine (extracted ~3x),
-hours per bench, corner and view.  These are the flow's own benches run one by one (delay with
-`line_codes` 0 1 7 255, schematic unless noted); the spec rows stay in spec/unmet.tsv.
-
-| figure (row, limit) | tt | ss | ff | tt extracted |
-|---|---|---|---|---|
-| mean tap, ps (line.tap 58.8..190) | 123.3 | 177.6 | 86.4 | ~159 (0 -> 16) |
-| range D(255)-D(0), ns (line.range >= 15) | 31.3 | 45.3 | 22.0 | - |
-| selector, code-0 delay - tap, rise / fall, ns (line.sel <= 1.5) | 0.97 / 1.02 | 1.47 / **1.50** | 0.68 / 0.74 | code-0 delay 1.61 / 1.70 |
-| line.ins, ns (<= 1.2) | 0.15 / 0.19 | 0.23 / 0.28 | 0.10 / 0.15 | 0.19 / 0.21 |
-| taps' own pulse-width change, % of a tap (line.dpw +-0.75) | -0.68 | -0.01 | -0.50 | - |
-| selector pulse-width spread, ps (line.dpw_sel <= 10) | - | 2 | - | - |
-| fine steps, ps (line.fine_step 1..28) | 15.7..18.0 | 22.4..24.5 | - | - |
-| fine range, % of the tap (line.fine_range 100..150) | ~94 | **89 / 94** | - | - |
-| PW(OUT) - PW(XREF) at the 160 MHz lock code (16), mismatch, 10 draws (line.pw_mc +-10) | mean -9, sigma 40 ps (-58..+54) | - | - | - |
-| glitch bench at 160 MHz in the quiet window, 127 -> 128 -> 127 and 15 -> 16 -> 15 (line.glitch 0) | 0 and 0: every OUT edge paired with its IN edge, the delay one tap longer (+125 / +132 ps, +125 / +125 ps) while at the higher code (the wake run 255 -> 0 -> 255 not run) | - | - | - |
-
-What they say: the sizes were tuned on a design netlist without junction geometry (DESIGN.md: tap
-99.7 ps at tt); with it the tap is 24 % slower and the fine stage no longer spans a tap, and the
-extracted line is slower again (tap +29 %, code-0 delay +50 % at tt: the chain and tree wiring).  At
-ss extracted line.tap and line.sel will be missed and line.fine_range is missed already: the next
-step resizes the tap (shorter L), the fine loads and the upper tree, and shortens the wiring.  The
-pulse-width mismatch (line.pw_mc) is out of reach by analysis (DESIGN.md, spec/unmet.tsv).
+The first edges after the line sat parked are slower than the same code's in a train (17 ps on the
+falling edge at code 0, tt schematic): the trains start with a pulse that gives no figure (`wake`),
+and the delay bench reports the difference (`wake@c0_*`, `wake@c127_*`).
 
 ## Layout (`layout.tcl`)
 
