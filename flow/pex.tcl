@@ -1,7 +1,7 @@
 # flow/pex.tcl <blockdir> <builddir> ?rc=nom|hrhc|lrlc|...? -- parasitic extraction of
 # the flattened layout with Magic's ngspice(<rc>) style (nom = ngspice()), R by
 # extresist, C to cthresh 0 (capacitors written as exactly 0 left out), into
-# <builddir>/pex/<b>.<rc>.spice as .subckt <b>.
+# <builddir>/pex/<b>.<rc>.spice as .subckt <b>; every net keeps a node of its plain name.
 # A silent zero is a known failure: FAIL when the file has no R or no C element.
 # ngspice then loads it with the kit's combined library (check=0 skips this).
 source [file join [file dirname [info script]] common.tcl]
@@ -117,6 +117,32 @@ foreach l [pex::lines [zidal::read_file $out.cnet]] {
 set ends [lsearch -regexp $keep {^\.ends}]
 if {$ends < 0} { zidal::fail pex $block "no .ends in the extresist netlist" }
 set t [join [concat [lrange $keep 0 [expr {$ends-1}]] $caps [lrange $keep $ends end]] \n]
+# Every net of the plain extraction keeps a node of its own name: where extresist split a net into
+# pieces and none kept the plain name (the 8-bit line's select lines S5, S6: only S5.t0, S5.t1), the
+# piece its capacitance went to (pex::map) takes it, so a bench reading the net by name (v(S5)) finds
+# it on the extracted view as on the schematic (LVS pairs the name: flow/lvs.tcl, flow/probes.tcl).
+set plain {}
+foreach l [pex::lines [zidal::read_file $out.cnet]] {
+    set w [regexp -all -inline {\S+} $l]
+    switch -regexp -- [string tolower [lindex $w 0]] {
+        {^c} { foreach n [lrange $w 1 2] { dict set plain $n 1 } }
+        {^x} { foreach n [lrange $w 1 end] { if {[string match -nocase sky130_* $n]} break; dict set plain $n 1 } }
+    }
+}
+set ren {}
+foreach n [dict keys $plain] {
+    if {[dict exists $nodes $n] || $n in {0 VSUBS} || [string match *#* $n]} continue
+    set m [pex::map $n $nodes]
+    if {$m ne $n} { dict set ren $m $n }
+}
+if {[dict size $ren]} {
+    set out2 {}
+    foreach l [split $t \n] {
+        if {[string index $l 0] ni {R C X r c x}} { lappend out2 $l; continue }
+        lappend out2 [join [lmap w [split $l " "] { expr {[dict exists $ren $w] ? [dict get $ren $w] : $w} }] " "]
+    }
+    set t [join $out2 \n]
+}
 # The flattened cell is <b>_flat: give the subckt the block's name.
 set t [regsub -all -line -nocase "^(\\.(subckt|ends)\\s+)${block}_flat\\M" $t "\\1$block"]
 zidal::write_file $out $t
@@ -147,7 +173,7 @@ if {![llength $why] && (![dict exists $params check] || [dict get $params check]
     if {$sim ne "ok"} { lappend why "ngspice could not run it (see $run/check.log)" }
 }
 # One result file per RC corner (in its own run folder: parallel corners never race).
-zidal::write_result [file join $run result.tsv] [dict merge [dict create R $nr C $nc C_zero_dropped $nzero devices $nx sim $sim \
+zidal::write_result [file join $run result.tsv] [dict merge [dict create R $nr C $nc C_zero_dropped $nzero renamed [dict size $ren] devices $nx sim $sim \
     ok [expr {[llength $why] == 0}]] $rec]
 if {[llength $why]} { zidal::fail pex $block "rc=$rc: [join $why {, }] ($out)" }
-zidal::ok pex $block "rc=$rc ($style): $nr R, $nc C ($nzero zero-valued left out), $nx devices, ngspice load $sim -> $out"
+zidal::ok pex $block "rc=$rc ($style): $nr R, $nc C ($nzero zero-valued left out), $nx devices, [dict size $ren] net(s) named on a piece, ngspice load $sim -> $out"

@@ -113,6 +113,13 @@ if {$view eq "pex" && $probes ne ""} {
     source [file join $zidal::root flow probes.tcl]
     set bad [probes::unpaired [file join $builddir lvs probes.tsv] $probes]
     if {$bad ne ""} { zidal::fail sim $what "[dict get $corner name]/pex: probed net(s) not shown paired by LVS: [join [lrange $bad 0 4] {; }]" }
+    # and each is a node of the extracted netlist the run includes (ngspice reads names without case)
+    set nodes {}
+    foreach l [split [string map [list "\n+" " "] [zidal::read_file $net]] \n] {
+        if {[string index $l 0] in {R r C c X x}} { foreach w [lrange [split $l " "] 1 end] { dict set nodes [string tolower $w] 1 } }
+    }
+    set absent [lmap p $probes { expr {[dict exists $nodes [string tolower $p]] ? [continue] : $p} }]
+    if {$absent ne ""} { zidal::fail sim $what "[dict get $corner name]/pex: probed net(s) not a node of $net: [join [lrange $absent 0 5] {, }]" }
 }
 
 # run folder: one per run, cleaned first so no stale output is ever measured

@@ -25,7 +25,16 @@ proc xcheck::compare {res ind key abs rel {sa "the bench side"} {sb "the indepen
         }
         if {$bad ne ""} { return $bad }
         set a [dict get $res $ka]; set b [dict get $ind $kb]
-        if {![xcheck::agree $a $b $abs $rel]} { return [list "$ka [format %.4g $a] vs $kb [format %.4g $b]"] }
+        # a Monte Carlo mean (<stem>_mu, its run's <stem>_sigma and <stem>_n beside it) is a sample
+        # mean: its own sampling error, 3 sigma / sqrt(n), widens the tolerance (a mean of 30 draws
+        # of a 30 ps sigma lies within 17 ps of the nominal at 3 sigma, however exact both runs are)
+        set se 0.0
+        if {[regexp {^(.*)_mu$} $ka -> stem] && [dict exists $res ${stem}_sigma] && [dict exists $res ${stem}_n]} {
+            set se [expr {3.0 * [dict get $res ${stem}_sigma] / sqrt(max(1, [dict get $res ${stem}_n]))}]
+        }
+        if {![xcheck::agree $a $b [expr {$abs + $se}] $rel]} {
+            return [list "$ka [format %.4g $a] vs $kb [format %.4g $b][expr {$se > 0 ? " (sampling 3 sigma/sqrt(n) [format %.3g $se])" : ""}]"]
+        }
         return {}
     }
     # every key either side has must be on both sides

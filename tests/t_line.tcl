@@ -95,7 +95,8 @@ set ::tests(line.schedule_rules) {
     foreach {tap d0} {123e-12 1.12e-9 177e-12 1.62e-9 86e-12 0.78e-9 158e-12 1.65e-9 247e-12 2.71e-9 103e-12 1.07e-9 250e-12 3.2e-9} {
         set m [tline::model $tap $d0]
         set tr [stim::trains $m]
-        foreach part {chain codes} {
+        # (the root train is checked as placed from IN: fast-forwarding only moves its start)
+        foreach part {root codes} {
             lassign [dict get $tr $part] init seq
             set s [pulses::schedule $m $seq $init]
             incr n
@@ -130,7 +131,7 @@ proc tline::synth {dir edit {S2 3.0e-9}} {
     set vdd 1.8
     set pul [list [list 1 0.3e-9] [list 2 3.4e-9]]
     set pw 1.5e-9
-    zidal::write_file $dir/schedule.tsv "i\tcode\tfine\tpw\trole\tL\tS\tE\n1\t1\t0\t$pw\tc1\t0.3e-9\t-1\t3e-9\n2\t2\t0\t$pw\tc2\t3.4e-9\t$S2\t6e-9\n"
+    zidal::write_file $dir/schedule.tsv "i\tcode\tfine\tpw\trole\tL\tS\tE\taf\tar\n1\t1\t0\t$pw\tc1\t0.3e-9\t-1\t3e-9\t-1\t-1\n2\t2\t0\t$pw\tc2\t3.4e-9\t$S2\t6e-9\t-1\t-1\n"
     proc lvl {t a b} { expr {$t > $a && $t < $b ? 0.0 : 1.8} }
     set rows "time v(clk) v(in) v(out) v(xref) v(y) v(xdut.xw.xo0.t1) v(xdut.xw.xo0.t2)\n"
     for {set i 0} {$i <= 800} {incr i} {
@@ -282,4 +283,235 @@ set ::tests(line.half_step) {
         if {abs($dd) > $tol} { lappend bad $k }
     }
     list [expr {$bad eq "" && $st(a) eq $step && $st(h) eq "[expr {$ps / 2.0}]p"}] "$st(a) against $st(h): [join $txt {, }]"
+}
+
+# A pex run reads its probed nets by name: each must be a node of the extracted netlist it includes
+# (flow/pex.tcl names a piece of every split net after it).  A copy of the extracted line whose select
+# line S5 lost its plain name (renamed to a piece's, as extresist leaves it) is refused before it
+# simulates; the untouched copy passes that check (and is stopped right after, at a missing probe).
+set ::tests(line.probe_not_a_node_refused) {
+    set bd [file join $::tbuild line nonode dcdl]
+    file delete -force $bd; file mkdir $bd/netlist $bd/pex $bd/lvs
+    file copy $::build/dcdl/netlist/dcdl.spice $bd/netlist/dcdl.spice
+    file copy $::build/dcdl/lvs/probes.tsv $bd/lvs/probes.tsv
+    set rc [dict get [lindex [zidal::corners tt] 0] rc]
+    set src [zidal::read_file $::build/dcdl/pex/dcdl.$rc.spice]
+    zidal::write_file $bd/pex/dcdl.$rc.spice $src
+    lassign [t::sh tclsh flow/sim.tcl blocks/dcdl $bd bench=power corner=tt view=pex] rc0 out0
+    zidal::write_file $bd/pex/dcdl.$rc.spice [regsub -all {(^|\s)S5(?=\s|$)} $src {\1S5.t9}]
+    lassign [t::sh tclsh flow/sim.tcl blocks/dcdl $bd bench=power corner=tt view=pex] rc1 out1
+    set ok [expr {$rc1 != 0 && [string match {*not a node of*S5*} $out1] && ![string match {*not a node*} $out0] && [string match {*no probe results*} $out0]}]
+    list $ok "untouched: [lindex [split [string trim $out0] \n] end]; S5 renamed: [lindex [split [string trim $out1] \n] end]"
+}
+
+# A view a bench's '* VIEWS:' line leaves out of the CI form (the delay bench: extracted ss and ff in
+# make long) is "not run in this set", never "not measured": the row is then UNMET (listed) when the
+# unmet list names it, FAIL when it does not; a run missing where the bench does run (schematic ss) is
+# still "not measured" (FAIL, listed or not).  On the real row line.tap, synthetic results.
+set ::tests(line.views_not_run_listed) {
+    # line.pw_mc: its bench (dcdl/mc) runs the schematic only (its VIEWS line), the row asks sch pex
+    foreach r [zidal::read_tsv [zidal::spec_file]] { if {[dict get $r id] eq "line.pw_mc"} { set row $r } }
+    set d [file join $::tbuild line views]
+    set out {}; set ok 1
+    foreach {name skip listed want} {
+        ran_listed    {}      1 {*UNMET (listed)*not run in this set*tt/pex*}
+        ran_unlisted  {}      0 {*FAIL*not run in this set*not in the unmet list*}
+        missing_sch   tt/sch  1 {*FAIL*not measured*tt/sch*}
+    } {
+        file delete -force $d
+        foreach s [check::sources $row $d short] {
+            lassign $s c v f
+            if {"$c/$v" eq $skip || $v eq "pex"} continue
+            zidal::write_result $f [dict create pw_lo3s -5.0 pw_hi3s 5.0]
+        }
+        set t "[join [dict keys $row] \t]\n[join [dict values $row] \t]\n"
+        zidal::write_file $d/spec.tsv $t
+        zidal::write_file $d/unmet.tsv "id\tkind\twhy\tbest\tattempts\n[expr {$listed ? "line.pw_mc\trow\tsynthetic\t\t\n" : ""}]"
+        zidal::write_file $d/deliv.tsv "id\tkind\twhat\tbrief\tbuilt_when\n"
+        lassign [check::run $d short $d/spec.tsv $d/unmet.tsv $d/deliv.tsv 0] text nfail
+        set line [lsearch -inline [split $text \n] line.pw_mc*]
+        set hit [string match $want $line]
+        if {!$hit} { set ok 0 }
+        lappend out "$name: [expr {$hit ? "as wanted" : "NOT as wanted: $line"}]"
+    }
+    list $ok [join $out "; "]
+}
+
+# A Monte Carlo mean against the nominal (xcheck key a_mu=b) allows the mean's own sampling error,
+# 3 sigma/sqrt(n): just inside it passes, just past it fails, and so does a mean without its spread
+# keys' help (a sigma of 0) or with many draws.
+set ::tests(line.xcheck_mean_sampling) {
+    set r {}; set ok 1
+    foreach {name mu sg n want} {inside 19.4 30 30 ok past 19.5 30 30 bad inside_neg -19.4 30 30 ok past_neg -19.5 30 30 bad many 19.4 30 3000 bad nosigma 10.0 0 30 bad exact 0.0 30 30 ok} {
+        set res [dict create pw_mu $mu pw_sigma $sg pw_n $n]
+        set got [expr {[xcheck::compare $res [dict create pwx 0.0] pw_mu=pwx 3 0.05] eq "" ? "ok" : "bad"}]
+        lappend r "$name $got"
+        if {$got ne $want} { set ok 0 }
+    }
+    # (3 sigma/sqrt(n) at 30 draws of 30 ps: 16.43 ps, + abs 3: 19.43 ps; the nominal 0 adds no rel part)
+    list $ok [join $r ", "]
+}
+
+# ---- pulses inside the line at t = 0 (pulses::segments, fastforward, ics; train::chain) ----------
+# the seven timings of line.schedule_rules: tap (s), code-0 delay (s)
+proc tline::timings {} { list 123e-12 1.12e-9 177e-12 1.62e-9 86e-12 0.78e-9 158e-12 1.65e-9 247e-12 2.71e-9 103e-12 1.07e-9 250e-12 3.2e-9 }
+set ::tests(line.segments_layout) {
+    tline::src
+    set q [expr {0.25 / 160e6}]
+    set bad {}; set n 0
+    foreach {tap d0} [tline::timings] {
+        set m [tline::model $tap $d0]
+        set s [pulses::segments $m $q]
+        incr n
+        set roles [lmap p $s {dict get $p role}]
+        if {$roles ne {seg0 seg1 seg2 seg3 seg4 seg5 seg6 chain wake}} { lappend bad "roles $roles" }
+        # every injected stretch inside the line, apart from the next by 3 taps at least
+        set st {}
+        foreach p $s { if {[dict get $p af] >= 0} { lappend st [list [dict get $p ar] [dict get $p af] [dict get $p role]] } }
+        set st [lsort -integer -index 0 $st]
+        foreach a [lrange $st 0 end-1] b [lrange $st 1 end] {
+            if {[lindex $b 0] - [lindex $a 1] < 3} { lappend bad "tap [expr {$tap * 1e12}]: [lindex $a 2] and [lindex $b 2] [expr {[lindex $b 0] - [lindex $a 1]}] taps apart" }
+        }
+        foreach x $st { if {[lindex $x 0] < 1 || [lindex $x 1] > 255} { lappend bad "[lindex $x 2] outside the line" } }
+        # segment s's pulse starts `discard` taps before its segment
+        for {set k 1} {$k < 8} {incr k} {
+            set p [lindex $s $k]
+            if {[dict get $p af] != 32 * $k - $pulses::discard} { lappend bad "segment $k starts at [dict get $p af]" }
+        }
+        # the run lasts until every segment's pulse is past its seam and the chain pulse out of OUT
+        set tstop [dict get [lindex $s end] tstop]
+        set npw [expr {int(round($q / $tap))}]
+        set need [expr {($pulses::seglen + $pulses::discard + $pulses::overlap + $npw) * $tap}]
+        if {$tstop < $need || $tstop < [dict get [lindex $s 7] E]} { lappend bad "tap [expr {$tap * 1e12}]: tstop [expr {$tstop * 1e9}] ns short" }
+        # the .ic line holds two taps per injected pulse
+        set ic [pulses::ics $s 1.8]
+        if {[llength [regexp -all -inline {=} $ic]] != 2 * [llength $st]} { lappend bad "ics: $ic" }
+    }
+    # a pulse too wide for a segment (tap 40 ps: 39 taps) and two pulses on one held tap are errors
+    set e1 [catch {pulses::segments [tline::model 40e-12 0.5e-9] $q} m1]
+    set p1 [dict create af 40 ar 30]; set p2 [dict create af 50 ar 40]
+    set e2 [catch {pulses::ics [list $p1 $p2] 1.8} m2]
+    list [expr {$bad eq "" && $n == 7 && $e1 && $e2}] "$n layouts[expr {$bad eq "" ? "" : ": [join [lrange $bad 0 3] {; }]"}]; too wide: [expr {$e1 ? "refused" : "accepted"}]; shared held tap: [expr {$e2 ? "refused" : "accepted"}]"
+}
+set ::tests(line.fastforward) {
+    tline::src
+    source [file join $tline::dir delay.stim.tcl]
+    set bad {}; set n 0; set inj 0
+    foreach {tap d0} [tline::timings] {
+        set m [tline::model $tap $d0]
+        lassign [dict get [stim::trains $m] root] init seq
+        set nat [pulses::schedule $m $seq $init]
+        set ff [pulses::fastforward $m $nat]
+        incr n
+        set p1 [lindex $ff 0]
+        if {[dict get $p1 af] < 0 || [dict get $p1 af] > [dict get $p1 code] - $pulses::discard} { lappend bad "tap [expr {$tap * 1e12}]: first pulse at tap [dict get $p1 af]" }
+        set shift [expr {[dict get [lindex $nat end] tstop] - [dict get [lindex $ff end] tstop]}]
+        if {$shift <= 0} { lappend bad "tap [expr {$tap * 1e12}]: nothing skipped" }
+        set pl ""
+        foreach a $nat b $ff {
+            if {[dict get $b af] >= 0} {
+                incr inj
+                if {[dict get $b ar] < 1} { lappend bad "pulse [dict get $b role] sticks out of the line" }
+            } elseif {[dict get $b L] < 0.3e-9 - 1e-15} { lappend bad "pulse [dict get $b role] launched at [dict get $b L]" }
+            if {[dict get $b S] >= 0 && abs([dict get $a S] - $shift - [dict get $b S]) > 1e-15} { lappend bad "a change moved by other than the start" }
+            if {$pl ne "" && [dict get $b L] <= $pl} { lappend bad "pulses out of order" }
+            set pl [dict get $b L]
+        }
+    }
+    # a train whose line is not parked at the first pulse's code cannot be fast-forwarded
+    set m [tline::model 123e-12 1.12e-9]
+    set e1 [catch {pulses::fastforward $m [pulses::schedule $m [list [list 128 0 1.5625e-9 wake]] 255]} m1]
+    list [expr {$bad eq "" && $e1 && $inj >= $n}] "$n root trains, $inj pulses injected[expr {$bad eq "" ? "" : ": [join [lrange $bad 0 3] {; }]"}]; a moved start refused: [expr {$e1 ? "yes" : "no"}]"
+}
+# A synthetic chain run (pulses::segments at tap 123 ps): every tap's output with 20 ps linear
+# edges, every pulse at one tap per `tap`; `edit`: {seam s d} segment s's pulse d s slower a tap
+# until 2 taps into its segment, {die s j} segment s's pulse stops at tap j, {outextra} a third OUT
+# pulse, {nocol j} tap j's column left out
+proc tline::synth_chain {dir edit} {
+    file delete -force $dir; file mkdir $dir
+    set m [tline::model 123e-12 1.12e-9]
+    set tap [dict get $m tap]; set q [expr {0.25 / 160e6}]
+    set s [pulses::segments $m $q]
+    pulses::write $s $m [file join $dir schedule.tsv]
+    set tstop [dict get [lindex $s end] tstop]
+    set r 20e-12; set sel 1.0e-9
+    # low intervals of tap j: {a b}
+    proc iv {p j tap edit} {
+        set af [dict get $p af]; set ar [dict get $p ar]; set role [dict get $p role]
+        if {$af < 0} {
+            set a [expr {[dict get $p L] + 0.1e-9 + $j * $tap}]
+            return [list [list $a [expr {$a + [dict get $p pw]}]]]
+        }
+        set ex 0.0
+        if {[lindex $edit 0] eq "seam" && $role eq "seg[lindex $edit 1]"} {
+            set lim [expr {32 * [lindex $edit 1] + 1}]
+            set ex [expr {[lindex $edit 2] * (min($j, $lim) - $af)}]
+        }
+        if {[lindex $edit 0] eq "die" && $role eq "seg[lindex $edit 1]" && $j >= [lindex $edit 2]} { return {} }
+        set tf [expr {$j >= $af ? ($j - $af) * $tap + 10e-12 + $ex : -1.0}]
+        set tr [expr {$j >= $ar ? ($j - $ar) * $tap + 10e-12 + $ex : -1.0}]
+        if {$j < $ar} { return {} }
+        return [list [list $tf $tr]]
+    }
+    proc lvl {t ivs r} {
+        set v 1.8
+        foreach x $ivs {
+            lassign $x a b
+            set u [expr {$t < $a - $r / 2 || $t > $b + $r / 2 ? 1.8 : ($t < $a + $r / 2 && $a >= 0 ? 1.8 * ($a + $r / 2 - $t) / $r : ($t > $b - $r / 2 ? 1.8 * ($t - $b + $r / 2) / $r : 0.0))}]
+            if {$u < $v} { set v $u }
+        }
+        return $v
+    }
+    set cols {time v(clk) v(in) v(out) v(xref) v(y)}
+    for {set j 0} {$j < 256} {incr j} {
+        if {[lindex $edit 0] eq "nocol" && $j == [lindex $edit 1]} continue
+        lappend cols [pulses::vec [pulses::tapnet $j]]
+    }
+    set seg0 [lindex $s 0]
+    set inv [list [list [expr {[dict get $seg0 L] + 0.05e-9}] [expr {[dict get $seg0 L] + 0.05e-9 + [dict get $seg0 pw]}]]]
+    set xv [lmap x $inv {list [expr {[lindex $x 0] + 0.9e-9}] [expr {[lindex $x 1] + 0.9e-9}]}]
+    for {set j 0} {$j < 256} {incr j} {
+        set I($j) {}
+        foreach p $s { lappend I($j) {*}[iv $p $j $tap $edit] }
+    }
+    set ov [lmap x $I(255) {list [expr {[lindex $x 0] + $sel}] [expr {[lindex $x 1] + $sel}]}]
+    if {$edit eq "outextra"} { lappend ov [list [expr {$tstop - 0.6e-9}] [expr {$tstop - 0.3e-9}]] }
+    set rows [join $cols " "]\n
+    for {set t 0.0} {$t <= $tstop} {set t [expr {$t + 10e-12}]} {
+        set row [list $t [lvl $t $inv $r] [lvl $t $inv $r] [lvl $t $ov $r] [lvl $t $xv $r] 0.0]
+        for {set j 0} {$j < 256} {incr j} {
+            if {[lindex $edit 0] eq "nocol" && $j == [lindex $edit 1]} continue
+            lappend row [lvl $t $I($j) $r]
+        }
+        append rows [join $row " "]\n
+    }
+    zidal::write_file [file join $dir train.txt] $rows
+    return $dir
+}
+set ::tests(line.chain_reads) {
+    tline::src
+    set d [file join $::tbuild line chain]
+    set r {}; set ok 1
+    set ch [train::chain [tline::synth_chain $d {}] 1.8]
+    # every tap one `tap` after the one before, on each edge; the chain pulse's tap 255 -> OUT
+    set worst 0.0
+    foreach e {f r} { for {set j 1} {$j < 256} {incr j} {
+        set x [expr {abs([dict get $ch tt $e $j] - [dict get $ch tt $e [expr {$j - 1}]] - 123e-12)}]
+        if {$x > $worst} { set worst $x }
+    } }
+    lappend r "clean: worst tap [format %.3f [expr {$worst * 1e12}]] ps off, seam [format %.3f [expr {[dict get $ch seam] * 1e12}]] ps, sel [format %.1f [expr {[dict get $ch chain sel_f] * 1e12}]] ps"
+    if {$worst > 0.05e-12 || abs([dict get $ch chain sel_f] - 1e-9) > 0.05e-12} { set ok 0 }
+    # a seam just inside and just past seamtol (0.5 ps): read, and an error
+    foreach {dt want} {0.48e-12 read 0.52e-12 error} {
+        set e [catch {train::chain [tline::synth_chain $d [list seam 3 $dt]] 1.8} msg]
+        set got [expr {$e ? "error" : "read"}]
+        lappend r "seam [expr {$dt * 1e12}] ps: $got"
+        if {$got ne $want} { set ok 0 }
+    }
+    foreach {name edit} {died {die 4 140} extra_out outextra no_column {nocol 77}} {
+        set e [catch {train::chain [tline::synth_chain $d $edit] 1.8} msg]
+        lappend r "$name: [expr {$e ? "error" : "read"}]"
+        if {!$e} { set ok 0 }
+    }
+    list $ok [join $r "; "]
 }

@@ -1,11 +1,14 @@
-# dcdl delay bench: the line's figures from its two pulse trains (delay.spice; the parts' folders in
-# `parts`, each with schedule.tsv and train.txt, read by train.tcl; the chain pulse's tap crossings
-# in m as tt<e>_abs@t<j>, absolute times in s).  Keys (ps unless noted; e = r|f the edge of IN):
-#   td<e>@c<k>     IN -> OUT at coarse code k (fine 0): the chain train's codes 127 128 255, the codes
-#                  train's 0 (just woken from 255) 1 15 16 and those around the lock code (the first
-#                  pulse at each code)
+# dcdl delay bench: the line's figures from its three parts (delay.spice; the parts' folders in
+# `parts`, each with schedule.tsv and train.txt: the chain read by train::chain, the trains by
+# train::read).  Keys (ps unless noted; e = r|f the edge of IN):
+#   td<e>@c<k>     IN -> OUT at coarse code k (fine 0): 255 (the chain: IN -> tap 255 composed over its
+#                  segments, plus the chain pulse's tap 255 -> OUT), 127 128 (the root train: IN -> tap
+#                  from the chain, plus the pulse's own tap -> OUT), the codes train's 1 (15 16 in make
+#                  long), 0 and those around the lock code (the first pulse at each code that is not
+#                  a wake)
 #   td<e>@f<j>     IN -> OUT at code 0, fine j = 0..7 (the codes train)
-#   tt<e>@t<j>     IN -> output of tap j, j = 0..255 (the chain pulse)
+#   tt<e>@t<j>     IN -> output of tap j, j = 0..255 (the chain), seam (the largest disagreement of
+#                  two segments' pulses on the same tap's delay: over 0.5 ps the run is an error)
 #   tap, range (ns), tapn, step@t<j>_<e> (tap j -> j+1), step@c<k>_<e> (code k -> k+1 where both are
 #   measured), nonmono, inl@t<j>_<e> and inl@c<k>_<e> (against the straight line through both ends),
 #   sel_delay@<e> (ns: code-0 delay less one mean tap), ins@<e> (ns: Y less XREF at code 0),
@@ -14,18 +17,30 @@
 #   pwchg@c<k> (PW(OUT) - PW(IN)), xpw (PW(XREF) - PW(IN)), pwx (PW(OUT) - PW(XREF) at the lock code),
 #   code_lock, step_lock, glitches (windows of OUT that are not one clean pulse), moves (code changes),
 #   settle@<line> (ns: CODE pin -> select line or group enable, from the probe),
-#   wake@c<k>_<e> (the first pulse after the line sat parked at 255, woken at k = 0 or 127, less the
-#   same code's delay in the train).
+#   wake@c<k>_<e> (the first pulse through path k after the line sat parked, k = 0, 127, 128, 255,
+#   less the same code's delay later), again@c<k>_<e> (a code read again after a move back).
 source [file join [dict get $info blockdir] bench train.tcl]
 set vdd [dict get $info vdd]
-if {[llength $parts] != 2} { error "want the chain and codes parts, have [llength $parts]" }
-foreach pd $parts { set tr([file tail $pd]) [train::read $pd $vdd] }
-foreach p {chain codes} { if {![info exists tr($p)]} { error "no $p part" } }
+set names [lsort [lmap pd $parts {file tail $pd}]]
+if {$names ne {chain codes root}} { error "want the parts chain, codes and root, have: $names" }
+foreach pd $parts {
+    set n [file tail $pd]
+    if {$n eq "chain"} { set ch [train::chain $pd $vdd] } else { set tr($n) [train::read $pd $vdd] }
+}
 proc ps {x} { expr {$x * 1e12} }
+
+# the chain: every tap, composed over its segments, and the seams that hold the composition
+result seam [ps [dict get $ch seam]]
+for {set j 0} {$j < 256} {incr j} {
+    foreach e {r f} {
+        set tt($e,$j) [ps [dict get $ch tt $e $j]]
+        result tt$e@t$j $tt($e,$j)
+    }
+}
 
 # delays of every clean pulse, first pulse per role
 set glitches 0; set moves 0; set why {}
-foreach p {chain codes} {
+foreach p {root codes} {
     incr glitches [dict get $tr($p) glitches]
     incr moves [dict get $tr($p) moves]
     lappend why {*}[dict get $tr($p) why]
@@ -44,17 +59,27 @@ proc need {key} {
     if {![info exists P($key)]} { error "no clean pulse $key (a glitch in its window, or not in the train)" }
     return $P($key)
 }
-proc dly {q e} { expr {([dict get $q out_$e] - [dict get $q in_$e]) * 1e12} }
-# coarse codes: 0 127 128 255 from the chain train, the rest from the codes train
+# IN -> OUT of a pulse, edge e (ps): from its IN edge, or for a pulse injected inside the line
+# (the root part) IN -> its tap from the chain plus its own tap -> OUT
+proc dly {q e} {
+    upvar #0 tt tt
+    if {[dict get $q af] < 0} { return [expr {([dict get $q out_$e] - [dict get $q in_$e]) * 1e12}] }
+    expr {$tt($e,[dict get $q code]) + ([dict get $q out_$e] - [dict get $q tap_$e]) * 1e12}
+}
+# coarse codes: 127 128 from the root train, 255 from the chain, the rest from the codes train
 set code_lock [dict get $m code_lock]
 result code_lock $code_lock
 set cset {}
-foreach {part role} [list codes c0 chain c127 chain c128 chain chain codes c1 codes c15 codes c16] {
-    set c [expr {$role eq "chain" ? 255 : [string range $role 1 end]}]
+foreach {part role} [list codes c0 root c127 root c128 codes c1 codes c15 codes c16] {
+    set c [string range $role 1 end]
     # 15 and 16 are the long set's (unless the lock code's moves read them)
     if {$role in {c15 c16} && ![info exists P($part,$role)] && [dict get $info set] ne "long"} continue
     dict set cset $c [need $part,$role]
 }
+# the chain pulse at 255: IN -> tap 255 (composed) + its tap 255 -> OUT
+set q255 [dict create code 255 af 255 tap_f 0 tap_r 0 out_f [dict get $ch chain sel_f] out_r [dict get $ch chain sel_r] \
+    pwo [dict get $ch chain pw_out] pwt [dict get $ch chain pw_tap]]
+dict set cset 255 $q255
 foreach c [list [expr {$code_lock - 1}] $code_lock [expr {$code_lock + 1}]] {
     if {$c < 0 || [dict exists $cset $c]} continue
     dict set cset $c [need codes,c$c]
@@ -65,8 +90,10 @@ foreach c $codes {
     foreach e {r f} { set d($e,$c) [dly $q $e]; result td$e@c$c $d($e,$c) }
     result pwchg@c$c [expr {$d(r,$c) - $d(f,$c)}]
     # the selector's own pulse-width change: PW(OUT) - PW(tap c) of the same pulse (a low pulse)
-    set pwo [expr {[dict get $q out_r] - [dict get $q out_f]}]
-    set pwt [expr {[dict get $q tap_r] - [dict get $q tap_f]}]
+    if {$c == 255} { set pwo [dict get $q pwo]; set pwt [dict get $q pwt] } else {
+        set pwo [expr {[dict get $q out_r] - [dict get $q out_f]}]
+        set pwt [expr {[dict get $q tap_r] - [dict get $q tap_f]}]
+    }
     set selpw($c) [ps [expr {$pwo - $pwt}]]
     result selpw@c$c $selpw($c)
 }
@@ -75,14 +102,17 @@ foreach e {r f} { set tape($e) [expr {($d($e,255) - $d($e,0)) / 255.0}] }
 result tap [expr {($tape(r) + $tape(f)) / 2.0}]
 result range [expr {min($d(r,255) - $d(r,0), $d(f,255) - $d(f,0)) / 1000.0}]
 foreach e {r f} { result sel_delay@$e [expr {($d($e,0) - $tape($e)) / 1000.0}] }
-# the first pulse after the line sat parked (255 -> 0, 255 -> 127) against the same code in the train
-foreach {part c} {codes 0 chain 127} {
-    set qw [need $part,wake]
-    foreach e {r f} { result wake@c${c}_$e [expr {[dly $qw $e] - $d($e,$c)}] }
-}
+# the first pulse through a path after the line sat parked against the same code's later pulse:
+# 0 (woken from 255), 128 and 127 (the root train's first two), 255 (the chain's shorter pulse ahead)
+set qw [need codes,wake]
+foreach e {r f} { result wake@c0_$e [expr {[dly $qw $e] - $d($e,0)}] }
+set rw [lmap q [dict get $tr(root) pulses] { expr {[dict get $q role] eq "wake" && [dict exists $q out_f] ? $q : [continue]} }]
+if {[llength $rw] != 2} { error "the root train: want its two wake pulses clean, have [llength $rw]" }
+foreach q $rw { foreach e {r f} { result wake@c[dict get $q code]_$e [expr {[dly $q $e] - $d($e,[dict get $q code])}] } }
+foreach e {r f} { result wake@c255_$e [ps [expr {[dict get $ch wake sel_$e] - [dict get $ch chain sel_$e]}]] }
 # a code read again later in its train (after the move back) against its first reading: the first
 # use of a branch of the selector after the line sat parked is slower, as the wake is
-foreach part {codes chain} {
+foreach part {codes root} {
     foreach q [dict get $tr($part) pulses] {
         if {[dict get $q role] ne "again" || ![dict exists $q out_f]} continue
         set cc [dict get $q code]
@@ -96,15 +126,6 @@ set q [dict get $cset 0]
 result ins@f [expr {([dict get $q y_f] - [dict get $q xref_f]) * 1e9}]
 result ins@r [expr {([dict get $q y_r] - [dict get $q xref_r]) * 1e9}]
 
-# the chain pulse: every tap, each edge
-set qc [dict get $cset 255]
-for {set j 0} {$j < 256} {incr j} {
-    foreach e {r f} {
-        if {![dict exists $m tt${e}_abs@t$j]} { error "no tt${e}_abs@t$j (the chain train's tap crossings)" }
-        set tt($e,$j) [ps [expr {[dict get $m tt${e}_abs@t$j] - [dict get $qc in_$e]}]]
-        result tt$e@t$j $tt($e,$j)
-    }
-}
 # steps: tap to tap (every one), code to code where both are measured; monotonic: every step,
 # and the measured codes in order
 set nonmono 0
@@ -154,9 +175,9 @@ result dpw_rel [expr {100.0 * ($pw255 - $pw0) / 255.0 / $tapn}]
 # the selector's pulse-width change over the measured codes: its spread
 set sp [lmap c $codes {set selpw($c)}]
 result dpw_sel [train::spread $sp]
-# XREF's own pulse-width change (every pulse of both trains), and OUT against XREF at the lock code
-set xs {}
-foreach p {chain codes} {
+# XREF's own pulse-width change (every pulse launched from IN), and OUT against XREF at the lock code
+set xs [list [ps [expr {([dict get $ch xref_r] - [dict get $ch xref_f]) - ([dict get $ch in_r] - [dict get $ch in_f])}]]]
+foreach p {codes} {
     foreach q [dict get $tr($p) pulses] {
         lappend xs [ps [expr {([dict get $q xref_r] - [dict get $q xref_f]) - ([dict get $q in_r] - [dict get $q in_f])}]]
     }

@@ -4,7 +4,7 @@
 * quarter of a 160 MHz period at code 0, fine 0: clk -> IN, IN -> taps 0 and 15, IN -> OUT of each
 * edge; then, once the pulse has left OUT, every CODE bit changes at once (code 0 -> Gray 11111111)
 * (the step 170: groups 0..22 run) and each select line S0..S7, SB0..SB7 and the first and last group
-* enables that open (GE2, GE22) are timed from that change (4 ns allowed: the leaf select lines took more than 2 ns to switch on the
+* enables that open (GE2, GE22) are timed from that change (3.5 ns allowed: the leaf select lines took more than 2 ns to switch on the
 * extracted line at ss, and the level-6 ones at tt were slower than the leaves).
 * PINS: VDD VSS IN CODE[7] CODE[6] CODE[5] CODE[4] CODE[3] CODE[2] CODE[1] CODE[0] FINE[2] FINE[1] FINE[0] OUT XREF
 .lib @KIT@/libs.tech/combined/sky130.lib.spice @MODEL@
@@ -13,14 +13,14 @@
 .temp @TEMP@
 .options klu
 Vdd  vdd 0 @VDD@
-Vg7 g7 0 pwl(0 0 6n 0 6.05n @VDD@)
-Vg6 g6 0 pwl(0 0 6n 0 6.05n @VDD@)
-Vg5 g5 0 pwl(0 0 6n 0 6.05n @VDD@)
-Vg4 g4 0 pwl(0 0 6n 0 6.05n @VDD@)
-Vg3 g3 0 pwl(0 0 6n 0 6.05n @VDD@)
-Vg2 g2 0 pwl(0 0 6n 0 6.05n @VDD@)
-Vg1 g1 0 pwl(0 0 6n 0 6.05n @VDD@)
-Vg0 g0 0 pwl(0 0 6n 0 6.05n @VDD@)
+Vg7 g7 0 pwl(0 0 5n 0 5.05n @VDD@)
+Vg6 g6 0 pwl(0 0 5n 0 5.05n @VDD@)
+Vg5 g5 0 pwl(0 0 5n 0 5.05n @VDD@)
+Vg4 g4 0 pwl(0 0 5n 0 5.05n @VDD@)
+Vg3 g3 0 pwl(0 0 5n 0 5.05n @VDD@)
+Vg2 g2 0 pwl(0 0 5n 0 5.05n @VDD@)
+Vg1 g1 0 pwl(0 0 5n 0 5.05n @VDD@)
+Vg0 g0 0 pwl(0 0 5n 0 5.05n @VDD@)
 Vf2 f2 0 0
 Vf1 f1 0 0
 Vf0 f0 0 0
@@ -34,7 +34,7 @@ Cx   xref 0 @CLOAD@
 .control
 let vm = @VDD@/2
 save v(clk) v(in) v(out) v(xref) v(g7) v(xdut.xw.xo0.t0) v(xdut.xw.t15) v(xdut.xw.s0) v(xdut.xw.sb0) v(xdut.xw.s1) v(xdut.xw.sb1) v(xdut.xw.s2) v(xdut.xw.sb2) v(xdut.xw.s3) v(xdut.xw.sb3) v(xdut.xw.s4) v(xdut.xw.sb4) v(xdut.xw.s5) v(xdut.xw.sb5) v(xdut.xw.s6) v(xdut.xw.sb6) v(xdut.xw.s7) v(xdut.xw.sb7) v(xdut.xw.ge2) v(xdut.xw.ge22)
-tran 1p 10n 0 @STEP@
+tran 1p 8.5n 0 @STEP@
 meas tran tclk WHEN v(clk)=vm FALL=1
 meas tran tin_f WHEN v(in)=vm FALL=1
 meas tran tin_r WHEN v(in)=vm RISE=1
@@ -46,26 +46,26 @@ meas tran tt15_f WHEN v(xdut.xw.t15)=vm FALL=1
 meas tran tt15_r WHEN v(xdut.xw.t15)=vm RISE=1
 meas tran tsw WHEN v(g7)=vm RISE=1
 * the select lines: whichever way each goes, its crossing after the change
-meas tran ts0 WHEN v(xdut.xw.s0)=vm CROSS=1 TD=5.5n
-meas tran tsb0 WHEN v(xdut.xw.sb0)=vm CROSS=1 TD=5.5n
-meas tran ts1 WHEN v(xdut.xw.s1)=vm CROSS=1 TD=5.5n
-meas tran tsb1 WHEN v(xdut.xw.sb1)=vm CROSS=1 TD=5.5n
-meas tran ts2 WHEN v(xdut.xw.s2)=vm CROSS=1 TD=5.5n
-meas tran tsb2 WHEN v(xdut.xw.sb2)=vm CROSS=1 TD=5.5n
-meas tran ts3 WHEN v(xdut.xw.s3)=vm CROSS=1 TD=5.5n
-meas tran tsb3 WHEN v(xdut.xw.sb3)=vm CROSS=1 TD=5.5n
-meas tran ts4 WHEN v(xdut.xw.s4)=vm CROSS=1 TD=5.5n
-meas tran tsb4 WHEN v(xdut.xw.sb4)=vm CROSS=1 TD=5.5n
-meas tran ts5 WHEN v(xdut.xw.s5)=vm CROSS=1 TD=5.5n
-meas tran tsb5 WHEN v(xdut.xw.sb5)=vm CROSS=1 TD=5.5n
-meas tran ts6 WHEN v(xdut.xw.s6)=vm CROSS=1 TD=5.5n
-meas tran tsb6 WHEN v(xdut.xw.sb6)=vm CROSS=1 TD=5.5n
-meas tran ts7 WHEN v(xdut.xw.s7)=vm CROSS=1 TD=5.5n
-meas tran tsb7 WHEN v(xdut.xw.sb7)=vm CROSS=1 TD=5.5n
-meas tran tge2 WHEN v(xdut.xw.ge2)=vm RISE=1 TD=5.5n
-meas tran tge22 WHEN v(xdut.xw.ge22)=vm RISE=1 TD=5.5n
+meas tran ts0 WHEN v(xdut.xw.s0)=vm CROSS=1 TD=4.5n
+meas tran tsb0 WHEN v(xdut.xw.sb0)=vm CROSS=1 TD=4.5n
+meas tran ts1 WHEN v(xdut.xw.s1)=vm CROSS=1 TD=4.5n
+meas tran tsb1 WHEN v(xdut.xw.sb1)=vm CROSS=1 TD=4.5n
+meas tran ts2 WHEN v(xdut.xw.s2)=vm CROSS=1 TD=4.5n
+meas tran tsb2 WHEN v(xdut.xw.sb2)=vm CROSS=1 TD=4.5n
+meas tran ts3 WHEN v(xdut.xw.s3)=vm CROSS=1 TD=4.5n
+meas tran tsb3 WHEN v(xdut.xw.sb3)=vm CROSS=1 TD=4.5n
+meas tran ts4 WHEN v(xdut.xw.s4)=vm CROSS=1 TD=4.5n
+meas tran tsb4 WHEN v(xdut.xw.sb4)=vm CROSS=1 TD=4.5n
+meas tran ts5 WHEN v(xdut.xw.s5)=vm CROSS=1 TD=4.5n
+meas tran tsb5 WHEN v(xdut.xw.sb5)=vm CROSS=1 TD=4.5n
+meas tran ts6 WHEN v(xdut.xw.s6)=vm CROSS=1 TD=4.5n
+meas tran tsb6 WHEN v(xdut.xw.sb6)=vm CROSS=1 TD=4.5n
+meas tran ts7 WHEN v(xdut.xw.s7)=vm CROSS=1 TD=4.5n
+meas tran tsb7 WHEN v(xdut.xw.sb7)=vm CROSS=1 TD=4.5n
+meas tran tge2 WHEN v(xdut.xw.ge2)=vm RISE=1 TD=4.5n
+meas tran tge22 WHEN v(xdut.xw.ge22)=vm RISE=1 TD=4.5n
 * the pulse must have left OUT before the change (else the line is slower than this probe allows)
-let late = tout_r - 5.9n
+let late = tout_r - 4.9n
 echo "tclk	$&tclk" > probe.txt
 echo "tin_f	$&tin_f" >> probe.txt
 echo "tin_r	$&tin_r" >> probe.txt

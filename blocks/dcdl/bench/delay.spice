@@ -1,18 +1,18 @@
 * dcdl delay bench: the line's delays, code steps, fine stage, pulse-width changes and the glitch
-* verdict of its code changes, from two pulse trains run in parallel (blocks/dcdl/bench/pulses.tcl,
+* verdict of its code changes, from three parts run in parallel (blocks/dcdl/bench/pulses.tcl,
 * delay.stim.tcl; the probe delay.probe.sp sizes them):
-*   chain: parked at code 255, woken at 0 (the move 255 -> 0); code 0; 127, 128, 127 (the root move
-*          both ways); then one pulse of half a 160 MHz period through the whole chain at code 255,
-*          every tap's output timed: each tap's delay and step, INL, range, the taps' own
-*          pulse-width change;
-*   codes: code 0 at fine 0..7 (the fine stage); 1; 15, 16 (a group boundary); k-1, k, k+1, k around
-*          the 160 MHz lock code k (the tracking moves both ways).
-* Every OUT edge is paired with its IN edge; a lost, extra or runt edge at a code change is a glitch
-* (line.glitch).  delay.measure.tcl turns the trains into the line's figures.
+*   chain: parked at 255; eight pulses inside the line at t = 0 (.ic), one per 32-tap segment, every
+*          tap's output timed, each segment's pulse read 2 taps into the next (the seam check): every
+*          tap's delay and step, INL, range, the taps' own pulse-width change; a second pulse ahead of
+*          segment 7's wakes OUT's path, segment 7's gives the selector at 255;
+*   root:  parked at 128; 128, 127 (both wakes), 128, 127, started inside the line near tap 128;
+*   codes: woken at 0 (the move 255 -> 0), fine 1..7, fine 0 (the fine stage), then 1 and the moves
+*          around the 160 MHz lock code k (k-1, k, k+1, k).
+* Every OUT edge of a train is paired with its pulse; a lost, extra or runt edge at a code change is a
+* glitch (line.glitch).  delay.measure.tcl turns them into the line's figures.
 * PINS: VDD VSS IN CODE[7] CODE[6] CODE[5] CODE[4] CODE[3] CODE[2] CODE[1] CODE[0] FINE[2] FINE[1] FINE[0] OUT XREF
 * CORNERS: short
-* PARTS: chain codes
-* VIEWS: sch pex@tt the extracted line's trains at ss and ff cost about 165 core-minutes (measured: 201 and 112 ns of simulation at 30-34 s of one core per ns, 8 runs sharing the machine), which CI's 45-minute budget does not hold beside the three schematic corners, tt extracted and the Monte Carlo; make long runs every corner on both views
+* PARTS: chain root codes
 * STEP: 7.5p ngspice's default tolerances (reltol 1e-3, chgtol 1e-14) with a 7.5 ps max step: on this line about 0.1 ps per tap and 1 ps at code 0 late against a 2.5 ps reference, at about half the cost of 5 ps with reltol 1e-4 / chgtol 1e-16 (this machine's measured facts, 'Step settings on the whole 8-bit line'; tests/t_line.tcl line.half_step holds it against 3.75 ps: code 0 within 1 ps, 0.1 ps a tap)
 * PROBES: xo{0:31}.T{0:6} T{7:255:8} S{0:7} SB{0:7} GE2 GE22
 .lib @KIT@/libs.tech/combined/sky130.lib.spice @MODEL@
@@ -26,6 +26,8 @@ Vdd  vdd 0 @VDD@
 Xd1  clk 0 0 vdd vdd clkb sky130_fd_sc_hd__inv_2
 Xd2  clkb 0 0 vdd vdd in sky130_fd_sc_hd__inv_2
 Xdut vdd 0 in g7 g6 g5 g4 g3 g2 g1 g0 f2 f1 f0 out xref dut
+* pulses already inside the line at t = 0 (pulses::ics): two held taps each, released at t = 0
+@IC@
 * Y: the inverter after the line (the corrector's Y), loaded like the detectors' inputs
 Xy   out 0 0 vdd vdd y sky130_fd_sc_hd__inv_1
 Cy   y 0 @CLOAD@

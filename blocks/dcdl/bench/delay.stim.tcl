@@ -3,23 +3,24 @@
 source [file join [file dirname [info script]] pulses.tcl]
 namespace eval stim {}
 
-# the two trains: {code fine pw role}; role names what the measure step takes from the pulse (the
-# first pulse at a code is c<code>, a later one `again`, the first of a train `wake`: the first edges
-# after the line sat parked are slower than the same code's in a train (17 ps on the falling edge at
-# code 0, tt), so a figure never comes from them; what they differ by is reported)
-#   chain: parked at 255, woken at 127 (255 -> 127), then 128, 127 (the root move both ways) and
-#          last the chain pulse, which follows them down the line and reaches tap 127 once they are
-#          through;
-#   codes: parked at 255, woken at 0 (the move 255 -> 0), fine 1..7, fine 0 again, then 1 (make long:
-#          also 15, 16) and the moves around the lock code k (k-1, k, k+1, k: the part already in the
-#          list is not repeated).
-# Every pulse is a quarter of a 160 MHz period long (the shortest low time of a 25-75 % input at the
-# highest brief frequency), the chain pulse too, so the selector's pulse-width change compares alike
-# pulses at every code.
+# the three parts (run in parallel): {code fine pw role}; role names what the measure step takes from
+# the pulse (the first pulse at a code is c<code>, a later one `again`, the first of a train `wake`:
+# the first edges through a path of the selector after the line sat parked are slower than the same
+# code's in a train (10-28 ps on the falling edge at code 0), so a figure never comes from them; what
+# they differ by is reported)
+#   chain: parked at 255; eight pulses inside the line at t = 0, one per 32-tap segment (pulses::segments)
+#   root:  parked at 128; 128 (wake), 127 (wake), 128, 127: the root move both ways, started near
+#          tap 128 (pulses::fastforward)
+#   codes: parked at 255, woken at 0 (the move 255 -> 0), fine 1..7, fine 0 again, then code 1 (make
+#          long: also 15, 16) and the moves around the lock code k (k-1, k, k+1, k: the part already
+#          in the list is not repeated)
+# Every pulse is a quarter of a 160 MHz period long, IN high as long between them (the shortest low
+# and high times of a 25-75 % input at the highest brief frequency: pulses.tcl hmin says why no
+# shorter), so the selector's pulse-width change compares alike pulses at every code.
 proc stim::trains {m {set short}} {
     set q [expr {0.25 / 160e6}]
     set k [pulses::lock $m 160e6]
-    set chain [list [list 127 0 $q wake] [list 128 0 $q c128] [list 127 0 $q c127] [list 255 0 $q chain]]
+    set root [list [list 128 0 $q wake] [list 127 0 $q wake] [list 128 0 $q c128] [list 127 0 $q c127]]
     set codes [list [list 0 0 $q wake]]
     for {set f 1} {$f <= 7} {incr f} { lappend codes [list 0 $f $q f$f] }
     lappend codes [list 0 0 $q c0]
@@ -35,7 +36,7 @@ proc stim::trains {m {set short}} {
         lappend codes [list $c 0 $q [expr {$c in $seen ? "again" : "c$c"}]]
         lappend seen $c
     }
-    dict create chain [list 255 $chain] codes [list 255 $codes] lock $k
+    dict create chain [list 255 $q] root [list 128 $root] codes [list 255 $codes] lock $k
 }
 
 proc stim::text {probe info part} {
@@ -44,28 +45,30 @@ proc stim::text {probe info part} {
     }
     set m [pulses::model $probe]
     set tr [stim::trains $m [dict get $info set]]
+    if {![dict exists $tr $part]} { error "no part '$part' (chain root codes)" }
     lassign [dict get $tr $part] init seq
-    set sched [pulses::schedule $m $seq $init]
-    pulses::write $sched $m schedule.tsv
     set vdd [dict get $info vdd]
-    # the taps a pulse is read at (its selected tap), and every tap for the chain pulse
-    set nodes {}
-    foreach p $sched { set n [pulses::tapnet [dict get $p code]]; if {$n ni $nodes} { lappend nodes $n } }
-    set sl {}; for {set j 0} {$j < 8} {incr j} { lappend sl S$j SB$j }
-    set vecs [concat {v(clk) v(in) v(out) v(xref) v(y)} [lmap n [concat $nodes $sl] {pulses::vec $n}]]
-    set meas "wrdata train.txt [join $vecs { }]\n"
-    if {$part eq "codes"} { append meas "echo \"code_lock\t[dict get $tr lock]\" >> meas.txt\n" }
-    set save $vecs
     if {$part eq "chain"} {
-        # the chain pulse is the last pulse of the train: every tap's last crossings are its own
-        for {set j 0} {$j < 256} {incr j} {
-            set v [pulses::vec [pulses::tapnet $j]]
-            if {$v ni $save} { lappend save $v }
-            foreach e {f r} E {FALL RISE} {
-                append meas "meas tran x$e$j WHEN $v=vm $E=LAST\necho \"tt${e}_abs@t$j\t\$&x$e$j\" >> meas.txt\n"
-            }
-        }
+        set sched [pulses::segments $m $seq]
+    } else {
+        set sched [pulses::schedule $m $seq $init]
+        if {$part eq "root"} { set sched [pulses::fastforward $m $sched] }
     }
-    dict create STIM [pulses::sources $sched $init 0 $vdd] SAVE "save [join $save { }]" \
+    pulses::write $sched $m schedule.tsv
+    set vecs {v(clk) v(in) v(out) v(xref) v(y)}
+    if {$part eq "chain"} {
+        # every tap's output, read in Tcl (delay.measure.tcl)
+        for {set j 0} {$j < 256} {incr j} { lappend vecs [pulses::vec [pulses::tapnet $j]] }
+    } else {
+        # the taps the pulses are read at (their selected taps) and the select lines
+        foreach p $sched {
+            set v [pulses::vec [pulses::tapnet [dict get $p code]]]
+            if {$v ni $vecs} { lappend vecs $v }
+        }
+        for {set j 0} {$j < 8} {incr j} { lappend vecs [pulses::vec S$j] [pulses::vec SB$j] }
+    }
+    set meas "wrdata train.txt [join $vecs { }]\necho \"pulses_$part\t[llength $sched]\" >> meas.txt\n"
+    if {$part eq "codes"} { append meas "echo \"code_lock\t[dict get $tr lock]\" >> meas.txt\n" }
+    dict create STIM [pulses::sources $sched $init 0 $vdd] IC [pulses::ics $sched $vdd] SAVE "save [join $vecs { }]" \
         TSTOP [format %.6g [dict get [lindex $sched end] tstop]] MEAS $meas
 }

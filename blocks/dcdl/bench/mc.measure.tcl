@@ -1,32 +1,57 @@
-# dcdl Monte Carlo: per draw r the delays at the 160 MHz lock code k and k+1 (tdr/tdf@mc<r>_d<0|1>),
+# dcdl Monte Carlo: each draw's train (train<r>.txt in its part's folder, read by train.tcl as the
+# delay bench's) gives the delays at the 160 MHz lock code k and k+1 (tdr/tdf@mc<r>_d<0|1>),
 # PW(OUT) - PW(XREF) at k (pw@mc<r>), IN -> tap j of the pulse at k (ttr/ttf@mc<r>_t<j>, j = 0..k+1);
 # statistics by flow/mcstat.tcl:
 #   pw: line.pw_mc (pw_lo3s, pw_hi3s); d: the delay at k, mean of edges; step: k -> k+1, each edge
 #   (line.step_mc: step_lo3s, step_hi3s); tapstep: one tap's delay (tap j -> j+1, j < k+1, each edge).
-# A draw whose pulse at k+1 left OUT after the change to k (late@mc > 0) or whose OUT had an edge
-# after the last pulse's (extra@mc > 0) is an error: its figures would not be the codes'.
-set runs {}
-dict for {k v} $m { if {[regexp {^td([rf])@mc(\d+)_d([01])$} $k -> e r dk]} { set d($r,$e,$dk) $v; lappend runs $r } }
-set runs [lsort -integer -unique $runs]
-if {![llength $runs]} { error "no Monte Carlo draw in meas.txt" }
+# A draw whose OUT is not one clean pulse per window (a lost, extra or runt edge, a change the line
+# was not ready for: train.tcl) is an error: its figures would not be the codes'.
+source [file join [dict get $info blockdir] bench train.tcl]
+set vdd [dict get $info vdd]
+set dirs [expr {[llength $parts] ? $parts : [list [pwd]]}]
 set k [dict get $m code_lock]
+set runs {}
 set i 0; set it 0
-foreach r $runs {
-    foreach key [list late@mc$r extra@mc$r pw@mc$r] { if {![dict exists $m $key]} { error "draw $r: no $key" } }
-    if {[dict get $m late@mc$r] > 0} { error "draw $r: the first pulse left OUT [dict get $m late@mc$r] ps after the code change" }
-    if {[dict get $m extra@mc$r] > 0.01} { error "draw $r: OUT has an edge after the second pulse's" }
-    foreach e {r f r f} dk {0 0 1 1} { if {![info exists d($r,$e,$dk)]} { error "draw $r: no td$e@mc${r}_d$dk" } }
-    dict set m d@mc$r [expr {($d($r,r,0) + $d($r,f,0)) / 2.0}]
-    foreach e {r f} { dict set m step@mc[incr i] [expr {$d($r,$e,1) - $d($r,$e,0)}] }
-    for {set j 0} {$j <= $k + 1} {incr j} {
+foreach dir $dirs {
+    foreach f [lsort -dictionary [glob -nocomplain -directory $dir train*.txt]] {
+        if {![regexp {^train(\d+)\.txt$} [file tail $f] -> r]} continue
+        lappend runs $r
+        set tr [train::read $dir $vdd [file tail $f]]
+        if {[dict get $tr glitches]} { error "draw $r: [join [dict get $tr why] {; }]" }
+        set ps [dict get $tr pulses]
+        set q1 [lsearch -inline -index 1 [lmap p $ps {list $p [dict get $p role]}] k1]
+        set q0 [lsearch -inline -index 1 [lmap p $ps {list $p [dict get $p role]}] k]
+        if {$q1 eq "" || $q0 eq ""} { error "draw $r: no pulse k1 or k in the schedule" }
+        set q1 [lindex $q1 0]; set q0 [lindex $q0 0]
+        foreach q [list $q1 $q0] { if {[dict get $q af] >= 0} { error "draw $r: the pulses at k+1 and k must come from IN" } }
         foreach e {r f} {
-            if {![dict exists $m tt$e@mc${r}_t$j]} { error "draw $r: no tt$e@mc${r}_t$j" }
-            result tt$e@mc${r}_t$j [dict get $m tt$e@mc${r}_t$j]
-            if {$j > 0} { dict set m tapstep@mc[incr it] [expr {[dict get $m tt$e@mc${r}_t$j] - [dict get $m tt$e@mc${r}_t[expr {$j - 1}]]}] }
+            set d($r,$e,1) [expr {([dict get $q1 out_$e] - [dict get $q1 in_$e]) * 1e12}]
+            set d($r,$e,0) [expr {([dict get $q0 out_$e] - [dict get $q0 in_$e]) * 1e12}]
+            result td$e@mc${r}_d1 $d($r,$e,1); result td$e@mc${r}_d0 $d($r,$e,0)
+        }
+        dict set m pw@mc$r [expr {(([dict get $q0 out_r] - [dict get $q0 out_f]) - ([dict get $q0 xref_r] - [dict get $q0 xref_f])) * 1e12}]
+        dict set m d@mc$r [expr {($d($r,r,0) + $d($r,f,0)) / 2.0}]
+        foreach e {r f} { dict set m step@mc[incr i] [expr {$d($r,$e,1) - $d($r,$e,0)}] }
+        # IN -> every tap up to k+1 of the pulse at k: the last pulse of the train, so its crossings
+        # are the last there (none may come after its IN edge's first: then one is missing)
+        set w [wave::load $f]
+        set t [dict get $w time]
+        for {set j 0} {$j <= $k + 1} {incr j} {
+            set cr [train::crossings $t [dict get $w [pulses::vec [pulses::tapnet $j]]] [expr {$vdd / 2.0}]]
+            foreach e {f r} edge {fall rise} {
+                set c [lindex [lsearch -all -inline -index 1 $cr $edge] end]
+                if {$c eq "" || [lindex $c 0] < [dict get $q0 in_$e]} { error "draw $r: the pulse at k never crossed tap $j ($edge)" }
+                set tt($e,$j) [expr {([lindex $c 0] - [dict get $q0 in_$e]) * 1e12}]
+                result tt$e@mc${r}_t$j $tt($e,$j)
+                if {$j > 0} { dict set m tapstep@mc[incr it] [expr {$tt($e,$j) - $tt($e,[expr {$j - 1}])}] }
+            }
         }
     }
-    foreach e {r f} { result td$e@mc${r}_d1 $d($r,$e,1); result td$e@mc${r}_d0 $d($r,$e,0) }
 }
+if {![llength $runs]} { error "no Monte Carlo draw (train<r>.txt) in [join $dirs {, }]" }
+foreach r $runs { if {![dict exists $m draw$r]} { error "draw $r: its table is there but meas.txt does not list it" } }
+set listed [lmap {key v} $m { expr {[regexp {^draw(\d+)$} $key -> r] ? $r : [continue]} }]
+foreach r $listed { if {$r ni $runs} { error "draw $r ran (meas.txt) but wrote no train$r.txt" } }
 mcstat pw
 mcstat d
 mcstat step

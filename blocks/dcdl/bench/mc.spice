@@ -1,19 +1,20 @@
 * dcdl Monte Carlo (device mismatch, <model>_mm) at the 160 MHz lock code k (delay half a 160 MHz
-* period, from the nominal probe delay.probe.sp): per draw one train of two pulses (mc.stim.tcl,
-* pulses.tcl) of low pulses a quarter of a 160 MHz period long: one at k that wakes the parked line
-* (no figure: the first edges after parking are slower), one at k+1, one at k (the codes changed in
-* the quiet windows).  Per draw r: the delay of each edge at k and k+1 (the step there,
-* line.step_mc), PW(OUT) - PW(XREF) at k (line.pw_mc: what the corrector's duty sees, the selector
-* copy's own change taken out), and IN -> each tap 0..k+1 of the last pulse (the per-tap part of the
-* mismatch, for the behavioural model's split).  @NMC@ draws here from seed @SEED@ (setseed once,
-* mc_source between draws: repeatable); a run in parts shares the draws out (flow/sim.tcl).
+* period, from the nominal probe delay.probe.sp): per draw one train (mc.stim.tcl, pulses.tcl) of low
+* pulses a quarter of a 160 MHz period long: one at k that wakes path k (no figure: the first edges
+* through a path after the line sat parked are slower; it starts inside the line near tap k, .ic), one
+* at k+1, one at k (the codes changed in the quiet windows).  Per draw r (its table train<r>.txt, read
+* by mc.measure.tcl): the delay of each edge at k and k+1 (the step there, line.step_mc), PW(OUT) -
+* PW(XREF) at k (line.pw_mc: what the corrector's duty sees, the selector copy's own change taken
+* out), and IN -> each tap 0..k+1 of the last pulse (the per-tap part of the mismatch, for the
+* behavioural model's split).  @NMC@ draws here from seed @SEED@ (setseed once, mc_source between
+* draws: repeatable); a run in parts shares the draws out (flow/sim.tcl).
 * PINS: VDD VSS IN CODE[7] CODE[6] CODE[5] CODE[4] CODE[3] CODE[2] CODE[1] CODE[0] FINE[2] FINE[1] FINE[0] OUT XREF
 * CORNERS: tt
 * MC: 1
 * PARTS: p1 p2 p3 p4 p5 p6
 * VIEWS: sch the extracted line's 30 draws would cost about 200 core-minutes of CI's 360 (the schematic's took 100, 6 parts of 5 draws at ~200 s a draw with 8 runs sharing the memory bus; the extracted view runs ~2x slower): make mc (200 draws) and make long run both views
 * PROBE: delay
-* STEP: 7.5p as the delay bench (its STEP line)
+* STEP: 15p the draws' figures are differences within a draw (PW(OUT) - PW(XREF), a step): against the delay bench's 7.5 ps they moved by less than 0.5 ps at tt (schematic, 2026-12-17: PW(OUT) - PW(XREF) -0.43 ps, the lock code's step +0.14 ps; a tap's delay +0.35 ps, steady), far inside their sigma, at about three quarters of the cost
 * PROBES: xo{0:31}.T{0:6} T{7:255:8}
 .lib @KIT@/libs.tech/combined/sky130.lib.spice @MODEL@
 .include @SC@
@@ -25,6 +26,8 @@ Vdd  vdd 0 @VDD@
 Xd1  clk 0 0 vdd vdd clkb sky130_fd_sc_hd__inv_2
 Xd2  clkb 0 0 vdd vdd in sky130_fd_sc_hd__inv_2
 Xdut vdd 0 in g7 g6 g5 g4 g3 g2 g1 g0 f2 f1 f0 out xref dut
+* the waking pulse already inside the line at t = 0 (pulses::ics)
+@IC@
 Cl   out 0 @CLOAD@
 Cx   xref 0 @CLOAD@
 .control
@@ -32,9 +35,12 @@ setseed @SEED@
 * scalars used across analyses are declared before the first one (a vector first made after an
 * analysis belongs to its plot and is gone at the next)
 let vm = @VDD@/2
+set wr_singlescale
+set wr_vecnames
 let run = @MC0@ + 1
 let last = @MC0@ + @NMC@
 @SAVE@
+@ONCE@
 while run <= last
   mc_source
   set r = "$&run"

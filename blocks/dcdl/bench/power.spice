@@ -9,7 +9,6 @@
 * PINS: VDD VSS IN CODE[7] CODE[6] CODE[5] CODE[4] CODE[3] CODE[2] CODE[1] CODE[0] FINE[2] FINE[1] FINE[0] OUT XREF
 * CORNERS: short
 * PROBE: delay
-* VIEWS: sch pex@tt as the delay bench (its VIEWS line); make long runs every corner on both views
 * STEP: 7.5p as the delay bench (its STEP line)
 * PROBES: xo{0:31}.T{0:6} T{7:255:8} S{0:7} SB{0:7}
 .lib @KIT@/libs.tech/combined/sky130.lib.spice @MODEL@

@@ -20,8 +20,11 @@
 #  - a change of several Gray bits passes through any mix of old and new bits (pulses::between): no
 #    pulse may be at any of those codes' taps while it settles (a run of the codes train
 #    showed it: 1 -> 15 went through code 0 while the next pulse was at tap 0, a runt on OUT);
-#  - IN stays high at least a quarter of a 160 MHz period between pulses (the shortest high time of a
-#    25-75 % input at the highest brief frequency).
+#  - IN stays high at least a quarter of a 160 MHz period between pulses, and every pulse is low as
+#    long (the shortest low and high times of a 25-75 % input at the highest brief frequency): a
+#    selector edge depends on how long its node sat still before (measured, tt schematic: a rising
+#    edge after 0.78 ns low came 22 ps earlier than after 1.56 ns, and the fine stage's steps on it
+#    shrank from 15 to 4-13 ps), so no train is packed tighter than the brief's input can be.
 # Times: tap positions scale with the probe's tap between `lo` (arrival, early) and `hi` (clearing,
 # late) factors; the measure step checks from the waveforms that every change did fall in its window.
 namespace eval pulses {
@@ -146,7 +149,7 @@ proc pulses::schedule {m seq init {initfine 0}} {
             # (its own inverters settle FINE's loads: 0.6 ns allowed, the select lines' settling not waited for)
             set arr [expr {[pulses::t_lo $m $c] + ($c == $pc ? 0.5 * [dict get $m sel] : 0.0)}]
             set st [expr {$c == $pc ? $pulses::fsettle : [dict get $m settle]}]
-            set Lmin [expr {max($pL + $ppw + $hmin, $S + $st - $delta - $arr)}]
+            set Lmin [expr {max($pL + $ppw + max($hmin, $ppw), $S + $st - $delta - $arr)}]
             if {$opens && $c >= $g} {
                 set Lmin [expr {max($Lmin, $S + [dict get $m gesettle] - $delta - [pulses::t_lo $m [expr {$g - 1}]])}]
             }
@@ -160,6 +163,120 @@ proc pulses::schedule {m seq init {initfine 0}} {
     return $out
 }
 
+# ---- pulses already inside the line at t = 0 -------------------------------------------------------
+# At any instant a pulse that has entered the line is a stretch of low tap outputs, taps [ar, af), the
+# rest at their parked level (high).  ngspice's .ic holds two nodes per pulse through the DC point
+# (T<af> high, T<ar> low: the taps between follow from them) and lets them go at t = 0: the falling
+# edge starts at tap af, the rising one at tap ar.  From the third tap on they run as a pulse launched
+# from IN does (measured on the schematic at tt against one pulse from IN: every tap's delay within
+# 0.07 ps, both edges; the chain's seams check it in every run: delay.measure.tcl).  So a run need not
+# simulate a pulse's trip to where it is read: the chain's 256 taps are timed by eight pulses at once,
+# one per 32-tap segment, and a train read near tap 128 starts there.
+namespace eval pulses {
+    variable discard 4     ;# taps after an injected edge's start before a tap of it is read
+    variable overlap 2     ;# taps a segment's pulse is also read in the next segment (its seam)
+    variable seglen 32     ;# taps per segment of the chain part
+}
+# the injected pulse of the chain part: falling edge at tap af, rising at af - npw; L is the clk fall
+# that would have put its falling edge there at t = 0 (< 0: the order pulses reach a tap in)
+proc pulses::injected {m code af npw role} {
+    if {$af - $npw < 1 || $af > 255} { error "an injected pulse must lie inside the line (taps [expr {$af - $npw}] .. $af)" }
+    set tap [dict get $m tap]
+    set L [expr {-([dict get $m delta] + [dict get $m t0] + $af * $tap)}]
+    dict create code $code fine 0 pw [expr {$npw * $tap}] role $role L $L S -1 af $af ar [expr {$af - $npw}] \
+        E [expr {($code - $af + $npw) * $tap * $pulses::hi + $tap + 1.1 * [dict get $m sel] + $pulses::ramp}]
+}
+# the chain part: parked at 255, every group running; segment s = taps 32s .. 32s+31 is timed by its
+# own pulse, injected `discard` taps before it (segment 0's comes from IN: the run's one natural
+# pulse), each read on into the next segment for `overlap` taps (the seam check); ahead of segment
+# 7's pulse another (`wake`) goes through OUT first, so that segment 7's reaches OUT on a path
+# already used (the first edges through a path after the line sat parked are slower).  Returns the
+# list of pulses (seg0 .. seg6, wake, chain = segment 7's) with `tstop` on the last.
+proc pulses::segments {m pw} {
+    variable discard; variable overlap; variable seglen
+    set tap [dict get $m tap]
+    set npw [expr {max(3, int(round($pw / $tap)))}]
+    if {$npw + $discard + $overlap + 3 > $seglen} {
+        error "a pulse of $npw taps ([format %.3g [expr {$pw * 1e9}]] ns at [format %.4g [expr {$tap * 1e12}]] ps a tap) does not fit a $seglen-tap segment with its seams"
+    }
+    set L0 0.3e-9
+    set out [list [dict create code 255 fine 0 pw $pw role seg0 L $L0 S -1 af -1 ar -1 \
+        E [expr {$L0 + [pulses::d_hi $m 255 0] + $pw + $pulses::ramp}]]]
+    for {set s 1} {$s < 8} {incr s} {
+        lappend out [pulses::injected $m 255 [expr {$seglen * $s - $discard}] $npw [expr {$s < 7 ? "seg$s" : "chain"}]]
+    }
+    # the wake pulse as wide, as far ahead as the line's end leaves room for (a high time under a
+    # pulse width would move the chain pulse's falling edge: pulses.tcl hmin)
+    set a7 [expr {$seglen * 7 - $discard}]
+    set gap [expr {min($npw, 255 - $a7 - $npw)}]
+    if {$gap < 0.85 * $npw} { error "no room for a wake pulse of $npw taps ahead of segment 7's" }
+    lappend out [pulses::injected $m 255 [expr {$a7 + $gap + $npw}] $npw wake]
+    # the end: every segment's pulse past its seam (both edges), segment 7's pulse out of OUT
+    set t1 [expr {$L0 + [pulses::t_hi $m [expr {$seglen + $overlap}]] + [dict get $m delta] + $pw}]
+    set t2 [expr {($seglen + $discard + $overlap + $npw) * $tap * $pulses::hi + $tap}]
+    set t3 [dict get [lindex $out 7] E]
+    set last [lindex $out end]
+    dict set last tstop [expr {max($t1, $t2, $t3) + 0.3e-9}]
+    lset out end $last
+    return $out
+}
+# fast-forward a schedule (pulses::schedule, parked at its first pulse's code): start the run at the
+# latest instant `at` at which the first pulse is still `discard` taps short of its own tap; every pulse
+# launched by then and wholly inside the line is injected there (af, ar), the others are launched from
+# IN as scheduled; every time moves by -at.  A pulse half-way into the line at `at` pulls `at` back.
+proc pulses::fastforward {m sched} {
+    variable discard
+    set tap [dict get $m tap]; set delta [dict get $m delta]; set t0 [dict get $m t0]
+    set p1 [lindex $sched 0]
+    if {[dict get $p1 S] >= 0} { error "fast-forward: the line must be parked at the first pulse's code" }
+    set at [expr {[dict get $p1 L] + $delta + $t0 + ([dict get $p1 code] - $discard) * $tap * $pulses::lo}]
+    while {1} {
+        set redo 0
+        foreach p $sched {
+            set L [dict get $p L]
+            set af [expr {int(floor(($at - $L - $delta - $t0) / $tap))}]
+            set npw [expr {int(round([dict get $p pw] / $tap))}]
+            if {$af - $npw >= 1} continue
+            if {$L >= $at + 0.3e-9} continue
+            set at [expr {$L - 0.3e-9}]; set redo 1; break
+        }
+        if {!$redo} break
+    }
+    if {$at <= 0} { return $sched }
+    set out {}
+    foreach p $sched {
+        set L [dict get $p L]
+        set af [expr {int(floor(($at - $L - $delta - $t0) / $tap))}]
+        set npw [expr {int(round([dict get $p pw] / $tap))}]
+        foreach k {L E} { dict set p $k [expr {[dict get $p $k] - $at}] }
+        if {[dict get $p S] >= 0} {
+            dict set p S [expr {[dict get $p S] - $at}]
+            if {[dict get $p S] < 0.1e-9} { error "fast-forward: a code change before the run's start" }
+        }
+        if {$af - $npw >= 1} {
+            dict set p af $af; dict set p ar [expr {$af - $npw}]
+            dict set p L [expr {-($delta + $t0 + $af * $tap)}]
+        } else { dict set p af -1; dict set p ar -1 }
+        lappend out $p
+    }
+    set last [lindex $out end]
+    lset out end [dict set last tstop [expr {[dict get $last tstop] - $at}]]
+    return $out
+}
+# the .ic line of the injected pulses of a schedule (af >= 0); two pulses never share a held node
+proc pulses::ics {sched vdd} {
+    set ic {}; set held {}
+    foreach p $sched {
+        if {![dict exists $p af] || [dict get $p af] < 0} continue
+        foreach {j v} [list [dict get $p af] $vdd [dict get $p ar] 0] {
+            if {$j in $held} { error "two injected pulses hold tap $j" }
+            lappend held $j
+            lappend ic "[pulses::vec [pulses::tapnet $j]]=[format %.4g $v]"
+        }
+    }
+    expr {[llength $ic] ? ".ic [join $ic { }]" : "* no pulse inside the line at t = 0"}
+}
+
 # SPICE sources of a schedule: clk (the bench drives IN through two kit inverters from node clk),
 # g7..g0 (CODE[7..0]), f2..f0 (FINE[2..0]); vdd the supply value
 proc pulses::sources {sched init initfine vdd} {
@@ -167,6 +284,7 @@ proc pulses::sources {sched init initfine vdd} {
     set fmt {%.6g}
     set clk [list 0 $vdd]
     foreach p $sched {
+        if {[dict exists $p af] && [dict get $p af] >= 0} continue
         set L [dict get $p L]; set pw [dict get $p pw]
         lappend clk $L $vdd [expr {$L + $ramp}] 0 [expr {$L + $pw}] 0 [expr {$L + $pw + $ramp}] $vdd
     }
@@ -200,10 +318,12 @@ proc pulses::sources {sched init initfine vdd} {
 proc pulses::write {sched m file} {
     set t "# pulse train of this run (blocks/dcdl/bench/pulses.tcl); times in s; probe model:"
     dict for {k v} $m { append t " $k=[format %.4g $v]" }
-    append t "\ni\tcode\tfine\tpw\trole\tL\tS\tE\n"
+    append t "\ni\tcode\tfine\tpw\trole\tL\tS\tE\taf\tar\n"
     set i 0
     foreach p $sched {
-        append t "[incr i]\t[dict get $p code]\t[dict get $p fine]\t[format %.6g [dict get $p pw]]\t[dict get $p role]\t[format %.6g [dict get $p L]]\t[format %.6g [dict get $p S]]\t[format %.6g [dict get $p E]]\n"
+        # af, ar: the taps an injected pulse starts from (-1: launched from IN)
+        foreach k {af ar} { set $k [expr {[dict exists $p $k] ? [dict get $p $k] : -1}] }
+        append t "[incr i]\t[dict get $p code]\t[dict get $p fine]\t[format %.6g [dict get $p pw]]\t[dict get $p role]\t[format %.6g [dict get $p L]]\t[format %.6g [dict get $p S]]\t[format %.6g [dict get $p E]]\t$af\t$ar\n"
     }
     zidal::write_file $file $t
 }
@@ -213,7 +333,7 @@ proc pulses::read {file} {
     set rows [zidal::read_tsv $file]
     if {![llength $rows]} { error "$file: no pulse" }
     foreach r $rows {
-        foreach k {i code fine pw role L S E} {
+        foreach k {i code fine pw role L S E af ar} {
             if {![dict exists $r $k]} { error "$file: no column $k" }
         }
     }

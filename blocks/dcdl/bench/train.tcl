@@ -2,8 +2,8 @@
 # delay, mc or power deck placed by pulses.tcl: schedule.tsv and the wrdata table train.txt, columns
 # time v(clk) v(in) v(out) v(xref), v(y) if the deck has it, and the selected taps' outputs).  Sourced by the measure
 # scripts (flow/measure.tcl gives them wave::).
-#   train::read <dir> <vdd>  -> dict: pulses (a list, one dict per pulse: the schedule's i code fine
-#       pw role L S E, and in_f in_r xref_f xref_r tap_f tap_r, and for a clean window out_f out_r and
+#   train::read <dir> <vdd> ?<file>?  -> dict (file: the wrdata table, train.txt unless given): pulses (a list, one dict per pulse: the schedule's i code fine
+#       pw role L S E af ar, and in_f in_r xref_f xref_r (a pulse launched from IN) tap_f tap_r, and for a clean window out_f out_r and
 #       y_f y_r (Y's edges after OUT's falling / rising one), times in s),
 #       glitches (windows whose OUT is not one clean pulse), why (their list), moves (code changes)
 # Each pulse i owns the window of OUT from its change S_i (0 for the first) to the next change:
@@ -14,7 +14,13 @@
 # drives (if the train saved them) must have switched before that edge; after a change of FINE alone
 # pulse i's OUT edge must come 0.4 ns after it at least (the fine stage quiet when it switched).
 source [file join [file dirname [info script]] pulses.tcl]
-namespace eval train {}
+namespace eval train {
+    # two segments' pulses may disagree on a tap's delay by this much (s): the crossing times of a
+    # 7.5 ps max step scatter by ~0.1 ps, and a pulse that follows another 4 ns later reads ~0.3 ps off
+    # (measured: 0.26 ps schematic, 0.32 ps extracted at tt); an injected edge one tap from its start
+    # is 1 ps off (pulses.tcl)
+    variable seamtol 0.5e-12
+}
 
 # all crossings of level by a sampled waveform: list of {time fall|rise}
 proc train::crossings {t v level} {
@@ -40,26 +46,30 @@ proc train::extreme {t v t1 t2 fn} {
     tcl::mathfunc::$fn {*}$x
 }
 
-proc train::read {dir vdd} {
+proc train::read {dir vdd {file train.txt}} {
     set sched [pulses::read [file join $dir schedule.tsv]]
-    set w [wave::load [file join $dir train.txt]]
-    foreach c {time v(clk) v(in) v(out) v(xref)} { if {![dict exists $w $c]} { error "$dir/train.txt: no column $c" } }
+    set w [wave::load [file join $dir $file]]
+    foreach c {time v(clk) v(in) v(out) v(xref)} { if {![dict exists $w $c]} { error "$dir/$file: no column $c" } }
     set sigs {in xref}
     set hasy [dict exists $w v(y)]
     set t [dict get $w time]
     set vm [expr {$vdd / 2.0}]
     set n [llength $sched]
     set tend [lindex $t end]
-    # IN, XREF, Y: one pulse each per train pulse, in order
+    # IN, XREF: one pulse each per pulse launched from IN, in order (a pulse injected inside the line
+    # at t = 0, af >= 0, has none: pulses.tcl)
+    set nin 0
+    foreach p $sched { if {[dict get $p af] < 0} { incr nin } }
     foreach sig $sigs {
         set cr [train::crossings $t [dict get $w v($sig)] $vm]
         set f [lmap c $cr { expr {[lindex $c 1] eq "fall" ? [lindex $c 0] : [continue]} }]
         set r [lmap c $cr { expr {[lindex $c 1] eq "rise" ? [lindex $c 0] : [continue]} }]
-        if {[llength $f] != $n || [llength $r] != $n} {
-            error "$dir: $sig has [llength $f] falling and [llength $r] rising edges for $n pulses"
+        if {[llength $f] != $nin || [llength $r] != $nin} {
+            error "$dir: $sig has [llength $f] falling and [llength $r] rising edges for $nin pulses launched from IN"
         }
         set E($sig,f) $f; set E($sig,r) $r
     }
+    set iin 0
     set out [train::crossings $t [dict get $w v(out)] $vm]
     # Y (an inverter on OUT, if the deck has one) is read in each clean window, after OUT's edges
     set ycr [expr {$hasy ? [train::crossings $t [dict get $w v(y)] $vm] : {}}]
@@ -72,15 +82,19 @@ proc train::read {dir vdd} {
         set w0 [expr {$S < 0 ? 0.0 : $S}]
         set w1 [expr {$i + 1 < $n ? [dict get [lindex $sched [expr {$i + 1}]] S] : $tend}]
         if {$i > 0 && $S >= 0} { incr moves }
-        foreach sig $sigs { foreach e {f r} { dict set p ${sig}_$e [lindex $E($sig,$e) $i] } }
+        set inj [expr {[dict get $p af] >= 0}]
+        if {!$inj} {
+            foreach sig $sigs { foreach e {f r} { dict set p ${sig}_$e [lindex $E($sig,$e) $iin] } }
+            incr iin
+        }
         # the schedule: this pulse's edge at its own tap comes after the change, no earlier edge
         # there within the settling, and the previous pulse left OUT before it
         set tn [pulses::vec [pulses::tapnet [dict get $p code]]]
-        if {![dict exists $w $tn]} { error "$dir/train.txt: no column $tn" }
+        if {![dict exists $w $tn]} { error "$dir/$file: no column $tn" }
         set tc [train::crossings $t [dict get $w $tn] $vm]
         set fineonly [expr {$i > 0 && [dict get [lindex $sched [expr {$i - 1}]] code] == [dict get $p code]}]
         # its own edges at its tap: the first after its IN edge and (a code change) after the change
-        set from [expr {$fineonly ? [dict get $p in_f] : max($w0, [dict get $p in_f])}]
+        set from [expr {$inj ? $w0 : ($fineonly ? [dict get $p in_f] : max($w0, [dict get $p in_f]))}]
         set after [lmap c $tc { expr {[lindex $c 0] > $from ? $c : [continue]} }]
         set ff [lsearch -inline -index 1 $after fall]; set fr [lsearch -inline -index 1 $after rise]
         if {$ff eq "" || $fr eq ""} { error "$dir: pulse [dict get $p i] (code [dict get $p code]) never reached its tap [pulses::tapnet [dict get $p code]] after its change" }
@@ -101,10 +115,10 @@ proc train::read {dir vdd} {
                     foreach ln [list s$lvl sb$lvl] {
                         set col v(xdut.xw.$ln)
                         if {![dict exists $w $col]} continue
-                        set x [lmap c [train::crossings $t [dict get $w $col] $vm] { expr {[lindex $c 0] > $S - 0.05e-9 ? [lindex $c 0] : [continue]} }]
-                        if {$x eq ""} { error "$dir: the change at [format %.4g $S] s (pulse [dict get $p i]) never moved select line [string toupper $ln]" }
-                        if {[lindex $x 0] > [lindex $ff 0] - 0.05e-9} {
-                            error "$dir: select line [string toupper $ln] crossed [format %.3g [expr {([lindex $x 0] - $S) * 1e9}]] ns after the change, when pulse [dict get $p i] was already at its tap (the select lines are slower than the probe found)"
+                        set sx [lmap c [train::crossings $t [dict get $w $col] $vm] { expr {[lindex $c 0] > $S - 0.05e-9 ? [lindex $c 0] : [continue]} }]
+                        if {$sx eq ""} { error "$dir: the change at [format %.4g $S] s (pulse [dict get $p i]) never moved select line [string toupper $ln]" }
+                        if {[lindex $sx 0] > [lindex $ff 0] - 0.05e-9} {
+                            error "$dir: select line [string toupper $ln] crossed [format %.3g [expr {([lindex $sx 0] - $S) * 1e9}]] ns after the change, when pulse [dict get $p i] was already at its tap (the select lines are slower than the probe found)"
                         }
                     }
                 }
@@ -131,7 +145,7 @@ proc train::read {dir vdd} {
                     lappend bad "OUT at [format %.3f $v] V between [format %.4g $a] and [format %.4g $b] s"
                 }
             }
-            if {$of < [dict get $p in_f] || $or < [dict get $p in_r]} { lappend bad "OUT edge before its IN edge" }
+            if {!$inj && ($of < [dict get $p in_f] || $or < [dict get $p in_r])} { lappend bad "OUT edge before its IN edge" }
             if {$hasy} {
                 # y_f: Y rising after OUT's falling edge, y_r: Y falling after OUT's rising edge
                 set yr [lsearch -inline -index 1 [lmap c $ycr { expr {[lindex $c 0] > $of && [lindex $c 0] < $w1 ? $c : [continue]} }] rise]
@@ -146,4 +160,104 @@ proc train::read {dir vdd} {
         lappend res $p
     }
     dict create pulses $res glitches $glitches why $why moves $moves
+}
+
+# The chain part (pulses::segments): every tap's crossings, each assigned to the pulse that made it.
+# At tap j the pulses pass in the order of their (virtual) launch L: those with af <= j fall and rise
+# there, one with ar <= j < af (j inside its stretch at t = 0) only rises.  Returns a dict:
+#   tt  {e j} -> IN -> tap j (s), e = f|r, composed over the segments: segment 0's pulse from IN to
+#       tap 31, then segment s's from tap 32s-1 (its `discard`-1-th tap) to 32s+31
+#   seam  the largest difference (s) between a tap delay read on segment s's pulse and on segment
+#       s-1's, over the `overlap` taps each segment's pulse is read into the next: over `seamtol` the
+#       read is an error (the composition would not hold)
+#   sel {e} OUT - tap 255 of the chain pulse (segment 7's), pw of it at OUT and at tap 255, and
+#   wake {e} the same for the shorter pulse ahead of it, xref_f/r in_f/r of segment 0's pulse
+proc train::chain {dir vdd} {
+    set sched [pulses::read [file join $dir schedule.tsv]]
+    set w [wave::load [file join $dir train.txt]]
+    set t [dict get $w time]
+    set vm [expr {$vdd / 2.0}]
+    set tend [lindex $t end]
+    foreach p $sched { set P([dict get $p role]) $p }
+    foreach r {seg0 seg1 seg2 seg3 seg4 seg5 seg6 chain wake} { if {![info exists P($r)]} { error "$dir: no pulse $r in the schedule" } }
+    set seglen $pulses::seglen; set ov $pulses::overlap
+    # arrival order: launch time
+    set order [lsort -real -index 1 [lmap p $sched {list [dict get $p role] [dict get $p L] [dict get $p af] [dict get $p ar]}]]
+    # crossings of tap j by pulse `role`, edge e: the rank of the pulse among those crossing j that way
+    set res [dict create]
+    foreach sig {in xref out} {
+        set cr [train::crossings $t [dict get $w v($sig)] $vm]
+        set X($sig,f) [lmap c $cr { expr {[lindex $c 1] eq "fall" ? [lindex $c 0] : [continue]} }]
+        set X($sig,r) [lmap c $cr { expr {[lindex $c 1] eq "rise" ? [lindex $c 0] : [continue]} }]
+    }
+    foreach sig {in xref} { foreach e {f r} {
+        if {[llength $X($sig,$e)] != 1} { error "$dir: [string toupper $sig] has [llength $X($sig,$e)] [expr {$e eq "f" ? "falling" : "rising"}] edges, want segment 0's one" }
+        dict set res ${sig}_$e [lindex $X($sig,$e) 0]
+    } }
+    for {set j 0} {$j < 256} {incr j} {
+        set col [pulses::vec [pulses::tapnet $j]]
+        if {![dict exists $w $col]} { error "$dir/train.txt: no column $col" }
+        set cr [train::crossings $t [dict get $w $col] $vm]
+        set T($j,f) [lmap c $cr { expr {[lindex $c 1] eq "fall" ? [lindex $c 0] : [continue]} }]
+        set T($j,r) [lmap c $cr { expr {[lindex $c 1] eq "rise" ? [lindex $c 0] : [continue]} }]
+    }
+    # compose IN -> tap j; read the seams
+    set seam 0.0; set seamat ""
+    foreach e {f r} {
+        for {set j 0} {$j < $seglen} {incr j} { dict set res tt $e $j [expr {[train::_at $j seg0 $e] - [dict get $res in_$e]}] }
+        for {set s 1} {$s < 8} {incr s} {
+            set role [expr {$s < 7 ? "seg$s" : "chain"}]
+            set prev seg[expr {$s - 1}]
+            set j0 [expr {$seglen * $s - 1}]
+            set t0 [train::_at $j0 $role $e]
+            set base [dict get $res tt $e $j0]
+            for {set j [expr {$j0 + 1}]} {$j < $j0 + 1 + $seglen} {incr j} {
+                dict set res tt $e $j [expr {$base + [train::_at $j $role $e] - $t0}]
+            }
+            # the seam: each tap delay from tap 32s-1 on, read on both pulses
+            for {set j [expr {$j0 + 1}]} {$j <= $j0 + $ov} {incr j} {
+                set a [expr {[train::_at $j $role $e] - [train::_at [expr {$j - 1}] $role $e]}]
+                set b [expr {[train::_at $j $prev $e] - [train::_at [expr {$j - 1}] $prev $e]}]
+                if {abs($a - $b) > $seam} { set seam [expr {abs($a - $b)}]; set seamat "tap $j ($e): [format %.3f [expr {$a * 1e12}]] ps on $role, [format %.3f [expr {$b * 1e12}]] ps on $prev" }
+            }
+        }
+    }
+    dict set res seam $seam
+    dict set res seamat $seamat
+    if {$seam > $train::seamtol} {
+        error "$dir: the chain's segments disagree at a seam by [format %.3f [expr {$seam * 1e12}]] ps ($seamat): an injected pulse does not yet run as one from IN there (over [expr {$train::seamtol * 1e12}] ps)"
+    }
+    # OUT: the wake pulse's edges, then the chain pulse's, nothing else before the end
+    foreach e {f r} {
+        if {[llength $X(out,$e)] != 2} { error "$dir: OUT has [llength $X(out,$e)] [expr {$e eq "f" ? "falling" : "rising"}] edges, want the wake pulse's and the chain pulse's" }
+    }
+    lassign $X(out,f) wf cf; lassign $X(out,r) wr cr
+    if {!($wf < $wr && $wr < $cf && $cf < $cr)} { error "$dir: OUT's edges out of order (wake [format %.4g $wf] [format %.4g $wr], chain [format %.4g $cf] [format %.4g $cr] s)" }
+    foreach {r of or} [list chain $cf $cr wake $wf $wr] {
+        set tf [train::_at 255 $r f]; set trr [train::_at 255 $r r]
+        if {$of < $tf || $or < $trr} { error "$dir: OUT edge of pulse $r before its tap 255's" }
+        dict set res $r sel_f [expr {$of - $tf}]
+        dict set res $r sel_r [expr {$or - $trr}]
+        dict set res $r pw_out [expr {$or - $of}]
+        dict set res $r pw_tap [expr {$trr - $tf}]
+        dict set res $r out_f $of
+        dict set res $r out_r $or
+    }
+    return $res
+}
+# the crossing of tap j by pulse `role`, edge e (f|r), from the chain's crossing table T (an array
+# in the caller: T(j,e) the times in order) and the pulses in arrival order (role L af ar)
+proc train::_at {j role e} {
+    upvar 1 order order T T dir dir
+    set k 0
+    foreach o $order {
+        lassign $o r L af ar
+        if {!($af < 0 || ($e eq "f" ? $af <= $j : $ar <= $j))} continue
+        if {$r eq $role} {
+            if {$k >= [llength $T($j,$e)]} { error "$dir: tap $j: no [expr {$e eq "f" ? "falling" : "rising"}] edge of pulse $role (the run ended first, or the pulse died)" }
+            return [lindex $T($j,$e) $k]
+        }
+        incr k
+    }
+    error "$dir: pulse $role never passes tap $j"
 }

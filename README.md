@@ -17,8 +17,12 @@ synthesized to sky130_fd_sc_hd by Yosys in every run) and the corrector's calibr
 behavioural loop model, the hand-over behavioural Verilog `handover/zidal.v` (top `zidal`, its
 analog parts calibrated from the project's own extracted results by `flow/behtables.tcl`;
 `cd handover && iverilog -g2012 -f zidal.f` compiles it standalone); its closed-loop benches
-are the view `beh` of the spec table (docs/loop-model.md).  Everything else the brief asks
-for is listed, with why, in spec/unmet.tsv (CI prints it).
+are the view `beh` of the spec table (docs/loop-model.md).  Issue 7: the 8-bit line `dcdl`
+(schematic, layout, DRC/LVS/extraction).  Issue 13: the line measured in CI (blocks/dcdl/README.md
+"Benches": pulse trains placed from a probe of the line's own timing; the schematic at tt/ss/ff and
+the extracted view at tt in CI, the extracted ss and ff in `make long`), the benches' probed nets
+paired by LVS, and the loop model's line tables taken from the line's own results.  Everything
+else the brief asks for is listed, with why, in spec/unmet.tsv (CI prints it).
 
 ## The two commands (a fresh machine of kind `chip`, `PDK_ROOT` set)
 

@@ -389,7 +389,8 @@ block rows are unchanged.
 Open points for the next issues:
 1. The 8-bit line needs a tap ≤ 190 ps at ss extracted (the slice's is 222), a selector tree
    ≤ 1.5 ns, and an insertion difference ≤ 1.2 ns (issue 7: built, Gray-addressed tree,
-   docs/report.md; its benches are deferred from CI for cost, its rows listed).
+   docs/report.md; issue 13: measured in CI, the extracted ss corner in make long: tap 247 ps,
+   selector ~2.4 ns there, both missed and listed).
 2. The replica's tracking (±40 ps) is an estimate from two measured ratios, not yet a circuit.
 3. The controller's sleep leakage (0.9 µA share) is the tightest sleep part.
 4. The duty is not re-corrected while the phase is tracked. The DDCC code is frozen after LOCK,

@@ -86,10 +86,19 @@ What the hand analysis changed from the thesis' Ver.2, each with its reason ther
 - Schematic generated from one size table (blocks/dcdl/params.tcl) by blocks/dcdl/schgen.tcl;
   layout (0.0149 mm^2) from the same table; DRC, LVS, supply connectivity and extraction clean
   in CI.  Tests read the netlist back and check every one of the 256 codes.
-- Not signed off on figures: the whole line (4,084 transistors) costs 15-25 s of one core per
-  simulated ns at 5 ps (extracted ~3x), hours per bench and corner; its benches exist but are
-  deferred from CI (make FULL=1), and its rows stay in the unmet list.  Measured by hand so far
-  (schematic): see blocks/dcdl/README.md and DESIGN.md.
+- Measured in CI since issue 13 (blocks/dcdl/README.md "Benches"): the whole line costs about
+  8 s of one core per simulated ns on the schematic and about 14 s extracted (twice that with 8
+  runs sharing the machine), so each bench reads many codes from one transient: a train of
+  pulses, each read at OUT at its own code, the code changed between pulses in the quiet window a
+  probe of the line's own timing predicts.  CI runs the schematic at tt/ss/ff and the extracted
+  view at tt; the extracted ss and ff (about 165 core-minutes) run in `make long`.  What the
+  trains found: the tap (158 ps at tt extracted, 247 ps at ss extracted) and the selector (about
+  2.4 ns at ss extracted) miss their rows at ss, as the earlier hand runs said; the fine stage
+  spans 71-100 % of a tap; a change of FINE kicks OUT to 75 % of VDD on the extracted line (a
+  runt: its load rails couple to OUT); the select lines take up to 1.4 ns (tt) and more than
+  2 ns (ss) to switch on the extracted line, the level-6 ones the slowest; the first edges after
+  the line sat parked are 12-19 ps slower on the falling edge (the clocked inverters' stack
+  nodes), which the benches take out with a first pulse that gives no figure.
 - The pulse-width mismatch row line.pw_mc (+-10 ps at 3 sigma) is out of reach by analysis:
   the taps of a 160 MHz lock alone give ~15 ps sigma; the design's 28 ps sigma puts the
   corrector's duty 3-sigma error above its budget (top.duty_err under mismatch).

@@ -54,7 +54,7 @@ never a glitch).  Max step 7.5 ps with ngspice's default tolerances (`* STEP:`; 
 
 | bench | what | independent deck |
 |---|---|---|
-| delay (parts `chain`, `codes`, run in parallel) | chain: parked at 255, woken at 127, then 128, 127 and one pulse through the whole chain at 255 with every tap's output timed; codes: woken at 0 (255 -> 0), fine 1..7, fine 0, then 1, 15, 16 and the moves around the 160 MHz lock code k (k-1, k, k+1, k).  Figures: delay of each edge at the measured codes, every tap's delay and step (and the code steps where both codes are measured), monotonicity, INL, range, mean tap, selector delay, line.ins (Y against XREF), fine steps and range, the taps' and the selector's pulse-width change, and the glitch verdict of every code change (each OUT edge paired with its IN edge, OUT at the rails between) | edge (tt): the same codes and moves placed by its own rule, every crossing found in Tcl from wrdata |
+| delay (parts `chain`, `fine`, `codes`, run in parallel) | chain: parked at 255, woken at 127, then 128, 127 and one pulse through the whole chain at 255 with every tap's output timed; fine: woken at 0 (255 -> 0), fine 1..7, fine 0; codes: woken at 0, then 1 (make long: 15, 16) and the moves around the 160 MHz lock code k (k-1, k, k+1, k).  Figures: delay of each edge at the measured codes, every tap's delay and step (and the code steps where both codes are measured), monotonicity, INL, range, mean tap, selector delay, line.ins (Y against XREF), fine steps and range, the taps' and the selector's pulse-width change, and the glitch verdict of every code change (each OUT edge paired with its IN edge, OUT at the rails between) | edge (tt, schematic): the same codes and moves placed by its own rule, every crossing found in Tcl from wrdata |
 | power | VDD current at 100 MHz at the 100 MHz lock code from the charge one pulse draws above the leakage (make long: also 40 and 160 MHz); asleep (IN high) at codes 0, the lock code and 255 | supply (tt): a real 100 MHz clock, the current averaged over its second period |
 | mc (parts p1..p6) | 30 draws (make mc: 200) at the 160 MHz lock code: a pulse waking the line, then k+1, then k: the step, PW(OUT) - PW(XREF) at k, IN -> each tap up to k+1 | edge (nominal) |
 
