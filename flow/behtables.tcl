@@ -95,9 +95,8 @@ proc bt::from_build {build} {
         bt::put $n.vddh  [dict get $c vddh]  "spec/corners.tsv $n vddh"
     }
     # the line, extracted: the delay bench's figures, its per-code delays at the measured codes, the
-    # tap-node delays of all 256 taps and the fine steps; at a corner whose extracted run CI does not
-    # make (the bench's '* VIEWS:' line: ss and ff extracted run in make long) the schematic's, as
-    # each input's source says
+    # tap-node delays of all 256 taps and the fine steps (the schematic's only where a '* VIEWS:' line
+    # kept the extracted run out of the set; each input's source says which)
     set dtmpl [file join $zidal::root blocks dcdl bench delay.spice]
     foreach c $cs {
         set n [dict get $c name]

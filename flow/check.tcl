@@ -185,15 +185,29 @@ proc check::limits {row} {
     return "report"
 }
 
-# Is a deliverable built?  built_when: cell:<b>/<c> | bench:<b>/<bench> | test:<name> | file:<path>
+# Is a deliverable built?  built_when: cell:<b>/<c> | bench:<b>/<bench> | test:<name> | file:<path> |
+# everywhere:<bench template path> (the bench runs in the short set at every corner of it and on every
+# view of its block: its CORNERS line short or absent, no VIEWS line keeping a view out)
 proc check::built {when} {
-    if {![regexp {^(cell|bench|test|file):(.+)$} $when -> how what]} { error "bad built_when '$when'" }
+    if {![regexp {^(cell|bench|test|file|everywhere):(.+)$} $when -> how what]} { error "bad built_when '$when'" }
     set r $zidal::root
     switch $how {
         cell  { lassign [split $what /] b c
                 return [expr {[file exists $r/blocks/$b/$c.sch] && [file exists $r/blocks/$b/layout.tcl]}] }
         bench { lassign [split $what /] b n; return [file exists $r/blocks/$b/bench/$n.spice] }
         file  { return [file exists $r/$what] }
+        everywhere {
+                set t [file join $r $what]
+                if {![file readable $t]} { return 0 }
+                set hl [file exists [file join [file dirname [file dirname $t]] layout.tcl]]
+                set all [expr {$hl ? {pex sch} : {sch}}]
+                set short [lmap c [zidal::corners "" short] {dict get $c name}]
+                if {[zidal::bench_corners $t short] ne $short} { return 0 }
+                foreach c $short {
+                    lassign [zidal::bench_views $t $hl short $c] v
+                    if {[lsort $v] ne $all} { return 0 }
+                }
+                return 1 }
         test  { foreach f [glob -nocomplain $r/tests/t_*.tcl] {
                     if {[string first "::tests($what)" [zidal::read_file $f]] >= 0} { return 1 }
                 }

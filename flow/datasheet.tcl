@@ -16,7 +16,7 @@ source [file join [file dirname [info script]] wave.tcl]
 namespace eval ds {
     # plot rules: procs called as <rule> <ctx>; each returns a list of {png caption}.
     # A later block adds its own (duty error against input duty, lock waveform) here.
-    variable rules {ds::plot_waves ds::plot_delay_vs_code ds::plot_tap_vs_corner}
+    variable rules {ds::plot_waves ds::plot_delay_vs_code ds::plot_taps ds::plot_tap_vs_corner}
 }
 
 # ---------------------------------------------------------------- block facts
@@ -295,14 +295,16 @@ proc ds::plot_delay_vs_code {ctx} {
                 set f [file join $build $block runs $bench $c $v result.tsv]
                 if {![file readable $f]} continue
                 dict for {k x} [zidal::read_result $f] {
-                    if {[regexp {^td([rf])@c(\d+)_f(.+)$} $k -> e code fr]} {
+                    # (a bench without frequencies, e.g. the line's pulse trains: keys td<e>@c<k>)
+                    if {[regexp {^td([rf])@c(\d+)(?:_f(.+))?$} $k -> e code fr]} {
+                        if {$fr eq ""} { set fr - }
                         dict lappend data $fr,$c,$v,$e [list $code $x]
                         if {$fr ni $freqs} { lappend freqs $fr }
                     }
                 }
             }
         }
-        foreach fr [lsort -real $freqs] {
+        foreach fr [lsort $freqs] {
             set series {}; set ci 0; set codes {}
             foreach c [ds::set_corners $set] {
                 foreach v {sch pex} dash {1 2} {
@@ -317,12 +319,46 @@ proc ds::plot_delay_vs_code {ctx} {
                 incr ci
             }
             if {$series eq ""} continue
-            set png [file join $build $block delay_vs_code_${bench}_f$fr.png]
-            plot::xy $png [dict create title "$block/$bench: edge delay against code at [ds::mhz $fr]" \
-                xlabel "code" ylabel "delay (ps)" size 1000,600 \
-                xtics [lmap k [lsort -integer $codes] {list $k $k}]] $series
-            lappend out [list $png "delay of each edge against code at [ds::mhz $fr], every corner, schematic (solid) and extracted (dashed)"]
+            set at [expr {$fr eq "-" ? "" : " at [ds::mhz $fr]"}]
+            set png [file join $build $block delay_vs_code_${bench}[expr {$fr eq "-" ? "" : "_f$fr"}].png]
+            # (many codes, far apart: tics at every tenth of the range)
+            set cs [lsort -integer $codes]
+            set xt [expr {[llength $cs] <= 12 ? [lmap k $cs {list $k $k}] : {}}]
+            plot::xy $png [dict create title "$block/$bench: edge delay against code$at" \
+                xlabel "code" ylabel "delay (ps)" size 1000,600 xtics $xt] $series
+            lappend out [list $png "delay of each edge against code$at, every corner, schematic (solid) and extracted (dashed)"]
         }
+    }
+    return $out
+}
+
+# each tap's own delay (keys step@t<j>_<e>: tap j -> j+1, the mean of the two edges) against the
+# tap, every corner and both views (the 8-bit line's chain)
+proc ds::plot_taps {ctx} {
+    dict with ctx {}
+    set out {}
+    foreach bench [ds::spec_benches $ctx] {
+        set series {}; set ci 0
+        foreach c [ds::set_corners $set] {
+            foreach v {sch pex} dash {1 2} {
+                set f [file join $build $block runs $bench $c $v result.tsv]
+                if {![file readable $f]} continue
+                set r [zidal::read_result $f]
+                set pts {}
+                for {set j 0} {[dict exists $r step@t${j}_r] && [dict exists $r step@t${j}_f]} {incr j} {
+                    lappend pts [list $j [expr {([dict get $r step@t${j}_r] + [dict get $r step@t${j}_f]) / 2.0}]]
+                }
+                if {[llength $pts] < 2} continue
+                lappend series [dict create title "$c, [ds::view_name $v]" points $pts style lines \
+                    color [ds::color $ci] dash $dash width [expr {$dash == 1 ? 2 : 1.5}]]
+            }
+            incr ci
+        }
+        if {$series eq ""} continue
+        set png [file join $build $block taps_$bench.png]
+        plot::xy $png [dict create title "$block/$bench: each tap's delay (tap j -> j+1, mean of the edges)" \
+            xlabel "tap j" ylabel "delay (ps)" size 1000,560] $series
+        lappend out [list $png "each tap's delay against the tap, mean of the two edges, every corner, schematic (solid) and extracted (dashed)"]
     }
     return $out
 }

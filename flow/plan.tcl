@@ -101,7 +101,7 @@ foreach dir [lsort [glob -nocomplain -type d [file join $root blocks *]]] {
                 # run does not start last
                 set pri [expr {($parts ne "" || [zidal::bench_mc $tmpl] ? 0 : $probe ne "" ? 10 : 20) + ($view eq "pex" ? 0 : 5) + ([dict get $c model] eq "ss" ? 0 : 1)}]
                 lappend sims [list $pri [llength $sims] $out]
-                # a short run that waits for no probe fills the cores while the probes run (make's prep)
+                # a short run that waits for no probe (listed: EARLY; it comes last in `results`)
                 if {$pri >= 20} { lappend early $out }
             }
         }

@@ -68,7 +68,7 @@ set ::tests(behline.cases_current) {
         if {$rel in $theirs && [zidal::read_file $d/$rel] ne [zidal::read_file $tbl::cases/results/$rel]} { lappend bad "$rel differs" }
     }
     set n [llength $theirs]
-    list [expr {$bad eq "" && $n == 8}] [expr {$bad eq "" ? "$n files as tests/cases/behline/make_cases.tcl writes them" : [join $bad {; }]}]
+    list [expr {$bad eq "" && $n == 10}] [expr {$bad eq "" ? "$n files as tests/cases/behline/make_cases.tcl writes them" : [join $bad {; }]}]
 }
 
 # From the synthetic build: the table and its inputs; fixture= of the inputs writes the same table
@@ -109,7 +109,7 @@ set ::tests(behline.missing_input) {
     file delete $d/out.vh
     set bad {}; set msg {}
     # a whole file
-    foreach rel {dcdl/runs/delay/ss/sch/result.tsv dcdl/runs/mc/tt/sch/result.tsv dcdl/runs/delay/tt/sch/result.tsv} {
+    foreach rel {dcdl/runs/delay/ss/pex/result.tsv dcdl/runs/mc/tt/sch/result.tsv dcdl/runs/delay/tt/pex/result.tsv} {
         file rename $b/$rel $b/$rel.away
         lassign [tbl::bt build=$b out=$d/out.vh inputs=$d/inputs.tsv] rc out
         file rename $b/$rel.away $b/$rel
@@ -118,11 +118,11 @@ set ::tests(behline.missing_input) {
     # one key: a tap node, a required code's delay, a fine step, ins, a draw's tap node, a draw's
     # pulse width, a statistic
     foreach {rel key} {
-        dcdl/runs/delay/ff/sch/result.tsv ttf@t200
+        dcdl/runs/delay/ff/pex/result.tsv ttf@t200
         dcdl/runs/delay/tt/pex/result.tsv tdf@c16
         dcdl/runs/delay/tt/pex/result.tsv tdr@c10
-        dcdl/runs/delay/ss/sch/result.tsv fine_step@f6_r
-        dcdl/runs/delay/ss/sch/result.tsv ins@f
+        dcdl/runs/delay/ss/pex/result.tsv fine_step@f6_r
+        dcdl/runs/delay/ss/pex/result.tsv ins@f
         dcdl/runs/delay/tt/pex/result.tsv pwchg@c255
         dcdl/runs/mc/tt/sch/result.tsv ttr@mc7_t3
         dcdl/runs/mc/tt/sch/result.tsv tdf@mc30_d1

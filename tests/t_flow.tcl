@@ -3,7 +3,12 @@
 # control (half step within 1 ps); Monte Carlo count and repeatability.
 
 namespace eval tflow {}
-proc tflow::runs {} { t::files $::build/*/runs/*/*/*/run.info }
+# every simulator run: plain runs, the parts of a run in parts and the probes (a gathered run's own
+# run.info has no deck: its parts are checked)
+proc tflow::runs {} {
+    concat [t::files $::build/*/runs/*/*/*/run.info] [t::files $::build/*/runs/*/*/*/parts/*/run.info] \
+        [t::files $::build/*/runs/*/*/*/probe/run.info]
+}
 proc tflow::corner {name} { lindex [zidal::corners $name] 0 }
 
 set ::tests(flow.decks_match_corner_list) {
@@ -14,8 +19,9 @@ set ::tests(flow.decks_match_corner_list) {
     }
     foreach f [tflow::runs] {
         set run [file dirname $f]
-        if {[string match *-* [file tail $run]]} continue  ;# tagged test runs
+        if {[string match *-* [file tail $run]] || [string match *-* [file tail [file dirname [file dirname $run]]]]} continue  ;# tagged test runs
         set info [zidal::read_result $f]
+        if {[dict exists $info parts_dirs]} continue
         set c [tflow::corner [dict get $info corner]]
         set deck [zidal::read_file $run/deck.spice]
         set dut [zidal::read_file $run/dut.spice]

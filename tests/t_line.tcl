@@ -30,6 +30,14 @@ proc tline::model {tap d0} {
 }
 # the rules a placed train keeps (tline::violations returns what breaks them, "" when none), with
 # the line's true timing = the model's nominal one (t0 + j tap), inside the lo/hi factors
+# the settling a change a -> b waits for: per level when the model has it (level j takes Gray bit
+# 7-j), else the overall figure (written apart from pulses::settle_of)
+proc tline::settle {m a b} {
+    if {![dict exists $m settle7]} { return [dict get $m settle] }
+    set ga [pulses::gray $a]; set gb [pulses::gray $b]; set st 0.0
+    foreach x $ga y $gb lvl {0 1 2 3 4 5 6 7} { if {$x != $y && [dict get $m settle$lvl] > $st} { set st [dict get $m settle$lvl] } }
+    return $st
+}
 proc tline::violations {m sched init} {
     set bad {}
     set d [dict get $m delta]; set t0 [dict get $m t0]; set tap [dict get $m tap]; set sel [dict get $m sel]
@@ -57,14 +65,15 @@ proc tline::violations {m sched init} {
                     set b [expr {$a + [dict get $q pw]}]
                     # a pulse stopped at a gate before tap j never reaches it
                     if {$j >= [pulses::gate [dict get $q code]] && [dict get $q L] < $L} continue
-                    if {$a < $S + [dict get $m settle] && $b > $S} {
-                        if {!($q eq $p && $j == $c && $a >= $S + [dict get $m settle])} {
+                    set st [tline::settle $m $pc $c]
+                    if {$a < $S + $st && $b > $S} {
+                        if {!($q eq $p && $j == $c && $a >= $S + $st)} {
                             lappend bad "change to $c at [format %.3f [expr {$S * 1e9}]] ns: the pulse launched at [format %.3f [expr {[dict get $q L] * 1e9}]] ns is on tap $j then"
                         }
                     }
                 }
             }
-            if {$L + $d + [at $t0 $tap $c] < $S + [dict get $m settle]} { lappend bad "pulse $c reaches its tap before the change settled" }
+            if {$L + $d + [at $t0 $tap $c] < $S + [tline::settle $m $pc $c]} { lappend bad "pulse $c reaches its tap before the change settled" }
         }
         set prev $p
     }
@@ -91,34 +100,43 @@ set ::tests(line.schedule_rules) {
     tline::src
     source [file join $tline::dir delay.stim.tcl]
     set bad {}; set n 0
-    # tt, ss and ff like timings (schematic and extracted), lock codes from 0 to 20
-    foreach {tap d0} {123e-12 1.12e-9 177e-12 1.62e-9 86e-12 0.78e-9 158e-12 1.65e-9 247e-12 2.71e-9 103e-12 1.07e-9 250e-12 3.2e-9} {
+    # tt, ss and ff like timings (schematic and extracted), lock codes from 0 to 20; the last with
+    # each level's select lines settling apart (as the extracted line at ss: levels 5 and 6 slowest)
+    foreach {tap d0 lv} {123e-12 1.12e-9 {} 177e-12 1.62e-9 {} 86e-12 0.78e-9 {} 158e-12 1.65e-9 {} 247e-12 2.71e-9 {}
+                         103e-12 1.07e-9 {} 250e-12 3.2e-9 {} 123e-12 1.12e-9 {0.8e-9 0.9e-9 1.6e-9 1.5e-9 2.8e-9 4.9e-9 6.4e-9 3.1e-9}} {
         set m [tline::model $tap $d0]
+        foreach v $lv j {0 1 2 3 4 5 6 7} { if {$v ne ""} { dict set m settle$j $v; dict set m settle 6.4e-9 } }
         set tr [stim::trains $m]
         # (the root train is checked as placed from IN: fast-forwarding only moves its start)
-        foreach part {root codes} {
+        foreach part {root fine codes} {
             lassign [dict get $tr $part] init seq
             set s [pulses::schedule $m $seq $init]
             incr n
             foreach v [tline::violations $m $s $init] { lappend bad "tap [expr {$tap * 1e12}] ps $part: $v" }
         }
     }
-    # the planted copy: pulses.tcl without the rule for changes of several bits (tests/cases/line)
-    set copy [file join $::tbuild line schedule]
-    file delete -force $copy; file mkdir $copy
-    file copy -force [file join $tline::dir pulses.tcl] $copy/pulses.tcl
-    set patch [file join $zidal::root tests cases line no_between.patch]
-    lassign [t::sh patch -s -d $copy -p0 -i $patch] rc out
-    if {$rc} { error "the planted patch does not apply: $out" }
-    namespace delete pulses
-    source $copy/pulses.tcl
-    set m [tline::model 123e-12 1.12e-9]
-    set tr [stim::trains $m]
-    lassign [dict get $tr codes] init seq
-    set caught [llength [tline::violations $m [pulses::schedule $m $seq $init] $init]]
-    namespace delete pulses
-    source [file join $tline::dir pulses.tcl]
-    list [expr {$bad eq "" && $n == 14 && $caught > 0}] "$n trains at 7 timings keep the rules[expr {$bad eq "" ? "" : ": [join [lrange $bad 0 3] {; }]"}]; without the several-bit rule: $caught violation(s) caught"
+    # the planted copies of pulses.tcl (tests/cases/line): without the rule for changes of several
+    # bits; waiting for the quickest select-line pair of a change instead of the slowest
+    set caught {}
+    foreach {name lv} {no_between {} settle_min {0.8e-9 0.9e-9 1.6e-9 1.5e-9 2.8e-9 4.9e-9 6.4e-9 3.1e-9}} {
+        set copy [file join $::tbuild line schedule]
+        file delete -force $copy; file mkdir $copy
+        file copy -force [file join $tline::dir pulses.tcl] $copy/pulses.tcl
+        set patch [file join $zidal::root tests cases line $name.patch]
+        lassign [t::sh patch -s -d $copy -p0 -i $patch] rc out
+        if {$rc} { error "the planted patch $name does not apply: $out" }
+        namespace delete pulses
+        source $copy/pulses.tcl
+        set m [tline::model 123e-12 1.12e-9]
+        foreach v $lv j {0 1 2 3 4 5 6 7} { if {$v ne ""} { dict set m settle$j $v; dict set m settle 6.4e-9 } }
+        set tr [stim::trains $m]
+        lassign [dict get $tr codes] init seq
+        lappend caught $name [llength [tline::violations $m [pulses::schedule $m $seq $init] $init]]
+        namespace delete pulses
+        source [file join $tline::dir pulses.tcl]
+    }
+    set allc [expr {[lindex $caught 1] > 0 && [lindex $caught 3] > 0}]
+    list [expr {$bad eq "" && $n == 24 && $allc}] "$n trains at 8 timings keep the rules[expr {$bad eq "" ? "" : ": [join [lrange $bad 0 3] {; }]"}]; planted, violations caught: $caught"
 }
 
 # A synthetic train (two pulses, codes 1 then 2) for train::read: IN low pw from L + 0.1 ns, each
@@ -362,6 +380,7 @@ set ::tests(line.segments_layout) {
     foreach {tap d0} [tline::timings] {
         set m [tline::model $tap $d0]
         set s [pulses::segments $m $q]
+        set npw0 [expr {max(3, int(round($q / $tap)))}]
         incr n
         set roles [lmap p $s {dict get $p role}]
         if {$roles ne {seg0 seg1 seg2 seg3 seg4 seg5 seg6 chain wake}} { lappend bad "roles $roles" }
@@ -373,10 +392,29 @@ set ::tests(line.segments_layout) {
             if {[lindex $b 0] - [lindex $a 1] < 3} { lappend bad "tap [expr {$tap * 1e12}]: [lindex $a 2] and [lindex $b 2] [expr {[lindex $b 0] - [lindex $a 1]}] taps apart" }
         }
         foreach x $st { if {[lindex $x 0] < 1 || [lindex $x 1] > 255} { lappend bad "[lindex $x 2] outside the line" } }
-        # segment s's pulse starts `discard` taps before its segment
-        for {set k 1} {$k < 8} {incr k} {
+        # segment s's pulse starts `discard` taps before its segment; segment 7's (the chain pulse) as
+        # many more taps back as keep the other pulses' edges at the taps feeding the unselected inputs
+        # of path 255 (0 128 192 224 240 248 252 254) `sidew` away from its own at tap 255
+        for {set k 1} {$k < 7} {incr k} {
             set p [lindex $s $k]
             if {[dict get $p af] != 32 * $k - $pulses::discard} { lappend bad "segment $k starts at [dict get $p af]" }
+        }
+        set a7 [dict get [lindex $s 7] af]
+        if {$a7 > 32 * 7 - $pulses::discard || $a7 - $npw0 <= 32 * 6 - $pulses::discard} { lappend bad "segment 7 starts at $a7" }
+        set mine [list [expr {(255 - $a7 + 0.5) * $tap}] [expr {(255 - $a7 + $npw0 + 0.5) * $tap}]]
+        foreach p [lreplace $s 7 7] {
+            foreach x {0 128 192 224 240 248 252 254} {
+                if {[dict get $p af] < 0} {
+                    set ts [list [expr {[dict get $p L] + [dict get $m delta] + [dict get $m t0] + $x * $tap}]]
+                    lappend ts [expr {[lindex $ts 0] + [dict get $p pw]}]
+                } else {
+                    set ts {}
+                    foreach a [list [dict get $p af] [dict get $p ar]] { if {$x >= $a} { lappend ts [expr {($x - $a + 0.5) * $tap}] } }
+                }
+                foreach t1 $ts { foreach t2 $mine {
+                    if {abs($t1 - $t2) < $pulses::sidew} { lappend bad "tap [expr {$tap * 1e12}]: [dict get $p role] at tap $x [format %.3f [expr {($t1 - $t2) * 1e9}]] ns from the chain pulse at 255" }
+                } }
+            }
         }
         # the run lasts until every segment's pulse is past its seam and the chain pulse out of OUT
         set tstop [dict get [lindex $s end] tstop]

@@ -122,6 +122,18 @@ set ::tests(spec.deliverables_rules) {
         lassign [check::run $d short $d/spec.tsv $d/unmet.tsv $d/deliv.tsv] text nfail
         if {($nfail > 0) != $want} { set ok 0; lappend msg "file=$exists unmet={$unmet}: nfail=$nfail" }
     }
+    # everywhere:<template>: built only when the bench runs at every corner of the short set and on
+    # both views of a block with a layout (a CORNERS line of one corner, a VIEWS line of one view: not
+    # built; neither: built; the template missing: not built)
+    file mkdir $d/blk/bench
+    zidal::write_file $d/blk/layout.tcl "# a layout\n"
+    set trel [string range [file join $d blk bench x.spice] [string length $zidal::root/] end]
+    foreach {hdr want} [list "* CORNERS: tt\n" 0 "* VIEWS: sch because\n" 0 "* VIEWS: sch pex@tt because\n" 0 "" 1 "* CORNERS: short\n" 1 none 0] {
+        file delete -force $d/blk/bench/x.spice
+        if {$hdr ne "none"} { zidal::write_file $d/blk/bench/x.spice "* x\n$hdr* PINS: A\n" }
+        set got [check::built everywhere:$trel]
+        if {$got != $want} { set ok 0; lappend msg "everywhere with '[string trim $hdr]': built $got" }
+    }
     # the project's own list: every deliverable's predicate parses
     foreach r [zidal::read_tsv [file join $zidal::root spec deliverables.tsv]] {
         if {[catch {check::built [dict get $r built_when]} e]} { set ok 0; lappend msg "[dict get $r id]: $e" }

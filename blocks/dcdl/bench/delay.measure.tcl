@@ -1,12 +1,12 @@
-# dcdl delay bench: the line's figures from its three parts (delay.spice; the parts' folders in
+# dcdl delay bench: the line's figures from its four parts (delay.spice; the parts' folders in
 # `parts`, each with schedule.tsv and train.txt: the chain read by train::chain, the trains by
 # train::read).  Keys (ps unless noted; e = r|f the edge of IN):
 #   td<e>@c<k>     IN -> OUT at coarse code k (fine 0): 255 (the chain: IN -> tap 255 composed over its
 #                  segments, plus the chain pulse's tap 255 -> OUT), 127 128 (the root train: IN -> tap
 #                  from the chain, plus the pulse's own tap -> OUT), the codes train's 1 (15 16 in make
-#                  long), 0 and those around the lock code (the first pulse at each code that is not
-#                  a wake)
-#   td<e>@f<j>     IN -> OUT at code 0, fine j = 0..7 (the codes train)
+#                  long) and those around the lock code, the fine train's 0 (the first pulse at each
+#                  code that is not a wake)
+#   td<e>@f<j>     IN -> OUT at code 0, fine j = 0..7 (the fine train)
 #   tt<e>@t<j>     IN -> output of tap j, j = 0..255 (the chain), seam (the largest disagreement of
 #                  two segments' pulses on the same tap's delay: over 0.5 ps the run is an error)
 #   tap, range (ns), tapn, step@t<j>_<e> (tap j -> j+1), step@c<k>_<e> (code k -> k+1 where both are
@@ -17,12 +17,12 @@
 #   pwchg@c<k> (PW(OUT) - PW(IN)), xpw (PW(XREF) - PW(IN)), pwx (PW(OUT) - PW(XREF) at the lock code),
 #   code_lock, step_lock, glitches (windows of OUT that are not one clean pulse), moves (code changes),
 #   settle@<line> (ns: CODE pin -> select line or group enable, from the probe),
-#   wake@c<k>_<e> (the first pulse through path k after the line sat parked, k = 0, 127, 128, 255,
+#   wake@c<k>_<e> (the first pulse through path k after the line sat parked, k = 0, 128, 255,
 #   less the same code's delay later), again@c<k>_<e> (a code read again after a move back).
 source [file join [dict get $info blockdir] bench train.tcl]
 set vdd [dict get $info vdd]
 set names [lsort [lmap pd $parts {file tail $pd}]]
-if {$names ne {chain codes root}} { error "want the parts chain, codes and root, have: $names" }
+if {$names ne {chain codes fine root}} { error "want the parts chain, codes, fine and root, have: $names" }
 foreach pd $parts {
     set n [file tail $pd]
     if {$n eq "chain"} { set ch [train::chain $pd $vdd] } else { set tr($n) [train::read $pd $vdd] }
@@ -40,7 +40,7 @@ for {set j 0} {$j < 256} {incr j} {
 
 # delays of every clean pulse, first pulse per role
 set glitches 0; set moves 0; set why {}
-foreach p {root codes} {
+foreach p {root fine codes} {
     incr glitches [dict get $tr($p) glitches]
     incr moves [dict get $tr($p) moves]
     lappend why {*}[dict get $tr($p) why]
@@ -66,11 +66,12 @@ proc dly {q e} {
     if {[dict get $q af] < 0} { return [expr {([dict get $q out_$e] - [dict get $q in_$e]) * 1e12}] }
     expr {$tt($e,[dict get $q code]) + ([dict get $q out_$e] - [dict get $q tap_$e]) * 1e12}
 }
-# coarse codes: 127 128 from the root train, 255 from the chain, the rest from the codes train
+# coarse codes: 0 from the fine train, 127 128 from the root train, 255 from the chain, the rest
+# from the codes train
 set code_lock [dict get $m code_lock]
 result code_lock $code_lock
 set cset {}
-foreach {part role} [list codes c0 root c127 root c128 codes c1 codes c15 codes c16] {
+foreach {part role} [list fine c0 root c127 root c128 codes c1 codes c15 codes c16] {
     set c [string range $role 1 end]
     # 15 and 16 are the long set's (unless the lock code's moves read them)
     if {$role in {c15 c16} && ![info exists P($part,$role)] && [dict get $info set] ne "long"} continue
@@ -103,16 +104,15 @@ result tap [expr {($tape(r) + $tape(f)) / 2.0}]
 result range [expr {min($d(r,255) - $d(r,0), $d(f,255) - $d(f,0)) / 1000.0}]
 foreach e {r f} { result sel_delay@$e [expr {($d($e,0) - $tape($e)) / 1000.0}] }
 # the first pulse through a path after the line sat parked against the same code's later pulse:
-# 0 (woken from 255), 128 and 127 (the root train's first two), 255 (the chain's shorter pulse ahead)
-set qw [need codes,wake]
-foreach e {r f} { result wake@c0_$e [expr {[dly $qw $e] - $d($e,0)}] }
-set rw [lmap q [dict get $tr(root) pulses] { expr {[dict get $q role] eq "wake" && [dict exists $q out_f] ? $q : [continue]} }]
-if {[llength $rw] != 2} { error "the root train: want its two wake pulses clean, have [llength $rw]" }
-foreach q $rw { foreach e {r f} { result wake@c[dict get $q code]_$e [expr {[dly $q $e] - $d($e,[dict get $q code])}] } }
+# 0 (woken from 255), 128 (the root train's first), 255 (the chain's pulse ahead of segment 7's)
+foreach {part c} {fine 0 root 128} {
+    set qw [need $part,wake]
+    foreach e {r f} { result wake@c${c}_$e [expr {[dly $qw $e] - $d($e,$c)}] }
+}
 foreach e {r f} { result wake@c255_$e [ps [expr {[dict get $ch wake sel_$e] - [dict get $ch chain sel_$e]}]] }
 # a code read again later in its train (after the move back) against its first reading: the first
 # use of a branch of the selector after the line sat parked is slower, as the wake is
-foreach part {codes root} {
+foreach part {codes root fine} {
     foreach q [dict get $tr($part) pulses] {
         if {[dict get $q role] ne "again" || ![dict exists $q out_f]} continue
         set cc [dict get $q code]
@@ -155,12 +155,12 @@ for {set j 0} {$j < 256} {incr j} {
     foreach e {r f} { result inl@t${j}_$e [expr {$tt($e,$j) - ($tt($e,0) + $j * ($tt($e,255) - $tt($e,0)) / 255.0)}] }
 }
 foreach c $codes { foreach e {r f} { result inl@c${c}_$e [expr {$d($e,$c) - ($d($e,0) + $c * $tape($e))}] } }
-# the fine stage at code 0 (codes train): each step and the range in % of the mean tap
+# the fine stage at code 0 (fine train): each step and the range in % of the mean tap
 foreach e {r f} {
-    set fd(0) [dly [need codes,c0] $e]
+    set fd(0) [dly [need fine,c0] $e]
     result td$e@f0 $fd(0)
     for {set j 1} {$j <= 7} {incr j} {
-        set fd($j) [dly [need codes,f$j] $e]
+        set fd($j) [dly [need fine,f$j] $e]
         result td$e@f$j $fd($j)
         result fine_step@f[expr {$j - 1}]_$e [expr {$fd($j) - $fd([expr {$j - 1}])}]
     }
@@ -177,7 +177,7 @@ set sp [lmap c $codes {set selpw($c)}]
 result dpw_sel [train::spread $sp]
 # XREF's own pulse-width change (every pulse launched from IN), and OUT against XREF at the lock code
 set xs [list [ps [expr {([dict get $ch xref_r] - [dict get $ch xref_f]) - ([dict get $ch in_r] - [dict get $ch in_f])}]]]
-foreach p {codes} {
+foreach p {fine codes} {
     foreach q [dict get $tr($p) pulses] {
         lappend xs [ps [expr {([dict get $q xref_r] - [dict get $q xref_f]) - ([dict get $q in_r] - [dict get $q in_f])}]]
     }

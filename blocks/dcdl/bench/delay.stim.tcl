@@ -3,27 +3,32 @@
 source [file join [file dirname [info script]] pulses.tcl]
 namespace eval stim {}
 
-# the three parts (run in parallel): {code fine pw role}; role names what the measure step takes from
+# the four parts (run in parallel): {code fine pw role}; role names what the measure step takes from
 # the pulse (the first pulse at a code is c<code>, a later one `again`, the first of a train `wake`:
 # the first edges through a path of the selector after the line sat parked are slower than the same
 # code's in a train (10-28 ps on the falling edge at code 0), so a figure never comes from them; what
 # they differ by is reported)
 #   chain: parked at 255; eight pulses inside the line at t = 0, one per 32-tap segment (pulses::segments)
-#   root:  parked at 128; 128 (wake), 127 (wake), 128, 127: the root move both ways, started near
-#          tap 128 (pulses::fastforward)
-#   codes: parked at 255, woken at 0 (the move 255 -> 0), fine 1..7, fine 0 again, then code 1 (make
-#          long: also 15, 16) and the moves around the lock code k (k-1, k, k+1, k: the part already
-#          in the list is not repeated)
+#   root:  parked at 128; 128 (wake), 127, 128: the root move both ways, started near tap 128
+#          (pulses::fastforward).  127 is the first pulse through its path: after the wake of 128
+#          (which shares only the root node with it) it read 0.6 ps (fall) and 3.3 ps (rise) slower
+#          than a second pulse there (tt schematic), inside what the codes train's first pulses at
+#          1 and k-1 carry too
+#   fine:  parked at 255, woken at 0 (the move 255 -> 0), fine 1..7, fine 0 again
+#   codes: parked at 0 (255 -> 0 is the fine part's move), woken there, then code 1 (make long: also 15, 16) and the moves around the
+#          lock code k (k-1, k, k+1, k: the part already in the list is not repeated)
+# (fine and codes apart: together they were the longest run, 72 ns of the extracted line at ss)
 # Every pulse is a quarter of a 160 MHz period long, IN high as long between them (the shortest low
 # and high times of a 25-75 % input at the highest brief frequency: pulses.tcl hmin says why no
 # shorter), so the selector's pulse-width change compares alike pulses at every code.
 proc stim::trains {m {set short}} {
     set q [expr {0.25 / 160e6}]
     set k [pulses::lock $m 160e6]
-    set root [list [list 128 0 $q wake] [list 127 0 $q wake] [list 128 0 $q c128] [list 127 0 $q c127]]
+    set root [list [list 128 0 $q wake] [list 127 0 $q c127] [list 128 0 $q c128]]
+    set fine [list [list 0 0 $q wake]]
+    for {set f 1} {$f <= 7} {incr f} { lappend fine [list 0 $f $q f$f] }
+    lappend fine [list 0 0 $q c0]
     set codes [list [list 0 0 $q wake]]
-    for {set f 1} {$f <= 7} {incr f} { lappend codes [list 0 $f $q f$f] }
-    lappend codes [list 0 0 $q c0]
     # (15 -> 16, a group boundary, in the long set: in CI the lock code's moves are the codes train's)
     set cl [expr {$set eq "long" ? {1 15 16} : {1}}]
     set lk [lmap c [list [expr {$k - 1}] $k [expr {$k + 1}] $k] { expr {$c < 0 ? [continue] : $c} }]
@@ -36,7 +41,7 @@ proc stim::trains {m {set short}} {
         lappend codes [list $c 0 $q [expr {$c in $seen ? "again" : "c$c"}]]
         lappend seen $c
     }
-    dict create chain [list 255 $q] root [list 128 $root] codes [list 255 $codes] lock $k
+    dict create chain [list 255 $q] root [list 128 $root] fine [list 255 $fine] codes [list 0 $codes] lock $k
 }
 
 proc stim::text {probe info part} {
@@ -45,7 +50,7 @@ proc stim::text {probe info part} {
     }
     set m [pulses::model $probe]
     set tr [stim::trains $m [dict get $info set]]
-    if {![dict exists $tr $part]} { error "no part '$part' (chain root codes)" }
+    if {![dict exists $tr $part]} { error "no part '$part' (chain root fine codes)" }
     lassign [dict get $tr $part] init seq
     set vdd [dict get $info vdd]
     if {$part eq "chain"} {

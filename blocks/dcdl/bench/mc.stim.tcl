@@ -9,17 +9,20 @@ proc stim::text {probe info part} {
     set m [pulses::model $probe]
     set k [pulses::lock $m 160e6]
     set q [expr {0.25 / 160e6}]
-    # a pulse through path k to wake it (the first edges through a path after the line sat parked are
-    # slower: no figure), started inside the line near tap k; then k+1 and k from IN
-    set seq [list [list $k 0 $q wake] [list [expr {$k + 1}] 0 $q k1] [list $k 0 $q k]]
-    set sched [pulses::fastforward $m [pulses::schedule $m $seq $k]]
+    # parked at k+1: a pulse through path k+1 to wake it (the first edges through a path after the
+    # line sat parked are slower: no figure), four taps long so that it fits inside the line ahead of
+    # tap k+1 at t = 0 (its own edges are not read; IN then stays high far longer than a quarter
+    # period); then k+1 from IN, read with no change before it, and k after the one move k+1 -> k
+    # (read `wread` after it, as every reading after a code change: pulses.tcl)
+    set seq [list [list [expr {$k + 1}] 0 [expr {4 * [dict get $m tap]}] wake] [list [expr {$k + 1}] 0 $q k1] [list $k 0 $q k]]
+    set sched [pulses::fastforward $m [pulses::schedule $m $seq [expr {$k + 1}]]]
     pulses::write $sched $m schedule.tsv
     set vecs {v(clk) v(in) v(out) v(xref)}
     for {set j 0} {$j <= $k + 1} {incr j} { lappend vecs [pulses::vec [pulses::tapnet $j]] }
     for {set j 0} {$j < 8} {incr j} { lappend vecs [pulses::vec S$j] [pulses::vec SB$j] }
     # once per Monte Carlo run (the first part of a run in parts), before the draws
     set once [expr {$part in {"" p1} ? "echo \"code_lock\t$k\" >> meas.txt" : ""}]
-    dict create STIM [pulses::sources $sched $k 0 [dict get $info vdd]] IC [pulses::ics $sched [dict get $info vdd]] \
+    dict create STIM [pulses::sources $sched [expr {$k + 1}] 0 [dict get $info vdd]] IC [pulses::ics $sched [dict get $info vdd]] \
         SAVE "save [join $vecs { }]" TSTOP [format %.6g [dict get [lindex $sched end] tstop]] \
         MEAS "  wrdata train{\$r}.txt [join $vecs { }]\n  echo \"draw{\$r}\t\$&run\" >> meas.txt" ONCE $once
 }

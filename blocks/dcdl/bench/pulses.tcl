@@ -16,7 +16,8 @@
 #    the change opens groups, past that gate's input (else its low phase would leak through as a
 #    runt); pulses launched earlier are further down the line, so they are past too;
 #  - pulse i+1 reaches tap c_i+1 only after the select lines (and, when it must cross a newly opened
-#    gate, the group enables) have settled: the settle times come from the probe;
+#    gate, the group enables) have settled: the settle times come from the probe; and, its code changed,
+#    `wread` after the change at least (a reading is defined at that time after its change);
 #  - a change of several Gray bits passes through any mix of old and new bits (pulses::between): no
 #    pulse may be at any of those codes' taps while it settles (a run of the codes train
 #    showed it: 1 -> 15 went through code 0 while the next pulse was at tap 0, a runt on OUT);
@@ -35,6 +36,13 @@ namespace eval pulses {
     variable fsettle 0.6e-9 ;# FINE -> the fine stage's load rails (two inverters inside line_fine)
     variable margin 0.2e-9 ;# after an upper bound, before a change
     variable hmin [expr {0.25 / 160e6}]
+    # a pulse read after a code change reaches its tap this long after the change at least: the falling
+    # edge through a freshly switched node keeps slowing for ns (code 1 after 0 -> 1, tt schematic:
+    # 1249.4 / 1251.9 / 1254.3 / 1255.7 / 1257.2 ps at 0.62 / 0.79 / 1.14 / 1.95 / 3.58 ns after the
+    # change; the rising edge within 0.02 ps), so a reading is defined at a set time after its change,
+    # here where it moves ~1.5 ps per ns (a third of a 160 MHz period: the loop reads the line about that
+    # long after it changes a code)
+    variable wread 2.0e-9
 }
 
 # Gray bits of step n, CODE[7] first
@@ -66,8 +74,25 @@ proc pulses::model {p} {
     foreach {n v} [list delta $delta t0 $t0 tap $tap d0 $d0 settle $settle gesettle $ge] {
         if {$v <= 0 || $v > 20e-9} { error "probe: $n = $v s is not a delay of this line" }
     }
-    dict create delta $delta t0 $t0 tap $tap sel [expr {$d0 - $t0}] d0 $d0 \
-        settle [expr {1.3 * $settle + 0.1e-9}] gesettle [expr {1.3 * $ge + 0.1e-9}]
+    set m [dict create delta $delta t0 $t0 tap $tap sel [expr {$d0 - $t0}] d0 $d0 \
+        settle [expr {1.3 * $settle + 0.1e-9}] gesettle [expr {1.3 * $ge + 0.1e-9}]]
+    # each level's own pair of select lines (level j takes CODE[7-j]): a change waits only for the
+    # levels whose bit it flips (the extracted line at ss: S6 4.8 ns after the CODE pins, S0 0.5 ns)
+    for {set j 0} {$j < 8} {incr j} {
+        set v [expr {max([dict get $p ts$j], [dict get $p tsb$j]) - [dict get $p tsw]}]
+        if {$v <= 0 || $v > 20e-9} { error "probe: select line pair $j: $v s is not a delay of this line" }
+        dict set m settle$j [expr {1.3 * $v + 0.1e-9}]
+    }
+    return $m
+}
+# the settling of a code change a -> b: the slowest select-line pair among the levels whose Gray
+# bit it flips (the model's overall `settle` when it holds no per-level figures)
+proc pulses::settle_of {m a b} {
+    if {![dict exists $m settle0]} { return [dict get $m settle] }
+    set x [expr {($a ^ ($a >> 1)) ^ ($b ^ ($b >> 1))}]
+    set st 0.0
+    for {set i 0} {$i < 8} {incr i} { if {($x >> $i) & 1} { set st [expr {max($st, [dict get $m settle[expr {7 - $i}]])}] } }
+    return $st
 }
 # predicted IN -> tap j (early / late) and IN -> OUT at code c, fine f (late)
 proc pulses::t_lo {m j} { expr {[dict get $m t0] + $j * [dict get $m tap] * $pulses::lo} }
@@ -92,12 +117,13 @@ proc pulses::between {a b} {
 }
 # the earliest launch >= Lmin of a pulse of width pw such that, for every tap j of taps, the pulse
 # reaches j only after the change at S has settled or has left it (rising edge past) before S
-proc pulses::launch {m Lmin S pw taps} {
+proc pulses::launch {m Lmin S pw taps {st ""}} {
     variable margin
     set delta [dict get $m delta]
+    if {$st eq ""} { set st [dict get $m settle] }
     set after {}; set before {}
     foreach j $taps {
-        lappend after [expr {$S + [dict get $m settle] - $delta - [pulses::t_lo $m $j]}]
+        lappend after [expr {$S + $st - $delta - [pulses::t_lo $m $j]}]
         lappend before [expr {$S - $margin - $delta - $pw - [pulses::t_hi $m $j]}]
     }
     foreach L [lsort -real [concat [list $Lmin] [lmap a $after { expr {$a > $Lmin ? $a : [continue]} }]]] {
@@ -106,6 +132,28 @@ proc pulses::launch {m Lmin S pw taps} {
         if {$ok} { return $L }
     }
     error "no launch time found (taps $taps)"
+}
+# Do pulse p (code pw role L) and one of the pulses `earlier` meet: the edges of either at a tap
+# feeding an unselected input of the other's path within `sidew` of the other's edges at its own tap
+# (a pulse read: roles other than wake; nominal times from the launch L, as if every pulse came from IN)
+proc pulses::sideclash {m earlier p} {
+    set tap [dict get $m tap]; set d [expr {[dict get $m delta] + [dict get $m t0]}]
+    foreach o $earlier {
+        foreach {r x} [list $p $o $o $p] {
+            if {[dict get $r role] eq "wake"} continue
+            set c [dict get $r code]
+            set rt [list [expr {[dict get $r L] + $d + $c * $tap}] [expr {[dict get $r L] + $d + $c * $tap + [dict get $r pw]}]]
+            foreach y [pulses::side $c] {
+                # (a pulse runs up to its code's first gated tap only)
+                if {$y >= [pulses::gate [dict get $x code]]} continue
+                set xf [expr {[dict get $x L] + $d + $y * $tap}]
+                foreach t1 [list $xf [expr {$xf + [dict get $x pw]}]] {
+                    foreach t2 $rt { if {abs($t1 - $t2) < $pulses::sidew} { return 1 } }
+                }
+            }
+        }
+    }
+    return 0
 }
 # the first gated tap of code c (the first tap of group floor(c/8) + 2), 256 when none is
 proc pulses::gate {c} { expr {min(256, 8 * ($c / 8 + 2))} }
@@ -125,7 +173,7 @@ proc pulses::schedule {m seq init {initfine 0}} {
         if {$prev eq ""} {
             # from the parked line: the change first (if any), then the first pulse
             set S [expr {($c != $init || $f != $initfine) ? 0.1e-9 : -1}]
-            set L [expr {max(0.3e-9, $S + [dict get $m settle] - $delta - [pulses::t_lo $m $c])}]
+            set L [expr {max(0.3e-9, $S + [pulses::settle_of $m $init $c] - $delta - [pulses::t_lo $m $c])}]
             if {$S >= 0 && [pulses::gate $init] <= $c} {
                 set L [expr {max($L, $S + [dict get $m gesettle] - $delta - [pulses::t_lo $m [expr {[pulses::gate $init] - 1}]])}]
             }
@@ -148,12 +196,22 @@ proc pulses::schedule {m seq init {initfine 0}} {
             # (a change of FINE alone: the pulse must reach the fine stage, past most of the selector)
             # (its own inverters settle FINE's loads: 0.6 ns allowed, the select lines' settling not waited for)
             set arr [expr {[pulses::t_lo $m $c] + ($c == $pc ? 0.5 * [dict get $m sel] : 0.0)}]
-            set st [expr {$c == $pc ? $pulses::fsettle : [dict get $m settle]}]
+            set st [expr {$c == $pc ? $pulses::fsettle : [pulses::settle_of $m $pc $c]}]
             set Lmin [expr {max($pL + $ppw + max($hmin, $ppw), $S + $st - $delta - $arr)}]
+            # (wread is the reading's definition, not a bound: the nominal arrival, not the early one)
+            if {$c != $pc} { set Lmin [expr {max($Lmin, $S + $pulses::wread - $delta - [dict get $m t0] - $c * [dict get $m tap])}] }
             if {$opens && $c >= $g} {
                 set Lmin [expr {max($Lmin, $S + [dict get $m gesettle] - $delta - [pulses::t_lo $m [expr {$g - 1}]])}]
             }
-            set L [pulses::launch $m $Lmin $S $pw [lsearch -all -inline -not -exact $via $c]]
+            set L [pulses::launch $m $Lmin $S $pw [lsearch -all -inline -not -exact $via $c] $st]
+            # later while its edges and an earlier pulse's meet at a tap feeding an unselected input of
+            # the other's path (they would meet at that input's node of the tree: a pulse trailing the
+            # root move's reading by ~33 taps crossed tap 96 of path 127 as it did, 2.9 ps on its fall)
+            set tries 0
+            while {[pulses::sideclash $m $out [dict create code $c pw $pw role $role L $L]]} {
+                if {[incr tries] > 400} { error "pulse $role at code $c: no launch clear of the unselected inputs of the paths read" }
+                set L [pulses::launch $m [expr {$L + 0.05e-9}] $S $pw [lsearch -all -inline -not -exact $via $c] $st]
+            }
         }
         set E [expr {$L + $delta + $pw + [pulses::d_hi $m $c $f] + $ramp}]
         set prev [dict create code $c fine $f pw $pw role $role L $L S $S E $E]
@@ -176,9 +234,33 @@ namespace eval pulses {
     variable discard 4     ;# taps after an injected edge's start before a tap of it is read
     variable overlap 2     ;# taps a segment's pulse is also read in the next segment (its seam)
     variable seglen 32     ;# taps per segment of the chain part
+    variable sidew 0.25e-9 ;# no other pulse's edge at a tap feeding an unselected input of a read pulse's path this near its edges at its tap
 }
 # the injected pulse of the chain part: falling edge at tap af, rising at af - npw; L is the clk fall
 # that would have put its falling edge there at t = 0 (< 0: the order pulses reach a tap in)
+# the taps feeding the unselected inputs along path c: level l's other input carries the tap whose
+# Gray word differs from c's in CODE[7-l] alone
+proc pulses::side {c} {
+    set g [expr {$c ^ ($c >> 1)}]
+    set out {}
+    for {set i 7} {$i >= 0} {incr i -1} {
+        set h [expr {$g ^ (1 << $i)}]
+        # the step whose Gray word is h: prefix xor of h's bits from the top
+        set n 0
+        for {set b 7} {$b >= 0} {incr b -1} { set n [expr {$n | (((($n >> ($b + 1)) & 1) ^ (($h >> $b) & 1)) << $b)}] }
+        lappend out $n
+    }
+    return $out
+}
+# the times (s, nominal tap) pulse p's falling and rising edges cross tap x (none before it starts)
+proc pulses::crossings_at {m p x} {
+    set tap [dict get $m tap]
+    if {[dict get $p af] < 0} {
+        set tf [expr {[dict get $p L] + [dict get $m delta] + [dict get $m t0] + $x * $tap}]
+        return [list $tf [expr {$tf + [dict get $p pw]}]]
+    }
+    lmap a [list [dict get $p af] [dict get $p ar]] { expr {$x >= $a ? ($x - $a + 0.5) * $tap : [continue]} }
+}
 proc pulses::injected {m code af npw role} {
     if {$af - $npw < 1 || $af > 255} { error "an injected pulse must lie inside the line (taps [expr {$af - $npw}] .. $af)" }
     set tap [dict get $m tap]
@@ -202,15 +284,36 @@ proc pulses::segments {m pw} {
     set L0 0.3e-9
     set out [list [dict create code 255 fine 0 pw $pw role seg0 L $L0 S -1 af -1 ar -1 \
         E [expr {$L0 + [pulses::d_hi $m 255 0] + $pw + $pulses::ramp}]]]
-    for {set s 1} {$s < 8} {incr s} {
-        lappend out [pulses::injected $m 255 [expr {$seglen * $s - $discard}] $npw [expr {$s < 7 ? "seg$s" : "chain"}]]
+    for {set s 1} {$s < 7} {incr s} {
+        lappend out [pulses::injected $m 255 [expr {$seglen * $s - $discard}] $npw seg$s]
     }
-    # the wake pulse as wide, as far ahead as the line's end leaves room for (a high time under a
-    # pulse width would move the chain pulse's falling edge: pulses.tcl hmin)
-    set a7 [expr {$seglen * 7 - $discard}]
-    set gap [expr {min($npw, 255 - $a7 - $npw)}]
-    if {$gap < 0.85 * $npw} { error "no room for a wake pulse of $npw taps ahead of segment 7's" }
-    lappend out [pulses::injected $m 255 [expr {$a7 + $gap + $npw}] $npw wake]
+    # segment 7's pulse (the chain pulse, read on through OUT) and the wake pulse ahead of it, as wide,
+    # as far ahead as the line's end leaves room for (a high time under a pulse width would move the
+    # chain pulse's falling edge: pulses.tcl hmin).  The chain pulse starts `back` taps further back
+    # than the others' `discard`, the fewest that keep every other pulse's edges at the taps feeding
+    # the unselected inputs of path 255 `sidew` away from its own edges at tap 255: with the segments
+    # all alike, segments 3, 5 and 6 crossed taps 128, 192 and 224 0.12 ns after it crossed tap 255,
+    # and its tap 255 -> OUT read 13 ps slower rising, 7 ps falling (tt schematic)
+    set side [pulses::side 255]
+    for {set back 0} {1} {incr back} {
+        set a7 [expr {$seglen * 7 - $discard - $back}]
+        if {$a7 - $npw <= $seglen * 6 - $discard + 1} { error "no place for segment 7's pulse clear of the unselected inputs of path 255" }
+        set gap [expr {min($npw, 255 - $a7 - $npw)}]
+        if {$gap < 0.85 * $npw} { error "no room for a wake pulse of $npw taps ahead of segment 7's" }
+        set chain [pulses::injected $m 255 $a7 $npw chain]
+        set wake [pulses::injected $m 255 [expr {$a7 + $gap + $npw}] $npw wake]
+        set mine [list [expr {(255 - $a7 + 0.5) * $tap}] [expr {(255 - $a7 + $npw + 0.5) * $tap}]]
+        set clash 0
+        foreach p [concat $out [list $wake]] {
+            foreach x $side {
+                foreach t1 [pulses::crossings_at $m $p $x] {
+                    foreach t2 $mine { if {abs($t1 - $t2) < $pulses::sidew} { set clash 1 } }
+                }
+            }
+        }
+        if {!$clash} break
+    }
+    lappend out $chain $wake
     # the end: every segment's pulse past its seam (both edges), segment 7's pulse out of OUT
     set t1 [expr {$L0 + [pulses::t_hi $m [expr {$seglen + $overlap}]] + [dict get $m delta] + $pw}]
     set t2 [expr {($seglen + $discard + $overlap + $npw) * $tap * $pulses::hi + $tap}]

@@ -16,9 +16,11 @@ namespace eval synth {
     # change, README's dpw), selector base of each edge, input insertion, the bench's Y inverter
     # (rise, fall), line.ins of each edge (ps) and the selector's wiring scale k; after the figures
     # blocks/dcdl/README.md reports from benches run outside make (schematic at tt/ss/ff, tt extracted), the
-    # extracted ss and ff scaled by the extracted tt's tap ratio
+    # extracted ss and ff after the taps the line-in-CI issue quotes (247 and 103 ps), the rest scaled
     variable corners {
         tt pex {tap_r 158.5 tap_f 159.6 sel_r 1450.0 sel_f 1540.0 in 20.0 inv_r 22.0 inv_f 30.0 ins_r 190.0 ins_f 210.0 k 1.0}
+        ss pex {tap_r 247.0 tap_f 248.5 sel_r 2300.0 sel_f 2450.0 in 38.0 inv_r 40.0 inv_f 55.0 ins_r 380.0 ins_f 440.0 k 1.5}
+        ff pex {tap_r 103.1 tap_f 103.9 sel_r 940.0 sel_f 1000.0 in 17.0 inv_r 18.0 inv_f 26.0 ins_r 165.0 ins_f 240.0 k 0.7}
         ss sch {tap_r 229.0 tap_f 229.0 sel_r 2180.0 sel_f 2310.0 in 30.0 inv_r 33.0 inv_f 45.0 ins_r 300.0 ins_f 360.0 k 1.5}
         ff sch {tap_r 111.1 tap_f 111.7 sel_r 1010.0 sel_f 1080.0 in 14.0 inv_r 15.0 inv_f 21.0 ins_r 130.0 ins_f 195.0 k 0.7}
         tt sch {tap_r 122.9 tap_f 123.7 sel_r 970.0 sel_f 1020.0 in 16.0 inv_r 22.0 inv_f 30.0 ins_r 150.0 ins_f 190.0 k 1.0}

@@ -18,10 +18,11 @@ behavioural loop model, the hand-over behavioural Verilog `handover/zidal.v` (to
 analog parts calibrated from the project's own extracted results by `flow/behtables.tcl`;
 `cd handover && iverilog -g2012 -f zidal.f` compiles it standalone); its closed-loop benches
 are the view `beh` of the spec table (docs/loop-model.md).  Issue 7: the 8-bit line `dcdl`
-(schematic, layout, DRC/LVS/extraction).  Issue 13: the line measured in CI (blocks/dcdl/README.md
-"Benches": pulse trains placed from a probe of the line's own timing; the schematic at tt/ss/ff and
-the extracted view at tt in CI, the extracted ss and ff in `make long`), the benches' probed nets
-paired by LVS, and the loop model's line tables taken from the line's own results.  Everything
+(schematic, layout, DRC/LVS/extraction).  Issue 13: the line measured in CI at tt/ss/ff on the schematic and
+the extracted view (blocks/dcdl/README.md "Benches": pulse trains placed from a probe of the line's
+own timing, the chain timed by one pulse per 32-tap segment placed inside the line at t = 0; its
+Monte Carlo on the schematic, the extracted view's from `make mc`), the benches' probed nets paired
+by LVS, and the loop model's line tables taken from the line's own results.  Everything
 else the brief asks for is listed, with why, in spec/unmet.tsv (CI prints it).
 
 ## The two commands (a fresh machine of kind `chip`, `PDK_ROOT` set)

@@ -88,10 +88,10 @@ and never trusts a tool's exit code alone (counts come from the reports).
   line of the deck).  `make` prints flow/cost.tcl's tables after the datasheets: core-minutes per
   block against the CI budget (45 minutes on 8 cores) and core-seconds per simulated ns per block,
   bench and view.
-- make runs in two stages, `prep` (netlists, sign-off, probes, the behavioural model, and the short
-  runs that wait for no probe, which fill the cores meanwhile) and then `results` (every other run,
-  the dearest first: flow/plan.tcl orders them, benches in parts or Monte
-  Carlo, the extracted view, the slow corner).  GNU make -j starts a goal whose prerequisite is
+- make runs in two stages, `prep` (netlists, sign-off, probes, and the behavioural model, whose short
+  runs fill the cores meanwhile) and then `results` (every run, the dearest first: flow/plan.tcl
+  orders them, benches in parts or Monte Carlo, the extracted view, the slow corner; the short runs
+  that wait for no probe last, filling the cores as the long ones end).  GNU make -j starts a goal whose prerequisite is
   still being made only after every later goal has started, so without the first stage the
   benches that wait for a probe would start last.
 - `* VIEWS: <views> <why>` narrows a bench's CI form to those views (the 8-bit line's Monte Carlo:

@@ -41,26 +41,52 @@ IN -> 8 tree nodes (input A fixed) -> line_fine (code 0) -> XREF
 - `line_ctl`, `line_gate`: kit sky130_fd_sc_hd cells by reference.
 
 ## Benches (`bench/`)
-The whole line is 4,084 transistors (about 8 s of one core per simulated ns on the schematic, about
-14 s extracted, whatever the line does: idle devices are evaluated at every step), so the simulated
-time is the cost.  The benches therefore read many codes from one transient: a **pulse train**
-(`pulses.tcl`) of low pulses a quarter of a 160 MHz period long, each read at OUT with its own code,
-the code changed between pulses in the quiet window the line's own timing predicts.  That timing
-comes from a **probe** (`delay.probe.sp`, one short run per corner and view: code-0 delay, the first
-15 taps, how long the select lines and group enables take to switch); `train.tcl` reads a train back
-and checks from the tap outputs that every change did fall in its window (else the run is an error,
-never a glitch).  Max step 7.5 ps with ngspice's default tolerances (`* STEP:`; tests/t_line.tcl
-`line.half_step` holds it against 3.75 ps).
+The whole line is 4,084 transistors: a transient costs about 12 s of one core per simulated ns on the
+schematic and about 1.3 times that extracted (8 runs sharing the machine: 17 and 22 s), whatever the
+line does (idle devices are evaluated at every step), so the simulated time is the cost.  Three ways
+keep it short, each checked in every run:
+- **Pulse trains** (`pulses.tcl`): low pulses a quarter of a 160 MHz period long, IN high as long
+  between them (the brief's shortest low and high times at 160 MHz: a selector edge depends on how
+  long its node sat still, measured: a rising edge after 0.78 ns low came 5-22 ps early and the fine
+  steps on it shrank), each read at OUT with its own code, the code changed between pulses in the
+  quiet window the line's own timing predicts.  That timing comes from a **probe** (`delay.probe.sp`,
+  11.5 ns per corner and view: code-0 delay, the first 15 taps, how long the select lines and group
+  enables take to switch); `train.tcl` reads a train back and checks from the tap outputs that every
+  change did fall in its window (else the run is an error, never a glitch).
+  Two more rules fix what a reading means, both measured on the schematic at tt:
+  - a pulse read after a code change reaches its tap 2 ns after the change (`pulses::wread`): the
+    falling edge through a freshly switched node keeps slowing for ns (code 1 after 0 -> 1:
+    1249.4 / 1251.9 / 1254.3 / 1255.7 / 1257.2 ps at 0.62 / 0.79 / 1.14 / 1.95 / 3.58 ns after the
+    change, the rising edge unmoved within 0.02 ps; code 17 likewise, +9 ps), so a reading is defined
+    at a set time after its change, where it moves about 1.5 ps per ns;
+  - no other pulse's edge crosses a tap feeding an unselected input of a read pulse's path within
+    0.25 ns of the read pulse's own edges at its tap (`pulses::sideclash`; the chain's pulse,
+    `pulses::segments`): with the chain's segments all alike, three segment pulses crossed taps 128,
+    192 and 224 0.12 ns after the chain pulse crossed tap 255, and its tap 255 -> OUT read 13 ps
+    slower rising; a pulse trailing the root move's reading by 33 taps moved it 2.9 ps falling.
+- **Pulses inside the line at t = 0**: `.ic` holds two tap outputs per pulse through the DC point (the
+  tap where its falling edge starts high, the one where its rising edge starts low; the taps between
+  follow) and lets go at t = 0.  From the third tap on such a pulse runs as one from IN does
+  (measured, tt schematic: every tap's delay within 0.07 ps, both edges).  The chain is timed by eight
+  pulses at once, one per 32-tap segment (`pulses::segments`, 8-13 ns of simulation instead of the
+  31-60 ns of one pulse through 255 taps); each segment's pulse is read two taps into the next one,
+  where the next segment's own pulse has run 4-5 taps, and the two must agree within 0.5 ps (the
+  seam, `train::chain`: 0.26 ps schematic, 0.32 ps extracted at tt), else the run is an error.
+- **Fast-forward** (`pulses::fastforward`): a train read near one code (the root move 127 <-> 128)
+  starts at the instant its first pulse is 4 taps short of its tap, every pulse already launched placed
+  inside the line there.
 
 | bench | what | independent deck |
 |---|---|---|
-| delay (parts `chain`, `fine`, `codes`, run in parallel) | chain: parked at 255, woken at 127, then 128, 127 and one pulse through the whole chain at 255 with every tap's output timed; fine: woken at 0 (255 -> 0), fine 1..7, fine 0; codes: woken at 0, then 1 (make long: 15, 16) and the moves around the 160 MHz lock code k (k-1, k, k+1, k).  Figures: delay of each edge at the measured codes, every tap's delay and step (and the code steps where both codes are measured), monotonicity, INL, range, mean tap, selector delay, line.ins (Y against XREF), fine steps and range, the taps' and the selector's pulse-width change, and the glitch verdict of every code change (each OUT edge paired with its IN edge, OUT at the rails between) | edge (tt, schematic): the same codes and moves placed by its own rule, every crossing found in Tcl from wrdata |
-| power | VDD current at 100 MHz at the 100 MHz lock code from the charge one pulse draws above the leakage (make long: also 40 and 160 MHz); asleep (IN high) at codes 0, the lock code and 255 | supply (tt): a real 100 MHz clock, the current averaged over its second period |
-| mc (parts p1..p6) | 30 draws (make mc: 200) at the 160 MHz lock code: a pulse waking the line, then k+1, then k: the step, PW(OUT) - PW(XREF) at k, IN -> each tap up to k+1 | edge (nominal) |
+| delay (parts `chain`, `root`, `fine`, `codes`, run in parallel) | chain: parked at 255, segment s = taps 32s..32s+31 timed by its own pulse (segment 0's from IN), one more pulse ahead of segment 7's to wake OUT's path 255 so that segment 7's reads the selector there; root: parked at 128, pulses 128 (a wake), 127 and 128, started near tap 128, their IN -> OUT composed as the chain's IN -> tap plus their own tap -> OUT; fine: woken at 0 (the move 255 -> 0), fine 1..7, fine 0; codes: parked and woken at 0, code 1 (make long: 15, 16) and the moves around the 160 MHz lock code k (k-1, k, k+1, k).  Figures: delay of each edge at the measured codes, every tap's delay and step (and the code steps where both codes are measured), monotonicity, INL, range, mean tap, selector delay, line.ins (Y against XREF), fine steps and range, the taps' and the selector's pulse-width change, and the glitch verdict of every code change (each OUT edge paired with its pulse, OUT at the rails between) | edge (tt, schematic; parts `taps`, `mid`, `low`): the same codes and moves, placed and read by its own rule and arithmetic (eight chain segments of its own bounds, as many as the delay bench's: a tap that sat low inside an injected pulse at t = 0 reads its next fall ~0.08 ps sooner, so the composed IN -> tap 255 fall depends on how many pulses are injected: 1.1 ps a segment, 8-11 ps under one pulse from IN through the parked line) |
+| power | VDD current at 100 MHz at the 100 MHz lock code from the charge one pulse draws above the leakage (make long: also 40 and 160 MHz); asleep (IN high) at codes 255 and 0 | supply (tt, schematic): a real 100 MHz clock, the current averaged over its second period |
+| mc (parts p1..p6) | 30 draws (make mc: 200) at the 160 MHz lock code, the line parked at k+1: a pulse waking path k+1, then k+1, then k after the move k+1 -> k, each draw's table read by `train.tcl`: the step, PW(OUT) - PW(XREF) at k, IN -> each tap up to k+1 | edge (nominal) |
 
-The first edges after the line sat parked are slower than the same code's in a train (17 ps on the
-falling edge at code 0, tt schematic): the trains start with a pulse that gives no figure (`wake`),
-and the delay bench reports the difference (`wake@c0_*`, `wake@c127_*`).
+The first edge through a path of the selector after the line sat parked is slower than the same
+code's later ones (tt schematic: 16-19 ps on the falling edge at code 0 when parked high; parked low,
+the first rising edge is as slow and the falling edge after it within 0.7 ps): every train starts with
+a pulse that gives no figure (`wake`), and the delay bench reports the difference (`wake@c<k>_*` for
+0, 128, 255).
 
 ## Layout (`layout.tcl`)
 
