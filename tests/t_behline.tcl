@@ -199,8 +199,8 @@ set ::tests(behline.percode_sum) {
     set bad {}; set n 0
     proc ::tbl::pfx {a b} { set n 0; for {set i 7} {$i >= 0} {incr i -1} { if {(($a ^ $b) >> $i) & 1} break; incr n }; return $n }
     foreach c {tt ss ff} {
-        # the view the tables take at each corner: the extracted where CI runs it (tt), else the schematic
-        set r [tbl::res $tbl::cases/results dcdl/runs/delay/$c/[expr {$c eq "tt" ? "pex" : "sch"}]/result.tsv]
+        # the view the tables take at each corner: the extracted (CI runs it at every corner)
+        set r [tbl::res $tbl::cases/results dcdl/runs/delay/$c/pex/result.tsv]
         set codes {}
         dict for {k x} $r { if {[regexp {^tdr@c(\d+)$} $k -> m]} { lappend codes $m } }
         set codes [lsort -integer $codes]

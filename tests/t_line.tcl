@@ -395,12 +395,16 @@ set ::tests(line.segments_layout) {
         # segment s's pulse starts `discard` taps before its segment; segment 7's (the chain pulse) as
         # many more taps back as keep the other pulses' edges at the taps feeding the unselected inputs
         # of path 255 (0 128 192 224 240 248 252 254) `sidew` away from its own at tap 255
+        set B $pulses::bounds
         for {set k 1} {$k < 7} {incr k} {
             set p [lindex $s $k]
-            if {[dict get $p af] != 32 * $k - $pulses::discard} { lappend bad "segment $k starts at [dict get $p af]" }
+            if {[dict get $p af] != [lindex $B $k] - $pulses::discard} { lappend bad "segment $k starts at [dict get $p af]" }
         }
         set a7 [dict get [lindex $s 7] af]
-        if {$a7 > 32 * 7 - $pulses::discard || $a7 - $npw0 <= 32 * 6 - $pulses::discard} { lappend bad "segment 7 starts at $a7" }
+        if {$a7 > [lindex $B 7] - $pulses::discard || $a7 - $npw0 <= [lindex $B 6] - $pulses::discard} { lappend bad "segment 7 starts at $a7" }
+        # no two segments start at the same tap of their oct (their pulses travel together)
+        set offs [lmap b [lrange $B 1 7] { expr {$b % 8} }]
+        if {[llength [lsort -unique $offs]] != 7} { lappend bad "segment starts at oct taps $offs" }
         set mine [list [expr {(255 - $a7 + 0.5) * $tap}] [expr {(255 - $a7 + $npw0 + 0.5) * $tap}]]
         foreach p [lreplace $s 7 7] {
             foreach x {0 128 192 224 240 248 252 254} {
@@ -419,7 +423,9 @@ set ::tests(line.segments_layout) {
         # the run lasts until every segment's pulse is past its seam and the chain pulse out of OUT
         set tstop [dict get [lindex $s end] tstop]
         set npw [expr {int(round($q / $tap))}]
-        set need [expr {($pulses::seglen + $pulses::discard + $pulses::overlap + $npw) * $tap}]
+        set lmax 0
+        for {set k 1} {$k < 7} {incr k} { set lmax [expr {max($lmax, [lindex $B [expr {$k + 1}]] - [lindex $B $k])}] }
+        set need [expr {($lmax + $pulses::discard + $pulses::overlap + $npw) * $tap}]
         if {$tstop < $need || $tstop < [dict get [lindex $s 7] E]} { lappend bad "tap [expr {$tap * 1e12}]: tstop [expr {$tstop * 1e9}] ns short" }
         # the .ic line holds two taps per injected pulse
         set ic [pulses::ics $s 1.8]
@@ -465,9 +471,9 @@ set ::tests(line.fastforward) {
 # edges, every pulse at one tap per `tap`; `edit`: {seam s d} segment s's pulse d s slower a tap
 # until 2 taps into its segment, {die s j} segment s's pulse stops at tap j, {outextra} a third OUT
 # pulse, {nocol j} tap j's column left out
-proc tline::synth_chain {dir edit} {
+proc tline::synth_chain {dir edit {tapps 123}} {
     file delete -force $dir; file mkdir $dir
-    set m [tline::model 123e-12 1.12e-9]
+    set m [tline::model [expr {$tapps * 1e-12}] 1.12e-9]
     set tap [dict get $m tap]; set q [expr {0.25 / 160e6}]
     set s [pulses::segments $m $q]
     pulses::write $s $m [file join $dir schedule.tsv]
@@ -482,7 +488,7 @@ proc tline::synth_chain {dir edit} {
         }
         set ex 0.0
         if {[lindex $edit 0] eq "seam" && $role eq "seg[lindex $edit 1]"} {
-            set lim [expr {32 * [lindex $edit 1] + 1}]
+            set lim [expr {[lindex $pulses::bounds [lindex $edit 1]] + 1}]
             set ex [expr {[lindex $edit 2] * (min($j, $lim) - $af)}]
         }
         if {[lindex $edit 0] eq "die" && $role eq "seg[lindex $edit 1]" && $j >= [lindex $edit 2]} { return {} }
@@ -539,11 +545,12 @@ set ::tests(line.chain_reads) {
     } }
     lappend r "clean: worst tap [format %.3f [expr {$worst * 1e12}]] ps off, seam [format %.3f [expr {[dict get $ch seam] * 1e12}]] ps, sel [format %.1f [expr {[dict get $ch chain sel_f] * 1e12}]] ps"
     if {$worst > 0.05e-12 || abs([dict get $ch chain sel_f] - 1e-9) > 0.05e-12} { set ok 0 }
-    # a seam just inside and just past seamtol (0.5 ps): read, and an error
-    foreach {dt want} {0.48e-12 read 0.52e-12 error} {
-        set e [catch {train::chain [tline::synth_chain $d [list seam 3 $dt]] 1.8} msg]
+    # a seam just inside and just past its limit, read, and an error: 0.5 % of the tap at 123 ps
+    # (0.615 ps), the 0.5 ps floor at 90 ps (0.5 % would be 0.45 ps)
+    foreach {tp dt want} {123 0.60e-12 read 123 0.63e-12 error 90 0.48e-12 read 90 0.52e-12 error} {
+        set e [catch {train::chain [tline::synth_chain $d [list seam 3 $dt] $tp] 1.8} msg]
         set got [expr {$e ? "error" : "read"}]
-        lappend r "seam [expr {$dt * 1e12}] ps: $got"
+        lappend r "seam [expr {$dt * 1e12}] ps at a $tp ps tap: $got"
         if {$got ne $want} { set ok 0 }
     }
     foreach {name edit} {died {die 4 140} extra_out outextra no_column {nocol 77}} {

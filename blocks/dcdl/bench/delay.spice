@@ -1,7 +1,7 @@
 * dcdl delay bench: the line's delays, code steps, fine stage, pulse-width changes and the glitch
 * verdict of its code changes, from four parts run in parallel (blocks/dcdl/bench/pulses.tcl,
 * delay.stim.tcl; the probe delay.probe.sp sizes them):
-*   chain: parked at 255; eight pulses inside the line at t = 0 (.ic), one per 32-tap segment, every
+*   chain: parked at 255; eight pulses inside the line at t = 0 (.ic), one per segment (30-38 taps), every
 *          tap's output timed, each segment's pulse read 2 taps into the next (the seam check): every
 *          tap's delay and step, INL, range, the taps' own pulse-width change; a second pulse ahead of
 *          segment 7's wakes OUT's path, segment 7's (started a few taps further back, clear of the

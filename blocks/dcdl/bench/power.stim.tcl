@@ -13,18 +13,23 @@ proc stim::text {probe info part} {
     # the short form (CI): the 100 MHz lock code alone (line.idd); the long form adds 160 and 40 MHz
     set fs [expr {[dict get $info set] eq "long" ? {160e6 100e6 40e6} : {100e6}}]
     foreach f $fs { lappend seq [list [pulses::lock $m $f] 0 $h k[format %.0f [expr {$f / 1e6}]]] }
-    # parked at 255: the DC point at t = 0 is the sleep current there; the line woken to the first code
-    set init 255
+    # parked at the first code: the DC point at t = 0 is the leakage there, and no code change comes
+    # before the first pulse (a change's own charge, the select lines' and enables' drivers, is no
+    # period's: counted, it read 18 % above a real clock's period at tt schematic)
+    set init [lindex $seq 0 0]
     set sched [pulses::schedule $m $seq $init]
-    # spread them apart: each waits for the one before to be over
+    # spread them apart: each waits for the one before to be over, and for its own change (if any)
+    # to have settled before its charge window opens
     set out {}; set prev ""
     foreach p $sched {
         if {$prev ne ""} {
             set g [pulses::gate [dict get $prev code]]
             set over [expr {max([dict get $prev E], [dict get $prev L] + [dict get $m delta] + [dict get $prev pw] + [pulses::t_hi $m [expr {min(255, $g - 1)}]]) + 0.3e-9}]
-            set sh [expr {max(0.0, $over - [dict get $p L])}]
+            set S [expr {$over - 0.1e-9}]
+            set open [expr {$S + [pulses::settle_of $m [dict get $prev code] [dict get $p code]] + [dict get $m gesettle] + 0.5e-9}]
+            set sh [expr {max(0.0, max($over, $open + 0.2e-9) - [dict get $p L])}]
             foreach k {L S E} { dict set p $k [expr {[dict get $p $k] + $sh}] }
-            dict set p S [expr {$over - 0.1e-9}]
+            dict set p S $S
         }
         lappend out $p; set prev $p
     }
@@ -34,15 +39,14 @@ proc stim::text {probe info part} {
     lset out end [dict set last tstop $tstop]
     pulses::write $out $m schedule.tsv
     set vdd [dict get $info vdd]
-    # the charge of each pulse: from 0.2 ns before its launch to the next one's (the last: the end);
-    # the leakage: the parked line's DC point (t = 0, code 255), also its sleep current there
+    # the charge of each pulse: from 0.2 ns before its launch to the next change (the last: the end);
+    # the leakage: the parked line's DC point (t = 0, at the first pulse's code)
     set meas "meas tran ileak FIND i(vmeas) AT=0\necho \"ileak\t\$&ileak\" >> meas.txt\n"
-    append meas "let istat = ileak*1e6\necho \"istat@c255\t\$&istat\" >> meas.txt\n"
     set i 0
     foreach p $out {
         incr i
         set a [expr {[dict get $p L] - 0.2e-9}]
-        set b [expr {$i < [llength $out] ? [dict get [lindex $out $i] L] - 0.2e-9 : $tstop}]
+        set b [expr {$i < [llength $out] ? [dict get [lindex $out $i] S] : $tstop}]
         append meas "meas tran q$i INTEG i(vmeas) FROM=[format %.6g $a] TO=[format %.6g $b]\n"
         append meas "echo \"q@[dict get $p role]\t\$&q$i\" >> meas.txt\necho \"qspan@[dict get $p role]\t[format %.6g [expr {$b - $a}]]\" >> meas.txt\n"
         append meas "echo \"code@[dict get $p role]\t[dict get $p code]\" >> meas.txt\n"
@@ -50,9 +54,9 @@ proc stim::text {probe info part} {
     set taps [lsort -unique [lmap p $out {pulses::vec [pulses::tapnet [dict get $p code]]}]]
     for {set j 0} {$j < 8} {incr j} { lappend taps [pulses::vec S$j] [pulses::vec SB$j] }
     append meas "wrdata train.txt v(clk) v(in) v(out) v(xref) [join $taps { }]\n"
-    # asleep, IN high: the DC point at code 0 too (255: above; a DC point of the extracted line costs
-    # ~40 s of gmin stepping, so two codes, both ends)
-    foreach c {0} {
+    # asleep, IN high: the DC points at codes 255 and 0 (a DC point of the extracted line costs ~40 s
+    # of gmin stepping, so two codes, both ends)
+    foreach c {255 0} {
         foreach b [pulses::gray $c] i {7 6 5 4 3 2 1 0} { append meas "alter @vg$i\[pwl\] = \[ 0 [expr {$b * $vdd}] 1 [expr {$b * $vdd}] \]\n" }
         append meas "alter @vclk\[pwl\] = \[ 0 $vdd 1 $vdd \]\nop\nlet istat = i(vmeas)*1e6\necho \"istat@c$c\t\$&istat\" >> meas.txt\n"
     }

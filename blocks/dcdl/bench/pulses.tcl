@@ -229,11 +229,16 @@ proc pulses::schedule {m seq init {initfine 0}} {
 # from IN does (measured on the schematic at tt against one pulse from IN: every tap's delay within
 # 0.07 ps, both edges; the chain's seams check it in every run: delay.measure.tcl).  So a run need not
 # simulate a pulse's trip to where it is read: the chain's 256 taps are timed by eight pulses at once,
-# one per 32-tap segment, and a train read near tap 128 starts there.
+# one per segment, and a train read near tap 128 starts there.
 namespace eval pulses {
     variable discard 4     ;# taps after an injected edge's start before a tap of it is read
     variable overlap 2     ;# taps a segment's pulse is also read in the next segment (its seam)
-    variable seglen 32     ;# taps per segment of the chain part
+    # the chain part's segments: segment s = taps bounds(s) .. bounds(s+1)-1.  Staggered, each start a
+    # different tap of its oct: the injected pulses travel together, and with equal 32-tap segments
+    # they all crossed the octs' and columns' hops at the same instants (extracted, tt and ss: seams of
+    # 1.5-2.4 ps at taps 192 and 224, against 0.3 ps elsewhere and on the schematic); the last seam
+    # (segment 7's first taps) kept off tap 224, where the column hop still read 0.56 ps extracted at tt
+    variable bounds {0 30 61 92 123 154 185 215 256}
     variable sidew 0.25e-9 ;# no other pulse's edge at a tap feeding an unselected input of a read pulse's path this near its edges at its tap
 }
 # the injected pulse of the chain part: falling edge at tap af, rising at af - npw; L is the clk fall
@@ -268,24 +273,29 @@ proc pulses::injected {m code af npw role} {
     dict create code $code fine 0 pw [expr {$npw * $tap}] role $role L $L S -1 af $af ar [expr {$af - $npw}] \
         E [expr {($code - $af + $npw) * $tap * $pulses::hi + $tap + 1.1 * [dict get $m sel] + $pulses::ramp}]
 }
-# the chain part: parked at 255, every group running; segment s = taps 32s .. 32s+31 is timed by its
-# own pulse, injected `discard` taps before it (segment 0's comes from IN: the run's one natural
-# pulse), each read on into the next segment for `overlap` taps (the seam check); ahead of segment
-# 7's pulse another (`wake`) goes through OUT first, so that segment 7's reaches OUT on a path
+# the chain part: parked at 255, every group running; segment s (taps bounds(s) .. bounds(s+1)-1) is
+# timed by its own pulse, injected `discard` taps before it (segment 0's comes from IN: the run's one
+# natural pulse), each read on into the next segment for `overlap` taps (the seam check); ahead of
+# segment 7's pulse another (`wake`) goes through OUT first, so that segment 7's reaches OUT on a path
 # already used (the first edges through a path after the line sat parked are slower).  Returns the
-# list of pulses (seg0 .. seg6, wake, chain = segment 7's) with `tstop` on the last.
+# list of pulses (seg0 .. seg6, chain = segment 7's, wake) with `tstop` on the last.
 proc pulses::segments {m pw} {
-    variable discard; variable overlap; variable seglen
+    variable discard; variable overlap; variable bounds
     set tap [dict get $m tap]
     set npw [expr {max(3, int(round($pw / $tap)))}]
-    if {$npw + $discard + $overlap + 3 > $seglen} {
-        error "a pulse of $npw taps ([format %.3g [expr {$pw * 1e9}]] ns at [format %.4g [expr {$tap * 1e12}]] ps a tap) does not fit a $seglen-tap segment with its seams"
+    # (segment 0 is read on the pulse from IN: the next one's stretch need only lie inside the line)
+    if {[lindex $bounds 1] - $discard - $npw < 1} { error "a pulse of $npw taps does not fit ahead of segment 1's start" }
+    for {set s 2} {$s < 8} {incr s} {
+        set len [expr {[lindex $bounds $s] - [lindex $bounds [expr {$s - 1}]]}]
+        if {$npw + $discard + $overlap + 3 > $len} {
+            error "a pulse of $npw taps ([format %.3g [expr {$pw * 1e9}]] ns at [format %.4g [expr {$tap * 1e12}]] ps a tap) does not fit the $len-tap segment [expr {$s - 1}] with its seams"
+        }
     }
     set L0 0.3e-9
     set out [list [dict create code 255 fine 0 pw $pw role seg0 L $L0 S -1 af -1 ar -1 \
         E [expr {$L0 + [pulses::d_hi $m 255 0] + $pw + $pulses::ramp}]]]
     for {set s 1} {$s < 7} {incr s} {
-        lappend out [pulses::injected $m 255 [expr {$seglen * $s - $discard}] $npw seg$s]
+        lappend out [pulses::injected $m 255 [expr {[lindex $bounds $s] - $discard}] $npw seg$s]
     }
     # segment 7's pulse (the chain pulse, read on through OUT) and the wake pulse ahead of it, as wide,
     # as far ahead as the line's end leaves room for (a high time under a pulse width would move the
@@ -296,8 +306,8 @@ proc pulses::segments {m pw} {
     # and its tap 255 -> OUT read 13 ps slower rising, 7 ps falling (tt schematic)
     set side [pulses::side 255]
     for {set back 0} {1} {incr back} {
-        set a7 [expr {$seglen * 7 - $discard - $back}]
-        if {$a7 - $npw <= $seglen * 6 - $discard + 1} { error "no place for segment 7's pulse clear of the unselected inputs of path 255" }
+        set a7 [expr {[lindex $bounds 7] - $discard - $back}]
+        if {$a7 - $npw <= [lindex $bounds 6] - $discard + 1} { error "no place for segment 7's pulse clear of the unselected inputs of path 255" }
         set gap [expr {min($npw, 255 - $a7 - $npw)}]
         if {$gap < 0.85 * $npw} { error "no room for a wake pulse of $npw taps ahead of segment 7's" }
         set chain [pulses::injected $m 255 $a7 $npw chain]
@@ -315,8 +325,12 @@ proc pulses::segments {m pw} {
     }
     lappend out $chain $wake
     # the end: every segment's pulse past its seam (both edges), segment 7's pulse out of OUT
-    set t1 [expr {$L0 + [pulses::t_hi $m [expr {$seglen + $overlap}]] + [dict get $m delta] + $pw}]
-    set t2 [expr {($seglen + $discard + $overlap + $npw) * $tap * $pulses::hi + $tap}]
+    set t1 [expr {$L0 + [pulses::t_hi $m [expr {[lindex $bounds 1] + $overlap}]] + [dict get $m delta] + $pw}]
+    set t2 0.0
+    for {set s 1} {$s < 7} {incr s} {
+        set len [expr {[lindex $bounds [expr {$s + 1}]] - [lindex $bounds $s]}]
+        set t2 [expr {max($t2, ($len + $discard + $overlap + $npw) * $tap * $pulses::hi + $tap)}]
+    }
     set t3 [dict get [lindex $out 7] E]
     set last [lindex $out end]
     dict set last tstop [expr {max($t1, $t2, $t3) + 0.3e-9}]

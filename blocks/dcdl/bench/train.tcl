@@ -15,11 +15,14 @@
 # pulse i's OUT edge must come 0.4 ns after it at least (the fine stage quiet when it switched).
 source [file join [file dirname [info script]] pulses.tcl]
 namespace eval train {
-    # two segments' pulses may disagree on a tap's delay by this much (s): the crossing times of a
-    # 7.5 ps max step scatter by ~0.1 ps, and a pulse that follows another 4 ns later reads ~0.3 ps off
-    # (measured: 0.26 ps schematic, 0.32 ps extracted at tt); an injected edge one tap from its start
-    # is 1 ps off (pulses.tcl)
+    # two segments' pulses may disagree on a tap's delay by this much: seamtol (s) or seamrel of the
+    # chain's mean tap, the larger.  The crossing times of a 7.5 ps max step scatter by ~0.1 ps, and a
+    # pulse that follows another 4 ns later reads ~0.3 ps off (measured: 0.26 ps schematic at tt, 0.3
+    # ps extracted at tt and ff); extracted at ss (249 ps taps) the pulses' different surroundings
+    # (coupling) read up to 0.9 ps at a seam (0.35 % of a tap); an injected edge one tap from its
+    # start is 1 ps off (pulses.tcl)
     variable seamtol 0.5e-12
+    variable seamrel 0.005
 }
 
 # all crossings of level by a sampled waveform: list of {time fall|rise}
@@ -97,6 +100,11 @@ proc train::read {dir vdd {file train.txt}} {
         set from [expr {$inj ? $w0 : ($fineonly ? [dict get $p in_f] : max($w0, [dict get $p in_f]))}]
         set after [lmap c $tc { expr {[lindex $c 0] > $from ? $c : [continue]} }]
         set ff [lsearch -inline -index 1 $after fall]; set fr [lsearch -inline -index 1 $after rise]
+        # (no code change before it: an earlier pulse's rise there, e.g. an injected wake's still in
+        # flight at its IN edge, changes nothing; its own rise is the first after its fall)
+        if {$fineonly && $ff ne ""} {
+            set fr [lsearch -inline -index 1 [lmap c $after { expr {[lindex $c 0] > [lindex $ff 0] ? $c : [continue]} }] rise]
+        }
         if {$ff eq "" || $fr eq ""} { error "$dir: pulse [dict get $p i] (code [dict get $p code]) never reached its tap [pulses::tapnet [dict get $p code]] after its change" }
         dict set p tap_f [lindex $ff 0]; dict set p tap_r [lindex $fr 0]
         if {[lindex $fr 0] < [lindex $ff 0]} { error "$dir: pulse [dict get $p i]: its tap rose before it fell after the change at [format %.4g $S] s (an earlier pulse was still passing it)" }
@@ -166,9 +174,11 @@ proc train::read {dir vdd {file train.txt}} {
 # At tap j the pulses pass in the order of their (virtual) launch L: those with af <= j fall and rise
 # there, one with ar <= j < af (j inside its stretch at t = 0) only rises.  Returns a dict:
 #   tt  {e j} -> IN -> tap j (s), e = f|r, composed over the segments: segment 0's pulse from IN to
-#       tap 31, then segment s's from tap 32s-1 (its `discard`-1-th tap) to 32s+31
+#       the last tap of segment 0, then segment s's from the tap before the segment (its pulse's
+#       `discard`-1-th tap) to the segment's last (pulses::bounds)
 #   seam  the largest difference (s) between a tap delay read on segment s's pulse and on segment
-#       s-1's, over the `overlap` taps each segment's pulse is read into the next: over `seamtol` the
+#       s-1's, over the `overlap` taps each segment's pulse is read into the next: over `seamtol` or
+#       `seamrel` of the mean tap (the larger) the
 #       read is an error (the composition would not hold)
 #   sel {e} OUT - tap 255 of the chain pulse (segment 7's), pw of it at OUT and at tap 255, and
 #   wake {e} the same for the shorter pulse ahead of it, xref_f/r in_f/r of segment 0's pulse
@@ -180,7 +190,7 @@ proc train::chain {dir vdd} {
     set tend [lindex $t end]
     foreach p $sched { set P([dict get $p role]) $p }
     foreach r {seg0 seg1 seg2 seg3 seg4 seg5 seg6 chain wake} { if {![info exists P($r)]} { error "$dir: no pulse $r in the schedule" } }
-    set seglen $pulses::seglen; set ov $pulses::overlap
+    set B $pulses::bounds; set ov $pulses::overlap
     # arrival order: launch time
     set order [lsort -real -index 1 [lmap p $sched {list [dict get $p role] [dict get $p L] [dict get $p af] [dict get $p ar]}]]
     # crossings of tap j by pulse `role`, edge e: the rank of the pulse among those crossing j that way
@@ -204,17 +214,17 @@ proc train::chain {dir vdd} {
     # compose IN -> tap j; read the seams
     set seam 0.0; set seamat ""
     foreach e {f r} {
-        for {set j 0} {$j < $seglen} {incr j} { dict set res tt $e $j [expr {[train::_at $j seg0 $e] - [dict get $res in_$e]}] }
+        for {set j 0} {$j < [lindex $B 1]} {incr j} { dict set res tt $e $j [expr {[train::_at $j seg0 $e] - [dict get $res in_$e]}] }
         for {set s 1} {$s < 8} {incr s} {
             set role [expr {$s < 7 ? "seg$s" : "chain"}]
             set prev seg[expr {$s - 1}]
-            set j0 [expr {$seglen * $s - 1}]
+            set j0 [expr {[lindex $B $s] - 1}]
             set t0 [train::_at $j0 $role $e]
             set base [dict get $res tt $e $j0]
-            for {set j [expr {$j0 + 1}]} {$j < $j0 + 1 + $seglen} {incr j} {
+            for {set j [expr {$j0 + 1}]} {$j < [lindex $B [expr {$s + 1}]]} {incr j} {
                 dict set res tt $e $j [expr {$base + [train::_at $j $role $e] - $t0}]
             }
-            # the seam: each tap delay from tap 32s-1 on, read on both pulses
+            # the seam: each tap delay from the tap before the segment on, read on both pulses
             for {set j [expr {$j0 + 1}]} {$j <= $j0 + $ov} {incr j} {
                 set a [expr {[train::_at $j $role $e] - [train::_at [expr {$j - 1}] $role $e]}]
                 set b [expr {[train::_at $j $prev $e] - [train::_at [expr {$j - 1}] $prev $e]}]
@@ -224,8 +234,11 @@ proc train::chain {dir vdd} {
     }
     dict set res seam $seam
     dict set res seamat $seamat
-    if {$seam > $train::seamtol} {
-        error "$dir: the chain's segments disagree at a seam by [format %.3f [expr {$seam * 1e12}]] ps ($seamat): an injected pulse does not yet run as one from IN there (over [expr {$train::seamtol * 1e12}] ps)"
+    set tn [expr {(([dict get $res tt f 255] - [dict get $res tt f 0]) + ([dict get $res tt r 255] - [dict get $res tt r 0])) / 2.0 / 255.0}]
+    set lim [expr {max($train::seamtol, $train::seamrel * $tn)}]
+    dict set res seamlim $lim
+    if {$seam > $lim} {
+        error "$dir: the chain's segments disagree at a seam by [format %.3f [expr {$seam * 1e12}]] ps ($seamat): an injected pulse does not yet run as one from IN there (over [format %.3f [expr {$lim * 1e12}]] ps: [expr {$train::seamtol * 1e12}] ps or [expr {100 * $train::seamrel}] % of the [format %.1f [expr {$tn * 1e12}]] ps tap)"
     }
     # OUT: the wake pulse's edges, then the chain pulse's, nothing else before the end
     foreach e {f r} {

@@ -20,7 +20,7 @@ analog parts calibrated from the project's own extracted results by `flow/behtab
 are the view `beh` of the spec table (docs/loop-model.md).  Issue 7: the 8-bit line `dcdl`
 (schematic, layout, DRC/LVS/extraction).  Issue 13: the line measured in CI at tt/ss/ff on the schematic and
 the extracted view (blocks/dcdl/README.md "Benches": pulse trains placed from a probe of the line's
-own timing, the chain timed by one pulse per 32-tap segment placed inside the line at t = 0; its
+own timing, the chain timed by one pulse per segment placed inside the line at t = 0; its
 Monte Carlo on the schematic, the extracted view's from `make mc`), the benches' probed nets paired
 by LVS, and the loop model's line tables taken from the line's own results.  Everything
 else the brief asks for is listed, with why, in spec/unmet.tsv (CI prints it).
@@ -32,16 +32,17 @@ else the brief asks for is listed, with why, in spec/unmet.tsv (CI prints it).
                   # the milestone-1 budget, a datasheet page per block
     make test     # the CI form: the same, then every test; ends with "N passed, N failed"
 
-Time, measured on this machine (8 cores, JOBS=8): `make test` from a clean clone (what CI
-runs: `make`, then every test) 23 min, 120 CPU-minutes; `make` alone on an empty build about
-18 min.  The long pole is the 30-run Monte Carlo (mismatch) that `make` includes: the
-dcdl_slice one on the extracted view alone takes about 14 min, and every other result is in
-after about 9.5 min.  `make NMC=0` skips the Monte Carlo benches (listed in
-`build/skipped.tsv`; their rows and independent checks then read SKIPPED).  On 2 cores expect
-about an hour for `make test` (120 CPU-minutes / 2).  A second `make` redoes only what changed.
+Time, measured on this machine (8 cores, JOBS=8; the CI run of commit 59c3fad, 2026-12-17, from a
+clean clone with an empty HOME): `.ci/run` 44 min (2643 s), of which `make`'s simulations took 41.1
+min of wall time and 301 core-minutes (the cost table `make` prints: the 8-bit line 229, the 4-tap
+slice 41, the loop model 15, the spine 14, the shifter 2.4); the longest single run is the line's
+code train extracted at tt (12 min).  The line's benches are sized for CI's 45-minute budget (the
+budget table `make` prints); `make NMC=0` skips the Monte Carlo benches (listed in
+`build/skipped.tsv`; their rows and independent checks then read SKIPPED).  On 2 cores expect about
+2.5 hours.  A second `make` redoes only what changed.
 The behavioural loop model adds 2211 closed-loop runs (Icarus; 132 lock points, 576 harmonic
 runs, 21 bad-input runs, 810 + 540 Monte Carlo runs of the design and the Ver.1 baseline, 132
-counter-only runs), about 2.5 CPU-minutes, and the controller's synthesis and unit benches about
+counter-only runs), 15 core-minutes in the cost table above, and the controller's synthesis and unit benches about
 a minute.
 
 `make help` lists every target and every variable with its default, read from the Makefile:

@@ -99,7 +99,7 @@ by TAP(corner)/TAP(slowest corner), `OUT_PWCHG`, `XREF_SKEW`, `DFF_WIN`, `SA_*`,
 
 | table entry | from (`dcdl/runs/delay/<corner>/pex/result.tsv` unless noted) |
 |---|---|
-| `ZT_TN_R/F[k]` | `ttr@t<k>`, `ttf@t<k>`: IN -> tap node T_k, k = 0..255 (the chain part at code 255: one pulse per 32-tap segment, composed) |
+| `ZT_TN_R/F[k]` | `ttr@t<k>`, `ttf@t<k>`: IN -> tap node T_k, k = 0..255 (the chain part at code 255: one pulse per segment, composed) |
 | `ZT_D_R/F[k]` | t_e(T_k) + S_e(m): the selector part S_e(m) = `td<e>@c<m>` - t_e(T_m) at a measured code m; m = k when k was measured (the entry is then `td<e>@c<k>` itself), else the measured code whose selector path shares the most of k's (below) |
 | `ZT_FINE_R/F[j]` | the sum of `fine_step@f<i>_<e>`, i < j (the fine stage over code 0; the same stage at every coarse code) |
 | `TAP` | `tap` ((D(255) - D(0))/255, mean of the edges): the window check and the corner scaling |
