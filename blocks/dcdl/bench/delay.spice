@@ -8,7 +8,7 @@
 *          unselected inputs of path 255) gives the selector at 255;
 *   root:  parked at 128; 128 (a wake), 127, 128, started inside the line near tap 128;
 *   fine:  woken at 0 (the move 255 -> 0), fine 1..7, fine 0: the fine stage;
-*   codes: parked and woken at 0, then 1 and the moves around the 160 MHz lock code k (k-1, k, k+1, k).
+*   codes: parked and woken at 0, then 1, 15, 16 and the moves around the 160 MHz lock code k (k-1, k, k+1, k).
 * A pulse read after a code change reaches its tap 2 ns after the change (pulses.tcl wread: a freshly
 * switched node's falling edge keeps slowing for ns); no other pulse crosses a tap feeding an
 * unselected input of its path near its own edges (pulses.tcl sideclash).

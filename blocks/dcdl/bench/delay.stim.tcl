@@ -15,7 +15,7 @@ namespace eval stim {}
 #          than a second pulse there (tt schematic), inside what the codes train's first pulses at
 #          1 and k-1 carry too
 #   fine:  parked at 255, woken at 0 (the move 255 -> 0), fine 1..7, fine 0 again
-#   codes: parked at 0 (255 -> 0 is the fine part's move), woken there, then code 1 (make long: also 15, 16) and the moves around the
+#   codes: parked at 0 (255 -> 0 is the fine part's move), woken there, then codes 1, 15, 16 and the moves around the
 #          lock code k (k-1, k, k+1, k: the part already in the list is not repeated)
 # (fine and codes apart: together they were the longest run, 72 ns of the extracted line at ss)
 # Every pulse is a quarter of a 160 MHz period long, IN high as long between them (the shortest low
@@ -29,8 +29,8 @@ proc stim::trains {m {set short}} {
     for {set f 1} {$f <= 7} {incr f} { lappend fine [list 0 $f $q f$f] }
     lappend fine [list 0 0 $q c0]
     set codes [list [list 0 0 $q wake]]
-    # (15 -> 16, a group boundary, in the long set: in CI the lock code's moves are the codes train's)
-    set cl [expr {$set eq "long" ? {1 15 16} : {1}}]
+    # (15 -> 16: a group boundary, a move the glitch verdict must cover at every corner)
+    set cl {1 15 16}
     set lk [lmap c [list [expr {$k - 1}] $k [expr {$k + 1}] $k] { expr {$c < 0 ? [continue] : $c} }]
     for {set n [llength $lk]} {$n > 0} {incr n -1} {
         if {[lrange $cl end-[expr {$n - 1}] end] eq [lrange $lk 0 [expr {$n - 1}]]} break

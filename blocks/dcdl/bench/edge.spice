@@ -7,7 +7,7 @@
 *         the next; a pulse injected near the line's end a quarter period ahead of the last segment's
 *         passes OUT first, then the last segment's gives tap 255 -> OUT;
 *   mid:  parked at 128; 128 (unread), 127, 128, all injected far enough back in the line;
-*   low:  parked at 255; 0 (unread), fine 1..7, fine 0, code 1, then k-1 k k+1 (k the 160 MHz lock
+*   low:  parked at 255; 0 (unread), fine 1..7, fine 0, codes 1, 15, 16, then k-1 k k+1 (k the 160 MHz lock
 *         code from the delay bench's probe), every pulse from IN.
 * At tt (the figures at every corner and view come from delay.spice; this deck checks how they are measured).
 * PINS: VDD VSS IN CODE[7] CODE[6] CODE[5] CODE[4] CODE[3] CODE[2] CODE[1] CODE[0] FINE[2] FINE[1] FINE[0] OUT XREF

@@ -141,11 +141,11 @@ proc stim::lowseq {k set} {
     set seq [list {0 0 wake}]
     foreach f {1 2 3 4 5 6 7} { lappend seq [list 0 $f f$f] }
     lappend seq {0 0 c0}
-    # then 1 (the long set: 1 15 16) and k-1 k k+1, the head of the lock moves that the list already
+    # then 1 15 16 (the group boundary) and k-1 k k+1, the head of the lock moves that the list already
     # ends with not repeated, each code's first reading c<code>, a later one `again` (the delay bench
     # moves back to k after k+1 too: that reading gives no figure, and the move is k -> k+1's node
     # switched back; left out for its 3.5 ns)
-    set head [expr {$set eq "long" ? {1 15 16} : {1}}]
+    set head {1 15 16}
     set moves {}
     foreach c [list [expr {$k - 1}] $k [expr {$k + 1}]] { if {$c >= 0} { lappend moves $c } }
     # n: how many of the moves the list already ends with
