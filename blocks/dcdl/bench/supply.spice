@@ -2,10 +2,8 @@
 * @FPOWER@ Hz for two periods at the @FPOWER@ Hz lock code (from the probe, supply.stim.tcl: not the
 * power bench's arithmetic), the line's VDD current averaged over the second period (steady state:
 * every edge of the first one has left the line); asleep, a 1 ns transient at codes 0 and 255 with IN
-* parked high, the current read at its end.  At tt.
+* parked high, the current read at its end.  At every corner, both views (22.5 ns a run).
 * PINS: VDD VSS IN CODE[7] CODE[6] CODE[5] CODE[4] CODE[3] CODE[2] CODE[1] CODE[0] FINE[2] FINE[1] FINE[0] OUT XREF
-* CORNERS: tt
-* VIEWS: sch as the edge deck (its VIEWS line): it checks how the current is measured; make long runs it on both views
 * PROBE: delay
 * STEP: 7.5p as the delay bench (its STEP line)
 .lib @KIT@/libs.tech/combined/sky130.lib.spice @MODEL@

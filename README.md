@@ -32,14 +32,15 @@ else the brief asks for is listed, with why, in spec/unmet.tsv (CI prints it).
                   # the milestone-1 budget, a datasheet page per block
     make test     # the CI form: the same, then every test; ends with "N passed, N failed"
 
-Time, measured on this machine (8 cores, JOBS=8; the CI run of commit 59c3fad, 2026-12-17, from a
-clean clone with an empty HOME): `.ci/run` 44 min (2643 s), of which `make`'s simulations took 41.1
-min of wall time and 301 core-minutes (the cost table `make` prints: the 8-bit line 229, the 4-tap
-slice 41, the loop model 15, the spine 14, the shifter 2.4); the longest single run is the line's
-code train extracted at tt (12 min).  The line's benches are sized for CI's 45-minute budget (the
-budget table `make` prints); `make NMC=0` skips the Monte Carlo benches (listed in
-`build/skipped.tsv`; their rows and independent checks then read SKIPPED).  On 2 cores expect about
-2.5 hours.  A second `make` redoes only what changed.
+Time, measured on this machine (8 cores, JOBS=8; the CI run of commit fb36e60, 2026-12-17, from a
+clean clone with an empty HOME): `.ci/run` 42 min (2528 s), of which `make`'s simulations took 39.4
+min of wall time and 290 core-minutes (the cost table `make` prints: the 8-bit line 222, the 4-tap
+slice 37, the loop model 15, the spine 13, the shifter 2.3); the longest single run is the line's
+code train extracted at ss (16 min).  The line costs 9.5 core-seconds per simulated ns on the
+schematic and 16 extracted (7.5 ps max step; its Monte Carlo 6.3 at 15 ps), 8 runs sharing the
+machine.  `make NMC=0` skips the Monte Carlo benches (listed in `build/skipped.tsv`; their rows
+and independent checks then read SKIPPED).  On 2 cores expect about 2.5 hours.  A second `make`
+redoes only what changed.
 The behavioural loop model adds 2211 closed-loop runs (Icarus; 132 lock points, 576 harmonic
 runs, 21 bad-input runs, 810 + 540 Monte Carlo runs of the design and the Ver.1 baseline, 132
 counter-only runs), 15 core-minutes in the cost table above, and the controller's synthesis and unit benches about

@@ -41,9 +41,10 @@ IN -> 8 tree nodes (input A fixed) -> line_fine (code 0) -> XREF
 - `line_ctl`, `line_gate`: kit sky130_fd_sc_hd cells by reference.
 
 ## Benches (`bench/`)
-The whole line is 4,084 transistors: a transient costs about 12 s of one core per simulated ns on the
-schematic and about 1.3 times that extracted (8 runs sharing the machine: 17 and 22 s), whatever the
-line does (idle devices are evaluated at every step), so the simulated time is the cost.  Three ways
+The whole line is 4,084 transistors: a transient costs about 9.5 s of one core per simulated ns on
+the schematic and 16 s extracted (7.5 ps max step, 8 runs sharing the machine: the cost table of the
+CI run of commit fb36e60), whatever the line does (idle devices are evaluated at every step), so the
+simulated time is the cost.  Three ways
 keep it short, each checked in every run:
 - **Pulse trains** (`pulses.tcl`): low pulses a quarter of a 160 MHz period long, IN high as long
   between them (the brief's shortest low and high times at 160 MHz: a selector edge depends on how
@@ -79,7 +80,7 @@ keep it short, each checked in every run:
 | bench | what | independent deck |
 |---|---|---|
 | delay (parts `chain`, `root`, `fine`, `codes`, run in parallel) | chain: parked at 255, eight segments (bounds 0 30 61 92 123 154 185 215 256, each starting at another tap of its oct) each timed by its own pulse (segment 0's from IN), one more pulse ahead of segment 7's to wake OUT's path 255 so that segment 7's reads the selector there; root: parked at 128, pulses 128 (a wake), 127 and 128, started near tap 128, their IN -> OUT composed as the chain's IN -> tap plus their own tap -> OUT; fine: woken at 0 (the move 255 -> 0), fine 1..7, fine 0; codes: parked and woken at 0, codes 1, 15, 16 (the group boundary 15 -> 16) and the moves around the 160 MHz lock code k (k-1, k, k+1, k).  Figures: delay of each edge at the measured codes, every tap's delay and step (and the code steps where both codes are measured), monotonicity, INL, range, mean tap, selector delay, line.ins (Y against XREF), fine steps and range, the taps' and the selector's pulse-width change, and the glitch verdict of every code change (each OUT edge paired with its pulse, OUT at the rails between) | edge (tt, schematic; parts `taps`, `mid`, `low`): the same codes and moves, placed and read by its own rule and arithmetic (eight chain segments of its own bounds, as many as the delay bench's: a tap that sat low inside an injected pulse at t = 0 reads its next fall ~0.08 ps sooner, so the composed IN -> tap 255 fall depends on how many pulses are injected: 1.1 ps a segment, 8-11 ps under one pulse from IN through the parked line) |
-| power | VDD current at 100 MHz at the 100 MHz lock code from the charge one pulse draws above the leakage (make long: also 40 and 160 MHz); asleep (IN high) at codes 255 and 0 | supply (tt, schematic): a real 100 MHz clock, the current averaged over its second period |
+| power | VDD current at 100 MHz at the 100 MHz lock code from the charge one pulse draws above the leakage, the line parked at that code (a code change's own charge is no period's) (make long: also 40 and 160 MHz); asleep (IN high) at codes 255 and 0 | supply (every corner, both views): a real 100 MHz clock, the current averaged over its second period |
 | mc (parts p1..p6) | 30 draws (make mc: 200) at the 160 MHz lock code, the line parked at k+1: a pulse waking path k+1, then k+1, then k after the move k+1 -> k, each draw's table read by `train.tcl`: the step, PW(OUT) - PW(XREF) at k, IN -> each tap up to k+1 | edge (nominal) |
 
 The first edge through a path of the selector after the line sat parked is slower than the same
@@ -87,6 +88,25 @@ code's later ones (tt schematic: 16-19 ps on the falling edge at code 0 when par
 the first rising edge is as slow and the falling edge after it within 0.7 ps): every train starts with
 a pulse that gives no figure (`wake`), and the delay bench reports the difference (`wake@c<k>_*` for
 0, 128, 255).
+
+## What the benches found (CI run of commit fb36e60, 2026-12-17; figures in the datasheet `make` writes)
+
+- Met at tt/ss/ff on both views: line.range (22.0-63.0 ns), line.mono, line.ins (0.15-0.45 ns),
+  line.idd (128-276 uA at 100 MHz), line.istat (0.22 uA at ss 100 C).
+- Missed extracted, for the line redesign issue: line.tap and line.step at ss (249 ps mean tap, steps
+  to 327 ps), line.sel (1.53 ns at tt, 2.43 ns at ss), line.fine_step at ss (28.7 ps),
+  line.fine_range (57-102 %; the schematic too), line.dpw (1.6-2.3 %), line.dpw_sel (23-115 ps),
+  line.glitch (4 runts a train: FINE's load rails kick OUT); line.pw_mc on the schematic (mean -3s /
+  +3s -117 / +73 ps).  spec/unmet.tsv holds each with its figures.
+- The select lines S5/S6 run on li inside the muxes: extracted they reach mid-rail 3.5-4.8 ns after
+  the CODE pins (0.2-0.6 ns on the schematic); every code move of a train waits for them.
+- A node freshly switched by a code change keeps slowing its falling edge for ns (code 1, tt
+  schematic: +8 ps between 0.6 and 3.6 ns after the change, the rising edge unmoved): the controller
+  reads the line about that long after it changes a code.
+- A tap's falling delay depends on how long it sat high: a tap toggled ~2 ns before reads its next
+  fall ~0.08 ps sooner than a parked one (the chain's composition is 8-11 ps under one pulse from IN
+  through the parked line at tap 255, tt schematic); the first edges through a path after the line
+  sat parked are 15-16 ps slower (falling, `wake@c<k>_f`).
 
 ## Layout (`layout.tcl`)
 
