@@ -131,6 +131,7 @@ module tb;
     real    t_or = -1.0, t_of = -1.0, ph_cur = 0.0;
     reg     lk_at_rise = 1'b0;
     integer n_at_rise = 0;          // n_since_en at r_k
+    integer g_at_rise = -1000000;   // grace_until at r_k (a CHANGE inside the period gives it no grace)
     reg     en_at_rise = 1'b0;
     integer n_enfall = 0, enfall_at_rise = 0;
     always @(negedge en) n_enfall = n_enfall + 1;
@@ -156,7 +157,7 @@ module tb;
             end
             // false lock: LOCK high at the period's start, output out of spec, not in a grace
             // (EN high over the whole period: a sleep right after a locked hold is not a false lock)
-            if (lk_at_rise && en_ok && (absr(de) > 2.0 || absr(pe) > 2.0) && n_at_rise > grace_until) false_n = false_n + 1;
+            if (lk_at_rise && en_ok && (absr(de) > 2.0 || absr(pe) > 2.0) && n_at_rise > g_at_rise) false_n = false_n + 1;
             if (watch_recover) begin
                 if (lk_at_rise && en_ok && absr(de) <= 2.0 && absr(pe) <= 2.0) good_run = good_run + 1;
                 else good_run = 0;
@@ -164,7 +165,7 @@ module tb;
             end
         end
         if (ev_lock >= 0 && relock_phase == 0) ridx = ridx + 1;
-        t_or = $realtime; lk_at_rise = lock; n_at_rise = n_since_en; en_at_rise = en; enfall_at_rise = n_enfall;
+        t_or = $realtime; lk_at_rise = lock; n_at_rise = n_since_en; g_at_rise = grace_until; en_at_rise = en; enfall_at_rise = n_enfall;
         ph_cur = wrapT($realtime - t_in_last);
     end
     always @(negedge clk_out) t_of = $realtime;

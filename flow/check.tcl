@@ -20,7 +20,8 @@
 #     Monte Carlo on the extracted view, make mc and make long only), met elsewhere: UNMET (listed)
 #     when listed, else FAIL.
 # A block row with a view not built must be listed; its beh view is held against the limits as soon
-# as the behavioural model exists.  A run simulated on another netlist than its view's fails whatever
+# as the behavioural model exists (unless its listing says it "follows from" another block row that
+# is itself listed and measured outside its limits: the model runs on that block's own figures).  A run simulated on another netlist than its view's fails whatever
 # the row.  After the first release (a git tag v*), only rows recorded out of reach (best figure +
 # three attempts) may stay.
 source [file join [file dirname [info script]] common.tcl]
@@ -246,9 +247,11 @@ proc check::run {build set specfile unmetfile {delivfile ""} {released 0}} {
     append out [format "%-18s %-8s %-16s" id kind limit]
     foreach c $cols { append out [format " %${w}s" $c] }
     append out "  status\n"
+    # every row's measurement first: a listed beh miss may name the listed, missed row it follows from
+    foreach r $rows { set E([dict get $r id]) [check::row $r $build $set]; set K([dict get $r id]) [dict get $r kind] }
     foreach r $rows {
         set id [dict get $r id]; set kind [dict get $r kind]
-        set e [check::row $r $build $set]
+        set e $E($id)
         set st [dict get $e status]
         set listed [dict exists $unmet $id]
         # a row is built when every view of it is (check::view_built); the behavioural view is held
@@ -260,7 +263,13 @@ proc check::run {build set specfile unmetfile {delivfile ""} {released 0}} {
         # block rows with a view not built yet: a beh miss fails as soon as the model exists (a built
         # block's rows follow the block rules below, beh included); a binding row's miss on beh is
         # listed like any other view's (until the first release); a stretch row gates nothing
-        if {$kind eq "block" && !$built && $behbad ne "" && !($listed && [check::out_of_reach [dict get $unmet $id]])} {
+        # (or, listed, its why says it "follows from" another block row that is itself listed and
+        # measured outside its limits: the model run on that block's own, missed, figures)
+        set cause ""
+        if {$listed && [regexp {follows from ([A-Za-z0-9_.]+)} [dict get $unmet $id why] -> cid] && $cid ne $id
+            && [info exists E($cid)] && $K($cid) eq "block" && [dict exists $unmet $cid]
+            && [dict get $E($cid) bad] ne "" && [dict get $E($cid) missing] eq ""} { set cause $cid }
+        if {$kind eq "block" && !$built && $behbad ne "" && !($listed && [check::out_of_reach [dict get $unmet $id]]) && $cause eq ""} {
             set behfail "FAIL: behavioural model outside the limits or not measured: [join [lrange $behbad 0 5] {, }]"
         } else { set behfail "" }
         set cell {}; set extra {}
@@ -289,6 +298,7 @@ proc check::run {build set specfile unmetfile {delivfile ""} {released 0}} {
                 if {!$built} {
                     set part [expr {$bv eq "" ? "NOT BUILT" : "[join $bv /] [expr {$st eq "met" ? "met" : "measured"}], [join [lmap v [dict get $r views] {expr {$v in $bv ? [continue] : $v}}] /] not built"}]
                     set verdict [expr {$listed ? "$part (listed)" : "FAIL: [join [lmap v [dict get $r views] {expr {$v in $bv ? [continue] : $v}}] /] of block [dict get $r block] not built and the row is not in the unmet list"}]
+                    if {$listed && $cause ne "" && $behbad ne ""} { append verdict "; beh outside the limits ([join [lrange $behbad 0 2] {, }]), following from $cause (listed, missed)" }
                     if {!$listed} { incr nfail }
                 } elseif {[dict get $e missing] ne "" || $st eq "none"} {
                     # a missing measurement is never allowed, listed or not

@@ -15,14 +15,16 @@ proc tbeh::run {name rows results unmet} {
         zidal::write_result $d/$b/runs/$n/$c/$v/result.tsv $res
     }
     set u "id\tkind\twhy\tbest\tattempts\n"
-    foreach id $unmet { append u "$id\trow\twhy\t\t\n" }
+    # an item is an id, or id=its why
+    foreach it $unmet { lassign [split $it =] id why; append u "$id\trow\t[expr {$why eq "" ? "why" : $why}]\t\t\n" }
     zidal::write_file $d/unmet.tsv $u
     lassign [check::run $d short $d/spec.tsv $d/unmet.tsv $d/deliv.tsv] text nfail
     return $nfail
 }
 
 # A block row of an unbuilt block with views "beh sch" stays listed, but its beh figures are held:
-# just past the limit fails even though listed, just inside passes; a beh-only row is built, so
+# just past the limit fails even though listed (unless its listing names another block row, listed
+# and missed, that it follows from), just inside passes; a beh-only row is built, so
 # it must be met and must not be listed.  A binding row with sch not built stays listed; its beh
 # figures are listed like any view's (a miss is UNMET (listed) before the first release, a fail
 # when not listed).
@@ -44,6 +46,20 @@ set ::tests(beh.view_rules) {
     } {
         set res [list [list nosuchblock/lock tt beh [dict create n@p $n m@p $m e@p $e]]]
         set nf [tbeh::run view [list $blk $only $bind] $res $unmet]
+        if {($nf > 0) != $want} { set ok 0; lappend msg "$what: nfail=$nf" }
+    }
+    # a beh miss of a listed row may follow from another block row listed and measured outside its
+    # limits (k2 past, listed): named so, it is listed; k2 met (and so not listed), a row that does not
+    # exist, the row itself, or no cause named: it fails
+    foreach {m unmet want what} {
+        1 {{k1=follows from k2} k2 b1}  0 "beh past, following from a listed missed row"
+        0 {{k1=follows from k2} b1}     1 "beh past, following from a met row"
+        1 {{k1=follows from zz} k2 b1}  1 "beh past, following from no row"
+        1 {{k1=follows from k1} k2 b1}  1 "beh past, following from itself"
+        1 {k1 k2 b1}                    1 "beh past, no cause named"
+    } {
+        set res [list [list nosuchblock/lock tt beh [dict create n@p 7 m@p $m e@p 1.9]]]
+        set nf [tbeh::run cause [list $blk $only $bind] $res $unmet]
         if {($nf > 0) != $want} { set ok 0; lappend msg "$what: nfail=$nf" }
     }
     # a beh result missing for a built beh view fails
