@@ -21,9 +21,9 @@
 #     when listed, else FAIL.
 # A block row with a view not built must be listed; its beh view is held against the limits as soon
 # as the behavioural model exists (unless its listing says it "follows from" another block row that
-# is itself listed and measured outside its limits: the model runs on that block's own figures).  A run simulated on another netlist than its view's fails whatever
-# the row.  After the first release (a git tag v*), only rows recorded out of reach (best figure +
-# three attempts) may stay.
+# is itself listed and measured outside its limits: the model runs on that block's own figures).
+# A run simulated on another netlist than its view's fails whatever the row.  After the first
+# release (a git tag v*), only rows recorded out of reach (best figure + three attempts) may stay.
 source [file join [file dirname [info script]] common.tcl]
 namespace eval check {}
 
