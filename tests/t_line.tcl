@@ -16,6 +16,10 @@
 #                            its own, and a stimulus without its probe's table
 #   line.half_step           the probe at half the max step (3.75 ps): the code-0 delays within 1 ps of
 #                            the bench's 7.5 ps, the span of taps 0..15 within 0.15 ps a tap
+#   line.supply_settled      the supply deck's sleep reading kept only when settled (its 1 ns and 2 ns
+#                            readings within 0.2 % + 1 pA), each code and sign just inside and past
+#   line.power_settled       the same for the power bench's sleep and leakage readings (means over
+#                            0.5-1.0 and 1.0-1.5 ns), and its A -> uA
 namespace eval tline {
     variable dir [file join $zidal::root blocks dcdl bench]
 }
@@ -557,6 +561,83 @@ set ::tests(line.chain_reads) {
         set e [catch {train::chain [tline::synth_chain $d $edit] 1.8} msg]
         lappend r "$name: [expr {$e ? "error" : "read"}]"
         if {!$e} { set ok 0 }
+    }
+    list $ok [join $r "; "]
+}
+
+# The supply deck's sleep readings (supply.measure.tcl on synthetic meas.txt files): each code's
+# reading at 2 ns is kept only when the one at 1 ns is within 0.2 % + 1 pA of it (settled); one code
+# unsettled with the other settled, each way round and each sign, fails, as does a missing reading.
+proc tline::supply_meas {dir c0 c0_1 c255 c255_1} {
+    file delete -force $dir; file mkdir $dir
+    zidal::write_file $dir/run.info "key\tvalue\nblock\tdcdl\nblockdir\t[file join $zidal::root blocks dcdl]\nbench\tsupply\n"
+    set t "idd\t170.8\ncode_lock\t9\n"
+    foreach {k v} [list istat@c0 $c0 istat1ns@c0 $c0_1 istat@c255 $c255 istat1ns@c255 $c255_1] {
+        if {$v ne ""} { append t "$k\t$v\n" }
+    }
+    zidal::write_file $dir/meas.txt $t
+    set e [catch {exec tclsh [file join $zidal::root flow measure.tcl] $dir 2>@1} msg]
+    if {$e} { return error }
+    return [dict get [zidal::read_result $dir/result.tsv] istat@c0]
+}
+set ::tests(line.supply_settled) {
+    set d [file join $::tbuild line supply]
+    set r {}; set ok 1
+    # 0.2 % of 0.2210 uA is 442 pA, + 1 pA: 443 pA
+    foreach {name c0 c0_1 c255 c255_1 want} {
+        settled          0.2210 0.2210010 0.2212 0.2212 0.221
+        c0_inside_up     0.2210 0.2214420 0.2212 0.2212 0.221
+        c0_past_up       0.2210 0.2214440 0.2212 0.2212 error
+        c0_inside_down   0.2210 0.2205580 0.2212 0.2212 0.221
+        c0_past_down     0.2210 0.2205560 0.2212 0.2212 error
+        c255_past_up     0.2210 0.2210 0.2212 0.2216440 error
+        c255_past_down   0.2210 0.2210 0.2212 0.2207560 error
+        c0_1ns_missing   0.2210 {} 0.2212 0.2212 error
+        c255_missing     0.2210 0.2210 {} 0.2212 error
+    } {
+        set got [tline::supply_meas $d $c0 $c0_1 $c255 $c255_1]
+        lappend r "$name: $got"
+        if {$got ne $want} { set ok 0 }
+    }
+    list $ok [join $r "; "]
+}
+
+# The power bench's sleep readings (power.measure.tcl on a synthetic clean train and meas.txt, A):
+# each of istat@c255, istat@c0, ileak kept only when its mean over 1.0-1.5 ns is within 0.2 % + 1 pA
+# of the one over 0.5-1.0 ns; one reading unsettled, the others settled, each sign, fails.
+proc tline::power_meas {dir edit} {
+    tline::synth $dir {}
+    zidal::write_file $dir/run.info "key\tvalue\nblock\tdcdl\nblockdir\t[file join $zidal::root blocks dcdl]\nbench\tpower\nvdd\t1.8\nset\tshort\n"
+    set v [dict create istat@c255 221.2e-9 istat_early@c255 221.2e-9 istat@c0 221.0e-9 istat_early@c0 221.0e-9 ileak 221.1e-9 ileak_early 221.1e-9]
+    foreach {k x} $edit { if {$x eq ""} { dict unset v $k } else { dict set v $k $x } }
+    set t "q@k100\t1.7e-12\nqspan@k100\t1e-8\ncode@k100\t9\n"
+    dict for {k x} $v { append t "$k\t$x\n" }
+    zidal::write_file $dir/meas.txt $t
+    if {[catch {exec tclsh [file join $zidal::root flow measure.tcl] $dir 2>@1} msg]} { return error }
+    set r [zidal::read_result $dir/result.tsv]
+    return [format %.4f [dict get $r istat@c0]]/[format %.4f [dict get $r istat@c255]]/[format %.4f [dict get $r ileak]]
+}
+set ::tests(line.power_settled) {
+    set d [file join $::tbuild line power]
+    set r {}; set ok 1
+    # 0.2 % of 221.0 nA is 442 pA, + 1 pA: 443 pA
+    foreach {name edit want} {
+        settled          {}                              0.2210/0.2212/0.2211
+        c0_inside_up     {istat_early@c0 221.442e-9}     0.2210/0.2212/0.2211
+        c0_past_up       {istat_early@c0 221.444e-9}     error
+        c0_inside_down   {istat_early@c0 220.558e-9}     0.2210/0.2212/0.2211
+        c0_past_down     {istat_early@c0 220.556e-9}     error
+        c255_past_up     {istat_early@c255 221.645e-9}   error
+        c255_past_down   {istat_early@c255 220.755e-9}   error
+        ileak_past_up    {ileak_early 221.545e-9}        error
+        ileak_past_down  {ileak_early 220.655e-9}        error
+        c0_early_missing {istat_early@c0 {}}             error
+        c255_missing     {istat@c255 {}}                 error
+        ileak_garbled    {ileak x}                       error
+    } {
+        set got [tline::power_meas $d $edit]
+        lappend r "$name: $got"
+        if {$got ne $want} { set ok 0 }
     }
     list $ok [join $r "; "]
 }

@@ -40,8 +40,8 @@ proc stim::text {probe info part} {
     pulses::write $out $m schedule.tsv
     set vdd [dict get $info vdd]
     # the charge of each pulse: from 0.2 ns before its launch to the next change (the last: the end);
-    # the leakage: the parked line's DC point (t = 0, at the first pulse's code)
-    set meas "meas tran ileak FIND i(vmeas) AT=0\necho \"ileak\t\$&ileak\" >> meas.txt\n"
+    # the leakage: the line parked at the first pulse's code (read after the train, power.spice)
+    set meas ""
     set i 0
     foreach p $out {
         incr i
@@ -54,12 +54,12 @@ proc stim::text {probe info part} {
     set taps [lsort -unique [lmap p $out {pulses::vec [pulses::tapnet [dict get $p code]]}]]
     for {set j 0} {$j < 8} {incr j} { lappend taps [pulses::vec S$j] [pulses::vec SB$j] }
     append meas "wrdata train.txt v(clk) v(in) v(out) v(xref) [join $taps { }]\n"
-    # asleep, IN high: the DC points at codes 255 and 0 (a DC point of the extracted line costs ~40 s
-    # of gmin stepping, so two codes, both ends)
-    foreach c {255 0} {
-        foreach b [pulses::gray $c] i {7 6 5 4 3 2 1 0} { append meas "alter @vg$i\[pwl\] = \[ 0 [expr {$b * $vdd}] 1 [expr {$b * $vdd}] \]\n" }
-        append meas "alter @vclk\[pwl\] = \[ 0 $vdd 1 $vdd \]\nop\nlet istat = i(vmeas)*1e6\necho \"istat@c$c\t\$&istat\" >> meas.txt\n"
+    # asleep, IN high (power.spice): parked at codes 255 and 0, then at the first code (ileak)
+    foreach {c key} [list 255 255 0 0 $init INIT] {
+        set a ""
+        foreach b [pulses::gray $c] i {7 6 5 4 3 2 1 0} { append a "alter @vg$i\[pwl\] = \[ 0 [expr {$b * $vdd}] 1 [expr {$b * $vdd}] \]\n" }
+        dict set park PARK$key "${a}alter @vclk\[pwl\] = \[ 0 $vdd 1 $vdd \]"
     }
-    dict create STIM [pulses::sources $out $init 0 $vdd] TSTOP [format %.6g $tstop] MEAS $meas \
-        SAVE "save v(clk) v(in) v(out) v(xref) i(vmeas) [join $taps { }]"
+    dict merge $park [dict create STIM [pulses::sources $out $init 0 $vdd] TSTOP [format %.6g $tstop] MEAS $meas \
+        SAVE "save v(clk) v(in) v(out) v(xref) i(vmeas) [join $taps { }]"]
 }

@@ -80,7 +80,7 @@ keep it short, each checked in every run:
 | bench | what | independent deck |
 |---|---|---|
 | delay (parts `chain`, `root`, `fine`, `codes`, run in parallel) | chain: parked at 255, eight segments (bounds 0 30 61 92 123 154 185 215 256, each starting at another tap of its oct) each timed by its own pulse (segment 0's from IN), one more pulse ahead of segment 7's to wake OUT's path 255 so that segment 7's reads the selector there; root: parked at 128, pulses 128 (a wake), 127 and 128, started near tap 128, their IN -> OUT composed as the chain's IN -> tap plus their own tap -> OUT; fine: woken at 0 (the move 255 -> 0), fine 1..7, fine 0; codes: parked and woken at 0, codes 1, 15, 16 (the group boundary 15 -> 16) and the moves around the 160 MHz lock code k (k-1, k, k+1, k).  Figures: delay of each edge at the measured codes, every tap's delay and step (and the code steps where both codes are measured), monotonicity, INL, range, mean tap, selector delay, line.ins (Y against XREF), fine steps and range, the taps' and the selector's pulse-width change, and the glitch verdict of every code change (each OUT edge paired with its pulse, OUT at the rails between) | edge (tt, schematic; parts `taps`, `mid`, `low`): the same codes and moves, placed and read by its own rule and arithmetic (eight chain segments of its own bounds, as many as the delay bench's: a tap that sat low inside an injected pulse at t = 0 reads its next fall ~0.08 ps sooner, so the composed IN -> tap 255 fall depends on how many pulses are injected: 1.1 ps a segment, 8-11 ps under one pulse from IN through the parked line) |
-| power | VDD current at 100 MHz at the 100 MHz lock code from the charge one pulse draws above the leakage, the line parked at that code (a code change's own charge is no period's) (make long: also 40 and 160 MHz); asleep (IN high) at codes 255 and 0 | supply (every corner, both views): a real 100 MHz clock, the current averaged over its second period |
+| power | VDD current at 100 MHz at the 100 MHz lock code from the charge one pulse draws above the leakage, the line parked at that code (a code change's own charge is no period's) (make long: also 40 and 160 MHz); asleep (IN high): parked at codes 255 and 0 after the train, the current's mean over 1.0-1.5 ns of a transient, kept only when the one over 0.5-1.0 ns is within 0.2 % of it | supply (every corner, both views): a real 100 MHz clock, the current averaged over its second period; asleep, a 2 ns transient at codes 0 and 255, the reading at its end kept only when the one at 1 ns is within 0.2 % of it |
 | mc (parts p1..p6) | 30 draws (make mc: 200) at the 160 MHz lock code, the line parked at k+1: a pulse waking path k+1, then k+1, then k after the move k+1 -> k, each draw's table read by `train.tcl`: the step, PW(OUT) - PW(XREF) at k, IN -> each tap up to k+1 | edge (nominal) |
 
 The first edge through a path of the selector after the line sat parked is slower than the same
@@ -98,6 +98,12 @@ a pulse that gives no figure (`wake`), and the delay bench reports the differenc
   line.fine_range (57-102 %; the schematic too), line.dpw (1.6-2.3 %), line.dpw_sel (23-115 ps),
   line.glitch (4 runts a train: FINE's load rails kick OUT); line.pw_mc on the schematic (mean -3s /
   +3s -117 / +73 ps).  spec/unmet.tsv holds each with its figures.
+- The parked line's DC point at the default tolerances is not its leakage: at ss 100 C, code 0, the
+  extracted line's DC point read 0.2396 uA where a transient from it settles within 0.5 ns to
+  0.2210 uA, the value a DC point solved at reltol 1e-6, abstol 1 fA, vntol 1 nV also gives; solved
+  that tight at ff it did not converge (runs outside make on the CI build of e80acaa, 2026-12-18).
+  Both the power bench and the supply deck therefore read the sleep current from a short transient
+  at the parked code, and check it has settled.
 - The select lines S5/S6 run on li inside the muxes: extracted they reach mid-rail 3.5-4.8 ns after
   the CODE pins (0.2-0.6 ns on the schematic); every code move of a train waits for them.
 - A node freshly switched by a code change keeps slowing its falling edge for ns (code 1, tt
