@@ -235,13 +235,28 @@ proc zidal::magic_paths {builddir block} {
 # Run a generated Magic Tcl script (text) in folder $dir, no console, stdin empty.
 # The script reports through stdout lines "ZIDAL <key> <value>"; returns
 # {log-text marks-dict-list} where marks is a list of {key value} pairs.
+# Magic runs repeatable: its extraction orders nets, and extresist splits them, by hash tables
+# keyed on heap addresses, so the same layout extracted twice gave netlists with different R
+# networks (the 8-bit line: select-line settling 0.25 ns apart, code delays up to 10 ps at ss),
+# depending on the paths, the environment and which other Magic run held a file lock.
+# It therefore runs with address randomization off (setarch -R), in $dir, on the script's name
+# alone, with a fixed environment (the kit's variables, HOME .home, a fixed PATH): its heap then
+# holds the same strings at the same places whatever the path of the clone (a script that names
+# files by relative paths, as flow/pex.tcl does, extracts the same netlist from any folder).
 proc zidal::magic_run {dir name text} {
     file mkdir $dir
-    set ::env(HOME) [file join $dir .home]   ;# empty private HOME: no ~/.magicrc etc.
-    file mkdir $::env(HOME)
-    zidal::write_file [file join $dir $name.tcl] "$text\nquit -noprompt\n"
-    lassign [zidal::run_tool [file join $dir $name.log] {*}[zidal::magic_cmd] \
-                 [file join $dir $name.tcl] < /dev/null] rc log
+    file mkdir [file join $dir .home]   ;# empty private HOME: no ~/.magicrc etc.
+    # no file locks: a cell another Magic run has locked is opened read-only, and that other path
+    # through Magic's code leaves another heap (three extractions of one layout run in parallel)
+    zidal::write_file [file join $dir $name.tcl] "locking disable\n$text\nquit -noprompt\n"
+    set here [pwd]
+    cd $dir
+    set rc [catch {zidal::run_tool $name.log env -i PATH=/usr/local/bin:/usr/bin:/bin HOME=.home \
+                       PDK_ROOT=$::env(PDK_ROOT) PDK=$::env(PDK) \
+                       setarch [exec uname -m] -R {*}[zidal::magic_cmd] $name.tcl < /dev/null} res]
+    cd $here
+    if {$rc} { error "magic run in $dir: $res" }
+    lassign $res rc log
     set marks {}
     foreach line [split $log \n] {
         if {[regexp {^ZIDAL (\S+) (.*)$} $line -> k v]} { lappend marks [list $k $v] }

@@ -19,7 +19,7 @@ set lay [file join $builddir layout]
 if {![file exists [file join $lay $block.mag]]} { zidal::fail pex $block "no $lay/$block.mag (run flow/layout.tcl first)" }
 set run [file join $stepdir $rc]        ;# .ext/.sim/.res files of this corner
 file delete -force $run; file mkdir $run
-set out [file join $stepdir $block.$rc.spice]; file delete -force $out
+set out [file join $stepdir $block.$rc.spice]; file delete -force $out $out.rnet $out.cnet
 
 # Supply and ground ports (Magic "port ... power|ground" in the .mag) are left out of
 # extresist: it otherwise routes device sources through the substrate/well net as a
@@ -28,10 +28,20 @@ set out [file join $stepdir $block.$rc.spice]; file delete -force $out
 set supplies {}
 foreach {- name use} [regexp -all -inline -line {label \S+ .* (\S+)\nport \d+ \S+ (power|ground)} \
                           [zidal::read_file [file join $lay $block.mag]]] { lappend supplies $name }
-set script [string map [list @SUP@ [list $supplies] @DIR@ [list $run] @LAY@ [list $lay] @B@ [list $block] \
-    @PATHS@ [list [zidal::magic_paths $builddir $block]] @STYLE@ [list $style] @OUT@ [list $out.rnet] @CONLY@ [list $out.cnet]] {
-cd @DIR@
-addpath @LAY@
+# Magic runs in a folder of a fixed-length name (/tmp/zidal-pex.XXXXXXXX), reading the layouts
+# through links there and writing by relative paths: the strings it holds, its working folder's
+# among them, are then the same size whatever the clone's and the build's paths, and so is its
+# heap; its extraction is repeatable (zidal::magic_run says why that matters).  What it wrote is
+# moved to $run after.
+if {[catch {exec mktemp -d /tmp/zidal-pex.XXXXXXXX} tmp]} { zidal::fail pex $block "mktemp: $tmp" }
+set rel {}; set i 0
+foreach p [concat [list $lay] [zidal::magic_paths $builddir $block]] {
+    if {[string match [zidal::kit]/* $p]} { lappend rel $p; continue }
+    file link -symbolic [file join $tmp lay$i] $p
+    lappend rel lay$i; incr i
+}
+set script [string map [list @SUP@ [list $supplies] @B@ [list $block] \
+    @PATHS@ [list $rel] @STYLE@ [list $style] @OUT@ out.rnet @CONLY@ out.cnet] {
 foreach p @PATHS@ { addpath $p }
 load @B@
 flatten @B@_flat
@@ -63,7 +73,15 @@ ext2spice extresist on
 ext2spice -o @OUT@
 puts "ZIDAL done 1"
 }]
-lassign [zidal::magic_run $run extract $script] log marks
+set mrc [catch {zidal::magic_run $tmp extract $script} res]
+foreach f [glob -nocomplain -directory $tmp -tails * .home] {
+    if {[string match lay* $f]} continue
+    switch -- $f { out.rnet { set to $out.rnet } out.cnet { set to $out.cnet } default { set to [file join $run $f] } }
+    file rename -force [file join $tmp $f] $to
+}
+file delete -force $tmp
+if {$mrc} { zidal::fail pex $block $res }
+lassign $res log marks
 if {![file exists $out.rnet] || ![file exists $out.cnet] || [lsearch -index 0 $marks done] < 0} {
     zidal::fail pex $block "Magic extraction failed (see $run/extract.log)"
 }

@@ -26,6 +26,7 @@ namespace eval t {
     # order).  Never part of a verdict.
     variable secs {
         line.half_step                           177.0
+        signoff.pex_repeatable                    70.0
         gates                                    173.2
         flow.half_step_within_1ps                 39.4
         fault.device_missized                     17.7

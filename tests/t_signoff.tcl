@@ -189,3 +189,37 @@ set ::tests(signoff.xcheck_key_missing_fails) {
     puts "  untouched: $l0"
     list $ok "untouched: [lindex $l0 0]; [join $msgs {, }]"
 }
+
+# The extraction is repeatable: the 8-bit line extracted afresh twice at once, from two build folders
+# of paths of different lengths, gives the netlist make all extracted (while it extracted the other RC
+# styles of the same layout) byte for byte (zidal::magic_run, flow/pex.tcl: before, three runs on one
+# layout gave three R networks).  A layout folder without the top cell fails the step.
+set ::tests(signoff.pex_repeatable) {
+    set ref $::build/dcdl/pex/dcdl.nom.spice
+    if {![file readable $ref]} { return [list 0 "no $ref (make all first)"] }
+    set sums [list [zidal::netrecord $ref]]
+    set dirs [list $::tbuild/signoff/pexrep/a/dcdl $::tbuild/signoff/pexrep/a_longer_path_name/dcdl]
+    foreach d $dirs {
+        file delete -force $d $d.rc; file mkdir $d
+        file link -symbolic $d/layout $::build/dcdl/layout
+        exec sh -c "tclsh flow/pex.tcl blocks/dcdl $d rc=nom check=0 > $d.log 2>&1; echo \$? > $d.rc" &
+    }
+    # both at once (the test runner's limit stops a hang)
+    foreach d $dirs { while {![file exists $d.rc]} { after 500 } }
+    set r {}
+    foreach d $dirs {
+        set f $d/pex/dcdl.nom.spice
+        if {![file readable $f]} { return [list 0 "no $f: [zidal::read_file $d.log]"] }
+        lappend sums [zidal::netrecord $f]
+    }
+    set ok [expr {[llength [lsort -unique $sums]] == 1}]
+    lappend r "make all's and two fresh extractions: [llength [lsort -unique $sums]] distinct ([lindex $sums 0 end])"
+    # a layout folder without dcdl.mag: the step fails
+    set d $::tbuild/signoff/pexrep/nolay/dcdl
+    file delete -force $d; file mkdir $d/layout
+    foreach f [glob -directory $::build/dcdl/layout *.mag] { if {[file tail $f] ne "dcdl.mag"} { file copy $f $d/layout } }
+    set e [catch {exec tclsh flow/pex.tcl blocks/dcdl $d rc=nom check=0 2>@1} msg]
+    lappend r "no top cell: [expr {$e ? "FAIL" : "ran"}]"
+    if {!$e} { set ok 0 }
+    list $ok [join $r "; "]
+}
