@@ -104,6 +104,15 @@ a pulse that gives no figure (`wake`), and the delay bench reports the differenc
   that tight at ff it did not converge (runs outside make on the CI build of e80acaa, 2026-12-18).
   Both the power bench and the supply deck therefore read the sleep current from a short transient
   at the parked code, and check it has settled.
+- The extraction was not repeatable before commit 63cd30a: the CI runs of e80acaa and 9fcdd4a
+  extracted the same layout into R networks that differ (capacitors identical), and the extracted
+  figures moved with them, most at ss: select line S5's settling 4.94 against 5.19 ns, the step into
+  code 2 (falling) 187.9 against 198.1 ps, tt code delays by up to 4 ps.  Magic keys its hash tables
+  on heap addresses, and the three RC styles extracted at once found each other's file locks (a locked
+  cell opens read-only, another path through the code); zidal::magic_run now runs Magic without
+  locks or address randomization in a fixed environment, and flow/pex.tcl in a fixed-length folder
+  (test signoff.pex_repeatable: two extractions at once from build folders of different path
+  lengths give make all's netlist byte for byte).
 - The select lines S5/S6 run on li inside the muxes: extracted they reach mid-rail 3.5-4.8 ns after
   the CODE pins (0.2-0.6 ns on the schematic); every code move of a train waits for them.
 - A node freshly switched by a code change keeps slowing its falling edge for ns (code 1, tt
