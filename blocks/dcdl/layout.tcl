@@ -76,7 +76,7 @@ proc dcdl::pin {name idx layer x1 y1 x2 y2} {
 # A on one met1 line).  Returns {W H}; dcdl::tapgeo holds the pin positions.
 proc dcdl::tap_need {} {
     variable P
-    expr {1.065 + max($P(wn_inv),$P(wn_nand)) + max($P(wp_inv),$P(wp_nand))}
+    expr {1.085 + max($P(wn_inv),$P(wn_nand)) + max($P(wp_inv),$P(wp_nand))}
 }
 proc dcdl::build_tap {H {Wmin 0}} {
     variable P; variable nb
@@ -477,9 +477,14 @@ proc dcdl::build_fine {H} {
 # mux's pins); met3 tracks across the whole oct (y = 0.55 + 0.63 t): GE, S7, SB7, S6, SB6, S5,
 # SB5 (ports), the level-7 outputs (alpha), the level-6 outputs (beta) and O.
 proc dcdl::oct_tracks {} {
-    set t {}
-    set y 0.55
-    foreach n {GE S7 SB7 S6 SB6 S5 SB5 alpha beta O} { dict set t $n $y; set y [expr {$y + 0.63}] }
+    variable T
+    # counted from the oct's top (2 HC), as drawn for HC = 3.2: the tree column's jog levels sit
+    # below the O track (dcdl::slot), so a taller row keeps them apart, and the tracks stay over
+    # the mux row rather than over the taps' chain
+    # (GE, which only tap 0's EN reaches, stays at the bottom, under the tap's contacts)
+    set t [dict create GE 0.55]
+    set y [expr {1.18 + max(0.0, 2*[dict get $T HC] - 6.4)}]
+    foreach n {S7 SB7 S6 SB6 S5 SB5 alpha beta O} { dict set t $n $y; set y [expr {$y + 0.63}] }
     return $t
 }
 proc dcdl::m2stub {x y1 y2} { ml::vwire m2 $x [expr {min($y1,$y2) - 0.16}] [expr {max($y1,$y2) + 0.16}] 0.2 }
@@ -949,8 +954,12 @@ proc dcdl::build_top {} {
             set ys [expr {$yr - [dict get $T S]}]
             lappend hn [ml::i -0.9] [ml::i [expr {$ys - 0.195}]] [ml::i [expr {$Wt + 0.9}]] [ml::i [expr {$ys + 0.195}]]
             ml::hwire m1 -0.9 [expr {$Wt + 0.9}] $ys 0.48
+            # (the level-2 node's own n+ reaches 1.625 um above the stripe's bottom: a band that
+            # would start less than the implant spacing above it starts inside it instead)
+            set yb [expr {$yr - 0.195}]
+            if {$yb - ($ys + 1.625) < 0.38} { set yb [expr {$ys + 1.625 - 0.38}] }
             foreach {x1 x2} [list -0.9 $XT $X0 [expr {$Wt + 0.9}]] {
-                lappend hn [ml::i $x1] [ml::i [expr {$yr - 0.195}]] [ml::i $x2] [ml::i [expr {$yr + 0.195}]]
+                lappend hn [ml::i $x1] [ml::i $yb] [ml::i $x2] [ml::i [expr {$yr + 0.195}]]
                 ml::hwire m1 $x1 $x2 $yr 0.48
             }
             foreach x0 [list 0 $X0] {
@@ -1134,6 +1143,11 @@ proc dcdl::lanejog {xc yc xl y1 y2 xp yp} {
 # stubs to met3 levels of their own in row 17 (below the pins for F, above them for OUT), met3 to
 # met4 lanes at the channel's left edge that run down to the root region.  The reference fine
 # stage (XREF's, the same cell) sits in the same row right of m0_0 (dcdl::build_root).
+# OUT's met4 lane keeps two empty lane pitches (1.4 um) on each side down to the bottom edge:
+# at the 0.7 um pitch it coupled 11.7 fF to FINE[0] and 6.8 fF to S1 (hrhc extraction, 29 fF in all),
+# which slowed OUT and kicked it when a FINE bit changed.  Phantom lanes at +-1.4 um keep every
+# other lane's 0.7 um check away from it.
+proc dcdl::outguard {x} { list [expr {$x - 1.4}] $x [expr {$x + 1.4}] }
 proc dcdl::fine_levels {} {
     set hi [expr {[dcdl::slot 17 hi] + 0.63}]
     return [dict create FINE\[2\] 1.33 FINE\[1\] 1.96 FINE\[0\] 2.59 OUT $hi ref 1.33 XREF $hi]
@@ -1163,11 +1177,14 @@ proc dcdl::build_fine_place {} {
     lappend pl OUT [list [dict get $finegeo xY] [dict get $finegeo yY]]
     foreach {n xy} $pl {
         lassign $xy x y
+        if {$n eq "OUT"} { set xl [expr {$xl + 1.4}] }
         set x [expr {$xf + $x}]; set y [{*}$fy $y]
         set yl [expr {$y17 + [dict get $lv $n]}]
         ml::via $x $y m1 m2
         dcdl::m2to $x $y $yl
-        ml::hwire m3 [expr {min($x,$xl) - 0.165}] [expr {max($x,$xl) + 0.19}] $yl 0.33
+        # (at least 0.8 um long: met3's minimum area where the pin sits over the lane)
+        set x1 [expr {min($x,$xl) - 0.165}]
+        ml::hwire m3 $x1 [expr {max($x1 + 0.8, max($x,$xl) + 0.19)}] $yl 0.33
         ml::via $xl $yl m3 m4
         dict set lanes $n [list $xl $yl]
         set xl [expr {$xl + 0.7}]
@@ -1188,7 +1205,10 @@ proc dcdl::tree_controls {} {
     set node [dict get $T node]
     set lanes [dict get $T lanes]
     set res {}
-    dict for {n xy} $lanes { lappend res [expr {[lindex $xy 0] - $xC0}] }
+    dict for {n xy} $lanes {
+        set xs [expr {$n eq "OUT" ? [dcdl::outguard [lindex $xy 0]] : [list [lindex $xy 0]]}]
+        foreach x $xs { lappend res [expr {$x - $xC0}] }
+    }
     set cand {}
     for {set x 0.35} {$x < $Wc - 0.3} {set x [expr {$x + 0.05}]} {
         set ok 1
@@ -1247,7 +1267,7 @@ proc dcdl::build_root {} {
 
     # CODE lanes (bottom edge -> line_gate / line_ctl only) under the right slot
     set code {}; set x [expr {$X0 + 1.5 - 0.7}]
-    set busy [lmap n {{FINE[2]} {FINE[1]} {FINE[0]} OUT} { lindex [dict get $lanes $n] 0 }]
+    set busy [concat [lmap n {{FINE[2]} {FINE[1]} {FINE[0]}} { lindex [dict get $lanes $n] 0 }] [dcdl::outguard [lindex [dict get $lanes OUT] 0]]]
     for {set k 0} {$k <= 7} {incr k} {
         while {[llength [lmap t $busy { expr {abs($t - $x) < 0.7 - 1e-6 ? 1 : [continue]} }]]} { set x [expr {$x - 0.05}] }
         dict set code $k [dcdl::g $x]; lappend busy $x; set x [expr {$x - 0.7}]
@@ -1396,7 +1416,8 @@ proc dcdl::build_root2 {} {
     set c0lo [expr {$X0 + 9.7 + 0.7}]; set c0hi [expr {$X0 + $Wo - 0.35}]
     set forbid [list $xIN $xXR]
     dict for {k x} $code { if {$k < 3} { lappend forbid $x } }
-    foreach n {{FINE[2]} {FINE[1]} {FINE[0]} OUT} { lappend forbid [lindex [dict get $lanes $n] 0] }
+    foreach n {{FINE[2]} {FINE[1]} {FINE[0]}} { lappend forbid [lindex [dict get $lanes $n] 0] }
+    lappend forbid {*}[dcdl::outguard [lindex [dict get $lanes OUT] 0]]
     set lxs {}
     for {set x 0.5} {$x < $Wt - 0.6} {set x [expr {$x + 0.7}]} { lappend lxs [expr {$x - $xgo}] }
     set plan [dict create c1lo [expr {$c1lo - $xgo}] c0lo [expr {$c0lo - $xgo}] xint 0.0 \

@@ -51,7 +51,7 @@ N 160 0 200 0 {}
 N 200 0 200 -380 {}
 C {sky130_fd_pr/pfet_01v8.sym} 280 0 0 0 {name=MPO
 L=0.15
-W=3.36
+W=5.04
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -71,7 +71,7 @@ N 300 0 340 0 {}
 N 340 0 340 -400 {}
 C {sky130_fd_pr/nfet_01v8.sym} 420 0 0 0 {name=MNO
 L=0.15
-W=1.68
+W=2.52
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -170,8 +170,8 @@ N 1020 30 1020 -380 {}
 N 1000 0 1040 0 {}
 N 1040 0 1040 -380 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1120 0 0 0 {name=MNU0_0
-L=0.20
-W=5.75
+L=0.17
+W=7.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -190,8 +190,8 @@ N 1160 30 1160 -240 {}
 N 1140 0 1180 0 {}
 N 1180 0 1180 -380 {}
 C {sky130_fd_pr/pfet_01v8.sym} 1260 0 0 0 {name=MPU0_0
-L=0.20
-W=3.63
+L=0.17
+W=4.7
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -290,8 +290,8 @@ N 1860 30 1860 -380 {}
 N 1840 0 1880 0 {}
 N 1880 0 1880 -380 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1960 0 0 0 {name=MNU1_0
-L=0.20
-W=5.75
+L=0.17
+W=7.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -310,8 +310,8 @@ N 2000 30 2000 -200 {}
 N 1980 0 2020 0 {}
 N 2020 0 2020 -380 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2100 0 0 0 {name=MPU1_0
-L=0.20
-W=3.63
+L=0.17
+W=4.7
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -330,8 +330,8 @@ N 2140 30 2140 -180 {}
 N 2120 0 2160 0 {}
 N 2160 0 2160 -400 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2240 0 0 0 {name=MNU1_1
-L=0.20
-W=5.75
+L=0.17
+W=7.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -350,8 +350,8 @@ N 2280 30 2280 -200 {}
 N 2260 0 2300 0 {}
 N 2300 0 2300 -380 {}
 C {sky130_fd_pr/pfet_01v8.sym} 2380 0 0 0 {name=MPU1_1
-L=0.20
-W=3.63
+L=0.17
+W=4.7
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -450,8 +450,8 @@ N 2980 30 2980 -380 {}
 N 2960 0 3000 0 {}
 N 3000 0 3000 -380 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3080 0 0 0 {name=MNU2_0
-L=0.20
-W=5.75
+L=0.17
+W=7.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -470,8 +470,8 @@ N 3120 30 3120 -160 {}
 N 3100 0 3140 0 {}
 N 3140 0 3140 -380 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3220 0 0 0 {name=MPU2_0
-L=0.20
-W=3.63
+L=0.17
+W=4.7
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -490,8 +490,8 @@ N 3260 30 3260 -140 {}
 N 3240 0 3280 0 {}
 N 3280 0 3280 -400 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3360 0 0 0 {name=MNU2_1
-L=0.20
-W=5.75
+L=0.17
+W=7.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -510,8 +510,8 @@ N 3400 30 3400 -160 {}
 N 3380 0 3420 0 {}
 N 3420 0 3420 -380 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3500 0 0 0 {name=MPU2_1
-L=0.20
-W=3.63
+L=0.17
+W=4.7
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -530,8 +530,8 @@ N 3540 30 3540 -140 {}
 N 3520 0 3560 0 {}
 N 3560 0 3560 -400 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3640 0 0 0 {name=MNU2_2
-L=0.20
-W=5.75
+L=0.17
+W=7.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -550,8 +550,8 @@ N 3680 30 3680 -160 {}
 N 3660 0 3700 0 {}
 N 3700 0 3700 -380 {}
 C {sky130_fd_pr/pfet_01v8.sym} 3780 0 0 0 {name=MPU2_2
-L=0.20
-W=3.63
+L=0.17
+W=4.7
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -570,8 +570,8 @@ N 3820 30 3820 -140 {}
 N 3800 0 3840 0 {}
 N 3840 0 3840 -400 {}
 C {sky130_fd_pr/nfet_01v8.sym} 3920 0 0 0 {name=MNU2_3
-L=0.20
-W=5.75
+L=0.17
+W=7.5
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -590,8 +590,8 @@ N 3960 30 3960 -160 {}
 N 3940 0 3980 0 {}
 N 3980 0 3980 -380 {}
 C {sky130_fd_pr/pfet_01v8.sym} 4060 0 0 0 {name=MPU2_3
-L=0.20
-W=3.63
+L=0.17
+W=4.7
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

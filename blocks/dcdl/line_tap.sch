@@ -9,8 +9,8 @@ MP1/MN1: inverter A -> M.  MP2/MP3/MN2/MN3: NAND2 (M, EN) -> Y.
 EN is VDD in every tap but the first of each 8-tap group, where it is the group enable:
 a gated group holds Y = 1, so all its later taps sit high, the line's sleep level (IN parked high).} -300 -600 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8.sym} 0 0 0 0 {name=MP1
-L=0.20
-W=0.84
+L=0.17
+W=1.26
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -29,8 +29,8 @@ N 40 30 40 -160 {}
 N 20 0 60 0 {}
 N 60 0 60 -260 {}
 C {sky130_fd_pr/nfet_01v8.sym} 140 0 0 0 {name=MN1
-L=0.20
-W=0.42
+L=0.17
+W=0.63
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -49,8 +49,8 @@ N 180 30 180 -240 {}
 N 160 0 200 0 {}
 N 200 0 200 -240 {}
 C {sky130_fd_pr/pfet_01v8.sym} 280 0 0 0 {name=MP2
-L=0.20
-W=1.077
+L=0.17
+W=1.615
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -69,8 +69,8 @@ N 320 30 320 -180 {}
 N 300 0 340 0 {}
 N 340 0 340 -260 {}
 C {sky130_fd_pr/pfet_01v8.sym} 420 0 0 0 {name=MP3
-L=0.20
-W=1.077
+L=0.17
+W=1.615
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -89,8 +89,8 @@ N 460 30 460 -180 {}
 N 440 0 480 0 {}
 N 480 0 480 -260 {}
 C {sky130_fd_pr/nfet_01v8.sym} 560 0 0 0 {name=MN2
-L=0.20
-W=0.84
+L=0.17
+W=1.26
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -109,8 +109,8 @@ N 600 30 600 -140 {}
 N 580 0 620 0 {}
 N 620 0 620 -240 {}
 C {sky130_fd_pr/nfet_01v8.sym} 700 0 0 0 {name=MN3
-L=0.20
-W=0.84
+L=0.17
+W=1.26
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"

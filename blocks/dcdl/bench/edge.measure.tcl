@@ -19,7 +19,7 @@
 # count not as expected: an error.
 # Keys (as delay.measure.tcl's, those spec/xcheck.tsv compares): range tap step@t<j>_<e> step@c<k>_<e>
 # nonmono ins@<e> sel_delay@<e> fine_step@f<j>_<e> fine_range@<e> dpw_rel dpw_sel inl@t<j>_<e>
-# inl@c<k>_<e> glitches pwx step_lock (e = r|f, IN's edge; ps unless ns: range sel_delay ins; %:
+# inl@c<k>_<e> glitches pwx xpw step_lock (e = r|f, IN's edge; ps unless ns: range sel_delay ins; %:
 # dpw_rel fine_range).  The readings behind them go to detail.tsv in the run folder.
 namespace eval edge {
     variable vdd [dict get $::info vdd]
@@ -475,6 +475,8 @@ result dpw_sel [expr {[lindex $sv end] - [lindex $sv 0]}]
 # OUT against XREF at the lock code
 set p $R(c$k)
 result pwx [ps [expr {([dict get $p out_r] - [dict get $p out_f]) - ([dict get $p xref_r] - [dict get $p xref_f])}]]
+# the X reference's own pulse-width change at the lock code, PW(XREF) - PW(IN)
+result xpw [ps [expr {([dict get $p xref_r] - [dict get $p xref_f]) - ([dict get $p in_r] - [dict get $p in_f])}]]
 result glitches $glitches
 # the readings behind them (not figures)
 detail code_lock $k

@@ -2,7 +2,8 @@
 # delay bench's) gives the delays at the 160 MHz lock code k and k+1 (tdr/tdf@mc<r>_d<0|1>),
 # PW(OUT) - PW(XREF) at k (pw@mc<r>), IN -> tap j of the pulse at k (ttr/ttf@mc<r>_t<j>, j = 0..k+1);
 # statistics by flow/mcstat.tcl:
-#   pw: line.pw_mc (pw_lo3s, pw_hi3s); d: the delay at k, mean of edges; step: k -> k+1, each edge
+#   pw: line.pw_mc (pw_lo3s, pw_hi3s) and line.pw_lock (pw_3s: 3 sigma of PW(XREF) - PW(OUT), the same
+#   spread); xpw: xref.pw_mc (xpw_3s, PW(XREF) - PW(IN)); d: the delay at k, mean of edges; step: k -> k+1, each edge
 #   (line.step_mc: step_lo3s, step_hi3s); tapstep: one tap's delay (tap j -> j+1, j < k+1, each edge).
 # A draw whose OUT is not one clean pulse per window (a lost, extra or runt edge, a change the line
 # was not ready for: train.tcl) is an error: its figures would not be the codes'.
@@ -30,6 +31,8 @@ foreach dir $dirs {
             result td$e@mc${r}_d1 $d($r,$e,1); result td$e@mc${r}_d0 $d($r,$e,0)
         }
         dict set m pw@mc$r [expr {(([dict get $q0 out_r] - [dict get $q0 out_f]) - ([dict get $q0 xref_r] - [dict get $q0 xref_f])) * 1e12}]
+        # the X reference's own pulse-width change, PW(XREF) - PW(IN), of the same pulse
+        dict set m xpw@mc$r [expr {(([dict get $q0 xref_r] - [dict get $q0 xref_f]) - ([dict get $q0 in_r] - [dict get $q0 in_f])) * 1e12}]
         dict set m d@mc$r [expr {($d($r,r,0) + $d($r,f,0)) / 2.0}]
         foreach e {r f} { dict set m step@mc[incr i] [expr {$d($r,$e,1) - $d($r,$e,0)}] }
         # IN -> every tap up to k+1 of the pulse at k: the last pulse of the train, so its crossings
@@ -53,6 +56,7 @@ foreach r $runs { if {![dict exists $m draw$r]} { error "draw $r: its table is t
 set listed [lmap {key v} $m { expr {[regexp {^draw(\d+)$} $key -> r] ? $r : [continue]} }]
 foreach r $listed { if {$r ni $runs} { error "draw $r ran (meas.txt) but wrote no train$r.txt" } }
 mcstat pw
+mcstat xpw
 mcstat d
 mcstat step
 mcstat tapstep
