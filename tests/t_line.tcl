@@ -375,8 +375,9 @@ set ::tests(line.xcheck_mean_sampling) {
 }
 
 # ---- pulses inside the line at t = 0 (pulses::segments, fastforward, ics; train::chain) ----------
-# the seven timings of line.schedule_rules: tap (s), code-0 delay (s)
-proc tline::timings {} { list 123e-12 1.12e-9 177e-12 1.62e-9 86e-12 0.78e-9 158e-12 1.65e-9 247e-12 2.71e-9 103e-12 1.07e-9 250e-12 3.2e-9 }
+# the timings of line.schedule_rules: tap (s), code-0 delay (s); the last two the redesigned line's
+# fastest (ff schematic) and slowest (ss extracted)
+proc tline::timings {} { list 123e-12 1.12e-9 177e-12 1.62e-9 86e-12 0.78e-9 158e-12 1.65e-9 247e-12 2.71e-9 103e-12 1.07e-9 250e-12 3.2e-9 64e-12 0.8e-9 178e-12 2.7e-9 }
 set ::tests(line.segments_layout) {
     tline::src
     set q [expr {0.25 / 160e6}]
@@ -386,8 +387,12 @@ set ::tests(line.segments_layout) {
         set s [pulses::segments $m $q]
         set npw0 [expr {max(3, int(round($q / $tap)))}]
         incr n
+        set B $pulses::bounds
+        set ns [expr {[llength $B] - 1}]
+        set want {}
+        for {set k 0} {$k < $ns - 1} {incr k} { lappend want seg$k }
         set roles [lmap p $s {dict get $p role}]
-        if {$roles ne {seg0 seg1 seg2 seg3 seg4 seg5 seg6 chain wake}} { lappend bad "roles $roles" }
+        if {$roles ne [concat $want chain wake]} { lappend bad "roles $roles" }
         # every injected stretch inside the line, apart from the next by 3 taps at least
         set st {}
         foreach p $s { if {[dict get $p af] >= 0} { lappend st [list [dict get $p ar] [dict get $p af] [dict get $p role]] } }
@@ -396,21 +401,21 @@ set ::tests(line.segments_layout) {
             if {[lindex $b 0] - [lindex $a 1] < 3} { lappend bad "tap [expr {$tap * 1e12}]: [lindex $a 2] and [lindex $b 2] [expr {[lindex $b 0] - [lindex $a 1]}] taps apart" }
         }
         foreach x $st { if {[lindex $x 0] < 1 || [lindex $x 1] > 255} { lappend bad "[lindex $x 2] outside the line" } }
-        # segment s's pulse starts `discard` taps before its segment; segment 7's (the chain pulse) as
-        # many more taps back as keep the other pulses' edges at the taps feeding the unselected inputs
-        # of path 255 (0 128 192 224 240 248 252 254) `sidew` away from its own at tap 255
-        set B $pulses::bounds
-        for {set k 1} {$k < 7} {incr k} {
+        # segment s's pulse starts `discard` taps before its segment; the last one's (the chain pulse)
+        # as many more taps back as keep the other pulses' edges at the taps feeding the unselected
+        # inputs of path 255 (0 128 192 224 240 248 252 254) `sidew` away from its own at tap 255
+        set l [expr {$ns - 1}]
+        for {set k 1} {$k < $l} {incr k} {
             set p [lindex $s $k]
             if {[dict get $p af] != [lindex $B $k] - $pulses::discard} { lappend bad "segment $k starts at [dict get $p af]" }
         }
-        set a7 [dict get [lindex $s 7] af]
-        if {$a7 > [lindex $B 7] - $pulses::discard || $a7 - $npw0 <= [lindex $B 6] - $pulses::discard} { lappend bad "segment 7 starts at $a7" }
+        set a7 [dict get [lindex $s $l] af]
+        if {$a7 > [lindex $B $l] - $pulses::discard || $a7 - $npw0 <= [lindex $B $l-1] - $pulses::discard} { lappend bad "segment $l starts at $a7" }
         # no two segments start at the same tap of their oct (their pulses travel together)
-        set offs [lmap b [lrange $B 1 7] { expr {$b % 8} }]
-        if {[llength [lsort -unique $offs]] != 7} { lappend bad "segment starts at oct taps $offs" }
+        set offs [lmap b [lrange $B 1 $l] { expr {$b % 8} }]
+        if {[llength [lsort -unique $offs]] != $l} { lappend bad "segment starts at oct taps $offs" }
         set mine [list [expr {(255 - $a7 + 0.5) * $tap}] [expr {(255 - $a7 + $npw0 + 0.5) * $tap}]]
-        foreach p [lreplace $s 7 7] {
+        foreach p [lreplace $s $l $l] {
             foreach x {0 128 192 224 240 248 252 254} {
                 if {[dict get $p af] < 0} {
                     set ts [list [expr {[dict get $p L] + [dict get $m delta] + [dict get $m t0] + $x * $tap}]]
@@ -428,9 +433,9 @@ set ::tests(line.segments_layout) {
         set tstop [dict get [lindex $s end] tstop]
         set npw [expr {int(round($q / $tap))}]
         set lmax 0
-        for {set k 1} {$k < 7} {incr k} { set lmax [expr {max($lmax, [lindex $B [expr {$k + 1}]] - [lindex $B $k])}] }
+        for {set k 1} {$k < $l} {incr k} { set lmax [expr {max($lmax, [lindex $B [expr {$k + 1}]] - [lindex $B $k])}] }
         set need [expr {($lmax + $pulses::discard + $pulses::overlap + $npw) * $tap}]
-        if {$tstop < $need || $tstop < [dict get [lindex $s 7] E]} { lappend bad "tap [expr {$tap * 1e12}]: tstop [expr {$tstop * 1e9}] ns short" }
+        if {$tstop < $need || $tstop < [dict get [lindex $s $l] E]} { lappend bad "tap [expr {$tap * 1e12}]: tstop [expr {$tstop * 1e9}] ns short" }
         # the .ic line holds two taps per injected pulse
         set ic [pulses::ics $s 1.8]
         if {[llength [regexp -all -inline {=} $ic]] != 2 * [llength $st]} { lappend bad "ics: $ic" }
@@ -439,7 +444,7 @@ set ::tests(line.segments_layout) {
     set e1 [catch {pulses::segments [tline::model 40e-12 0.5e-9] $q} m1]
     set p1 [dict create af 40 ar 30]; set p2 [dict create af 50 ar 40]
     set e2 [catch {pulses::ics [list $p1 $p2] 1.8} m2]
-    list [expr {$bad eq "" && $n == 7 && $e1 && $e2}] "$n layouts[expr {$bad eq "" ? "" : ": [join [lrange $bad 0 3] {; }]"}]; too wide: [expr {$e1 ? "refused" : "accepted"}]; shared held tap: [expr {$e2 ? "refused" : "accepted"}]"
+    list [expr {$bad eq "" && $n == [llength [tline::timings]] / 2 && $e1 && $e2}] "$n layouts[expr {$bad eq "" ? "" : ": [join [lrange $bad 0 3] {; }]"}]; too wide: [expr {$e1 ? "refused" : "accepted"}]; shared held tap: [expr {$e2 ? "refused" : "accepted"}]"
 }
 set ::tests(line.fastforward) {
     tline::src

@@ -104,7 +104,7 @@ result tap [expr {($tape(r) + $tape(f)) / 2.0}]
 result range [expr {min($d(r,255) - $d(r,0), $d(f,255) - $d(f,0)) / 1000.0}]
 foreach e {r f} { result sel_delay@$e [expr {($d($e,0) - $tape($e)) / 1000.0}] }
 # the first pulse through a path after the line sat parked against the same code's later pulse:
-# 0 (woken from 255), 128 (the root train's first), 255 (the chain's pulse ahead of segment 7's)
+# 0 (woken from 255), 128 (the root train's first), 255 (the chain's pulse ahead of the last segment's)
 foreach {part c} {fine 0 root 128} {
     set qw [need $part,wake]
     foreach e {r f} { result wake@c${c}_$e [expr {[dly $qw $e] - $d($e,$c)}] }

@@ -1,10 +1,10 @@
 * dcdl delay bench: the line's delays, code steps, fine stage, pulse-width changes and the glitch
 * verdict of its code changes, from four parts run in parallel (blocks/dcdl/bench/pulses.tcl,
 * delay.stim.tcl; the probe delay.probe.sp sizes them):
-*   chain: parked at 255; eight pulses inside the line at t = 0 (.ic), one per segment (30-38 taps), every
+*   chain: parked at 255; six pulses inside the line at t = 0 (.ic), one per segment (31-53 taps), every
 *          tap's output timed, each segment's pulse read 2 taps into the next (the seam check): every
 *          tap's delay and step, INL, range, the taps' own pulse-width change; a second pulse ahead of
-*          segment 7's wakes OUT's path, segment 7's (started a few taps further back, clear of the
+*          the last segment's wakes OUT's path, the last one's (started a few taps further back, clear of the
 *          unselected inputs of path 255) gives the selector at 255;
 *   root:  parked at 128; 128 (a wake), 127, 128, started inside the line near tap 128;
 *   fine:  woken at 0 (the move 255 -> 0), fine 1..7, fine 0: the fine stage;

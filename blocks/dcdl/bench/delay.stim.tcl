@@ -8,7 +8,7 @@ namespace eval stim {}
 # the first edges through a path of the selector after the line sat parked are slower than the same
 # code's in a train (10-28 ps on the falling edge at code 0), so a figure never comes from them; what
 # they differ by is reported)
-#   chain: parked at 255; eight pulses inside the line at t = 0, one per segment (pulses::segments)
+#   chain: parked at 255; six pulses inside the line at t = 0, one per segment (pulses::segments)
 #   root:  parked at 128; 128 (wake), 127, 128: the root move both ways, started near tap 128
 #          (pulses::fastforward).  127 is the first pulse through its path: after the wake of 128
 #          (which shares only the root node with it) it read 0.6 ps (fall) and 3.3 ps (rise) slower

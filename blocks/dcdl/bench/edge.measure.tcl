@@ -19,7 +19,7 @@
 # count not as expected: an error.
 # Keys (as delay.measure.tcl's, those spec/xcheck.tsv compares): range tap step@t<j>_<e> step@c<k>_<e>
 # nonmono ins@<e> sel_delay@<e> fine_step@f<j>_<e> fine_range@<e> dpw_rel dpw_sel inl@t<j>_<e>
-# inl@c<k>_<e> glitches pwx xpw step_lock (e = r|f, IN's edge; ps unless ns: range sel_delay ins; %:
+# inl@c<k>_<e> glitches pwx xpw pwmove_<p1|p15|m15> step_lock (e = r|f, IN's edge; ps unless ns: range sel_delay ins; %:
 # dpw_rel fine_range).  The readings behind them go to detail.tsv in the run folder.
 namespace eval edge {
     variable vdd [dict get $::info vdd]
@@ -477,6 +477,12 @@ set p $R(c$k)
 result pwx [ps [expr {([dict get $p out_r] - [dict get $p out_f]) - ([dict get $p xref_r] - [dict get $p xref_f])}]]
 # the X reference's own pulse-width change at the lock code, PW(XREF) - PW(IN)
 result xpw [ps [expr {([dict get $p xref_r] - [dict get $p xref_f]) - ([dict get $p in_r] - [dict get $p in_f])}]]
+# the phase move: OUT's pulse-width change (PW(OUT) - PW(IN)) at k+1, k+15, k-15 less k's
+proc edge::pwc {p} { expr {([dict get $p out_r] - [dict get $p out_f]) - ([dict get $p in_r] - [dict get $p in_f])} }
+foreach c [list [expr {$k + 1}] [expr {min(255, $k + 15)}] [expr {max(0, $k - 15)}]] n {p1 p15 m15} {
+    if {![info exists R(c$c)]} { error "no reading at code $c (the phase move's $n)" }
+    result pwmove_$n [ps [expr {[edge::pwc $R(c$c)] - [edge::pwc $p]}]]
+}
 result glitches $glitches
 # the readings behind them (not figures)
 detail code_lock $k

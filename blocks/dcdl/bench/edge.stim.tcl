@@ -2,7 +2,7 @@
 # train.tcl are not sourced and none of their procs is used; the Gray code comes from its own table
 # (built by reflection), the probe's table (delay.probe.sp, '* PROBE: delay') is read with its own
 # arithmetic, and the pulses are placed by its own rule, laid out otherwise:
-#   taps: parked at 255; eight segments (boundaries 0 31 64 97 130 163 196 229 256), segment 0 timed by a
+#   taps: parked at 255; six segments (boundaries 0 32 65 100 149 199 256), segment 0 timed by a
 #         pulse from IN, each other by a pulse injected (.ic) 3 taps before it and read 2 taps on into
 #         the next one; a pulse injected near the line's end, a quarter period ahead of the last one,
 #         passes OUT first so that path 255 is not read cold;
@@ -36,11 +36,12 @@ namespace eval stim {
     # boundaries also keep every other pulse off the taps that feed the unselected inputs of path 255
     # (0 128 192 224 240 248 252 254) while the last segment's pulse crosses the selector (a pulse there
     # moved its tap 255 -> OUT by 10 ps: measured); stim::taps checks it.
-    # Eight segments, as many as the delay bench's: a tap that sat low inside an injected pulse at
+    # Six segments, as many as the delay bench's (the last one's pulse set back from its start as far
+    # as keeps the pulses behind it clear of path 255's unselected inputs: stim::taps): a tap that sat low inside an injected pulse at
     # t = 0 reads its next fall ~0.08 ps sooner than a parked one, so the composed IN -> tap 255 fall
     # depends on how many pulses are injected (1.1 ps a segment: 8-11 ps under one pulse from IN
     # through the parked line, tt schematic); both benches read the line with the same count.
-    variable bounds {0 31 64 97 130 163 196 229 256}
+    variable bounds {0 32 65 100 149 199 256}
     variable skip 3
     variable over 2
     variable gap0 6          ;# mid: taps between the first pulse's start and its tap
@@ -153,8 +154,10 @@ proc stim::lowseq {k set} {
     for {set m [llength $moves]} {$m >= 1} {incr m -1} {
         if {[lrange $head end-[expr {$m - 1}] end] eq [lrange $moves 0 [expr {$m - 1}]]} { set n $m; break }
     }
+    # and the phase move's far ends k+15, k-15 (line.pw_move, against k)
+    set far [list [expr {min(255, $k + 15)}] [expr {max(0, $k - 15)}]]
     set read {0}
-    foreach c [concat $head [lrange $moves $n end]] {
+    foreach c [concat $head [lrange $moves $n end] $far] {
         lappend seq [list $c 0 [expr {$c in $read ? "again" : "c$c"}]]
         lappend read $c
     }
@@ -242,7 +245,7 @@ proc stim::low {tm seq init W} {
 # waiting for the pulse before to have left OUT and those taps.
 proc stim::mid {tm seq init npw} {
     variable quiet; variable gap0
-    set tp [dict get $tm tp]; set sel0 [dict get $tm sel0]
+    set tp [dict get $tm tp]; set sel0 [dict get $tm sel0]; set t0 [dict get $tm t0]
     set rows {}; set cp $init; set prev ""
     foreach q $seq {
         lassign $q c f role
@@ -275,34 +278,50 @@ proc stim::mid {tm seq init npw} {
         set ar [expr {$af - $npw}]
         # further back while its edges and an earlier pulse's meet at a tap feeding an unselected
         # input of the other's path (both are in the line from t = 0)
-        while {$ar >= 1 && [stim::midclash $rows $c $af $ar $tp]} { incr af -1; incr ar -1 }
-        if {$ar < 1} { error "mid: pulse $role at code $c would start before the line (af $af)" }
-        set E [expr {[stim::hi [expr {($c - $ar + 0.5) * $tp}] $sel0] + 0.02e-9}]
-        set prev [dict create code $c fine 0 role $role F -1 S $S E $E af $af ar $ar via $via lv $lv gate $gate \
-            tapf [expr {($c - $af + 0.5) * $tp}] tapr [expr {($c - $ar + 0.5) * $tp}]]
+        while {$ar >= 1 && [stim::midclash $rows [dict create code $c F -1 af $af ar $ar] $tp $t0]} { incr af -1; incr ar -1 }
+        if {$ar >= 1} {
+            set E [expr {[stim::hi [expr {($c - $ar + 0.5) * $tp}] $sel0] + 0.02e-9}]
+            set prev [dict create code $c fine 0 role $role F -1 S $S E $E af $af ar $ar via $via lv $lv gate $gate \
+                tapf [expr {($c - $af + 0.5) * $tp}] tapr [expr {($c - $ar + 0.5) * $tp}]]
+        } else {
+            # it would start before the line (a fast tap against the selector and the settling: the
+            # redesigned line at ff): it comes from IN instead, as late as the injected place asked
+            # for or later, later again while it meets an earlier pulse
+            set ar [expr {$af - $npw}]
+            set W [expr {$npw * $tp}]
+            set F [expr {max(0.35e-9, ($c - $af + 0.5) * $tp - $t0 - $c * $tp)}]
+            while {[stim::midclash $rows [dict create code $c F $F W $W af -1 ar -1] $tp $t0]} { set F [expr {$F + $tp}] }
+            set tf [expr {$F + $t0 + $c * $tp}]
+            set E [expr {$F + $W + [stim::hi [expr {$t0 + $c * $tp}] $sel0] + 0.02e-9}]
+            set prev [dict create code $c fine 0 role $role F $F W $W S $S E $E af -1 ar -1 via $via lv $lv gate $gate \
+                tapf $tf tapr [expr {$tf + $W}]]
+        }
         lappend rows $prev
         set cp $c
     }
     list $rows [expr {[dict get $prev E] + 0.2e-9}]
 }
 
-# mid: the times an injected pulse (af, ar) crosses tap x, falling then rising (none before its start)
-proc stim::midat {af ar x tp} {
-    lmap a [list $af $ar] { expr {$x >= $a ? ($x - $a + 0.5) * $tp : [continue]} }
+# mid: the times a pulse crosses tap x, falling then rising: injected (af, ar: none before its start)
+# or from IN (F, W)
+proc stim::midat {p x tp t0} {
+    if {[dict get $p af] < 0} {
+        set tf [expr {[dict get $p F] + $t0 + $x * $tp}]
+        return [list $tf [expr {$tf + [dict get $p W]}]]
+    }
+    lmap a [list [dict get $p af] [dict get $p ar]] { expr {$x >= $a ? ($x - $a + 0.5) * $tp : [continue]} }
 }
-# mid: does a pulse at code c injected at (af, ar) meet one of `rows`, either's edges at a tap feeding an
+# mid: does pulse q (code, and af ar or F W) meet one of `rows`, either's edges at a tap feeding an
 # unselected input of the other's path within sidew (+ 2 % of the time between) of the other's edges
 # at its own tap
-proc stim::midclash {rows c af ar tp} {
+proc stim::midclash {rows q tp t0} {
+    set c [dict get $q code]
     foreach r $rows {
-        set rc [dict get $r code]; set raf [dict get $r af]; set rar [dict get $r ar]
-        foreach {mine theirs xs} [list [list $af $ar $c] [list $raf $rar $rc] [stim::side $c] \
-                                       [list $raf $rar $rc] [list $af $ar $c] [stim::side $rc]] {
-            lassign $mine maf mar mc
-            lassign $theirs taf tar
-            set at [stim::midat $maf $mar $mc $tp]
+        set rc [dict get $r code]
+        foreach {mine theirs xs} [list $q $r [stim::side $c] $r $q [stim::side $rc]] {
+            set at [stim::midat $mine [dict get $mine code] $tp $t0]
             foreach x $xs {
-                foreach t1 [stim::midat $taf $tar $x $tp] {
+                foreach t1 [stim::midat $theirs $x $tp $t0] {
                     foreach m $at {
                         if {abs($t1 - $m) < $stim::sidew + 0.02 * abs($t1 - $m)} { return 1 }
                     }
@@ -332,46 +351,53 @@ proc stim::taps {tm W} {
     set b1 [lindex $bounds 1]
     set rows [list [dict create code 255 fine 0 role seg0 F $F S -1 W $Wc af -1 ar -1 via {} lv {} gate -1 \
         E [expr {$F + $Wc + 0.02e-9 + [stim::hi [expr {$t0 + ($b1 + $over - 1) * $tp}]]}]]]
-    for {set s 1} {$s < $ns} {incr s} {
+    for {set s 1} {$s < $ns - 1} {incr s} {
         set af [expr {[lindex $bounds $s] - $skip}]; set ar [expr {$af - $npw}]
         if {$ar <= [lindex $bounds [expr {$s - 1}]] + $over} { error "taps: segment [expr {$s - 1}] too short for the pulse of segment $s" }
-        set upto [expr {$s + 1 < $ns ? [lindex $bounds [expr {$s + 1}]] + $over - 1 : 255}]
-        set E [stim::hi [expr {($upto - $ar + 0.5) * $tp}] [expr {$s + 1 < $ns ? 0 : $sel0}]]
+        set E [stim::hi [expr {([lindex $bounds [expr {$s + 1}]] + $over - 1 - $ar + 0.5) * $tp}]]
         lappend rows [dict create code 255 fine 0 role seg$s F -1 S -1 W $Wc af $af ar $ar via {} lv {} gate -1 E $E]
     }
-    # the pulse through OUT first: as long as the others, its rising edge `npw` taps (a quarter period)
-    # ahead of the last segment's falling one, as in a train: path 255 -> OUT read after a 4-tap pulse
-    # with 3.7 ns high between was 13 ps faster rising, 10 ps falling, than after this one (tt schematic)
-    set afl [dict get [lindex $rows end] af]
-    set waf [expr {min(255, $afl + 2 * $npw)}]
-    set war [expr {max($waf - $npw, $afl + 2)}]
-    if {$war - $afl < $npw / 2} { error "taps: no room for the pulse through OUT ahead of $afl (taps $war..$waf)" }
-    lappend rows [dict create code 255 fine 0 role warm F -1 S -1 W [expr {($waf - $war) * $tp}] af $waf ar $war via {} lv {} gate -1 \
-        E [stim::hi [expr {(255 - $war + 0.5) * $tp}] $sel0]]
-    set end 0.0
-    foreach r $rows { set end [expr {max($end, [dict get $r E])}] }
     # the last segment's pulse gives tap 255 -> OUT: no other pulse's edge at a tap feeding an
     # unselected input of path 255 within sidew (+ 2 % of the time between) of its edges at tap 255
-    # (they would meet at that input's node of the tree)
-    set last [lindex $rows end-1]
-    set me [list [expr {(255 - [dict get $last af] + 0.5) * $tp}] [expr {(255 - [dict get $last ar] + 0.5) * $tp}]]
-    foreach r $rows {
-        if {$r eq $last} continue
-        foreach x [stim::side 255] {
-            if {[dict get $r af] < 0} {
-                set ts [list [expr {$F + $t0 + $x * $tp}] [expr {$F + $Wc + $t0 + $x * $tp}]]
-            } else {
-                set ts [lmap a [list [dict get $r af] [dict get $r ar]] { expr {$x >= $a ? ($x - $a + 0.5) * $tp : [continue]} }]
-            }
-            foreach t1 $ts {
-                if {$t1 > $end} continue
-                foreach m $me {
-                    if {abs($t1 - $m) < $stim::sidew + 0.02 * abs($t1 - $m)} {
-                        error "taps: pulse [dict get $r role] at tap $x (an unselected input of path 255) near [format %.2f [expr {$t1 * 1e9}]] ns, [dict get $last role] at tap 255 at [format %.2f [expr {$m * 1e9}]] ns"
-                    }
+    # (they would meet at that input's node of the tree).  The pulses behind it run on to the line's
+    # end in step with it, so it starts `back` taps before its segment, the fewest that keep them
+    # clear (and its seam with the segment before it inside both).
+    set l [expr {$ns - 1}]
+    set first $rows
+    for {set back 0} {1} {incr back} {
+        set af [expr {[lindex $bounds $l] - $skip - $back}]; set ar [expr {$af - $npw}]
+        if {$ar <= [lindex $bounds [expr {$l - 1}]] + $over} { error "taps: no start for the last segment's pulse clear of path 255's unselected inputs" }
+        set rows $first
+        set last [dict create code 255 fine 0 role seg$l F -1 S -1 W $Wc af $af ar $ar via {} lv {} gate -1 \
+            E [stim::hi [expr {(255 - $ar + 0.5) * $tp}] $sel0]]
+        lappend rows $last
+        # the pulse through OUT first: as long as the others, its rising edge `npw` taps (a quarter period)
+        # ahead of the last segment's falling one, as in a train: path 255 -> OUT read after a 4-tap pulse
+        # with 3.7 ns high between was 13 ps faster rising, 10 ps falling, than after this one (tt schematic)
+        set waf [expr {min(255, $af + 2 * $npw)}]
+        set war [expr {max($waf - $npw, $af + 2)}]
+        if {$war - $af < $npw / 2} { error "taps: no room for the pulse through OUT ahead of $af (taps $war..$waf)" }
+        lappend rows [dict create code 255 fine 0 role warm F -1 S -1 W [expr {($waf - $war) * $tp}] af $waf ar $war via {} lv {} gate -1 \
+            E [stim::hi [expr {(255 - $war + 0.5) * $tp}] $sel0]]
+        set end 0.0
+        foreach r $rows { set end [expr {max($end, [dict get $r E])}] }
+        set me [list [expr {(255 - $af + 0.5) * $tp}] [expr {(255 - $ar + 0.5) * $tp}]]
+        set clash 0
+        foreach r $rows {
+            if {$r eq $last} continue
+            foreach x [stim::side 255] {
+                if {[dict get $r af] < 0} {
+                    set ts [list [expr {$F + $t0 + $x * $tp}] [expr {$F + $Wc + $t0 + $x * $tp}]]
+                } else {
+                    set ts [lmap a [list [dict get $r af] [dict get $r ar]] { expr {$x >= $a ? ($x - $a + 0.5) * $tp : [continue]} }]
+                }
+                foreach t1 $ts {
+                    if {$t1 > $end} continue
+                    foreach m $me { if {abs($t1 - $m) < $stim::sidew + 0.02 * abs($t1 - $m)} { set clash 1 } }
                 }
             }
         }
+        if {!$clash} break
     }
     list $rows [expr {$end + 0.25e-9}]
 }

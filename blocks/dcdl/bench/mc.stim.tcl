@@ -10,15 +10,27 @@ proc stim::text {probe info part} {
     set k [pulses::lock $m 160e6]
     set q [expr {0.25 / 160e6}]
     # parked at k+1: a pulse through path k+1 to wake it (the first edges through a path after the
-    # line sat parked are slower: no figure), four taps long so that it fits inside the line ahead of
-    # tap k+1 at t = 0 (its own edges are not read; IN then stays high far longer than a quarter
+    # line sat parked are slower: no figure), four taps (0.5 ns at least) long so that it fits inside
+    # the line ahead of tap k+1 at t = 0 (its own edges are not read; IN then stays high far longer than a quarter
     # period); then k+1 from IN, read with no change before it, and k after the one move k+1 -> k
     # (read `wread` after it, as every reading after a code change: pulses.tcl)
-    set seq [list [list [expr {$k + 1}] 0 [expr {4 * [dict get $m tap]}] wake] [list [expr {$k + 1}] 0 $q k1] [list $k 0 $q k]]
+    # then the phase move's far ends, k + 15 and k - 15 (line.pw_move: PW(OUT, c2) - PW(OUT, k) per
+    # draw), each read after its own move, after the pulse at k (whose tap readings stay those of
+    # the move k+1 -> k)
+    # (the wake pulse at least 0.5 ns wide: four of the redesigned line's 91 ps taps at tt, 0.36 ns,
+    # died in the selector in one draw of six)
+    set wpw [expr {max(4 * [dict get $m tap], 0.5e-9)}]
+    set seq [list [list [expr {$k + 1}] 0 $wpw wake] [list [expr {$k + 1}] 0 $q k1] [list $k 0 $q k]]
+    foreach {c role} [list [expr {min(255, $k + 15)}] p15 [expr {max(0, $k - 15)}] m15] { lappend seq [list $c 0 $q $role] }
     set sched [pulses::fastforward $m [pulses::schedule $m $seq [expr {$k + 1}]]]
     pulses::write $sched $m schedule.tsv
     set vecs {v(clk) v(in) v(out) v(xref)}
     for {set j 0} {$j <= $k + 1} {incr j} { lappend vecs [pulses::vec [pulses::tapnet $j]] }
+    # (and each later pulse's own tap: train.tcl reads every pulse there)
+    foreach p $sched {
+        set v [pulses::vec [pulses::tapnet [dict get $p code]]]
+        if {$v ni $vecs} { lappend vecs $v }
+    }
     for {set j 0} {$j < 8} {incr j} { lappend vecs [pulses::vec S$j] [pulses::vec SB$j] }
     # once per Monte Carlo run (the first part of a run in parts), before the draws
     set once [expr {$part in {"" p1} ? "echo \"code_lock\t$k\" >> meas.txt" : ""}]

@@ -228,7 +228,7 @@ proc pulses::schedule {m seq init {initfine 0}} {
 # edge starts at tap af, the rising one at tap ar.  From the third tap on they run as a pulse launched
 # from IN does (measured on the schematic at tt against one pulse from IN: every tap's delay within
 # 0.07 ps, both edges; the chain's seams check it in every run: delay.measure.tcl).  So a run need not
-# simulate a pulse's trip to where it is read: the chain's 256 taps are timed by eight pulses at once,
+# simulate a pulse's trip to where it is read: the chain's 256 taps are timed by seven pulses at once,
 # one per segment, and a train read near tap 128 starts there.
 namespace eval pulses {
     variable discard 4     ;# taps after an injected edge's start before a tap of it is read
@@ -237,8 +237,14 @@ namespace eval pulses {
     # different tap of its oct: the injected pulses travel together, and with equal 32-tap segments
     # they all crossed the octs' and columns' hops at the same instants (extracted, tt and ss: seams of
     # 1.5-2.4 ps at taps 192 and 224, against 0.3 ps elsewhere and on the schematic); the last seam
-    # (segment 7's first taps) kept off tap 224, where the column hop still read 0.56 ps extracted at tt
-    variable bounds {0 30 61 92 123 154 185 215 256}
+    # (the last segment's first taps) kept off tap 224, where the column hop still read 0.56 ps extracted at tt
+    # Six segments since the line redesign (issue 14): a segment must hold a pulse of a quarter of a
+    # 160 MHz period with its seams (npw + discard + overlap + 3 taps: 33 taps at the 65 ps tap of ff),
+    # and the pulses behind the chain pulse, which run on to the line's end in step with it, must keep
+    # `sidew` from its edges at the taps feeding path 255's unselected inputs: with seven or eight
+    # segments no bounds kept both at every tap from 60 to 250 ps (searched; tests/t_line.tcl
+    # line.segments_layout holds the timings).  Starts 0 7 2 6 0 3 of their octs.
+    variable bounds {0 31 66 102 152 203 256}
     variable sidew 0.25e-9 ;# no other pulse's edge at a tap feeding an unselected input of a read pulse's path this near its edges at its tap
 }
 # the injected pulse of the chain part: falling edge at tap af, rising at af - npw; L is the clk fall
@@ -276,16 +282,17 @@ proc pulses::injected {m code af npw role} {
 # the chain part: parked at 255, every group running; segment s (taps bounds(s) .. bounds(s+1)-1) is
 # timed by its own pulse, injected `discard` taps before it (segment 0's comes from IN: the run's one
 # natural pulse), each read on into the next segment for `overlap` taps (the seam check); ahead of
-# segment 7's pulse another (`wake`) goes through OUT first, so that segment 7's reaches OUT on a path
+# the last segment's pulse another (`wake`) goes through OUT first, so that the last segment's reaches OUT on a path
 # already used (the first edges through a path after the line sat parked are slower).  Returns the
-# list of pulses (seg0 .. seg6, chain = segment 7's, wake) with `tstop` on the last.
+# list of pulses (seg0 .. seg<n-2>, chain = the last segment's, wake) with `tstop` on the last.
 proc pulses::segments {m pw} {
     variable discard; variable overlap; variable bounds
     set tap [dict get $m tap]
     set npw [expr {max(3, int(round($pw / $tap)))}]
     # (segment 0 is read on the pulse from IN: the next one's stretch need only lie inside the line)
+    set ns [expr {[llength $bounds] - 1}]   ;# segments; the last is the chain pulse's
     if {[lindex $bounds 1] - $discard - $npw < 1} { error "a pulse of $npw taps does not fit ahead of segment 1's start" }
-    for {set s 2} {$s < 8} {incr s} {
+    for {set s 2} {$s < $ns} {incr s} {
         set len [expr {[lindex $bounds $s] - [lindex $bounds [expr {$s - 1}]]}]
         if {$npw + $discard + $overlap + 3 > $len} {
             error "a pulse of $npw taps ([format %.3g [expr {$pw * 1e9}]] ns at [format %.4g [expr {$tap * 1e12}]] ps a tap) does not fit the $len-tap segment [expr {$s - 1}] with its seams"
@@ -294,10 +301,10 @@ proc pulses::segments {m pw} {
     set L0 0.3e-9
     set out [list [dict create code 255 fine 0 pw $pw role seg0 L $L0 S -1 af -1 ar -1 \
         E [expr {$L0 + [pulses::d_hi $m 255 0] + $pw + $pulses::ramp}]]]
-    for {set s 1} {$s < 7} {incr s} {
+    for {set s 1} {$s < $ns - 1} {incr s} {
         lappend out [pulses::injected $m 255 [expr {[lindex $bounds $s] - $discard}] $npw seg$s]
     }
-    # segment 7's pulse (the chain pulse, read on through OUT) and the wake pulse ahead of it, as wide,
+    # the last segment's pulse (the chain pulse, read on through OUT) and the wake pulse ahead of it, as wide,
     # as far ahead as the line's end leaves room for (a high time under a pulse width would move the
     # chain pulse's falling edge: pulses.tcl hmin).  The chain pulse starts `back` taps further back
     # than the others' `discard`, the fewest that keep every other pulse's edges at the taps feeding
@@ -306,10 +313,10 @@ proc pulses::segments {m pw} {
     # and its tap 255 -> OUT read 13 ps slower rising, 7 ps falling (tt schematic)
     set side [pulses::side 255]
     for {set back 0} {1} {incr back} {
-        set a7 [expr {[lindex $bounds 7] - $discard - $back}]
-        if {$a7 - $npw <= [lindex $bounds 6] - $discard + 1} { error "no place for segment 7's pulse clear of the unselected inputs of path 255" }
+        set a7 [expr {[lindex $bounds $ns-1] - $discard - $back}]
+        if {$a7 - $npw <= [lindex $bounds $ns-2] - $discard + 1} { error "no place for the last segment's pulse clear of the unselected inputs of path 255" }
         set gap [expr {min($npw, 255 - $a7 - $npw)}]
-        if {$gap < 0.85 * $npw} { error "no room for a wake pulse of $npw taps ahead of segment 7's" }
+        if {$gap < 0.85 * $npw} { error "no room for a wake pulse of $npw taps ahead of the last segment's" }
         set chain [pulses::injected $m 255 $a7 $npw chain]
         set wake [pulses::injected $m 255 [expr {$a7 + $gap + $npw}] $npw wake]
         set mine [list [expr {(255 - $a7 + 0.5) * $tap}] [expr {(255 - $a7 + $npw + 0.5) * $tap}]]
@@ -324,14 +331,14 @@ proc pulses::segments {m pw} {
         if {!$clash} break
     }
     lappend out $chain $wake
-    # the end: every segment's pulse past its seam (both edges), segment 7's pulse out of OUT
+    # the end: every segment's pulse past its seam (both edges), the last segment's pulse out of OUT
     set t1 [expr {$L0 + [pulses::t_hi $m [expr {[lindex $bounds 1] + $overlap}]] + [dict get $m delta] + $pw}]
     set t2 0.0
-    for {set s 1} {$s < 7} {incr s} {
+    for {set s 1} {$s < $ns - 1} {incr s} {
         set len [expr {[lindex $bounds [expr {$s + 1}]] - [lindex $bounds $s]}]
         set t2 [expr {max($t2, ($len + $discard + $overlap + $npw) * $tap * $pulses::hi + $tap)}]
     }
-    set t3 [dict get [lindex $out 7] E]
+    set t3 [dict get [lindex $out $ns-1] E]
     set last [lindex $out end]
     dict set last tstop [expr {max($t1, $t2, $t3) + 0.3e-9}]
     lset out end $last

@@ -180,7 +180,7 @@ proc train::read {dir vdd {file train.txt}} {
 #       s-1's, over the `overlap` taps each segment's pulse is read into the next: over `seamtol` or
 #       `seamrel` of the mean tap (the larger) the
 #       read is an error (the composition would not hold)
-#   sel {e} OUT - tap 255 of the chain pulse (segment 7's), pw of it at OUT and at tap 255, and
+#   sel {e} OUT - tap 255 of the chain pulse (the last segment's), pw of it at OUT and at tap 255, and
 #   wake {e} the same for the shorter pulse ahead of it, xref_f/r in_f/r of segment 0's pulse
 proc train::chain {dir vdd} {
     set sched [pulses::read [file join $dir schedule.tsv]]
@@ -189,8 +189,11 @@ proc train::chain {dir vdd} {
     set vm [expr {$vdd / 2.0}]
     set tend [lindex $t end]
     foreach p $sched { set P([dict get $p role]) $p }
-    foreach r {seg0 seg1 seg2 seg3 seg4 seg5 seg6 chain wake} { if {![info exists P($r)]} { error "$dir: no pulse $r in the schedule" } }
     set B $pulses::bounds; set ov $pulses::overlap
+    set ns [expr {[llength $B] - 1}]
+    set roles {}
+    for {set s 0} {$s < $ns - 1} {incr s} { lappend roles seg$s }
+    foreach r [concat $roles chain wake] { if {![info exists P($r)]} { error "$dir: no pulse $r in the schedule" } }
     # arrival order: launch time
     set order [lsort -real -index 1 [lmap p $sched {list [dict get $p role] [dict get $p L] [dict get $p af] [dict get $p ar]}]]
     # crossings of tap j by pulse `role`, edge e: the rank of the pulse among those crossing j that way
@@ -215,8 +218,8 @@ proc train::chain {dir vdd} {
     set seam 0.0; set seamat ""
     foreach e {f r} {
         for {set j 0} {$j < [lindex $B 1]} {incr j} { dict set res tt $e $j [expr {[train::_at $j seg0 $e] - [dict get $res in_$e]}] }
-        for {set s 1} {$s < 8} {incr s} {
-            set role [expr {$s < 7 ? "seg$s" : "chain"}]
+        for {set s 1} {$s < $ns} {incr s} {
+            set role [expr {$s < $ns - 1 ? "seg$s" : "chain"}]
             set prev seg[expr {$s - 1}]
             set j0 [expr {[lindex $B $s] - 1}]
             set t0 [train::_at $j0 $role $e]

@@ -90,8 +90,8 @@ What the hand analysis changed from the thesis' Ver.2, each with its reason ther
   8 s of one core per simulated ns on the schematic and about 14 s extracted (twice that with 8
   runs sharing the machine), so each bench reads many codes from one transient: a train of
   pulses, each read at OUT at its own code, the code changed between pulses in the quiet window a
-  probe of the line's own timing predicts.  CI runs the schematic at tt/ss/ff and the extracted
-  view at tt; the extracted ss and ff (about 165 core-minutes) run in `make long`.  What the
+  probe of the line's own timing predicts.  CI runs both views at tt/ss/ff (the Monte Carlo on
+  the schematic at tt; the extracted view's from `make mc`).  What the
   trains found: the tap (158 ps at tt extracted, 247 ps at ss extracted) and the selector (about
   2.4 ns at ss extracted) miss their rows at ss, as the earlier hand runs said; the fine stage
   spans 71-100 % of a tap; a change of FINE kicks OUT to 75 % of VDD on the extracted line (a
@@ -99,9 +99,45 @@ What the hand analysis changed from the thesis' Ver.2, each with its reason ther
   2 ns (ss) to switch on the extracted line, the level-6 ones the slowest; the first edges after
   the line sat parked are 12-19 ps slower on the falling edge (the clocked inverters' stack
   nodes), which the benches take out with a first pulse that gives no figure.
-- The pulse-width mismatch row line.pw_mc (+-10 ps at 3 sigma) is out of reach by analysis:
-  the taps of a 160 MHz lock alone give ~15 ps sigma; the design's 28 ps sigma puts the
-  corrector's duty 3-sigma error above its budget (top.duty_err under mismatch).
+- The pulse-width mismatch row line.pw_mc (+-10 ps at 3 sigma) is missed: the taps of a 160 MHz
+  lock alone give ~15 ps sigma (schematic Monte Carlo).  An earlier "out of reach" record rested
+  on runs outside make and was withdrawn with the line redesign; it is listed unmet until three
+  attempts by committed benches say otherwise.
+
+## The 8-bit line redesigned for the slow corner extracted (issue 14)
+Where the time went, measured per stage on the extracted line (a pulse at code 0 through IN ->
+tap 0 .. 7 -> the eight tree levels -> the fine stage -> OUT, probed at each labelled node; runs
+outside make, 2026-12-18): the tap took 177 ps on the schematic and 245 ps extracted at ss (+38 %;
++26 % at tt, +17 % at ff), although the taps abut: each tap output carries 2.7 fF of wire (3.4
+fF hrhc) against about 6 fF of gates and diffusion, and the hrhc/lrlc wire spread (1.53x) widens
+the corner spread.  In the selector the level-5 node (inside each oct) drives its 10.7 fF O track,
+the fine stage's driver its 21.8 fF comb node N, and the fine stage's output 29 fF of lane down to
+the bottom port, 18.5 fF of it coupling to the FINE[0] and S1 lanes beside it.
+- Tap: L 0.20 -> 0.17 um and every width x1.5 (inverter 0.63/1.26, NAND 1.26/1.615 um).  Wider
+  devices shrink the wire's share of each node, so the extracted tap grows less over the
+  schematic and the ss/ff ratio falls; the shorter L sets the speed.  A sweep on a 14-tap chain
+  with the extraction's wire as lumped capacitors, then the real layout: schematic 90.5 / 129.3 /
+  64.8 ps (tt/ss/ff), extracted ss 171-180 ps (taps inside an oct / across a hop) against
+  line.tap's 58.8-190 ps.  The rows grew to HC = 3.96 um; the oct's met3 tracks are now counted
+  from the oct's top (over the mux row, off the chain; the tree column's jog levels keep their
+  spacing), and a level-2 node's n+ meets the split VSS band without a sliver.
+- OUT's lane: two empty lane pitches on each side down to the port (the coupling above).  The
+  fine stage's output inverter x1.5 (2.52/5.04 um) and its units 7.5/4.7 um at L 0.17 (the tap's
+  L) for a range of 1.2-1.6 taps on the schematic.
+- The selector is not yet fast enough: its delay stays about 2.5 ns at ss extracted (line.sel
+  1.5 ns); the clocked-inverter tree (8 levels of two-high stacks) is 1.2 ns at ss on the
+  schematic alone, and the fine stage's fixed delay (its driver into the units' off capacitance
+  and the output inverter's gates) about 0.3 ns.  What remains is a change of the tree itself
+  (fewer or faster levels, the upper levels' wiring) and of the fine stage's placement and size.
+- The chain benches time the taps with six segment pulses instead of eight: at the new ff tap (65
+  ps) a quarter-period pulse is 24 taps, and no bounds with seven or eight segments both held it
+  and kept the pulses behind the chain pulse clear of path 255's unselected inputs (searched over
+  tap times 60-250 ps).
+- New rows for what enters the duty: line.pw_lock (3 sigma of PW(XREF) - PW(OUT) at the 160 MHz
+  lock code), line.pw_move (3 sigma of PW(OUT, k +- 15) - PW(OUT, k)) and xref.pw_mc (3 sigma of
+  the X reference's own change), measured by the line's Monte Carlo bench (its train now also
+  reads k + 15 and k - 15) and compared in mean with the independent edge deck.  The X reference is
+  still the 1x copy; its 4x redraw is open.
 
 ## Process and flow
 - Corners: tt 27 C 1.8 V, ss 100 C 1.62 V, ff -40 C 1.98 V (CI); sf, fs and temperature

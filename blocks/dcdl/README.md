@@ -68,9 +68,11 @@ keep it short, each checked in every run:
 - **Pulses inside the line at t = 0**: `.ic` holds two tap outputs per pulse through the DC point (the
   tap where its falling edge starts high, the one where its rising edge starts low; the taps between
   follow) and lets go at t = 0.  From the third tap on such a pulse runs as one from IN does
-  (measured, tt schematic: every tap's delay within 0.07 ps, both edges).  The chain is timed by eight
-  pulses at once, one per segment of 30-38 taps (`pulses::segments`, 6-15 ns of simulation instead of the
-  31-60 ns of one pulse through 255 taps); each segment's pulse is read two taps into the next one,
+  (measured, tt schematic: every tap's delay within 0.07 ps, both edges).  The chain is timed by six
+  pulses at once, one per segment of 31-53 taps (`pulses::segments`; eight of 30-41 taps before the
+  line redesign, whose 65 ps tap at ff makes a quarter-period pulse 24 taps long: no bounds with seven
+  or eight segments both held it and kept the pulses behind the chain pulse clear of path 255's
+  unselected inputs over tap times of 60-250 ps); each segment's pulse is read two taps into the next one,
   where the next segment's own pulse has run 4-5 taps, and the two must agree within 0.5 ps (the
   seam, `train::chain`: 0.26 ps schematic, 0.32 ps extracted at tt), else the run is an error.
 - **Fast-forward** (`pulses::fastforward`): a train read near one code (the root move 127 <-> 128)
@@ -79,9 +81,9 @@ keep it short, each checked in every run:
 
 | bench | what | independent deck |
 |---|---|---|
-| delay (parts `chain`, `root`, `fine`, `codes`, run in parallel) | chain: parked at 255, eight segments (bounds 0 30 61 92 123 154 185 215 256, each starting at another tap of its oct) each timed by its own pulse (segment 0's from IN), one more pulse ahead of segment 7's to wake OUT's path 255 so that segment 7's reads the selector there; root: parked at 128, pulses 128 (a wake), 127 and 128, started near tap 128, their IN -> OUT composed as the chain's IN -> tap plus their own tap -> OUT; fine: woken at 0 (the move 255 -> 0), fine 1..7, fine 0; codes: parked and woken at 0, codes 1, 15, 16 (the group boundary 15 -> 16) and the moves around the 160 MHz lock code k (k-1, k, k+1, k).  Figures: delay of each edge at the measured codes, every tap's delay and step (and the code steps where both codes are measured), monotonicity, INL, range, mean tap, selector delay, line.ins (Y against XREF), fine steps and range, the taps' and the selector's pulse-width change, and the glitch verdict of every code change (each OUT edge paired with its pulse, OUT at the rails between) | edge (tt, schematic; parts `taps`, `mid`, `low`): the same codes and moves, placed and read by its own rule and arithmetic (eight chain segments of its own bounds, as many as the delay bench's: a tap that sat low inside an injected pulse at t = 0 reads its next fall ~0.08 ps sooner, so the composed IN -> tap 255 fall depends on how many pulses are injected: 1.1 ps a segment, 8-11 ps under one pulse from IN through the parked line) |
+| delay (parts `chain`, `root`, `fine`, `codes`, run in parallel) | chain: parked at 255, six segments (bounds 0 31 66 102 152 203 256, each starting at another tap of its oct) each timed by its own pulse (segment 0's from IN), one more pulse ahead of the last segment's to wake OUT's path 255 so that the last one's reads the selector there; root: parked at 128, pulses 128 (a wake), 127 and 128, started near tap 128, their IN -> OUT composed as the chain's IN -> tap plus their own tap -> OUT; fine: woken at 0 (the move 255 -> 0), fine 1..7, fine 0; codes: parked and woken at 0, codes 1, 15, 16 (the group boundary 15 -> 16) and the moves around the 160 MHz lock code k (k-1, k, k+1, k).  Figures: delay of each edge at the measured codes, every tap's delay and step (and the code steps where both codes are measured), monotonicity, INL, range, mean tap, selector delay, line.ins (Y against XREF), fine steps and range, the taps' and the selector's pulse-width change, and the glitch verdict of every code change (each OUT edge paired with its pulse, OUT at the rails between) | edge (tt, schematic; parts `taps`, `mid`, `low`): the same codes and moves, placed and read by its own rule and arithmetic (six chain segments of its own bounds, 0 32 65 100 149 199 256, as many as the delay bench's, the last segment's pulse set back as far as keeps the pulses behind it clear of path 255's unselected inputs: a tap that sat low inside an injected pulse at t = 0 reads its next fall ~0.08 ps sooner, so the composed IN -> tap 255 fall depends on how many pulses are injected: 1.1 ps a segment, 8-11 ps under one pulse from IN through the parked line) |
 | power | VDD current at 100 MHz at the 100 MHz lock code from the charge one pulse draws above the leakage, the line parked at that code (a code change's own charge is no period's) (make long: also 40 and 160 MHz); asleep (IN high): parked at codes 255 and 0 after the train, the current's mean over 1.0-1.5 ns of a transient, kept only when the one over 0.5-1.0 ns is within 0.2 % of it | supply (every corner, both views): a real 100 MHz clock, the current averaged over its second period; asleep, a 2 ns transient at codes 0 and 255, the reading at its end kept only when the one at 1 ns is within 0.2 % of it |
-| mc (parts p1..p6) | 30 draws (make mc: 200) at the 160 MHz lock code, the line parked at k+1: a pulse waking path k+1, then k+1, then k after the move k+1 -> k, each draw's table read by `train.tcl`: the step, PW(OUT) - PW(XREF) at k, IN -> each tap up to k+1 | edge (nominal) |
+| mc (parts p1..p6) | 30 draws (make mc: 200) at the 160 MHz lock code, the line parked at k+1: a pulse waking path k+1, then k+1, then k after the move k+1 -> k, then k+15 and k-15 (the phase move's far ends), each draw's table read by `train.tcl`: the step, PW(OUT) - PW(XREF) at k (line.pw_mc, line.pw_lock), PW(XREF) - PW(IN) (xref.pw_mc), OUT's pulse-width change at k+1, k+15, k-15 less k's (line.pw_move), IN -> each tap up to k+1 | edge (nominal; its codes train also reads k+15 and k-15) |
 
 The first edge through a path of the selector after the line sat parked is slower than the same
 code's later ones (tt schematic: 16-19 ps on the falling edge at code 0 when parked high; parked low,
@@ -138,9 +140,10 @@ one track per net, left-edge packing, met2 stubs from pins), `ml::pinxy` (kit pi
 
 Cells (hierarchy = the schematic's, LVS compares cell by cell):
 - `line_tap`, `line_mux`, `line_muxr`, `line_fine`: transistor level, drawn by the script on rows
-  of two heights computed from the sizes: HC = 3.20 um for the taps and tree muxes, HR = 5.72 um
+  of two heights computed from the sizes: HC = 3.96 um for the taps and tree muxes (the tap's
+  1.26/1.615 um NAND devices set it since issue 14; 3.20 um before), HR = 5.72 um
   for the root muxes (1.26/2.52 um devices beside a split-gate band) and fine stages, widths on
-  the 0.46 um site grid (3.68 um for tap, mux, muxr; 30.82 um for the fine stage).  line_muxr's
+  the 0.46 um site grid (3.68 um for tap, mux, muxr; 32.66 um for the fine stage).  line_muxr's
   n-well stops at its right edge (a level-2 node in the right slot keeps 0.145 um from the p-tap
   of the oct beside it).  Each has a body-tie column at its left edge.  Tap:
   `[VSS] A [M] | [Y] M [x] EN [VSS]`, the chain wire on met1 at one height (tap k's Y meets tap
@@ -149,13 +152,15 @@ Cells (hierarchy = the schematic's, LVS compares cell by cell):
   SB B) >= 0.51 um apart for the parent's met2.  Fine: strips of fingers (a device wider than
   the root mux's widths is split, n and p fingers counted apart; LVS adds parallel widths), per
   bit the local inverter(s) and the 2^b unit loads as one poly comb, then driver and output
-  inverter; tie columns every 10 um; N on met1.  With the final sizes a unit load is 5 n fingers
-  of 1.15 um and 2 p fingers of 1.815 um (L 0.20), the bit-2 inverters 3 + 3 fingers, so the 7
-  units are a 35-gate comb.
+  inverter; tie columns every 10 um; N on met1.  With the final sizes a unit load is 6 n fingers
+  of 1.25 um and 2 p fingers of 2.35 um (L 0.17), so the 7 units are a 42-gate comb.
 - `line_oct`: 8 taps (row 0) and 7 muxes (row 1, flipped, in-order m7_0 m6_0 m7_1 m5 m7_2 m6_1
   m7_3 so each node sits between its children), shifted 2.76 um so a leaf's A column lands on
-  T2i's chain wire and its B column on tap 2i+1's Y.  met3 tracks over the oct (y = 0.55 +
-  0.63 t): GE, S7, SB7, S6, SB6, S5, SB5, level-7 outputs, level-6 outputs, O.
+  T2i's chain wire and its B column on tap 2i+1's Y.  met3 tracks over the oct: GE at y = 0.55
+  (under the taps' contacts), then S7, SB7, S6, SB6, S5, SB5, level-7 outputs, level-6 outputs, O
+  0.63 um apart, counted from the oct's top as drawn for HC = 3.2 (y = 1.18 + 2 (HC - 3.2) +
+  0.63 t): with taller rows they stay clear of the tree column's jog levels below the O track, and
+  over the mux row rather than the taps' chain.
 - `line_ctl`, `line_gate`: kit cells by reference in hd rows with tap cells, a met3 channel
   above each row; inputs leave through the bottom edge and outputs through the top edge on met4
   at the x the parent asks for.  line_gate has 3 rows: the internal gates, then the group-enable
@@ -199,7 +204,10 @@ the others HC; with nroot 3 a stripe of S = HR - HC = 2.52 um below rows 8 and 2
   left slot and the channel's left part), XREF's at the right edge of col 0 (over the right slot
   and col 0).  OUT's: A from m0_0's Y (met3 jog at the row's high level); F2, F1, F0 by met2 stubs
   to met3 levels 1.33/1.96/2.59 um above the row's bottom, Y (OUT) to the level 0.63 um above the
-  jog, met3 into the channel's left edge and met4 lanes down to the root region.  The met4 lanes
+  jog, met3 into the channel's left edge and met4 lanes down to the root region.  OUT's lane keeps
+  two empty lane pitches (1.4 um) on each side all the way down (`dcdl::outguard`): at the 0.7 um
+  pitch it coupled 11.7 fF to FINE[0] and 6.8 fF to S1 of its 29 fF (hrhc), which slowed OUT and
+  kicked it when a FINE bit changed (line.glitch).  The met4 lanes
   of the columns (GE, S5..SB7 straps) pass over both cells.
 - X reference: the line_mux nodes (r7..r3 with nroot 3) in row -1 under col 0, the line_muxr
   nodes (r2 r1 r0) in band row 16 over col 0, r3 -> r2 on a met4 lane, r0 -> the reference fine
@@ -219,20 +227,21 @@ the others HC; with nroot 3 a stripe of S = HR - HC = 2.52 um below rows 8 and 2
   tracks, n4_*..n0_0 on the tree stubs, GE* and S*/SB* on the met4 lanes, r0..r7, M, T0..T6,
   n7_*, n6_*, FB*, FT*, N inside the cells.
 
-Fault site (tests/t_faults.tcl): `property fault_tap_open "39.520 119.550 40.520 119.810 metal2"`
+Fault site (tests/t_faults.tcl): `property fault_tap_open "39.520 142.350 40.520 142.610 metal2"`
 on dcdl: 1 um of the top hop's met2 (T127 -> oct 16) over the middle of the channel.  Erased,
 oct 16's A floats and the chain is open: flow/lvs.tcl fails ("net count differs, pin mismatch,
 top circuits do not match uniquely"; checked on a copy in the build folder); untouched it passes.
 
-Results with the committed params.tcl (l_tap 0.20, wp_nand 1.077, nroot 3, muxr 1.26/2.52, fd
-1.0/2.0, fo 1.68/3.36, fc 0.84/1.68 x 2^b with FB/FT, units 5.75/3.63 at L 0.20), this machine:
+Results with the committed params.tcl (l_tap 0.17, tap inverter 0.63/1.26, NAND 1.26/1.615, nroot
+3, muxr 1.26/2.52, fd 1.0/2.0, fo 2.52/5.04, fc 0.84/1.68 x 2^b with FB/FT, units 7.5/4.7 at L
+0.17), this machine (the layout and sign-off steps run outside make, 2026-12-18):
 Magic drc(full) 0, KLayout mr deck (feol/beol/offgrid) 0, LVS "circuits match uniquely, pins
 match" against the schematic netlist (hierarchical: line_tap, line_mux, line_muxr, line_fine,
 line_oct, line_ctl, line_gate, dcdl each compared), supplies VDD, VSS each one metal net,
-extraction nom/hrhc/lrlc loads in ngspice (nom: 16037 R, 36590 C, 4182 devices).  Footprint
-81.84 x 182.56 um = 14941 um2 (budget 15000; the stripes cost 2 x 2.52 um of height, the taller
-band 2 x 1.26 um).  Magic's extraction notes 49 warnings in line_fine: its unit loads (7 units x
-7 fingers) are MOS capacitors (source = drain) by design.
+extraction nom/hrhc/lrlc loads in ngspice (nom: 16121 R, 20468 C, 4196 devices).  Footprint
+81.84 x 206.12 um = 16869 um2 (14941 um2 before issue 14: the taller HC rows; the milestone-1
+estimate was 15000).  Magic's extraction notes warnings in line_fine: its unit loads are MOS
+capacitors (source = drain) by design.
 Not alike: a level-2 node's A/B pins sit 2.21 um above its bottom in a 5.72 um cell (an HC mux's
 at 1.37 of 3.2), so the link from its child above (B) is 0.84 um longer relative to the link from
 its child below (A) than it was with an HC node in row 8/26 (the tree's links already differed
