@@ -3,8 +3,8 @@
 # train::read).  Keys (ps unless noted; e = r|f the edge of IN):
 #   td<e>@c<k>     IN -> OUT at coarse code k (fine 0): 255 (the chain: IN -> tap 255 composed over its
 #                  segments, plus the chain pulse's tap 255 -> OUT), 127 128 (the root train: IN -> tap
-#                  from the chain, plus the pulse's own tap -> OUT), the codes train's 1 (15 16 in make
-#                  long) and those around the lock code, the fine train's 0 (the first pulse at each
+#                  from the chain, plus the pulse's own tap -> OUT), the codes train's 1 15 16 (the group
+#                  boundary: every set) and those around the lock code, the fine train's 0 (the first pulse at each
 #                  code that is not a wake)
 #   td<e>@f<j>     IN -> OUT at code 0, fine j = 0..7 (the fine train)
 #   tt<e>@t<j>     IN -> output of tap j, j = 0..255 (the chain), seam (the largest disagreement of
@@ -73,8 +73,7 @@ result code_lock $code_lock
 set cset {}
 foreach {part role} [list fine c0 root c127 root c128 codes c1 codes c15 codes c16] {
     set c [string range $role 1 end]
-    # 15 and 16 are the long set's (unless the lock code's moves read them)
-    if {$role in {c15 c16} && ![info exists P($part,$role)] && [dict get $info set] ne "long"} continue
+    # (15 and 16: the codes train reads them in every set, delay.stim.tcl)
     dict set cset $c [need $part,$role]
 }
 # the chain pulse at 255: IN -> tap 255 (composed) + its tap 255 -> OUT

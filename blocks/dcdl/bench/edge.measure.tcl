@@ -402,7 +402,7 @@ foreach part {mid low} {
 # tt(e,j) IN -> tap j (ps)
 for {set j 0} {$j < 256} {incr j} { foreach e {f r} { set tt($e,$j) [ps [dict get $ch tt $e $j]] } }
 # IN -> OUT at each measured code (ps), and PW(OUT) - PW(tap c) of the same pulse
-set codes [lsort -integer -unique [concat 0 1 127 128 255 [expr {[dict get $info set] eq "long" ? {15 16} : {}}] \
+set codes [lsort -integer -unique [concat 0 1 15 16 127 128 255 \
     [lmap c [list [expr {$k - 1}] $k [expr {$k + 1}]] { expr {$c >= 0 ? $c : [continue]} }]]]
 foreach c $codes {
     if {$c == 255} {

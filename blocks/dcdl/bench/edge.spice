@@ -2,7 +2,7 @@
 * placed by its own rule and laid out otherwise (edge.stim.tcl: neither pulses.tcl nor train.tcl), the
 * code bits from its own Gray table, every crossing found in Tcl from the wrdata table and every figure
 * composed there (edge.measure.tcl), none by meas.  Three parts run in parallel:
-*   taps: parked at 255; six segments of the chain (0 32 65 100 149 199 256), segment 0 timed by
+*   taps: parked at 255; six segments of the chain (0 32 65 100 149 202 256), segment 0 timed by
 *         a pulse from IN, the others by pulses injected (.ic) 3 taps before them and read 2 taps into
 *         the next; a pulse injected near the line's end a quarter period ahead of the last segment's
 *         passes OUT first, then the last segment's gives tap 255 -> OUT;

@@ -2,7 +2,7 @@
 # train.tcl are not sourced and none of their procs is used; the Gray code comes from its own table
 # (built by reflection), the probe's table (delay.probe.sp, '* PROBE: delay') is read with its own
 # arithmetic, and the pulses are placed by its own rule, laid out otherwise:
-#   taps: parked at 255; six segments (boundaries 0 32 65 100 149 199 256), segment 0 timed by a
+#   taps: parked at 255; six segments (boundaries 0 32 65 100 149 202 256), segment 0 timed by a
 #         pulse from IN, each other by a pulse injected (.ic) 3 taps before it and read 2 taps on into
 #         the next one; a pulse injected near the line's end, a quarter period ahead of the last one,
 #         passes OUT first so that path 255 is not read cold;
@@ -41,7 +41,7 @@ namespace eval stim {
     # t = 0 reads its next fall ~0.08 ps sooner than a parked one, so the composed IN -> tap 255 fall
     # depends on how many pulses are injected (1.1 ps a segment: 8-11 ps under one pulse from IN
     # through the parked line, tt schematic); both benches read the line with the same count.
-    variable bounds {0 32 65 100 149 199 256}
+    variable bounds {0 32 65 100 149 202 256}
     variable skip 3
     variable over 2
     variable gap0 6          ;# mid: taps between the first pulse's start and its tap
@@ -292,6 +292,11 @@ proc stim::mid {tm seq init npw} {
             set F [expr {max(0.35e-9, ($c - $af + 0.5) * $tp - $t0 - $c * $tp)}]
             while {[stim::midclash $rows [dict create code $c F $F W $W af -1 ar -1] $tp $t0]} { set F [expr {$F + $tp}] }
             set tf [expr {$F + $t0 + $c * $tp}]
+            # its change made `after` before it reaches its tap, not earlier: a reading is defined at
+            # that time after its change (a freshly switched node's falling edge keeps slowing, ~1.5 ps
+            # a ns); the change still waits for the pulse before (S above) and the pulse reaches its
+            # selectable taps long after the settling
+            set S [expr {max($S, $tf - $stim::after)}]
             set E [expr {$F + $W + [stim::hi [expr {$t0 + $c * $tp}] $sel0] + 0.02e-9}]
             set prev [dict create code $c fine 0 role $role F $F W $W S $S E $E af -1 ar -1 via $via lv $lv gate $gate \
                 tapf $tf tapr [expr {$tf + $W}]]

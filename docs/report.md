@@ -124,6 +124,11 @@ the bottom port, 18.5 fF of it coupling to the FINE[0] and S1 lanes beside it.
 - OUT's lane: two empty lane pitches on each side down to the port (the coupling above).  The
   fine stage's output inverter x1.5 (2.52/5.04 um) and its units 7.5/4.7 um at L 0.17 (the tap's
   L) for a range of 1.2-1.6 taps on the schematic.
+- What it cost: the sleep current at ss rose from 0.221 to 0.258 uA on the schematic (0.267 uA
+  extracted) against line.istat's 0.25: with IN parked high each tap's inverter pfet is off with
+  VDD across it, now 1.26 um at L 0.17.  Listed unmet; its width or threshold goes back with the
+  tap's balance (line.dpw) work.  Measured in the CI run of commit 038a560 (2026-12-18): tap 64.9 /
+  90.6 / 129.3 ps on the schematic (ff/tt/ss), 74.4 / 110.9 / 170.3 ps extracted; line.glitch met.
 - The selector is not yet fast enough: its delay stays about 2.5 ns at ss extracted (line.sel
   1.5 ns); the clocked-inverter tree (8 levels of two-high stacks) is 1.2 ns at ss on the
   schematic alone, and the fine stage's fixed delay (its driver into the units' off capacitance
