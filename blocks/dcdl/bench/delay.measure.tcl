@@ -17,7 +17,7 @@
 #   pwchg@c<k> (PW(OUT) - PW(IN)), xpw (PW(XREF) - PW(IN)), pwx (PW(OUT) - PW(XREF) at the lock code),
 #   code_lock, step_lock, glitches (windows of OUT that are not one clean pulse), moves (code changes),
 #   settle@<line> (ns: CODE pin -> select line or group enable, from the probe),
-#   wake@c<k>_<e> (the first pulse through path k after the line sat parked, k = 0, 128, 255,
+#   wake@c<k>_<e> (the first pulse through path k after the line sat parked, k = 0, 127, 255,
 #   less the same code's delay later), again@c<k>_<e> (a code read again after a move back).
 source [file join [dict get $info blockdir] bench train.tcl]
 set vdd [dict get $info vdd]
@@ -103,8 +103,8 @@ result tap [expr {($tape(r) + $tape(f)) / 2.0}]
 result range [expr {min($d(r,255) - $d(r,0), $d(f,255) - $d(f,0)) / 1000.0}]
 foreach e {r f} { result sel_delay@$e [expr {($d($e,0) - $tape($e)) / 1000.0}] }
 # the first pulse through a path after the line sat parked against the same code's later pulse:
-# 0 (woken from 255), 128 (the root train's first), 255 (the chain's pulse ahead of the last segment's)
-foreach {part c} {fine 0 root 128} {
+# 0 (woken from 255), 127 (the root train's first), 255 (the chain's pulse ahead of the last segment's)
+foreach {part c} {fine 0 root 127} {
     set qw [need $part,wake]
     foreach e {r f} { result wake@c${c}_$e [expr {[dly $qw $e] - $d($e,$c)}] }
 }

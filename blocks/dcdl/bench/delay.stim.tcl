@@ -9,11 +9,11 @@ namespace eval stim {}
 # code's in a train (10-28 ps on the falling edge at code 0), so a figure never comes from them; what
 # they differ by is reported)
 #   chain: parked at 255; six pulses inside the line at t = 0, one per segment (pulses::segments)
-#   root:  parked at 128; 128 (wake), 127, 128: the root move both ways, started near tap 128
-#          (pulses::fastforward).  127 is the first pulse through its path: after the wake of 128
-#          (which shares only the root node with it) it read 0.6 ps (fall) and 3.3 ps (rise) slower
-#          than a second pulse there (tt schematic), inside what the codes train's first pulses at
-#          1 and k-1 carry too
+#   root:  parked at 127; 127 (wake), 128 (warm: no figure), 127, 128: the root move both ways,
+#          started near tap 127 (pulses::fastforward), each read on a path used once before.  With
+#          127 read as the first pulse through its path (after a wake of 128 alone, which shares only
+#          the root node with it) the two decks, whose runs reach it 5.4 and 6.6 ns after t = 0,
+#          differed by 2 ps on its fall (the redesigned line at tt, schematic)
 #   fine:  parked at 255, woken at 0 (the move 255 -> 0), fine 1..7, fine 0 again
 #   codes: parked at 0 (255 -> 0 is the fine part's move), woken there, then codes 1, 15, 16 and the moves around the
 #          lock code k (k-1, k, k+1, k: the part already in the list is not repeated)
@@ -24,7 +24,7 @@ namespace eval stim {}
 proc stim::trains {m {set short}} {
     set q [expr {0.25 / 160e6}]
     set k [pulses::lock $m 160e6]
-    set root [list [list 128 0 $q wake] [list 127 0 $q c127] [list 128 0 $q c128]]
+    set root [list [list 127 0 $q wake] [list 128 0 $q warm] [list 127 0 $q c127] [list 128 0 $q c128]]
     set fine [list [list 0 0 $q wake]]
     for {set f 1} {$f <= 7} {incr f} { lappend fine [list 0 $f $q f$f] }
     lappend fine [list 0 0 $q c0]
@@ -41,7 +41,7 @@ proc stim::trains {m {set short}} {
         lappend codes [list $c 0 $q [expr {$c in $seen ? "again" : "c$c"}]]
         lappend seen $c
     }
-    dict create chain [list 255 $q] root [list 128 $root] fine [list 255 $fine] codes [list 0 $codes] lock $k
+    dict create chain [list 255 $q] root [list 127 $root] fine [list 255 $fine] codes [list 0 $codes] lock $k
 }
 
 proc stim::text {probe info part} {

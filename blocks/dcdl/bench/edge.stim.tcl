@@ -6,7 +6,7 @@
 #         pulse from IN, each other by a pulse injected (.ic) 3 taps before it and read 2 taps on into
 #         the next one; a pulse injected near the line's end, a quarter period ahead of the last one,
 #         passes OUT first so that path 255 is not read cold;
-#   mid:  parked at 128; 128 (not read: a path's first use after the line sat parked is slower), 127,
+#   mid:  parked at 127; 127 (not read: a path's first use after the line sat parked is slower), 128 (warm, not read), 127,
 #         128, every pulse injected at t = 0 far enough back that it reaches its tap after its code
 #         change has settled;
 #   low:  parked at 255; 0 (not read), fine 1..7, fine 0, then code 1 and the moves around the
@@ -419,7 +419,7 @@ proc stim::text {probe info part} {
     set W [expr {$stim::pwf / $fclk}]
     switch -- $part {
         taps { set init 255; lassign [stim::taps $tm $W] rows tstop }
-        mid  { set init 128; lassign [stim::mid $tm [list {128 0 wake} {127 0 c127} {128 0 c128}] 128 [expr {int(round($W / [dict get $tm tp]))}]] rows tstop }
+        mid  { set init 127; lassign [stim::mid $tm [list {127 0 wake} {128 0 warm} {127 0 c127} {128 0 c128}] 127 [expr {int(round($W / [dict get $tm tp]))}]] rows tstop }
         low  { set init 255; lassign [stim::low $tm [stim::lowseq $k [dict get $info set]] 255 $W] rows tstop }
         default { error "no part '$part' (taps mid low)" }
     }

@@ -68,9 +68,7 @@ mcstat pw
 mcstat xpw
 # line.pw_move: 3 sigma of each c2's change against k, under the row's key with c2 as its condition
 foreach c {p1 p15 m15} {
-    mcstat pwmove_$c
-    set v [lmap {key x} $m { expr {[string match pwmove_$c@mc* $key] ? $x : [continue]} }]
-    result pwmove_3s@$c [expr {3.0 * [lindex [zidal::meansd $v] 1]}]
+    result pwmove_3s@$c [dict get [mcstat pwmove_$c] 3s]
 }
 mcstat d
 mcstat step

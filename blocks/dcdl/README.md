@@ -81,7 +81,7 @@ keep it short, each checked in every run:
 
 | bench | what | independent deck |
 |---|---|---|
-| delay (parts `chain`, `root`, `fine`, `codes`, run in parallel) | chain: parked at 255, six segments (bounds 0 31 66 102 152 203 256, each starting at another tap of its oct) each timed by its own pulse (segment 0's from IN), one more pulse ahead of the last segment's to wake OUT's path 255 so that the last one's reads the selector there; root: parked at 128, pulses 128 (a wake), 127 and 128, started near tap 128, their IN -> OUT composed as the chain's IN -> tap plus their own tap -> OUT; fine: woken at 0 (the move 255 -> 0), fine 1..7, fine 0; codes: parked and woken at 0, codes 1, 15, 16 (the group boundary 15 -> 16) and the moves around the 160 MHz lock code k (k-1, k, k+1, k).  Figures: delay of each edge at the measured codes, every tap's delay and step (and the code steps where both codes are measured), monotonicity, INL, range, mean tap, selector delay, line.ins (Y against XREF), fine steps and range, the taps' and the selector's pulse-width change, and the glitch verdict of every code change (each OUT edge paired with its pulse, OUT at the rails between) | edge (tt, schematic; parts `taps`, `mid`, `low`): the same codes and moves, placed and read by its own rule and arithmetic (six chain segments of its own bounds, 0 32 65 100 149 202 256, as many as the delay bench's, the last segment's pulse set back as far as keeps the pulses behind it clear of path 255's unselected inputs: a tap that sat low inside an injected pulse at t = 0 reads its next fall ~0.08 ps sooner, so the composed IN -> tap 255 fall depends on how many pulses are injected: 1.1 ps a segment, 8-11 ps under one pulse from IN through the parked line) |
+| delay (parts `chain`, `root`, `fine`, `codes`, run in parallel) | chain: parked at 255, six segments (bounds 0 31 66 102 152 203 256, each starting at another tap of its oct) each timed by its own pulse (segment 0's from IN), one more pulse ahead of the last segment's to wake OUT's path 255 so that the last one's reads the selector there; root: parked at 127, pulses 127 (a wake), 128 (warm, no figure), 127 and 128, started near tap 127, their IN -> OUT composed as the chain's IN -> tap plus their own tap -> OUT; fine: woken at 0 (the move 255 -> 0), fine 1..7, fine 0; codes: parked and woken at 0, codes 1, 15, 16 (the group boundary 15 -> 16) and the moves around the 160 MHz lock code k (k-1, k, k+1, k).  Figures: delay of each edge at the measured codes, every tap's delay and step (and the code steps where both codes are measured), monotonicity, INL, range, mean tap, selector delay, line.ins (Y against XREF), fine steps and range, the taps' and the selector's pulse-width change, and the glitch verdict of every code change (each OUT edge paired with its pulse, OUT at the rails between) | edge (tt, schematic; parts `taps`, `mid`, `low`): the same codes and moves, placed and read by its own rule and arithmetic (six chain segments of its own bounds, 0 32 65 100 149 202 256, as many as the delay bench's, the last segment's pulse set back as far as keeps the pulses behind it clear of path 255's unselected inputs: a tap that sat low inside an injected pulse at t = 0 reads its next fall ~0.08 ps sooner, so the composed IN -> tap 255 fall depends on how many pulses are injected: 1.1 ps a segment, 8-11 ps under one pulse from IN through the parked line) |
 | power | VDD current at 100 MHz at the 100 MHz lock code from the charge one pulse draws above the leakage, the line parked at that code (a code change's own charge is no period's) (make long: also 40 and 160 MHz); asleep (IN high): parked at codes 255 and 0 after the train, the current's mean over 1.0-1.5 ns of a transient, kept only when the one over 0.5-1.0 ns is within 0.2 % of it | supply (every corner, both views): a real 100 MHz clock, the current averaged over its second period; asleep, a 2 ns transient at codes 0 and 255, the reading at its end kept only when the one at 1 ns is within 0.2 % of it |
 | mc (parts p1..p6) | 30 draws (make mc: 200) at the 160 MHz lock code, the line parked at k+1: a pulse waking path k+1, then k+1, then k after the move k+1 -> k, then k+15 and k-15 (the phase move's far ends), each draw's table read by `train.tcl`: the step, PW(OUT) - PW(XREF) at k (line.pw_mc, line.pw_lock), PW(XREF) - PW(IN) (xref.pw_mc), OUT's pulse-width change at k+1, k+15, k-15 less k's (line.pw_move), IN -> each tap up to k+1 | edge (nominal; its codes train also reads k+15 and k-15) |
 
@@ -89,7 +89,7 @@ The first edge through a path of the selector after the line sat parked is slowe
 code's later ones (tt schematic: 16-19 ps on the falling edge at code 0 when parked high; parked low,
 the first rising edge is as slow and the falling edge after it within 0.7 ps): every train starts with
 a pulse that gives no figure (`wake`), and the delay bench reports the difference (`wake@c<k>_*` for
-0, 128, 255).
+0, 127, 255).
 
 ## What the benches found (CI run of commit 038a560, 2026-12-18, the redesigned line; figures in the datasheet `make` writes)
 
@@ -105,11 +105,12 @@ a pulse that gives no figure (`wake`), and the delay bench reports the differenc
 - Before the redesign (CI run of commit fb36e60, 2026-12-17): the tap 249 ps at ss extracted,
   the selector 2.43 ns, FINE changes kicking OUT to 75 % of VDD (4 runts a train), the fine range
   57-102 %.
-- The two benches read the root move 127 <-> 128 under different pulse arrangements (the code 127
-  pulse is the first through its path since t = 0, 5.4 ns into the edge deck's run and 6.6 ns into
-  the delay bench's) and its falling edge differs by about 2 ps between them; spec/xcheck.tsv holds
-  line.step to 3.5 ps and line.inl to 2.5 ps (1 and 1.5 before; a swapped rise/fall of the steps is
-  then within the tolerance, tests/t_xcheck.tcl reports it).
+- The root move 127 <-> 128: read as the first pulse through path 127 since t = 0 (5.4 ns into the
+  edge deck's run, 6.6 ns into the delay bench's), its falling edge differed by 2 ps between the
+  two decks; both trains now warm both paths first (127 wake, 128 warm, then 127 and 128 read).
+  They still differ by 1.3 ps (127) and 0.9 ps (128) in opposite directions, so the 127 -> 128 step
+  differs by 2.2 ps against xcheck's 1 ps + 1 % (runs outside make on the CI build of 038a560,
+  2026-12-18): a failing check, not loosened; the cause is open.
 - The parked line's DC point at the default tolerances is not its leakage: at ss 100 C, code 0, the
   extracted line's DC point read 0.2396 uA where a transient from it settles within 0.5 ns to
   0.2210 uA, the value a DC point solved at reltol 1e-6, abstol 1 fA, vntol 1 nV also gives; solved
