@@ -5,7 +5,10 @@
 #                            (each change after the previous pulse has left OUT and the taps it may
 #                            select are quiet; each pulse at its tap after the change has settled;
 #                            IN high a quarter period at least); a train placed with a rule removed
-#                            (a patch on a copy of pulses.tcl, tests/cases/line/) is caught
+#                            (a patch on a copy of pulses.tcl, tests/cases/line/) is caught; the
+#                            root train's pulses spaced: each a whole number n >= 2 of 160 MHz
+#                            periods after the one before, its change wread before its nominal
+#                            arrival (earlier only for the settling)
 #   line.train_reads_glitches a clean synthetic train reads 0 glitches; a runt, an extra and a lost
 #                            OUT edge each make one; a change on a tap edge and a pulse at its tap
 #                            before the change settled are errors
@@ -111,12 +114,23 @@ set ::tests(line.schedule_rules) {
         set m [tline::model $tap $d0]
         foreach v $lv j {0 1 2 3 4 5 6 7} { if {$v ne ""} { dict set m settle$j $v; dict set m settle 6.4e-9 } }
         set tr [stim::trains $m]
-        # (the root train is checked as placed from IN: fast-forwarding only moves its start)
         foreach part {root fine codes} {
             lassign [dict get $tr $part] init seq
             set s [pulses::schedule $m $seq $init]
             incr n
             foreach v [tline::violations $m $s $init] { lappend bad "tap [expr {$tap * 1e12}] ps $part: $v" }
+            if {$part ne "root"} continue
+            # spaced: whole periods (n >= 2) after the pulse before; a change wread before the
+            # nominal arrival at its tap, or earlier
+            set T [expr {1.0 / 160e6}]
+            foreach a [lrange $s 0 end-1] b [lrange $s 1 end] {
+                set x [expr {([dict get $b L] - [dict get $a L]) / $T}]
+                if {abs($x - round($x)) > 1e-6 || round($x) < 2} { lappend bad "tap [expr {$tap * 1e12}] ps root: [dict get $b role] [format %.4f $x] periods after the pulse before" }
+                if {[dict get $b code] != [dict get $a code]} {
+                    set arr [expr {[dict get $b L] + [dict get $m delta] + [dict get $m t0] + [dict get $b code] * $tap}]
+                    if {[dict get $b S] > $arr - $pulses::wread + 1e-15} { lappend bad "tap [expr {$tap * 1e12}] ps root: [dict get $b role]'s change [format %.3f [expr {($arr - [dict get $b S]) * 1e9}]] ns before its arrival" }
+                }
+            }
         }
     }
     # the planted copies of pulses.tcl (tests/cases/line): without the rule for changes of several
@@ -448,18 +462,27 @@ set ::tests(line.segments_layout) {
 }
 set ::tests(line.fastforward) {
     tline::src
-    source [file join $tline::dir delay.stim.tcl]
-    set bad {}; set n 0; set inj 0
+    # (the Monte Carlo's train: the one the benches fast-forward)
+    source [file join $tline::dir mc.stim.tcl]
+    set bad {}; set n 0; set inj 0; set skipped 0
     foreach {tap d0} [tline::timings] {
         set m [tline::model $tap $d0]
-        lassign [dict get [stim::trains $m] root] init seq
+        lassign [stim::mcseq $m] init seq
         set nat [pulses::schedule $m $seq $init]
         set ff [pulses::fastforward $m $nat]
         incr n
         set p1 [lindex $ff 0]
-        if {[dict get $p1 af] < 0 || [dict get $p1 af] > [dict get $p1 code] - $pulses::discard} { lappend bad "tap [expr {$tap * 1e12}]: first pulse at tap [dict get $p1 af]" }
         set shift [expr {[dict get [lindex $nat end] tstop] - [dict get [lindex $ff end] tstop]}]
-        if {$shift <= 0} { lappend bad "tap [expr {$tap * 1e12}]: nothing skipped" }
+        # (a lock code near 0 leaves no room ahead of the first pulse's tap: nothing skipped, every
+        # pulse from IN as scheduled)
+        if {[dict get $p1 af] < 0} {
+            if {$shift != 0} { lappend bad "tap [expr {$tap * 1e12}]: moved with no pulse injected" }
+            if {[dict get $p1 code] - $pulses::discard > 2 * int(round([dict get $p1 pw] / $tap)) + 2} { lappend bad "tap [expr {$tap * 1e12}]: nothing injected at code [dict get $p1 code]" }
+        } else {
+            incr skipped
+            if {[dict get $p1 af] > [dict get $p1 code] - $pulses::discard} { lappend bad "tap [expr {$tap * 1e12}]: first pulse at tap [dict get $p1 af]" }
+            if {$shift <= 0} { lappend bad "tap [expr {$tap * 1e12}]: nothing skipped" }
+        }
         set pl ""
         foreach a $nat b $ff {
             if {[dict get $b af] >= 0} {
@@ -474,7 +497,7 @@ set ::tests(line.fastforward) {
     # a train whose line is not parked at the first pulse's code cannot be fast-forwarded
     set m [tline::model 123e-12 1.12e-9]
     set e1 [catch {pulses::fastforward $m [pulses::schedule $m [list [list 128 0 1.5625e-9 wake]] 255]} m1]
-    list [expr {$bad eq "" && $e1 && $inj >= $n}] "$n root trains, $inj pulses injected[expr {$bad eq "" ? "" : ": [join [lrange $bad 0 3] {; }]"}]; a moved start refused: [expr {$e1 ? "yes" : "no"}]"
+    list [expr {$bad eq "" && $e1 && $skipped >= $n / 2 && $inj >= $skipped}] "$n Monte Carlo trains, $skipped fast-forwarded, $inj pulses injected[expr {$bad eq "" ? "" : ": [join [lrange $bad 0 3] {; }]"}]; a moved start refused: [expr {$e1 ? "yes" : "no"}]"
 }
 # A synthetic chain run (pulses::segments at tap 123 ps): every tap's output with 20 ps linear
 # edges, every pulse at one tap per `tap`; `edit`: {seam s d} segment s's pulse d s slower a tap

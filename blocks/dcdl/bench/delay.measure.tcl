@@ -2,8 +2,8 @@
 # `parts`, each with schedule.tsv and train.txt: the chain read by train::chain, the trains by
 # train::read).  Keys (ps unless noted; e = r|f the edge of IN):
 #   td<e>@c<k>     IN -> OUT at coarse code k (fine 0): 255 (the chain: IN -> tap 255 composed over its
-#                  segments, plus the chain pulse's tap 255 -> OUT), 127 128 (the root train: IN -> tap
-#                  from the chain, plus the pulse's own tap -> OUT), the codes train's 1 15 16 (the group
+#                  segments, plus the chain pulse's tap 255 -> OUT), 127 128 (the root train's spaced
+#                  pulses from IN), the codes train's 1 15 16 (the group
 #                  boundary: every set) and those around the lock code, the fine train's 0 (the first pulse at each
 #                  code that is not a wake)
 #   td<e>@f<j>     IN -> OUT at code 0, fine j = 0..7 (the fine train)

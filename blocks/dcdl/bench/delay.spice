@@ -6,7 +6,8 @@
 *          tap's delay and step, INL, range, the taps' own pulse-width change; a second pulse ahead of
 *          the last segment's wakes OUT's path, the last one's (started a few taps further back, clear of the
 *          unselected inputs of path 255) gives the selector at 255;
-*   root:  parked at 128; 128 (a wake), 127, 128, started inside the line near tap 128;
+*   root:  parked at 127; 127 (a wake), 127, 128 (warm, unread), 128, every pulse from IN a whole
+*          number n >= 2 of 160 MHz periods after the one before (pulses.tcl, spaced);
 *   fine:  woken at 0 (the move 255 -> 0), fine 1..7, fine 0: the fine stage;
 *   codes: parked and woken at 0, then 1, 15, 16 and the moves around the 160 MHz lock code k (k-1, k, k+1, k).
 * A pulse read after a code change reaches its tap 2 ns after the change (pulses.tcl wread: a freshly

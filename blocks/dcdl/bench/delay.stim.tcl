@@ -9,11 +9,13 @@ namespace eval stim {}
 # code's in a train (10-28 ps on the falling edge at code 0), so a figure never comes from them; what
 # they differ by is reported)
 #   chain: parked at 255; six pulses inside the line at t = 0, one per segment (pulses::segments)
-#   root:  parked at 127; 127 (wake), 128 (warm: no figure), 127, 128: the root move both ways,
-#          started near tap 127 (pulses::fastforward), each read on a path used once before.  With
-#          127 read as the first pulse through its path (after a wake of 128 alone, which shares only
-#          the root node with it) the two decks, whose runs reach it 5.4 and 6.6 ns after t = 0,
-#          differed by 2 ps on its fall (the redesigned line at tt, schematic)
+#   root:  parked at 127; 127 (wake), 127, 128 (warm: no figure), 128: the root move, every pulse
+#          from IN and spaced (pulses::schedule): a whole number n >= 2 of 160 MHz periods after the
+#          one before, each change `wread` before its pulse's arrival, so each reading follows a pulse
+#          through the same taps and path n periods before it.  Read as the first pulse through its
+#          path, or placed by each deck's own packing, the code-127 fall differed 1.3 ps and the
+#          code-128 fall 0.9 ps the other way between the two decks (the redesigned line at tt,
+#          schematic: a stretch's falling edge depends on how long it sat still), 2.2 ps on the step
 #   fine:  parked at 255, woken at 0 (the move 255 -> 0), fine 1..7, fine 0 again
 #   codes: parked at 0 (255 -> 0 is the fine part's move), woken there, then codes 1, 15, 16 and the moves around the
 #          lock code k (k-1, k, k+1, k: the part already in the list is not repeated)
@@ -24,7 +26,8 @@ namespace eval stim {}
 proc stim::trains {m {set short}} {
     set q [expr {0.25 / 160e6}]
     set k [pulses::lock $m 160e6]
-    set root [list [list 127 0 $q wake] [list 128 0 $q warm] [list 127 0 $q c127] [list 128 0 $q c128]]
+    set T [expr {1.0 / 160e6}]
+    set root [list [list 127 0 $q wake] [list 127 0 $q c127 $T] [list 128 0 $q warm $T] [list 128 0 $q c128 $T]]
     set fine [list [list 0 0 $q wake]]
     for {set f 1} {$f <= 7} {incr f} { lappend fine [list 0 $f $q f$f] }
     lappend fine [list 0 0 $q c0]
@@ -57,7 +60,6 @@ proc stim::text {probe info part} {
         set sched [pulses::segments $m $seq]
     } else {
         set sched [pulses::schedule $m $seq $init]
-        if {$part eq "root"} { set sched [pulses::fastforward $m $sched] }
     }
     pulses::write $sched $m schedule.tsv
     set vecs {v(clk) v(in) v(out) v(xref) v(y)}

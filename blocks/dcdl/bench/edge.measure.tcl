@@ -6,7 +6,8 @@
 #         its start (its pulse's third tap on) that it and the segment before both read (their spread:
 #         the seam, > 0.5 ps an error); IN -> OUT at 255: IN -> tap 255 plus the last segment's
 #         tap 255 -> OUT, no other pulse moving a tap that feeds an unselected input of path 255 then
-#   mid:  127 and 128: IN -> tap (taps) plus the pulse's own tap -> OUT
+#   mid:  127 and 128: IN -> OUT of the spaced pulses from IN (an injected one: IN -> tap (taps)
+#         plus its own tap -> OUT)
 #   low:  0 (fine 0..7), 1 and the codes around the lock code: IN -> OUT of their first reading
 # Each pulse of mid and low owns OUT from its code change to the next one: one falling and one rising
 # crossing, OUT at the rails (10 %) 0.25 ns away from them, Y following; anything else is a glitch of

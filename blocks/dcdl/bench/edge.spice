@@ -6,7 +6,8 @@
 *         a pulse from IN, the others by pulses injected (.ic) 3 taps before them and read 2 taps into
 *         the next; a pulse injected near the line's end a quarter period ahead of the last segment's
 *         passes OUT first, then the last segment's gives tap 255 -> OUT;
-*   mid:  parked at 128; 128 (unread), 127, 128, all injected far enough back in the line;
+*   mid:  parked at 127; 127 (unread), 127, 128 (unread), 128, every pulse from IN a whole number
+*         n >= 2 of 160 MHz periods after the one before (its own rule: edge.stim.tcl stim::spaced);
 *   low:  parked at 255; 0 (unread), fine 1..7, fine 0, codes 1, 15, 16, then k-1 k k+1 (k the 160 MHz lock
 *         code from the delay bench's probe), every pulse from IN.
 * At tt (the figures at every corner and view come from delay.spice; this deck checks how they are measured).

@@ -6,9 +6,9 @@
 #         pulse from IN, each other by a pulse injected (.ic) 3 taps before it and read 2 taps on into
 #         the next one; a pulse injected near the line's end, a quarter period ahead of the last one,
 #         passes OUT first so that path 255 is not read cold;
-#   mid:  parked at 127; 127 (not read: a path's first use after the line sat parked is slower), 128 (warm, not read), 127,
-#         128, every pulse injected at t = 0 far enough back that it reaches its tap after its code
-#         change has settled;
+#   mid:  parked at 127; 127 (not read: a path's first use after the line sat parked is slower), 127,
+#         128 (warm, not read), 128, every pulse from IN a whole number of 160 MHz periods after the
+#         one before (stim::spaced);
 #   low:  parked at 255; 0 (not read), fine 1..7, fine 0, then code 1 and the moves around the
 #         160 MHz lock code k (k-1, k, k+1), every pulse launched from IN.
 # Every pulse is T/4 low (T = 1/160 MHz), IN high at least T/4 between pulses.
@@ -44,7 +44,6 @@ namespace eval stim {
     variable bounds {0 32 65 100 149 202 256}
     variable skip 3
     variable over 2
-    variable gap0 6          ;# mid: taps between the first pulse's start and its tap
     variable after 2.0e-9    ;# a pulse read after a code change is at its tap this long after the change at least (the delay bench's definition: a freshly switched node's falling edge keeps slowing for ns)
     variable sidew 0.22e-9   ;# a reading's edges this far (+ 2 % of the time between) from any other pulse's at the taps feeding unselected inputs of its path
 }
@@ -239,74 +238,62 @@ proc stim::low {tm seq init W} {
     list $rows [expr {[dict get $prev E] + 0.2e-9}]
 }
 
-# mid: every pulse injected at t = 0; pulse i's falling edge reaches tap j at about (j - af + 1/2) tap,
-# its rising edge (j - ar + 1/2) tap.  The first starts gap0 taps before its tap; each next one as far
-# back as needed for its lowest selectable tap to be reached after its change has settled, the change
-# waiting for the pulse before to have left OUT and those taps.
-proc stim::mid {tm seq init npw} {
-    variable quiet; variable gap0
-    set tp [dict get $tm tp]; set sel0 [dict get $tm sel0]; set t0 [dict get $tm t0]
+# mid: the root move, every pulse from IN and spaced: each a whole number n >= 2 of fclk periods
+# after the one before (the least n that keeps the rules of `low`: the change after the pulse before
+# has left OUT and the taps the change may select, the pulse reaching those taps after the settling,
+# no meeting at an unselected input: stim::midclash, both ways), a change `after` before the pulse's nominal arrival at its tap
+# (earlier only where the settling at the lowest selectable tap needs it).  So each reading follows a
+# pulse through the same taps and path n periods before it, whatever this deck's timing is: a
+# stretch's falling edge depends on how long it sat still (placed by each deck's own packing, the
+# two decks' code-127 and code-128 falls differed 1.3 and 0.9 ps, the 127 -> 128 step 2.2 ps).
+proc stim::spaced {tm seq init W} {
+    variable ramp; variable quiet; variable fclk
+    set t0 [dict get $tm t0]; set tp [dict get $tm tp]; set sel0 [dict get $tm sel0]
+    set T [expr {1.0 / $fclk}]
     set rows {}; set cp $init; set prev ""
     foreach q $seq {
         lassign $q c f role
         if {$f != 0} { error "mid: fine 0 only" }
         set via [expr {$c != $cp ? [stim::via $cp $c] : {}}]
         set lv [stim::levels $cp $c]
-        set S -1; set gate -1
+        set opens [expr {[stim::last $c] > [stim::last $cp]}]
         if {$prev eq ""} {
             if {$c != $cp} { error "mid: the line must be parked at the first pulse's code" }
-            set af [expr {$c - $gap0}]
+            set F [expr {0.35e-9 + $ramp / 2 + [dict get $tm lat]}]
+            set S -1
         } else {
-            set ar0 [dict get $prev ar]
+            set Fp [dict get $prev F]
             set clear [list [dict get $prev E]]
-            foreach v $via { lappend clear [stim::hi [expr {($v - $ar0 + 0.5) * $tp}]] }
-            # (a move that opens groups: the pulse before past the old line's last running tap too)
-            if {[stim::last $c] > [stim::last $cp]} {
-                if {$c > [stim::last $cp]} { error "mid: a pulse through a gate its own move opens" }
-                set gate [stim::last $cp]
-                lappend clear [stim::hi [expr {($gate - $ar0 + 0.5) * $tp}]]
+            foreach v $via {
+                if {$v <= [stim::last $cp]} { lappend clear [expr {$Fp + $W + 0.02e-9 + [stim::hi [expr {$t0 + $v * $tp}]]}] }
             }
-            set S [expr {[tcl::mathfunc::max {*}$clear] + $quiet}]
-            set vmin [tcl::mathfunc::min {*}[concat $via $c]]
-            # lo((vmin - af + 1/2) tap) >= S + settle
-            set need [expr {($S + [stim::settle $tm $lv] + $stim::eabs) / (1 - $stim::etap) / $tp}]
-            set af [expr {int(floor($vmin + 0.5 - $need))}]
-            # and its nominal arrival at its own tap `after` past the change (the reading's definition)
-            set af [expr {min($af, int(floor($c + 0.5 - ($S + $stim::after) / $tp)))}]
-            set af [expr {min($af, $ar0 - $npw - 1, $c - $gap0)}]
+            if {$opens} { lappend clear [expr {$Fp + $W + 0.02e-9 + [stim::hi [expr {$t0 + [stim::last $cp] * $tp}]]}] }
+            set Sc [expr {[tcl::mathfunc::max {*}$clear] + $quiet}]
+            set found 0
+            for {set n 2} {$n <= 12} {incr n} {
+                set F [expr {$Fp + $n * $T}]
+                if {$F < $Fp + 2 * $W} continue
+                set S $Sc
+                if {$c != $cp} {
+                    set vmin [tcl::mathfunc::min {*}$via]
+                    set S [expr {min($F + $t0 + $c * $tp - $stim::after, $F + [stim::lo [expr {$t0 + $vmin * $tp}]] - [stim::settle $tm $lv])}]
+                    if {$opens && $c > [stim::last $cp]} { error "mid: a pulse through a gate its own move opens" }
+                    if {$S < $Sc} continue
+                }
+                if {[stim::midclash $rows [dict create code $c F $F W $W af -1 ar -1] $tp $t0]} continue
+                set found 1; break
+            }
+            if {!$found} { error "mid: pulse $role at code $c: no spacing of 2 to 12 periods keeps the rules" }
         }
-        set ar [expr {$af - $npw}]
-        # further back while its edges and an earlier pulse's meet at a tap feeding an unselected
-        # input of the other's path (both are in the line from t = 0)
-        while {$ar >= 1 && [stim::midclash $rows [dict create code $c F -1 af $af ar $ar] $tp $t0]} { incr af -1; incr ar -1 }
-        if {$ar >= 1} {
-            set E [expr {[stim::hi [expr {($c - $ar + 0.5) * $tp}] $sel0] + 0.02e-9}]
-            set prev [dict create code $c fine 0 role $role F -1 S $S E $E af $af ar $ar via $via lv $lv gate $gate \
-                tapf [expr {($c - $af + 0.5) * $tp}] tapr [expr {($c - $ar + 0.5) * $tp}]]
-        } else {
-            # it would start before the line (a fast tap against the selector and the settling: the
-            # redesigned line at ff): it comes from IN instead, as late as the injected place asked
-            # for or later, later again while it meets an earlier pulse
-            set ar [expr {$af - $npw}]
-            set W [expr {$npw * $tp}]
-            set F [expr {max(0.35e-9, ($c - $af + 0.5) * $tp - $t0 - $c * $tp)}]
-            while {[stim::midclash $rows [dict create code $c F $F W $W af -1 ar -1] $tp $t0]} { set F [expr {$F + $tp}] }
-            set tf [expr {$F + $t0 + $c * $tp}]
-            # its change made `after` before it reaches its tap, not earlier: a reading is defined at
-            # that time after its change (a freshly switched node's falling edge keeps slowing, ~1.5 ps
-            # a ns); the change still waits for the pulse before (S above) and the pulse reaches its
-            # selectable taps long after the settling
-            set S [expr {max($S, $tf - $stim::after)}]
-            set E [expr {$F + $W + [stim::hi [expr {$t0 + $c * $tp}] $sel0] + 0.02e-9}]
-            set prev [dict create code $c fine 0 role $role F $F W $W S $S E $E af -1 ar -1 via $via lv $lv gate $gate \
-                tapf $tf tapr [expr {$tf + $W}]]
-        }
+        set E [expr {$F + $W + 0.02e-9 + [stim::hi [expr {$t0 + $c * $tp}] $sel0]}]
+        set prev [dict create code $c fine 0 role $role F $F S $S E $E W $W af -1 ar -1 \
+            via $via lv $lv gate [expr {$opens ? [stim::last $cp] : -1}] \
+            tapf [expr {$F + $t0 + $c * $tp}] tapr [expr {$F + $W + $t0 + $c * $tp}]]
         lappend rows $prev
         set cp $c
     }
     list $rows [expr {[dict get $prev E] + 0.2e-9}]
 }
-
 # mid: the times a pulse crosses tap x, falling then rising: injected (af, ar: none before its start)
 # or from IN (F, W)
 proc stim::midat {p x tp t0} {
@@ -419,7 +406,7 @@ proc stim::text {probe info part} {
     set W [expr {$stim::pwf / $fclk}]
     switch -- $part {
         taps { set init 255; lassign [stim::taps $tm $W] rows tstop }
-        mid  { set init 127; lassign [stim::mid $tm [list {127 0 wake} {128 0 warm} {127 0 c127} {128 0 c128}] 127 [expr {int(round($W / [dict get $tm tp]))}]] rows tstop }
+        mid  { set init 127; lassign [stim::spaced $tm [list {127 0 wake} {127 0 c127} {128 0 warm} {128 0 c128}] 127 $W] rows tstop }
         low  { set init 255; lassign [stim::low $tm [stim::lowseq $k [dict get $info set]] 255 $W] rows tstop }
         default { error "no part '$part' (taps mid low)" }
     }

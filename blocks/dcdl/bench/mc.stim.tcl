@@ -4,9 +4,8 @@
 source [file join [file dirname [info script]] pulses.tcl]
 namespace eval stim {}
 
-proc stim::text {probe info part} {
-    if {[dict get $probe late] > 0} { error "the probe's pulse left OUT after its code change: the line is slower than the probe allows" }
-    set m [pulses::model $probe]
+# the train of a draw: {init seq} (pulses::schedule), k the 160 MHz lock code at the model's timing
+proc stim::mcseq {m} {
     set k [pulses::lock $m 160e6]
     set q [expr {0.25 / 160e6}]
     # parked at k+1: a pulse through path k+1 to wake it (the first edges through a path after the
@@ -22,7 +21,14 @@ proc stim::text {probe info part} {
     set wpw [expr {max(4 * [dict get $m tap], 0.5e-9)}]
     set seq [list [list [expr {$k + 1}] 0 $wpw wake] [list [expr {$k + 1}] 0 $q k1] [list $k 0 $q k]]
     foreach {c role} [list [expr {min(255, $k + 15)}] p15 [expr {max(0, $k - 15)}] m15] { lappend seq [list $c 0 $q $role] }
-    set sched [pulses::fastforward $m [pulses::schedule $m $seq [expr {$k + 1}]]]
+    list [expr {$k + 1}] $seq
+}
+proc stim::text {probe info part} {
+    if {[dict get $probe late] > 0} { error "the probe's pulse left OUT after its code change: the line is slower than the probe allows" }
+    set m [pulses::model $probe]
+    set k [pulses::lock $m 160e6]
+    lassign [stim::mcseq $m] init seq
+    set sched [pulses::fastforward $m [pulses::schedule $m $seq $init]]
     pulses::write $sched $m schedule.tsv
     set vecs {v(clk) v(in) v(out) v(xref)}
     for {set j 0} {$j <= $k + 1} {incr j} { lappend vecs [pulses::vec [pulses::tapnet $j]] }

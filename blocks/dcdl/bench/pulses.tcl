@@ -158,17 +158,20 @@ proc pulses::sideclash {m earlier p} {
 # the first gated tap of code c (the first tap of group floor(c/8) + 2), 256 when none is
 proc pulses::gate {c} { expr {min(256, 8 * ($c / 8 + 2))} }
 
-# Schedule a sequence: seq is a list of pulses {code fine pw ?role?}; init the code (and fine) the
-# line holds at t = 0 (parked, IN high).  Returns a list of dicts: code fine pw role L (clk falls) S
-# (the change before it; -1 when none) E (its OUT rise, upper bound), plus the end time as the last
-# element's `tstop`.
+# Schedule a sequence: seq is a list of pulses {code fine pw ?role? ?period?}; init the code (and
+# fine) the line holds at t = 0 (parked, IN high).  A pulse with a period is spaced: launched a whole
+# number n >= 2 of periods after the pulse before (the least n that keeps every rule below), its
+# change (if any) made exactly `wread` before its nominal arrival at its tap, so that everything the
+# line saw before a reading is set by the rule alone (spacing).  Returns a list of dicts: code fine pw
+# role L (clk falls) S (the change before it; -1 when none) E (its OUT rise, upper bound), plus the
+# end time as the last element's `tstop`.
 proc pulses::schedule {m seq init {initfine 0}} {
     variable margin; variable hmin; variable ramp
     set out {}
     set prev ""
     set delta [dict get $m delta]
     foreach p $seq {
-        lassign $p c f pw role
+        lassign $p c f pw role per
         if {$c < 0 || $c > 255 || $f < 0 || $f > 7} { error "pulse $p: code 0..255, fine 0..7" }
         if {$prev eq ""} {
             # from the parked line: the change first (if any), then the first pulse
@@ -203,14 +206,18 @@ proc pulses::schedule {m seq init {initfine 0}} {
             if {$opens && $c >= $g} {
                 set Lmin [expr {max($Lmin, $S + [dict get $m gesettle] - $delta - [pulses::t_lo $m [expr {$g - 1}]])}]
             }
-            set L [pulses::launch $m $Lmin $S $pw [lsearch -all -inline -not -exact $via $c] $st]
-            # later while its edges and an earlier pulse's meet at a tap feeding an unselected input of
-            # the other's path (they would meet at that input's node of the tree: a pulse trailing the
-            # root move's reading by ~33 taps crossed tap 96 of path 127 as it did, 2.9 ps on its fall)
-            set tries 0
-            while {[pulses::sideclash $m $out [dict create code $c pw $pw role $role L $L]]} {
-                if {[incr tries] > 400} { error "pulse $role at code $c: no launch clear of the unselected inputs of the paths read" }
-                set L [pulses::launch $m [expr {$L + 0.05e-9}] $S $pw [lsearch -all -inline -not -exact $via $c] $st]
+            if {$per ne ""} {
+                lassign [pulses::spaced $m $prev $c $f $pw $role $per $S $st $arr $opens $g $via] L S
+            } else {
+                set L [pulses::launch $m $Lmin $S $pw [lsearch -all -inline -not -exact $via $c] $st]
+                # later while its edges and an earlier pulse's meet at a tap feeding an unselected input of
+                # the other's path (they would meet at that input's node of the tree: a pulse trailing the
+                # root move's reading by ~33 taps crossed tap 96 of path 127 as it did, 2.9 ps on its fall)
+                set tries 0
+                while {[pulses::sideclash $m $out [dict create code $c pw $pw role $role L $L]]} {
+                    if {[incr tries] > 400} { error "pulse $role at code $c: no launch clear of the unselected inputs of the paths read" }
+                    set L [pulses::launch $m [expr {$L + 0.05e-9}] $S $pw [lsearch -all -inline -not -exact $via $c] $st]
+                }
             }
         }
         set E [expr {$L + $delta + $pw + [pulses::d_hi $m $c $f] + $ramp}]
@@ -219,6 +226,43 @@ proc pulses::schedule {m seq init {initfine 0}} {
     }
     lset out end [dict set prev tstop [expr {[dict get $prev E] + 0.3e-9}]]
     return $out
+}
+
+# A spaced pulse (pulses::schedule): the least n >= 2 for which the launch L = pL + n * per keeps the
+# rules of an ordinary launch: the change S (made `wread` before the pulse's nominal arrival at its
+# tap, earlier only where the settling needs it; with code and fine unchanged S is Smin, the
+# window's start) after the pulse before has cleared
+# (Smin, the earliest change pulses::schedule found), the pulse at every tap the change may select only after the settling, IN
+# high at least as long as the pulse before was low, no meeting at an unselected input.  The pulse
+# before's edges at the taps it shares with this one then came exactly n periods earlier whatever the
+# line's timing: the falling edge through a stretch of the line depends on how long it sat still
+# before (tt schematic: the root move's code-127 fall moved 1.3 ps, its 128 fall 0.9 ps the other
+# way, between two trains that spaced them differently; spaced 12.0, 12.5 and 13 ns both moved by
+# 0.35 ps a ns, their difference, the step, by under 0.05 ps).  Returns {L S}.
+proc pulses::spaced {m prev c f pw role per Smin st arr opens g via} {
+    variable hmin; variable wread
+    set delta [dict get $m delta]
+    set pc [dict get $prev code]; set pf [dict get $prev fine]; set pL [dict get $prev L]; set ppw [dict get $prev pw]
+    if {$per <= 0} { error "pulse $role: spacing period $per" }
+    upvar 1 out out
+    for {set n 2} {$n <= 12} {incr n} {
+        set L [expr {$pL + $n * $per}]
+        if {$L < $pL + $ppw + max($hmin, $ppw)} continue
+        # (no change: S stays the window's start, as in an ordinary launch)
+        set S $Smin
+        if {$c != $pc || $f != $pf} {
+            # `wread` before its nominal arrival, earlier where the early arrival at the lowest tap
+            # the change may select asks for the settling first (a long line: lo's 5 % of the trip)
+            set S [expr {min($L + $delta + [dict get $m t0] + $c * [dict get $m tap] - $wread, $L + $delta + min($arr, [pulses::t_lo $m [tcl::mathfunc::min {*}$via]]) - $st)}]
+            if {$opens && $c >= $g} { set S [expr {min($S, $L + $delta + [pulses::t_lo $m [expr {$g - 1}]] - [dict get $m gesettle])}] }
+            if {$S < $Smin} continue
+        }
+        if {$L < $S + $st - $delta - $arr} continue
+        if {$c != $pc && [pulses::launch $m $L $S $pw [lsearch -all -inline -not -exact $via $c] $st] != $L} continue
+        if {[pulses::sideclash $m $out [dict create code $c pw $pw role $role L $L]]} continue
+        return [list $L $S]
+    }
+    error "pulse $role at code $c: no launch 2 to 12 periods of [format %.4g [expr {$per * 1e9}]] ns after the pulse before keeps the rules"
 }
 
 # ---- pulses already inside the line at t = 0 -------------------------------------------------------
@@ -361,12 +405,14 @@ proc pulses::fastforward {m sched} {
             set af [expr {int(floor(($at - $L - $delta - $t0) / $tap))}]
             set npw [expr {int(round([dict get $p pw] / $tap))}]
             if {$af - $npw >= 1} continue
-            if {$L >= $at + 0.3e-9} continue
+            # (1 fs: at = L - 0.3 ns read back as short of L by rounding looped for ever)
+            if {$L >= $at + 0.3e-9 - 1e-15} continue
             set at [expr {$L - 0.3e-9}]; set redo 1; break
         }
         if {!$redo} break
     }
-    if {$at <= 0} { return $sched }
+    # (nothing to skip: a lock code too low to start a pulse inside the line; every pulse from IN)
+    if {$at <= 0} { return [lmap p $sched { dict merge $p {af -1 ar -1} }] }
     set out {}
     foreach p $sched {
         set L [dict get $p L]

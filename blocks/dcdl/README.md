@@ -75,13 +75,20 @@ keep it short, each checked in every run:
   unselected inputs over tap times of 60-250 ps); each segment's pulse is read two taps into the next one,
   where the next segment's own pulse has run 4-5 taps, and the two must agree within 0.5 ps (the
   seam, `train::chain`: 0.26 ps schematic, 0.32 ps extracted at tt), else the run is an error.
-- **Fast-forward** (`pulses::fastforward`): a train read near one code (the root move 127 <-> 128)
-  starts at the instant its first pulse is 4 taps short of its tap, every pulse already launched placed
-  inside the line there.
+- **Fast-forward** (`pulses::fastforward`): a train read near one code (the Monte Carlo's, at the
+  lock code) starts at the instant its first pulse is 4 taps short of its tap, every pulse already
+  launched placed inside the line there.
+- **Spaced** pulses (a period in the train's list, `pulses::schedule`): the root move's pulses come
+  from IN, each a whole number n >= 2 of 160 MHz periods after the one before (the least n that
+  keeps the rules above), a change made `wread` before the pulse's nominal arrival.  A stretch's
+  falling edge depends on how long it sat still (tt schematic: 12.0, 12.5 and 13 ns spacing moved
+  the code-127 fall by 0.35 ps a ns, 6.25 ns by 3.6 ps; the spacing two pulses back moved nothing),
+  so each reading follows a pulse through the same taps and path at a spacing the rule sets, not
+  the deck's packing.
 
 | bench | what | independent deck |
 |---|---|---|
-| delay (parts `chain`, `root`, `fine`, `codes`, run in parallel) | chain: parked at 255, six segments (bounds 0 31 66 102 152 203 256, each starting at another tap of its oct) each timed by its own pulse (segment 0's from IN), one more pulse ahead of the last segment's to wake OUT's path 255 so that the last one's reads the selector there; root: parked at 127, pulses 127 (a wake), 128 (warm, no figure), 127 and 128, started near tap 127, their IN -> OUT composed as the chain's IN -> tap plus their own tap -> OUT; fine: woken at 0 (the move 255 -> 0), fine 1..7, fine 0; codes: parked and woken at 0, codes 1, 15, 16 (the group boundary 15 -> 16) and the moves around the 160 MHz lock code k (k-1, k, k+1, k).  Figures: delay of each edge at the measured codes, every tap's delay and step (and the code steps where both codes are measured), monotonicity, INL, range, mean tap, selector delay, line.ins (Y against XREF), fine steps and range, the taps' and the selector's pulse-width change, and the glitch verdict of every code change (each OUT edge paired with its pulse, OUT at the rails between) | edge (tt, schematic; parts `taps`, `mid`, `low`): the same codes and moves, placed and read by its own rule and arithmetic (six chain segments of its own bounds, 0 32 65 100 149 202 256, as many as the delay bench's, the last segment's pulse set back as far as keeps the pulses behind it clear of path 255's unselected inputs: a tap that sat low inside an injected pulse at t = 0 reads its next fall ~0.08 ps sooner, so the composed IN -> tap 255 fall depends on how many pulses are injected: 1.1 ps a segment, 8-11 ps under one pulse from IN through the parked line) |
+| delay (parts `chain`, `root`, `fine`, `codes`, run in parallel) | chain: parked at 255, six segments (bounds 0 31 66 102 152 203 256, each starting at another tap of its oct) each timed by its own pulse (segment 0's from IN), one more pulse ahead of the last segment's to wake OUT's path 255 so that the last one's reads the selector there; root: parked at 127, pulses 127 (a wake), 127, 128 (warm, no figure) and 128, spaced (12.5 ns at tt), each read IN -> OUT; fine: woken at 0 (the move 255 -> 0), fine 1..7, fine 0; codes: parked and woken at 0, codes 1, 15, 16 (the group boundary 15 -> 16) and the moves around the 160 MHz lock code k (k-1, k, k+1, k).  Figures: delay of each edge at the measured codes, every tap's delay and step (and the code steps where both codes are measured), monotonicity, INL, range, mean tap, selector delay, line.ins (Y against XREF), fine steps and range, the taps' and the selector's pulse-width change, and the glitch verdict of every code change (each OUT edge paired with its pulse, OUT at the rails between) | edge (tt, schematic; parts `taps`, `mid`, `low`): the same codes and moves, placed and read by its own rule and arithmetic (six chain segments of its own bounds, 0 32 65 100 149 202 256, as many as the delay bench's, the last segment's pulse set back as far as keeps the pulses behind it clear of path 255's unselected inputs: a tap that sat low inside an injected pulse at t = 0 reads its next fall ~0.08 ps sooner, so the composed IN -> tap 255 fall depends on how many pulses are injected: 1.1 ps a segment, 8-11 ps under one pulse from IN through the parked line) |
 | power | VDD current at 100 MHz at the 100 MHz lock code from the charge one pulse draws above the leakage, the line parked at that code (a code change's own charge is no period's) (make long: also 40 and 160 MHz); asleep (IN high): parked at codes 255 and 0 after the train, the current's mean over 1.0-1.5 ns of a transient, kept only when the one over 0.5-1.0 ns is within 0.2 % of it | supply (every corner, both views): a real 100 MHz clock, the current averaged over its second period; asleep, a 2 ns transient at codes 0 and 255, the reading at its end kept only when the one at 1 ns is within 0.2 % of it |
 | mc (parts p1..p6) | 30 draws (make mc: 200) at the 160 MHz lock code, the line parked at k+1: a pulse waking path k+1, then k+1, then k after the move k+1 -> k, then k+15 and k-15 (the phase move's far ends), each draw's table read by `train.tcl`: the step, PW(OUT) - PW(XREF) at k (line.pw_mc, line.pw_lock), PW(XREF) - PW(IN) (xref.pw_mc), OUT's pulse-width change at k+1, k+15, k-15 less k's (line.pw_move), IN -> each tap up to k+1 | edge (nominal; its codes train also reads k+15 and k-15) |
 
@@ -105,12 +112,13 @@ a pulse that gives no figure (`wake`), and the delay bench reports the differenc
 - Before the redesign (CI run of commit fb36e60, 2026-12-17): the tap 249 ps at ss extracted,
   the selector 2.43 ns, FINE changes kicking OUT to 75 % of VDD (4 runts a train), the fine range
   57-102 %.
-- The root move 127 <-> 128: read as the first pulse through path 127 since t = 0 (5.4 ns into the
-  edge deck's run, 6.6 ns into the delay bench's), its falling edge differed by 2 ps between the
-  two decks; both trains now warm both paths first (127 wake, 128 warm, then 127 and 128 read).
-  They still differ by 1.3 ps (127) and 0.9 ps (128) in opposite directions, so the 127 -> 128 step
-  differs by 2.2 ps against xcheck's 1 ps + 1 % (runs outside make on the CI build of 038a560,
-  2026-12-18): a failing check, not loosened; the cause is open.
+- The root move 127 <-> 128: placed by each deck's own packing (pulses injected near tap 127, a
+  warm pulse through 128 first), the code-127 fall differed by 1.3 ps and the code-128 fall by
+  0.9 ps the other way between the two decks, the 127 -> 128 step by 2.2 ps against xcheck's
+  1 ps + 1 % (CI run of 3f8ec1a).  The cause: the falling edge through a stretch depends on how
+  long it sat still before (above, "Spaced").  With both decks' root pulses spaced by the same
+  rule the step agrees within 0.01 ps (96.946 / 96.939 ps falling, tt schematic; runs outside
+  make on the CI build of 038a560 with this change, 2026-12-18).
 - The parked line's DC point at the default tolerances is not its leakage: at ss 100 C, code 0, the
   extracted line's DC point read 0.2396 uA where a transient from it settles within 0.5 ns to
   0.2210 uA, the value a DC point solved at reltol 1e-6, abstol 1 fA, vntol 1 nV also gives; solved
