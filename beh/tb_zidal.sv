@@ -186,6 +186,7 @@ module tb;
 
     integer mf;
     task put(input string k, input real v); $fdisplay(mf, "%s\t%0.6g", k, v); endtask
+    task puti(input string k, input integer v); $fdisplay(mf, "%s\t%0d", k, v); endtask   // exact (%g keeps 6 digits)
 
     initial begin
         if (!$value$plusargs("scenario=%s", scenario)) scenario = "lock";
@@ -247,7 +248,11 @@ module tb;
             if (ev_lock >= 0) begin put("duty_err", win_duty); put("phase_err", win_phase); end
             put("relock_cycles", ev_relock); put("lock_drops", lock_drops); put("false_locks", false_n);
 `ifndef VER1
-            put("window_viol", dut.u_dcdl.window_viol - win_at_lock);
+            // window_viol: the line's count from the first LOCK (session 1) on; a run whose LOCK never
+            // rises in session 1 cannot decide the check: 1000000 (as a never-reached cycle count is
+            // gathered) plus the count over the whole run from EN's first rise (the model counts only
+            // with run = EN high), never 0 (flow/behedges.tcl reads it the same way)
+            puti("window_viol", (ev_lock >= 0) ? dut.u_dcdl.window_viol - win_at_lock : 1000000 + dut.u_dcdl.window_viol);
 `endif
         end else if (scenario == "harmonic") begin
             wait_lock(200);

@@ -78,15 +78,17 @@
 #    |phase_err| <= 2, each ending (r_k+1) after t_ret, the 32nd ending with CLK_IN^ in
 #    (t_ret, r_k+1] <= 400 (so all 32 end within 400 input edges); else 1.  A period that is
 #    not counted, or out of spec, breaks the row.  A badin log without CHANGE is an error.
-#  - window_viol (lock, mc): DLLCODE changes (one per time stamp, above) at or after the first
-#    LOCK^ after the first EN^ (a change made by the decision edge that raises LOCK counts),
+#  - window_viol (lock, mc): DLLCODE changes (one per time stamp, above) at or after t(LOCK^)
+#    of session 1 (a change made by the decision edge that raises LOCK counts),
 #    made with EN high (in a session: session 1 and later), whose coarse code (code >> 3)
 #    changes from k to k' != k while some edge is in flight between the two taps.  An edge is
 #    in flight at t when its LINE_IN edge (of the same session) is at or before t and its
 #    paired LINE_OUT edge is after t (or never comes: dropped at the session's end, or the log
 #    ends); its position p = (t - t_in - ins0_ps) / tap_ps taps; the change violates when
-#    min(k,k') <= p < max(k,k') for some such edge.  Changes are counted, not edges.  0 when
-#    LOCK never rises.  Fine-only changes never count.
+#    min(k,k') <= p < max(k,k') for some such edge.  Changes are counted, not edges.  Fine-only
+#    changes never count.  When LOCK does not rise in session 1 (a LOCK in session 2 only is no
+#    start) the check cannot decide: 1000000 plus the changes so counted from the first EN^ (the
+#    whole run), never 0, as the bench's monitor writes it.
 #  - Numbers: cycle counts are integers; duty_err and phase_err %.6f (in %); dmax_T %.6f.
 #  - gather: per run <key>@<point>; a Monte Carlo run (point.txt "mc_<point> <seed>") gives
 #    <key>@mc<seed>_<point>, and per point and key: @mcmean_, @mcsigma_ (n-1), @mc3s_lo_,
@@ -315,8 +317,8 @@ proc behedges::pairs_src {d a b} {
     return [list $tin $tout $own]
 }
 
-# window_viol: coarse code changes at or after t1 (the first LOCK^) with EN high and an edge in
-# flight between the old and the new tap
+# window_viol: coarse code changes at or after t1 (session 1's LOCK^, or EN's first rise when LOCK
+# never rose there) with EN high and an edge in flight between the old and the new tap
 proc behedges::window_viol {name d ses t1} {
     set hdr [dict get $d hdr]
     set tap [dict get $hdr tap_ps]; set ins0 [dict get $hdr ins0_ps]
@@ -503,8 +505,9 @@ proc behedges::measure_text {text name} {
             set tap [dict get $hdr tap_ps]; set ins0 [dict get $hdr ins0_ps]
             if {![string is double -strict $tap] || $tap <= 0} { error "$name: header tap_ps '$tap' is not a positive number" }
             if {![string is double -strict $ins0]} { error "$name: header ins0_ps '$ins0' is not a number" }
-            set l1 [behedges::lock_rise $d $tEN ""]
-            dict set res window_viol [expr {$l1 eq "" ? 0 : [behedges::window_viol $name $d $ses $l1]}]
+            # from session 1's LOCK^; without it the whole run from EN^, offset by 1e6 (undecided)
+            dict set res window_viol [expr {$tLOCK eq "" ? 1000000 + [behedges::window_viol $name $d $ses $tEN]
+                                                          : [behedges::window_viol $name $d $ses $tLOCK]}]
         }
     }
     if {$scen eq "badin"} {

@@ -303,9 +303,18 @@ proc bt::line {n} {
 #   The selector's and the reference's sigmas are one estimate each (no choice); the reference's
 #   mismatch is in the design's duty alone, not in Ver.1's.
 #   The model draws a_e,i per tap and edge (TAP_SIGMA, cumulative over taps 0..k in code k's entry),
-#   s_e,k per code and edge (SEL_SIGMA_R/F, code k's entry only) and x once (XREF_PW_SIGMA, half on
-#   each edge of the X reference, opposite signs), every corner's sigmas scaled by
-#   TAP(corner)/TAP(Monte Carlo corner and view).
+#   s_e,k per code and edge (sigma SEL_SIGMA_R/F) and x once (XREF_PW_SIGMA, half on each edge of the
+#   X reference, opposite signs), every corner's sigmas scaled by TAP(corner)/TAP(Monte Carlo corner
+#   and view).  s_e,k is drawn as the selector tree is built: one part common to every code (the
+#   fine stage and the output, variance f_e) and one per branch of each of the 8 mux levels (depth
+#   d = 1..8, branch k >> (8 - d), variance v_e each), so two codes share the branches above the level
+#   where their steps part.  With K and K+1 sharing m levels (SEL_RHO_M) and their measured
+#   correlation rho_e (SEL_RHO_R/F): f_e + 8 v_e = sigma_s,e^2, f_e + m v_e = rho_e sigma_s,e^2, i.e.
+#   v_e = (1 - rho_e) sigma_s,e^2 / (8 - m), f_e = sigma_s,e^2 - 8 v_e (if negative: f_e = 0 and v_e =
+#   sigma_s,e^2 / 8, a smaller correlation than measured).  Every level alike is an assumption (one
+#   measured pair fixes one split); drawn independently per code (the model before the line
+#   redesign) the step K -> K+1 of the selector had 4.3x (rising) / 2.9x (falling) the spread of the
+#   measured one (sigma 5.9 ps, line.step_mc).
 # Returns a dict: sa sr sf sx (ps), a1 a2 (ps^2), a1_r a1_f a2_r a2_f, vs_r vs_f (the per-code
 # variances at K and K+1 as a list), rho_r rho_f, K, R.
 proc bt::mc_split {} {
@@ -354,6 +363,10 @@ proc bt::mc_split {} {
         dict set d s$e [expr {sqrt(($v0 + $v1) / 2.0)}]
         dict set d rho_$e [expr {($v0 > 0 && $v1 > 0) ? [bt::cov $sel($e,0) $sel($e,1)] / sqrt($v0 * $v1) : 0.0}]
     }
+    # the mux levels K and K+1 share (their branches above the level where their steps part)
+    set m 0
+    for {set dd 1} {$dd <= 8} {incr dd} { if {($K >> (8 - $dd)) == (($K + 1) >> (8 - $dd))} { incr m } }
+    dict set d m $m
     dict set d a1 $a1; dict set d a2 $a2
     dict set d sa [expr {sqrt(min($a1, $a2))}]
     dict set d sx [bt::sd $pxs]
@@ -515,13 +528,22 @@ proc bt::generate {} {
     append t "// sigma_a^2 = min(a1, a2) (the split that does not favour the design against Ver.1).\n"
     foreach e {r f} {
         lassign [dict get $mcs vs_$e] v0 v1
-        append t "// selector part S_$e variance at K [format %.2f $v0], at K+1 [format %.2f $v1], correlation [format %.2f [dict get $mcs rho_$e]] (the model: 0).\n"
+        append t "// selector part S_$e variance at K [format %.2f $v0], at K+1 [format %.2f $v1], correlation [format %.2f [dict get $mcs rho_$e]] (the model: the tree below).\n"
     }
+    append t "// The selector parts drawn as the tree is built (ZT_SEL_TREE; bt::mc_split): a part common to every code\n"
+    append t "// and one per branch of each of the 8 mux levels, K and K+1 sharing SEL_RHO_M = [dict get $mcs m] levels, so that\n"
+    append t "// K and K+1 correlate as measured (SEL_RHO_R/F, clipped to 0 .. 0.999).\n"
     append t "// sigma_x [format %.3f [dict get $mcs sx]] ps: (tdr - tdf)(K) - pw@mc<r> per draw.\n"
     append t "// PREMOVE at $typ: (DDCC_INS + TAP + XREF_R + OUT_TPD + LS_TPR) / TAP = [format %.3f $pm] -> [expr {int(floor($pm + 0.5))}];\n"
     append t "// INS2 at $typ: 2 LINE_INS0 / TAP = [format %.3f $i2] -> [expr {int(floor($i2 + 0.5))}]\n"
     append t "\n"
     append t "`ifndef ZT_LINE_TABLES\n`define ZT_LINE_TABLES\n`endif\n"
+    append t "`ifndef ZT_SEL_TREE\n`define ZT_SEL_TREE\n`endif\n"
+    foreach e {r f} E {R F} {
+        set rho [expr {min(0.999, max(0.0, [dict get $mcs rho_$e]))}]
+        append t [format "localparam real SEL_RHO_%s = %.4f;  // correlation of codes K and K+1's selector parts, %s edge (%s)\n" $E $rho [expr {$e eq "r" ? "rising" : "falling"}] "$mcc $mcv Monte Carlo"]
+    }
+    append t [format "localparam integer SEL_RHO_M = %d;  // mux levels codes K = %d and K+1 share\n" [dict get $mcs m] [dict get $mcs K]]
     set i 0; set sel ""
     foreach n $cs {
         append sel [expr {$i == 0 ? "" : " : "}] "(CORNER == \"$n\") ? $i"

@@ -133,9 +133,12 @@ endmodule
 // line's per-code delay zl_d (flow/behtables.tcl, bt::line: the tap node T_k's delay plus the selector
 // part measured at k, or carried from the measured code whose path shares the most of k's).
 // Mismatch when MC = 1 (flow/behtables.tcl, bt::mc_split, splits the line's Monte Carlo so): one draw
-// per tap and edge (sigma TAP_SIGMA) accumulated along the table (entry k carries taps 0..k), and one
-// draw per code and edge (sigma SEL_SIGMA_R / SEL_SIGMA_F: code k's selector path) added to entry k
-// alone; rise and fall draws independent. A tapped line with a selector: the output is the input as
+// per tap and edge (sigma TAP_SIGMA) accumulated along the table (entry k carries taps 0..k), and code
+// k's selector part (sigma SEL_SIGMA_R / SEL_SIGMA_F) added to entry k alone: with the line's own
+// tables (ZT_SEL_TREE) drawn as the tree is built, a part common to every code plus one draw per
+// branch of each of the 8 mux levels on k's path (branch k >> (8 - d) at depth d), split so that codes
+// K and K+1, which share SEL_RHO_M levels, correlate SEL_RHO_R / SEL_RHO_F as measured; with the
+// slice's tables one independent draw per code; rise and fall draws independent. A tapped line with a selector: the output is the input as
 // it was D(code) ago (see the propagation part below); when the code falls, the edges already past
 // the new tap are gone. Parked high while run = 0.
 // window_viol counts coarse code changes made with an edge between the old and the new tap: an
@@ -157,6 +160,9 @@ module zidal_dcdl #(parameter CORNER = "tt", parameter integer MC = 0, parameter
   real    DCDL_DF [0:255];
   real    FR [0:7], FF [0:7];      // the fine stage, each edge
   real    ar, af;
+  real    BR [0:509], BF [0:509];  // the selector tree's branch draws (ZT_SEL_TREE)
+  real    vr, vf, fr, ff, cr, cf, sr, sf;
+  integer d;
   real    dmin, delay_now, last_out_tin;
   integer window_viol;
   integer k;
@@ -180,12 +186,36 @@ module zidal_dcdl #(parameter CORNER = "tt", parameter integer MC = 0, parameter
     // ar, af: the taps' sums (per-tap draws accumulate, taps 0..k in entry k); entry k = the table's
     // delay + that sum + code k's selector draws
     ar = 0.0; af = 0.0;
+`ifdef ZT_SEL_TREE
+    // the tree's parts: v per branch and level, f common (flow/behtables.tcl, bt::mc_split)
+    vr = (1.0 - SEL_RHO_R) * SEL_SIGMA_R * SEL_SIGMA_R / (8 - SEL_RHO_M);
+    fr = SEL_SIGMA_R * SEL_SIGMA_R - 8.0 * vr;
+    if (fr < 0.0) begin fr = 0.0; vr = SEL_SIGMA_R * SEL_SIGMA_R / 8.0; end
+    vf = (1.0 - SEL_RHO_F) * SEL_SIGMA_F * SEL_SIGMA_F / (8 - SEL_RHO_M);
+    ff = SEL_SIGMA_F * SEL_SIGMA_F - 8.0 * vf;
+    if (ff < 0.0) begin ff = 0.0; vf = SEL_SIGMA_F * SEL_SIGMA_F / 8.0; end
+    cr = draw($sqrt(fr)); cf = draw($sqrt(ff));
+    // branch b of depth d at index 2^d - 2 + b
+    for (k = 0; k < 510; k = k + 1) begin BR[k] = draw($sqrt(vr)); BF[k] = draw($sqrt(vf)); end
+    for (k = 0; k < 256; k = k + 1) begin
+      ar = ar + draw(TAP_SIGMA);
+      af = af + draw(TAP_SIGMA);
+      sr = cr; sf = cf;
+      for (d = 1; d <= 8; d = d + 1) begin
+        sr = sr + BR[(1 << d) - 2 + (k >> (8 - d))];
+        sf = sf + BF[(1 << d) - 2 + (k >> (8 - d))];
+      end
+      DCDL_DR[k] = zl_d(1, k) + ar + sr;
+      DCDL_DF[k] = zl_d(0, k) + af + sf;
+    end
+`else
     for (k = 0; k < 256; k = k + 1) begin
       ar = ar + draw(TAP_SIGMA);
       af = af + draw(TAP_SIGMA);
       DCDL_DR[k] = zl_d(1, k) + ar + draw(SEL_SIGMA_R);
       DCDL_DF[k] = zl_d(0, k) + af + draw(SEL_SIGMA_F);
     end
+`endif
     for (k = 0; k < 8; k = k + 1) begin FR[k] = zl_fine(1, k); FF[k] = zl_fine(0, k); end
     // code 0's delay as drawn (its selector draws included)
     dmin = (DCDL_DR[0] + DCDL_DF[0]) / 2.0;

@@ -6,7 +6,8 @@
 # grace, the 400-cycle recovery of 32 periods in a row), a period taken from the header where
 # the input changed, a sleep inside a locked period counted as a false lock, a row of good
 # periods not restarted by a bad one, and the window check's taps (coarse = code >> 3, the
-# range [min, max), changes after LOCK with EN high, counted once per change).
+# range [min, max), changes after LOCK with EN high, counted once per change; without LOCK in
+# session 1, 1e6 plus the whole run's count, never 0).
 # Scratch files go to a private folder under $TMPDIR (or /tmp), removed after each test.
 source [file join $zidal::root flow behedges.tcl]
 source [file join $zidal::root tests cases beh make_cases.tcl]
@@ -28,7 +29,7 @@ namespace eval tb {
                   duty_err -1.500000 phase_err 2.000000 relock_cycles 7 lock_drops 1
                   false_locks 3 window_viol 0}
         nolock   {lock_cycles -1 wake_cycles 2 dll_cycles -1 dcc_cycles -1 phase_cycles -1
-                  relock_cycles 22 lock_drops 0 false_locks 0 window_viol 0}
+                  relock_cycles 22 lock_drops 0 false_locks 0 window_viol 1000000}
         sleep    {lock_cycles 48 wake_cycles 2 dll_cycles 18 dcc_cycles 16 phase_cycles 12
                   duty_err 0.000000 phase_err 1.000000 relock_cycles 8 lock_drops 0
                   false_locks 0 window_viol 0}
@@ -100,6 +101,19 @@ set ::tests(behedges.not_recovered)        { tb::case {notrecovered recovered400
 set ::tests(behedges.recovered_after_break) { tb::case run31 }
 set ::tests(behedges.sleep_after_hold)     { tb::case sleep }
 set ::tests(behedges.window_viol)          { tb::case window }
+set ::tests(behedges.window_viol_nolock) {
+    # the window case with session 1's LOCK rise taken out (LOCK rises in session 2 only, which
+    # starts nothing): the check cannot decide, so window_viol = 1e6 + the changes counted from
+    # EN's first rise over the whole run: the window case's 5 plus two before its LOCK, e_40+3075
+    # (rise_40 at 25.0 in [20, 30)) and e_46+300 (fall_45 at 127.37 in [30, 128)): 1000007.
+    # A reader that reads 0 without LOCK, or counts from session 2's LOCK (1), fails.
+    set text [string map {"\n1205400.000 LOCK 1\n" "\n"} [zidal::read_file [file join $tb::dir window.edges]]]
+    if {[regexp -all -line {^1205400\.000 LOCK 1$} $text]} { return [list 0 "the session-1 LOCK rise is still in the log"] }
+    set r [behedges::measure_text $text nolockwin.log]
+    set w [expr {[dict exists $r window_viol] ? [dict get $r window_viol] : "missing"}]
+    set lc [dict get $r lock_cycles]
+    list [expr {$w eq "1000007" && $lc == -1}] "window_viol $w (want 1000007), lock_cycles $lc"
+}
 set ::tests(behedges.window_headers) {
     # without tap_ps and ins0_ps (the Ver.1 baseline: no line) there is no window_viol key; the
     # other keys stay

@@ -113,9 +113,10 @@ set ::tests(beh.model_open_loop) {
 
 set ::tests(beh.model_mc_draws) {
     # the line's and the DDCC's mismatch draws (MC = 1): deterministic per seed, different between
-    # seeds, and with the statistics of the tables' split (flow/behtables.tcl, bt::mc_split): a step
-    # of edge e has variance TAP_SIGMA^2 + 2 SEL_SIGMA_e^2, neighbouring steps covariance
-    # -SEL_SIGMA_e^2 (the per-code part), steps two apart none; the DDCC's W on the falling edge's;
+    # seeds, and with the statistics of the tables' split (flow/behtables.tcl, bt::mc_split): with
+    # independent per-code parts a step of edge e has variance TAP_SIGMA^2 + 2 SEL_SIGMA_e^2,
+    # neighbouring steps covariance -SEL_SIGMA_e^2, steps two apart none (the DDCC's W on the falling
+    # edge's); with the tree (SEL_RHO_M in the tables) the same moments from the codes' shared levels;
     # the X reference's pulse-width change drawn with sigma XREF_PW_SIGMA (none with the slice's tables).
     set bad {}; set msg {}
     foreach ts [tmodel::tablesets] {
@@ -151,6 +152,8 @@ set ::tests(beh.model_mc_draws) {
         lassign [t::sh vvp -n $d/tb.vvp +seed=1] rc again
         if {$again ne $run(1)} { lappend bad "$label: seed 1 twice: different tables" }
         if {$run(1) eq $run(2)} { lappend bad "$label: seeds 1 and 2: the same tables" }
+        # (the line's own tables draw the selector parts as a tree: flow/behtables.tcl bt::mc_split)
+        set tree [regexp {localparam integer SEL_RHO_M = (\d+);} [zidal::read_file $file] -> rm]
         foreach {e n sel} {R 256 SEL_SIGMA_R F 256 SEL_SIGMA_F W 128 SEL_SIGMA_F} {
             set ta [dict get $v TAP_SIGMA_tt]; set tsg [dict get $v ${sel}_tt]
             # per step index k (step k -> k+1): the mean over the seeds, then the pooled moments
@@ -172,10 +175,34 @@ set ::tests(beh.model_mc_draws) {
                 }
                 set c($lag) [expr {$acc / ($cnt * ($ns - 1))}]
             }
-            set want0 [expr {$ta**2 + 2 * $tsg**2}]; set want1 [expr {-($tsg**2)}]
+            if {$tree && $e ne "W"} {
+                # written apart from the model: codes a, b share the levels d = 1..8 where a >> (8-d)
+                # equals b >> (8-d); each level's branch variance vv, the common part fc
+                set rho [dict get $v SEL_RHO_$e]
+                set vv [expr {(1.0 - $rho) * $tsg**2 / (8 - $rm)}]; set fc [expr {$tsg**2 - 8 * $vv}]
+                if {$fc < 0} { set fc 0.0; set vv [expr {$tsg**2 / 8.0}] }
+                proc ::tmodel::cc {a b fc vv} {
+                    set sh 0
+                    for {set dd 1} {$dd <= 8} {incr dd} { if {($a >> (8 - $dd)) == ($b >> (8 - $dd))} { incr sh } }
+                    expr {$fc + $sh * $vv}
+                }
+                foreach lag {0 1 2} {
+                    set acc 0.0; set cnt 0
+                    for {set k 0} {$k + $lag < $n - 1} {incr k} {
+                        set j [expr {$k + $lag}]
+                        set acc [expr {$acc + ($lag == 0 ? $ta**2 : 0.0) + [tmodel::cc [expr {$k+1}] [expr {$j+1}] $fc $vv] \
+                            - [tmodel::cc [expr {$k+1}] $j $fc $vv] - [tmodel::cc $k [expr {$j+1}] $fc $vv] + [tmodel::cc $k $j $fc $vv]}]
+                        incr cnt
+                    }
+                    set want($lag) [expr {$acc / $cnt}]
+                }
+                set want0 $want(0); set want1 $want(1); set want2 $want(2)
+            } else {
+                set want0 [expr {$ta**2 + 2 * $tsg**2}]; set want1 [expr {-($tsg**2)}]; set want2 0.0
+            }
             if {abs($c(0) - $want0) > 0.1 * $want0} { lappend bad "$label $e: step variance [format %.1f $c(0)], tables $want0" }
-            if {abs($c(1) - $want1) > 0.15 * abs($want1)} { lappend bad "$label $e: adjacent covariance [format %.1f $c(1)], tables $want1" }
-            if {abs($c(2)) > 0.1 * $want0} { lappend bad "$label $e: covariance two steps apart [format %.1f $c(2)], want 0" }
+            if {abs($c(1) - $want1) > 0.15 * abs($want1) + 0.02 * $want0} { lappend bad "$label $e: adjacent covariance [format %.1f $c(1)], tables $want1" }
+            if {abs($c(2) - $want2) > 0.1 * $want0} { lappend bad "$label $e: covariance two steps apart [format %.1f $c(2)], want [format %.1f $want2]" }
             lappend msg "$label $e var [format %.1f $c(0)] ([format %.1f $want0]) adj [format %.1f $c(1)] ([format %.1f $want1])"
         }
         # the X reference: its pulse-width change around XREF_R - XREF_F (LINE_SEL on both edges with

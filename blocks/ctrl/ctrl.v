@@ -265,9 +265,9 @@ module zidal_ctrl #(
                     n_C = clampC(8 * (i1 + i2) + i3);
                 end else begin
                     // the result, taken on the side of the last trial's coarse code when that was a
-                    // check (-4: 7 below the base; 12: the next coarse code): no coarse change at the
+                    // check (-6: 7 below the base; 12: the next coarse code): no coarse change at the
                     // edge that raises LOCK (a coarse change can glitch, a fine one cannot)
-                    i1 = pbase; i2 = acc; i3 = (ft == -5'sd4) ? -1 : (ft == 5'sd12) ? 8 : f[2:0];
+                    i1 = pbase; i2 = acc; i3 = (ft == -5'sd6) ? -1 : (ft == 5'sd12) ? 8 : f[2:0];
                     n_C = clampC(8 * (i1 + i2) + i3);
                     n_state = TRACK; n_havelast = 1'b0; n_same = 3'd0;
                     // LOCK: the coarse result inside its window and the fine search consistent
@@ -300,17 +300,23 @@ module zidal_ctrl #(
 
     // One step of a 3-bit fine search whose last trial checks the coarse base when the first two
     // decisions went the same way (docs/loop-model.md): trials are offsets in fine steps from the
-    // coarse base: 4, then 2 or 6, then 3 or 5, or the checks -4 (half a tap below the base) and
-    // 12 (half a tap above the next coarse code).  Returns {done, contradiction, value[4:0]}:
+    // coarse base: 4, then 2 or 6, then 3 or 5, or the checks -6 (the coarse code below the base,
+    // fine 2) and 12 (the next coarse code, fine 4).  A check must lie beyond the sampled DFF's
+    // window (det.dff_window/2 = 30 ps) from the coarse boundary it guards, for every fine stage
+    // the rows allow (1-1.5 taps over 7 steps, line.fine_range; tap >= 58.8 ps, line.tap): below,
+    // tap - fine(2) >= tap (1 - 3/7) >= 33.6 ps; above, fine(4) >= 4/7 tap >= 33.6 ps.  The lower
+    // check was fine 4 (-4): at 1.38 taps (the extracted line's falling fine range at ff, 74.4 ps
+    // tap) it sat 19 ps below the boundary and failed on a DFF miss inside its window (the loop
+    // model, ff, 160 MHz).  Returns {done, contradiction, value[4:0]}:
     // not done: the next trial; done: the result 1..7 (a check that passes gives 1 or 7: the
     // target lies within two fine steps there).  A failed check means the coarse base is wrong by
     // more than the DFF's window: a disturbed search.
     function [6:0] fine_next(input signed [4:0] tr, input late);
         case (tr)
             5'sd4:  fine_next = {2'b00, late ? 5'sd2 : 5'sd6};
-            5'sd2:  fine_next = {2'b00, late ? -5'sd4 : 5'sd3};
+            5'sd2:  fine_next = {2'b00, late ? -5'sd6 : 5'sd3};
             5'sd6:  fine_next = {2'b00, late ? 5'sd5 : 5'sd12};
-            -5'sd4: fine_next = {1'b1, late, 5'd1};
+            -5'sd6: fine_next = {1'b1, late, 5'd1};
             5'sd12: fine_next = {1'b1, !late, 5'd7};
             5'sd3:  fine_next = {2'b10, late ? 5'd2 : 5'd3};
             5'sd5:  fine_next = {2'b10, late ? 5'd4 : 5'd5};

@@ -386,7 +386,7 @@ endtask
 
 // the checked 3-bit fine tree (contract, after 8.): trial offsets from the coarse base in fine
 // steps: 4; then 2 (late) or 6 (early); then 3 / 5 when the two went different ways (result
-// 2..5), or the check when they went the same way: -4 after late, late (must read early:
+// 2..5), or the check when they went the same way: -6 after late, late (must read early:
 // result 1) or 12 after early, early (must read late: result 7).
 // tree_trial: the next trial offset after the readings so far (i = readings taken, r1, r2).
 function integer tree_trial(input integer i, input reg r1, input reg r2);
@@ -394,7 +394,7 @@ function integer tree_trial(input integer i, input reg r1, input reg r2);
     if (i == 0) tree_trial = 4;
     else if (i == 1) tree_trial = r1 ? 2 : 6;
     else if (r1 != r2) tree_trial = r1 ? 3 : 5;
-    else tree_trial = r1 ? -4 : 12;
+    else tree_trial = r1 ? -6 : 12;
   end
 endfunction
 // result after the 3 readings; ok = 0 for a failed check
@@ -419,7 +419,7 @@ endtask
 // plant_S = 8s + plant_off (off again after FINE).
 // Returns s, fd (the FINE result), fl, fine_ok (the check passed or no check: state PHASE; a
 // failed check: the cold restart (LEVEL(0)'s probe) has been checked), r_ndcc, r_ftrials.
-integer r_fchk_side;   // 0: no check, -1: the -4 check, +1: the 12 check
+integer r_fchk_side;   // 0: no check, -1: the -6 check, +1: the 12 check
 string  r_ftrials;
 task automatic do_dcc(input integer c1, input reg ds, input reg plant, input integer plant_off,
                       output integer s, output integer fd, output integer fl, output reg fine_ok);
@@ -499,9 +499,9 @@ task automatic do_dcc(input integer c1, input reg ds, input reg plant, input int
       expect_eq($sformatf("after FINE (trials %s): DDCC code 8s + result = 8*%0d + %0d", r_ftrials, s, fd), code_s(0), 8 * s + fd);
       expect_eq("after FINE: duty_sel kept", duty_sel, ds);
     end else begin
-      expect_eq($sformatf("after FINE (trials %s, the check %0d read %0s): lock", r_ftrials, r1 ? -4 : 12, r3 ? "late" : "early"), lock, 0);
+      expect_eq($sformatf("after FINE (trials %s, the check %0d read %0s): lock", r_ftrials, r1 ? -6 : 12, r3 ? "late" : "early"), lock, 0);
       if (state == ST_PHASE) die($sformatf("FINE's check (%0d) failed but the search went on to PHASE (a restart from the cold path expected)",
-                                           r1 ? -4 : 12));
+                                           r1 ? -6 : 12));
       expect_cold_restart;
     end
   end
@@ -586,7 +586,7 @@ task automatic do_phase(input integer c, input reg ds, input reg half, input int
     expect_eq("after PHASEF: out_en = lock", out_en, lk);
     if (lk)
       expect_eq($sformatf("after PHASEF with LOCK: DLL code (coarse %0d, trials %s: %0s)", cb, r_ptrials,
-                          !chk ? "8*cb + result" : r1 ? "the -4 check's side 8*(cb-1)+7" : "the 12 check's side 8*(cb+1)"),
+                          !chk ? "8*cb + result" : r1 ? "the -6 check's side 8*(cb-1)+7" : "the 12 check's side 8*(cb+1)"),
                 code_c(0), want);
     else if (ok)
       onote($sformatf("PHASEF without LOCK (unbracketed, trials %s, check passed): code %0d (8*cb+result = %0d, check side %0d)",

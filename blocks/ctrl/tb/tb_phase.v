@@ -5,13 +5,13 @@
 //    out_inv = duty_sel XOR half from the pre-move on (kept in TRACK); both sides of the c < 8
 //    boundary for both polarities;
 //  * the 4-bit coarse search over c-8..c+7 on the rising pair's sampled DFF; PHASEF, the checked
-//    fine tree on its sense amplifier (trials 4; 2/6; 3/5 or the checks 8cb-4 / 8cb+12);
+//    fine tree on its sense amplifier (trials 4; 2/6; 3/5 or the checks 8cb-6 / 8cb+12);
 //  * LOCK (with out_en) when the coarse result is bracketed and the check (if any) passed; the
 //    code then 8cb + result, or after a passed check on the check's side: 8(cb-1)+7 or 8(cb+1)
 //    (every fine offset q of the target above 8cb, 1..8, and with the DFF's window hiding the
 //    side: q = 12 and q = -3);
 //  * no LOCK: the coarse result at an end of its range (check passed or failed), a failed check
-//    after a bracketed coarse search (the target moved after the coarse search: +10, +16, -7,
+//    after a bracketed coarse search (the target moved after the coarse search: +10, +16, -9,
 //    -16 fine steps; or a DFF window of 6 hiding q = 13); then TRACK without LOCK: LOCK rises on
 //    the first decision that differs from the previous one and holds the code;
 //  * phase_cycles = 14; VALID comes with LOCK (a sleep before it wakes cold, a sleep after it
@@ -103,37 +103,39 @@ initial begin
   one(  400,  726,   4,   0,  0,  0,  54, 0, 0, 1, 1,  435, "4,2,3");   // q = 4: P-1
   one(  400,  726,   5,   0,  0,  0,  54, 0, 0, 1, 1,  436, "4,6,5");   // q = 5: P-1
   one(  400,  726,   6,   0,  0,  0,  54, 0, 0, 1, 1,  437, "4,6,5");   // q = 6: P-1
-  one(  400,  726,   1,   0,  0,  0,  54, 0, 0, 1, 1,  431, "4,2,-4");  // q = 1: check below passed, 8(cb-1)+7
-  one(  400,  726,   2,   0,  0,  0,  54, 0, 0, 1, 1,  431, "4,2,-4");  // q = 2: the same code
+  one(  400,  726,   1,   0,  0,  0,  54, 0, 0, 1, 1,  431, "4,2,-6");  // q = 1: check below passed, 8(cb-1)+7
+  one(  400,  726,   2,   0,  0,  0,  54, 0, 0, 1, 1,  431, "4,2,-6");  // q = 2: the same code
   one(  400,  726,   7,   0,  0,  0,  54, 0, 0, 1, 1,  440, "4,6,12");  // q = 7: check above passed, 8(cb+1)
   one(  400,  726, -24,   0,  0,  0,  54, 0, 0, 1, 1,  408, "4,6,12");  // q = 8 (P a multiple of 8): 8(cb+1) = P
-  one(  400,  726, -47,   0,  0,  0,  54, 0, 0, 1, 1,  383, "4,2,-4");  // low in the coarse range (cb = c-6)
-  one(  400,  726,  50,   0,  0,  0,  54, 0, 0, 1, 1,  479, "4,2,-4");  // high in the coarse range (cb = c+6)
+  one(  400,  726, -47,   0,  0,  0,  54, 0, 0, 1, 1,  383, "4,2,-6");  // low in the coarse range (cb = c-6)
+  one(  400,  726,  50,   0,  0,  0,  54, 0, 0, 1, 1,  479, "4,2,-6");  // high in the coarse range (cb = c+6)
   one(  900,  401, -21,   0,  0,  1,  34, 0, 1, 1, 1,  250, "4,2,3");   // duty_sel 1: c = c1 - 16 = 50 - 16
   one(  190,  200,   5,   0,  0,  0,   8, 0, 0, 1, 1,   68, "4,6,5");   // duty_sel 0, r = 24: c = 8, no half period
   one(  182,  192,   5,   0,  0,  0,  31, 1, 1, 1, 1,  252, "4,6,5");   // duty_sel 0, r = 23: c = 7 + (46+3)/2 = 31, out_inv 1
   one(   77,  150,   5,   0,  0,  0,  13, 1, 1, 1, 1,  108, "4,6,5");   // duty_sel 0, r = 14: c = -2 + 15
-  one(  250,  200,   1,   0,  0,  1,   8, 0, 1, 1, 1,   63, "4,2,-4");  // duty_sel 1, c1 = 24: c = 8, out_inv = duty_sel
-  one(  200,  190,   1,   0,  0,  1,  32, 1, 0, 1, 1,  255, "4,2,-4");  // duty_sel 1, c1 = 23: c = 7 + (48+3)/2, out_inv 0
+  one(  250,  200,   1,   0,  0,  1,   8, 0, 1, 1, 1,   63, "4,2,-6");  // duty_sel 1, c1 = 24: c = 8, out_inv = duty_sel
+  one(  200,  190,   1,   0,  0,  1,  32, 1, 0, 1, 1,  255, "4,2,-6");  // duty_sel 1, c1 = 23: c = 7 + (48+3)/2, out_inv 0
   one(  150,   77,   5,   0,  0,  1,   8, 1, 0, 1, 1,   68, "4,6,5");   // duty_sel 1, c1 = 9: c = -7 + (28+3)/2
   // the DFF's window hides the side by up to half a tap: the check still passes
   one(  400,  726,  12,   0,  4,  0,  54, 0, 0, 1, 1,  440, "4,6,12");  // q = 12: 8(cb+1)
-  one(  400,  726,  -3,   0, -4,  0,  54, 0, 0, 1, 1,  431, "4,2,-4");  // q = -3: 8(cb-1)+7
-  // the target moved after the coarse search: within the check's half tap, LOCK
+  one(  400,  726,  -3,   0, -4,  0,  54, 0, 0, 1, 1,  431, "4,2,-6");  // q = -3: 8(cb-1)+7
+  // the target moved after the coarse search: within the checks, LOCK
   one(  400,  726,   3,   9,  0,  0,  54, 0, 0, 1, 1,  440, "4,6,12");  // q = 12
-  one(  400,  726,   3,  -6,  0,  0,  54, 0, 0, 1, 1,  431, "4,2,-4");  // q = -3
+  one(  400,  726,   3,  -6,  0,  0,  54, 0, 0, 1, 1,  431, "4,2,-6");  // q = -3
   // ... beyond it: the check fails, no LOCK although bracketed
   one(  400,  726,   3,  10,  0,  0,  54, 0, 0, 1, 0,   -1, "4,6,12");  // q = 13
   one(  400,  726,   3,  16,  0,  0,  54, 0, 0, 1, 0,   -1, "4,6,12");  // q = 19
-  one(  400,  726,   3,  -7,  0,  0,  54, 0, 0, 1, 0,   -1, "4,2,-4");  // q = -4
-  one(  400,  726,   3, -16,  0,  0,  54, 0, 0, 1, 0,   -1, "4,2,-4");  // q = -13
+  one(  400,  726,   3,  -7,  0,  0,  54, 0, 0, 1, 1,  431, "4,2,-6");  // q = -4
+  one(  400,  726,   3,  -8,  0,  0,  54, 0, 0, 1, 1,  431, "4,2,-6");  // q = -5: just inside the check below
+  one(  400,  726,   3,  -9,  0,  0,  54, 0, 0, 1, 0,   -1, "4,2,-6");  // q = -6: at the check below, fails
+  one(  400,  726,   3, -16,  0,  0,  54, 0, 0, 1, 0,   -1, "4,2,-6");  // q = -13
   one(  900,  401, -21,  12,  0,  1,  34, 0, 1, 1, 0,   -1, "4,6,12");  // duty_sel 1, q = 15
   one(  400,  726,  13,   0,  6,  0,  54, 0, 0, 1, 0,   -1, "4,6,12");  // DFF window 6 hid q = 13
   // unbracketed: no LOCK, whether the check passes or fails
   one(  400,  726,  67,   0,  0,  0,  54, 0, 0, 0, 0,   -1, "4,6,12");  // P just above c+8: top end, check passed
   one(  400,  726,  80,   0,  0,  0,  54, 0, 0, 0, 0,   -1, "4,6,12");  // top end, check failed
-  one(  400,  726, -66,   0,  0,  0,  54, 0, 0, 0, 0,   -1, "4,2,-4");  // P just below c-8: bottom end, check passed
-  one(  400,  726, -80,   0,  0,  0,  54, 0, 0, 0, 0,   -1, "4,2,-4");  // bottom end, check failed
+  one(  400,  726, -66,   0,  0,  0,  54, 0, 0, 0, 0,   -1, "4,2,-6");  // P just below c-8: bottom end, check passed
+  one(  400,  726, -80,   0,  0,  0,  54, 0, 0, 0, 0,   -1, "4,2,-6");  // bottom end, check failed
   one(  200,  190,  80,   0,  0,  1,  32, 1, 0, 0, 0,   -1, "4,6,12");  // half period, unbracketed
 
   // ---- no LOCK and slept before LOCK: VALID still 0, the wake is cold ----

@@ -15,6 +15,7 @@
 #   fine_step@f<j>_<e>, fine_range@<e> (% of the mean tap), dpw_tap (ps per tap), dpw_rel (%),
 #   selpw@c<k> and dpw_sel (the selector's pulse-width change PW(OUT) - PW(tap k), its spread),
 #   pwchg@c<k> (PW(OUT) - PW(IN)), xpw (PW(XREF) - PW(IN)), pwx (PW(OUT) - PW(XREF) at the lock code),
+#   pwx0 (the same at code 0),
 #   code_lock, step_lock, glitches (windows of OUT that are not one clean pulse), moves (code changes),
 #   settle@<line> (ns: CODE pin -> select line or group enable, from the probe),
 #   wake@c<k>_<e> (the first pulse through path k after the line sat parked, k = 0, 127, 255,
@@ -124,6 +125,9 @@ set q [dict get $cset 0]
 # (train.tcl: y_f is Y rising, after OUT's falling edge, i.e. after X's falling edge)
 result ins@f [expr {([dict get $q y_f] - [dict get $q xref_f]) * 1e9}]
 result ins@r [expr {([dict get $q y_r] - [dict get $q xref_r]) * 1e9}]
+# the X reference against the path it copies (selector and fine stage, one tap): PW(OUT) - PW(XREF)
+# of the code-0 pulse (xref.pw_match; pwx below is the same at the lock code, the taps' change in it)
+result pwx0 [ps [expr {([dict get $q out_r] - [dict get $q out_f]) - ([dict get $q xref_r] - [dict get $q xref_f])}]]
 
 # steps: tap to tap (every one), code to code where both are measured; monotonic: every step,
 # and the measured codes in order

@@ -20,7 +20,7 @@
 # count not as expected: an error.
 # Keys (as delay.measure.tcl's, those spec/xcheck.tsv compares): range tap step@t<j>_<e> step@c<k>_<e>
 # nonmono ins@<e> sel_delay@<e> fine_step@f<j>_<e> fine_range@<e> dpw_rel dpw_sel inl@t<j>_<e>
-# inl@c<k>_<e> glitches pwx xpw pwmove_<p1|p15|m15> step_lock (e = r|f, IN's edge; ps unless ns: range sel_delay ins; %:
+# inl@c<k>_<e> glitches pwx pwx0 xpw pwmove_<p1|p15|m15> step_lock (e = r|f, IN's edge; ps unless ns: range sel_delay ins; %:
 # dpw_rel fine_range).  The readings behind them go to detail.tsv in the run folder.
 namespace eval edge {
     variable vdd [dict get $::info vdd]
@@ -432,6 +432,8 @@ foreach e {r f} { result sel_delay@$e [expr {($d($e,0) - $slope($e)) / 1000.0}] 
 set p $R(c0)
 result ins@f [expr {([dict get $p y_f] - [dict get $p xref_f]) * 1e9}]
 result ins@r [expr {([dict get $p y_r] - [dict get $p xref_r]) * 1e9}]
+# the X reference against the path it copies: PW(OUT) - PW(XREF) of the same pulse at code 0
+result pwx0 [ps [expr {([dict get $p out_r] - [dict get $p out_f]) - ([dict get $p xref_r] - [dict get $p xref_f])}]]
 # steps and monotonicity: every tap, then the measured codes in order
 set nonmono 0
 for {set j 0} {$j < 255} {incr j} {

@@ -155,7 +155,8 @@ proc mk::cases {} {
     lappend out lockdrop [mk::text]
     # never locks in the first session: the DLL fails at e_20 (FAIL); the second session (EN at
     # e_118 + 15000) searches cold and locks at e_140 + 400: relock 22, still lock_cycles -1
-    # (and dll_cycles, dcc_cycles, phase_cycles -1); no output: false_locks 0
+    # (and dll_cycles, dcc_cycles, phase_cycles -1); no output: false_locks 0; window_viol 1000000
+    # (no LOCK in session 1: the check cannot decide; no coarse change in the run)
     mk::new [mk::hdr lock]
     mk::clkin 150; mk::search 20 0 0 relock 0
     mk::e [expr {[mk::ek 140] + 400}] LOCK 1

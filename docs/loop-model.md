@@ -128,9 +128,15 @@ part from S_e(k) = D_e(k) - t_e(T_k) at the two codes, each edge; the X referenc
 (tdr - tdf)(K) - pw per draw. The choice that does not favour the design against the Ver.1 baseline is
 sigma_a^2 = min(a1, a2): the design's duty error carries (c+1) sigma_a^2/2 of it and Ver.1's about
 1.5 c sigma_a^2, so a smaller per-tap part raises their ratio (ctrl.ver1_ratio). The X reference's
-mismatch enters the design's duty error only (Ver.1 has no reference). Every code's selector part is
-drawn independently: the two measured codes' correlation (>= 0: they share the upper tree, printed in
-the header) would make the difference of two codes' parts, which the phase move carries, smaller.
+mismatch enters the design's duty error only (Ver.1 has no reference). The codes' selector parts
+are drawn as the tree is built (`ZT_SEL_TREE`): a part common to every code (the fine stage and the
+output) and one draw per branch of each of the 8 mux levels on a code's path, every level alike,
+split so that the Monte Carlo's two codes K and K+1 (which share `SEL_RHO_M` levels) correlate as
+measured (`SEL_RHO_R/F`: 0.93 rising, 0.98 falling on the redesigned line). Drawn independently per
+code, as before the line redesign, the selector's step K -> K+1 had 4.3x (rising) and 2.9x
+(falling) the spread the line's own Monte Carlo measures (line.step_mc: sigma 5.9 ps), and at ff
+and tt two of 30 draws missed ctrl.phase_lock on it: a short step put code c+1 inside the sampled
+DFF's random window. The tables of the 4-tap slice keep one independent draw per code.
 
 Regenerate from the line's results (after `make` with the line's benches in CI):
 `tclsh flow/behtables.tcl build=build` (writes the table and `tests/fixtures/beh/inputs.tsv`);
@@ -173,7 +179,9 @@ Counted in CLK_IN rising edges. t(EN^) is EN's rising edge.
 - `dmax_T`: the longest line delay of the edges out from EN to LOCK, in periods.
 - `window_viol`: coarse DLL code changes from LOCK on made with an edge between the old and the
   new tap (the model's count; the reader counts it again from LINE_IN/LINE_OUT, DLLCODE and the
-  header's `tap_ps` and `ins0_ps`).
+  header's `tap_ps` and `ins0_ps`). A run whose LOCK never rises in its first session cannot decide
+  the check: it reads 1000000 plus the changes so counted over the whole run from EN's first rise
+  (both sides alike), never 0, so a run that never locks fails ctrl.window as it fails the cycle rows.
 - `false_locks`: CLK_OUT periods with LOCK high and |duty_err| > 2 or |phase_err| > 2, except
   those starting within 20 input cycles after an input CHANGE (the lost-lock detection time).
 - `notrecovered`: 1 unless LOCK is high with the output in spec (32 periods in a row) within 400 cycles of the input's
@@ -251,8 +259,13 @@ tap. The DLL search runs at code 1.
 The fine searches of the DDCC and of the phase take 3 decisions each, with trials in fine
 steps from the coarse base: 4, then 2 or 6, then 3 or 5 when the first two went different ways
 (the result is 2..5: a bracket both sides of which were tested), or a check when they went the same
-way: -4 (half a tap below the base, after late, late) must read early, and 12 (half a tap above
-the next coarse code, after early, early) must read late. A passed check gives 1 or 7: the target
+way: -6 (the coarse code below the base at fine 2, after late, late) must read early, and 12 (the
+next coarse code at fine 4, after early, early) must read late. Each check lies beyond the
+sampled DFF's window (det.dff_window/2 = 30 ps) from the boundary it guards for every fine stage
+the rows allow (1-1.5 taps over 7 steps, tap >= 58.8 ps: at least 33.6 ps on either side); the
+lower check was -4 until the redesigned line's tables, whose falling fine range at ff (1.38 taps
+of 74.4 ps) put it 19 ps below the boundary, so a DFF miss inside its window failed it (ff, 160
+MHz: 26 phase cycles for 14). A passed check gives 1 or 7: the target
 then lies within the first or last two fine steps, or just outside the base's tap by no more than
 the coarse search's DFF window. A failed check means the coarse base is wrong by more than that:
 a disturbed search (a runt on the input, a clock stop). The DDCC search then restarts from the
@@ -308,8 +321,8 @@ one selector delay before a Y edge leaves the line); a fine-code change only mov
   70 % - hence the switch to CK when the output gate opens.
 - During searches the output is gated: a glitch there reaches no pin.
 The line model counts every coarse change made with an edge between the old and the new tap
-(`window_viol`); the benches hold it at zero from LOCK on (ctrl.window), and the independent reader
-counts it again from the edge log.
+(`window_viol`); the benches hold it at zero from LOCK on (ctrl.window; a run that never locks reads
+1000000 plus its whole-run count), and the independent reader counts it again from the edge log.
 
 ## What the model shows (quoted from one run; `make` regenerates build/beh/report.txt)
 

@@ -143,6 +143,18 @@ the bottom port, 18.5 fF of it coupling to the FINE[0] and S1 lanes beside it.
   the X reference's own change), measured by the line's Monte Carlo bench (its train now also
   reads k + 15 and k - 15) and compared in mean with the independent edge deck.  The X reference is
   still the 1x copy; its 4x redraw is open.
+- The loop model on the redesigned line's tables failed to lock in two of 30 Monte Carlo draws
+  at tt (160 MHz, 50 %): the X reference's extracted pulse-width change (-172 ps at tt against
+  -85 ps for the code-0 path it copies) moves the DCC target below what the DDCC's code 0 reaches,
+  the fine check fails at its floor and the controller restarts its search each time.  The same
+  tables with the X reference matched to its path (its change set to the code-0 path's) locked
+  every point and draw at tt, ss and ff (runs outside make, 2026-12-18).  Row xref.pw_match holds
+  PW(OUT) - PW(XREF) of the code-0 pulse to the uncancelled stretch's 25 ps (ddcc.qmatch): met on
+  the schematic (0.7-5.6 ps), missed extracted (31-264 ps), listed.
+- The root move 127 <-> 128 is read on pulses spaced a whole number of 160 MHz periods apart in
+  both the delay bench and its independent deck: a stretch's falling edge depends on how long it
+  sat still (3.6 ps between 6.25 and 12.5 ns spacing at tt), and the two decks' own packings had
+  put 2.2 ps between their 127 -> 128 steps.
 
 ## Process and flow
 - Corners: tt 27 C 1.8 V, ss 100 C 1.62 V, ff -40 C 1.98 V (CI); sf, fs and temperature

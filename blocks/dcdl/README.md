@@ -109,6 +109,12 @@ a pulse that gives no figure (`wake`), and the delay bench reports the differenc
   line.fine_range (75-159 %), line.dpw (-1.55 to 4.46 %), line.dpw_sel extracted (24-202 ps),
   line.istat at ss (0.258 / 0.267 uA: the wider tap inverter pfet), and on the schematic's Monte
   Carlo line.pw_mc (-76 / +75 ps), line.pw_lock (75.3 ps), line.pw_move (81.1 ps), xref.pw_mc (55.3 ps).
+- The X reference against the path it copies (xref.pw_match, PW(OUT) - PW(XREF) of the code-0
+  pulse): 3.5 / 0.7 / 5.6 ps on the schematic (tt/ss/ff), 85.1 / 263.6 / 31.3 ps extracted against
+  +-25 (its own change -172 / -327 / -124 ps against the code-0 path's -85 / -59 / -91 ps; the
+  delay bench on the CI build of 038a560 with the spaced root train, runs outside make,
+  2026-12-18).  The loop model on these tables failed to lock in Monte Carlo draws at tt and ss;
+  with the X reference matched to its path it locked every one (docs/report.md).
 - Before the redesign (CI run of commit fb36e60, 2026-12-17): the tap 249 ps at ss extracted,
   the selector 2.43 ns, FINE changes kicking OUT to 75 % of VDD (4 runts a train), the fine range
   57-102 %.
