@@ -14,7 +14,7 @@
 * PINS: VDD VSS IN CODE[7] CODE[6] CODE[5] CODE[4] CODE[3] CODE[2] CODE[1] CODE[0] FINE[2] FINE[1] FINE[0] OUT XREF
 * CORNERS: tt
 * PARTS: taps mid low
-* VIEWS: sch the three parts cost about 14 core-minutes at tt on the schematic (7.4 + 11.9 + 35.3 ns; the extracted view would add about as much again at ~1.3x per ns) beside the delay bench's three extracted corners in CI's budget, and they check how the figures are measured, which the view does not change (the probed nets' names are LVS's); make long runs it on both views
+* VIEWS: sch the three parts cost about 17 core-minutes at tt on the schematic (8.2 + 52.8 + 69.4 ns, the CI build of 038a560 re-run with the spaced root train; the extracted view would add about as much again at ~1.3x per ns) beside the delay bench's three extracted corners in CI's budget, and they check how the figures are measured, which the view does not change (the probed nets' names are LVS's); make long runs it on both views
 * PROBE: delay
 * STEP: 7.5p as the delay bench (its STEP line)
 * PROBES: xo{0:31}.T{0:6} T{7:255:8} S{0:7} SB{0:7}
