@@ -163,6 +163,20 @@ proc stim::lowseq {k set} {
     return $seq
 }
 
+# the earliest change after pulse prev (from IN, launched at F, low W, at code cp): it has left OUT
+# (E) and every tap the change may select that the old code runs (via), and when the change opens
+# groups the old running line's last tap, then `quiet` more (low and spaced place their changes so)
+proc stim::clear {prev cp via opens W t0 tp} {
+    variable quiet
+    set Fp [dict get $prev F]
+    set clear [list [dict get $prev E]]
+    foreach v $via {
+        if {$v <= [stim::last $cp]} { lappend clear [expr {$Fp + $W + 0.02e-9 + [stim::hi [expr {$t0 + $v * $tp}]]}] }
+    }
+    if {$opens} { lappend clear [expr {$Fp + $W + 0.02e-9 + [stim::hi [expr {$t0 + [stim::last $cp] * $tp}]]}] }
+    expr {[tcl::mathfunc::max {*}$clear] + $quiet}
+}
+
 # low: pulses from IN.  F the IN fall (mid-level), S the change before it (-1: none), E its rising edge
 # surely gone from OUT.  A change waits for the pulse before to have left OUT and every tap the line
 # may select while the pins settle (and, when groups open, the last tap of the old running line);
@@ -183,12 +197,7 @@ proc stim::low {tm seq init W} {
             if {$c != $cp || $f != $fp} { set S 0.1e-9 }
         } else {
             set Fp [dict get $prev F]
-            set clear [list [dict get $prev E]]
-            foreach v $via {
-                if {$v <= [stim::last $cp]} { lappend clear [expr {$Fp + $W + 0.02e-9 + [stim::hi [expr {$t0 + $v * $tp}]]}] }
-            }
-            if {$opens} { lappend clear [expr {$Fp + $W + 0.02e-9 + [stim::hi [expr {$t0 + [stim::last $cp] * $tp}]]}] }
-            set S [expr {[tcl::mathfunc::max {*}$clear] + $quiet}]
+            set S [stim::clear $prev $cp $via $opens $W $t0 $tp]
             set F [expr {max($F, $Fp + 2 * $W)}]
         }
         if {$S >= 0 && $c != $cp} {
@@ -263,12 +272,7 @@ proc stim::spaced {tm seq init W} {
             set S -1
         } else {
             set Fp [dict get $prev F]
-            set clear [list [dict get $prev E]]
-            foreach v $via {
-                if {$v <= [stim::last $cp]} { lappend clear [expr {$Fp + $W + 0.02e-9 + [stim::hi [expr {$t0 + $v * $tp}]]}] }
-            }
-            if {$opens} { lappend clear [expr {$Fp + $W + 0.02e-9 + [stim::hi [expr {$t0 + [stim::last $cp] * $tp}]]}] }
-            set Sc [expr {[tcl::mathfunc::max {*}$clear] + $quiet}]
+            set Sc [stim::clear $prev $cp $via $opens $W $t0 $tp]
             set found 0
             for {set n 2} {$n <= 12} {incr n} {
                 set F [expr {$Fp + $n * $T}]
@@ -294,16 +298,12 @@ proc stim::spaced {tm seq init W} {
     }
     list $rows [expr {[dict get $prev E] + 0.2e-9}]
 }
-# mid: the times a pulse crosses tap x, falling then rising: injected (af, ar: none before its start)
-# or from IN (F, W)
+# mid: the times a pulse from IN (F, W) crosses tap x, falling then rising
 proc stim::midat {p x tp t0} {
-    if {[dict get $p af] < 0} {
-        set tf [expr {[dict get $p F] + $t0 + $x * $tp}]
-        return [list $tf [expr {$tf + [dict get $p W]}]]
-    }
-    lmap a [list [dict get $p af] [dict get $p ar]] { expr {$x >= $a ? ($x - $a + 0.5) * $tp : [continue]} }
+    set tf [expr {[dict get $p F] + $t0 + $x * $tp}]
+    list $tf [expr {$tf + [dict get $p W]}]
 }
-# mid: does pulse q (code, and af ar or F W) meet one of `rows`, either's edges at a tap feeding an
+# mid: does pulse q (code, F, W) meet one of `rows`, either's edges at a tap feeding an
 # unselected input of the other's path within sidew (+ 2 % of the time between) of the other's edges
 # at its own tap
 proc stim::midclash {rows q tp t0} {

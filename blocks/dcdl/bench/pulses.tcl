@@ -253,7 +253,7 @@ proc pulses::spaced {m prev c f pw role per Smin st arr opens g via} {
         if {$c != $pc || $f != $pf} {
             # `wread` before its nominal arrival, earlier where the early arrival at the lowest tap
             # the change may select asks for the settling first (a long line: lo's 5 % of the trip)
-            set S [expr {min($L + $delta + [dict get $m t0] + $c * [dict get $m tap] - $wread, $L + $delta + min($arr, [pulses::t_lo $m [tcl::mathfunc::min {*}$via]]) - $st)}]
+            set S [expr {min($L + $delta + [dict get $m t0] + $c * [dict get $m tap] - $wread, $L + $delta + [pulses::t_lo $m [tcl::mathfunc::min {*}$via]] - $st)}]
             if {$opens && $c >= $g} { set S [expr {min($S, $L + $delta + [pulses::t_lo $m [expr {$g - 1}]] - [dict get $m gesettle])}] }
             if {$S < $Smin} continue
         }

@@ -150,7 +150,12 @@ the bottom port, 18.5 fF of it coupling to the FINE[0] and S1 lanes beside it.
   tables with the X reference matched to its path (its change set to the code-0 path's) locked
   every point and draw at tt, ss and ff (runs outside make, 2026-12-18).  Row xref.pw_match holds
   PW(OUT) - PW(XREF) of the code-0 pulse to the uncancelled stretch's 25 ps (ddcc.qmatch): met on
-  the schematic (0.7-5.6 ps), missed extracted (31-264 ps), listed.
+  the schematic (0.7-5.6 ps), missed extracted (31-264 ps), listed.  Where it goes (the extracted
+  line at tt, every labelled node of both paths; runs outside make, 2026-12-18): the copy's
+  level-3 output drives 19.2 fF of lane from below the line up to the root band, where the node
+  it copies drives 3.5 fF, and loses 158 ps of pulse width there against 52 ps.  Lightened to the
+  path's 3.5 fF, the copy overshoots (pwx0 -35 ps): it must carry each of the path's loads, not
+  only lose the lane.
 - The root move 127 <-> 128 is read on pulses spaced a whole number of 160 MHz periods apart in
   both the delay bench and its independent deck: a stretch's falling edge depends on how long it
   sat still (3.6 ps between 6.25 and 12.5 ns spacing at tt), and the two decks' own packings had
